@@ -1,0 +1,115 @@
+"""Edge, phase, cycle-count and power measurements on ngspice waveforms."""
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
+        raise MeasureError(f"time and value differ in shape: {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise MeasureError("fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, linearly interpolated between samples."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge '{edge}'")
+    t, v = _checked(t, v)
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """fb edge minus its reference edge, one value a reference edge; positive when fb lags.
+
+    Each reference edge takes the feedback edge within half a period of it. A reference
+    edge with none is an error, because a missing edge means the loop slipped or stopped."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no edges to compare")
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    errors = []
+    for t_ref in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - t_ref))]
+        if abs(nearest - t_ref) >= period / 2:
+            raise MeasureError(f"no feedback edge within half a period of the reference edge at {t_ref:.4e} s")
+        errors.append(nearest - t_ref)
+    return np.array(errors)
+
+
+def worst_abs(values):
+    """Largest magnitude of a list, returned with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def cycles_between(osc_edges, t_start, t_end):
+    """Oscillator cycles between two instants, counted on interpolated crossings."""
+    osc_edges = np.asarray(osc_edges, dtype=float)
+    if t_end <= t_start:
+        raise MeasureError("the window must end after it starts")
+    if osc_edges.size < 2 or osc_edges[0] > t_start or osc_edges[-1] < t_end:
+        raise MeasureError("oscillator crossings do not span the window")
+    if np.any(np.diff(osc_edges) <= 0):
+        raise MeasureError("oscillator crossings are not in order")
+    index = np.arange(osc_edges.size, dtype=float)
+    return float(np.interp(t_end, osc_edges, index) - np.interp(t_start, osc_edges, index))
+
+
+def average_power(t, v_supply, i_source, t_start, t_end):
+    """Mean power delivered by a supply source over a window.
+
+    i_source is ngspice's branch current of the source, which flows into its positive
+    terminal, so a supply that delivers power has a negative branch current."""
+    t, v_supply = _checked(t, v_supply)
+    t, i_source = _checked(t, i_source)
+    if not (t[0] <= t_start < t_end <= t[-1]):
+        raise MeasureError("power window lies outside the waveform")
+    grid = np.concatenate(([t_start], t[(t > t_start) & (t < t_end)], [t_end]))
+    power = -np.interp(grid, t, v_supply) * np.interp(grid, t, i_source)
+    return float(np.trapezoid(power, grid) / (t_end - t_start))
+
+
+def correction(start_error, later_error):
+    """How much of a starting error was removed, positive when the loop moved the right way."""
+    if not (math.isfinite(start_error) and math.isfinite(later_error)):
+        raise MeasureError("phase error is not finite")
+    if start_error == 0:
+        raise MeasureError("a starting error of zero gives no direction")
+    return math.copysign(1.0, start_error) * (start_error - later_error)
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: its first column is time, then one value for each name."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    # wrdata repeats the scale before each vector
+    if table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path} has {table.shape[1]} columns, expected {2 * len(names)}")
+    time = table[:, 0]
+    # a breakpoint can leave two samples at one instant: keep the later
+    keep = np.append(np.diff(time) != 0, True)
+    return time[keep], {name: table[keep, 2 * k + 1] for k, name in enumerate(names)}

@@ -1,0 +1,46 @@
+* PLL top-level wiring, included by the loop benches. Not a listed cell: signoff supplies the leaf cells.
+.subckt pll_top vdd vss ref rst_n en hold vco_en b0 b1 b2 b3
++ m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
++ vtune fb out_i outb_i out_q outb_q fb2 clk_ctl vt_lo vt_hi tank_p tank_n
+
+* BIAS
+xbias vdd vss en ib_cp ib_vco ib_cml ib_buf ib_mon vmid vref_lo vref_hi bias
+
+* DETECTOR, PUMP AND FILTER
+xpfd vdd vss ref fb up upb dn dnb pfd
+xcp vdd vss up upb dn dnb ib_cp hold vmid cpout cp
+xlpf vdd vss cpout vtune lpf
+xmon vdd vss vtune ib_mon vref_lo vref_hi vt_lo vt_hi vtune_mon
+
+* OSCILLATOR
+xvco vdd vss tank_p tank_n ct vtune b0 b1 b2 b3
++ m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vco_en ib_vco vco_core
+xcoil vdd vss tank_p tank_n ct coil
+
+* LANE CLOCKS
+xdiv vdd vss tank_p tank_n ib_cml ip in qp qn div2_cml
+xbufi vdd vss ip in ib_buf out_i outb_i cml2cmos
+xbufq vdd vss qp qn ib_buf out_q outb_q cml2cmos
+
+* FEEDBACK
+xfbdiv vdd vss out_i rst_n fb div16_tspc
+* dummy divider held in reset, so the Q buffer sees the I buffer's load
+xdummy vdd vss out_q vss fb_dummy div16_tspc
+
+* LOGIC CLOCKS
+xrefdiv vdd vss ref rst_n clk_ctl div2_clk
+xfbdiv2 vdd vss fb rst_n fb2 div2_clk
+
+* ROUTES
+* estimated from the floorplan: ref and fb cross the detector's side, vtune runs from filter to core
+Xwref ref vss cparasitic c=20f
+Xwfb fb vss cparasitic c=15f
+Xwvt vtune vss cparasitic c=15f
+Xwcp cpout vss cparasitic c=10f
+Xwip ip vss cparasitic c=5f
+Xwin in vss cparasitic c=5f
+Xwqp qp vss cparasitic c=5f
+Xwqn qn vss cparasitic c=5f
+Xwck out_i vss cparasitic c=5f
+Xwcq out_q vss cparasitic c=5f
+.ends pll_top

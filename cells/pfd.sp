@@ -1,0 +1,99 @@
+.subckt pfd vdd vss ref fb up upb dn dnb
+
+* INPUT BUFFERS
+XMibu1n refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps the 100 ohm source edge fast
+XMibu1p refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2x n for a mid-rail threshold
+XMibu2n clkref refb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the flip-flop clock gates
+XMibu2p clkref refb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2x n for equal edges
+Xwclkref clkref vss cparasitic c=2f
+
+XMibd1n fbb fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as ref side
+XMibd1p fbb fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as ref side
+XMibd2n clkfb fbb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as ref side
+XMibd2p clkfb fbb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as ref side
+Xwclkfb clkfb vss cparasitic c=2f
+
+* UP FLIP-FLOP
+* Dynamic TSPC stage with D tied high. Node xup is precharged while clkref is low and
+* pulled low by rst; qbup falls on the clkref edge and is restored high by the reset.
+XMfu2p xup clkref vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ precharge only, loses to the reset nMOS when the two overlap
+XMfu3n xup rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ wide, so the reset ends near its threshold
+XMfu4p qbup xup vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ restores qbup quickly, part of the reset loop
+XMfu5n qbup clkref sup vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ kept small to limit clock feedthrough onto qbup
+XMfu6n sup xup vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2-stack on the timing edge
+XMfu7n upint qbup vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ its gate load also damps feedthrough on qbup
+XMfu7p upint qbup vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 2x n
+
+* UP OUTPUT SPLIT
+* The true leg has one inverter where the complement leg has an always-on
+* transmission gate of the same delay. A weak cross-coupled pair lines up the two.
+XMou1n updrive upint vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u $ matched to the transmission gate
+XMou1p updrive upint vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ matched to the transmission gate
+XMou2n upint vdd upbdrive vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ always-on pass gate
+XMou2p upint vss upbdrive vdd sg13_lv_pmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u $ always-on pass gate
+XMou3n upbdrive updrive vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak cross-coupled pair, about 1/4 of the legs
+XMou3p upbdrive updrive vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak cross-coupled pair
+XMou4n updrive upbdrive vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak cross-coupled pair
+XMou4p updrive upbdrive vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak cross-coupled pair
+XMou5n up updrive vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 8 fF load in about 20 ps
+XMou5p up updrive vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2x n
+XMou6n upb upbdrive vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same driver as up
+XMou6p upb upbdrive vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same driver as up
+
+* DN FLIP-FLOP
+XMfd2p xdn clkfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as up side
+XMfd3n xdn rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ same as up side
+XMfd4p qbdn xdn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ same as up side
+XMfd5n qbdn clkfb sdn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as up side
+XMfd6n sdn xdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as up side
+XMfd7n dnint qbdn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ same as up side
+XMfd7p dnint qbdn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ same as up side
+
+* DN OUTPUT SPLIT
+XMod1n dndrive dnint vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u $ same as up side
+XMod1p dndrive dnint vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ same as up side
+XMod2n dnint vdd dnbdrive vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ same as up side
+XMod2p dnint vss dnbdrive vdd sg13_lv_pmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u $ same as up side
+XMod3n dnbdrive dndrive vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as up side
+XMod3p dnbdrive dndrive vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as up side
+XMod4n dndrive dnbdrive vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as up side
+XMod4p dndrive dnbdrive vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as up side
+XMod5n dn dndrive vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as up side
+XMod5p dn dndrive vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as up side
+XMod6n dnb dnbdrive vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as up side
+XMod6p dnb dnbdrive vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as up side
+
+* RESET PATH
+* The AND of up and dn is taken from its own inverters on qbup and qbdn, so
+* that its load never sits on the up or dn timing path. It is a pass-gate NAND
+* rather than a static NAND or NOR, because the mid node of a stack whose two
+* gates switch together is kicked about 0.3 V past the rail and stays there.
+* The NAND is built twice with the roles of up and dn swapped, so that rstb
+* falls after the same two stages whichever input comes last.
+XMr1un upres qbup vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same load on qbup as on qbdn
+XMr1up upres qbup vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 2x n
+XMr1dn dnres qbdn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same load on qbdn as on qbup
+XMr1dp dnres qbdn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 2x n
+XMr2un upresb upres vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ drives the RC driver through a pass gate
+XMr2up upresb upres vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 2x n
+XMr2dn dnresb dnres vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ drives the RC driver through a pass gate
+XMr2dp dnresb dnres vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 2x n
+XMr3un dnresb upres rstb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass gate, carries the falling edge
+XMr3up dnresb upresb rstb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ pass gate
+XMr3dn upresb dnres rstb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of the up pass gate
+XMr3dp upresb dnresb rstb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ mirror of the up pass gate
+XMr4up rstb upres vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ holds rstb high while up is low
+XMr4dp rstb dnres vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ holds rstb high while dn is low
+
+* RESET DELAY
+* Most of the reset delay is an rppd-MIM RC, which spreads far less over the
+* corners than gate delay. The RC node drives the reset nMOS gates directly,
+* so the delay ends near their threshold, which moves little between ss hot
+* and ff cold, rather than at an inverter whose slow-ramp delay would spread.
+XMr5n rstdrv rstb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ its on-resistance adds to the RC
+XMr5p rstdrv rstb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 2x n
+Xrdelay rstdrv rst vss rppd w=0.5u l=6.7u $ 13.4 squares, about 3.6 kohm, sets the reset width
+Xcdelay rst vss cap_cmim w=3u l=3u $ 13.5 fF
+Xwrst rst vss cparasitic c=5f
+
+.ends pfd

@@ -1,0 +1,198 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def square(period, delay, t_end, vdd=1.2, edge=40e-12, step=1e-12):
+    t = np.arange(0.0, t_end, step)
+    phase = np.mod(t - delay, period)
+    ramp_up = np.clip(phase / edge, 0, 1)
+    ramp_down = np.clip((phase - period / 2) / edge, 0, 1)
+    return t, vdd * (ramp_up - ramp_down)
+
+
+# EDGES
+
+def test_rising_crossing_of_a_ramp_is_interpolated():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 0.4, 1.2])
+    assert measure.crossings(t, v, 0.6, "rise") == pytest.approx([1.25])
+
+
+def test_rise_and_fall_are_not_swapped():
+    t, v = square(5e-9, 1e-9, 20e-9)
+    rises = measure.crossings(t, v, 0.6, "rise")
+    falls = measure.crossings(t, v, 0.6, "fall")
+    assert rises[0] == pytest.approx(1e-9 + 20e-12, abs=1e-13)
+    assert falls[0] == pytest.approx(1e-9 + 2.5e-9 + 20e-12, abs=1e-13)
+    assert np.diff(rises) == pytest.approx([5e-9] * (rises.size - 1), abs=1e-13)
+
+
+def test_sine_crossings_give_its_frequency():
+    f = 6.4e9
+    t = np.arange(0, 10e-9, 3e-12)
+    edges = measure.crossings(t, np.sin(2 * np.pi * f * t + 0.3), 0.0, "rise")
+    assert (edges.size - 1) / (edges[-1] - edges[0]) == pytest.approx(f, rel=1e-5)
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0], [0.0]),
+    ([0.0], [0.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
+])
+def test_garbled_waveform_fails(t, v):
+    with pytest.raises(MeasureError):
+        measure.crossings(t, v, 0.5)
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+# PHASE ERROR
+
+def test_lagging_feedback_gives_positive_error():
+    ref = np.array([1e-9, 6e-9, 11e-9])
+    fb = ref + 40e-12
+    assert measure.phase_errors(ref, fb, 5e-9) == pytest.approx([40e-12] * 3)
+
+
+def test_leading_feedback_gives_negative_error():
+    ref = np.array([1e-9, 6e-9])
+    fb = ref - 25e-12
+    assert measure.phase_errors(ref, fb, 5e-9) == pytest.approx([-25e-12] * 2)
+
+
+def test_errors_pair_each_reference_edge_with_its_own_feedback_edge():
+    ref = np.array([1e-9, 6e-9, 11e-9])
+    fb = np.array([1.01e-9, 5.98e-9, 11.03e-9, 16e-9])
+    assert measure.phase_errors(ref, fb, 5e-9) == pytest.approx([10e-12, -20e-12, 30e-12])
+
+
+def test_missing_feedback_edge_fails():
+    with pytest.raises(MeasureError):
+        measure.phase_errors([1e-9, 6e-9], [1e-9], 5e-9)
+
+
+def test_no_edges_fail():
+    with pytest.raises(MeasureError):
+        measure.phase_errors([], [1e-9], 5e-9)
+
+
+@pytest.mark.parametrize("values", [[3.0, -7.0, 5.0], [5.0, -7.0, 3.0], [-7.0, 5.0, 3.0], [3.0, 5.0, -7.0]])
+def test_worst_is_the_largest_magnitude_in_any_order(values):
+    assert measure.worst_abs(values) == -7.0
+
+
+@pytest.mark.parametrize("values", [[2.0, 9.0], [9.0, 2.0]])
+def test_worst_of_two_unequal_values_in_both_orders(values):
+    assert measure.worst_abs(values) == 9.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst_abs([])
+
+
+# CYCLE COUNT
+
+def test_thirty_two_cycles_per_reference_cycle():
+    f = 6.4e9
+    edges = (np.arange(4000) + 0.37) / f
+    assert measure.cycles_between(edges, 1e-7, 1.5e-7) / 10 == pytest.approx(32.0, abs=1e-6)
+
+
+def test_count_resolves_a_fraction_of_a_cycle():
+    f = 6.4e9 * (1 + 1e-4)
+    edges = np.arange(4000) / f
+    assert measure.cycles_between(edges, 1e-7, 1.5e-7) / 10 == pytest.approx(32.0032, abs=1e-5)
+
+
+def test_window_outside_the_crossings_fails():
+    edges = np.arange(100) / 6.4e9
+    with pytest.raises(MeasureError):
+        measure.cycles_between(edges, 0.0, 1e-6)
+
+
+def test_reversed_window_fails():
+    edges = np.arange(1000) / 6.4e9
+    with pytest.raises(MeasureError):
+        measure.cycles_between(edges, 5e-8, 1e-8)
+
+
+# POWER
+
+def test_power_of_a_supply_delivering_ten_milliamps():
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.full_like(t, 1.2)
+    i = np.full_like(t, -10e-3)
+    assert measure.average_power(t, v, i, 0.2e-6, 0.7e-6) == pytest.approx(12e-3, rel=1e-9)
+
+
+def test_power_averages_only_inside_the_window():
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.full_like(t, 1.2)
+    i = np.where(t < 0.5e-6, -20e-3, -10e-3)
+    assert measure.average_power(t, v, i, 0.6e-6, 0.9e-6) == pytest.approx(12e-3, rel=1e-6)
+    assert measure.average_power(t, v, i, 0.1e-6, 0.4e-6) == pytest.approx(24e-3, rel=1e-6)
+
+
+def test_power_window_outside_the_run_fails():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.average_power(t, np.ones(11), -np.ones(11), 0.5e-6, 2e-6)
+
+
+# CORRECTION
+
+def test_correction_is_positive_when_the_error_shrinks():
+    assert measure.correction(40e-12, 10e-12) == pytest.approx(30e-12)
+    assert measure.correction(-40e-12, -10e-12) == pytest.approx(30e-12)
+
+
+def test_correction_is_negative_when_the_error_grows():
+    assert measure.correction(40e-12, 70e-12) == pytest.approx(-30e-12)
+    assert measure.correction(-40e-12, -70e-12) == pytest.approx(-30e-12)
+
+
+def test_correction_from_zero_fails():
+    with pytest.raises(MeasureError):
+        measure.correction(0.0, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.correction(math.nan, 1e-12)
+
+
+# WAVEFORM FILES
+
+def test_wrdata_columns_are_read_by_name(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 5\n1e-9 2 1e-9 6\n1e-9 3 1e-9 7\n2e-9 4 2e-9 8\n")
+    t, waves = measure.read_wrdata(path, ["a", "b"])
+    assert t == pytest.approx([0, 1e-9, 2e-9])
+    assert waves["a"] == pytest.approx([1, 3, 4])
+    assert waves["b"] == pytest.approx([5, 7, 8])
+
+
+def test_wrdata_with_the_wrong_columns_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 5\n1e-9 2 1e-9 6\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["a", "b", "c"])
+
+
+def test_missing_or_garbled_wrdata_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", ["a"])
+    path = tmp_path / "bad.txt"
+    path.write_text("0 1\nx y\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["a"])
