@@ -70,6 +70,14 @@ foreach tag 6 3 9
   end
   echo "hold_dev_mv_0p$tag = $&hold_dev"
   echo "dump_end_mv_0p$tag = $&dump_mv"
+  let node_hi = 0
+  let node_lo = 0
+  foreach node sp sn dump g_upo g_upd g_dno g_dnd na nd nb1 nc1 holdb pgr vr rsp rsn cmil a_oc
+    let node_hi = max(node_hi, vecmax(v(xtr.$node)))
+    let node_lo = min(node_lo, vecmin(v(xtr.$node)))
+  end
+  echo "v_node_max_v_0p$tag = $&node_hi"
+  echo "v_node_min_v_0p$tag = $&node_lo"
   destroy all
 end
 alter Vmid dc = 0.6

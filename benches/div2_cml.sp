@@ -31,12 +31,11 @@ cwqn qn 0 5f
 bdi di 0 v=v(ip)-v(in)
 bdq dq 0 v=v(qp)-v(qn)
 
-* Start from a set state, because the symmetric operating point is a balanced latch and can linger.
+* Preset one state. A transient has no noise, so from the balanced operating point the free-running
+* divider may never start (see benches/div2_cml_start.sp).
 .ic v(ip)=1.1 v(in)=0.8 v(qp)=1.1 v(qn)=0.8
 
 .control
-set wr_singlescale
-
 * INPUT LOAD ON THE TANK, small signal at the operating point
 op
 let v_ib_cml = v(ib_cml)

@@ -35,10 +35,14 @@ bdq dq 0 v=v(qp)-v(qn)
 .control
 * DRIVEN AT 6.4 GHZ
 * Only rounding error breaks the symmetry here, so these times are not a design figure.
+* A time of -1 means no start within 12 ns.
 tran 1p 12n 0 1p
 let tstart = -1
 meas tran tstart when v(di)=0.3 cross=1
-let t_start_ns = tstart*1e9
+let t_start_ns = -1
+if tstart > 0
+  let t_start_ns = tstart*1e9
+end
 echo "t_start_ns = $&t_start_ns"
 
 * FREE RUNNING
@@ -47,7 +51,10 @@ reset
 tran 1p 12n 0 1p
 let tstart = -1
 meas tran tstart when v(di)=0.3 cross=1
-let t_start_free_ns = tstart*1e9
+let t_start_free_ns = -1
+if tstart > 0
+  let t_start_free_ns = tstart*1e9
+end
 echo "t_start_free_ns = $&t_start_free_ns"
 .endc
 .end

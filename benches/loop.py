@@ -16,12 +16,17 @@ CELLS = ["bias", "pfd", "cp", "lpf", "vco_core", "coil", "div2_cml", "cml2cmos",
 
 REF_PERIOD = 5e-9
 F_TARGET = 6.4e9
-PAIRS = 10                      # mask m0..m9, inside K_MIN..K_MAX
+PAIRS = 15                      # mask m0..m14, inside K_MIN..K_MAX
 START_ERROR = 40e-12            # reference leads feedback at the first comparison
-CYCLES = 60                     # reference cycles after the first comparison
+CYCLES = 30                     # reference cycles after the first comparison
 LAST = 10                       # cycles judged at the end, and cycles of correction at the start
+# The dividers leave reset asynchronously to the 3.2 GHz clock, so the first feedback edge can come up to one
+# clock cycle early. The starting error is taken at the second comparison, after a whole divider cycle.
+FIRST = 1
 MAX_STEP = "3p"                 # 52 steps for each 6.4 GHz cycle at least
-PRE_RUN = 14e-9
+TUNE_RUN = 10e-9                # oscillator tuning runs: start-up, then 30 cycles counted
+RELEASE = 4e-9                  # divider reset released once the tank has its amplitude
+PRE_RUN = RELEASE + 16e-9       # the lane buffers' self-bias takes up to 15 ns at slow_hot
 KIND = "schematic"
 BEHAVE = set()
 
@@ -31,7 +36,10 @@ PRESETS = {
                    **{f"xfbdiv.a{k}": "VDD" for k in range(2, 5)},
                    **{f"xfbdiv.b{k}": "VDD" for k in range(1, 5)},
                    **{f"xfbdiv.x{k}": "VDD" for k in range(1, 5)}},
-    "pfd": {},
+    "pfd": {**{f"xpfd.{n}": "VDD" for n in "xup xdn qbup qbdn updrive dndrive upresb dnresb rstb refb fbb".split()},
+            **{f"xpfd.{n}": "0" for n in "upint dnint upbdrive dnbdrive upres dnres rstdrv rst clkref clkfb".split()}},
+    # the divider's operating point is balanced, and it starts late from there
+    "div2_cml": {"ip": "1.1", "in": "0.8"},
 }
 
 
@@ -49,12 +57,11 @@ def control_levels(band, pairs, vdd):
     return levels
 
 
-def code_sources(levels, prefix=""):
+def code_sources(levels):
     # codes come from logic cells through their own output resistance
     lines = []
     for name, value in levels.items():
-        lines.append(f"v{prefix}{name} {prefix}{name}s 0 {value}")
-        lines.append(f"r{prefix}{name} {prefix}{name}s {prefix}{name} 1k")
+        lines += [f"v{name} {name}s 0 {value}", f"r{name} {name}s {name} 1k"]
     return lines
 
 
@@ -109,7 +116,7 @@ def tuning_deck(header, netlist, band, vtune, vdd):
         ".ic v(tank_p)=0.65 v(tank_n)=0.55",
         ".option method=trap",
         ".control",
-        f"tran 1p 12n 0 {MAX_STEP}",
+        f"tran 1p {TUNE_RUN:.1e} 0 {MAX_STEP}",
         "wrdata tuning.txt v(tank_p)-v(tank_n)",
         ".endc",
         ".end",
@@ -121,7 +128,7 @@ def frequency(run_dir, header, netlist, band, vtune, vdd):
     ngspice(tuning_deck(header, netlist, band, vtune, vdd), f"tune_b{band}_v{vtune:.3f}", run_dir, "tuning.txt")
     t, waves = measure.read_wrdata(run_dir / "tuning.txt", ["vd"])
     edges = measure.crossings(t, waves["vd"], 0.0, "rise")
-    edges = edges[edges > 6e-9]
+    edges = edges[edges > TUNE_RUN / 2]
     if edges.size < 20:
         raise BenchError(f"oscillator did not run at band {band}, vtune {vtune} V")
     return (edges.size - 1) / (edges[-1] - edges[0])
@@ -159,7 +166,7 @@ def preset(run_dir, header, netlist, vdd):
 
 # ---- THE WHOLE DECK ----
 
-def loop_deck(header, netlist, band, vtune, vdd, t_ref1, t_stop, save_all):
+def loop_deck(header, netlist, band, vtune, vdd, t_ref1, t_stop):
     levels = control_levels(band, PAIRS, vdd)
     # ports of pll_top take the bench's own net names
     ics = [f"v(xtop.xlpf.n1)={vtune:.5f}", f"v(xtop.cpout)={vtune:.5f}", f"v(vtune)={vtune:.5f}",
@@ -179,7 +186,7 @@ def loop_deck(header, netlist, band, vtune, vdd, t_ref1, t_stop, save_all):
         f".include {ROOT / 'benches' / 'pll_top.sp'}",
         f"vdd vdd 0 {vdd}",
         ref, "rref refs ref 100",
-        f"vrst rsts 0 {vdd}", "rrst rsts rst_n 1k",
+        f"vrst rsts 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 40e-12:.4e} {vdd})", "rrst rsts rst_n 1k",
         f"ven ens 0 {vdd}", "ren ens en 1k",
         "vhold holds 0 0", "rhold holds hold 1k",
         f"vvco vcoens 0 {vdd}", "rvco vcoens vco_en 1k",
@@ -193,7 +200,9 @@ def loop_deck(header, netlist, band, vtune, vdd, t_ref1, t_stop, save_all):
         ".ic " + " ".join(ics),
         ".option method=trap",
         ".control",
-        "save v(ref) v(fb) v(tank_p) v(tank_n) v(vtune) v(vdd) i(vdd)" if not save_all else "",
+        "save v(ref) v(fb) v(tank_p) v(tank_n) v(vtune) v(vdd) i(vdd)",
+        # the pre-run needs only the first feedback edge, so it stops there
+        f"stop when v(fb) > {vdd / 2}" if t_ref1 > t_stop else "",
         f"tran 1p {t_stop:.6e} 0 {MAX_STEP}",
         "wrdata loop.txt v(ref) v(fb) v(tank_p)-v(tank_n) v(vtune) v(vdd) i(vdd)",
         "rusage totiter tottime",
@@ -212,22 +221,25 @@ def run_loop(run_dir, header, netlist, vdd, cycles):
         f"mask of {PAIRS} pairs (tuning runs, {KIND})")
 
     # first feedback edge with the reference held low: the whole deck runs alike until the first comparison
-    text, cpu = ngspice(loop_deck(header, netlist, band, vtune, vdd, 1.0, PRE_RUN, False), "pre_run", run_dir, "loop.txt")
+    text, cpu = ngspice(loop_deck(header, netlist, band, vtune, vdd, 1.0, PRE_RUN), "pre_run", run_dir, "loop.txt")
     t, waves = measure.read_wrdata(run_dir / "loop.txt", WAVES)
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > RELEASE]
     if fb_edges.size == 0:
         raise BenchError("no feedback edge in the pre-run")
     t_ref1 = fb_edges[0] - START_ERROR
     log(f"pre-run: first feedback edge at {fb_edges[0] * 1e9:.4f} ns, CPU {cpu:.0f} s")
 
     t_stop = t_ref1 + (cycles + 0.5) * REF_PERIOD
-    text, cpu = ngspice(loop_deck(header, netlist, band, vtune, vdd, t_ref1, t_stop, False), "loop", run_dir, "loop.txt")
+    text, cpu = ngspice(loop_deck(header, netlist, band, vtune, vdd, t_ref1, t_stop), "loop", run_dir, "loop.txt")
     steps = steps_of(text)
     t, waves = measure.read_wrdata(run_dir / "loop.txt", WAVES)
 
     ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges < t[-1] - REF_PERIOD / 2]
+    if cycles < FIRST + 2 * LAST:
+        raise BenchError(f"{cycles} cycles leave no room for {LAST} cycles of correction and {LAST} of lock")
     if ref_edges.size < cycles:
         raise BenchError(f"only {ref_edges.size} reference edges in the run")
     errors = measure.phase_errors(ref_edges, fb_edges, REF_PERIOD)
@@ -239,11 +251,11 @@ def run_loop(run_dir, header, netlist, vdd, cycles):
     figures = {
         "lock_err_ps": abs(measure.worst_abs(errors[last])) * 1e12,
         "cycles_per_ref": cycles_per_ref,
-        "correction_ps": measure.correction(errors[0], errors[LAST]) * 1e12,
+        "correction_ps": measure.correction(errors[FIRST], errors[FIRST + LAST]) * 1e12,
         "power_mw": measure.average_power(t, waves["vdd"], waves["ivdd"], ref_edges[-LAST - 1], ref_edges[-1]) * 1e3,
     }
     extra = {
-        "start_err_ps": errors[0] * 1e12,
+        "start_err_ps": errors[FIRST] * 1e12,
         "static_err_ps": float(np.mean(errors[last])) * 1e12,
         "vtune_preset_v": vtune,
         "vtune_end_v": float(np.interp(ref_edges[-1], t, waves["vtune"])),
@@ -255,12 +267,13 @@ def run_loop(run_dir, header, netlist, vdd, cycles):
     log(f"run loop: whole deck ({KIND}), {cycles} reference cycles, {steps} time points, "
         f"CPU {cpu:.0f} s; every figure below comes from it")
     log("phase error by reference cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    log(f"the first comparison ({errors[0] * 1e12:.1f} ps) follows the dividers' reset release and is not counted")
     return figures, extra
 
 
 def run_cost(run_dir, header, netlist, vdd, t_stop):
     band, vtune, kvco = preset(run_dir, header, netlist, vdd)
-    text, cpu = ngspice(loop_deck(header, netlist, band, vtune, vdd, 5e-9, t_stop, False), "cost", run_dir, "loop.txt")
+    text, cpu = ngspice(loop_deck(header, netlist, band, vtune, vdd, 5e-9, t_stop), "cost", run_dir, "loop.txt")
     log(f"run cost: whole deck ({KIND}), {t_stop * 1e9:.0f} ns from preset band {band} and vtune {vtune:.4f} V")
     print(f"cost_steps = {steps_of(text)}")
     print(f"cost_cpu_s = {cpu:.1f}")

@@ -1,21 +1,22 @@
 .include header.spice
 .include cells/pfd.sp
 
-.param edge=40p start=1n
-.param fast=4.5n slow=5n
+.param edge=40p start=1.0013n
+.param fast=4.3n slow=5n
 .csparam vdd={vdd}
 
 * FREQUENCY ACQUISITION
-* One copy has ref at 222 MHz against fb at 200 MHz, the other the reverse.
-* Over 60 ns the phase error sweeps through more than a whole period, so the
-* reset also overlaps a low clock.
+* One copy has ref at 233 MHz against fb at 200 MHz, the other the reverse.
+* Over 40 ns the phase error sweeps through more than a whole period, so the
+* reset also overlaps a low clock. The copies and their fb edges are offset by
+* a few ps so that no two source edges coincide. A 4 ps maximum step
+* stopped this run with a timestep too small.
 Vdd1 vdd1 0 {vdd}
 
-.subckt pfdfreq vdd ref fb up upb dn dnb tref=5n tfb=5n
-Vref refsrc 0 pulse(0 {vdd} {start} {edge} {edge} {tref/2-edge} {tref})
+.subckt pfdfreq vdd ref fb up upb dn dnb tref=5n tfb=5n shift=0
+Vref refsrc 0 pulse(0 {vdd} {start+shift} {edge} {edge} {tref/2-edge} {tref})
 Rref refsrc ref 100
-Vfb fbsrc 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+tfb/2} {vdd}
-+ {start+tfb/2+edge} 0 {start+tfb} 0) r={start}
+Vfb fbsrc 0 pulse(0 {vdd} {start+shift+7p} {edge} {edge} {tfb/2-edge} {tfb})
 Rfb fbsrc fb 100
 Xdut vdd 0 ref fb up upb dn dnb pfd
 Cup up 0 5f
@@ -29,22 +30,26 @@ Xwdnb dnb 0 cparasitic c=3f
 .ends pfdfreq
 
 Xreffast vdd1 ref_f fb_f up_f upb_f dn_f dnb_f pfdfreq tref={fast} tfb={slow}
-Xfbfast vdd1 ref_s fb_s up_s upb_s dn_s dnb_s pfdfreq tref={slow} tfb={fast}
+Xfbfast vdd1 ref_s fb_s up_s upb_s dn_s dnb_s pfdfreq tref={slow} tfb={fast} shift=13p
 
 .option method=trap
 .control
-tran 2p 61n 0 4p
+tran 1p 41n 0 1p
 
 * FIGURES
-* Mean output level over 60 ns as a percentage of vdd.
+* Mean output level over 39 ns as a percentage of vdd.
 let failures = 0
+let tend = time[length(time)-1]
+if tend < 40.9n
+  let failures = failures+1
+end
 foreach name upf dnf ups dns
   let $name = -1
 end
-meas tran upf avg v(up_f) from=1n to=61n
-meas tran dnf avg v(dn_f) from=1n to=61n
-meas tran ups avg v(up_s) from=1n to=61n
-meas tran dns avg v(dn_s) from=1n to=61n
+meas tran upf avg v(up_f) from=1n to=40n
+meas tran dnf avg v(dn_f) from=1n to=40n
+meas tran ups avg v(up_s) from=1n to=40n
+meas tran dns avg v(dn_s) from=1n to=40n
 foreach name upf dnf ups dns
   if $name < 0
     let failures = failures+1

@@ -144,7 +144,7 @@ foreach pairs 14 16
       let varac = max(varac, vecmax(abs(v(xcore.gp))))
       let varac = max(varac, vecmax(abs(v(xcore.gn))))
 
-      * tail source and its enable switch
+      * tail source, enable and dump switches
       let tail = vecmax(abs(v(vdd) - v(xcore.tail)))
       let tail = max(tail, vecmax(abs(v(vdd) - v(xcore.pgate))))
       let tail = max(tail, vecmax(abs(v(xcore.tail) - v(xcore.pgate))))
@@ -152,6 +152,9 @@ foreach pairs 14 16
       let tail = max(tail, vecmax(abs(v(xcore.tail) - v(ct))))
       let tail = max(tail, vecmax(abs(v(xcore.en_b) - v(ct))))
       let tail = max(tail, vecmax(abs(v(xcore.en_b) - v(xcore.tail))))
+      let tail = max(tail, vecmax(abs(v(xcore.tail) - v(xcore.dump))))
+      let tail = max(tail, vecmax(abs(v(vco_en) - v(xcore.dump))))
+      let tail = max(tail, vecmax(abs(v(vdd) - v(xcore.dump))))
 
       echo "run k=$pairs code=$code vtune=$tune: pair $&pair onsw $&onsw offsw $&offsw banksw $&banksw var $&varac tail $&tail"
       let w = max(pair, $pk_pair)

@@ -21,7 +21,6 @@ Clo vt_lo 0 5f
 Chi vt_hi 0 5f
 
 .control
-set wr_singlescale
 option method=trap
 tran 0.2n 6u
 
@@ -41,12 +40,12 @@ if t_lo_rise < 0 | t_lo_fall < 0 | t_hi_rise < 0 | t_hi_fall < 0
   echo "error: an output did not switch"
   quit 1
 end
-meas tran trip_lo_rise_v find v(vtune) at=t_lo_rise
-meas tran trip_lo_fall_v find v(vtune) at=t_lo_fall
-meas tran trip_hi_rise_v find v(vtune) at=t_hi_rise
-meas tran trip_hi_fall_v find v(vtune) at=t_hi_fall
-let hyst_lo_mv = 1000*(trip_lo_rise_v - trip_lo_fall_v)
-let hyst_hi_mv = 1000*(trip_hi_rise_v - trip_hi_fall_v)
+meas tran lo_rise find v(vtune) at=t_lo_rise
+meas tran lo_fall find v(vtune) at=t_lo_fall
+meas tran hi_rise find v(vtune) at=t_hi_rise
+meas tran hi_fall find v(vtune) at=t_hi_fall
+let hyst_lo_mv = 1000*(lo_rise - lo_fall)
+let hyst_hi_mv = 1000*(hi_rise - hi_fall)
 
 * OUTPUT LEVELS
 meas tran vt_lo_low max v(vt_lo) from=2u to=3u
@@ -72,10 +71,10 @@ meas tran v_ib_mon avg v(ib_mon) from=1u to=5u
 meas tran i_avg avg i(Vdd) from=1u to=5u
 let p_mw = -1000*i_avg*v(vdd)[0]
 
-echo "trip_lo_rise_v = $&trip_lo_rise_v"
-echo "trip_lo_fall_v = $&trip_lo_fall_v"
-echo "trip_hi_rise_v = $&trip_hi_rise_v"
-echo "trip_hi_fall_v = $&trip_hi_fall_v"
+echo "trip_lo_rise_v = $&lo_rise"
+echo "trip_lo_fall_v = $&lo_fall"
+echo "trip_hi_rise_v = $&hi_rise"
+echo "trip_hi_fall_v = $&hi_fall"
 echo "hyst_lo_mv = $&hyst_lo_mv"
 echo "hyst_hi_mv = $&hyst_hi_mv"
 echo "p_mw = $&p_mw"

@@ -62,7 +62,18 @@ meas tran v7 find v(vhigh) at=t7
 meas tran v8 find v(vhigh) at=t8
 let kick_lo_uv = 1e6*max(abs(v2 - v1), abs(v4 - v3))
 let kick_hi_uv = 1e6*max(abs(v6 - v5), abs(v8 - v7))
+
+* Charge drawn from each reference across the same edges. The references come from a
+* resistor string, so this charge shows up there as a short glitch.
+meas tran q1 integ i(Vlo) from=t1 to=t2
+meas tran q2 integ i(Vlo) from=t3 to=t4
+meas tran q3 integ i(Vhi) from=t5 to=t6
+meas tran q4 integ i(Vhi) from=t7 to=t8
+let ref_lo_fc = 1e15*max(abs(q1), abs(q2))
+let ref_hi_fc = 1e15*max(abs(q3), abs(q4))
 echo "kick_lo_uv = $&kick_lo_uv"
 echo "kick_hi_uv = $&kick_hi_uv"
+echo "ref_lo_fc = $&ref_lo_fc"
+echo "ref_hi_fc = $&ref_hi_fc"
 .endc
 .end

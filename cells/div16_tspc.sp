@@ -1,12 +1,18 @@
 .subckt div16_tspc vdd vss ck rst_n out
 
 * CLOCK INPUT AND GATE
-XIN_P ckn ck vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps ck near 3 fF
-XIN_N ckn ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the pMOS
-XBUF_P ckp ckn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ fanout 3 into the gate
-XBUF_N ckp ckn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half the pMOS
+* Five gates at a fanout of 1 to 2, so every node still reaches the rail when ck comes with a reduced
+* high level and slow edges. A steeper taper lost the narrow half of the clock before c1.
+XIN_P ckn1 ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ keeps ck near 4 fF
+XIN_N ckn1 ck vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 2/3 of the pMOS
+XIN2_P ckp1 ckn1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ fanout 1, so ckn1 swings fully on slow input edges
+XIN2_N ckp1 ckn1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 2/3 of the pMOS
+XIN3_P ckn ckp1 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fanout 2
+XIN3_N ckn ckp1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 0.6 of the pMOS
+XBUF_P ckp ckn vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u $ fanout 2 into the gate
+XBUF_N ckp ckn vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u $ 0.6 of the pMOS
 XGATE_PA g1 hold vdd vdd sg13_lv_pmos w=10.0u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ static header, wide so the c1 rise sees one device
-XGATE_PB c1 ckp g1 vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ c1 rise into 15 fF, 54 ps at tt
+XGATE_PB c1 ckp g1 vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ c1 rise into 15 fF
 XGATE_NA c1 ckp vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ c1 fall, half the pMOS
 XGATE_NB c1 hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds c1 low in reset, static
 Xw_c1 c1 vss cparasitic c=2f

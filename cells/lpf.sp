@@ -10,8 +10,8 @@ Xc1a n1 vss cap_cmim w=44.7u l=44.7u
 Xc1b n1 vss cap_cmim w=44.7u l=44.7u
 Xc1c n1 vss cap_cmim w=44.7u l=44.7u
 Xc1d n1 vss cap_cmim w=44.7u l=44.7u
-* C2, 0.3 pF: C1/C2 = 40
-Xc2 in vss cap_cmim w=14.1u l=14.1u
+* C2, 0.2 pF: with the pump's 0.1 pF of output capacitance, C1/C2 = 40
+Xc2 in vss cap_cmim w=11.5u l=11.5u
 * R3, 8.8 kohm and C3 with its loads near 0.2 pF: pole at 15 times the bandwidth
 Xr3 in vtune vss rppd w=1u l=34u b=0
 Xc3 vtune vss cap_cmim w=8u l=8u

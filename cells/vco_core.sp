@@ -44,6 +44,12 @@ Xwt tail vss cparasitic c=10f
 XMeninvp en_b vco_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static inverter
 XMeninvn en_b vco_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMen ct en_b tail vdd sg13_lv_pmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=228u pd=219u  ; about 30 mV drop at 2.5 mA
+
+* The tail current is steered into a dummy load while vco_en is low, so the tail's drain stays
+* near its running voltage. Left open, the drain rises to vdd and the change in the tail's
+* Cgd kicks the 10 pF gate filter, which then holds the current 12% high for about 1 us.
+XMdump dump vco_en tail vdd sg13_lv_pmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=228u pd=219u  ; twin of XMen
+XMdumpload dump dump vss vss sg13_lv_nmos w=30u l=0.13u ng=20 as=6.15p ad=5.7p ps=41.2u pd=37.6u  ; 20 unit widths, near the tank's common mode at 2.5 mA
 Xwc ct vss cparasitic c=10f
 
 * BAND BANK

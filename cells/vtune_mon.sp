@@ -8,6 +8,9 @@ XMB3 pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * LOW COMPARATOR
 * A pMOS pair, because vref_lo at 0.3 V leaves no headroom for an nMOS tail. Its wells
 * are tied to the tail to gain headroom and to bootstrap the gate-to-well capacitance.
+* The vtune device drains into the mirror diode, so its drain barely moves and neither
+* Miller capacitance nor kickback reaches vtune. While the output is asserted the switch
+* adds two units to the mirror, which moves the trip point by about 10 mV.
 XML0 tail_lo pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 4x XMB3, 20 uA
 XML1 a_lo vtune tail_lo tail_lo sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 um2 gate keeps cin low
 XML2 b_lo vref_lo tail_lo tail_lo sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XML1
@@ -17,14 +20,13 @@ XML5 h_lo a_lo vss vss sg13_lv_nmos w=0.4u l=0.5u ng=2 as=0.136p ad=0.068p ps=2.
 XML6 b_lo f_lo h_lo vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; hysteresis switch
 XML7 d_lo pbias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA
 XML8 d_lo b_lo vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; current density of XML3
-XML9 e_lo d_lo vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XML10 e_lo d_lo vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XML9 e_lo d_lo vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum inverter, light load
+XML10 e_lo d_lo vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum inverter, light load
 XML11 vt_lo e_lo vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic input and wire
 XML12 vt_lo e_lo vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic input and wire
 * The switch has its own inverter so that the load on vt_lo stays out of the loop.
-XML13 f_lo e_lo vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XML14 f_lo e_lo vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
+XML13 f_lo e_lo vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum inverter, drives only XML6
+XML14 f_lo e_lo vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum inverter, drives only XML6
 * HIGH COMPARATOR
 XMH0 tail_hi ib_mon vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; equal to XMB1, 20 uA
 XMH1 a_hi vtune tail_hi vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.5 um2 gate keeps cin low
@@ -35,20 +37,20 @@ XMH5 h_hi a_hi vdd vdd sg13_lv_pmos w=0.4u l=0.5u ng=2 as=0.136p ad=0.068p ps=2.
 XMH6 b_hi f_hi h_hi vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; hysteresis switch
 XMH7 d_hi ib_mon vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 2.5 uA
 XMH8 d_hi b_hi vdd vdd sg13_lv_pmos w=1.1u l=0.5u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u ; current density of XMH3
-XMH9 e_hi d_hi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMH10 e_hi d_hi vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMH11 f_hi e_hi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMH12 f_hi e_hi vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMH9 e_hi d_hi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum inverter, light load
+XMH10 e_hi d_hi vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum inverter, light load
+XMH11 f_hi e_hi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum inverter, drives XMH6 and XMH13/14
+XMH12 f_hi e_hi vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum inverter, drives XMH6 and XMH13/14
 XMH13 vt_hi f_hi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic input and wire
 XMH14 vt_hi f_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic input and wire
 
 * WIRE LOADS
-Xw1 vtune vss cparasitic c=2f
-Xw2 ib_mon vss cparasitic c=3f
-Xw3 pbias vss cparasitic c=2f
-Xw4 vref_lo vss cparasitic c=1f
-Xw5 vref_hi vss cparasitic c=1f
-Xw6 vt_lo vss cparasitic c=2f
-Xw7 vt_hi vss cparasitic c=2f
+Xw1 vtune vss cparasitic c=2f ; runs to both input pairs
+Xw2 ib_mon vss cparasitic c=3f ; three mirror gates across the cell
+Xw3 pbias vss cparasitic c=2f ; two gates in the low comparator
+Xw4 vref_lo vss cparasitic c=1f ; inside the cell only
+Xw5 vref_hi vss cparasitic c=1f ; inside the cell only
+Xw6 vt_lo vss cparasitic c=2f ; to the cell edge
+Xw7 vt_hi vss cparasitic c=2f ; to the cell edge
 
 .ends vtune_mon

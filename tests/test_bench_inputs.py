@@ -1,0 +1,59 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(args, env=None):
+    clean = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    clean.update(env or {})
+    return subprocess.run([sys.executable, *args], cwd=ROOT, env=clean, capture_output=True, text=True)
+
+
+def test_loop_bench_without_its_sign_off_inputs_fails():
+    done = run(["benches/loop.py"])
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr + done.stdout
+
+
+def test_loop_bench_with_a_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+           "SIGNOFF_NETLIST": str(tmp_path / "none.spice"), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt"}
+    done = run(["benches/loop.py"], env)
+    assert done.returncode != 0
+    assert "lock_err_ps =" not in done.stdout
+
+
+def test_loop_bench_refuses_an_unknown_block():
+    done = run(["benches/loop.py", "--corner", "tt", "--behave", "nokit_block", "--run", "build/run/test_unknown"])
+    assert done.returncode != 0
+
+
+def test_unknown_corner_fails():
+    done = run(["benches/corner.py", "nokit"])
+    assert done.returncode != 0
+
+
+def test_corner_header_carries_the_corner(tmp_path):
+    done = run(["benches/corner.py", "slow_hot"])
+    assert done.returncode == 0
+    assert "mos_ss" in done.stdout and ".temp 105" in done.stdout and ".param vdd=1.14" in done.stdout
+
+
+def test_table_of_a_log_without_figures_fails(tmp_path):
+    log = tmp_path / "loop.log"
+    log.write_text("# run loop: nothing printed\n")
+    assert run(["doc/table.py", str(log)]).returncode != 0
+
+
+def test_table_lists_a_loop_figure_against_its_limit(tmp_path):
+    log = tmp_path / "loop.log"
+    log.write_text("# run loop: whole deck (schematic)\nlock_err_ps = 12.5\npower_mw = 20\n")
+    done = run(["doc/table.py", str(log)])
+    assert done.returncode == 0
+    assert "12.5 ps | at most 30 ps | lock_typical" in done.stdout
+    assert "20 mW | at most 36 mW | power" in done.stdout

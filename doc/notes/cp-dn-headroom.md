@@ -11,3 +11,4 @@ The DN source needs about 0.2 V at slow_hot with the longer device, and the shor
 ## Fix
 
 The DN switches (and the replica's one finger) were doubled to 12 µm, which cut the drop to about 50 mV.
+The DN current at slow_hot is now 276 µA at out = 0.3 V against 293 µA at 0.6 V.

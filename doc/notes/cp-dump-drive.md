@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With `up` held on and `dn` off, the buffer cannot hold `dump` at `out`: it falls to about 0.05 V, and with `dn` alone it rises to the supply (`dump_up_v` and `dump_dn_v` in `benches/cp.sp`, every corner). The UP and DN currents into `out` are not affected.
+With `up` held on and `dn` off, the buffer cannot hold `dump` at `out`: it falls to within 0.04 V of vss, and with `dn` alone it rises to the supply (`dump_up_v` and `dump_dn_v` in `benches/cp.sp`, every corner). The UP and DN currents into `out` are not affected.
 
 ## Cause
 

@@ -4,7 +4,7 @@
 
 The divider is four TSPC divide-by-2 stages in a ripple chain. Each stage is the positive-edge Yuan-Svensson flip-flop with its last node fed back as data, so it toggles on every rising edge of its own clock. Stage 1 is clocked by `c1`, the buffered and gated copy of `ck`, and stage k+1 is clocked by `qk`. Two inverters buffer `q4` to `out`, so `out` follows `q4`.
 
-The clock path is three gates: a small input inverter (about 3 fF on `ck`), a buffer, and a gated inverter that drives `c1`. Three inversions make `c1` the complement of `ck`, so stage 1 toggles on the falling edge of `ck`. The gated inverter has a wide static pMOS header and an nMOS pull-down, both driven by `hold`, which keep `c1` low in reset whatever `ck` does.
+The clock path is five gates: a small input inverter (about 4 fF on `ck`), three inverters that taper up at a fanout of 1 to 2, and a gated inverter that drives `c1`. The gentle taper lets every node swing to the rail on the real lane clock, which has a reduced high level and slow edges (see `div16_tspc-lane-clock.md`). Five inversions make `c1` the complement of `ck`, so stage 1 toggles on the falling edge of `ck`. The gated inverter has a wide static pMOS header and an nMOS pull-down, both driven by `hold`, which keep `c1` low in reset whatever `ck` does.
 
 Stage 1 is sized to toggle at 4.6 GHz at slow_hot. Stage 2 is about 2/3 of stage 1 and stages 3 and 4 are near minimum. Every internal stack node (`ak`, `xk`, `yk`) carries a small MOS capacitor. Without them, clock and data kicks drove these floating nodes up to 0.25 V outside the rails and put 1.53 V across some devices at fast_cold (see `div16_tspc-node-stress.md`).
 
@@ -46,33 +46,34 @@ All figures are schematic simulations with wire loads (`cparasitic`) and no layo
 |---|---|---|---|---|
 | `fout_mhz` at 3.2 GHz | `div16_tspc.sp` | 200 | 200 | 200 |
 | `duty_pct` | `div16_tspc.sp` | 48.9 | 48.5 | 49.2 |
-| `tck_to_out_ps` (ck fall to out rise) | `div16_tspc.sp` | 634 | 871 | 466 |
-| `trise_out_ps` (10 to 90%) | `div16_tspc.sp` | 44 | 62 | 32 |
-| `p_mw` at 3.2 GHz | `div16_tspc.sp` | 0.373 | 0.310 | 0.430 |
-| `cin_ck_ff` | `div16_tspc.sp` | 2.97 | 2.82 | 3.13 |
+| `tck_to_out_ps` (ck fall to out rise) | `div16_tspc.sp` | 668 | 928 | 489 |
+| `trise_out_ps` (10 to 90%) | `div16_tspc.sp` | 45 | 62 | 32 |
+| `p_mw` at 3.2 GHz | `div16_tspc.sp` | 0.512 | 0.444 | 0.581 |
+| `cin_ck_ff` | `div16_tspc.sp` | 4.03 | 3.84 | 4.21 |
 | `ok_4g_slow_hot` (4.0 GHz in) | `div16_tspc.sp` | 1 | 1 | 1 |
 | `ok_0g5` (0.5 GHz in) | `div16_tspc.sp` | 1 | 1 | 1 |
-| `vpair_max_v` at 3.2 GHz | `div16_tspc_stress.sp` | 1.441 | 1.324 | 1.431 |
-| `vpair_3g46_v` at 3.46 GHz | `div16_tspc_stress.sp` | 1.435 | 1.320 | 1.432 |
-| `vpair_4g_v` at 4.0 GHz | `div16_tspc_stress.sp` | 1.437 | 1.324 | 1.493 |
-| `trst_to_out_ps` | `div16_tspc_reset.sp` | 218 | 311 | 155 |
+| `ok_laneclock` (reduced swing, 100 ps edges) | `div16_tspc_laneclock.sp` | 1 | 1 | 1 |
+| `vpair_max_v` at 3.2 GHz | `div16_tspc_stress.sp` | 1.439 | 1.344 | 1.446 |
+| `vpair_3g46_v` at 3.46 GHz | `div16_tspc_stress.sp` | 1.445 | 1.323 | 1.447 |
+| `vpair_4g_v` at 4.0 GHz | `div16_tspc_stress.sp` | 1.443 | 1.328 | 1.483 |
+| `trst_to_out_ps` | `div16_tspc_reset.sp` | 218 | 308 | 155 |
 | `rst_hold_ok` | `div16_tspc_reset.sp` | 1 | 1 | 1 |
 
 The stress deck lists both ends of every terminal pair of every device and reports the largest voltage across any of them. Its two lists hold one entry for each pair of distinct terminals of each device, written out from the cell netlist, and must be updated when a device or net changes.
 
-At slow_hot the divider still divides by 16 at 4.6 GHz and fails at 4.8 GHz. This was checked by hand with the stress stimulus at `tck` = 217 ps and 208 ps, and it is not part of a deck.
+With the earlier three-gate clock path the divider still divided by 16 at 4.6 GHz at slow_hot and failed at 4.8 GHz. This was checked by hand with the stress stimulus at `tck` = 217 ps and 208 ps, and it is not part of a deck.
 
 ## Dummy on the Q lane
 
-The top-level deck loads the Q lane buffer with a second `div16_tspc` whose `rst_n` is tied low. In reset the input inverter and buffer still switch and only `c1` is held, so the dummy presents the same load on `ck` as the working divider (`benches/div16_tspc_dummy.sp`).
+The top-level deck loads the Q lane buffer with a second `div16_tspc` whose `rst_n` is tied low. In reset the inverters ahead of the clock gate still switch and only `c1` is held, so the dummy presents the same load on `ck` as the working divider (`benches/div16_tspc_dummy.sp`).
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| `cin_reset_ff` | 2.97 | 2.80 | 3.14 |
-| `p_reset_mw` | 0.093 | 0.079 | 0.106 |
+| `cin_reset_ff` | 4.03 | 3.84 | 4.21 |
+| `p_reset_mw` | 0.223 | 0.193 | 0.253 |
 
-The two dividers together draw 0.47 mW at tt, inside the 1.2 mW budget.
+The two dividers together draw 0.74 mW at tt, inside the 1.2 mW budget.
 
 ## Open points
 
-- At fast_cold with a 4.0 GHz input, 1.49 V appears between `q1` and `b2`, above the 1.45 V design limit. At the top of the planned band (6.92 GHz, so 3.46 GHz here) the worst pair is 1.43 V, so the limit holds in operation. In a hand run a 3 fF capacitor on `q1` brought the 4 GHz figure only to 1.46 V and made the divider fail at 4.6 GHz at slow_hot, so it was not kept.
+- At fast_cold with a 4.0 GHz input, 1.48 V appears between `q1` and `b2`, above the 1.45 V design limit. At the top of the planned band (6.92 GHz, so 3.46 GHz here) the worst pair is 1.447 V (`q1` to `q2`), so the limit holds in operation but with only a few millivolts to spare. The five-gate clock path gives `c1` sharper edges, which kick `q1` harder than before (1.432 V with the three-gate path). In a hand run a 3 fF capacitor on `q1` brought the 4 GHz figure only to 1.46 V and made the divider fail at 4.6 GHz at slow_hot, so it was not kept.

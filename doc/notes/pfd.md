@@ -4,7 +4,7 @@
 
 The PFD is the usual pair of D flip-flops with D tied high and a common reset, built in `cells/pfd.sp` from sg13_lv devices only. Each input goes through two inverters (`refb`, `clkref` and `fbb`, `clkfb`), so the flip-flop clock is in phase with the pin.
 
-Each flip-flop is one dynamic TSPC stage. While the clock is low, `xup` is precharged by a single 0.3 µm pMOS. On the rising edge the clock nMOS and `xup` discharge `qbup`, and `upint` rises. The reset nMOS (1.5 µm) pulls `xup` low, which turns on the 1.5 µm pMOS that restores `qbup`. There is no reset device in series with the precharge pMOS, so when reset and a low clock overlap (only at phase errors near half a period) the small precharge pMOS loses to the reset nMOS for that time.
+Each flip-flop is one dynamic TSPC stage. While the clock is low, `xup` is precharged by a single 0.3 µm pMOS. On the rising edge the clock nMOS and `xup` discharge `qbup`, and `upint` rises. The reset nMOS (1.5 µm) pulls `xup` low, which turns on the 1.5 µm pMOS that restores `qbup`. There is no reset device in series with the precharge pMOS, so when reset and a low clock overlap (only at phase errors above about 2.2 ns) the small precharge pMOS loses to the reset nMOS for that time.
 
 `upint` feeds the output split. The true leg is an inverter and the complement leg is an always-on pass gate sized to the same delay, and a weak cross-coupled pair between `updrive` and `upbdrive` pulls the two crossings together. Equal 1/2 µm inverters drive `up` and `upb`. The dn side is an exact copy.
 
@@ -50,11 +50,22 @@ Schematic figures with wire loads as `cparasitic`, no layout.
 
 The dn figures equal the up figures within 0.01 ps. The gain is the up width minus the dn width, and it follows the lead within 0.5 ps down to ±5 ps, so there is no dead zone. Alignment is the up edge time minus the opposite upb edge time.
 
+## Frequency detection
+
+`benches/pfd_freq.sp` runs one copy with ref at 233 MHz against fb at 200 MHz and one with the reverse, for 40 ns, so the phase error sweeps through a whole period and reset overlaps a low clock on the way. It prints the mean level of each output as a percentage of vdd.
+
+| Figure | Deck | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| `up_duty_reffast_pct` / `dn_duty_reffast_pct` | `pfd_freq.sp` | 45.1 / 5.5 | 36.4 / 7.8 | 43.8 / 4.1 |
+| `up_duty_fbfast_pct` / `dn_duty_fbfast_pct` | `pfd_freq.sp` | 5.5 / 44.8 | 7.8 / 36.1 | 4.1 / 43.5 |
+
+At tt the dn level of the first copy is what one 283 ps reset pulse in each of the 7.8 fb cycles gives, so in this run the slower side produced reset pulses only. The faster side's level is lower at slow_hot, where the reset is longest, and the sign is right at every corner. We did not look into the cause of the lower level.
+
 ## Open points
 
-- The reset width spreads by 1.86 from fast_cold to slow_hot, so the margins are small: 10 ps at slow_hot and 10 ps at fast_cold. The pulse of the late input when the inputs are apart by more than about 15 ps is 12 ps shorter than the aligned width, which is 201 ps at fast_cold. The gate part of the loop (about 160 ps at tt) still spreads by about 2. A longer RC with fewer gate stages in the loop would widen the margins.
+- The reset width spreads by 1.86 from fast_cold to slow_hot, so the margins are small: 10 ps at slow_hot and 10 ps at fast_cold. The pulse of the late input when the inputs are apart by more than about 15 ps is 12 ps shorter than the aligned width, which is 201 ps at fast_cold. The gate stages of the loop (185 ps at tt on `pfd_loop.sp`) still spread by about 2. A longer RC with fewer gate stages in the loop would widen the margins.
 - With the switch drivers of `cells/cp.sp` as loads, `upb` and `dnb` carry about 25% more gate than `up` and `dn`. At slow_hot `upb` then rises 6.2 ps after `up` falls. A dummy gate on `up` and `dn` in the pump, or larger output drivers here, would close this.
-- Only the three corners at their own supply and temperature were run. Frequency acquisition (unequal input frequencies) and the overlap of reset with a low clock were not simulated.
+- Only the three corners at their own supply and temperature were run. Other supply and temperature pairs and mismatch were not run.
 
 ## Presetting the idle state
 
