@@ -17,15 +17,16 @@ CELLS = ["bias", "pfd", "cp", "lpf", "vco_core", "coil", "div2_cml", "cml2cmos",
 REF_PERIOD = 5e-9
 F_TARGET = 6.4e9
 PAIRS = 15                      # mask m0..m14, inside K_MIN..K_MAX
-START_ERROR = 40e-12            # reference leads feedback at the first comparison
-CYCLES = 30                     # reference cycles after the first comparison
+CYCLES = 40                     # reference cycles after the first comparison
 LAST = 10                       # cycles judged at the end, and cycles of correction at the start
-# The dividers leave reset asynchronously to the 3.2 GHz clock, so the first feedback edge can come up to one
-# clock cycle early. The starting error is taken at the second comparison, after a whole divider cycle.
-FIRST = 1
+FIRST = 1                       # comparison that holds the starting error
 MAX_STEP = "3p"                 # 52 steps for each 6.4 GHz cycle at least
 TUNE_RUN = 10e-9                # oscillator tuning runs: start-up, then 30 cycles counted
-RELEASE = 4e-9                  # divider reset released once the tank has its amplitude
+# The feedback divider leaves reset once the tank has its amplitude. Its reset is asynchronous to the lane
+# clock, so its first edge comes early by part of a clock cycle (58 to 86 ps here). The first reference edge
+# is placed on that edge, so the first comparison moves no charge, and the loop starts at the second
+# comparison with the feedback early by that much.
+RELEASE = 4e-9
 PRE_RUN = RELEASE + 16e-9       # the lane buffers' self-bias takes up to 15 ns at slow_hot
 KIND = "schematic"
 BEHAVE = set()
@@ -107,12 +108,12 @@ def tuning_deck(header, netlist, band, vtune, vdd):
         + " ".join(f"m{k}" for k in range(16)) + " vco_en ib_vco vco_core",
         "xcoil vdd 0 tank_p tank_n ct coil",
         "xdiv vdd 0 tank_p tank_n ib_cml ip in qp qn div2_cml",
-        "xbufi vdd 0 ip in ib_buf oi obi cml2cmos",
-        "xbufq vdd 0 qp qn ib_buf oq obq cml2cmos",
-        "* the pump's and the monitor's bias inputs",
+        "* the lane buffers' inputs, and the bias inputs of the blocks left out",
+        "xwip ip 0 cparasitic c=18f", "xwin in 0 cparasitic c=18f",
+        "xwqp qp 0 cparasitic c=18f", "xwqn qn 0 cparasitic c=18f",
+        "xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u",
         "xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
         "xdmon ib_mon ib_mon 0 0 sg13_lv_nmos w=2u l=0.5u",
-        "cli oi 0 150f", "clib obi 0 150f", "clq oq 0 150f", "clqb obq 0 150f",
         ".ic v(tank_p)=0.65 v(tank_n)=0.55",
         ".option method=trap",
         ".control",
@@ -227,7 +228,7 @@ def run_loop(run_dir, header, netlist, vdd, cycles):
     fb_edges = fb_edges[fb_edges > RELEASE]
     if fb_edges.size == 0:
         raise BenchError("no feedback edge in the pre-run")
-    t_ref1 = fb_edges[0] - START_ERROR
+    t_ref1 = fb_edges[0]
     log(f"pre-run: first feedback edge at {fb_edges[0] * 1e9:.4f} ns, CPU {cpu:.0f} s")
 
     t_stop = t_ref1 + (cycles + 0.5) * REF_PERIOD
@@ -267,7 +268,6 @@ def run_loop(run_dir, header, netlist, vdd, cycles):
     log(f"run loop: whole deck ({KIND}), {cycles} reference cycles, {steps} time points, "
         f"CPU {cpu:.0f} s; every figure below comes from it")
     log("phase error by reference cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
-    log(f"the first comparison ({errors[0] * 1e12:.1f} ps) follows the dividers' reset release and is not counted")
     return figures, extra
 
 

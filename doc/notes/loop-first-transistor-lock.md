@@ -23,17 +23,28 @@ and `build/run/loop_fast_cold`), every block on transistors, 15 pairs, schematic
 | Time points, CPU of the loop run | 69,579, 1601 s | 69,502, 1444 s |
 
 Both runs locked, but the error jumped from +38 ps at the first comparison to -40 ps (tt) and -52 ps
-(fast_cold) at the second. The first feedback edge follows the dividers' reset release, which is asynchronous
-to the 3.2 GHz clock, so that edge can come up to one clock cycle early (the divider's own note says so). The
-loop then saw a starting error of the other sign, and the correction figure, taken from the first comparison,
-counted the jump as correction. The bench now takes the starting error at the second comparison, after a
-whole divider cycle, and logs the first one as not counted.
+(fast_cold) at the second, so the dividers' first period came 78 to 90 ps short. The correction figure, taken
+from the first comparison, counted that jump as correction.
+
+We first took the starting error at the second comparison instead (runs `build/run/loop/tt`,
+`build/run/final_slow_hot` and `build/run/final_fast_cold`, 30 cycles, with the mended feedback divider). All
+three corners locked, within 13.5 ps (tt), 8.5 ps (slow_hot) and 19.1 ps (fast_cold), but the correction over
+ten cycles came out -3.5 ps at tt and -1.8 ps at fast_cold. The first comparison's 38 ps UP pulse had already
+sped the oscillator up, so the error kept growing for four cycles before the loop turned it. The short first
+period was the cause to remove, not a comparison to skip.
+
+The lane buffers are AC-coupled with a self-biased first inverter that settles over about 15 ns at slow_hot,
+and their delay moves while it settles. The divider left reset at 4 ns, inside that settling. The bench now
+releases the feedback divider at 20 ns and takes the starting error at the first comparison again.
 
 The first attempts failed in the bench, not the loop:
 
 - A pre-run that preset the divider state with its reset already released took its first edge from the
-  lane buffers' start-up at 2 ns, before the tank had its amplitude. The divider reset is now released at
-  4 ns.
-- At slow_hot the first feedback edge came 7.7 ns after the release, because the lane buffers' self-bias
-  settles slowly there, and the 7 ns pre-run missed it. The pre-run now stops at the first feedback edge, with
-  20 ns as its end.
+  lane buffers' start-up at 2 ns, before the tank had its amplitude. The divider reset is now released late.
+- At slow_hot the first feedback edge came 7.7 ns after a release at 4 ns, and a 7 ns pre-run missed it. The
+  pre-run now stops at the first feedback edge.
+
+At slow_hot the loop first ran away: the feedback divider took only 22 of 96 lane-clock edges, because the
+real lane clock there reaches only 1.04 V with 62 ps edges and 46% duty, and the divider's three-gate clock
+input turned that into an internal clock that never fell below 0.83 V. The divider's input path was rebuilt
+(`div16_tspc-lane-clock.md`), and slow_hot then locked.
