@@ -33,14 +33,20 @@ ten cycles came out -3.5 ps at tt and -1.8 ps at fast_cold. The first comparison
 sped the oscillator up, so the error kept growing for four cycles before the loop turned it. The short first
 period was the cause to remove, not a comparison to skip.
 
-The lane buffers are AC-coupled with a self-biased first inverter that settles over about 15 ns at slow_hot,
-and their delay moves while it settles. The divider left reset at 4 ns, inside that settling. The bench now
-releases the feedback divider at 20 ns and takes the starting error at the first comparison again.
+We then suspected the lane buffers, which are AC-coupled with a self-biased first inverter that settles over
+about 15 ns at slow_hot, and released the divider at 20 ns instead (runs `build/run/r20_CORNER`). The jump grew
+to 166 ps at tt, so the buffers were not the cause. The divider's reset is asynchronous to the lane clock, and
+its first edge after the release comes early by a part of a clock cycle that depends on where in the cycle the
+release falls.
+
+The bench now releases the divider at 4 ns, places the first reference edge on the divider's first edge, so
+that the first comparison moves no net charge, and takes the starting error at the second comparison. The loop
+thus starts from the divider's own early edge, with no kick from the bench, and runs 40 cycles.
 
 The first attempts failed in the bench, not the loop:
 
 - A pre-run that preset the divider state with its reset already released took its first edge from the
-  lane buffers' start-up at 2 ns, before the tank had its amplitude. The divider reset is now released late.
+  lane buffers' start-up at 2 ns, before the tank had its amplitude. The divider reset is now released at 4 ns.
 - At slow_hot the first feedback edge came 7.7 ns after a release at 4 ns, and a 7 ns pre-run missed it. The
   pre-run now stops at the first feedback edge.
 
