@@ -21,7 +21,28 @@ cap_cmim, cparasitic wire loads). The coil is a pi model, because the kit has no
 
 ## Results
 
-RESULTS_TABLE
+The first loop is built: every analog block is first-cut transistors, and the whole deck locks at the three
+sign-off corners. The figures below are schematic simulations of the whole transistor deck by the loop bench
+(`python3 benches/loop.py --corner CORNER`, which `make main` runs at tt; run folders `build/run/r40_CORNER`),
+from preset band, mask and vtune, 40 reference cycles after the first comparison. `signoff run` in a clean
+clone, as CI runs it, printed the same figures at every corner and met the rows lock_typical, lock,
+lock_count, lock_correction and power.
+
+| Result | tt | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| Worst phase error, last ten reference cycles | 4.3 ps | 6.8 ps | 6.2 ps | 30 ps |
+| Oscillator cycles per reference cycle, last ten | 31.9995 | 32.0005 | 31.9981 | 31.99 to 32.01 |
+| Starting error removed in the first ten cycles | 35.8 ps | 73.6 ps | 37.5 ps | at least 1 ps |
+| Supply power with lane loads | 13.2 mW | 10.3 mW | 15.8 mW | 36 mW at tt |
+| Starting phase error (feedback early) | 58.9 ps | 87.8 ps | 69.7 ps | |
+
+![Phase error of the three runs](doc/lock_transient.png)
+
+The oscillator's mask range is `K_MIN` = 14 to `K_MAX` = 16 pairs, set by the peak device voltages at
+fast_cold (1.39 V at most, `benches/vco_core_peaks.sp`); the start-up loop gain with 14 pairs at slow_hot is
+1.85 (`benches/vco_core_start.sp`), short of the planned 2.5. The datasheet (`doc/datasheet.md`) has each
+block's own figures. Band coverage, phase noise, jitter, bandwidth, phase margin, spur, static phase error,
+cold-start lock and the model's agreement are not measured yet.
 
 The list of what is not met or not built yet is `signoff/pending`; CI prints it after every run.
 

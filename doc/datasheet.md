@@ -5,7 +5,7 @@ multiplies a 200 MHz reference by 32 to 6.4 GHz in an LC oscillator and gives 3.
 through a CML divide-by-2 and two CML-to-CMOS buffers. The oscillator's core is an array of 16 switchable
 near-minimum nMOS pairs, of which a stored mask enables `K_MIN` to `K_MAX`.
 
-This issue of the datasheet covers the first transistor loop. Figures are schematic simulations with junction
+This datasheet covers the first transistor loop. Figures are schematic simulations with junction
 areas and estimated wire loads; nothing is extracted yet. Every figure names the run that made it.
 
 ## Operating conditions
@@ -20,7 +20,25 @@ areas and estimated wire loads; nothing is extracted yet. Every figure names the
 
 ## Closed loop
 
-LOOP_TABLE
+The whole transistor deck, from band, mask, vtune and divider states preset by the bench's own tuning runs
+at each corner, with 15 pairs enabled. The feedback divider leaves reset at 4 ns and the first reference edge
+is placed on its first edge; the divider's asynchronous reset makes that edge early, which is the loop's
+starting phase error at the second comparison. Runs: `python3 benches/loop.py --corner CORNER --run
+build/run/r40_CORNER` (schematic, 40 reference cycles after the first comparison).
+
+| Figure | tt | slow_hot | fast_cold | Limit | Row |
+|---|---|---|---|---|---|
+| Worst phase error over the last ten reference cycles | 4.3 ps | 6.8 ps | 6.2 ps | at most 30 ps | lock_typical, lock |
+| Oscillator cycles per reference cycle, last ten cycles | 31.9995 | 32.0005 | 31.9981 | 31.99 to 32.01 | lock_count |
+| Correction of the starting error in ten cycles | 35.8 ps | 73.6 ps | 37.5 ps | at least 1 ps | lock_correction |
+| Supply power, lane loads included, last ten cycles | 13.2 mW | 10.3 mW | 15.8 mW | at most 36 mW at tt | power |
+| Starting phase error, second comparison (feedback early is negative) | -58.9 ps | -87.8 ps | -69.7 ps |  | |
+| Mean phase error over the last ten cycles | -4.0 ps | -6.7 ps | -4.9 ps |  | |
+| Preset band code | 5 | 3 | 7 |  | |
+| Preset vtune for 6.4 GHz | 0.642 V | 0.516 V | 0.600 V |  | |
+| Kvco at the preset vtune | 225 MHz/V | 299 MHz/V | 242 MHz/V |  | |
+| vtune at the end | 0.644 V | 0.488 V | 0.606 V |  | |
+| Time points, CPU of the loop run | 69,598, 1288 s | 71,496, 1349 s | 69,516, 1352 s |  | |
 
 ## Blocks
 

@@ -41,7 +41,9 @@ release falls.
 
 The bench now releases the divider at 4 ns, places the first reference edge on the divider's first edge, so
 that the first comparison moves no net charge, and takes the starting error at the second comparison. The loop
-thus starts from the divider's own early edge, with no kick from the bench, and runs 40 cycles.
+thus starts from the divider's own early edge, with no kick from the bench, and runs 40 cycles. With that, the
+error fell smoothly from -58.9 ps to within 4.3 ps at tt and from -69.7 ps to within 6.2 ps at fast_cold
+(`build/run/r40_tt`, `build/run/r40_fast_cold`); the datasheet has all three corners.
 
 The first attempts failed in the bench, not the loop:
 
