@@ -39,8 +39,8 @@ lock_count, lock_correction and power.
 ![Phase error of the three runs](doc/lock_transient.png)
 
 The oscillator's mask range is `K_MIN` = 14 to `K_MAX` = 16 pairs, set by the peak device voltages at
-fast_cold (1.39 V at most, `benches/vco_core_peaks.sp`); the start-up loop gain with 14 pairs at slow_hot is
-1.85 (`benches/vco_core_start.sp`), short of the planned 2.5. The datasheet (`doc/datasheet.md`) has each
+fast_cold (1.39 V at most, schematic, `benches/vco_core_peaks.sp`); the start-up loop gain with 14 pairs at
+slow_hot is 1.85 (schematic, `benches/vco_core_start.sp`), short of the planned 2.5. The datasheet (`doc/datasheet.md`) has each
 block's own figures. Band coverage, phase noise, jitter, bandwidth, phase margin, spur, static phase error,
 cold-start lock and the model's agreement are not measured yet.
 

@@ -70,17 +70,17 @@ corners.
 
 From each block's own bench at tt (schematic), against the plan's budget.
 
-| Block | Power | Budget |
-|---|---|---|
-| vco_core | 3.1 mW | 3.6 mW |
-| div2_cml | 2.28 mW | 3.6 mW |
-| cml2cmos, two with lane loads | 5.96 mW | 6.0 mW |
-| div16_tspc with its reset dummy | 0.47 mW | 1.2 mW |
-| pfd | 0.07 mW | 0.4 mW |
-| cp | 0.57 mW | 0.9 mW |
-| bias, outputs excluded | 0.06 mW | 0.3 mW |
-| div2_clk, two | 0.02 mW | 0.3 mW |
-| vtune_mon | 0.06 mW | 0.1 mW |
+| Block | Power | Budget | Deck |
+|---|---|---|---|
+| vco_core | 3.1 mW | 3.6 mW | `vco_core.sp` |
+| div2_cml | 2.28 mW | 3.6 mW | `div2_cml.sp` |
+| cml2cmos, two with lane loads | 5.94 mW | 6.0 mW | `cml2cmos.sp` |
+| div16_tspc with its reset dummy | 0.74 mW | 1.2 mW | `div16_tspc.sp`, `div16_tspc_dummy.sp` |
+| pfd | 0.07 mW | 0.4 mW | `pfd.sp` |
+| cp | 0.57 mW | 0.9 mW | `cp.sp` |
+| bias, outputs excluded | 0.06 mW | 0.3 mW | `bias.sp` |
+| div2_clk, two | 0.02 mW | 0.3 mW | `div2_clk.sp` |
+| vtune_mon | 0.06 mW | 0.1 mW | `vtune_mon.sp` |
 
 ## Limitations
 
