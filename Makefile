@@ -9,7 +9,7 @@ CORNER ?= tt
 main: setup loop
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 # closed loop on transistors at one corner, then the datasheet table
 loop:

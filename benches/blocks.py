@@ -1,0 +1,451 @@
+#!/usr/bin/env python3
+"""Block bench: bands, oscillator noise, pump current, filter and hold path, and the loop figures of the model."""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import core  # noqa: E402
+import measure  # noqa: E402
+import osc_noise  # noqa: E402
+import sim  # noqa: E402
+from model import Filter, Loop  # noqa: E402
+
+F_TARGET = 6.4e9
+F_REF = 200e6
+TUNE_STOP = 4.5e-9              # per tuning run: start-up from a preset swing, then 16 cycles counted
+TUNE_COUNT_FROM = 2e-9
+MAX_STEP = "3p"                 # 52 steps a cycle at 6.4 GHz
+WINDOW = (0.25, 0.75)           # vtune window as shares of vdd, where the monitor flags loss of lock
+CURVE = np.linspace(0.25, 0.75, 7)   # vtune points of the bands that hold 6.4 GHz
+ICP_CODES = range(4)
+ICP_DEFAULT = 1
+MISMATCH_SEED = 7
+MISMATCH_MASKS = 4
+PN_OFFSET = 1e6
+FIT_TOP = 5e7                   # ten times the bandwidth; the hold switch in series with R3 adds a node above it
+T_RESET = 300e-12               # both pump sources on for the PFD's reset pulse at lock
+# Input-referred noise of the feedback divider and PFD at 200 MHz; an allowance, not a simulation.
+DIVIDER_PFD_DBC = -150.0
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+def code_lines(levels):
+    lines = []
+    for name, value in levels.items():
+        lines += [f"v{name} {name}s 0 dc {value}", f"r{name} {name}s {name} 1k"]
+    return lines
+
+
+def bias_line(name="xbias"):
+    return f"{name} vdd 0 en icp0 icp1 ib_cp ib_vco ib_cml ib_buf ib_mon vmid vref_lo vref_hi vacc_lo vacc_hi bias"
+
+
+def icp_levels(code, vdd):
+    return {"icp0": vdd * (code & 1), "icp1": vdd * ((code >> 1) & 1)}
+
+
+def mask_levels(mask, vdd):
+    return {f"m{k}": vdd * ((mask >> k) & 1) for k in range(16)}
+
+
+def band_levels(band, vdd):
+    return {f"b{k}": vdd * ((band >> k) & 1) for k in range(4)}
+
+
+# ---- BANDS ----
+
+def tuning_deck(inp, header, runs, mask):
+    """One ngspice process for many tuning runs: codes and vtune change by alter between transients."""
+    vdd = inp.vdd
+    levels = {"en": vdd, "vco_en": vdd, **icp_levels(ICP_DEFAULT, vdd), **band_levels(0, vdd), **mask_levels(mask, vdd)}
+    lines = [
+        "* oscillator tuning runs: core, coil, divider load and bias cell",
+        f".include {header}",
+        f".include {inp.netlist}",
+        f"vdd vdd 0 dc {vdd}",
+        "vtune vtune 0 dc 0.6",
+        *code_lines(levels),
+        bias_line(),
+        "xvco vdd 0 tank_p tank_n ct vtune b0 b1 b2 b3 " + " ".join(f"m{k}" for k in range(16)) + " vco_en ib_vco vco_core",
+        "xcoil vdd 0 tank_p tank_n ct coil",
+        "xdiv vdd 0 tank_p tank_n ib_cml ip in qp qn div2_cml",
+        "* lane buffer inputs, and the pins of the blocks left out",
+        "xwip ip 0 cparasitic c=18f", "xwin in 0 cparasitic c=18f",
+        "xwqp qp 0 cparasitic c=18f", "xwqn qn 0 cparasitic c=18f",
+        "xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u",
+        "xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdmon ib_mon ib_mon 0 0 sg13_lv_nmos w=2u l=0.5u",
+        f".ic v(tank_p)={vdd / 2 + 0.1:.3f} v(tank_n)={vdd / 2 - 0.1:.3f}",
+        ".option method=trap",
+        ".control",
+        "save v(tank_p) v(tank_n)",
+    ]
+    for tag, band, vtune in runs:
+        for name, value in band_levels(band, vdd).items():
+            lines.append(f"alter v{name} dc = {value}")
+        lines += [f"alter vtune dc = {vtune:.5f}",
+                  f"tran 1p {TUNE_STOP:.2e} 0 {MAX_STEP}",
+                  f"wrdata tune_{tag}.txt v(tank_p) v(tank_n)",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tuning(inp, runs, mask, name, header=None):
+    """Frequency, amplitude and tank peak of each run (band, vtune)."""
+    runs = [(f"{name}_{k}", band, vtune) for k, (band, vtune) in enumerate(runs)]
+    text, cpu = sim.ngspice(tuning_deck(inp, header or inp.header, runs, mask), name, inp.run_dir,
+                            [f"tune_{tag}.txt" for tag, _, _ in runs])
+    results = []
+    for tag, band, vtune in runs:
+        t, waves = measure.read_wrdata(inp.run_dir / f"tune_{tag}.txt", ["p", "n"])
+        keep = t >= TUNE_COUNT_FROM
+        diff = waves["p"][keep] - waves["n"][keep]
+        edges = measure.crossings(t[keep], diff, 0.0, "rise")
+        if edges.size < 10:
+            raise BenchError(f"the oscillator did not run at band {band}, vtune {vtune:.3f} V")
+        results.append({"band": band, "vtune": vtune, "f": (edges.size - 1) / (edges[-1] - edges[0]),
+                        "amp": (diff.max() - diff.min()) / 2,
+                        "peak": max(waves["p"][keep].max(), waves["n"][keep].max())})
+    log(f"run {name}: {len(runs)} tuning runs in one process, CPU {cpu:.0f} s (schematic)")
+    return results
+
+
+def band_edges(inp, mask):
+    lo, hi = (share * inp.vdd for share in WINDOW)
+    runs = [(band, v) for band in range(16) for v in (lo, hi)]
+    table = {}
+    for result in tuning(inp, runs, mask, "bands"):
+        table.setdefault(result["band"], {})[result["vtune"]] = result["f"]
+    return {band: (edges[lo], edges[hi]) for band, edges in table.items()}
+
+
+def coverage(edges):
+    """fmin, fmax and the smallest overlap of neighbours across 6.25 to 6.55 GHz, as a share of the step.
+
+    edges[band] = (f at the window's low end, f at its high end). A higher code lowers the frequency."""
+    bands = sorted(edges)
+    if bands != list(range(16)):
+        raise BenchError(f"band table holds codes {bands}, not 0 to 15")
+    for band in bands:
+        low, high = edges[band]
+        if not (np.isfinite(low) and np.isfinite(high)) or high <= low:
+            raise BenchError(f"band {band} does not tune upwards with vtune ({low:.4e} to {high:.4e} Hz)")
+    fmin = min(low for low, _ in edges.values())
+    fmax = max(high for _, high in edges.values())
+    overlaps = []
+    for band in bands[:-1]:
+        upper, lower = edges[band], edges[band + 1]
+        # neighbours whose joined range touches the covered span
+        if lower[0] > 6.55e9 or upper[1] < 6.25e9:
+            continue
+        step = (upper[0] + upper[1]) / 2 - (lower[0] + lower[1]) / 2
+        if step <= 0:
+            raise BenchError(f"band {band + 1} is not below band {band}")
+        overlaps.append((100 * (lower[1] - upper[0]) / step, band))
+    if not overlaps:
+        raise BenchError("no pair of neighbouring bands reaches 6.25 to 6.55 GHz")
+    return fmin, fmax, min(overlaps)
+
+
+def curves(inp, edges, mask):
+    """f against vtune over the window for every band whose range holds 6.4 GHz."""
+    holding = [band for band, (low, high) in edges.items() if low <= F_TARGET <= high]
+    if not holding:
+        raise BenchError("no band holds 6.4 GHz within the window")
+    runs = [(band, share * inp.vdd) for band in holding for share in CURVE]
+    table = {}
+    for result in tuning(inp, runs, mask, "curves"):
+        table.setdefault(result["band"], []).append((result["vtune"], result["f"], result["amp"], result["peak"]))
+    return {band: np.array(sorted(points)) for band, points in table.items()}
+
+
+def kvco_range(points):
+    """Smallest and largest slope (Hz/V) of a tuning curve over its points, and the lock voltage of 6.4 GHz."""
+    volts, freqs = points[:, 0], points[:, 1]
+    fit = np.polyfit(volts, freqs, 3)
+    grid = np.linspace(volts[0], volts[-1], 61)
+    slope = np.polyval(np.polyder(fit), grid)
+    if np.any(slope <= 0):
+        raise BenchError("a tuning curve falls with vtune")
+    lock = np.interp(F_TARGET, freqs, volts) if freqs[0] <= F_TARGET <= freqs[-1] else float("nan")
+    return float(slope.min()), float(slope.max()), float(lock), float(np.polyval(np.polyder(fit), lock))
+
+
+# ---- PUMP CURRENT AND NOISE ----
+
+def pump_deck(inp):
+    vdd = inp.vdd
+    levels = {"en": vdd, "hold": 0, "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, **icp_levels(ICP_DEFAULT, vdd)}
+    lines = [
+        "* pump current at each trim code, and its noise with both sources on",
+        f".include {inp.header}",
+        f".include {inp.netlist}",
+        f"vdd vdd 0 dc {vdd}",
+        *code_lines(levels),
+        bias_line(),
+        "xcp vdd 0 up upb dn dnb ib_cp hold vmid out cp",
+        f"vout outs 0 dc {vdd / 2} ac 1",
+        "rsense out outs 1 noisy=0",
+        "xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u",
+        "xdmon ib_mon ib_mon 0 0 sg13_lv_nmos w=2u l=0.5u",
+        ".control",
+    ]
+    for code in ICP_CODES:
+        for name, value in icp_levels(code, vdd).items():
+            lines.append(f"alter v{name} dc = {value}")
+        for side, on in (("up", {"up": vdd, "upb": 0, "dn": 0, "dnb": vdd}),
+                         ("dn", {"up": 0, "upb": vdd, "dn": vdd, "dnb": 0}),
+                         ("off", {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd})):
+            lines += [f"alter v{name} dc = {value}" for name, value in on.items()]
+            lines += ["op", "let current = i(vout) * 1e6", f'echo "icp_{side}_ua_{code} = $&current"']
+    lines += [f"alter v{name} dc = {value}" for name, value in icp_levels(ICP_DEFAULT, vdd).items()]
+    lines += [f"alter v{name} dc = {value}" for name, value in {"up": vdd, "upb": 0, "dn": vdd, "dnb": 0}.items()]
+    lines += [f"noise v(out,outs) vout dec 1 {PN_OFFSET:.1e} {10 * PN_OFFSET:.1e}",
+              "setplot previous", "let noise = onoise_spectrum[0]", 'echo "pump_noise_a = $&noise"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump(inp):
+    text, cpu = sim.ngspice(pump_deck(inp), "pump_dc", inp.run_dir)
+    currents = {}
+    for code in ICP_CODES:
+        off = sim.echoed(text, f"icp_off_ua_{code}")
+        # a sourcing pump pushes current into vout's positive node
+        currents[code] = (sim.echoed(text, f"icp_up_ua_{code}") - off, off - sim.echoed(text, f"icp_dn_ua_{code}"))
+    noise = sim.echoed(text, "pump_noise_a")   # across 1 ohm, so A/rtHz
+    log(f"run pump_dc: bias and pump, DC at out = vdd/2 and .noise at 1 MHz, CPU {cpu:.0f} s (schematic)")
+    return currents, noise
+
+
+# ---- FILTER AND HOLD PATH ----
+
+def filter_deck(inp, vtune, mask):
+    vdd = inp.vdd
+    levels = {"en": vdd, "hold": 0, "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "vco_en": 0,
+              **icp_levels(ICP_DEFAULT, vdd), **band_levels(0, vdd), **mask_levels(mask, vdd)}
+    lines = [
+        "* filter transimpedance with its real loads, then the hold path's noise at vtune",
+        f".include {inp.header}",
+        f".include {inp.netlist}",
+        f"vdd vdd 0 dc {vdd}",
+        *code_lines(levels),
+        bias_line(),
+        "xcp vdd 0 up upb dn dnb ib_cp hold vmid in cp",
+        "xlpf vdd 0 in vtune hold vmid lpf",
+        "xvco vdd 0 tank_p tank_n ct vtune b0 b1 b2 b3 " + " ".join(f"m{k}" for k in range(16)) + " vco_en ib_vco vco_core",
+        "xcoil vdd 0 tank_p tank_n ct coil",
+        "xmon vdd 0 vtune ib_mon vref_lo vref_hi vacc_lo vacc_hi vt_lo vt_hi va_lo va_hi vtune_mon",
+        "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u",
+        "* The pump's output has no DC path while its switches are off: 1 Gohm sets the operating point.",
+        f"vset set 0 dc {vtune:.4f} ac 1",
+        "rset set in 1e9",
+        "iin 0 in dc 0 ac 1",
+        ".control",
+        "ac dec 20 1e4 3e8",
+        "wrdata filter_ac.txt v(vtune) v(in)",
+        "alter iin ac = 0",
+        f"alter vhold dc = {vdd}",
+        f"noise v(vtune) vset dec 1 {PN_OFFSET:.1e} {10 * PN_OFFSET:.1e}",
+        "setplot previous", "let noise = onoise_spectrum[0]", 'echo "hold_noise_v = $&noise"',
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def filter_and_hold(inp, vtune, mask):
+    text, cpu = sim.ngspice(filter_deck(inp, vtune, mask), "filter", inp.run_dir, ["filter_ac.txt"])
+    table = np.loadtxt(inp.run_dir / "filter_ac.txt", ndmin=2)
+    if table.shape[1] != 6:
+        raise BenchError(f"filter_ac.txt has {table.shape[1]} columns, expected 6")
+    f, z, z_in = table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 4] + 1j * table[:, 5]
+    log(f"run filter: pump off, filter, varactors and monitor, .ac at vtune {vtune:.3f} V, "
+        f"then .noise with hold high, CPU {cpu:.0f} s (schematic)")
+    return f, z, z_in, sim.echoed(text, "hold_noise_v")
+
+
+def fit_filter(f, z, z_in, top=FIT_TOP):
+    """The five filter values from the .ac tables, below the frequency where the switch's node shows.
+
+    The start is read off the table: the total capacitance at the lowest frequency, R1 from the pump
+    node's resistance at 1 MHz, and small equal C2 and C3."""
+    f, z, z_in = (np.asarray(a) for a in (f, z, z_in))
+    keep = f <= top
+    if keep.sum() < 20 or f[0] > 1e5 or top < 1e6:
+        raise BenchError("the filter table does not span 100 kHz to its top frequency")
+    c_total = -1 / (2 * np.pi * f[0] * z[0].imag)
+    r1 = float(np.interp(1e6, f, z_in.real))
+    if not (np.isfinite(c_total) and c_total > 0 and r1 > 0):
+        raise BenchError("the filter table is not a capacitor at low frequency")
+    guess = Filter(r1, 0.96 * c_total, 0.02 * c_total, 0.2 * r1, 0.02 * c_total)
+    return Filter.fit(f[keep], z[keep], z_in[keep], guess=guess)
+
+
+def fm_noise_dbc(kvco, volts, offset):
+    """Single-sided phase noise of a small FM by a noise voltage: L = (Kvco·vn/fm)²/2."""
+    return 10 * np.log10((kvco * volts / offset) ** 2 / 2)
+
+
+# ---- MASK SPREAD UNDER MISMATCH ----
+
+def mask_spread(inp, band, mask_count):
+    rng = np.random.default_rng(MISMATCH_SEED)
+    masks = []
+    while len(masks) < MISMATCH_MASKS:
+        mask = sum(1 << int(k) for k in rng.choice(16, core.K_SEL, replace=False))
+        if mask not in masks:
+            masks.append(mask)
+    header = inp.mismatch_header(MISMATCH_SEED)
+    lo, hi = (share * inp.vdd for share in WINDOW)
+    figures = []
+    for index, mask in enumerate(masks):
+        results = tuning(inp, [(band, lo), (band, inp.vdd / 2), (band, hi)], mask, f"mask{index}", header)
+        kvco = (results[2]["f"] - results[0]["f"]) / (hi - lo)
+        figures.append((mask, kvco, np.mean([r["amp"] for r in results]), max(r["peak"] for r in results)))
+        log(f"mask 0x{mask:04x} under mismatch seed {MISMATCH_SEED}: Kvco over the window "
+            f"{kvco / 1e6:.1f} MHz/V, amplitude {figures[-1][2]:.3f} V, tank peak {figures[-1][3]:.3f} V")
+    return figures
+
+
+def spread_pct(values):
+    values = np.asarray(values, dtype=float)
+    return float(100 * (values.max() - values.min()) / values.mean())
+
+
+# ---- THE BENCH ----
+
+def run(inp):
+    mask = core.default_mask()
+    log(f"bench blocks at {inp.corner}: mask 0x{mask:04x} of {core.K_SEL} pairs, every figure schematic "
+        "unless it says model")
+    figures, extra = {}, {}
+
+    edges = band_edges(inp, mask)
+    fmin, fmax, (overlap, boundary) = coverage(edges)
+    figures["fmin_ghz"] = [fmin / 1e9]
+    figures["fmax_ghz"] = [fmax / 1e9]
+    figures["overlap_pct"] = [overlap]
+    for band in range(16):
+        log(f"band {band}: {edges[band][0] / 1e9:.4f} to {edges[band][1] / 1e9:.4f} GHz over vtune "
+            f"{WINDOW[0]:.2f} to {WINDOW[1]:.2f} vdd")
+    log(f"smallest overlap at the boundary of bands {boundary} and {boundary + 1}")
+
+    tuning_curves = curves(inp, edges, mask)
+    kvco_ends, locks = {}, {}
+    for band, points in tuning_curves.items():
+        low, high, lock, kvco_lock = kvco_range(points)
+        kvco_ends[band] = (low, high)
+        locks[band] = (lock, kvco_lock)
+        log(f"band {band} holds 6.4 GHz at {lock:.3f} V, Kvco {kvco_lock / 1e6:.0f} MHz/V there, "
+            f"{low / 1e6:.0f} to {high / 1e6:.0f} MHz/V over the window")
+    centre = min(locks, key=lambda band: abs(locks[band][0] - inp.vdd / 2))
+    vlock, kvco_lock = locks[centre]
+    steps = [((edges[b][0] + edges[b][1]) - (edges[b + 1][0] + edges[b + 1][1])) / 2 for b in range(15)
+             if min(edges[b + 1][0], edges[b][0]) <= 6.55e9 and max(edges[b][1], edges[b + 1][1]) >= 6.25e9]
+    extra["step_mhz"] = max(steps) / 1e6
+    curve = tuning_curves[centre]
+    vacc = [share * inp.vdd for share in core.ACCEPT]
+    extra["accept_mhz"] = float(np.diff(np.interp(vacc, curve[:, 0], curve[:, 1]))[0] / 1e6)
+    extra["accept_over_step"] = extra["accept_mhz"] / extra["step_mhz"]
+    extra["lock_band"] = centre
+    extra["lock_vtune_v"] = vlock
+    extra["kvco_lock_mhz_v"] = kvco_lock / 1e6
+    extra["tank_amp_v"] = float(np.interp(vlock, curve[:, 0], curve[:, 2]))
+
+    currents, pump_noise = pump(inp)
+    for code, (up, down) in currents.items():
+        extra[f"icp_up_ua_{code}"] = up
+        extra[f"icp_dn_ua_{code}"] = down
+    icp = np.mean(currents[ICP_DEFAULT]) * 1e-6
+    extra["pump_noise_pa_rthz"] = pump_noise * 1e12
+
+    f, z, z_in, hold_noise = filter_and_hold(inp, vlock, mask)
+    filt = fit_filter(f, z, z_in)
+    log(f"filter fitted to the .ac run: R1 {filt.r1 / 1e3:.2f} k, C1 {filt.c1 * 1e12:.2f} p, C2 {filt.c2 * 1e12:.3f} p, "
+        f"R3 {filt.r3 / 1e3:.2f} k, C3 {filt.c3 * 1e12:.3f} p (as the pump node and vtune see them)")
+    extra["hold_noise_nv_rthz"] = hold_noise * 1e9
+    extra["hold_noise_dbc"] = float(fm_noise_dbc(kvco_lock, hold_noise, PN_OFFSET))
+
+    noise = osc_noise.estimate(inp.run_dir, inp.header, inp.netlist, inp.vdd, centre, vlock, mask, PN_OFFSET)
+    pn = float(noise["pn_dbc"])
+    figures["pn1m_dbc"] = [pn]
+    for source, value in sorted(noise["sources"].items(), key=lambda item: -item[1]):
+        log(f"oscillator noise at 1 MHz from {source}: {value:.1f} dBc/Hz (estimate, ISF and .noise)")
+
+    # model: bandwidth, margin and jitter at both Kvco ends of every band that can lock
+    sources = {
+        "oscillator": lambda freq: pn - 20 * np.log10(np.asarray(freq) / PN_OFFSET),
+        "pump": pump_noise ** 2,
+        "pump_duty": T_RESET * F_REF,
+        "divider_pfd": lambda freq: np.full_like(np.asarray(freq, dtype=float), DIVIDER_PFD_DBC),
+        "temp_k": 273.15 + float(inp.temp),
+    }
+    figures["bw_mhz"], figures["pm_deg"], jitters = [], [], []
+    for band, (low, high) in sorted(kvco_ends.items()):
+        for kvco in (low, high):
+            loop = Loop(icp, kvco, filt)
+            bw, pm = loop.crossover()
+            jitter = loop.jitter(sources)
+            figures["bw_mhz"].append(bw / 1e6)
+            figures["pm_deg"].append(pm)
+            jitters.append(jitter)
+            log(f"model, band {band}, Kvco {kvco / 1e6:.0f} MHz/V, Icp {icp * 1e6:.0f} uA: bandwidth {bw / 1e6:.2f} MHz, "
+                f"margin {pm:.1f} deg, jitter {jitter * 1e12:.3f} ps")
+    figures["jitter_ps"] = [max(jitters) * 1e12]
+    loop = Loop(icp, kvco_lock, filt)
+    freq = np.logspace(4, 8, 200)
+    spectra = {source: np.asarray(level, dtype=float) for source, level in loop.noise(freq, sources).items()}
+    for source, level in spectra.items():
+        log(f"model output noise at 1 MHz from {source}: {float(np.interp(6.0, np.log10(freq), level)):.1f} dBc/Hz")
+
+    spread = mask_spread(inp, centre, core.K_SEL)
+    extra["mask_kvco_spread_pct"] = spread_pct([item[1] for item in spread])
+    extra["mask_amp_spread_pct"] = spread_pct([item[2] for item in spread])
+    extra["mask_peak_max_v"] = max(item[3] for item in spread)
+
+    # for the datasheet's plots; read back by nothing in sign-off
+    record = {"corner": inp.corner, "vdd": inp.vdd, "edges": {str(b): list(e) for b, e in edges.items()},
+              "curves": {str(b): points.tolist() for b, points in tuning_curves.items()},
+              "noise_freq": freq.tolist(), "noise": {k: v.tolist() for k, v in spectra.items()},
+              "oscillator_sources": noise["sources"], "pn1m_dbc": pn}
+    (inp.run_dir / "blocks.json").write_text(json.dumps(record, indent=1))
+    return figures, extra
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="design run outside sign-off at this corner")
+    parser.add_argument("--run", help="run folder of a design run")
+    args = parser.parse_args()
+    try:
+        inp = sim.from_corner("blocks", args.corner, args.run) if args.corner else sim.from_signoff("blocks")
+        figures, extra = run(inp)
+    except (BenchError, sim.SimError, measure.MeasureError, osc_noise.NoiseError, ValueError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
+    for name, value in extra.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,154 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
+import sim  # noqa: E402
+
+
+def ladder(top=7.0e9, step=60e6, span=100e6):
+    """Sixteen bands falling by one step a code, each spanning span over the window."""
+    return {band: (top - band * step - span, top - band * step) for band in range(16)}
+
+
+# COVERAGE
+
+def test_coverage_of_an_even_ladder():
+    edges = ladder()
+    fmin, fmax, (overlap, _) = blocks.coverage(edges)
+    assert fmin == pytest.approx(7.0e9 - 15 * 60e6 - 100e6)
+    assert fmax == pytest.approx(7.0e9)
+    # each band spans 100 MHz and the step is 60 MHz, so neighbours share 40 MHz
+    assert overlap == pytest.approx(100 * 40 / 60)
+
+
+@pytest.mark.parametrize("narrow", [8, 9])
+def test_coverage_finds_the_smallest_overlap_on_either_side(narrow):
+    edges = ladder()
+    low, high = edges[narrow]
+    edges[narrow] = (low + 20e6, high - 20e6)
+    _, _, (overlap, boundary) = blocks.coverage(edges)
+    assert overlap < 100 * 40 / 60 - 10
+    assert boundary in (narrow - 1, narrow)
+
+
+def test_coverage_ignores_bands_far_from_the_covered_span():
+    edges = ladder()
+    low, high = edges[15]
+    edges[15] = (low + 30e6, high)      # lowest band, far below 6.25 GHz
+    _, _, (overlap, _) = blocks.coverage(edges)
+    assert overlap == pytest.approx(100 * 40 / 60)
+
+
+def test_coverage_with_a_missing_band_fails():
+    edges = ladder()
+    del edges[3]
+    with pytest.raises(blocks.BenchError):
+        blocks.coverage(edges)
+
+
+@pytest.mark.parametrize("bad", [(6.4e9, 6.3e9), (float("nan"), 6.4e9)])
+def test_coverage_with_a_garbled_band_fails(bad):
+    edges = ladder()
+    edges[5] = bad
+    with pytest.raises(blocks.BenchError):
+        blocks.coverage(edges)
+
+
+def test_coverage_with_bands_in_the_wrong_order_fails():
+    edges = ladder()
+    edges[6], edges[7] = edges[7], edges[6]
+    with pytest.raises(blocks.BenchError):
+        blocks.coverage(edges)
+
+
+# KVCO
+
+def test_kvco_of_a_known_curve():
+    volts = np.linspace(0.3, 0.9, 7)
+    freqs = 6.3e9 + 200e6 * (volts - 0.3) + 100e6 * (volts - 0.3) ** 2
+    low, high, lock, at_lock = blocks.kvco_range(np.column_stack([volts, freqs]))
+    assert low == pytest.approx(200e6, rel=1e-3)
+    assert high == pytest.approx(320e6, rel=1e-3)
+    assert 0.3 < lock < 0.9
+    assert at_lock == pytest.approx(200e6 + 200e6 * (lock - 0.3), rel=1e-3)
+
+
+def test_kvco_of_a_falling_curve_fails():
+    volts = np.linspace(0.3, 0.9, 7)
+    with pytest.raises(blocks.BenchError):
+        blocks.kvco_range(np.column_stack([volts, 6.5e9 - 200e6 * volts]))
+
+
+# FM NOISE AND SPREAD
+
+def test_fm_noise_of_a_known_source():
+    # 100 MHz/V times 10 nV/rtHz is 1 Hz/rtHz; at 1 MHz that is 1e-6 rad/rtHz, so L = 1e-12 / 2
+    assert blocks.fm_noise_dbc(100e6, 10e-9, 1e6) == pytest.approx(-120 - 3.0103, abs=1e-3)
+
+
+def test_spread_in_both_orders():
+    assert blocks.spread_pct([90, 100, 110]) == pytest.approx(20.0)
+    assert blocks.spread_pct([110, 100, 90]) == pytest.approx(20.0)
+
+
+# INPUTS
+
+def test_missing_inputs_fail(tmp_path):
+    with pytest.raises(sim.SimError):
+        sim.Inputs(tmp_path, tmp_path / "none.spice", tmp_path / "none.spice", 1.2, "tt")
+
+
+def test_a_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    with pytest.raises(sim.SimError):
+        sim.Inputs(tmp_path, header, netlist, 1.2, "tt")
+
+
+def test_mismatch_header_swaps_the_sections(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /m/cornerMOSlv.lib mos_ss\n.lib /m/cornerDIO.lib dio_ss\n.option seed=1\n.temp 105\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    text = sim.Inputs(tmp_path, header, netlist, 1.14, "slow_hot").mismatch_header(7).read_text()
+    assert "mos_ss_mismatch" in text and "dio_ss\n" in text and "seed=7" in text
+
+
+def test_an_echoed_value_that_is_missing_or_garbled_fails():
+    assert sim.echoed("x = 1.5\n", "x") == 1.5
+    with pytest.raises(sim.SimError):
+        sim.echoed("y = 1.5\n", "x")
+    with pytest.raises(sim.SimError):
+        sim.echoed("x = \n", "x")
+
+
+# FILTER FIT
+
+def test_filter_fit_recovers_a_known_filter():
+    known = blocks.Filter(13e3, 22e-12, 0.05e-12, 2.2e3, 0.4e-12)
+    f = np.logspace(4, np.log10(3e8), 120)
+    fitted = blocks.fit_filter(f, known.transimpedance(f), known.input_impedance(f))
+    assert fitted.r1 == pytest.approx(13e3, rel=0.01)
+    assert fitted.c1 == pytest.approx(22e-12, rel=0.01)
+    assert fitted.r3 == pytest.approx(2.2e3, rel=0.05)
+
+
+def test_filter_fit_of_a_table_that_starts_too_high_fails():
+    known = blocks.Filter(13e3, 22e-12, 0.05e-12, 2.2e3, 0.4e-12)
+    f = np.logspace(6, 8, 60)
+    with pytest.raises(blocks.BenchError):
+        blocks.fit_filter(f, known.transimpedance(f), known.input_impedance(f))
+
+
+def test_filter_fit_of_a_garbled_table_fails():
+    known = blocks.Filter(13e3, 22e-12, 0.05e-12, 2.2e3, 0.4e-12)
+    f = np.logspace(4, 8, 80)
+    z = known.transimpedance(f)
+    with pytest.raises((blocks.BenchError, ValueError)):
+        blocks.fit_filter(f, -z, known.input_impedance(f))
