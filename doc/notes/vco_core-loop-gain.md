@@ -1,8 +1,10 @@
 # vco_core: start-up loop gain short of 2.5 at slow_hot
 
-The first start-up run (`benches/vco_core_start.sp`, slow_hot, 8 pairs, 3 mA tail, 4 um drain switches) gave a small-signal loop gain of 1.40. The loop gain is taken from two AC runs in the same deck: the differential admittance of the oscillator at its operating point, and that of a passive copy with every pair off and `ct` held at the same voltage. Their difference is the pairs' negative conductance, and the ratio to the passive conductance at the oscillator's resonance is the loop gain.
+## First core
 
-A scan at slow_hot over the pair count and the tail current (scratch decks, same method) showed that no mask reaches 2.5:
+The first start-up run (slow_hot, 8 pairs, 3 mA tail, 4 um drain switches) gave a small-signal loop gain of 1.40. The loop gain is taken from two AC runs: the differential admittance of the core at its operating point, and that of the same tank with every pair and the tail off and `ct` held at the same voltage. Their difference is the pairs' net negative conductance, and its ratio to the passive conductance at the core's resonance is the loop gain.
+
+A scan at slow_hot over the pair count and the tail current showed that no mask reaches 2.5:
 
 | Pairs | 2.55 mA | 3.0 mA |
 |---|---|---|
@@ -10,13 +12,23 @@ A scan at slow_hot over the pair count and the tail current (scratch decks, same
 | 14 | 1.88 | 2.02 |
 | 16 | 1.97 | 2.14 |
 
-An earlier scan with a narrower tail gave 2.20 at 16 pairs and 3.6 mA, and 2.31 at 4.2 mA.
+At W = 1.5 um and L = 0.13 um, 90 to 190 uA per device puts the unit at a gm/Id of 4 to 6, so its gm is only 0.5 to 0.65 mS at slow_hot against a differential tank resistance of 610 to 640 ohm. With the total current fixed, the array's gm grows only as the square root of the pair count, and more current raises the fast_cold peaks. The first core shipped with 14 pairs and a loop gain of 1.85.
 
-The cause is the unit device. At W = 1.5 um and L = 0.13 um, 90 to 190 uA per device puts it at a gm/Id of 4 to 6, so gm is only 0.5 to 0.65 mS at slow_hot, while the tank's differential parallel resistance is 610 to 640 ohm (coil Q of 10 plus the bank and varactor). Loop gain is K gm Rp / 2, and with the total current fixed it grows only with the square root of the pair count. More current does not help much, because the common mode at `ct` rises to 0.85 to 0.89 V and the tail pMOS runs out of headroom at 1.14 V.
+## Complementary pMOS pair rejected
 
-What we changed:
+A complementary pMOS cross pair in series with the array was checked first, from DC sweeps of single devices (schematic, tt and slow_hot). The unit nMOS needs a Vgs of 0.85 V at tt and 0.95 V at slow_hot for its 190 uA share of a 3 mA tail with 8 pairs, and a pMOS pair of reasonable size needs 0.5 to 0.6 V of Vsg at 1.5 mA a side. The stack then asks for about 1.5 V plus the tail's drop at 1.14 V. Even at 1 mA the array alone needs 0.7 V, which leaves the pMOS in weak inversion. The near-minimum array cannot share its current with a pMOS pair at this supply.
 
-- The tail pMOS was widened so it stays in saturation with `ct` near 0.8 V at slow_hot.
-- Wider drain switches (8 um) were tried and dropped. They raised the loop gain by less than 3% and added tank loss and capacitance.
+## Fixed nMOS pair
 
-This is not fixed in the cell. With the tail at 2.5 mA (set by the fast_cold peaks, see `vco_core-tank-peaks.md`) the start-up bench gives 1.85 with 14 pairs. The oscillator still starts (4.1 ns to 90% amplitude from a 1 mV kick), but the 2.5 margin needs a change of plan, for example larger pair devices, a higher-Q or larger coil, or a higher supply for the core.
+The core now has a fixed nMOS cross pair (40/0.15 um a side) beside the array, on the same centre-tap current. It takes most of the tail current and lowers the common mode, so it raises the gm per unit current and lowers the tank's peak at the same time. Its source switch on `vco_en` sits on the pair's common node, which is a virtual ground for the differential signal, so it costs no gm. The passive admittance run turns it off with `vco_en`.
+
+Loop gain at slow_hot with 8 pairs and the bias cell's 17.5 uA (`benches/vco_core.sp`, schematic):
+
+| Fixed pair | Tail (nominal) | Loop gain |
+|---|---|---|
+| none (8 pairs only, estimate from the scan) | 2.5 mA | 1.1 to 1.3 |
+| 16/0.2 um | 3.0 mA | 2.20 |
+| 28/0.18 um | 2.8 mA | 2.41 |
+| 40/0.15 um | 2.8 mA | 2.70 |
+
+The 40/0.15 um pair is the one kept. The final figure with the finished tank is in the block's main note.
