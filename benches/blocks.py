@@ -173,15 +173,20 @@ def curves(inp, edges, mask):
 
 
 def kvco_range(points):
-    """Smallest and largest slope (Hz/V) of a tuning curve over its points, and the lock voltage of 6.4 GHz."""
+    """Smallest and largest slope (Hz/V) of a tuning curve, the lock voltage of 6.4 GHz and the slope there.
+
+    Slopes are secants between neighbouring points, so a flat end of the varactor's curve shows in full."""
     volts, freqs = points[:, 0], points[:, 1]
-    fit = np.polyfit(volts, freqs, 3)
-    grid = np.linspace(volts[0], volts[-1], 61)
-    slope = np.polyval(np.polyder(fit), grid)
-    if np.any(slope <= 0):
+    if volts.size < 3 or np.any(np.diff(volts) <= 0) or not np.all(np.isfinite(freqs)):
+        raise BenchError("a tuning curve needs three or more points in rising vtune")
+    slopes = np.diff(freqs) / np.diff(volts)
+    if np.any(slopes <= 0):
         raise BenchError("a tuning curve falls with vtune")
-    lock = np.interp(F_TARGET, freqs, volts) if freqs[0] <= F_TARGET <= freqs[-1] else float("nan")
-    return float(slope.min()), float(slope.max()), float(lock), float(np.polyval(np.polyder(fit), lock))
+    if not freqs[0] <= F_TARGET <= freqs[-1]:
+        return float(slopes.min()), float(slopes.max()), float("nan"), float("nan")
+    lock = float(np.interp(F_TARGET, freqs, volts))
+    segment = min(int(np.searchsorted(volts, lock)) - 1, slopes.size - 1)
+    return float(slopes.min()), float(slopes.max()), lock, float(slopes[max(segment, 0)])
 
 
 # ---- PUMP CURRENT AND NOISE ----
@@ -302,6 +307,26 @@ def fm_noise_dbc(kvco, volts, offset):
     return 10 * np.log10((kvco * volts / offset) ** 2 / 2)
 
 
+def loop_figures(icp, filt, kvco_ends, sources):
+    """Model bandwidth and margin at both Kvco ends of every band that can lock, and the worst jitter.
+
+    Every pair is printed, so sign-off judges each band and each end on its own."""
+    if not kvco_ends:
+        raise BenchError("no band to judge the loop in")
+    bandwidths, margins, jitters = [], [], []
+    for band, (low, high) in sorted(kvco_ends.items()):
+        for kvco in (low, high):
+            loop = Loop(icp, kvco, filt)
+            bw, pm = loop.crossover()
+            jitter = loop.jitter(sources)
+            bandwidths.append(bw / 1e6)
+            margins.append(pm)
+            jitters.append(jitter)
+            log(f"model, band {band}, Kvco {kvco / 1e6:.0f} MHz/V, Icp {icp * 1e6:.0f} uA: bandwidth {bw / 1e6:.2f} MHz, "
+                f"margin {pm:.1f} deg, jitter {jitter * 1e12:.3f} ps")
+    return {"bw_mhz": bandwidths, "pm_deg": margins, "jitter_ps": [max(jitters) * 1e12]}
+
+
 # ---- MASK SPREAD UNDER MISMATCH ----
 
 def mask_spread(inp, band, mask_count):
@@ -396,18 +421,7 @@ def run(inp):
         "divider_pfd": lambda freq: np.full_like(np.asarray(freq, dtype=float), DIVIDER_PFD_DBC),
         "temp_k": 273.15 + float(inp.temp),
     }
-    figures["bw_mhz"], figures["pm_deg"], jitters = [], [], []
-    for band, (low, high) in sorted(kvco_ends.items()):
-        for kvco in (low, high):
-            loop = Loop(icp, kvco, filt)
-            bw, pm = loop.crossover()
-            jitter = loop.jitter(sources)
-            figures["bw_mhz"].append(bw / 1e6)
-            figures["pm_deg"].append(pm)
-            jitters.append(jitter)
-            log(f"model, band {band}, Kvco {kvco / 1e6:.0f} MHz/V, Icp {icp * 1e6:.0f} uA: bandwidth {bw / 1e6:.2f} MHz, "
-                f"margin {pm:.1f} deg, jitter {jitter * 1e12:.3f} ps")
-    figures["jitter_ps"] = [max(jitters) * 1e12]
+    figures.update(loop_figures(icp, filt, kvco_ends, sources))
     loop = Loop(icp, kvco_lock, filt)
     freq = np.logspace(4, 8, 200)
     spectra = {source: np.asarray(level, dtype=float) for source, level in loop.noise(freq, sources).items()}

@@ -11,7 +11,7 @@ XMpbn pbias ib_cp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMpbp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 5 uA diode, long for matching
 
 * MAIN SOURCES
-* The replica has one finger of each source and switch, so it carries 20 uA.
+* The replica has two fingers of each source and switch, so it carries 40 uA.
 XMdn sn nbf vss vss sg13_lv_nmos w=60u l=2u ng=15 as=12p ad=12p ps=14u pd=14u  $ 15 unit fingers, 300 uA
 XMup sp pgf vdd vdd sg13_lv_pmos w=240u l=0.5u ng=15 as=48p ad=48p ps=38u pd=38u  $ 15 fingers of 16u, saturated with 0.18 V left at slow_hot and out 0.9 V
 Xwsn sn vss cparasitic c=10f
@@ -19,38 +19,38 @@ Xwsp sp vss cparasitic c=10f
 
 * STEERING SWITCHES
 XMupo out g_upo sp vdd sg13_lv_pmos w=18u l=0.13u ng=15 as=3.6p ad=3.6p ps=8.4u pd=8.4u  $ about 60 mV drop at 300 uA
-XMupd dump g_upd sp vdd sg13_lv_pmos w=18u l=0.13u ng=15 as=3.6p ad=3.6p ps=8.4u pd=8.4u  $ same as the out side
+XMupd dump g_upd sp vdd sg13_lv_pmos w=18u l=0.13u ng=15 as=3.6p ad=3.6p ps=8.4u pd=8.4u  $ matches XMupo, so the source sees one load
 XMdno out g_dno sn vss sg13_lv_nmos w=12u l=0.13u ng=15 as=2.4p ad=2.4p ps=7.6u pd=7.6u  $ 50 mV drop at out 0.3 V, slow_hot
-XMdnd dump g_dnd sn vss sg13_lv_nmos w=12u l=0.13u ng=15 as=2.4p ad=2.4p ps=7.6u pd=7.6u  $ same as the out side
+XMdnd dump g_dnd sn vss sg13_lv_nmos w=12u l=0.13u ng=15 as=2.4p ad=2.4p ps=7.6u pd=7.6u  $ matches XMdno, so the source sees one load
 
 * SWITCH DRIVERS
 * hold steers both currents to dump
 XMhi1 holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ five small gates, timing not critical
-XMhi2 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XMhi1
+XMhi2 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ half the pMOS
 
 * g_upo = nand(up, holdb)
 XMa1 g_upo up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives 18u of switch gate
-XMa2 g_upo holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMa1
+XMa2 g_upo holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ parallel pull-up of the nand
 XMa3 g_upo up na vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ stacked pair, fast fall turns UP on
-XMa4 na holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMa3
+XMa4 na holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ lower device of the nand stack
 
 * g_upd = nor(upb, hold)
 XMb1 g_upd upb nb1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ stacked pMOS, rise matched to the nand fall
-XMb2 nb1 hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as XMb1
+XMb2 nb1 hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ upper device of the nor stack
 XMb3 g_upd upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ single nMOS pull-down
-XMb4 g_upd hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as XMb3
+XMb4 g_upd hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ parallel pull-down of the nor
 
 * g_dno = nor(dnb, hold)
 XMc1 g_dno dnb nc1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ stacked pMOS, fast rise turns DN on
-XMc2 nc1 hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as XMc1
+XMc2 nc1 hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ upper device of the nor stack
 XMc3 g_dno dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ single nMOS pull-down
-XMc4 g_dno hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as XMc3
+XMc4 g_dno hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ parallel pull-down of the nor
 
 * g_dnd = nand(dn, holdb)
 XMd1 g_dnd dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives 12u of switch gate
-XMd2 g_dnd holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMd1
+XMd2 g_dnd holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ parallel pull-up of the nand
 XMd3 g_dnd dn nd vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ stacked pair, fall matched to the nor rise
-XMd4 nd holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMd3
+XMd4 nd holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ lower device of the nand stack
 
 Xwg1 g_upo vss cparasitic c=5f
 Xwg2 g_upd vss cparasitic c=5f
@@ -58,10 +58,10 @@ Xwg3 g_dno vss cparasitic c=5f
 Xwg4 g_dnd vss cparasitic c=5f
 
 * REPLICA BRANCH
-XMrup rsp pgr vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u  $ one finger of XMup
-XMrus vr vss rsp vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ one finger of XMupo, held on
-XMrds vr vdd rsn vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ one finger of XMdno, held on
-XMrdn rsn nbf vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ one finger of XMdn
+XMrup rsp pgr vdd vdd sg13_lv_pmos w=32u l=0.5u ng=2 as=8.48p ad=5.44p ps=50.9u pd=32.7u  $ two fingers of XMup, one finger gave 2.7% mismatch in 2 of 10 seeds
+XMrus vr vss rsp vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.612p ad=0.408p ps=4.62u pd=3.08u  $ two fingers of XMupo, held on
+XMrds vr vdd rsn vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.408p ad=0.272p ps=3.42u pd=2.28u  $ two fingers of XMdno, held on
+XMrdn rsn nbf vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.04p ad=1.36p ps=13.0u pd=8.68u  $ two fingers of XMdn
 
 * UP GATE FILTER
 Xrpg pgr pgf vss rppd w=0.5u l=288u  $ 150 kohm, no DC current
@@ -71,19 +71,19 @@ Xwpg pgf vss cparasitic c=20f
 * The Miller capacitor around the replica source makes the op-amp output the dominant pole.
 * The series resistor moves the right-half-plane zero out of the way.
 Xcmil pgr cmil cap_cmim w=44.7u l=44.7u  $ 3 pF, replica loop near 6 MHz
-Xrmil cmil vr vss rppd w=1u l=19u  $ 5 kohm, near 1/gm of XMrup
+Xrmil cmil vr vss rppd w=1u l=9.6u  $ 2.5 kohm, near 1/gm of the two-finger XMrup
 
 * REPLICA OP-AMP (in+ vr, in- out, output pgr)
 XMa_nt a_tn ib_cp vss vss sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 4 uA tail
 XMa_n1 a_x1 vr a_tn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.38u  $ weak inversion for headroom at out 0.9 V, small gate area on out
-XMa_n2 a_x2 out a_tn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.38u  $ as XMa_n1
+XMa_n2 a_x2 out a_tn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.38u  $ matched pair, offset sets the replica's drain error
 XMa_pt a_tp pbias vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ 4 uA tail
 XMa_p1 a_y1 vr a_tp a_tp sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=17.4u pd=8.38u  $ bulk on source, works down to out 0.3 V
-XMa_p2 a_y2 out a_tp a_tp sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=17.4u pd=8.38u  $ as XMa_p1
+XMa_p2 a_y2 out a_tp a_tp sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=17.4u pd=8.38u  $ matched pair, bulk on source
 XMa_d1 a_x1 a_x1 vdd vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u  $ low Vsg keeps the nMOS pair saturated
-XMa_d2 a_x2 a_x2 vdd vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u  $ as XMa_d1
+XMa_d2 a_x2 a_x2 vdd vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u  $ diode of the fold into y1
 XMa_d3 a_y1 a_y1 vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ small gate area keeps the mirror pole high
-XMa_d4 a_y2 a_y2 vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ as XMa_d3
+XMa_d4 a_y2 a_y2 vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ diode of the fold into x1
 XMa_f1 a_y1 a_x2 vdd vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u  $ 1:1 fold of the nMOS pair into y1
 XMa_f2 a_x1 a_y2 vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ 1:1 fold of the pMOS pair into x1
 XMa_op pgr a_x1 vdd vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u  $ 1:1 output, the load is a gate
@@ -94,19 +94,35 @@ XMa_cn pgr pbias a_oc vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=18
 * DUMP BUFFER (in+ out, in- dump, output dump)
 XMb_nt b_tn ib_cp vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA tail
 XMb_n1 b_x1 out b_tn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.38u  $ weak inversion for headroom at out 0.9 V, small gate area on out
-XMb_n2 b_x2 dump b_tn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.38u  $ as XMb_n1
+XMb_n2 b_x2 dump b_tn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.38u  $ matched pair
 XMb_pt b_tp pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 10 uA tail
 XMb_p1 b_y1 out b_tp b_tp sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=17.4u pd=8.38u  $ bulk on source, works down to out 0.3 V
-XMb_p2 b_y2 dump b_tp b_tp sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=17.4u pd=8.38u  $ as XMb_p1
-XMb_d1 b_x1 b_x1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ unit of the 4x output
-XMb_d2 b_x2 b_x2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ as XMb_d1
-XMb_d3 b_y1 b_y1 vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit of the 4x output
-XMb_d4 b_y2 b_y2 vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as XMb_d3
-XMb_f1 b_y1 b_x2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ 1:1 fold of the nMOS pair into y1
-XMb_f2 b_x1 b_y2 vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1:1 fold of the pMOS pair into x1
-XMb_op dump b_x1 vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=18.1u pd=16.8u  $ 4x, 40 uA quiescent, 80 uA peak
-XMb_on dump b_y1 vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=10.1u pd=8.76u  $ 4x, as XMb_op
-Xcdump dump vss cap_cmim w=36.5u l=36.5u  $ 2 pF, dominant pole of the buffer, takes one-sided pulses beyond its 80 uA
+XMb_p2 b_y2 dump b_tp b_tp sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=17.4u pd=8.38u  $ matched pair, bulk on source
+XMb_d2 b_x2 b_x2 vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ diode of the nMOS pair's fold
+XMb_d4 b_y2 b_y2 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ diode of the pMOS pair's fold
+XMb_f1 b_y1 b_x2 vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ 1:1 fold of the nMOS pair into y1
+XMb_f2 b_x1 b_y2 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1:1 fold of the pMOS pair into x1
+
+* CLASS-AB OUTPUT
+* b_x1 and b_y1 are the output gates, joined by a floating pair whose gates sit two diodes from the rails,
+* so the output devices idle at tens of uA and either one can take the whole Icp.
+XMb_sx b_x1 pbias vdd vdd sg13_lv_pmos w=7u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 17.5 uA, sized against XMb_sy so that the buffer's offset is near zero
+XMb_sy b_y1 ib_cp vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 15 uA from the 20 uA diode
+XMb_ap b_y1 b_vp b_x1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ floating pair, a few uA each at rest
+XMb_an b_x1 b_vn b_y1 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half of XMb_ap's width for the stronger nMOS
+XMb_rp1 b_rp b_rp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.12p ad=2.04p ps=18.8u pd=12.7u  $ eighth of XMb_op
+XMb_rp2 b_vp b_vp b_rp vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ copy of XMb_ap
+XMb_rps b_vp ib_cp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 2.5 uA
+XMb_rn1 b_rn b_rn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ eighth of XMb_on
+XMb_rn2 b_vn b_vn b_rn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ copy of XMb_an
+XMb_rns b_vn pbias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2.5 uA
+XMb_op dump b_x1 vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12 as=22.4p ad=19.2p ps=52.5u pd=49.6u  $ sources 300 uA with 0.28 V across it at slow_hot
+XMb_on dump b_y1 vss vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.55p ad=6.08p ps=20.4u pd=17.5u  $ sinks 300 uA with dump at 0.3 V
+Xccx dump b_cx cap_cmim w=12.5u l=12.5u  $ 0.25 pF Miller capacitor to the pMOS gate
+Xrcx b_cx b_x1 vss rppd w=1u l=7.7u  $ 2 kohm, moves the zero into the left half-plane
+Xccy dump b_cy cap_cmim w=12.5u l=12.5u  $ 0.25 pF Miller capacitor to the nMOS gate
+Xrcy b_cy b_y1 vss rppd w=1u l=7.7u  $ 2 kohm, as on the pMOS side
+Xcdump dump vss cap_cmim w=25.5u l=25.5u  $ 1 pF, takes the kick of a short one-sided pulse
 Xwdump dump vss cparasitic c=10f
 
 * HOLD TRANSMISSION GATE

@@ -71,10 +71,28 @@ def test_kvco_of_a_known_curve():
     volts = np.linspace(0.3, 0.9, 7)
     freqs = 6.3e9 + 200e6 * (volts - 0.3) + 100e6 * (volts - 0.3) ** 2
     low, high, lock, at_lock = blocks.kvco_range(np.column_stack([volts, freqs]))
-    assert low == pytest.approx(200e6, rel=1e-3)
-    assert high == pytest.approx(320e6, rel=1e-3)
-    assert 0.3 < lock < 0.9
-    assert at_lock == pytest.approx(200e6 + 200e6 * (lock - 0.3), rel=1e-3)
+    # secants of a parabola are its slope at each segment's middle
+    assert low == pytest.approx(200e6 + 200e6 * 0.05, rel=1e-6)
+    assert high == pytest.approx(200e6 + 200e6 * 0.55, rel=1e-6)
+    assert lock == pytest.approx(0.3 + (np.sqrt(4 + 4) - 2) / 2, rel=1e-2)
+    assert 200e6 < at_lock < 320e6
+
+
+@pytest.mark.parametrize("flat_end", ["low", "high"])
+def test_kvco_sees_a_flat_end_of_either_side(flat_end):
+    volts = np.linspace(0.3, 0.9, 7)
+    slopes = np.full(6, 250e6)
+    slopes[0 if flat_end == "low" else -1] = 130e6
+    freqs = 6.25e9 + np.concatenate([[0], np.cumsum(slopes * 0.1)])
+    low, high, _, _ = blocks.kvco_range(np.column_stack([volts, freqs]))
+    assert low == pytest.approx(130e6)
+    assert high == pytest.approx(250e6)
+
+
+def test_kvco_of_a_curve_out_of_order_fails():
+    volts = np.array([0.3, 0.5, 0.4, 0.6])
+    with pytest.raises(blocks.BenchError):
+        blocks.kvco_range(np.column_stack([volts, 6.3e9 + 2e8 * volts]))
 
 
 def test_kvco_of_a_falling_curve_fails():
@@ -152,3 +170,24 @@ def test_filter_fit_of_a_garbled_table_fails():
     z = known.transimpedance(f)
     with pytest.raises((blocks.BenchError, ValueError)):
         blocks.fit_filter(f, -z, known.input_impedance(f))
+
+
+# LOOP FIGURES OF EVERY BAND
+
+FILTER = blocks.Filter(13.3e3, 21.6e-12, 20e-15, 2.4e3, 0.47e-12)
+QUIET = {"oscillator": lambda f: -110 - 20 * np.log10(np.asarray(f) / 1e6)}
+
+
+@pytest.mark.parametrize("order", [(250e6, 125e6), (125e6, 250e6)])
+def test_a_band_at_half_kvco_shows_in_the_bandwidths(order):
+    ends = {7: (order[0], order[0]), 8: (order[1], order[1])}
+    figures = blocks.loop_figures(300e-6, FILTER, ends, QUIET)
+    assert len(figures["bw_mhz"]) == 4
+    assert max(figures["bw_mhz"]) == pytest.approx(4.8, abs=0.4)
+    # half the Kvco falls below the 3 MHz of the bandwidth row
+    assert min(figures["bw_mhz"]) < 3.0
+
+
+def test_loop_figures_without_a_band_fail():
+    with pytest.raises(blocks.BenchError):
+        blocks.loop_figures(300e-6, FILTER, {}, QUIET)

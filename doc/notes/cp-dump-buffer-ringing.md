@@ -2,7 +2,7 @@
 
 ## What was seen
 
-A 20 mV step on `out` with both currents parked made `dump` ring at about 90 MHz, still 10 mV peak to peak 20 ns after the step (`benches/cp_stab.sp`, tt). The ripple would have reached `out` as charge sharing each time a switch moved.
+A 20 mV step on `out` with both currents parked made `dump` ring at about 90 MHz, still 10 mV peak to peak 20 ns after the step (the step section of `benches/cp.sp`, tt, then a deck of its own). The ripple would have reached `out` as charge sharing each time a switch moved.
 
 ## Cause
 

@@ -11,7 +11,7 @@ Two effects added up. At 1.14 V and out = 0.9 V the UP source (then 15 fingers o
 ## Fix
 
 - The UP source went to 15 fingers of 16 µm and its switches to 18 µm, so the source keeps about 0.18 V at slow_hot.
-- The op-amp pull-down got a wide cascode (`XMa_cn`) with its gate on `pbias`, which holds the pull-down drain near 0.4 V. The offset fell to 2 to 6 mV at out = 0.6 V (`benches/cp_stab.sp`, `vr_offset_mv`, all three corners).
+- The op-amp pull-down got a wide cascode (`XMa_cn`) with its gate on `pbias`, which holds the pull-down drain near 0.4 V. The offset fell to 2 to 6 mV at out = 0.6 V (`vr_offset_mv` in `benches/cp.sp`, all three corners).
 
 A first try with very long mirrors (L = 2 and 4 µm) also cut the offset, but it made the replica loop oscillate (see `cp-replica-loop-ringing.md`).
 
