@@ -3,8 +3,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 CORNER ?= tt
+CORNERS = tt slow_hot fast_cold
 
-.PHONY: main setup loop test signoff osc-check cost-slow-hot blocks clean
+.PHONY: main setup loop test signoff blocks pump plots osc-check drift decks cost-slow-hot clean
 
 main: setup loop
 
@@ -14,10 +15,10 @@ setup:
 # closed loop on transistors at one corner, then the datasheet table
 loop:
 	mkdir -p build
-	$(PYTHON) benches/loop.py --corner $(CORNER) | tee build/loop-$(CORNER).log
+	$(PYTHON) benches/loop.py --corner $(CORNER) --run build/run/loop/$(CORNER) | tee build/loop-$(CORNER).log
 	$(PYTHON) doc/table.py build/loop-$(CORNER).log
 
-# measurement tests, then the whole sign-off
+# measurement and model tests, then the whole sign-off
 test:
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pll.toml
@@ -27,19 +28,38 @@ test:
 signoff:
 	signoff run signoff/pll.toml
 
-# oscillator first checks: peaks at fast_cold with K_MAX pairs, start-up at slow_hot with K_MIN pairs
+# the sign-off benches as design runs at one corner
+blocks:
+	$(PYTHON) benches/blocks.py --corner $(CORNER) --run build/run/blocks/$(CORNER) | tee build/run/blocks-$(CORNER).log
+
+pump:
+	$(PYTHON) benches/pump.py --corner $(CORNER) --run build/run/pump/$(CORNER) | tee build/run/pump-$(CORNER).log
+
+# tuning curves and phase noise by source from the blocks runs of the three corners
+plots:
+	$(PYTHON) doc/plot_blocks.py $(addprefix build/run/blocks/,$(CORNERS))
+	$(PYTHON) doc/plot_lock.py build/run/loop/tt
+
+# oscillator checks: peaks at fast_cold over every code, loop gain at slow_hot
 osc-check:
-	benches/run_deck.sh benches/vco_core_peaks.sp fast_cold
-	benches/run_deck.sh benches/vco_core_start.sp slow_hot
+	mkdir -p build/run/osc
+	sed 's/^\.param freq=.*/.param freq=1 table=1 kvco=0 gain=1 startup=0 push=0/' benches/vco_core.sp > build/run/osc/vco_core_table.sp
+	benches/run_deck.sh build/run/osc/vco_core_table.sp fast_cold build/run/osc/fast_cold
+	benches/run_deck.sh benches/vco_core.sp slow_hot build/run/osc/slow_hot
+
+# drift of a fixed code from -40 to 105 C
+drift:
+	mkdir -p build
+	$(PYTHON) benches/drift.py --band 8 | tee build/drift.log
+
+# each block's own design deck at one corner
+DECKS = bias pfd cp lpf vco_core div2_cml cml2cmos div16_tspc div2_clk vtune_mon
+decks:
+	@for deck in $(DECKS); do echo "== $$deck"; benches/run_deck.sh benches/$$deck.sp $(CORNER) || exit 1; done
 
 # cost of the longest run: 20 ns of the whole deck at slow_hot
 cost-slow-hot:
 	$(PYTHON) benches/loop.py --corner slow_hot --cost-ns 20 --run build/run/loop_cost/slow_hot
-
-# each block's design bench at one corner
-BLOCKS = bias pfd cp vco_core div2_cml cml2cmos div16_tspc div2_clk vtune_mon
-blocks:
-	@for block in $(BLOCKS); do echo "== $$block"; benches/run_deck.sh benches/$$block.sp $(CORNER) || exit 1; done
 
 clean:
 	rm -rf build

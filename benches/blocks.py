@@ -10,10 +10,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import core  # noqa: E402
+import loop as loop_bench  # noqa: E402
 import measure  # noqa: E402
 import osc_noise  # noqa: E402
 import sim  # noqa: E402
-from model import Filter, Loop  # noqa: E402
+from model import Filter, Loop, fit_measured  # noqa: E402
 
 F_TARGET = 6.4e9
 F_REF = 200e6
@@ -286,20 +287,10 @@ def filter_and_hold(inp, vtune, mask):
 
 
 def fit_filter(f, z, z_in, top=FIT_TOP):
-    """The five filter values from the .ac tables, below the frequency where the switch's node shows.
-
-    The start is read off the table: the total capacitance at the lowest frequency, R1 from the pump
-    node's resistance at 1 MHz, and small equal C2 and C3."""
-    f, z, z_in = (np.asarray(a) for a in (f, z, z_in))
-    keep = f <= top
-    if keep.sum() < 20 or f[0] > 1e5 or top < 1e6:
-        raise BenchError("the filter table does not span 100 kHz to its top frequency")
-    c_total = -1 / (2 * np.pi * f[0] * z[0].imag)
-    r1 = float(np.interp(1e6, f, z_in.real))
-    if not (np.isfinite(c_total) and c_total > 0 and r1 > 0):
-        raise BenchError("the filter table is not a capacitor at low frequency")
-    guess = Filter(r1, 0.96 * c_total, 0.02 * c_total, 0.2 * r1, 0.02 * c_total)
-    return Filter.fit(f[keep], z[keep], z_in[keep], guess=guess)
+    try:
+        return fit_measured(f, z, z_in, top)
+    except ValueError as error:
+        raise BenchError(f"filter fit: {error}") from None
 
 
 def fm_noise_dbc(kvco, volts, offset):
@@ -397,11 +388,21 @@ def run(inp):
     for code, (up, down) in currents.items():
         extra[f"icp_up_ua_{code}"] = up
         extra[f"icp_dn_ua_{code}"] = down
-    icp = np.mean(currents[ICP_DEFAULT]) * 1e-6
     extra["pump_noise_pa_rthz"] = pump_noise * 1e12
 
     f, z, z_in, hold_noise = filter_and_hold(inp, vlock, mask)
     filt = fit_filter(f, z, z_in)
+
+    # The loop takes charge per unit of phase error, which is below the DC current, so the model takes
+    # the detector and pump's charge per pulse. C3 as fitted stands for the core's varactors there.
+    runner = loop_bench.Runner(inp.run_dir, inp.header, inp.netlist, inp.vdd, inp.corner)
+    pulse_up, pulse_dn = loop_bench.pulse_currents(runner, vlock, filt.c3)
+    icp = 0.5 * (pulse_up + pulse_dn)
+    extra["icp_pulse_up_ua"] = pulse_up * 1e6
+    extra["icp_pulse_dn_ua"] = pulse_dn * 1e6
+    log(f"run pump_pulse: detector, pump and filter at fixed phase errors: {pulse_up * 1e6:.1f} uA up and "
+        f"{pulse_dn * 1e6:.1f} uA down per unit of phase error, against {np.mean(currents[ICP_DEFAULT]):.1f} uA DC "
+        "(schematic); the model takes their mean")
     log(f"filter fitted to the .ac run: R1 {filt.r1 / 1e3:.2f} k, C1 {filt.c1 * 1e12:.2f} p, C2 {filt.c2 * 1e12:.3f} p, "
         f"R3 {filt.r3 / 1e3:.2f} k, C3 {filt.c3 * 1e12:.3f} p (as the pump node and vtune see them)")
     extra["hold_noise_nv_rthz"] = hold_noise * 1e9
@@ -450,7 +451,8 @@ def main():
     try:
         inp = sim.from_corner("blocks", args.corner, args.run) if args.corner else sim.from_signoff("blocks")
         figures, extra = run(inp)
-    except (BenchError, sim.SimError, measure.MeasureError, osc_noise.NoiseError, ValueError) as error:
+    except (BenchError, loop_bench.BenchError, sim.SimError, measure.MeasureError, osc_noise.NoiseError,
+            ValueError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
     for name, values in figures.items():

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: the whole PLL deck settles from preset codes and voltages with a phase error."""
+"""Closed-loop bench: the whole PLL deck from a phase and frequency step chosen per corner, and the model from the same start."""
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import core  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,32 +19,48 @@ CELLS = ["bias", "pfd", "cp", "lpf", "vco_core", "coil", "div2_cml", "cml2cmos",
 
 REF_PERIOD = 5e-9
 F_TARGET = 6.4e9
-PAIRS = 15                      # mask m0..m14, inside K_MIN..K_MAX
-CYCLES = 40                     # reference cycles after the first comparison
-LAST = 10                       # cycles judged at the end, and cycles of correction at the start
-FIRST = 1                       # comparison that holds the starting error
+DIVIDE = 32
+ICP_TRIM = (1, 0)               # icp0, icp1: the default trim
 MAX_STEP = "3p"                 # 52 steps for each 6.4 GHz cycle at least
 TUNE_RUN = 10e-9                # oscillator tuning runs: start-up, then 30 cycles counted
-# The feedback divider leaves reset once the tank has its amplitude. Its reset is asynchronous to the lane
-# clock, so its first edge comes early by part of a clock cycle (58 to 86 ps here). The first reference edge
-# is placed on that edge, so the first comparison moves no charge, and the loop starts at the second
-# comparison with the feedback early by that much.
-RELEASE = 4e-9
-PRE_RUN = RELEASE + 16e-9       # the lane buffers' self-bias takes up to 15 ns at slow_hot
+TUNE_POINTS = (0.45, 0.6, 0.75)
+RELEASE = 4e-9                  # feedback divider leaves reset once the tank has its amplitude
+PRE_RUN = RELEASE + 16e-9
+EDGE = 40e-12
 KIND = "schematic"
-BEHAVE = set()
+
+# STARTS AND PATHS
+# The step is fixed per corner: the feedback edge's error at the stepped comparison and the vtune preset
+# from the tuning runs' lock point, with both signs in CI. The frequency error always pushes the phase
+# error further at first, because a model with 30% more loop gain then moves the response's time scale by
+# 25 to 28% instead of 18%.
+START = {
+    "tt": (-0.34e-9, +0.060),
+    "slow_hot": (-0.34e-9, +0.060),
+    "fast_cold": (+0.34e-9, -0.060),
+}
+MIN_START = (0.3e-9, 0.030)
+# The divider's first period after its asynchronous reset release comes short by about this much (51 to
+# 56 ps at tt), so the stepped reference edge is placed from it.
+FIRST_PERIOD_SHORT = 55e-12
+STRETCH = 30                    # reference cycles of the step compared with the model
+LINEAR_FROM = 7                 # first cycle of the step whose vtune and frequency give the deck's lock point
+SETTLE_CYCLES = 160             # settling run with the testbench's feedback stand-in
+LOCK_CYCLES = 10
+EXTRA_ERROR = 7.5e-12           # added to the settled error at the start of the ten-cycle run
+# A whole-deck run to lock costs 40 to 60 minutes of CPU against about 35 for a corner (see the loop cost
+# note), so every corner takes the two-run path: settling with the stand-in, then ten transistor cycles
+# from the settled state.
+PATH = {"tt": "two-run", "slow_hot": "two-run", "fast_cold": "two-run"}
 
 # Divider and detector states preset so that every run starts alike. Nets of transistor cells only.
-PRESETS = {
-    "div16_tspc": {**{f"xfbdiv.q{k}": "0" for k in range(1, 5)}, "xfbdiv.a1": "0",
+DIVIDER_PRESETS = {**{f"xfbdiv.q{k}": "0" for k in range(1, 5)}, "xfbdiv.a1": "0",
                    **{f"xfbdiv.a{k}": "VDD" for k in range(2, 5)},
                    **{f"xfbdiv.b{k}": "VDD" for k in range(1, 5)},
-                   **{f"xfbdiv.x{k}": "VDD" for k in range(1, 5)}},
-    "pfd": {**{f"xpfd.{n}": "VDD" for n in "xup xdn qbup qbdn updrive dndrive upresb dnresb rstb refb fbb".split()},
-            **{f"xpfd.{n}": "0" for n in "upint dnint upbdrive dnbdrive upres dnres rstdrv rst clkref clkfb".split()}},
-    # the divider's operating point is balanced, and it starts late from there
-    "div2_cml": {"ip": "1.1", "in": "0.8"},
-}
+                   **{f"xfbdiv.x{k}": "VDD" for k in range(1, 5)}}
+PFD_PRESETS = {**{f"xpfd.{n}": "VDD" for n in "xup xdn qbup qbdn updrive dndrive upresb dnresb rstb refb fbb".split()},
+               **{f"xpfd.{n}": "0" for n in "upint dnint upbdrive dnbdrive upres dnres rstdrv rst clkref clkfb".split()}}
+CML_PRESETS = {"ip": "1.1", "in": "0.8"}  # the divider's balanced operating point starts late
 
 
 class BenchError(Exception):
@@ -52,9 +71,49 @@ def log(text):
     print(f"# {text}", flush=True)
 
 
-def control_levels(band, pairs, vdd):
+class Runner:
+    """ngspice in one run folder, with the time points and CPU time of every run kept for the log."""
+
+    def __init__(self, run_dir, header, netlist, vdd, corner):
+        self.run_dir = Path(run_dir)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = vdd
+        self.corner = corner
+        self.costs = []
+
+    def run(self, deck_text, name, output):
+        deck = self.run_dir / f"{name}.sp"
+        deck.write_text(deck_text)
+        (self.run_dir / output).unlink(missing_ok=True)
+        before = os.times()
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run_dir, capture_output=True, text=True)
+        after = os.times()
+        text = done.stdout + done.stderr
+        (self.run_dir / f"{name}.log").write_text(text)
+        cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+        failed = [line for line in text.splitlines()
+                  if "aborted" in line or "Timestep too small" in line or "IC on non-existent node" in line
+                  or line.startswith("Error") or "could not find" in line]
+        if done.returncode != 0 or failed or not (self.run_dir / output).exists():
+            raise BenchError(f"ngspice failed in {name}: see {self.run_dir / (name + '.log')}")
+        steps = steps_of(text)
+        self.costs.append((name, steps, cpu))
+        return text, steps, cpu
+
+
+def steps_of(text):
+    for line in text.splitlines():
+        if line.strip().startswith("No. of Data Rows"):
+            return int(line.split(":")[1])
+    return -1
+
+
+def control_levels(band, vdd):
+    mask = core.default_mask()
     levels = {f"b{k}": vdd * ((band >> k) & 1) for k in range(4)}
-    levels.update({f"m{k}": vdd * (k < pairs) for k in range(16)})
+    levels.update({f"m{k}": vdd * ((mask >> k) & 1) for k in range(16)})
+    levels.update({"icp0": vdd * ICP_TRIM[0], "icp1": vdd * ICP_TRIM[1]})
     return levels
 
 
@@ -66,48 +125,38 @@ def code_sources(levels):
     return lines
 
 
-def ngspice(deck_text, name, run_dir, output):
-    deck = run_dir / f"{name}.sp"
-    deck.write_text(deck_text)
-    (run_dir / output).unlink(missing_ok=True)
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (run_dir / f"{name}.log").write_text(text)
-    after = os.times()
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    failed = [line for line in text.splitlines()
-              if "aborted" in line or "Timestep too small" in line or "IC on non-existent node" in line]
-    if done.returncode != 0 or failed or not (run_dir / output).exists():
-        raise BenchError(f"ngspice failed in {name}: see {run_dir / (name + '.log')}")
-    return text, cpu
-
-
-def steps_of(text):
-    for line in text.splitlines():
-        if line.strip().startswith("No. of Data Rows"):
-            return int(line.split(":")[1])
-    return -1
+def reference_source(edges, vdd, t_stop):
+    """Reference clock behind 100 ohm with 40 ps edges, rising at each given time, falling half a period later."""
+    points = [(0.0, 0.0)]
+    for t in edges:
+        points += [(t - EDGE / 2, 0.0), (t + EDGE / 2, vdd),
+                   (t + REF_PERIOD / 2 - EDGE / 2, vdd), (t + REF_PERIOD / 2 + EDGE / 2, 0.0)]
+    points.append((max(t_stop, points[-1][0]) + 1e-9, 0.0))
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise BenchError("reference edges overlap")
+    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return [f"vref refs 0 pwl({text})", "rref refs ref 100"]
 
 
 # ---- TUNING OF THE OSCILLATOR AT THIS CORNER ----
 
-def tuning_deck(header, netlist, band, vtune, vdd):
-    levels = control_levels(band, PAIRS, vdd)
+def tuning_deck(runner, band, vtune):
+    vdd = runner.vdd
     lines = [
-        "* oscillator tuning at one band and vtune",
-        f".include {header}",
-        f".include {netlist}",
+        "* oscillator tuning at one band and vtune, and the core's vtune input capacitance",
+        f".include {runner.header}",
+        f".include {runner.netlist}",
         f"vdd vdd 0 {vdd}",
         f"ven ens 0 {vdd}", "ren ens en 1k",
         f"vvco vcoens 0 {vdd}", "rvco vcoens vco_en 1k",
-        f"vtune vtune 0 {vtune}",
-        *code_sources(levels),
-        "xbias vdd 0 en ib_cp ib_vco ib_cml ib_buf ib_mon vmid vref_lo vref_hi bias",
+        f"vtune vtune 0 dc {vtune} ac 1",
+        *code_sources(control_levels(band, vdd)),
+        "xbias vdd 0 en icp0 icp1 ib_cp ib_vco ib_cml ib_buf ib_mon vmid vref_lo vref_hi vacc_lo vacc_hi bias",
         "xvco vdd 0 tank_p tank_n ct vtune b0 b1 b2 b3 "
         + " ".join(f"m{k}" for k in range(16)) + " vco_en ib_vco vco_core",
         "xcoil vdd 0 tank_p tank_n ct coil",
         "xdiv vdd 0 tank_p tank_n ib_cml ip in qp qn div2_cml",
+        "* LOADS",
         "* the lane buffers' inputs, and the bias inputs of the blocks left out",
         "xwip ip 0 cparasitic c=18f", "xwin in 0 cparasitic c=18f",
         "xwqp qp 0 cparasitic c=18f", "xwqn qn 0 cparasitic c=18f",
@@ -117,6 +166,8 @@ def tuning_deck(header, netlist, band, vtune, vdd):
         ".ic v(tank_p)=0.65 v(tank_n)=0.55",
         ".option method=trap",
         ".control",
+        "ac lin 1 10meg 10meg",
+        "print imag(i(vtune))",
         f"tran 1p {TUNE_RUN:.1e} 0 {MAX_STEP}",
         "wrdata tuning.txt v(tank_p)-v(tank_n)",
         ".endc",
@@ -125,166 +176,511 @@ def tuning_deck(header, netlist, band, vtune, vdd):
     return "\n".join(lines) + "\n"
 
 
-def frequency(run_dir, header, netlist, band, vtune, vdd):
-    ngspice(tuning_deck(header, netlist, band, vtune, vdd), f"tune_b{band}_v{vtune:.3f}", run_dir, "tuning.txt")
-    t, waves = measure.read_wrdata(run_dir / "tuning.txt", ["vd"])
+def tune(runner, band, vtune):
+    """Frequency at one band and vtune, and the core's capacitance at vtune (small signal, 10 MHz)."""
+    text, _, _ = runner.run(tuning_deck(runner, band, vtune), f"tune_b{band}_v{vtune:.3f}", "tuning.txt")
+    found = re.search(r"imag\(i\(vtune\)\)\s*=\s*(\S+)", text)
+    if not found:
+        raise BenchError(f"no vtune admittance in the tuning run at band {band}, vtune {vtune}")
+    capacitance = abs(float(found[1])) / (2 * np.pi * 10e6)
+    t, waves = measure.read_wrdata(runner.run_dir / "tuning.txt", ["vd"])
     edges = measure.crossings(t, waves["vd"], 0.0, "rise")
     edges = edges[edges > TUNE_RUN / 2]
     if edges.size < 20:
         raise BenchError(f"oscillator did not run at band {band}, vtune {vtune} V")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return (edges.size - 1) / (edges[-1] - edges[0]), capacitance
 
 
-def preset(run_dir, header, netlist, vdd):
-    """Band nearest 6.4 GHz at vmid, by the logic's own binary search, then vtune for 6.4 GHz."""
-    cache = {}
+class Tuning:
+    """Band by the logic's binary search at vmid, then f(vtune) as a quadratic near 6.4 GHz."""
 
-    def f_at(band, vtune):
-        key = (band, round(vtune, 4))
-        if key not in cache:
-            cache[key] = frequency(run_dir, header, netlist, band, vtune, vdd)
-            log(f"tuning run: band {band}, vtune {vtune:.3f} V, {cache[key] / 1e9:.4f} GHz ({KIND})")
-        return cache[key]
+    def __init__(self, runner):
+        self.points = {}
+        vmid = runner.vdd / 2
 
-    band = 0
-    for bit in (8, 4, 2, 1):
-        trial = band | bit
-        # a higher code adds capacitance and lowers the frequency
-        if f_at(trial, 0.6) > F_TARGET:
-            band = trial
-    if band < 15 and abs(f_at(band + 1, 0.6) - F_TARGET) < abs(f_at(band, 0.6) - F_TARGET):
-        band += 1
-    volts = np.array([0.45, 0.6, 0.75])
-    freqs = np.array([f_at(band, v) for v in volts])
-    fit = np.polyfit(volts, freqs - F_TARGET, 2)
-    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-9 and 0.3 <= r.real <= 0.9]
-    if not roots:
-        raise BenchError(f"band {band} does not reach 6.4 GHz within vtune 0.3 to 0.9 V")
-    vtune = min(roots, key=lambda r: abs(r - 0.6))
-    kvco = np.polyval(np.polyder(fit), vtune)
-    return band, float(vtune), float(kvco)
+        def f_at(band, vtune):
+            key = (band, round(vtune, 4))
+            if key not in self.points:
+                self.points[key] = tune(runner, band, vtune)
+                log(f"tuning run: band {band}, vtune {vtune:.3f} V, {self.points[key][0] / 1e9:.4f} GHz, "
+                    f"vtune input {self.points[key][1] * 1e15:.0f} fF ({KIND})")
+            return self.points[key][0]
+
+        band = 0
+        for bit in (8, 4, 2, 1):
+            # a higher code adds capacitance and lowers the frequency
+            if f_at(band | bit, vmid) > F_TARGET:
+                band |= bit
+        if band < 15 and abs(f_at(band + 1, vmid) - F_TARGET) < abs(f_at(band, vmid) - F_TARGET):
+            band += 1
+        self.band = band
+        volts = np.array(TUNE_POINTS) * runner.vdd / 1.2
+        freqs = np.array([f_at(band, v) for v in volts])
+        self.fit = np.polyfit(volts, freqs, 2)
+        roots = [r.real for r in np.roots(self.fit - [0, 0, F_TARGET])
+                 if abs(r.imag) < 1e-9 and 0.25 * runner.vdd <= r.real <= 0.75 * runner.vdd]
+        if not roots:
+            raise BenchError(f"band {band} does not reach 6.4 GHz inside the window")
+        self.vlock = float(min(roots, key=lambda r: abs(r - vmid)))
+        self.kvco = float(np.polyval(np.polyder(self.fit), self.vlock))
+        if self.kvco <= 0:
+            raise BenchError(f"Kvco of {self.kvco / 1e6:.0f} MHz/V at the lock point")
+        caps = [self.points[(band, round(v, 4))][1] for v in volts]
+        self.c_vtune = float(np.interp(self.vlock, volts, caps))
+
+    def frequency(self, vtune):
+        return float(np.polyval(self.fit, vtune))
 
 
-# ---- THE WHOLE DECK ----
+# ---- PUMP CURRENT AND FILTER AT THIS CORNER ----
 
-def loop_deck(header, netlist, band, vtune, vdd, t_ref1, t_stop):
-    levels = control_levels(band, PAIRS, vdd)
-    # ports of pll_top take the bench's own net names
-    ics = [f"v(xtop.xlpf.n1)={vtune:.5f}", f"v(xtop.cpout)={vtune:.5f}", f"v(vtune)={vtune:.5f}",
-           "v(tank_p)=0.65", "v(tank_n)=0.55"]
-    for cell, nodes in PRESETS.items():
-        if cell in BEHAVE:
-            continue
-        for node, value in nodes.items():
-            ics.append(f"v(xtop.{node})={value.replace('VDD', str(vdd))}")
-    t_edge = 40e-12
-    ref = (f"vref refs 0 pulse(0 {vdd} {t_ref1 - t_edge / 2:.6e} {t_edge:.1e} {t_edge:.1e} "
-           f"{REF_PERIOD / 2 - t_edge:.6e} {REF_PERIOD:.6e})")
+def pump_deck(runner, vout):
+    vdd = runner.vdd
     lines = [
-        "* whole PLL deck from preset codes, vtune and divider states",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'benches' / 'pll_top.sp'}",
+        "* pump currents from the bias cell, out held at the lock point",
+        f".include {runner.header}",
+        f".include {runner.netlist}",
         f"vdd vdd 0 {vdd}",
-        ref, "rref refs ref 100",
-        f"vrst rsts 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 40e-12:.4e} {vdd})", "rrst rsts rst_n 1k",
         f"ven ens 0 {vdd}", "ren ens en 1k",
         "vhold holds 0 0", "rhold holds hold 1k",
-        f"vvco vcoens 0 {vdd}", "rvco vcoens vco_en 1k",
-        *code_sources(levels),
-        "xtop vdd 0 ref rst_n en hold vco_en b0 b1 b2 b3 "
-        + " ".join(f"m{k}" for k in range(16))
-        + " vtune fb out_i outb_i out_q outb_q fb2 clk_ctl vt_lo vt_hi tank_p tank_n pll_top",
-        "* LANE LOADS",
-        "cli out_i 0 150f", "clib outb_i 0 150f", "clq out_q 0 150f", "clqb outb_q 0 150f",
-        "cfb2 fb2 0 10f", "cclk clk_ctl 0 10f", "cvl vt_lo 0 5f", "cvh vt_hi 0 5f",
-        ".ic " + " ".join(ics),
-        ".option method=trap",
+        *code_sources({"icp0": vdd * ICP_TRIM[0], "icp1": vdd * ICP_TRIM[1],
+                       "up": vdd, "upb": 0, "dn": 0, "dnb": vdd}),
+        "xbias vdd 0 en icp0 icp1 ib_cp ib_vco ib_cml ib_buf ib_mon vmid vref_lo vref_hi vacc_lo vacc_hi bias",
+        "xcp vdd 0 up upb dn dnb ib_cp hold vmid out cp",
+        f"vout out 0 {vout:.5f}",
+        "* LOADS",
+        "xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u",
+        "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u",
+        "xdmon ib_mon ib_mon 0 0 sg13_lv_nmos w=2u l=0.5u",
         ".control",
-        "save v(ref) v(fb) v(tank_p) v(tank_n) v(vtune) v(vdd) i(vdd)",
-        # the pre-run needs only the first feedback edge, so it stops there
-        f"stop when v(fb) > {vdd / 2}" if t_ref1 > t_stop else "",
-        f"tran 1p {t_stop:.6e} 0 {MAX_STEP}",
-        "wrdata loop.txt v(ref) v(fb) v(tank_p)-v(tank_n) v(vtune) v(vdd) i(vdd)",
-        "rusage totiter tottime",
+        "op",
+        "print i(vout)",
+        "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
+        "op",
+        "print i(vout)",
+        "echo done > pump_done.txt",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-WAVES = ["ref", "fb", "tank", "vtune", "vdd", "ivdd"]
+def pump_currents(runner, vout):
+    text, _, _ = runner.run(pump_deck(runner, vout), "pump_current", "pump_done.txt")
+    values = [float(v) for v in re.findall(r"i\(vout\)\s*=\s*(\S+)", text)]
+    if len(values) != 2:
+        raise BenchError("the pump run printed no currents")
+    # the UP current flows into the holding source, the DN current out of it
+    icp_up, icp_dn = values[0], -values[1]
+    if not (icp_up > 0 and icp_dn > 0):
+        raise BenchError(f"pump currents of the wrong sign: up {icp_up:.3e} A, dn {icp_dn:.3e} A")
+    return icp_up, icp_dn
 
 
-def run_loop(run_dir, header, netlist, vdd, cycles):
-    band, vtune, kvco = preset(run_dir, header, netlist, vdd)
-    log(f"preset: band {band}, vtune {vtune:.4f} V for 6.4 GHz, Kvco {kvco / 1e6:.0f} MHz/V there, "
-        f"mask of {PAIRS} pairs (tuning runs, {KIND})")
+PULSE_ERRORS = (0.0, 0.1e-9, 0.3e-9, -0.1e-9, -0.3e-9)  # feedback lag of each pair of reference cycles
 
-    # first feedback edge with the reference held low: the whole deck runs alike until the first comparison
-    text, cpu = ngspice(loop_deck(header, netlist, band, vtune, vdd, 1.0, PRE_RUN), "pre_run", run_dir, "loop.txt")
-    t, waves = measure.read_wrdata(run_dir / "loop.txt", WAVES)
-    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > RELEASE]
-    if fb_edges.size == 0:
-        raise BenchError("no feedback edge in the pre-run")
-    t_ref1 = fb_edges[0]
-    log(f"pre-run: first feedback edge at {fb_edges[0] * 1e9:.4f} ns, CPU {cpu:.0f} s")
 
-    t_stop = t_ref1 + (cycles + 0.5) * REF_PERIOD
-    text, cpu = ngspice(loop_deck(header, netlist, band, vtune, vdd, t_ref1, t_stop), "loop", run_dir, "loop.txt")
-    steps = steps_of(text)
-    t, waves = measure.read_wrdata(run_dir / "loop.txt", WAVES)
+def pulse_deck(runner, vlock, c_vtune):
+    """Detector and pump into the real filter, fed pairs of cycles with fixed phase errors."""
+    vdd = runner.vdd
+    ref = [2e-9 + REF_PERIOD * k for k in range(2 * len(PULSE_ERRORS))]
+    fb = [t + PULSE_ERRORS[k // 2] for k, t in enumerate(ref)]
+    t_stop = ref[-1] + REF_PERIOD
+    feedback = [line.replace("ref", "fb") for line in reference_source(fb, vdd, t_stop)]
+    lines = [
+        "* charge that the detector and pump move into the filter at fixed phase errors",
+        f".include {runner.header}",
+        f".include {runner.netlist}",
+        f"vdd vdd 0 {vdd}",
+        f"ven ens 0 {vdd}", "ren ens en 1k",
+        "vhold holds 0 0", "rhold holds hold 1k",
+        *code_sources({"icp0": vdd * ICP_TRIM[0], "icp1": vdd * ICP_TRIM[1]}),
+        *reference_source(ref, vdd, t_stop), *feedback,
+        "xbias vdd 0 en icp0 icp1 ib_cp ib_vco ib_cml ib_buf ib_mon vmid vref_lo vref_hi vacc_lo vacc_hi bias",
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xcp vdd 0 up upb dn dnb ib_cp hold vmid out cp",
+        "vsense out cpout 0",
+        "xlpf vdd 0 cpout vtune hold vmid lpf",
+        "xmon vdd 0 vtune ib_mon vref_lo vref_hi vacc_lo vacc_hi vt_lo vt_hi va_lo va_hi vtune_mon",
+        f"cvco vtune 0 {c_vtune:.4e}",
+        "xwref ref 0 cparasitic c=20f", "xwfb fb 0 cparasitic c=15f",
+        "xwvt vtune 0 cparasitic c=15f", "xwcp cpout 0 cparasitic c=10f",
+        "xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u",
+        "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u",
+        f".ic v(xlpf.n1)={vlock:.5f} v(cpout)={vlock:.5f} v(vtune)={vlock:.5f}",
+        ".option method=trap",
+        ".control",
+        f"tran 1p {t_stop:.6e} 0 5p",
+        "wrdata pulse.txt i(vsense)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ref
 
-    ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
-    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges < t[-1] - REF_PERIOD / 2]
-    if cycles < FIRST + 2 * LAST:
-        raise BenchError(f"{cycles} cycles leave no room for {LAST} cycles of correction and {LAST} of lock")
-    if ref_edges.size < cycles:
-        raise BenchError(f"only {ref_edges.size} reference edges in the run")
-    errors = measure.phase_errors(ref_edges, fb_edges, REF_PERIOD)
-    np.savetxt(run_dir / "phase_error.txt", np.column_stack([ref_edges, errors]), header="t_ref_s error_s")
 
-    last = slice(errors.size - LAST, errors.size)
+def pulse_currents(runner, vlock, c_vtune):
+    """Charge per picosecond of phase error, up and down, as the filter receives it from the detector and pump."""
+    deck, ref = pulse_deck(runner, vlock, c_vtune)
+    runner.run(deck, "pump_pulse", "pulse.txt")
+    t, waves = measure.read_wrdata(runner.run_dir / "pulse.txt", ["i"])
+    charges = []
+    for k in range(len(PULSE_ERRORS)):
+        # the second cycle of each pair, from just before its reference edge
+        start, end = ref[2 * k + 1] - 1e-9, ref[2 * k + 1] + REF_PERIOD - 1e-9
+        inside = (t >= start) & (t <= end)
+        charges.append(float(np.trapezoid(waves["i"][inside], t[inside])))
+    q = dict(zip(PULSE_ERRORS, charges))
+    icp_up = (q[0.3e-9] - q[0.1e-9]) / 0.2e-9
+    icp_dn = -(q[-0.3e-9] - q[-0.1e-9]) / 0.2e-9
+    if not (icp_up > 0 and icp_dn > 0):
+        raise BenchError(f"pulse charges of the wrong sign: {charges}")
+    log("pump_pulse charge per cycle at feedback lags " + ", ".join(
+        f"{e * 1e12:+.0f} ps: {c * 1e15:+.1f} fC" for e, c in q.items()))
+    return icp_up, icp_dn
+
+
+def filter_deck(runner, band, vlock):
+    vdd = runner.vdd
+    lines = [
+        "* filter transimpedance with the pump, the core and the monitor on it",
+        f".include {runner.header}",
+        f".include {runner.netlist}",
+        f"vdd vdd 0 {vdd}",
+        f"ven ens 0 {vdd}", "ren ens en 1k",
+        f"vvco vcoens 0 {vdd}", "rvco vcoens vco_en 1k",
+        "vhold holds 0 0", "rhold holds hold 1k",
+        *code_sources({**control_levels(band, vdd), "up": 0, "upb": vdd, "dn": 0, "dnb": vdd}),
+        "xbias vdd 0 en icp0 icp1 ib_cp ib_vco ib_cml ib_buf ib_mon vmid vref_lo vref_hi vacc_lo vacc_hi bias",
+        "xcp vdd 0 up upb dn dnb ib_cp hold vmid cpout cp",
+        "xlpf vdd 0 cpout vtune hold vmid lpf",
+        "xmon vdd 0 vtune ib_mon vref_lo vref_hi vacc_lo vacc_hi vt_lo vt_hi va_lo va_hi vtune_mon",
+        "xvco vdd 0 tank_p tank_n ct vtune b0 b1 b2 b3 "
+        + " ".join(f"m{k}" for k in range(16)) + " vco_en ib_vco vco_core",
+        "xcoil vdd 0 tank_p tank_n ct coil",
+        "xwvt vtune 0 cparasitic c=15f", "xwcp cpout 0 cparasitic c=10f",
+        "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u",
+        "* the pump node held at the lock point for DC only",
+        f"vdc dc 0 {vlock:.5f}", "ldc dc cpout 1e4",
+        "iac 0 cpout dc 0 ac 1",
+        ".control",
+        "ac dec 20 10k 2g",
+        "wrdata filter_ac.txt real(v(vtune)) imag(v(vtune)) real(v(cpout)) imag(v(cpout))",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def filter_fit(runner, band, vlock):
+    from model import fit_measured
+    runner.run(filter_deck(runner, band, vlock), "filter_ac", "filter_ac.txt")
+    f, waves = measure.read_wrdata(runner.run_dir / "filter_ac.txt", ["zr", "zi", "inr", "ini"])
+    z = waves["zr"] + 1j * waves["zi"]
+    z_in = waves["inr"] + 1j * waves["ini"]
+    try:
+        return fit_measured(f, z, z_in)
+    except ValueError as error:
+        raise BenchError(f"filter fit: {error}") from None
+
+
+# ---- THE WHOLE DECK ----
+
+def whole_deck(runner, band, ref_edges, t_stop, state, stop_at_fb=False):
+    """Whole transistor deck. state holds the filter voltages at time zero (n1, cpout, vtune)."""
+    vdd = runner.vdd
+    ics = [f"v(xtop.xlpf.n1)={state[0]:.5f}", f"v(xtop.cpout)={state[1]:.5f}", f"v(vtune)={state[2]:.5f}",
+           "v(tank_p)=0.65", "v(tank_n)=0.55"]
+    for node, value in {**DIVIDER_PRESETS, **PFD_PRESETS, **CML_PRESETS}.items():
+        ics.append(f"v(xtop.{node})={value.replace('VDD', str(vdd))}")
+    lines = [
+        "* whole PLL deck from preset codes, filter voltages and divider states",
+        f".include {runner.header}",
+        f".include {runner.netlist}",
+        f".include {ROOT / 'benches' / 'pll_top.sp'}",
+        f"vdd vdd 0 {vdd}",
+        *reference_source(ref_edges, vdd, t_stop),
+        f"vrst rsts 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})", "rrst rsts rst_n 1k",
+        f"ven ens 0 {vdd}", "ren ens en 1k",
+        "vhold holds 0 0", "rhold holds hold 1k",
+        f"vvco vcoens 0 {vdd}", "rvco vcoens vco_en 1k",
+        *code_sources(control_levels(band, vdd)),
+        "xtop vdd 0 ref rst_n en icp0 icp1 hold vco_en b0 b1 b2 b3 "
+        + " ".join(f"m{k}" for k in range(16))
+        + " vtune fb out_i outb_i out_q outb_q fb2 clk_ctl vt_lo vt_hi va_lo va_hi tank_p tank_n pll_top",
+        "* LANE AND LOGIC LOADS",
+        "cli out_i 0 150f", "clib outb_i 0 150f", "clq out_q 0 150f", "clqb outb_q 0 150f",
+        "cfb2 fb2 0 10f", "cclk clk_ctl 0 10f",
+        "cvl vt_lo 0 5f", "cvh vt_hi 0 5f", "cal va_lo 0 5f", "cah va_hi 0 5f",
+        ".ic " + " ".join(ics),
+        ".option method=trap",
+        ".control",
+        "save v(ref) v(fb) v(tank_p) v(tank_n) v(vtune) v(vdd) i(vdd) v(xtop.cpout) v(xtop.xlpf.n1)",
+        # the pre-run needs only the first feedback edge, so it stops there
+        f"stop when v(fb) > {vdd / 2}" if stop_at_fb else "",
+        f"tran 1p {t_stop:.6e} 0 {MAX_STEP}",
+        "wrdata loop.txt v(ref) v(fb) v(tank_p)-v(tank_n) v(vtune) v(vdd) i(vdd) v(xtop.cpout) v(xtop.xlpf.n1)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+WAVES = ["ref", "fb", "tank", "vtune", "vdd", "ivdd", "cpout", "n1"]
+
+
+def first_feedback_edge(runner, band, state, name):
+    """Pre-run with the reference held low: the whole deck runs alike until the first comparison."""
+    _, _, cpu = runner.run(whole_deck(runner, band, [], PRE_RUN, state, stop_at_fb=True), name, "loop.txt")
+    t, waves = measure.read_wrdata(runner.run_dir / "loop.txt", WAVES)
+    edges = measure.crossings(t, waves["fb"], runner.vdd / 2, "rise")
+    edges = edges[edges > RELEASE]
+    if edges.size == 0:
+        raise BenchError(f"no feedback edge in {name}")
+    log(f"run {name}: whole deck ({KIND}), first feedback edge at {edges[0] * 1e9:.4f} ns, CPU {cpu:.0f} s")
+    return float(edges[0])
+
+
+def second_feedback_edge(runner, band, state, t1, name):
+    """Pre-run with the first reference edge on the divider's first edge, to the divider's second edge."""
+    t_stop = t1 + 1.2 * REF_PERIOD
+    _, _, cpu = runner.run(whole_deck(runner, band, [t1], t_stop, state), name, "loop.txt")
+    t, waves = measure.read_wrdata(runner.run_dir / "loop.txt", WAVES)
+    edges = measure.crossings(t, waves["fb"], runner.vdd / 2, "rise")
+    edges = edges[edges > RELEASE]
+    if edges.size < 2:
+        raise BenchError(f"no second feedback edge in {name}")
+    log(f"run {name}: whole deck ({KIND}), second feedback edge at {edges[1] * 1e9:.4f} ns, CPU {cpu:.0f} s")
+    return float(edges[1])
+
+
+def transistor_run(runner, band, state, ref_edges, cycles, name):
+    """Whole deck from state with the given reference edges; errors from the second comparison on."""
+    t_stop = ref_edges[1] + (cycles + 0.3) * REF_PERIOD
+    _, steps, cpu = runner.run(whole_deck(runner, band, ref_edges, t_stop, state), name, "loop.txt")
+    t, waves = measure.read_wrdata(runner.run_dir / "loop.txt", WAVES)
+    (runner.run_dir / "loop.txt").rename(runner.run_dir / f"{name}.txt")
+    ref = measure.crossings(t, waves["ref"], runner.vdd / 2, "rise")
+    fb = measure.crossings(t, waves["fb"], runner.vdd / 2, "rise")
+    if ref.size < cycles + 2:
+        raise BenchError(f"only {ref.size} reference edges in {name}")
+    errors = measure.phase_errors(ref, fb, REF_PERIOD)
+    np.savetxt(runner.run_dir / f"{name}_phase_error.txt", np.column_stack([ref, errors]), header="t_ref_s error_s")
+    log(f"run {name}: whole deck ({KIND}), {ref.size - 1} reference cycles after the first comparison, "
+        f"{steps} time points, CPU {cpu:.0f} s")
+    log(f"{name} phase error by reference cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    return t, waves, ref, fb, errors
+
+
+# ---- SETTLING RUN WITH THE FEEDBACK STAND-IN ----
+
+def settle_deck(runner, fit, c_vtune, ref_edges, fb_first, state, t_stop):
+    vdd = runner.vdd
+    f_fb = np.polyval(fit, state[2]) / DIVIDE
+    start_cycles = 1.0 - fb_first * f_fb
+    if not 0.5 < start_cycles < 1.0:
+        raise BenchError("the stand-in's first feedback edge must come within half a period")
+    ics = [f"v(xtop.xlpf.n1)={state[0]:.5f}", f"v(xtop.cpout)={state[1]:.5f}", f"v(vtune)={state[2]:.5f}",
+           f"v(xtop.xvco.cyc)={start_cycles:.6f}"]
+    for node, value in PFD_PRESETS.items():
+        ics.append(f"v(xtop.{node})={value.replace('VDD', str(vdd))}")
+    # quadratic about the preset, as the stand-in takes it
+    v0 = state[2]
+    k2 = fit[0]
+    k1 = 2 * fit[0] * v0 + fit[1]
+    f0 = np.polyval(fit, v0)
+    lines = [
+        "* settling run: transistor detector, pump, filter, bias and monitor around the feedback stand-in",
+        f".include {runner.header}",
+        f".include {runner.netlist}",
+        f".include {ROOT / 'benches' / 'pll_top.sp'}",
+        f".include {ROOT / 'benches' / 'behave' / 'vco_fb.sp'}",
+        f".param fb_f0={f0:.9e} fb_k1={k1:.6e} fb_k2={k2:.6e} fb_v0={v0:.6f} fb_cvt={c_vtune:.4e}",
+        f"vdd vdd 0 {vdd}",
+        *reference_source(ref_edges, vdd, t_stop),
+        f"vrst rsts 0 {vdd}", "rrst rsts rst_n 1k",
+        f"ven ens 0 {vdd}", "ren ens en 1k",
+        "vhold holds 0 0", "rhold holds hold 1k",
+        *code_sources({"icp0": vdd * ICP_TRIM[0], "icp1": vdd * ICP_TRIM[1]}),
+        "xtop vdd 0 ref rst_n en icp0 icp1 hold vtune fb fb2 clk_ctl vt_lo vt_hi va_lo va_hi pll_settle",
+        "cfb2 fb2 0 10f", "cclk clk_ctl 0 10f",
+        "cvl vt_lo 0 5f", "cvh vt_hi 0 5f", "cal va_lo 0 5f", "cah va_hi 0 5f",
+        ".ic " + " ".join(ics),
+        ".option method=trap",
+        ".control",
+        "save v(ref) v(fb) v(vtune) v(xtop.cpout) v(xtop.xlpf.n1)",
+        f"tran 1p {t_stop:.6e} 0 50p",
+        "wrdata settle.txt v(ref) v(fb) v(vtune) v(xtop.cpout) v(xtop.xlpf.n1)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settling_run(runner, fit, c_vtune, state, e0):
+    t_first = 1.5e-9
+    edges = t_first + REF_PERIOD * np.arange(SETTLE_CYCLES + 1)
+    t_stop = edges[-1] + 0.3 * REF_PERIOD
+    _, steps, cpu = runner.run(settle_deck(runner, fit, c_vtune, edges, t_first + e0, state, t_stop),
+                               "settle", "settle.txt")
+    t, waves = measure.read_wrdata(runner.run_dir / "settle.txt", ["ref", "fb", "vtune", "cpout", "n1"])
+    ref = measure.crossings(t, waves["ref"], runner.vdd / 2, "rise")
+    fb = measure.crossings(t, waves["fb"], runner.vdd / 2, "rise")
+    errors = measure.phase_errors(ref, fb, REF_PERIOD)
+    np.savetxt(runner.run_dir / "settle_phase_error.txt", np.column_stack([ref, errors]), header="t_ref_s error_s")
+    # filter state half a cycle before the last comparison
+    t_state = ref[-1] - REF_PERIOD / 2
+    state = tuple(float(np.interp(t_state, t, waves[k])) for k in ("n1", "cpout", "vtune"))
+    log(f"run settle: transistor detector, pump, filter, bias and monitor with the testbench's feedback stand-in "
+        f"({KIND}), {ref.size - 1} reference cycles, {steps} time points, CPU {cpu:.0f} s")
+    log("settle phase error every tenth reference cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
+    return errors, state
+
+
+# ---- THE BENCH ----
+
+def run_bench(runner):
+    corner = runner.corner
+    if corner not in START:
+        raise BenchError(f"no start chosen for corner '{corner}'")
+    e_target, dv_target = START[corner]
+    tuning = Tuning(runner)
+    band = tuning.band
+    vpreset = tuning.vlock + dv_target
+    log(f"preset: band {band}, mask 0x{core.default_mask():04x} ({core.K_SEL} pairs), lock point "
+        f"{tuning.vlock:.4f} V, Kvco {tuning.kvco / 1e6:.0f} MHz/V there, vtune preset {vpreset:.4f} V, "
+        f"core vtune input {tuning.c_vtune * 1e15:.0f} fF (tuning runs, {KIND})")
+
+    # STEP: first reference edge on the divider's first edge, the stepped edge next
+    start = (vpreset, vpreset, vpreset)
+    t1 = first_feedback_edge(runner, band, start, "pre_step")
+    period = DIVIDE / tuning.frequency(vpreset) - FIRST_PERIOD_SHORT
+    edges = [t1, t1 + period - e_target]
+    edges += [edges[1] + REF_PERIOD * k for k in range(1, STRETCH + 1)]
+    t, waves, ref, fb, errors = transistor_run(runner, band, start, edges, STRETCH, "step")
+    step = errors[1:STRETCH + 2]
+    e0 = float(step[0])
+    if abs(e0) < MIN_START[0] or np.sign(e0) != np.sign(e_target):
+        raise BenchError(f"the step started at {e0 * 1e12:.1f} ps, not beyond {MIN_START[0] * 1e12:.0f} ps "
+                         f"with the chosen sign")
+    first_period = float(fb[np.argmin(np.abs(fb - ref[1]))] - fb[np.argmin(np.abs(fb - ref[0]))])
+
+    # lock point of the whole deck, from its oscillator's cycles against mean vtune in each reference cycle
     osc_edges = measure.crossings(t, waves["tank"], 0.0, "rise")
-    cycles_per_ref = measure.cycles_between(osc_edges, ref_edges[-LAST - 1], ref_edges[-1]) / LAST
+    f_cycle, v_cycle = [], []
+    for a, b in zip(ref[1:-1], ref[2:]):
+        inside = (t >= a) & (t <= b)
+        f_cycle.append(measure.cycles_between(osc_edges, a, b) / (b - a))
+        v_cycle.append(np.trapezoid(waves["vtune"][inside], t[inside]) / (b - a))
+    # the first cycles' wide pulses swing vtune over the curved part of the varactor, so they are left out
+    used = slice(LINEAR_FROM, None)
+    deck_fit = np.polyfit(v_cycle[used], f_cycle[used], 1)
+    v_lock_deck = float((F_TARGET - deck_fit[1]) / deck_fit[0])
+    if not (deck_fit[0] > 0 and 0.25 * runner.vdd <= v_lock_deck <= 0.75 * runner.vdd):
+        raise BenchError("the whole deck's own tuning does not reach 6.4 GHz inside the window")
+    kvco_deck = float(deck_fit[0])
+    log(f"step: first comparison {errors[0] * 1e12:.1f} ps, stepped comparison {e0 * 1e12:.1f} ps, divider's "
+        f"first period {first_period * 1e9:.4f} ns; from cycle {LINEAR_FROM + 1} on, over vtune "
+        f"{min(v_cycle[used]):.3f} to {max(v_cycle[used]):.3f} V, the whole deck reaches 6.4 GHz at "
+        f"{v_lock_deck:.4f} V with {kvco_deck / 1e6:.0f} MHz/V, so the "
+        f"preset is {(vpreset - v_lock_deck) * 1e3:+.1f} mV off it (run step)")
+    if abs(vpreset - v_lock_deck) < MIN_START[1] or np.sign(vpreset - v_lock_deck) != np.sign(dv_target):
+        raise BenchError(f"vtune preset only {(vpreset - v_lock_deck) * 1e3:+.1f} mV off the deck's lock point")
+    correction = measure.correction(step[0], step[LOCK_CYCLES])
+
+    # SETTLING, with the stand-in moved onto the whole deck's own lock point
+    fit = tuning.fit.copy()
+    fit[2] += F_TARGET - np.polyval(fit, v_lock_deck)
+    settle_errors, settled = settling_run(runner, fit, tuning.c_vtune, start, e0)
+    e_settled = float(np.mean(settle_errors[-LOCK_CYCLES:]))
+    log(f"settle: last ten cycles within {abs(measure.worst_abs(settle_errors[-LOCK_CYCLES:])) * 1e12:.1f} ps, "
+        f"mean {e_settled * 1e12:.2f} ps, vtune {settled[2]:.4f} V (run settle)")
+
+    # TEN CYCLES of the whole deck from the settled state, with extra error of the step's sign
+    # At slow_hot the divider's first period moved by 110 ps between the step's start and the settled one,
+    # so the second edge is found by a second pre-run rather than predicted.
+    t1 = first_feedback_edge(runner, band, settled, "pre_lock")
+    t2 = second_feedback_edge(runner, band, settled, t1, "pre_lock_second")
+    target = e_settled + np.sign(e_target) * EXTRA_ERROR
+    edges = [t1, t2 - target]
+    edges += [edges[1] + REF_PERIOD * k for k in range(1, LOCK_CYCLES + 1)]
+    t, waves, ref, fb, errors = transistor_run(runner, band, settled, edges, LOCK_CYCLES, "lock")
+    lock = errors[1:LOCK_CYCLES + 1]
+    osc_edges = measure.crossings(t, waves["tank"], 0.0, "rise")
     figures = {
-        "lock_err_ps": abs(measure.worst_abs(errors[last])) * 1e12,
-        "cycles_per_ref": cycles_per_ref,
-        "correction_ps": measure.correction(errors[FIRST], errors[FIRST + LAST]) * 1e12,
-        "power_mw": measure.average_power(t, waves["vdd"], waves["ivdd"], ref_edges[-LAST - 1], ref_edges[-1]) * 1e3,
+        "lock_err_ps": abs(measure.worst_abs(lock)) * 1e12,
+        "cycles_per_ref": measure.cycles_between(osc_edges, ref[1], ref[LOCK_CYCLES + 1]) / LOCK_CYCLES,
+        "correction_ps": correction * 1e12,
+        "power_mw": measure.average_power(t, waves["vdd"], waves["ivdd"], ref[1], ref[LOCK_CYCLES + 1]) * 1e3,
     }
+    log(f"lock: start {lock[0] * 1e12:.1f} ps, {(lock[0] - e_settled) * 1e12:+.1f} ps from the settled error; "
+        "lock_err_ps, cycles_per_ref and power_mw come from run lock, correction_ps from run step")
+
     extra = {
-        "start_err_ps": errors[FIRST] * 1e12,
-        "static_err_ps": float(np.mean(errors[last])) * 1e12,
-        "vtune_preset_v": vtune,
-        "vtune_end_v": float(np.interp(ref_edges[-1], t, waves["vtune"])),
+        "start_err_ps": e0 * 1e12,
+        "start_dv_mv": (vpreset - v_lock_deck) * 1e3,
+        "settled_err_ps": e_settled * 1e12,
+        "lock_start_err_ps": lock[0] * 1e12,
+        "vtune_lock_v": v_lock_deck,
         "band_code": band,
-        "kvco_mhz_v": kvco / 1e6,
-        "loop_steps": steps,
-        "loop_cpu_s": cpu,
+        "kvco_mhz_v": tuning.kvco / 1e6,
+        "kvco_deck_mhz_v": kvco_deck / 1e6,
     }
-    log(f"run loop: whole deck ({KIND}), {cycles} reference cycles, {steps} time points, "
-        f"CPU {cpu:.0f} s; every figure below comes from it")
-    log("phase error by reference cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
-    return figures, extra
+    for name, value in {**figures, **extra}.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # MODEL from the same start, with this corner's pump, filter and Kvco
+    error, model_extra = model_comparison(runner, tuning, band, step, vpreset, v_lock_deck, e_settled)
+    for name, value in {"model_err_pct": error, **model_extra}.items():
+        print(f"{name} = {value:.6g}", flush=True)
 
 
-def run_cost(run_dir, header, netlist, vdd, t_stop):
-    band, vtune, kvco = preset(run_dir, header, netlist, vdd)
-    text, cpu = ngspice(loop_deck(header, netlist, band, vtune, vdd, 5e-9, t_stop), "cost", run_dir, "loop.txt")
-    log(f"run cost: whole deck ({KIND}), {t_stop * 1e9:.0f} ns from preset band {band} and vtune {vtune:.4f} V")
-    print(f"cost_steps = {steps_of(text)}")
-    print(f"cost_cpu_s = {cpu:.1f}")
-    return 0
+def model_comparison(runner, tuning, band, step, vpreset, vlock, offset):
+    from model import Loop
+    # the loop takes charge per unit of phase error, which the DC currents overstate
+    dc_up, dc_dn = pump_currents(runner, vlock)
+    icp_up, icp_dn = pulse_currents(runner, vlock, tuning.c_vtune)
+    filt = filter_fit(runner, band, vlock)
+    loop = Loop(0.5 * (icp_up + icp_dn), tuning.kvco, filt)
+    bandwidth, margin = loop.crossover()
+    log(f"model: Icp up {icp_up * 1e6:.1f} uA, down {icp_dn * 1e6:.1f} uA from the charge per pulse (run "
+        f"pump_pulse), against {dc_up * 1e6:.1f} and {dc_dn * 1e6:.1f} uA DC (run pump_current), {filt!r} fitted "
+        f"within {filt.fit_error * 100:.2f}% (run filter_ac), Kvco {tuning.kvco / 1e6:.0f} MHz/V (tuning runs); "
+        f"{bandwidth / 1e6:.2f} MHz, {margin:.1f} deg")
+    # The model runs three stretches, so that its time scale can be fitted, and then to its own final offset.
+    # Its start takes the frequency error from the whole deck's lock point, not the tuning runs'.
+    _, e_model, _ = loop.step(float(step[0]), vpreset - vlock, 3 * STRETCH + 1,
+                              vlock=vlock, icp_up=icp_up, icp_dn=icp_dn)
+    _, e_final, _ = loop.step(float(step[0]), vpreset - vlock, 400, vlock=vlock, icp_up=icp_up, icp_dn=icp_dn)
+    model_offset = float(np.mean(e_final[-LOCK_CYCLES:]))
+    gap = measure.response_gap(step, offset, e_model, model_offset, STRETCH)
+    np.savetxt(runner.run_dir / "model_step.txt", np.column_stack([step, e_model[:step.size]]),
+               header="transistor_s model_s")
+    log(f"model against run step over {STRETCH} cycles: time scale {gap['scale']:.3f}, first zero crossing "
+        f"{gap['zero_ref']:.2f} against {gap['zero_other']:.2f} cycles, overshoot {gap['overshoot_ref'] * 1e12:.1f} "
+        f"against {gap['overshoot_other'] * 1e12:.1f} ps, final offsets {offset * 1e12:.2f} (run settle) and "
+        f"{model_offset * 1e12:.2f} ps (model)")
+    extra = {"model_bw_mhz": bandwidth / 1e6, "model_pm_deg": margin,
+             "icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6, "icp_dc_up_ua": dc_up * 1e6,
+             "icp_dc_dn_ua": dc_dn * 1e6}
+    return gap["error"] * 100, extra
+
+
+def run_cost(runner, t_stop):
+    """Time points and CPU time of a stretch of the whole deck from the preset, for the cost record."""
+    tuning = Tuning(runner)
+    state = (tuning.vlock,) * 3
+    edges = [5e-9 + REF_PERIOD * k for k in range(int(t_stop / REF_PERIOD) + 1)]
+    _, steps, cpu = runner.run(whole_deck(runner, tuning.band, edges, t_stop, state), "cost", "loop.txt")
+    log(f"run cost: whole deck ({KIND}), {t_stop * 1e9:.0f} ns from band {tuning.band} and vtune {tuning.vlock:.4f} V")
+    return {"cost_steps": steps, "cost_cpu_s": cpu}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="design run outside sign-off at this corner")
-    parser.add_argument("--behave", default="", help="comma-separated blocks to take from benches/behave")
-    parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--run", help="run folder for a design run")
     parser.add_argument("--cost-ns", type=float, help="only time this many ns of the whole deck")
     args = parser.parse_args()
@@ -293,45 +689,48 @@ def main():
         run_dir = Path(args.run or ROOT / "build" / "run" / "loop" / args.corner).resolve()
         run_dir.mkdir(parents=True, exist_ok=True)
         header = run_dir / "header.spice"
-        header.write_text(subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), args.corner],
-                                         check=True, capture_output=True, text=True).stdout)
-        behave = {b for b in args.behave.split(",") if b}
-        unknown = behave - set(CELLS)
-        if unknown:
-            raise SystemExit(f"loop: no such block {sorted(unknown)}")
-        parts = []
-        for cell in CELLS:
-            source = ROOT / "benches" / "behave" / f"{cell}.sp" if cell in behave else ROOT / "cells" / f"{cell}.sp"
-            parts.append(source.read_text())
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), args.corner],
+                              capture_output=True, text=True)
+        if done.returncode != 0:
+            raise SystemExit(done.stderr.strip())
+        header.write_text(done.stdout)
         netlist = run_dir / "cells.spice"
-        netlist.write_text("\n".join(parts))
+        netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
         subprocess.run(["bash", str(ROOT / "benches" / "spiceinit.sh"), str(run_dir)], check=True)
         os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
         vdd = float(header.read_text().split(".param vdd=")[1].split()[0])
-        global KIND
-        BEHAVE.update(behave)
-        if behave:
-            KIND = "schematic with behavioural " + ", ".join(sorted(behave))
-        log(f"design run at {args.corner}; behavioural blocks: {', '.join(sorted(behave)) or 'none'}")
+        corner = args.corner
+        log(f"design run at {corner}")
     else:
         try:
             run_dir = Path(os.environ["SIGNOFF_DIR"])
             header = Path(os.environ["SIGNOFF_HEADER"])
             netlist = Path(os.environ["SIGNOFF_NETLIST"])
             vdd = float(os.environ["SIGNOFF_VDD"])
+            corner = os.environ["SIGNOFF_CORNER"]
         except KeyError as missing:
             raise SystemExit(f"loop: {missing} is not set; give --corner for a design run")
-        log(f"sign-off run at {os.environ.get('SIGNOFF_CORNER', '?')}")
+        log(f"sign-off run at {corner}")
+    if not args.cost_ns and PATH.get(corner) != "two-run":
+        print(f"loop: no path fixed for corner '{corner}'", file=sys.stderr)
+        return 1
 
+    runner = Runner(run_dir, header, netlist, vdd, corner)
     try:
         if args.cost_ns:
-            return run_cost(run_dir, header, netlist, vdd, args.cost_ns * 1e-9)
-        figures, extra = run_loop(run_dir, header, netlist, vdd, args.cycles)
-    except (BenchError, measure.MeasureError) as error:
+            for name, value in run_cost(runner, args.cost_ns * 1e-9).items():
+                print(f"{name} = {value:.6g}")
+        else:
+            run_bench(runner)
+    except (BenchError, measure.MeasureError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    for name, value in {**figures, **extra}.items():
-        print(f"{name} = {value:.6g}")
+    finally:
+        total_steps = sum(max(s, 0) for _, s, _ in runner.costs)
+        total_cpu = sum(c for _, _, c in runner.costs)
+        log("cost by run (time points, CPU s): "
+            + ", ".join(f"{name} {steps} {cpu:.0f}" for name, steps, cpu in runner.costs))
+        log(f"cost of the corner: {len(runner.costs)} runs, {total_steps} time points, CPU {total_cpu:.0f} s")
     return 0
 
 

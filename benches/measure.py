@@ -45,8 +45,10 @@ def phase_errors(ref_edges, fb_edges, period):
     fb_edges = np.asarray(fb_edges, dtype=float)
     if ref_edges.size == 0 or fb_edges.size == 0:
         raise MeasureError("no edges to compare")
-    if period <= 0:
-        raise MeasureError("period must be positive")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise MeasureError("an edge time is not finite")
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError("period must be finite and positive")
     errors = []
     for t_ref in ref_edges:
         nearest = fb_edges[np.argmin(np.abs(fb_edges - t_ref))]
@@ -67,6 +69,8 @@ def worst_abs(values):
 def cycles_between(osc_edges, t_start, t_end):
     """Oscillator cycles between two instants, counted on interpolated crossings."""
     osc_edges = np.asarray(osc_edges, dtype=float)
+    if not (np.all(np.isfinite(osc_edges)) and math.isfinite(t_start) and math.isfinite(t_end)):
+        raise MeasureError("an edge or window time is not finite")
     if t_end <= t_start:
         raise MeasureError("the window must end after it starts")
     if osc_edges.size < 2 or osc_edges[0] > t_start or osc_edges[-1] < t_end:
@@ -92,12 +96,12 @@ def average_power(t, v_supply, i_source, t_start, t_end):
 
 
 def correction(start_error, later_error):
-    """How much of a starting error was removed, positive when the loop moved the right way."""
+    """How much smaller the error's magnitude became, so that an overshoot past zero counts against it."""
     if not (math.isfinite(start_error) and math.isfinite(later_error)):
         raise MeasureError("phase error is not finite")
     if start_error == 0:
-        raise MeasureError("a starting error of zero gives no direction")
-    return math.copysign(1.0, start_error) * (start_error - later_error)
+        raise MeasureError("a starting error of zero leaves nothing to correct")
+    return abs(start_error) - abs(later_error)
 
 
 def read_wrdata(path, names):
@@ -113,3 +117,64 @@ def read_wrdata(path, names):
     # a breakpoint can leave two samples at one instant: keep the later
     keep = np.append(np.diff(time) != 0, True)
     return time[keep], {name: table[keep, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def _zero_crossing(values):
+    """First index, interpolated, where values leave the sign of their first entry; None if they never do."""
+    sign = math.copysign(1.0, values[0])
+    for k in range(1, values.size):
+        if sign * values[k] <= 0:
+            return k - 1 + values[k - 1] / (values[k - 1] - values[k])
+    return None
+
+
+def response_gap(reference, reference_offset, other, other_offset, stretch):
+    """Largest relative gap in timing and peaking between two step responses sampled at reference edges.
+
+    reference holds at least stretch + 1 samples from the step on, other at least 2.5 times as many, so
+    that it can be stretched in time. Each has its own final offset removed. The timing gaps are the time
+    scale that best maps other onto reference over the stretch and, when reference crosses zero there, the
+    first zero crossing as a fraction of the reference's own. The peaking gaps are the largest excursions
+    past the start and past zero, as fractions of the reference's starting error.
+    """
+    reference = np.asarray(reference, dtype=float)
+    other = np.asarray(other, dtype=float)
+    values = [reference_offset, other_offset]
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(other)) and np.all(np.isfinite(values))):
+        raise MeasureError("a step response holds a value that is not finite")
+    if stretch < 4 or reference.size < stretch + 1 or other.size < 2.5 * stretch + 1:
+        raise MeasureError("step responses too short for the stretch")
+    ref = reference[:stretch + 1] - reference_offset
+    long = other - other_offset
+    if ref[0] == 0 or math.copysign(1.0, ref[0]) != math.copysign(1.0, long[0]):
+        raise MeasureError("the two responses do not start on the same side")
+    start = abs(ref[0])
+
+    index = np.arange(stretch + 1, dtype=float)
+    grid = np.arange(long.size, dtype=float)
+    scales = np.linspace(0.4, 2.5, 2101)
+    costs = [np.sum((ref - np.interp(s * index, grid, long)) ** 2) for s in scales]
+    best = int(np.argmin(costs))
+    if best in (0, scales.size - 1):
+        raise MeasureError("no time scale within 0.4 to 2.5 maps one response onto the other")
+    scale = float(scales[best])
+
+    zero_ref = _zero_crossing(ref)
+    zero_other = _zero_crossing(long)
+    if zero_ref is None:
+        zero_gap = 0.0
+    elif zero_other is None:
+        zero_gap = math.inf
+    else:
+        zero_gap = abs(zero_other - zero_ref) / zero_ref
+
+    sign = math.copysign(1.0, ref[0])
+    short = long[:stretch + 1]
+    rise_ref, rise_other = max(0.0, np.max(sign * ref) - start), max(0.0, np.max(sign * short) - start)
+    over_ref, over_other = max(0.0, np.max(-sign * ref)), max(0.0, np.max(-sign * short))
+    gaps = {"timing": abs(scale - 1.0), "zero": zero_gap,
+            "rise": abs(rise_other - rise_ref) / start, "overshoot": abs(over_other - over_ref) / start}
+    return {"error": max(gaps.values()), "scale": scale, "gaps": gaps,
+            "zero_ref": math.nan if zero_ref is None else zero_ref,
+            "zero_other": math.nan if zero_other is None else zero_other,
+            "overshoot_ref": over_ref * sign, "overshoot_other": over_other * sign}

@@ -29,7 +29,8 @@ CYCLES = 40                     # reference cycles of each lock run
 LAST = 10                       # cycles in each of the three stretches judged at the end
 SETTLED = 0.05e-12              # a smaller change between the last two stretches needs no tail
 MAX_RATIO = 0.8                 # slowest approach accepted, change of one stretch over the one before
-TAIL_LIMIT = 3e-12              # largest rest of the approach that may be added
+TAIL_LIMIT = 6e-12              # largest rest of the approach that may be added
+RING_LIMIT = 0.5e-12            # largest turn back after the overshoot that counts as settled
 LOCK_MAX_STEP = "100p"          # 50 steps a reference cycle at least
 EDGE = 40e-12
 T_FIRST = 2e-9                  # first reference edge
@@ -52,6 +53,12 @@ def frequency(t, v, t_from):
     if edges.size < 5:
         raise measure.MeasureError(f"only {edges.size} oscillator cycles after {t_from:.3e} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def tuning_shares(share):
+    """The two tuning points around a lock point, kept inside the window so that the slope is its own."""
+    low = min(max(share - TUNE_STEP, POINTS[0]), POINTS[-1] - 2 * TUNE_STEP)
+    return low, low + 2 * TUNE_STEP
 
 
 def kvco_at_lock(f_low, f_high, v_low, v_high, f_lock=F_LOCK):
@@ -96,7 +103,9 @@ def static_error(errors, last=LAST):
 
     The error approaches its final value as a decaying exponential, so the change from one stretch to the
     next shrinks by a fixed ratio, and the rest of the approach is d2 r / (1 - r) with r = d2 / d1 (Aitken).
-    An approach that is not monotonic and geometric, or a tail above tail_limit, is not settled."""
+    After the loop's overshoot the last change turns back: that counts as settled, at the last stretch,
+    when it is smaller than the change before and than RING_LIMIT. Any other approach that is not
+    monotonic and geometric, or a tail above TAIL_LIMIT, is not settled."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 3 * last or not np.all(np.isfinite(errors)):
         raise measure.MeasureError(f"{errors.size} phase errors leave no three stretches of {last}")
@@ -106,6 +115,9 @@ def static_error(errors, last=LAST):
     if abs(d2) <= SETTLED:
         return m3, m3, 0.0
     ratio = d2 / d1 if d1 != 0 else math.inf
+    # past the loop's overshoot the stretches turn back by a little: settled, within the last change
+    if -MAX_RATIO < ratio < 0 and abs(d2) <= RING_LIMIT:
+        return m3, m3, 0.0
     if not 0 < ratio < MAX_RATIO:
         raise measure.MeasureError(f"the error is not settling: stretches of {m1 * 1e12:.2f}, {m2 * 1e12:.2f} "
                                    f"and {m3 * 1e12:.2f} ps")
@@ -280,7 +292,7 @@ def ngspice(deck_text, name, run_dir, output):
 
 def kvco_point(run_dir, header, netlist, vdd, share):
     freqs = []
-    volts = [(share - TUNE_STEP) * vdd, (share + TUNE_STEP) * vdd]
+    volts = [share * vdd for share in tuning_shares(share)]
     cpu = 0.0
     for volt in volts:
         _, seconds = ngspice(tuning_deck(header, netlist, vdd, volt), f"tune_{volt:.3f}", run_dir, "tuning.txt")

@@ -28,66 +28,67 @@ XHD_N hold run vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 * STAGE 1
 XS1_M1 x1 q1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ a1 rise within half a 4.6 GHz cycle at slow_hot
-XS1_M2 a1 c1 x1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ same as M1
+XS1_M2 a1 c1 x1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ stack with M1
 XS1_M3 a1 q1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a1 has a whole cycle to fall
 XS1_M4 b1 c1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ b1 precharge in half a cycle
 XS1_M5 b1 a1 y1 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ b1 evaluate, sets clock-to-q
-XS1_M6 y1 c1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ same as M5
+XS1_M6 y1 c1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ stack with M5
 XS1_M7 q1 b1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ q1 rise into stage 2 clock and own feedback, 10 fF
 XS1_M8 q1 c1 z1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ narrower than M9 to couple less c1 into q1
 XS1_M9 z1 b1 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ q1 fall with M8
 XS1_M10 q1 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clears q1, never fights once c1 is held low
 XS1_CX vss x1 vss vss sg13_lv_nmos w=0.8u l=0.3u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ about 4 fF on x1 against bootstrap above vdd
 XS1_CA vdd a1 vdd vdd sg13_lv_pmos w=0.8u l=0.3u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ about 4 fF on a1 against undershoot
-XS1_CY vdd y1 vdd vdd sg13_lv_pmos w=0.8u l=0.3u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ about 4 fF on y1 against undershoot
+XS1_CY vdd y1 vdd vdd sg13_lv_pmos w=1.4u l=0.3u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ about 7 fF on y1 against undershoot, larger since q1 got its own cap $ about 4 fF on y1 against undershoot
+XS1_CQ vss q1 vss vss sg13_lv_nmos w=0.8u l=0.3u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ about 4 fF on q1 while high, against the kick above vdd
 Xw_q1 q1 vss cparasitic c=1f
 
 * STAGE 2
 XS2_M1 x2 q2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a2 rise at 2.3 GHz, 2/3 of stage 1
-XS2_M2 a2 q1 x2 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as M1
+XS2_M2 a2 q1 x2 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stack with M1
 XS2_M3 a2 q2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, a whole cycle to fall
 XS2_M4 b2 q1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ precharge
 XS2_M5 b2 a2 y2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ evaluate stack
-XS2_M6 y2 q1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ same as M5
+XS2_M6 y2 q1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ stack with M5
 XS2_M7 q2 b2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ q2 rise into stage 3 clock, 6 fF
 XS2_M8 q2 q1 z2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ q fall stack
-XS2_M9 z2 b2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as M8
+XS2_M9 z2 b2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stack with M8
 XS2_M10 q2 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clear, static
-XS2_CX vss x2 vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ x bootstrap limit, same ratio as stage 1
-XS2_CA vdd a2 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ a undershoot limit, same ratio as stage 1
-XS2_CY vdd y2 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ y undershoot limit, same ratio as stage 1
+XS2_CX vss x2 vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ x bootstrap limit, scaled with the stage
+XS2_CA vdd a2 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ a undershoot limit, scaled with the stage
+XS2_CY vdd y2 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ y undershoot limit, scaled with the stage
 Xw_q2 q2 vss cparasitic c=1f
 
 * STAGE 3
 XS3_M1 x3 q3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1.2 GHz, near minimum
-XS3_M2 a3 q2 x3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as M1
+XS3_M2 a3 q2 x3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stack with M1
 XS3_M3 a3 q3 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ minimum, a whole cycle to fall
 XS3_M4 b3 q2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ precharge
 XS3_M5 b3 a3 y3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ evaluate stack
-XS3_M6 y3 q2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ same as M5
+XS3_M6 y3 q2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ stack with M5
 XS3_M7 q3 b3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ q3 rise into stage 4 clock
 XS3_M8 q3 q2 z3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ q fall stack
-XS3_M9 z3 b3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ same as M8
+XS3_M9 z3 b3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ stack with M8
 XS3_M10 q3 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clear, static
-XS3_CX vss x3 vss vss sg13_lv_nmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ x bootstrap limit, same ratio as stage 1
-XS3_CA vdd a3 vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a undershoot limit, same ratio as stage 1
-XS3_CY vdd y3 vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ y undershoot limit, same ratio as stage 1
+XS3_CX vss x3 vss vss sg13_lv_nmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ x bootstrap limit, scaled with the stage
+XS3_CA vdd a3 vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a undershoot limit, scaled with the stage
+XS3_CY vdd y3 vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ y undershoot limit, scaled with the stage
 Xw_q3 q3 vss cparasitic c=1f
 
 * STAGE 4
 XS4_M1 x4 q4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 600 MHz, near minimum
-XS4_M2 a4 q3 x4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as M1
+XS4_M2 a4 q3 x4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stack with M1
 XS4_M3 a4 q4 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ minimum, a whole cycle to fall
 XS4_M4 b4 q3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ precharge
 XS4_M5 b4 a4 y4 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ evaluate stack
-XS4_M6 y4 q3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ same as M5
+XS4_M6 y4 q3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ stack with M5
 XS4_M7 q4 b4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ q4 rise into the output buffer, 4 fF
 XS4_M8 q4 q3 z4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ q4 fall stack
-XS4_M9 z4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as M8
+XS4_M9 z4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stack with M8
 XS4_M10 q4 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clear, static
-XS4_CX vss x4 vss vss sg13_lv_nmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ x bootstrap limit, same ratio as stage 1
-XS4_CA vdd a4 vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a undershoot limit, same ratio as stage 1
-XS4_CY vdd y4 vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ y undershoot limit, same ratio as stage 1
+XS4_CX vss x4 vss vss sg13_lv_nmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ x bootstrap limit, scaled with the stage
+XS4_CA vdd a4 vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a undershoot limit, scaled with the stage
+XS4_CY vdd y4 vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ y undershoot limit, scaled with the stage
 
 * OUTPUT BUFFER
 XOB1_P q4b q4 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ fanout 3 into the last inverter

@@ -1,4 +1,4 @@
-from .filter import Filter
+from .filter import Filter, fit_measured
 from .loop import Loop, integrate_loglog, reference_spectrum
 
-__all__ = ["Filter", "Loop", "integrate_loglog", "reference_spectrum"]
+__all__ = ["Filter", "fit_measured", "Loop", "integrate_loglog", "reference_spectrum"]

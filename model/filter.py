@@ -204,3 +204,24 @@ def _start(f, z, guess):
             r3 = d2 / (tz * c) / c
             return Filter(tz / c1, c1, c, r3, c)
     return None
+
+
+def fit_measured(f, z, z_in, top=5e7):
+    """The five values from an .ac run of the filter cell with its loads, up to top.
+
+    Above about ten times the bandwidth the hold switch in series with R3 and the varactors' bias
+    resistors add nodes that a third-order filter cannot hold, so the table is cut there. The start
+    is read off the table: the total capacitance at its lowest frequency, R1 from the pump node's
+    resistance at 1 MHz, and small equal C2 and C3."""
+    f = frequencies(f)
+    z = _table("z", z, f.size)
+    z_in = _table("z_in", z_in, f.size)
+    keep = f <= top
+    if keep.sum() < 10 or f[0] > 1e5 or top < 1e6:
+        raise ValueError("the filter table does not span 100 kHz to its top frequency")
+    c_total = -1 / (2 * np.pi * f[0] * z[0].imag)
+    r1 = float(np.interp(1e6, f, z_in.real))
+    if not (np.isfinite(c_total) and c_total > 0 and r1 > 0):
+        raise ValueError("the filter table is not a capacitor at low frequency")
+    guess = Filter(r1, 0.96 * c_total, 0.02 * c_total, 0.2 * r1, 0.02 * c_total)
+    return Filter.fit(f[keep], z[keep], z_in[keep], guess=guess)

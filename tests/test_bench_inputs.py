@@ -28,8 +28,28 @@ def test_loop_bench_with_a_missing_netlist_fails(tmp_path):
     assert "lock_err_ps =" not in done.stdout
 
 
-def test_loop_bench_refuses_an_unknown_block():
-    done = run(["benches/loop.py", "--corner", "tt", "--behave", "nokit_block", "--run", "build/run/test_unknown"])
+def test_loop_bench_without_a_corner_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+           "SIGNOFF_NETLIST": str(header), "SIGNOFF_VDD": "1.2"}
+    done = run(["benches/loop.py"], env)
+    assert done.returncode != 0
+    assert "SIGNOFF_CORNER" in done.stderr + done.stdout
+
+
+def test_loop_bench_refuses_a_corner_without_a_chosen_start(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+           "SIGNOFF_NETLIST": str(header), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "nokit"}
+    done = run(["benches/loop.py"], env)
+    assert done.returncode != 0
+    assert "nokit" in done.stderr
+
+
+def test_loop_bench_refuses_an_unknown_design_corner(tmp_path):
+    done = run(["benches/loop.py", "--corner", "nokit", "--run", str(tmp_path)])
     assert done.returncode != 0
 
 
@@ -57,3 +77,12 @@ def test_table_lists_a_loop_figure_against_its_limit(tmp_path):
     assert done.returncode == 0
     assert "12.5 ps | at most 30 ps | lock_typical" in done.stdout
     assert "20 mW | at most 36 mW | power" in done.stdout
+
+
+def test_table_gives_cycles_per_reference_to_four_decimals(tmp_path):
+    log = tmp_path / "loop.log"
+    log.write_text("# run lock: whole deck (schematic)\ncycles_per_ref = 31.99874\nstart_err_ps = 402.1\n")
+    done = run(["doc/table.py", str(log)])
+    assert done.returncode == 0
+    assert "| 31.9987 | 31.99 to 32.01 | lock_count |" in done.stdout
+    assert "second comparison" in done.stdout

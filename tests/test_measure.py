@@ -83,6 +83,17 @@ def test_missing_feedback_edge_fails():
         measure.phase_errors([1e-9, 6e-9], [1e-9], 5e-9)
 
 
+@pytest.mark.parametrize("ref, fb, period", [
+    ([1e-9, math.nan], [1e-9, 6e-9], 5e-9),
+    ([1e-9, 6e-9], [math.nan, 6e-9], 5e-9),
+    ([1e-9, 6e-9], [1e-9, 6e-9], math.nan),
+    ([1e-9, 6e-9], [1e-9, 6e-9], -5e-9),
+])
+def test_nan_edge_or_period_fails(ref, fb, period):
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, fb, period)
+
+
 def test_no_edges_fail():
     with pytest.raises(MeasureError):
         measure.phase_errors([], [1e-9], 5e-9)
@@ -129,6 +140,27 @@ def test_reversed_window_fails():
         measure.cycles_between(edges, 5e-8, 1e-8)
 
 
+def test_crossings_out_of_order_fail():
+    edges = np.arange(1000) / 6.4e9
+    edges[500], edges[501] = edges[501], edges[500]
+    with pytest.raises(MeasureError):
+        measure.cycles_between(edges, 1e-8, 1e-7)
+
+
+@pytest.mark.parametrize("where", ["edge", "start", "end"])
+def test_count_with_a_nan_fails(where):
+    edges = np.arange(1000) / 6.4e9
+    t_start, t_end = 1e-8, 1e-7
+    if where == "edge":
+        edges[300] = math.nan
+    elif where == "start":
+        t_start = math.nan
+    else:
+        t_end = math.nan
+    with pytest.raises(MeasureError):
+        measure.cycles_between(edges, t_start, t_end)
+
+
 # POWER
 
 def test_power_of_a_supply_delivering_ten_milliamps():
@@ -164,11 +196,23 @@ def test_correction_is_negative_when_the_error_grows():
     assert measure.correction(-40e-12, -70e-12) == pytest.approx(-30e-12)
 
 
+def test_an_overshoot_never_counts_as_correction():
+    assert measure.correction(-60e-12, 150e-12) == pytest.approx(-90e-12)
+    assert measure.correction(60e-12, -150e-12) == pytest.approx(-90e-12)
+
+
+def test_a_sign_change_counts_only_the_smaller_magnitude():
+    assert measure.correction(40e-12, -10e-12) == pytest.approx(30e-12)
+    assert measure.correction(-10e-12, 40e-12) == pytest.approx(-30e-12)
+
+
 def test_correction_from_zero_fails():
     with pytest.raises(MeasureError):
         measure.correction(0.0, 1e-12)
     with pytest.raises(MeasureError):
         measure.correction(math.nan, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.correction(1e-12, math.nan)
 
 
 # WAVEFORM FILES

@@ -155,3 +155,31 @@ def test_mismatch_header_swaps_the_mos_sections_and_sets_the_seed():
 def test_mismatch_header_refuses_a_header_without_mos_sections():
     with pytest.raises(pump.BenchError):
         pump.mismatch_header(".lib /kit/cornerRES.lib res_wcs\n.option seed=1\n", 3)
+
+
+def overshoot(final):
+    # stretch means of a damped loop that rose past its final value and turned back by a little
+    means = np.array([0.5, 0.927, 1.005, 0.998]) * final
+    return np.repeat(means, 10)
+
+
+@pytest.mark.parametrize("final", [17.3e-12, -15e-12])
+def test_static_error_after_an_overshoot_is_the_last_stretch(final):
+    result, last_mean, tail = pump.static_error(overshoot(final), last=10)
+    assert result == pytest.approx(0.998 * final)
+    assert last_mean == pytest.approx(0.998 * final)
+    assert tail == 0
+
+
+def test_static_error_refuses_a_large_turn_back():
+    errors = overshoot(17.3e-12)
+    errors[-10:] -= 1e-12
+    with pytest.raises(MeasureError):
+        pump.static_error(errors, last=10)
+
+
+# TUNING POINTS
+
+@pytest.mark.parametrize("share, expected", [(0.25, (0.25, 0.33)), (0.5, (0.46, 0.54)), (0.75, (0.67, 0.75))])
+def test_tuning_points_stay_inside_the_window(share, expected):
+    assert pump.tuning_shares(share) == pytest.approx(expected)

@@ -14,4 +14,4 @@ An inverter that clips on one side moves its output average away from its trip p
 
 ## Fix
 
-We dropped the long chain. The final cell keeps three linear inverter stages behind one self-biased input and gets the missing gain from a differential preamplifier (see `cml2cmos-gain.md`).
+We dropped the long chain. The final cell keeps three linear inverter stages behind one self-biased input and gets the missing gain from a differential preamplifier (see "cml2cmos: too little gain at slow_hot").

@@ -12,4 +12,4 @@ We later moved a third-strength pair to the predriver outputs. With the input at
 
 ## Fix
 
-The final cell has no cross-coupled pair. The p and n chains are exact mirrors driven by a differential preamplifier, so `out` and `outb` stay half a period apart without one. Trip-point matching between stages keeps the duty cycle (see `cml2cmos.md`).
+The final cell has no cross-coupled pair. The p and n chains are exact mirrors driven by a differential preamplifier, so `out` and `outb` stay half a period apart without one. Trip-point matching between stages keeps the duty cycle (see "cml2cmos").

@@ -4,7 +4,7 @@
 
 In the closed loop at slow_hot the I lane clock from the CML-to-CMOS buffer reaches the divider at 3.2 GHz with a swing of 0.01 to 1.04 V, 20 to 80% edges of about 62 ps and a duty of 46%. With that clock `c1` was high for about 81% of the cycle, stage 1 toggled on only 22 of 96 edges and the loop could not lock. The same cell divided correctly at 4.0 GHz with the rail-to-rail 30 ps clock of `benches/div16_tspc.sp`.
 
-`benches/div16_tspc_laneclock.sp` reproduces this at slow_hot with the old cell. With a 1.04 V high level and 46% duty, `q1` stopped toggling and `out` never toggled (`ok_laneclock = 0`). A short debug run with the same stimulus showed why: `ckn` only fell to 0.12 V, `ckp` only rose to 0.69 V and `c1` never went below 0.83 V. At full swing the cell still divided, but `c1` came out at 62% for a 46% input and at 35% for a 54% input.
+A lane-clock testbench (now the `_lane46` and `_lane54` cases of `benches/div16_tspc.sp`) reproduced this at slow_hot with the old cell. With a 1.04 V high level and 46% duty, `q1` stopped toggling and `out` never toggled (`ok_laneclock = 0`). A short debug run with the same stimulus showed why: `ckn` only fell to 0.12 V, `ckp` only rose to 0.69 V and `c1` never went below 0.83 V. At full swing the cell still divided, but `c1` came out at 62% for a 46% input and at 35% for a 54% input.
 
 ## Cause
 
@@ -28,7 +28,7 @@ The number of inversions stays odd, so stage 1 still toggles on the falling edge
 
 ## Results
 
-`benches/div16_tspc_laneclock.sp` drives `ck` from a PULSE behind 100 ohm with 100 ps edges (10 to 90%), at 3.2 GHz with 46% and 54% duty. The high level is 1.04 V and vdd at slow_hot, and 0.92 vdd and vdd at tt and fast_cold. `rst_n` is high and `out` drives 15 fF. `fout_mhz` is taken over 9 output periods after 5 ns from the first case, and `ok_laneclock` is 1 when every one of these periods is 16 input periods in every case.
+The lane-clock testbench of that version drove `ck` from a PULSE behind 100 ohm with 100 ps edges (10 to 90%), at 3.2 GHz with 46% and 54% duty. The high level was 1.04 V and vdd at slow_hot, and 0.92 vdd and vdd at tt and fast_cold. `rst_n` was high and `out` drove 15 fF. `ok_laneclock` was 1 when every one of 9 output periods was 16 input periods in every case. These figures are from that version of the cell and testbench.
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
@@ -46,4 +46,4 @@ The number of inversions stays odd, so stage 1 still toggles on the falling edge
 | `p_mw` at 3.2 GHz | 0.512 | 0.444 | 0.581 |
 | `cin_ck_ff` | 4.03 | 3.84 | 4.21 |
 
-The sharper `c1` edges kick `q1` a little harder. `benches/div16_tspc_stress.sp` at fast_cold now reports 1.446 V at 3.2 GHz and 1.447 V at 3.46 GHz (`q1` to `q2`), just under the 1.45 V limit, and 1.483 V at 4.0 GHz, which stays an open point in `div16_tspc.md`. Reset, presets and the Q lane dummy were checked again with `div16_tspc_reset.sp`, `div16_tspc_ic.sp` and `div16_tspc_dummy.sp` at all three corners.
+The sharper `c1` edges kick `q1` a little harder. The stress testbench of that version gave 1.446 V at 3.2 GHz and 1.447 V at 3.46 GHz at fast_cold (`q1` to `q2`), just under the 1.45 V limit, and 1.483 V at 4.0 GHz (see "div16_tspc: floating stack nodes above the 1.45 V limit at fast_cold" for the later fix). The lane clock from the real divider and buffers is now checked in `benches/div16_tspc.sp` as well (see "div16_tspc: TSPC divide-by-16").

@@ -13,4 +13,4 @@ The reset inverter was minimum size and drove the clear devices of all four stag
 - In the cell the clock gate is opened by `hold`, two inverter delays after `rst` falls, so the clear devices are off before stage 1 sees an edge.
 - In the bench the delay no longer depends on counting edges from release. It walks back from an output rise through the last rise of `q4`, `q3`, `q2`, `q1` and `c1` and the last fall of `ck`, each of which is the edge that caused the next one.
 
-The delay is now 871 ps at slow_hot and 634 ps at tt, and `benches/div16_tspc_reset.sp` checks assert, hold and restart at every corner.
+The delay is now 871 ps at slow_hot and 634 ps at tt, and the reset case of `benches/div16_tspc.sp` checks assert, hold and restart at every corner.

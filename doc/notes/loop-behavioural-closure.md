@@ -18,3 +18,7 @@ Two faults of the bench were found on the way:
   zero, so the integrator starts from zero.
 - ngspice writes two samples at one instant at a breakpoint, which the waveform reader refused as time that
   does not increase. The reader now keeps the later of two samples at the same time; a test covers it.
+
+The per-block stand-ins of this bring-up and the bench's `--behave` option were removed once every block ran
+on transistors and their ports had moved on. The settling run of the loop bench now uses one stand-in for the
+oscillator and the feedback dividers together.

@@ -1,22 +1,38 @@
-# Cost of the longest run
+# Cost of the loop bench
 
-The loop bench runs the whole transistor deck (about 600 devices, most of them PSP) at a maximum step of
-3 ps, which gives at least 52 steps for each 6.4 GHz cycle. These are the recorded counts.
+The loop bench runs the whole transistor deck (about 650 devices, most of them PSP) at a maximum step of
+3 ps, which gives at least 52 steps for each 6.4 GHz cycle. A time point of the whole deck costs 22 to 24 ms
+of CPU, so a nanosecond costs 7.5 to 8 s at tt and about 8 s at slow_hot (20 ns of the first deck at slow_hot
+took 6,719 time points and 163 s).
 
-| Run | Time points | CPU |
-|---|---|---|
-| Whole deck at tt, 40 reference cycles after the first comparison (`build/run/r40_tt`) | 69,598 | 1,288 s |
-| Whole deck at fast_cold, 40 reference cycles (`build/run/r40_fast_cold`) | 69,516 | 1,352 s |
-| 20 ns of the whole deck at slow_hot (`make cost-slow-hot`) | 6,719 | 163 s |
-| Pre-run to the first feedback edge, tt / slow_hot | | 48 s / 88 s |
-| Six tuning runs of the core, bias and divider at one corner | | about 2 minutes |
+## Whole run or two runs
 
-A time point costs 18 to 24 ms of CPU, so a nanosecond of the whole deck costs 6 to 8 s. The runs shared
-the machine's eight cores with up to five other simulations, so the CPU figures include some slowing from
-shared caches.
+From a start of 0.34 to 0.41 ns and 40 to 90 mV, the whole deck is still 30 to 71 ps from lock after 30
+reference cycles at tt (runs step of build/run/loopdev/tt and tt2, schematic), and the feedback stand-in's
+settling run needs 40 to 80 cycles to come within 10 ps. A whole run to lock and ten judged cycles is then
+60 to 90 cycles, 300 to 450 ns of the whole deck, or 40 to 60 minutes of CPU for that run alone, against
+about 35 minutes for a corner. Every corner therefore takes the two-run path, fixed in the bench's `PATH`.
 
-The bench runs 40 reference cycles after the first comparison: 10 to take the correction, 20 to settle and 10
-to judge the lock. With the tuning runs and the pre-run a corner takes about 25 minutes of CPU. Each corner's
-whole run is under 30 minutes, so the whole run serves at every corner and the two-run path is not used. The
-sign-off tool runs the three corners side by side, and the bench's `minutes` is 60 to leave room for a slower
-machine.
+## Recorded runs
+
+CPU seconds and time points of each run of one corner, two-run path, all on one ngspice thread while the
+machine ran up to eight simulations.
+
+| Run | tt, first core (loopdev/tt) | tt, reworked core (loopdev/tt3) | slow_hot (loopdev/slow_hot) |
+|---|---|---|---|
+| Six tuning runs, 10 ns each | 145 s | 152 s | 148 s |
+| Pre-run to the divider's first edge | 38 s | 49 s | 81 s |
+| Step, 30 cycles after the stepped comparison | 54,009 points, 1,213 s | 54,264 points, 1,148 s | 56,456 points, 1,161 s |
+| Settling run with the stand-in | 200 cycles, 24,156 points, 224 s | 160 cycles, 19,705 points, 171 s | 160 cycles, 19,156 points, 183 s |
+| Pre-run from the settled state | 35 s | 46 s | 81 sLOCK |
+| Ten cycles from the settled state | 20,580 points, 403 s | 20,604 points, 471 s | 22,733 points, 456 s |
+| Pump and filter runs for the model | 3 s | 5 s | 57 s, of which 54 s for the pump's pulses |
+| Corner | 2,061 s | 2,042 s | 2,180 s |
+
+The second pre-run from the settled state, added after the slow_hot run, costs one more reference cycle
+of the whole deck than the first (about 85 s at tt and 140 s at slow_hot, estimated from these rates, not
+run), which brings slow_hot to about 39 minutes.
+
+The step run is fixed at about 150 ns because it must hold the rise and the first overshoot, so it sets most
+of the cost. The settling run was cut to 160 cycles after the first tt run, in which the error crept by only
+1.2 ps over the last 120 cycles.
