@@ -234,8 +234,9 @@ def lock_deck(header, netlist, vdd, vlock, kvco, nodeset=(), op_only=False):
         *nodeset,
     ]
     if op_only:
-        # a transient's first point, because a plain op ignores .ic
-        lines += [".option method=trap", ".control", "tran 1p 2p 0 1p", "set filetype=ascii", "write op.raw all",
+        # a transient's first point, because a plain op ignores .ic. Under mismatch half the samples found
+        # no operating point until every node had a 1 Tohm path to ground (1 pA, far below the pump's leakage).
+        lines += [".option method=trap rshunt=1e12", ".control", "tran 1p 2p 0 1p", "set filetype=ascii", "write op.raw all",
                   ".endc", ".end"]
         return "\n".join(lines) + "\n"
     lines += [
