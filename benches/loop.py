@@ -34,10 +34,12 @@ KIND = "schematic"
 # from the tuning runs' lock point, with both signs in CI. The frequency error always pushes the phase
 # error further at first, because a model with 30% more loop gain then moves the response's time scale by
 # 25 to 28% instead of 18%.
+# At fast_cold the whole deck locks 57 mV below the tuning runs' lock point, so a preset 60 mV low came
+# within 3.4 mV of it; 120 mV low leaves about 63 mV.
 START = {
     "tt": (-0.34e-9, +0.060),
     "slow_hot": (-0.34e-9, +0.060),
-    "fast_cold": (+0.34e-9, -0.060),
+    "fast_cold": (+0.34e-9, -0.120),
 }
 MIN_START = (0.3e-9, 0.030)
 # The divider's first period after its asynchronous reset release comes short by about this much (51 to

@@ -27,7 +27,7 @@ TUNE_RUN = 3e-9
 TUNE_MAX_STEP = "2.5p"          # 62 steps a 6.4 GHz cycle
 CYCLES = 40                     # reference cycles of each lock run
 LAST = 10                       # cycles in each of the three stretches judged at the end
-SETTLED = 0.05e-12              # a smaller change between the last two stretches needs no tail
+SETTLED = 0.1e-12               # a smaller change in ten cycles leaves under 1 ps within the filter's 58-cycle time constant
 MAX_RATIO = 0.8                 # slowest approach accepted, change of one stretch over the one before
 TAIL_LIMIT = 6e-12              # largest rest of the approach that may be added
 RING_LIMIT = 0.5e-12            # largest turn back after the overshoot that counts as settled
@@ -304,10 +304,16 @@ def kvco_point(run_dir, header, netlist, vdd, share):
     return kvco, 0.5 * (freqs[0] + freqs[1]), cpu
 
 
-def lock_point(run_dir, header, netlist, vdd, share, kvco):
+PRESET_NODES = ("v(cpout)", "v(xlpf.n1)", "v(xlpf.n3)", "v(vtune)", "v(phase)")
+
+
+def lock_point(run_dir, header, netlist, vdd, share, kvco, hint=()):
+    """One lock run. hint holds .nodeset lines of another point's operating point, for a second try."""
     vlock = share * vdd
     tag = f"{round(share * 100):02d}"
-    _, cpu_op = ngspice(lock_deck(header, netlist, vdd, vlock, kvco, op_only=True), f"op_{tag}", run_dir, "op.raw")
+    hint = [line for line in hint if not any(f".nodeset {node}=" in line for node in PRESET_NODES)]
+    _, cpu_op = ngspice(lock_deck(header, netlist, vdd, vlock, kvco, hint, op_only=True), f"op_{tag}", run_dir,
+                        "op.raw")
     nodeset = nodeset_lines(run_dir / "op.raw")
     _, cpu = ngspice(lock_deck(header, netlist, vdd, vlock, kvco, nodeset), f"lock_{tag}", run_dir, "lock.txt")
     cpu += cpu_op
@@ -333,18 +339,39 @@ def lock_point(run_dir, header, netlist, vdd, share, kvco):
 def run(run_dir, header, netlist, vdd, shares=POINTS):
     points = {}
     total = 0.0
+    hints, failed = [], []
     for share in shares:
         tag = f"{round(share * 100):02d}"
         kvco, f_mid, cpu = kvco_point(run_dir, header, netlist, vdd, share)
         total += cpu
         log(f"tuning runs at {share:.2f} vdd, band {BAND}: {f_mid / 1e9:.4f} GHz, "
             f"Kvco {kvco / 1e6:.1f} MHz/V at 6.4 GHz (schematic, CPU {cpu:.0f} s)")
-        point = lock_point(run_dir, header, netlist, vdd, share, kvco)
+        try:
+            point = lock_point(run_dir, header, netlist, vdd, share, kvco)
+        except BenchError as error:
+            # Under mismatch some operating points are not found from scratch; the nodes of a point that
+            # was found are a close start.
+            if not hints:
+                failed.append((share, kvco, error))
+                continue
+            log(f"lock run at {share:.2f} vdd: {error}; again from the operating point of another point")
+            point = lock_point(run_dir, header, netlist, vdd, share, kvco, hints[-1])
+        hints.append(nodeset_lines(run_dir / "op.raw"))
         total += point["lock_cpu_s"]
         log(f"lock run at {share:.2f} vdd (schematic pump, behavioural oscillator): "
             f"{point['spe_ps']:.2f} ps, {point['spur_dbc']:.1f} dBc, CPU {point['lock_cpu_s']:.0f} s")
         point["kvco_mhz_v"] = kvco / 1e6
         points[tag] = point
+    for share, kvco, error in failed:
+        if not hints:
+            raise error
+        log(f"lock run at {share:.2f} vdd: {error}; again from the operating point of another point")
+        point = lock_point(run_dir, header, netlist, vdd, share, kvco, hints[-1])
+        total += point["lock_cpu_s"]
+        log(f"lock run at {share:.2f} vdd (schematic pump, behavioural oscillator): "
+            f"{point['spe_ps']:.2f} ps, {point['spur_dbc']:.1f} dBc, CPU {point['lock_cpu_s']:.0f} s")
+        point["kvco_mhz_v"] = kvco / 1e6
+        points[f"{round(share * 100):02d}"] = point
     result = summary(points)
     for tag, point in points.items():
         result.update({f"{name}_{tag}": value for name, value in point.items()})
