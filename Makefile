@@ -38,7 +38,7 @@ pump:
 # tuning curves and phase noise by source from the blocks runs of the three corners
 plots:
 	$(PYTHON) doc/plot_blocks.py $(addprefix build/run/blocks/,$(CORNERS))
-	$(PYTHON) doc/plot_lock.py build/run/loop/tt
+	$(PYTHON) doc/plot_lock.py doc/lock_transient.png build/run/loop/tt tt
 
 # oscillator checks: peaks at fast_cold over every code, loop gain at slow_hot
 osc-check:

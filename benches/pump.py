@@ -30,6 +30,7 @@ LAST = 10                       # cycles in each of the three stretches judged a
 SETTLED = 0.1e-12               # a smaller change in ten cycles leaves under 1 ps within the filter's 58-cycle time constant
 MAX_RATIO = 0.8                 # slowest approach accepted, change of one stretch over the one before
 TAIL_LIMIT = 6e-12              # largest rest of the approach that may be added
+TAIL_SHARE = 0.1                # or this share of the last stretch's mean, where that is larger
 RING_LIMIT = 0.5e-12            # largest turn back after the overshoot that counts as settled
 LOCK_MAX_STEP = "100p"          # 50 steps a reference cycle at least
 EDGE = 40e-12
@@ -105,7 +106,7 @@ def static_error(errors, last=LAST):
     next shrinks by a fixed ratio, and the rest of the approach is d2 r / (1 - r) with r = d2 / d1 (Aitken).
     After the loop's overshoot the last change turns back: that counts as settled, at the last stretch,
     when it is smaller than the change before and than RING_LIMIT. Any other approach that is not
-    monotonic and geometric, or a tail above TAIL_LIMIT, is not settled."""
+    monotonic and geometric, or a tail above TAIL_LIMIT and above TAIL_SHARE of the error, is not settled."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 3 * last or not np.all(np.isfinite(errors)):
         raise measure.MeasureError(f"{errors.size} phase errors leave no three stretches of {last}")
@@ -122,7 +123,7 @@ def static_error(errors, last=LAST):
         raise measure.MeasureError(f"the error is not settling: stretches of {m1 * 1e12:.2f}, {m2 * 1e12:.2f} "
                                    f"and {m3 * 1e12:.2f} ps")
     tail = d2 * ratio / (1 - ratio)
-    if abs(tail) > TAIL_LIMIT:
+    if abs(tail) > max(TAIL_LIMIT, TAIL_SHARE * abs(m3)):
         raise measure.MeasureError(f"the error still has {tail * 1e12:.2f} ps to go")
     return m3 + tail, m3, tail
 

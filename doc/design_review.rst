@@ -1,14 +1,17 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by readings that had no part in it and that got only the
-specification, the locked limits and the plan. Each finding below comes with a worked failing case, and the
-plan was changed before any circuit was drawn. A second reading of the plan added DR-12 to DR-15. No limit of
-the specification was eased by any fix.
+The plan was reviewed before design work, by readings that had no part in it and that got only the
+specification, the locked limits and the plan, and again after the first transistor loop landed, when its
+netlists, notes and runs were read with a few short runs of single blocks. Each finding below comes with a
+worked failing case. DR-1 to DR-11 came from the first round, DR-12 to DR-15 from a second reading of the
+plan, DR-16 to DR-26 from the review of the first loop, and DR-27 to DR-31 from a reading of the plan as it
+was changed after that review. No limit of the specification was eased by any fix.
 
-State is one of: *covered* (the named test or run exists and runs in CI or as a make target), *built, not run
-in CI* (the part exists and was run by hand, with the run named), or *open* (the part that will cover it is
-listed in ``signoff/pending``).
+State is one of: *covered* (the named test or run exists and runs in CI or as a make target), *fixed* or
+*built, not run in CI* (the part exists and its own deck was run outside CI, with the run named), or *open*
+(the fix missed its aim or the part that covers it is listed in ``signoff/pending``). Figures named in a
+state come from the design runs that the datasheet names.
 
 .. list-table::
    :header-rows: 1
@@ -24,40 +27,43 @@ listed in ``signoff/pending``).
      - With C1/C2 = 13 the loop has at most 60° of margin before the third pole, the varactor load and the
        pump's sampling lag, about 40° at slow_hot with high Kvco and Icp·R1.
      - blocker
-     - C1/C2 = 40, third pole at about 15 times the bandwidth, 4.8 MHz, Icp 300 µA; the model carries
-       e^(−sT/2).
-     - ``blocks`` prints ``bw_mhz`` and ``pm_deg`` at each corner; ``loop`` compares the model's step
-       response with the transistors.
-     - open (``blocks`` and the model are pending); the filter is built with C1/C2 = 40
+     - C1 about 40 times the capacitance that the pump node sees, third pole at about 15 times the bandwidth,
+       4.8 MHz, Icp 300 µA; the model carries e^(−sT/2).
+     - ``blocks`` prints ``bw_mhz`` and ``pm_deg`` at each corner from the fitted filter; ``loop`` compares
+       the model's step response with the transistors.
+     - covered: ``blocks`` gives a margin of 68.2° to 72.2° at tt and slow_hot (design runs, model); the
+       bandwidth falls below 3 MHz (DR-17), and the model misses the slow_hot step by 21.5% (DR-30)
    * - DR-2
-     - With the tank centred at vdd a disabled pair's drain switch sees 1.7 to 2.0 V at fast_cold, and a
-       1 nH coil leaves 8 pairs short of a loop gain of 2.5 at slow_hot.
+     - With the tank centred at vdd a disabled pair's drain switch sees 1.7 to 2.0 V at fast_cold, and a 1 nH
+       coil leaves 8 pairs short of a loop gain of 2.5 at slow_hot.
      - blocker
-     - pMOS tail at the centre tap, tank common mode near one Vgs, every device at most 1.45 V; coil 1.8 nH;
-       tail about 3 mA; DC-blocked varactor; ``K_MIN`` from the start-up margin at slow_hot.
-     - ``make osc-check``: peak terminal voltages of every core device at fast_cold and start-up with
-       ``K_MIN`` pairs at slow_hot.
-     - built, not run in CI (figures in ``doc/notes/oscillator-first-checks.md``)
+     - Tank common mode near one Vgs, every device at most 1.45 V; coil 1.8 nH; tail about 3 mA; DC-blocked
+       varactor. The reworked core adds a fixed cross pair beside the array (DR-29).
+     - ``make osc-check``: peaks of every core device at fast_cold over every code, loop gain at slow_hot.
+     - open: the peaks hold (1.41 V at most), and the loop gain is 2.91 at code 7 but 2.44 to 2.48 at codes 14
+       and 15 at slow_hot
    * - DR-3
      - The MIM step grows 10% at cap wcs while the varactor span does not, so 1.3 steps of span leave 14 to
        18% overlap at slow_hot.
      - serious
-     - Span of at least 1.6 steps at tt over vtune 0.3 to 0.9 V; bank widened by the shift between mask ends.
-     - ``blocks`` prints ``fmin_ghz``, ``fmax_ghz`` and ``overlap_pct`` at every corner for both mask ends.
-     - open (``blocks`` is pending)
+     - Span of at least 1.6 steps at tt over the window.
+     - ``blocks`` prints ``fmin_ghz``, ``fmax_ghz`` and ``overlap_pct`` at every corner with ``K_SEL`` pairs.
+     - covered: ``blocks`` gives 5.84 to 7.03 GHz and a smallest overlap of 109% of a step at slow_hot (design
+       runs, schematic)
    * - DR-4
      - 6.4 GHz lies in two bands, and the neighbour locks at about 0.7 times Kvco, giving 2.7 MHz at the low
        Icp·R1 corner, which nothing judged.
      - serious
-     - ``bw_mhz`` and ``pm_deg`` for every band whose 0.3 to 0.9 V range holds 6.4 GHz, at both mask ends.
-     - A unit test of that measurement with two synthetic bands, the second at half Kvco, in both orders.
-     - open (model pending)
+     - ``bw_mhz`` and ``pm_deg`` for every band whose window holds 6.4 GHz.
+     - ``test_a_band_at_half_kvco_shows_in_the_bandwidths`` (two synthetic bands, the second at half Kvco, in
+       both orders); ``blocks`` prints each band's figures.
+     - covered
    * - DR-5
      - The search lands one band off in about a third of start-ups; the loop rails a few MHz off while every
        count still reads right, so ``locked`` rises and the clock slips.
      - blocker
-     - ``vtune_mon`` with comparators at 0.3 and 0.9 V; retry in the direction they show; lock needs vtune
-       inside the window.
+     - ``vtune_mon`` with comparators at 0.25·vdd and 0.75·vdd; retry in the direction they show; lock needs
+       vtune inside the window.
      - Logic-bench cases with band maps that miss 6.4 GHz by 12 MHz and by one band, both divider start
        states.
      - open (logic pending); ``vtune_mon`` is built
@@ -67,76 +73,213 @@ listed in ``signoff/pending``).
      - serious
      - First two trial counts must differ by 3 or more, else ``cal_fail``; no wrap past code 0 or 15.
      - Logic-bench case with a band-independent ``fb2``; the divider's free-running frequency is recorded.
-     - open (logic pending); the free-running frequency is printed by the divider's own bench
+     - open (logic pending); the free-running frequency is printed by the divider's own deck
    * - DR-7
      - Calibrated at −40 °C near a band edge, the varactor's threshold drift moves 6.4 GHz out of the band at
        105 °C with nothing flagged.
      - serious
-     - Band span at least one step plus twice the measured drift of a fixed code; the vtune window flags the
-       rest.
+     - Band span at least the accept window plus twice the measured drift of a fixed code; the vtune window
+       flags the rest.
      - ``make drift`` records the drift; a model case calibrated at each temperature end.
-     - open (drift run and model pending)
+     - open: ``make drift`` gives 37 to 49 MHz, and the span (137 to 146 MHz) falls about 45 MHz short of the
+       accept window plus twice that; the model case comes with the logic
    * - DR-8
      - A tail gate filter with a corner at or below 1 MHz needs 0.7 to 2.4 µs, so the search counts a moving
        frequency or the cold start passes 20 µs.
      - serious
-     - The filter charges from bias start and ``vco_en`` switches the source's output.
-     - ``blocks`` records the start-up time at each corner; the model's cold start uses it.
-     - built in ``vco_core``; open for ``blocks``
+     - The filter charges from bias start with its resistor bypassed while ``vco_en`` is low, and ``vco_en``
+       switches the source's output.
+     - The core deck records the start-up time from ``vco_en`` (3.1 ns at tt, 5.6 ns at slow_hot); the model's
+       cold start uses it.
+     - open: built in ``vco_core``; the cold start and the settling of the tail filter from bias start are not
+       run
    * - DR-9
      - Ten transistor cycles started with 30 ps of error give 32.018 cycles per reference cycle; counting
        whole edges resolves only 0.1.
      - serious
      - Count from interpolated crossings; preset vtune from the oscillator's own tuning at that corner.
-     - ``loop`` prints ``cycles_per_ref`` and ``correction_ps`` from one run; the count is unit-tested to
-       resolve 0.003 cycles.
+     - ``loop`` prints ``cycles_per_ref`` from interpolated crossings; the count is unit-tested.
      - covered
    * - DR-10
      - A 300-device deck takes 4 to 65 minutes a corner, and a fallback chosen by elapsed seconds would hit
        the bench's time-out first.
      - serious
-     - Record the step count and CPU time of the whole run at tt and of 20 ns at slow_hot; the bench's path
-       and ``minutes`` follow from that record.
+     - Record the step count and CPU time of each run; the bench's path and ``minutes`` follow from that
+       record.
      - ``doc/notes/loop-cost.md``; ``make cost-slow-hot``.
      - covered
    * - DR-11
-     - An in-band level of −98 dBc/Hz over a noise bandwidth of up to 16 MHz uses 1.4 times the jitter
-       budget.
+     - An in-band level of −98 dBc/Hz over a noise bandwidth of up to 16 MHz uses 1.4 times the jitter budget.
      - minor
      - In-band allowance −103 dBc/Hz; the pump's mirror gate is filtered.
-     - The model's phase noise by source and ``jitter_ps``.
-     - open (model pending); the mirror filter is built in ``cp``
+     - The model's phase noise by source and ``jitter_ps`` in ``blocks``.
+     - open: the model's jitter is 0.76 to 0.86 ps, but the pump's in-band part is −100.4 dBc/Hz at 1 MHz at
+       tt, above the −103 dBc/Hz allowance (design run, model)
    * - DR-12
      - At production test the loop is closed and suppresses oscillator noise at 1 MHz by about 15 dB, so two
-       masks 2 dB apart differ by less than 0.05 dB at the output and the mask search chooses at random.
+       masks 2 dB apart differ by less than 0.05 dB at the output.
      - serious
-     - A CTRL test bit keeps ``hold`` high after the band search while the oscillator and dividers run, with
-       the noise of vmid limited so that it adds little at 1 MHz.
-     - Logic-bench case with the test bit set: ``hold`` stays high through the search and after it.
-     - open (logic pending)
+     - A CTRL test bit keeps ``hold`` high after the band search while the oscillator and dividers run; vmid
+       and the hold path stay quiet (DR-31).
+     - Logic-bench case with the test bit set.
+     - open (logic pending); the hold switch at vtune is built
    * - DR-13
-     - At 105 °C the search can keep a band whose lock point is 0.33 V; cooling to −40 °C raises the frequency
-       by 21 MHz and needs 0.22 V, so lock is lost while the lanes run.
+     - At 105 °C the search can keep a band whose lock point is 0.33 V; cooling to −40 °C then needs 0.22 V,
+       so lock is lost while the lanes run.
      - serious
-     - At start-up accept vtune only within half a step of vmid (about 0.41 to 0.79 V), otherwise step the
-       band; keep 0.3 to 0.9 V for loss of lock; add comparator tolerance to the span rule. The monitor
-       needs the narrower window as a second pair of thresholds.
+     - At start-up accept vtune only inside a narrower window (``vacc_lo``, ``vacc_hi``), otherwise step the
+       band; keep the wide window for loss of lock.
      - Model case calibrated at 105 °C next to a band edge and cooled to −40 °C; logic-bench case with a lock
-       point at 0.33 V that must step the band.
-     - open (logic, model and monitor thresholds pending)
+       point outside the accept window.
+     - open (logic and model case pending); the monitor's accept comparators are built
    * - DR-14
-     - The pump bench locks its behavioural oscillator at mid-range only, while a part may lock at 0.88 V,
-       where the UP source has 0.26 V at slow_hot and 10% mismatch gives 40 ps.
+     - The pump bench locks its behavioural oscillator at mid-range only, while a part may lock near the
+       window's ends.
      - serious
-     - The pump bench offsets its behavioural oscillator so that it locks at 0.3, 0.6 and 0.9 V, and prints
-       the worst signed static phase error and the worst spur of the three.
-     - ``pump`` at every corner, three lock voltages.
-     - open (``pump`` pending); the pump's own bench measures its mismatch at 0.3, 0.6 and 0.9 V
+     - The pump bench locks at 0.25·vdd, 0.5·vdd and 0.75·vdd and prints the worst signed static phase error
+       and the worst spur.
+     - ``pump`` at every corner, nominal and ten mismatch samples.
+     - covered: the pump bench locks at the three points at every corner, nominal and with ten mismatch
+       samples; the static phase row is open (one slow_hot sample at 32.1 ps)
    * - DR-15
-     - Bandwidth and margin judged only at each corner's exact lock voltage miss parts that lock near 0.3 or
-       0.9 V, where Kvco is lower: 2.8 MHz with Icp·R1 15% low.
+     - Bandwidth and margin judged only at each corner's exact lock voltage miss parts that lock near the
+       window's ends, where Kvco is lower.
      - serious
-     - For each mask end, bandwidth and margin with the smallest and the largest Kvco over 0.3 to 0.9 V in
-       every band that can lock at 6.4 GHz.
+     - Bandwidth and margin with the smallest and the largest Kvco over the window in every band that can lock
+       at 6.4 GHz.
      - ``blocks`` at every corner.
-     - open (``blocks`` and model pending)
+     - covered: ``blocks`` prints both Kvco ends of every band that holds 6.4 GHz
+   * - DR-16
+     - The mask allowed 14 to 16 pairs at a fixed tail, so the pair count dominated the search's fitness (0.41
+       V at 307 MHz/V against 0.63 V at 170 MHz/V at slow_hot).
+     - blocker
+     - A mask enables exactly ``K_SEL`` = 8 pairs; MASK refuses other counts; the search repairs each child to
+       ``K_SEL`` bits.
+     - ``blocks`` prints the spread of Kvco, amplitude and tank peak over four masks of ``K_SEL`` pairs under
+       the kit's mismatch (seed 7); a logic case writes a mask of the wrong count; ``select``.
+     - open: ``K_SEL`` = 8 in the core and every bench; the spread over four masks under mismatch is 0.02 to
+       0.05% in Kvco and 0.07 to 0.09% in amplitude (design runs); the MASK register and ``select`` are
+       pending
+   * - DR-17
+     - Kvco at the lock point spanned 118 to 300 MHz/V, a ratio of 2.54 against the 2.33 of 3 to 7 MHz, and
+       C1/(C2+C3) was 18 to 25, giving 2.7 to 7.5 MHz and 47.7°.
+     - blocker
+     - Flat Kvco from staggered varactor slices; ``icp[1:0]`` in ``bias``; C1 about 40 times the capacitance
+       as seen; bandwidth and margin judged at both Kvco ends of every band that can lock.
+     - ``blocks`` prints ``bw_mhz`` and ``pm_deg`` at both Kvco ends of each band with the default ``icp``, at
+       every corner.
+     - open: Kvco is 192 to 299 MHz/V over the window and C1 is 39 to 40 times the capacitance as seen, but
+       with the pump's charge per pulse 25 to 30% below its DC current the model gives 2.86 to 2.92 MHz at the
+       smallest Kvco at tt and slow_hot (design runs of ``blocks``)
+   * - DR-18
+     - The loop bench preset vtune to the exact lock voltage and started from the divider's reset offset, so
+       it showed neither a frequency error nor a chosen phase error.
+     - blocker
+     - The bench chooses a start at least 0.3 ns from the feedback edge and vtune at least 30 mV off its lock
+       point, with signs that differ between corners.
+     - ``loop`` at every corner; ``tests/test_loop.py`` holds the starts.
+     - covered: tt and slow_hot start 0.34 ns early with vtune 60 mV high, fast_cold 0.34 ns late with vtune
+       120 mV low; the bench refuses a start under 0.3 ns or 30 mV from the deck's own lock point
+   * - DR-19
+     - ``correction_ps`` was sign(e₀)·(e₀ − e₁₀), so an overshoot scored as correction.
+     - serious
+     - \|e₀\| − \|e₁₀\|.
+     - Tests of an overshoot and of a sign change in ``tests/test_measure.py``; ``loop``.
+     - covered
+   * - DR-20
+     - The oscillator's 1 MHz noise at slow_hot was not assured: −104 to −109 dBc/Hz with the pairs' flicker,
+       the tail through pushing and the varactor's unfiltered gate resistors (estimates).
+     - serious
+     - Noise budget shared among tank, tail, varactor bias and bias cell; the varactor's bias filtered; the
+       tail's gate filter at 16 kHz.
+     - ``blocks`` prints ``pn1m_dbc`` with each source at every corner (ISF and ``.noise`` estimate).
+     - covered: −108.1, −107.8 and −109.7 dBc/Hz at tt, slow_hot and fast_cold (design runs of ``blocks``,
+       estimate); the tail and bias cell led at −102 dBc/Hz before the tail filter moved to 16 kHz
+   * - DR-21
+     - The band overlap at one boundary was 30.1% at slow_hot, each band spanned 1.3 steps, and the MIM spread
+       was not run.
+     - serious
+     - Span of at least 1.6 steps at tt over the window, and at least the accept window plus twice the drift.
+     - ``blocks`` prints ``overlap_pct`` at every corner; ``make drift``.
+     - open: the overlap and the 1.6 steps hold (smallest overlap 109% of a step, span about 2.2 steps at tt),
+       the span-plus-drift rule does not (DR-7)
+   * - DR-22
+     - The oscillator benches used an ideal 20 µA while the bias cell gives 17.6 µA at slow_hot and 22.2 µA at
+       fast_cold.
+     - serious
+     - Core checks run from the bias cell's own current.
+     - The core deck (``make osc-check``) and ``blocks`` instantiate ``bias``.
+     - covered
+   * - DR-23
+     - vmid and the window references were multiples of a MOS Vgs: 0.20 to 0.61 V at ff, 105 °C, 1.14 V.
+     - serious
+     - One rppd string across vdd gives vmid, the wide window and the accept window as ratios of vdd.
+     - The bias deck at the three corners and the crossings, outside CI: every tap within 0.2% of its share of
+       vdd.
+     - fixed; built, not run in CI
+   * - DR-24
+     - The pump's replica used single fingers: mismatch reached 2.7% in 2 of 10 seeds at slow_hot.
+     - minor
+     - Two fingers of each replica device.
+     - ``pump`` with ten mismatch samples at each corner; a DC copy of the pump deck gave 1.80% at worst over
+       ten seeds at slow_hot.
+     - fixed for the pump: 1.80% at worst over ten seeds at slow_hot; the static phase row stays open for
+       other causes (DR-14)
+   * - DR-25
+     - The dump buffer sourced or sank only 40 to 80 µA, so the dump node drooped during one-sided pulses.
+     - minor
+     - A class-AB dump buffer that drives the full Icp.
+     - The pump deck: dump within 42 mV of out with the full Icp one-sided at slow_hot; ``loop`` with the
+       frequency step of DR-18.
+     - fixed; covered by ``loop``
+   * - DR-26
+     - The feedback divider had 3 to 4 mV of margin to 1.45 V at 3.2 to 3.5 GHz at fast_cold, and its slow_hot
+       speed was shown only with an ideal clock.
+     - minor
+     - Check it with the real lane clock over the search's frequency range at both extreme corners.
+     - The feedback divider's deck with the lane clock from ``div2_cml`` and ``cml2cmos``.
+     - fixed: the feedback divider divides the real lane clock at 2.9 and 3.6 GHz at slow_hot and fast_cold,
+       with at most 1.439 V across a device pair; built, not run in CI
+   * - DR-27
+     - An accept window of exactly one step leaves about 8% of lock points with no band that accepts them, and
+       the retry bounces between two bands.
+     - blocker
+     - The accept window wider than the largest step plus hysteresis, offset and the 1.14 V shrink, with 10%
+       to spare; the logic keeps the band it tried first when neighbours read on opposite sides.
+     - ``blocks`` prints ``step_mhz`` and ``accept_mhz``; a logic case with a lock point between two bands.
+     - covered for the circuit: the accept window is 91 to 94 MHz against the largest step of 62 to 77 MHz,
+       1.19 to 1.51 steps (design runs of ``blocks``); the logic case is pending
+   * - DR-28
+     - An ``icp`` table indexed by band code corrects a term that is zero at lock, and one table step off
+       gives about 3.0 MHz.
+     - serious
+     - No band table: a flat varactor carries the bandwidth row with the default ``icp``; the trim is a per-
+       part value.
+     - ``blocks`` prints ``bw_mhz`` and ``pm_deg`` with the default ``icp`` at both Kvco ends of every band
+       that can lock.
+     - open: as DR-17; no band table is built and the default ``icp`` is used
+   * - DR-29
+     - With a fixed tail the array's gm grows only as K^0.5 to K^0.8, so 8 pairs start at 1.1 to 1.3 at
+       slow_hot and more pairs raise the fast_cold peaks.
+     - serious
+     - ``K_SEL`` fixed only once the core shows both margins; gm outside the array (a fixed nMOS cross pair,
+       since a complementary pMOS pair needs about 1.5 V of stack at 1.14 V).
+     - The core deck's start-up and peak runs with ``K_SEL`` pairs and the bias cell's current.
+     - open: as DR-2, codes 14 and 15 at slow_hot
+   * - DR-30
+     - With C1 near 24 pF the loop needs about 0.7 µs to settle, so the two-run path applies, and a model
+       compared over the whole run passes with 30% too much gain.
+     - serious
+     - ``model_err_pct`` from a transistor run of the step over a fixed first stretch of 150 ns, each run's
+       final offset removed, the larger relative error of timing and peaking.
+     - ``loop`` at every corner; ``tests/test_loop.py`` shows a model with 30% too much gain failing.
+     - open: 13.9% at tt and 21.5% at slow_hot (design runs of ``loop``); the test of a 30% gain error holds
+   * - DR-31
+     - In test hold R3 still fed the varactor, so the tester read −110.5 dBc/Hz for a −112 dBc/Hz oscillator;
+       with vtune pinned, ``locked`` could rise on an open loop.
+     - serious
+     - In hold a switch ties vtune to a filtered vmid and R3 is switched off; ``locked`` is gated by ``hold``.
+     - ``blocks`` prints the hold path's noise at vtune at 1 MHz and its phase noise with Kvco; a logic case
+       with the test bit set.
+     - open: the hold path gives 2.0 to 3.5 nV/√Hz at vtune, −123.5 dBc/Hz at 1 MHz at worst (design runs of
+       ``blocks``); gating ``locked`` by ``hold`` comes with the logic

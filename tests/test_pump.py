@@ -183,3 +183,9 @@ def test_static_error_refuses_a_large_turn_back():
 @pytest.mark.parametrize("share, expected", [(0.25, (0.25, 0.33)), (0.5, (0.46, 0.54)), (0.75, (0.67, 0.75))])
 def test_tuning_points_stay_inside_the_window(share, expected):
     assert pump.tuning_shares(share) == pytest.approx(expected)
+
+
+def test_static_error_takes_a_tail_that_is_small_against_a_large_error():
+    final, last_mean, tail = pump.static_error(approach(-280e-12, per_cycle=0.9), last=10)
+    assert final == pytest.approx(-280e-12, rel=0.01)
+    assert abs(tail) > 6e-12

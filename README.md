@@ -26,7 +26,43 @@ static levels.
 
 ## Results
 
-Figures are being rerun on the reworked blocks; `doc/datasheet.md` gives each with its run.
+The reworked blocks were judged at tt, slow_hot and fast_cold. Figures below come from design runs of the
+sign-off benches at each corner (`make blocks`, `make pump`, `make loop`; run folders as in the targets
+table), each marked schematic (transistors), estimate (phase noise from the ISF and `.noise`) or model (the
+phase-domain model fed with what the same bench measured on the transistors at that corner). The CI's own
+`signoff run` is the figure of record.
+
+| Row | tt | slow_hot | fast_cold | Limit | Kind |
+|---|---|---|---|---|---|
+| Bands, lowest and highest frequency, 8 pairs | 5.909 to 7.005 GHz | 5.837 to 7.026 GHz | 5.964 to 6.967 GHz | 6.25 to 6.55 GHz covered | schematic |
+| Smallest overlap of neighbours | 138% of a step | 109% | 170% | at least 30% | schematic |
+| Oscillator phase noise at 1 MHz | −108.1 dBc/Hz | −107.8 dBc/Hz | −109.7 dBc/Hz | at most −106 | estimate |
+| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.86 ps | 0.76 ps | 0.96 ps | at most 1.5 ps | model |
+| Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 2.92 to 4.03 MHz | 2.86 to 4.39 MHz | 3.15 to 3.98 MHz | 3 to 7 MHz | model |
+| Phase margin, same points | 68.2° to 69.1° | 70.6° to 72.2° | 67.6° to 67.7° | at least 50° | model |
+| Reference spur, worst of three lock points | −60.5 dBc | −59.8 dBc | −62.2 dBc | at most −42 dBc | schematic |
+| Static phase error, nominal, worst of three lock points | −8.4 ps | +8.5 ps | −9.5 ps | within ±30 ps | schematic |
+| Static phase error, ten mismatch samples | −10.8 to +15.8 ps (5 of 10 ran) | −28.1 to +32.1 ps (9 of 10 ran) | not run | within ±30 ps | schematic |
+| Phase error over the last ten reference cycles | 14.3 ps | 22.0 ps | not run to the end | at most 30 ps | schematic |
+| Oscillator cycles per reference cycle | 31.9952 | 31.9988 | not run to the end | 31.99 to 32.01 | schematic |
+| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 125.6 ps | 161.1 ps | not run to the end | at least 1 ps | schematic |
+| Supply power with lane loads | 14.0 mW | 11.1 mW | not run to the end | at most 36 mW at tt | schematic |
+| Model against the transistor step | 13.9% | 21.5% | not run to the end | at most 20% | model and schematic |
+| Cold-start lock with band search | not built | | | at most 20 µs | model |
+
+The bandwidth misses 3 MHz at the top of the varactor's window, where Kvco falls to 192 to 203 MHz/V,
+because the pump delivers 25 to 30% less charge per unit of phase error than its DC current. The static
+phase error misses 30 ps in one mismatch sample at slow_hot, and the model misses the slow_hot step by
+21.5%. The fast_cold loop run with its final start had not finished when this table was written; CI's run
+gives its figures. The tt and slow_hot mismatch runs are `signoff sim signoff/pll.toml pump --corner C --samples 10`
+(the tt samples that stopped at their operating point were run before the bench's retry was added).
+
+![Phase error of the loop bench's runs](doc/lock_transient.png)
+
+The oscillator core runs exactly `K_SEL` = 8 pairs beside a fixed cross pair. With the bias cell's own
+current its start-up loop gain is 2.92 at slow_hot in band 7 (2.44 to 2.48 in bands 14 and 15, which the
+search does not reach there), and its largest device peak at fast_cold is 1.41 V (schematic, `make
+osc-check`). The datasheet (`doc/datasheet.md`) has each block's own figures and the runs behind them.
 
 The list of what is not met or not built yet is `signoff/pending`; CI prints it after every run.
 
@@ -67,7 +103,9 @@ make main        # installs the Python packages, runs the closed loop at tt, pri
 bash .ci/run     # installs what CI uses and runs the tests: the measurement and model tests, then signoff run
 ```
 
-
+`make main` takes about 35 minutes of CPU on one core (the loop bench at tt: tuning runs, a 30-cycle step
+of the whole deck, a settling run, ten locked cycles and the model comparison). `bash .ci/run` runs every
+bench at every corner and sample on all cores, about an hour on 8 cores.
 
 `make test` is the test command that CI runs. Other targets, each at `CORNER=tt` unless given:
 

@@ -3,91 +3,185 @@
 gulf-array is an integer-N charge-pump PLL for the clock of a stacked-memory PHY on IHP SG13G2 at 1.2 V. It
 multiplies a 200 MHz reference by 32 to 6.4 GHz in an LC oscillator and gives 3.2 GHz I and Q lane clocks
 through a CML divide-by-2 and two CML-to-CMOS buffers. The oscillator's core is an array of 16 switchable
-near-minimum nMOS pairs, of which a stored mask enables `K_MIN` to `K_MAX`.
+near-minimum nMOS pairs, of which a stored mask enables exactly `K_SEL` = 8, beside a fixed cross pair that
+gives the start-up gain.
 
-This datasheet covers the first transistor loop. Figures are schematic simulations with junction
-areas and estimated wire loads; nothing is extracted yet. Every figure names the run that made it.
+Figures are schematic simulations with junction areas and estimated wire loads, or the phase-domain model fed
+with parameters that the same bench measured on the transistors at that corner; each says which. Nothing is
+extracted yet. Phase noise and jitter are estimates from simulated sensitivities and device noise (ngspice has
+no periodic noise analysis and its devices are silent in transient); no figure here is the jitter of a
+noiseless run.
 
 ## Operating conditions
 
 | Quantity | Value |
 |---|---|
 | Supply | 1.2 V within 5% |
-| Temperature | -40 to 105 °C |
+| Temperature | −40 to 105 °C |
 | Reference | 200 MHz, CMOS levels, through 100 Ω with 40 ps edges in the benches |
 | Output | 3.2 GHz I and Q, each with its complement, 150 fF load on each output |
-| Mask | `K_MIN` = 14 to `K_MAX` = 16 pairs enabled |
+| Mask | exactly `K_SEL` = 8 of 16 pairs; the benches use pairs 0 to 7 |
+| Pump trim | `icp[1:0]` = 1 (default) |
+
+The results table of the README holds every row of the specification at the three corners; the sections
+below give the runs behind them.
 
 ## Closed loop
 
-The whole transistor deck, from band, mask, vtune and divider states preset by the bench's own tuning runs
-at each corner, with 15 pairs enabled. The feedback divider leaves reset at 4 ns and the first reference edge
-is placed on its first edge; the divider's asynchronous reset makes that edge early, which is the loop's
-starting phase error at the second comparison. Runs: `python3 benches/loop.py --corner CORNER --run
-build/run/r40_CORNER` (schematic, 40 reference cycles after the first comparison).
+The loop bench (`python3 benches/loop.py --corner CORNER`, run folders `build/run/loop/CORNER`, schematic)
+takes the two-run path at every corner. It finds the band and lock point by its own tuning runs, then runs
+the whole transistor deck for 30 reference cycles from a start of its choosing (the step run), settles the
+transistor detector, pump, filter, bias and monitor with a behavioural feedback stand-in fitted to its tuning
+runs (the settling run), and runs ten reference cycles of the whole deck from that settled state (the lock
+run). `correction_ps` comes from the step run, `lock_err_ps`, `cycles_per_ref` and `power_mw` from the lock
+run, and the model is compared with the step run.
 
-| Figure | tt | slow_hot | fast_cold | Limit | Row |
-|---|---|---|---|---|---|
-| Worst phase error over the last ten reference cycles | 4.3 ps | 6.8 ps | 6.2 ps | at most 30 ps | lock_typical, lock |
-| Oscillator cycles per reference cycle, last ten cycles | 31.9995 | 32.0005 | 31.9981 | 31.99 to 32.01 | lock_count |
-| Correction of the starting error in ten cycles | 35.8 ps | 73.6 ps | 37.5 ps | at least 1 ps | lock_correction |
-| Supply power, lane loads included, last ten cycles | 13.2 mW | 10.3 mW | 15.8 mW | at most 36 mW at tt | power |
-| Starting phase error, second comparison (feedback early is negative) | -58.9 ps | -87.8 ps | -69.7 ps |  | |
-| Mean phase error over the last ten cycles | -4.0 ps | -6.7 ps | -4.9 ps |  | |
-| Preset band code | 5 | 3 | 7 |  | |
-| Preset vtune for 6.4 GHz | 0.642 V | 0.516 V | 0.600 V |  | |
-| Kvco at the preset vtune | 225 MHz/V | 299 MHz/V | 242 MHz/V |  | |
-| vtune at the end | 0.644 V | 0.488 V | 0.606 V |  | |
-| Time points, CPU of the loop run | 69,598, 1288 s | 71,496, 1349 s | 69,516, 1352 s |  | |
+| Figure | tt | slow_hot | Run |
+|---|---|---|---|
+| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −342.8 ps, +100.3 mV | −347.1 ps, +75.4 mV | step |
+| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 125.6 ps | 161.1 ps | step |
+| Settled error, mean of the last ten cycles | −0.6 ps | −5.8 ps | settle |
+| Worst error over the last ten reference cycles | 14.3 ps | 22.0 ps | lock |
+| Oscillator cycles per reference cycle | 31.9952 | 31.9988 | lock |
+| Supply power with lane loads | 14.0 mW | 11.1 mW | lock |
+| Pump charge per unit of phase error, up and down | 214.6, 212.9 µA | 178.7, 224.6 µA | pump_pulse |
+| Model bandwidth and margin at the lock point | 3.44 MHz, 67.9° | 3.90 MHz, 67.8° | model |
+| Model against the step, larger of timing and peaking error | 13.9% | 21.5% | model and step |
+| CPU of the corner | 2,004 s | 2,152 s | all |
+
+At fast_cold the first design run stopped after its step run, because its preset came within 3.4 mV of the
+deck's own lock point (see the fast_cold preset note); the rerun with a preset 120 mV low had not finished
+when this datasheet was written, so fast_cold's loop figures are those of the CI run.
+
+![Phase error of the loop bench's runs](lock_transient.png)
+
+## Oscillator
+
+Runs: `python3 benches/blocks.py --corner CORNER` (run folders `build/run/blocks/CORNER`), band edges over the
+window 0.25·vdd to 0.75·vdd with 8 pairs, the core driving its divider, fed by the bias cell (schematic).
+Kvco is the secant between neighbouring points of thirteen over the window, about 50 mV apart.
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| Lowest and highest frequency over every code | 5.909 to 7.005 GHz | 5.837 to 7.026 GHz | 5.964 to 6.967 GHz |
+| Smallest overlap of neighbours, share of the step | 138% | 109% | 170% |
+| Largest step near 6.4 GHz | 69.2 MHz | 76.7 MHz | 61.6 MHz |
+| Accept window in MHz, band nearest vmid | 94.0 MHz | 91.3 MHz | 92.9 MHz |
+| Bands that hold 6.4 GHz, lock point | 7 (0.513 V), 8 (0.756 V) | 6 (0.336 V), 7 (0.604 V) | 7 (0.487 V), 8 (0.722 V) |
+| Kvco over the window in those bands | 203 to 285 MHz/V | 192 to 299 MHz/V | 218 to 280 MHz/V |
+| Differential amplitude at the lock point | 1.11 V | 0.93 V | 1.26 V |
+| Phase noise at 1 MHz, 8 pairs (estimate) | −108.1 dBc/Hz | −107.8 dBc/Hz | −109.7 dBc/Hz |
+| Largest sources at 1 MHz (estimate) | fixed pair −113.9, tail −114.1, varactor bias −115.1, coil −118.0 dBc/Hz | varactor bias −112.9, fixed pair −113.7, coil −115.8, tail −117.8 dBc/Hz | fixed pair −115.2, tail −116.0, varactor bias −117.1, coil −119.3 dBc/Hz |
+| Each enabled pair at 1 MHz (estimate) | −124.8 dBc/Hz | −124.8 dBc/Hz | −126.3 dBc/Hz |
+| Spread over four masks under mismatch (seed 7): Kvco, amplitude | 0.02%, 0.08% | 0.03%, 0.09% | 0.05%, 0.07% |
+
+![Tuning curves](tuning_curves.png)
+
+The core's own deck (`benches/vco_core.sp`, schematic) gives, with 8 pairs and the bias cell's current:
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| Start-up loop gain, code 7, vtune 0.6 V | 4.16 | 2.92 | 5.60 |
+| Start-up loop gain, codes 14 and 15 | | 2.44 to 2.48 | |
+| Largest peak across any device's terminals, every code | | | 1.407 V |
+| Differential amplitude (peak), every code | 1.04 to 1.22 V | 0.83 to 1.06 V | 1.22 to 1.38 V |
+| Start-up from `vco_en` to 90% of the amplitude | 3.1 ns | 5.6 ns | |
+| Supply current | 2.96 mA | | |
+| Pushing | −29.5 MHz/mA | | |
+| Capacitance on vtune at 0.3, 0.6, 0.9 V | 383, 303, 161 fF | 363, 280, 154 fF | 404, 334, 214 fF |
+
+`make drift` (band 8, tt process, 1.2 V, schematic) gives a drift of 37.3, 40.8 and 49.2 MHz from −40 to
+105 °C at vtune 0.3, 0.6 and 0.9 V, the frequency falling as the core heats.
+
+## Loop model and noise
+
+Runs: the blocks bench as above. The model takes the pump's charge per unit of phase error from a run of the
+detector and pump into the filter (`pump_pulse`), the filter fitted to an `.ac` run of the filter cell with
+the pump, the core's varactors and the monitor on it, and Kvco at both ends of each band's window.
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| Pump current DC at `icp` 0, 1, 2, 3 (schematic) | 227, 298, 369, 439 µA | 199, 262, 324, 385 µA | 260, 342, 422, 502 µA |
+| Charge per unit of phase error, up and down (schematic) | 213.4, 224.7 µA | 178.6, 227.4 µA | 218.7, 272.9 µA |
+| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 13.3 kΩ, C1 21.6 pF, R3 2.3 kΩ, C3 0.47 pF | R1 14.9 kΩ, C1 23.8 pF, R3 3.5 kΩ, C3 0.43 pF | R1 11.9 kΩ, C1 19.5 pF, R3 1.9 kΩ, C3 0.47 pF |
+| Bandwidth at the smallest and largest Kvco | 2.92 to 4.03 MHz | 2.86 to 4.39 MHz | 3.15 to 3.98 MHz |
+| Phase margin | 68.2° to 69.1° | 70.6° to 72.2° | 67.6° to 67.7° |
+| Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.86 ps | 0.76 ps | 0.96 ps |
+| Closed-loop noise at 1 MHz: total, pump, oscillator | −100.3, −100.4, −119.1 dBc/Hz | see the run's log | |
+| Pump's output current noise at 1 MHz, both sources on (schematic) | 53 pA/√Hz | 42 pA/√Hz | 67 pA/√Hz |
+| Hold path at vtune at 1 MHz, and with Kvco (schematic) | 2.5 nV/√Hz, −127.2 dBc/Hz | 3.5 nV/√Hz, −123.9 dBc/Hz | 2.0 nV/√Hz, −129.0 dBc/Hz |
+
+![Phase noise by source](phase_noise.png)
+
+The reference is assumed to be a 200 MHz source of −150 dBc/Hz at 100 kHz with a −160 dBc/Hz floor, and the
+feedback divider and PFD an input-referred −150 dBc/Hz at 200 MHz; neither is simulated. The oscillator's
+free-running noise enters the model as its 1 MHz estimate falling 20 dB a decade.
+
+## Pump and static phase error
+
+The pump bench (`python3 benches/pump.py --corner CORNER`, schematic pump, filter, detector and bias
+around a behavioural 200 MHz oscillator and divider of the testbench, with the real core and monitor on
+vtune) locks at 0.25·vdd, 0.5·vdd and 0.75·vdd in turn, with Kvco from its own tuning runs at each point.
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | 7.1, 3.3, −8.4 ps | 8.5, 3.8, −4.6 ps | 7.5, 1.5, −9.5 ps |
+| Reference spur at those points | −75.5, −64.8, −60.5 dBc | −79.5, −64.5, −59.8 dBc | −76.5, −67.0, −62.2 dBc |
+| Ten mismatch samples, worst static error | −10.8 to +15.8 ps (5 ran) | −28.1 to +32.1 ps (9 ran) | not run |
+
+The nominal tt and slow_hot runs and the mismatch samples are `signoff sim signoff/pll.toml pump --corner C
+--samples 10`; in those runs five tt samples and one slow_hot sample stopped before a figure (see the note on
+the pump bench's operating points), which the bench now retries. The mismatch of the pump alone is 1.80% at
+worst over ten seeds at slow_hot (a DC copy of the pump's deck).
 
 ## Blocks
 
-Figures from each block's own design bench (schematic, plain ngspice decks in `benches/`), at the three sign-off
-corners.
+Figures from each block's own design deck in `benches/` (schematic), at the three sign-off corners.
 
 | Block | Figure | tt | slow_hot | fast_cold | Deck |
 |---|---|---|---|---|---|
-| bias | output current | 20.07 µA | 17.58 µA | 22.22 µA | `bias.sp` |
-| bias | vmid | 0.605 V | 0.594 V | 0.595 V | `bias.sp` |
-| bias | settling after `en` | 287 ns | 416 ns | 210 ns | `bias.sp` |
-| pfd | reset pulse | 283 ps | 390 ps | 210 ps | `pfd.sp` |
-| pfd | up/dn skew at ±50 ps | 0.46 ps | 0.49 ps | 0.36 ps | `pfd.sp` |
-| cp | worst UP/DN mismatch over out 0.3 to 0.9 V | 0.27% | 0.64% | 0.22% | `cp.sp` |
-| cp | leakage into out | 0.018 nA | 0.40 nA | 0.040 nA | `cp.sp` |
-| vco_core | Kvco, code 7, 10 pairs, at 0.6 V | 202 MHz/V | 175 MHz/V | 228 MHz/V | `vco_core.sp` |
-| vco_core | code 0 at 0.9 V / code 15 at 0.3 V, 10 pairs | 6.994 / 5.880 GHz | 6.826 / 5.685 GHz | 7.153 / 6.067 GHz | `vco_core.sp` |
-| vco_core | largest device peak, 14 and 16 pairs | | | 1.39 V | `vco_core_peaks.sp` |
-| vco_core | start-up loop gain, 14 pairs | | 1.85 | | `vco_core_start.sp` |
-| div2_cml | divides 5.5 and 7.5 GHz | yes | yes | yes | `div2_cml.sp` |
-| div2_cml | free-running output with no input | 3.557 GHz | 3.253 GHz | 3.767 GHz | `div2_cml.sp` |
-| cml2cmos | duty cycle | 49.1% | 52.1% | 50.4% | `cml2cmos.sp` |
-| cml2cmos | I/Q skew | 0.94 ps | 0.58 ps | 0.69 ps | `cml2cmos.sp` |
-| div16_tspc | works at 4.0 GHz input | yes | yes | yes | `div16_tspc.sp` |
-| vtune_mon | trip points, low / high, rising | 0.309 / 0.908 V | 0.308 / 0.911 V | 0.310 / 0.906 V | `vtune_mon.sp` |
+| bias | 20 µA outputs | 20.03 µA | 17.95 µA | 22.45 µA | `bias.sp` |
+| bias | `ib_cp` at `icp` 0, 1, 2, 3 | 14.9, 19.9, 24.9, 29.8 µA | 13.4, 17.8, 22.3, 26.7 µA | 16.7, 22.3, 27.9, 33.5 µA | `bias.sp` |
+| bias | vref_lo, vacc_lo, vmid, vacc_hi, vref_hi as shares of vdd | .2499, .3499, .4992, .6498, .7498 | .2500, .3498, .4988, .6496, .7494 | .2499, .3500, .4996, .6502, .7503 | `bias.sp` |
+| bias | settling after `en` | 298 ns | 429 ns | 214 ns | `bias.sp` |
+| bias | vmid noise at 1 MHz | 16.1 nV/√Hz | 21.4 nV/√Hz | 12.4 nV/√Hz | `bias.sp` |
+| pfd | reset pulse | 285 ps | 392 ps | 211 ps | `pfd.sp` |
+| cp | Icp up / down at 0.5·vdd | 299.6 / 299.8 µA | 292.4 / 292.6 µA | 308.2 / 308.4 µA | `cp.sp` |
+| cp | worst mismatch over the window | 0.24% | 0.81% | 0.17% | `cp.sp` |
+| cp | leakage into out | 0.02 nA | 0.40 nA | 0.04 nA | `cp.sp` |
+| lpf | capacitance the pump node sees | 548 fF | 542 fF | 562 fF | `lpf.sp` |
+| lpf | hold path noise at vtune, 1 MHz | 2.50 nV/√Hz | 3.47 nV/√Hz | 2.01 nV/√Hz | `lpf.sp` |
+| div2_cml | divides 5.5, 6.4 and 7.5 GHz | yes | yes | yes | `div2_cml.sp` |
+| div2_cml | free-running output with no input | 3.80 GHz | 3.46 GHz | 4.04 GHz | `div2_cml.sp` |
+| cml2cmos | duty cycle | 48.3% | 48.1% | 50.1% | `cml2cmos.sp` |
+| cml2cmos | I/Q skew | 0.01 ps | 0.01 ps | 0.01 ps | `cml2cmos.sp` |
+| cml2cmos | input capacitance | 8.7 fF | 8.3 fF | 9.0 fF | `cml2cmos.sp` |
+| div16_tspc | divides at 4.0 GHz input | | yes | yes | `div16_tspc.sp` |
+| div16_tspc | divides the real lane clock at 2.9 and 3.6 GHz | | yes | yes | `div16_tspc.sp` |
+| vtune_mon | trip points rising, vt_lo, va_lo, va_hi, vt_hi | 0.306, 0.426, 0.785, 0.905 V | | | `vtune_mon.sp` |
+| vtune_mon | hysteresis, static | 9.8 to 10.3 mV | 10.7 to 11.7 mV | 8.6 to 9.6 mV | `vtune_mon.sp` |
 | div2_clk | output, duty | 100 MHz, 49.8% | 100 MHz, 49.7% | 100 MHz, 49.8% | `div2_clk.sp` |
 
 ## Power by block at tt
 
-From each block's own bench at tt (schematic), against the plan's budget.
+From each block's own deck at tt (schematic), against the design budget.
 
 | Block | Power | Budget | Deck |
 |---|---|---|---|
-| vco_core | 3.1 mW | 3.6 mW | `vco_core.sp` |
-| div2_cml | 2.28 mW | 3.6 mW | `div2_cml.sp` |
-| cml2cmos, two with lane loads | 5.94 mW | 6.0 mW | `cml2cmos.sp` |
-| div16_tspc with its reset dummy | 0.74 mW | 1.2 mW | `div16_tspc.sp`, `div16_tspc_dummy.sp` |
+| vco_core | 3.55 mW | 3.6 mW | `vco_core.sp` |
+| div2_cml | 2.25 mW | 3.6 mW | `div2_cml.sp` |
+| cml2cmos, each with its lane load | 3.12 mW | 3.0 mW | `cml2cmos.sp` |
 | pfd | 0.07 mW | 0.4 mW | `pfd.sp` |
-| cp | 0.57 mW | 0.9 mW | `cp.sp` |
-| bias, outputs excluded | 0.06 mW | 0.3 mW | `bias.sp` |
-| div2_clk, two | 0.02 mW | 0.3 mW | `div2_clk.sp` |
-| vtune_mon | 0.06 mW | 0.1 mW | `vtune_mon.sp` |
+| cp, with its 20 µA bias | 0.56 mW | 0.9 mW | `cp.sp` |
+| bias, with its outputs | 0.29 mW | 0.3 mW | `bias.sp` |
+| div2_clk, each | 0.01 mW | 0.15 mW | `div2_clk.sp` |
+| vtune_mon, with its bias | 0.07 to 0.11 mW | 0.2 mW | `vtune_mon.sp` |
 
 ## Limitations
 
 - The kit's mismatch models vary threshold and mobility, not the trap count behind the flicker variance of
-  near-minimum devices, so a simulated selection gain of the mask search is a lower bound.
-- ngspice has no periodic noise analysis and its devices are silent in transient. Phase noise and random
-  jitter will be estimates from simulated sensitivities and device noise; no figure here is random jitter.
-- The reference assumed by the noise budget is a 200 MHz source of -150 dBc/Hz at 100 kHz with a -160 dBc/Hz
-  floor.
+  near-minimum devices, so a simulated selection gain of the mask search is a lower bound. The spread over
+  masks above is the kit's mismatch only.
+- The fixed cross pair's noise lies above that of the whole array, which lowers what a mask can gain.
+- The logic is not built: the benches hold the band, mask, `icp` and `hold` as static levels.
 - What is not met or not built yet is listed in `signoff/pending`.

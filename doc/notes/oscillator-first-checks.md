@@ -1,5 +1,7 @@
 # Oscillator first checks and the mask range
 
+This note records the first core, before its rework. The decks it names are now folded into `benches/vco_core.sp`, and `make osc-check` runs that deck; the current figures are in the core's main note.
+
 `make osc-check` runs the two first checks of the oscillator core: the peak terminal voltages of every core
 device at fast_cold (`benches/vco_core_peaks.sp`) and a start-up run from a 1 mV kick at slow_hot
 (`benches/vco_core_start.sp`). All figures are schematic, from those decks.

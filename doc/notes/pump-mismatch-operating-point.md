@@ -15,3 +15,8 @@ draws 1.2 pA, against the pump's 10 nA leakage limit, and it moves the charge of
 Sample 1 still failed at 0.5·vdd. The bench now keeps the nodes of every operating point that it found and,
 when a point fails, tries it once more with them as `.nodeset` (the held filter nodes left out). A point
 that fails twice still fails the bench.
+
+The charge-per-pulse run of the loop and blocks benches held its filter with `.ic` too, and at fast_cold it
+found no operating point at a lock point of 0.72 V even with the shunts (`build/run/blocks/fast_cold`,
+schematic). It now holds the pump node at the lock point through 1 GΩ from a source, which fixes the
+operating point without `.ic`; near lock that path carries under 1 pA.

@@ -1,5 +1,7 @@
 # vco_core: tail current 12% high after vco_en
 
+The enable deck named here is now a case of `benches/vco_core.sp` (parameter `startup`).
+
 In the first run of `benches/vco_core_enable.sp` (tt, code 7, 10 pairs, vco_en rising at 1 ns), the supply current settled at 2.91 mA instead of the 2.60 mA of `benches/vco_core.sp`, and the amplitude was 10% higher.
 
 While vco_en was low, the enable switch left the tail's drain floating up to vdd, so the 525 um tail sat in triode with a large Cgd. When vco_en rose, the drain fell to about 0.85 V and the tail went into saturation. The charge released from Cgd pulled the 10 pF gate filter down by roughly 20 to 30 mV, and the filter's 0.5 us time constant holds that error through the first band-search steps. The extra current also raises the fast_cold peaks while it lasts.
