@@ -273,7 +273,7 @@ state come from the design runs that the datasheet names.
      - ``model_err_pct`` from a transistor run of the step over a fixed first stretch of 150 ns, each run's
        final offset removed, the larger relative error of timing and peaking.
      - ``loop`` at every corner; ``tests/test_loop.py`` shows a model with 30% too much gain failing.
-     - open: 13.9% at tt and 21.5% at slow_hot (design runs of ``loop``); the test of a 30% gain error holds
+     - open: 13.9% at tt, 21.5% at slow_hot and 3.6% at fast_cold (design runs of ``loop``); the test of a 30% gain error holds
    * - DR-31
      - In test hold R3 still fed the varactor, so the tester read −110.5 dBc/Hz for a −112 dBc/Hz oscillator;
        with vtune pinned, ``locked`` could rise on an open loop.

@@ -43,18 +43,17 @@ phase-domain model fed with what the same bench measured on the transistors at t
 | Reference spur, worst of three lock points | −60.5 dBc | −59.8 dBc | −62.2 dBc | at most −42 dBc | schematic |
 | Static phase error, nominal, worst of three lock points | −8.4 ps | +8.5 ps | −9.5 ps | within ±30 ps | schematic |
 | Static phase error, ten mismatch samples | −10.8 to +15.8 ps (5 of 10 ran) | −28.1 to +32.1 ps (9 of 10 ran) | not run | within ±30 ps | schematic |
-| Phase error over the last ten reference cycles | 14.3 ps | 22.0 ps | not run to the end | at most 30 ps | schematic |
-| Oscillator cycles per reference cycle | 31.9952 | 31.9988 | not run to the end | 31.99 to 32.01 | schematic |
-| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 125.6 ps | 161.1 ps | not run to the end | at least 1 ps | schematic |
-| Supply power with lane loads | 14.0 mW | 11.1 mW | not run to the end | at most 36 mW at tt | schematic |
-| Model against the transistor step | 13.9% | 21.5% | not run to the end | at most 20% | model and schematic |
+| Phase error over the last ten reference cycles | 14.3 ps | 22.0 ps | 4.3 ps | at most 30 ps | schematic |
+| Oscillator cycles per reference cycle | 31.9952 | 31.9988 | 32.0022 | 31.99 to 32.01 | schematic |
+| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 125.6 ps | 161.1 ps | 171.5 ps | at least 1 ps | schematic |
+| Supply power with lane loads | 14.0 mW | 11.1 mW | 16.9 mW | at most 36 mW at tt | schematic |
+| Model against the transistor step | 13.9% | 21.5% | 3.6% | at most 20% | model and schematic |
 | Cold-start lock with band search | not built | | | at most 20 µs | model |
 
 The bandwidth misses 3 MHz at the top of the varactor's window, where Kvco falls to 192 to 203 MHz/V,
 because the pump delivers 25 to 30% less charge per unit of phase error than its DC current. The static
 phase error misses 30 ps in one mismatch sample at slow_hot, and the model misses the slow_hot step by
-21.5%. The fast_cold loop run with its final start had not finished when this table was written; CI's run
-gives its figures. The tt and slow_hot mismatch runs are `signoff sim signoff/pll.toml pump --corner C --samples 10`
+21.5%. The tt and slow_hot mismatch runs are `signoff sim signoff/pll.toml pump --corner C --samples 10`
 (the tt samples that stopped at their operating point were run before the bench's retry was added).
 
 ![Phase error of the loop bench's runs](doc/lock_transient.png)

@@ -36,22 +36,23 @@ runs (the settling run), and runs ten reference cycles of the whole deck from th
 run). `correction_ps` comes from the step run, `lock_err_ps`, `cycles_per_ref` and `power_mw` from the lock
 run, and the model is compared with the step run.
 
-| Figure | tt | slow_hot | Run |
-|---|---|---|---|
-| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −342.8 ps, +100.3 mV | −347.1 ps, +75.4 mV | step |
-| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 125.6 ps | 161.1 ps | step |
-| Settled error, mean of the last ten cycles | −0.6 ps | −5.8 ps | settle |
-| Worst error over the last ten reference cycles | 14.3 ps | 22.0 ps | lock |
-| Oscillator cycles per reference cycle | 31.9952 | 31.9988 | lock |
-| Supply power with lane loads | 14.0 mW | 11.1 mW | lock |
-| Pump charge per unit of phase error, up and down | 214.6, 212.9 µA | 178.7, 224.6 µA | pump_pulse |
-| Model bandwidth and margin at the lock point | 3.44 MHz, 67.9° | 3.90 MHz, 67.8° | model |
-| Model against the step, larger of timing and peaking error | 13.9% | 21.5% | model and step |
-| CPU of the corner | 2,004 s | 2,152 s | all |
+| Figure | tt | slow_hot | fast_cold | Run |
+|---|---|---|---|---|
+| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −342.8 ps, +100.3 mV | −347.1 ps, +75.4 mV | +350.3 ps, −65.3 mV | step |
+| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 125.6 ps | 161.1 ps | 171.5 ps | step |
+| Settled error, mean of the last ten cycles | −0.6 ps | −5.8 ps | −5.0 ps | settle |
+| Worst error over the last ten reference cycles | 14.3 ps | 22.0 ps | 4.3 ps | lock |
+| Oscillator cycles per reference cycle | 31.9952 | 31.9988 | 32.0022 | lock |
+| Supply power with lane loads | 14.0 mW | 11.1 mW | 16.9 mW | lock |
+| Pump charge per unit of phase error, up and down | 214.6, 212.9 µA | 178.7, 224.6 µA | 218.9, 276.5 µA | pump_pulse |
+| Model bandwidth and margin at the lock point | 3.44 MHz, 67.9° | 3.90 MHz, 67.8° | 3.64 MHz, 67.2° | model |
+| Model against the step, larger of timing and peaking error | 13.9% | 21.5% | 3.6% | model and step |
+| CPU of the corner | 2,004 s | 2,152 s | 1,971 s | all |
 
-At fast_cold the first design run stopped after its step run, because its preset came within 3.4 mV of the
-deck's own lock point (see the fast_cold preset note); the rerun with a preset 120 mV low had not finished
-when this datasheet was written, so fast_cold's loop figures are those of the CI run.
+At fast_cold a first design run stopped after its step run, because its preset came within 3.4 mV of the
+deck's own lock point (see the fast_cold preset note); the figures above are from the rerun with the preset
+120 mV low. The tt, slow_hot and fast_cold design runs used the charge-per-pulse run with its filter held by
+`.ic`, which the bench has since replaced by a 1 GΩ tie to the lock point.
 
 ![Phase error of the loop bench's runs](lock_transient.png)
 
