@@ -6,7 +6,7 @@ With only `vco_core` and `coil` on transistors (10 pairs, before the mask range 
 but rang: the error went from 38 ps to -28 ps and came back to -10 ps over 30 cycles
 (`build/run/swap_vco_core`, schematic with behavioural blocks). The transistor core's Kvco at the lock point is
 268 MHz/V, not the 190 MHz/V of the behavioural one, so the bandwidth was about 40% higher than planned. The
-bench now presets vtune from the core's own tuning runs at each corner, and the plan's 190 MHz/V stays open
+bench now presets vtune from the core's own tuning runs at each corner, and the 190 MHz/V design target stays open
 under `vco_kvco_window` in `signoff/pending`.
 
 ## The whole deck
