@@ -284,7 +284,7 @@ def pump_currents(runner, vout):
 PULSE_ERRORS = (0.0, 0.1e-9, 0.3e-9, -0.1e-9, -0.3e-9)  # feedback lag of each pair of reference cycles
 
 
-def pulse_deck(runner, vlock, c_vtune):
+def pulse_deck(runner, vlock, c_vtune, tie=False):
     """Detector and pump into the real filter, fed pairs of cycles with fixed phase errors."""
     vdd = runner.vdd
     ref = [2e-9 + REF_PERIOD * k for k in range(2 * len(PULSE_ERRORS))]
@@ -312,9 +312,8 @@ def pulse_deck(runner, vlock, c_vtune):
         "xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u",
         "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u",
         "xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u",
-        "* The filter is held at the lock point through 1 Gohm, which sets its operating point (.ic found none",
-        "* at fast_cold) and leaks under 1 pA near lock; every node also has 1 Tohm to ground.",
-        f"vset set 0 dc {vlock:.5f}", "rset set cpout 1e9",
+        *([f"vset set 0 dc {vlock:.5f}", "rset set cpout 1e9"] if tie else
+          [f".ic v(xlpf.n1)={vlock:.5f} v(cpout)={vlock:.5f} v(vtune)={vlock:.5f}"]),
         ".option method=trap rshunt=1e12",
         ".control",
         f"tran 1p {t_stop:.6e} 0 5p",
@@ -327,8 +326,16 @@ def pulse_deck(runner, vlock, c_vtune):
 
 def pulse_currents(runner, vlock, c_vtune):
     """Charge per picosecond of phase error, up and down, as the filter receives it from the detector and pump."""
-    deck, ref = pulse_deck(runner, vlock, c_vtune)
-    runner.run(deck, "pump_pulse", "pulse.txt")
+    # The operating point with the filter held by .ic was not found at fast_cold, and with the filter tied
+    # to the lock point through 1 Gohm it was not found at tt, so the tie is the second try. The tie leaks
+    # under 1 pA near lock; every node also has 1 Tohm to ground.
+    try:
+        deck, ref = pulse_deck(runner, vlock, c_vtune)
+        runner.run(deck, "pump_pulse", "pulse.txt")
+    except BenchError as error:
+        log(f"run pump_pulse: {error}; again with the filter tied to the lock point")
+        deck, ref = pulse_deck(runner, vlock, c_vtune, tie=True)
+        runner.run(deck, "pump_pulse_tie", "pulse.txt")
     t, waves = measure.read_wrdata(runner.run_dir / "pulse.txt", ["i"])
     charges = []
     for k in range(len(PULSE_ERRORS)):
