@@ -104,7 +104,7 @@ bash .ci/run     # installs what CI uses and runs the tests: the measurement and
 
 `make main` takes about 35 minutes of CPU on one core (the loop bench at tt: tuning runs, a 30-cycle step
 of the whole deck, a settling run, ten locked cycles and the model comparison). `bash .ci/run` runs every
-bench at every corner and sample on all cores, about an hour on 8 cores.
+bench at every corner and sample on all cores, 60 to 80 minutes on 8 cores by the recorded costs of each bench (see the note on the loop's cost).
 
 `make test` is the test command that CI runs. Other targets, each at `CORNER=tt` unless given:
 
