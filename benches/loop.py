@@ -284,7 +284,7 @@ def pump_currents(runner, vout):
 PULSE_ERRORS = (0.0, 0.1e-9, 0.3e-9, -0.1e-9, -0.3e-9)  # feedback lag of each pair of reference cycles
 
 
-def pulse_deck(runner, vlock, c_vtune, tie=False):
+def pulse_deck(runner, vlock, c_vtune, tie=False, shunt=True):
     """Detector and pump into the real filter, fed pairs of cycles with fixed phase errors."""
     vdd = runner.vdd
     ref = [2e-9 + REF_PERIOD * k for k in range(2 * len(PULSE_ERRORS))]
@@ -314,7 +314,7 @@ def pulse_deck(runner, vlock, c_vtune, tie=False):
         "xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u",
         *([f"vset set 0 dc {vlock:.5f}", "rset set cpout 1e9"] if tie else
           [f".ic v(xlpf.n1)={vlock:.5f} v(cpout)={vlock:.5f} v(vtune)={vlock:.5f}"]),
-        ".option method=trap rshunt=1e12",
+        ".option method=trap rshunt=1e12" if shunt else ".option method=trap",
         ".control",
         f"tran 1p {t_stop:.6e} 0 5p",
         "wrdata pulse.txt i(vsense)",
@@ -328,14 +328,20 @@ def pulse_currents(runner, vlock, c_vtune):
     """Charge per picosecond of phase error, up and down, as the filter receives it from the detector and pump."""
     # The operating point with the filter held by .ic was not found at fast_cold, and with the filter tied
     # to the lock point through 1 Gohm it was not found at tt, so the tie is the second try. The tie leaks
-    # under 1 pA near lock; every node also has 1 Tohm to ground.
-    try:
-        deck, ref = pulse_deck(runner, vlock, c_vtune)
-        runner.run(deck, "pump_pulse", "pulse.txt")
-    except BenchError as error:
-        log(f"run pump_pulse: {error}; again with the filter tied to the lock point")
-        deck, ref = pulse_deck(runner, vlock, c_vtune, tie=True)
-        runner.run(deck, "pump_pulse_tie", "pulse.txt")
+    # under 1 pA near lock; every node also has 1 Tohm to ground. With C2 in the filter the tie failed at
+    # fast_cold too, and was found without the 1 Tohm shunts, which is the third try.
+    tries = [("pump_pulse", {}, ""),
+             ("pump_pulse_tie", {"tie": True}, "with the filter tied to the lock point"),
+             ("pump_pulse_tie_plain", {"tie": True, "shunt": False}, "tied, without the 1 Tohm shunts")]
+    for index, (name, options, _) in enumerate(tries):
+        try:
+            deck, ref = pulse_deck(runner, vlock, c_vtune, **options)
+            runner.run(deck, name, "pulse.txt")
+            break
+        except BenchError as error:
+            if index == len(tries) - 1:
+                raise
+            log(f"run {name}: {error}; again {tries[index + 1][2]}")
     t, waves = measure.read_wrdata(runner.run_dir / "pulse.txt", ["i"])
     charges = []
     for k in range(len(PULSE_ERRORS)):

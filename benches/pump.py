@@ -31,7 +31,12 @@ SETTLED = 0.1e-12               # a smaller change in ten cycles leaves under 1 
 MAX_RATIO = 0.8                 # slowest approach accepted, change of one stretch over the one before
 TAIL_LIMIT = 6e-12              # largest rest of the approach that may be added
 TAIL_SHARE = 0.1                # or this share of the last stretch's mean, where that is larger
-RING_LIMIT = 0.5e-12            # largest turn back after the overshoot that counts as settled
+RING_LIMIT = 2e-12              # largest turn back about the final value that counts as settled
+DRIFT_LIMIT = 0.4e-12           # largest slow change in ten cycles that counts as settled
+# With C2 in the filter the error wanders by up to about a picosecond about its final value. 120-cycle runs
+# of three slow_hot samples ended within 1.3 ps of their third stretch, so a turn back under RING_LIMIT
+# leaves the last stretch within about 2 ps. A slow change under DRIFT_LIMIT leaves under 2 ps even at the
+# filter zero's 58-cycle time constant (a ratio of 0.84 from one stretch to the next).
 LOCK_MAX_STEP = "100p"          # 50 steps a reference cycle at least
 EDGE = 40e-12
 T_FIRST = 2e-9                  # first reference edge
@@ -104,24 +109,27 @@ def static_error(errors, last=LAST):
 
     The error approaches its final value as a decaying exponential, so the change from one stretch to the
     next shrinks by a fixed ratio, and the rest of the approach is d2 r / (1 - r) with r = d2 / d1 (Aitken).
-    After the loop's overshoot the last change turns back: that counts as settled, at the last stretch,
-    when it is smaller than the change before and than RING_LIMIT. Any other approach that is not
-    monotonic and geometric, or a tail above TAIL_LIMIT and above TAIL_SHARE of the error, is not settled."""
+    A last change that turns back by less than RING_LIMIT, or a slow one under DRIFT_LIMIT, counts as
+    settled at the last stretch. A larger turn back, a slower approach, or a tail above TAIL_LIMIT and
+    above TAIL_SHARE of the error, is not settled."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 3 * last or not np.all(np.isfinite(errors)):
         raise measure.MeasureError(f"{errors.size} phase errors leave no three stretches of {last}")
     tail_end = errors[errors.size - 3 * last:]
     m1, m2, m3 = (float(np.mean(tail_end[k * last:(k + 1) * last])) for k in range(3))
     d1, d2 = m2 - m1, m3 - m2
+    stretches = f"stretches of {m1 * 1e12:.2f}, {m2 * 1e12:.2f} and {m3 * 1e12:.2f} ps"
     if abs(d2) <= SETTLED:
         return m3, m3, 0.0
+    if d1 * d2 < 0:
+        if abs(d2) <= RING_LIMIT:
+            return m3, m3, 0.0
+        raise measure.MeasureError(f"the error swings: {stretches}")
     ratio = d2 / d1 if d1 != 0 else math.inf
-    # past the loop's overshoot the stretches turn back by a little: settled, within the last change
-    if -MAX_RATIO < ratio < 0 and abs(d2) <= RING_LIMIT:
-        return m3, m3, 0.0
     if not 0 < ratio < MAX_RATIO:
-        raise measure.MeasureError(f"the error is not settling: stretches of {m1 * 1e12:.2f}, {m2 * 1e12:.2f} "
-                                   f"and {m3 * 1e12:.2f} ps")
+        if abs(d2) <= DRIFT_LIMIT:
+            return m3, m3, 0.0
+        raise measure.MeasureError(f"the error is not settling: {stretches}")
     tail = d2 * ratio / (1 - ratio)
     if abs(tail) > max(TAIL_LIMIT, TAIL_SHARE * abs(m3)):
         raise measure.MeasureError(f"the error still has {tail * 1e12:.2f} ps to go")
@@ -130,14 +138,18 @@ def static_error(errors, last=LAST):
 
 def summary(points):
     """spe_ps and spur_dbc of the bench from the lock points' own: the error of largest magnitude with its
-    sign, and the highest spur."""
+    sign, and the highest spur. A point whose error did not settle has no spe_ps, and then the bench
+    gives none (the row has no value), only the count of such points."""
     if not points:
         raise measure.MeasureError("no lock points")
     spe = [point["spe_ps"] for point in points.values()]
     spur = np.array([point["spur_dbc"] for point in points.values()], dtype=float)
     if np.any(np.isnan(spur)):
         raise measure.MeasureError("a spur is not a number")
-    return {"spe_ps": measure.worst_abs(spe), "spur_dbc": float(np.max(spur))}
+    result = {"spur_dbc": float(np.max(spur)), "unsettled_points": sum(value is None for value in spe)}
+    if result["unsettled_points"] == 0:
+        result["spe_ps"] = measure.worst_abs(spe)
+    return result
 
 
 # ---- DECKS ----
@@ -197,7 +209,7 @@ def tuning_deck(header, netlist, vdd, vtune):
     return "\n".join(lines) + "\n"
 
 
-def lock_deck(header, netlist, vdd, vlock, kvco, nodeset=(), op_only=False):
+def lock_deck(header, netlist, vdd, vlock, kvco, nodeset=(), op_only=False, shunt=True):
     t_stop = T_FIRST + CYCLES / F_REF
     period = 1 / F_REF
     # fb's rising edge, mid-swing, sits on ref's at the start
@@ -237,8 +249,8 @@ def lock_deck(header, netlist, vdd, vlock, kvco, nodeset=(), op_only=False):
     if op_only:
         # a transient's first point, because a plain op ignores .ic. Under mismatch half the samples found
         # no operating point until every node had a 1 Tohm path to ground (1 pA, far below the pump's leakage).
-        lines += [".option method=trap rshunt=1e12", ".control", "tran 1p 2p 0 1p", "set filetype=ascii", "write op.raw all",
-                  ".endc", ".end"]
+        lines += [".option method=trap rshunt=1e12" if shunt else ".option method=trap", ".control",
+                  "tran 1p 2p 0 1p", "set filetype=ascii", "write op.raw all", ".endc", ".end"]
         return "\n".join(lines) + "\n"
     lines += [
         "* With the default reltol the error wandered by 2 to 5 ps from run to run: a 0.3 mV step error on",
@@ -308,33 +320,53 @@ def kvco_point(run_dir, header, netlist, vdd, share):
 PRESET_NODES = ("v(cpout)", "v(xlpf.n1)", "v(xlpf.n3)", "v(vtune)", "v(phase)")
 
 
+def lock_errors(run_dir, vdd):
+    """Waveforms of the last lock run and the phase error of each whole reference cycle."""
+    t, waves = measure.read_wrdata(run_dir / "lock.txt", ["ref", "fb", "vtune", "phase"])
+    ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges < t[-1] - 0.5 / F_REF]
+    return t, waves, ref_edges, measure.phase_errors(ref_edges, fb_edges, 1 / F_REF)
+
+
 def lock_point(run_dir, header, netlist, vdd, share, kvco, hint=()):
     """One lock run. hint holds .nodeset lines of another point's operating point, for a second try."""
     vlock = share * vdd
     tag = f"{round(share * 100):02d}"
     hint = [line for line in hint if not any(f".nodeset {node}=" in line for node in PRESET_NODES)]
-    _, cpu_op = ngspice(lock_deck(header, netlist, vdd, vlock, kvco, hint, op_only=True), f"op_{tag}", run_dir,
-                        "op.raw")
+    # With C2 in the filter some fast_cold samples found no operating point with the shunts and did without
+    try:
+        _, cpu_op = ngspice(lock_deck(header, netlist, vdd, vlock, kvco, hint, op_only=True), f"op_{tag}", run_dir,
+                            "op.raw")
+    except BenchError as error:
+        log(f"operating point at {share:.2f} vdd: {error}; again without the 1 Tohm shunts")
+        _, cpu_op = ngspice(lock_deck(header, netlist, vdd, vlock, kvco, hint, op_only=True, shunt=False),
+                            f"op_plain_{tag}", run_dir, "op.raw")
     nodeset = nodeset_lines(run_dir / "op.raw")
     _, cpu = ngspice(lock_deck(header, netlist, vdd, vlock, kvco, nodeset), f"lock_{tag}", run_dir, "lock.txt")
     cpu += cpu_op
-    t, waves = measure.read_wrdata(run_dir / "lock.txt", ["ref", "fb", "vtune", "phase"])
+    t, waves, ref_edges, errors = lock_errors(run_dir, vdd)
+    try:
+        final, last_mean, tail = static_error(errors)
+    except measure.MeasureError as error:
+        # No static error from this point; the ripple of its last cycles still gives the spur.
+        log(f"lock run at {share:.2f} vdd: {error} after {CYCLES} cycles")
+        final, last_mean, tail = None, float(np.mean(errors[-LAST:])), None
     (run_dir / f"lock_{tag}.txt").write_bytes((run_dir / "lock.txt").read_bytes())
-    ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
-    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges < t[-1] - 0.5 / F_REF]
-    errors = measure.phase_errors(ref_edges, fb_edges, 1 / F_REF)
-    final, last_mean, tail = static_error(errors)
     ripple = tone_amplitude(t, waves["vtune"], F_REF, ref_edges[-LAST - 1], LAST)
     return {
-        "spe_ps": final * 1e12,
+        "spe_ps": None if final is None else final * 1e12,
         "spur_dbc": spur_dbc(kvco, ripple),
         "ripple_uv": ripple * 1e6,
         "vtune_end_v": float(np.interp(ref_edges[-1], t, waves["vtune"])),
         "spe_last_ps": last_mean * 1e12,
-        "spe_tail_ps": tail * 1e12,
+        "spe_tail_ps": None if tail is None else tail * 1e12,
         "lock_cpu_s": cpu,
     }
+
+
+def spe_text(point):
+    return "not settled" if point["spe_ps"] is None else f"{point['spe_ps']:.2f} ps"
 
 
 def run(run_dir, header, netlist, vdd, shares=POINTS):
@@ -360,7 +392,7 @@ def run(run_dir, header, netlist, vdd, shares=POINTS):
         hints.append(nodeset_lines(run_dir / "op.raw"))
         total += point["lock_cpu_s"]
         log(f"lock run at {share:.2f} vdd (schematic pump, behavioural oscillator): "
-            f"{point['spe_ps']:.2f} ps, {point['spur_dbc']:.1f} dBc, CPU {point['lock_cpu_s']:.0f} s")
+            f"{spe_text(point)}, {point['spur_dbc']:.1f} dBc, CPU {point['lock_cpu_s']:.0f} s")
         point["kvco_mhz_v"] = kvco / 1e6
         points[tag] = point
     for share, kvco, error in failed:
@@ -370,7 +402,7 @@ def run(run_dir, header, netlist, vdd, shares=POINTS):
         point = lock_point(run_dir, header, netlist, vdd, share, kvco, hints[-1])
         total += point["lock_cpu_s"]
         log(f"lock run at {share:.2f} vdd (schematic pump, behavioural oscillator): "
-            f"{point['spe_ps']:.2f} ps, {point['spur_dbc']:.1f} dBc, CPU {point['lock_cpu_s']:.0f} s")
+            f"{spe_text(point)}, {point['spur_dbc']:.1f} dBc, CPU {point['lock_cpu_s']:.0f} s")
         point["kvco_mhz_v"] = kvco / 1e6
         points[f"{round(share * 100):02d}"] = point
     result = summary(points)
@@ -448,7 +480,11 @@ def main():
         print(f"pump: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if value is not None:
+            print(f"{name} = {value:.6g}")
+    if "spe_ps" not in figures:
+        print(f"pump: {figures['unsettled_points']} lock points did not settle, so spe_ps is not given",
+              file=sys.stderr)
     return 0
 
 

@@ -2,10 +2,11 @@
 
 * LOOP FILTER
 Xr1 in n1 vss rppd w=1u l=51.7u  $ 13.35 kohm, the one value that sets the bandwidth
-Xc1a n1 vss cap_cmim w=60u l=60u  $ C1 in four plates of 5.4 pF, 40 times what the pump node sees
+Xc1a n1 vss cap_cmim w=60u l=60u  $ C1 in four plates of 5.4 pF, 20 times C2 with what the pump node sees
 Xc1b n1 vss cap_cmim w=60u l=60u  $ second plate of C1
 Xc1c n1 vss cap_cmim w=60u l=60u  $ third plate of C1
 Xc1d n1 vss cap_cmim w=60u l=60u  $ fourth plate of C1
+Xc2 in vss cap_cmim w=18u l=18u  $ 0.5 pF C2, a 100 ps pulse moves the pump node by about 50 mV, not 300, so the pump delivers its charge
 XMsn in holdb n3 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u  $ R3's own switch, cuts R3 off vtune in hold, near 400 ohm at 0.3 V
 XMsp in hold n3 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u  $ 2x the nMOS, carries the upper half of the window
 Xr3 n3 vtune vss rppd w=1u l=7.8u  $ 2 kohm, with its switch about 2.5 kohm, pole near 160 MHz with the vtune loads

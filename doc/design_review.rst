@@ -27,12 +27,13 @@ state come from the design runs that the datasheet names.
      - With C1/C2 = 13 the loop has at most 60° of margin before the third pole, the varactor load and the
        pump's sampling lag, about 40° at slow_hot with high Kvco and Icp·R1.
      - blocker
-     - C1 about 40 times the capacitance that the pump node sees, third pole at about 15 times the bandwidth,
-       4.8 MHz, Icp 300 µA; the model carries e^(−sT/2).
+     - C1 about 40 times the capacitance that the pump node saw in the first cut, third pole at about 15
+       times the bandwidth, Icp 300 µA; the model carries e^(−sT/2). C2 of 0.5 pF at the pump node came
+       later for the pump's charge per pulse (DR-17), and C1 is now about 21 times the capacitance seen.
      - ``blocks`` prints ``bw_mhz`` and ``pm_deg`` at each corner from the fitted filter; ``loop`` compares
        the model's step response with the transistors.
-     - covered: ``blocks`` gives a margin of 68.2° to 72.2° at tt and slow_hot (design runs, model); the
-       bandwidth falls below 3 MHz (DR-17), and the model misses the slow_hot step by 21.5% (DR-30)
+     - covered: ``blocks`` gives a margin of 58.3° to 64.0° at tt, slow_hot and fast_cold with C2 (design
+       runs, model), and the model meets the transistor step within 11.2% at every corner (DR-30)
    * - DR-2
      - With the tank centred at vdd a disabled pair's drain switch sees 1.7 to 2.0 V at fast_cold, and a 1 nH
        coil leaves 8 pairs short of a loop gain of 2.5 at slow_hot.
@@ -140,7 +141,8 @@ state come from the design runs that the datasheet names.
        and the worst spur.
      - ``pump`` at every corner, nominal and ten mismatch samples.
      - covered: the pump bench locks at the three points at every corner, nominal and with ten mismatch
-       samples; the static phase row is open (one slow_hot sample at 32.1 ps)
+       samples; with C2 the samples give −17.8 to +16.1, −18.7 to +26.3 and −14.5 to +10.6 ps at tt,
+       slow_hot and fast_cold (``signoff sim``, schematic; one slow_hot sample was at 32.1 ps before C2)
    * - DR-15
      - Bandwidth and margin judged only at each corner's exact lock voltage miss parts that lock near the
        window's ends, where Kvco is lower.
@@ -164,13 +166,14 @@ state come from the design runs that the datasheet names.
      - Kvco at the lock point spanned 118 to 300 MHz/V, a ratio of 2.54 against the 2.33 of 3 to 7 MHz, and
        C1/(C2+C3) was 18 to 25, giving 2.7 to 7.5 MHz and 47.7°.
      - blocker
-     - Flat Kvco from staggered varactor slices; ``icp[1:0]`` in ``bias``; C1 about 40 times the capacitance
-       as seen; bandwidth and margin judged at both Kvco ends of every band that can lock.
+     - Flat Kvco from staggered varactor slices; ``icp[1:0]`` in ``bias``; C2 of 0.5 pF at the pump node, so
+       that the pump's pulses reach the filter; bandwidth and margin judged at both Kvco ends of every band
+       that can lock.
      - ``blocks`` prints ``bw_mhz`` and ``pm_deg`` at both Kvco ends of each band with the default ``icp``, at
        every corner.
-     - open: Kvco is 192 to 299 MHz/V over the window and C1 is 39 to 40 times the capacitance as seen, but
-       with the pump's charge per pulse 25 to 30% below its DC current the model gives 2.86 to 2.92 MHz at the
-       smallest Kvco at tt and slow_hot (design runs of ``blocks``)
+     - covered: Kvco is 192 to 299 MHz/V over the window; C2 raised the pump's charge per pulse from 64 to
+       87% of its DC current to 77 to 94%, and ``blocks`` gives 3.25 to 4.41, 3.08 to 4.60 and 3.41 to 4.27
+       MHz at tt, slow_hot and fast_cold (design runs, model)
    * - DR-18
      - The loop bench preset vtune to the exact lock voltage and started from the divider's reset offset, so
        it showed neither a frequency error nor a chosen phase error.
@@ -223,8 +226,7 @@ state come from the design runs that the datasheet names.
      - Two fingers of each replica device.
      - ``pump`` with ten mismatch samples at each corner; a DC copy of the pump deck gave 1.80% at worst over
        ten seeds at slow_hot.
-     - fixed for the pump: 1.80% at worst over ten seeds at slow_hot; the static phase row stays open for
-       other causes (DR-14)
+     - fixed: 1.80% at worst over ten seeds at slow_hot; the static phase row is met (DR-14)
    * - DR-25
      - The dump buffer sourced or sank only 40 to 80 µA, so the dump node drooped during one-sided pulses.
      - minor
@@ -257,7 +259,7 @@ state come from the design runs that the datasheet names.
        part value.
      - ``blocks`` prints ``bw_mhz`` and ``pm_deg`` with the default ``icp`` at both Kvco ends of every band
        that can lock.
-     - open: as DR-17; no band table is built and the default ``icp`` is used
+     - covered: as DR-17, with the default ``icp`` and no band table
    * - DR-29
      - With a fixed tail the array's gm grows only as K^0.5 to K^0.8, so 8 pairs start at 1.1 to 1.3 at
        slow_hot and more pairs raise the fast_cold peaks.
@@ -273,7 +275,8 @@ state come from the design runs that the datasheet names.
      - ``model_err_pct`` from a transistor run of the step over a fixed first stretch of 150 ns, each run's
        final offset removed, the larger relative error of timing and peaking.
      - ``loop`` at every corner; ``tests/test_loop.py`` shows a model with 30% too much gain failing.
-     - open: 13.9% at tt, 21.5% at slow_hot and 3.6% at fast_cold (design runs of ``loop``); the test of a 30% gain error holds
+     - covered: 1.6% at tt, 11.2% at slow_hot and 0.05% at fast_cold with C2 (design runs of ``loop``; 13.9%,
+       21.5% and 3.6% before it); the test of a 30% gain error holds
    * - DR-31
      - In test hold R3 still fed the varactor, so the tester read −110.5 dBc/Hz for a −112 dBc/Hz oscillator;
        with vtune pinned, ``locked`` could rise on an open loop.

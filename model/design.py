@@ -32,6 +32,9 @@ def main(argv=None):
     parser.add_argument("--monitor-cap", required=True, type=spice_number, help="monitor inputs at vtune, F")
     parser.add_argument("--extra-vtune-cap", default=0.0, type=spice_number,
                         help="any other load at vtune, such as the hold switch's junctions, F")
+    parser.add_argument("--switches", default="XMsn,XMsp", help="devices in R3's path, closed, comma-separated")
+    parser.add_argument("--switch-ohms", default=450.0, type=spice_number,
+                        help="on-resistance of those devices together near mid-window, ohm")
     parser.add_argument("--icp", default=300e-6, type=spice_number, help="A")
     parser.add_argument("--kvco", default=250e6, type=spice_number, help="Hz/V")
     parser.add_argument("--temp", default=27.0, type=float, help="degC, for the resistors and capacitors")
@@ -40,7 +43,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     vtune_load = args.varactor_cap + args.monitor_cap + args.extra_vtune_cap
-    filt, parts = read_filter(args.lpf, args.pump_cap, vtune_load, temp_c=args.temp)
+    # parallel devices, each at its share of the whole
+    labels = [label for label in args.switches.split(",") if label]
+    switches = {label: len(labels) * args.switch_ohms for label in labels}
+    filt, parts = read_filter(args.lpf, args.pump_cap, vtune_load, temp_c=args.temp, closed=switches)
     loop = Loop(args.icp, args.kvco, filt)
 
     # FILTER AS SEEN

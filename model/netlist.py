@@ -114,14 +114,16 @@ def _instance(line):
 
 
 def read_filter(path, pump_load=0.0, vtune_load=0.0, sheet=RPPD_SHEET, area=CMIM_AREA, temp_c=TNOM,
-                name="lpf", pump="in", vtune="vtune"):
+                name="lpf", pump="in", vtune="vtune", closed=None):
     """The Filter that the pump node and vtune see, from the filter's subcircuit and its loads.
 
     R3 is the rppd chain from the pump node to vtune, R1 the chain from the pump node to the node that
     carries C1. Capacitance at a node inside a chain is split between its ends. Resistors that no rppd
-    path joins to the pump node (a filtered vmid, say) are left out, and so is every MOS device.
-    Returns the Filter and a dict of what was counted.
+    path joins to the pump node (a filtered vmid, say) are left out, and so is every MOS device except
+    those in closed, a dict of label to on-resistance, which count as resistors from drain to source.
+    Devices in parallel count as one. Returns the Filter and a dict of what was counted.
     """
+    closed = dict(closed or {})
     ports, body = _subckt(path, name)
     if pump not in ports or vtune not in ports:
         raise ValueError(f"{name} has no ports {pump} and {vtune}")
@@ -147,6 +149,10 @@ def read_filter(path, pump_load=0.0, vtune_load=0.0, sheet=RPPD_SHEET, area=CMIM
             resistors.append((nodes[0], nodes[1], rppd_resistance(w, l, bends, sheet, temp_c), label))
             for node in nodes[:2]:
                 grounded[node] += rppd_end_capacitance(w, l, bends)
+        elif label in closed:
+            if len(nodes) != 4:
+                raise ValueError(f"{label}: a closed switch needs drain, gate, source and bulk")
+            resistors.append((nodes[0], nodes[2], float(closed.pop(label)), label))
         elif model in ("cap_cmim", "cparasitic"):
             if len(nodes) != 2:
                 raise ValueError(f"{label}: {model} needs two nodes")
@@ -162,6 +168,20 @@ def read_filter(path, pump_load=0.0, vtune_load=0.0, sheet=RPPD_SHEET, area=CMIM
                 floating.append((label, nodes))
         else:
             ignored.append(label)
+
+    if closed:
+        raise ValueError(f"{name} has no devices {', '.join(sorted(closed))} to take as closed switches")
+
+    # parallel devices, such as a transmission gate, as one resistor
+    joined = {}
+    for a, b, value, label in resistors:
+        pair = frozenset((a, b))
+        if pair in joined:
+            old_value, old_label = joined[pair][2:]
+            joined[pair] = (a, b, 1 / (1 / old_value + 1 / value), f"{old_label}|{label}")
+        else:
+            joined[pair] = (a, b, value, label)
+    resistors = list(joined.values())
 
     # RESISTOR CHAINS FROM THE PUMP NODE
     links = defaultdict(list)

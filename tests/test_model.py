@@ -381,9 +381,29 @@ def test_netlist_reader_refuses_a_bridge(tmp_path):
         read_filter(missing)
 
 
+def test_netlist_reader_takes_a_closed_transmission_gate_as_one_resistor():
+    filt, parts = read_filter(CASES / "model_lpf_switch.sp", closed={"XMsn": 800.0, "XMsp": 800.0})
+    assert filt.r3 == pytest.approx(2619.49 + 400.0, abs=0.05)
+    assert filt.r1 == pytest.approx(17797.28, abs=0.05)
+    assert parts["r3"] == ["XMsn|XMsp", "Xr3"]
+
+
+def test_netlist_reader_refuses_an_open_or_missing_switch():
+    with pytest.raises(ValueError):
+        read_filter(CASES / "model_lpf_switch.sp")
+    with pytest.raises(ValueError):
+        read_filter(CASES / "model_lpf_switch.sp", closed={"XMsn": 800.0, "XMnone": 800.0})
+
+
+def test_design_script_reads_the_filter_cell_as_built(capsys):
+    rows = design.main(["--pump-cap", "100f", "--varactor-cap", "300f", "--monitor-cap", "50f"])
+    assert len(rows) == 9
+    assert "R3" in capsys.readouterr().out
+
+
 def test_design_script_prints_nominal_and_eight_corners(capsys):
-    rows = design.main(["--lpf", str(CASES / "model_lpf.sp"), "--pump-cap", "100f", "--varactor-cap", "30f",
-                        "--monitor-cap", "20f"])
+    rows = design.main(["--lpf", str(CASES / "model_lpf.sp"), "--switches", "", "--pump-cap", "100f",
+                        "--varactor-cap", "30f", "--monitor-cap", "20f"])
     filt, _ = read_filter(CASES / "model_lpf.sp", 100e-15, 50e-15)
     assert rows[0][3:] == pytest.approx(Loop(300e-6, 250e6, filt).crossover())
     assert len(rows) == 9 and len({row[:3] for row in rows[1:]}) == 8

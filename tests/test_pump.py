@@ -105,6 +105,24 @@ def test_static_error_refuses_a_run_that_swings():
         pump.static_error(errors, last=10)
 
 
+def stretches(*means_ps):
+    return np.repeat(np.array(means_ps) * 1e-12, 10)
+
+
+@pytest.mark.parametrize("means", [(10.70, 11.60, 10.83), (-13.43, -15.06, -14.49), (12.65, 13.27, 12.48)])
+def test_static_error_takes_a_small_wander_as_settled(means):
+    final, last_mean, tail = pump.static_error(stretches(0.0, *means), last=10)
+    assert final == pytest.approx(means[-1] * 1e-12) and tail == 0
+
+
+def test_static_error_takes_a_small_slow_change_and_refuses_a_larger_one():
+    final, _, tail = pump.static_error(stretches(0.0, 0.28, 0.28, 0.39), last=10)
+    assert final == pytest.approx(0.39e-12) and tail == 0
+    for means in [(5.0, 5.5, 6.0), (6.0, 5.5, 5.0)]:
+        with pytest.raises(MeasureError):
+            pump.static_error(stretches(0.0, *means), last=10)
+
+
 def test_static_error_refuses_a_long_tail():
     with pytest.raises(MeasureError):
         pump.static_error(approach(20e-12, per_cycle=0.97), last=10)
@@ -141,6 +159,15 @@ def test_summary_refuses_no_points_or_a_missing_spur():
         pump.summary(points((1.0, float("nan"))))
 
 
+def test_an_unsettled_point_leaves_no_static_error_but_keeps_the_spur():
+    for pairs in [((None, -40.0), (-12.0, -65)), ((-12.0, -65), (None, -40.0))]:
+        result = pump.summary(points(*pairs))
+        assert "spe_ps" not in result
+        assert result["unsettled_points"] == 1
+        assert result["spur_dbc"] == -40.0
+    assert pump.summary(points((3.0, -70), (-4.0, -60)))["unsettled_points"] == 0
+
+
 # MISMATCH HEADER
 
 def test_mismatch_header_swaps_the_mos_sections_and_sets_the_seed():
@@ -173,7 +200,7 @@ def test_static_error_after_an_overshoot_is_the_last_stretch(final):
 
 def test_static_error_refuses_a_large_turn_back():
     errors = overshoot(17.3e-12)
-    errors[-10:] -= 1e-12
+    errors[-10:] -= 2.5e-12
     with pytest.raises(MeasureError):
         pump.static_error(errors, last=10)
 

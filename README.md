@@ -37,24 +37,26 @@ phase-domain model fed with what the same bench measured on the transistors at t
 | Bands, lowest and highest frequency, 8 pairs | 5.909 to 7.005 GHz | 5.837 to 7.026 GHz | 5.964 to 6.967 GHz | 6.25 to 6.55 GHz covered | schematic |
 | Smallest overlap of neighbours | 138% of a step | 109% | 170% | at least 30% | schematic |
 | Oscillator phase noise at 1 MHz | −108.1 dBc/Hz | −107.8 dBc/Hz | −109.7 dBc/Hz | at most −106 | estimate |
-| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.86 ps | 0.76 ps | 0.96 ps | at most 1.5 ps | model |
-| Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 2.92 to 4.03 MHz | 2.86 to 4.39 MHz | 3.15 to 3.98 MHz | 3 to 7 MHz | model |
-| Phase margin, same points | 68.2° to 69.1° | 70.6° to 72.2° | 67.6° to 67.7° | at least 50° | model |
-| Reference spur, worst of three lock points | −60.5 dBc | −59.8 dBc | −62.2 dBc | at most −42 dBc | schematic |
-| Static phase error, nominal, worst of three lock points | −8.4 ps | +8.5 ps | −9.5 ps | within ±30 ps | schematic |
-| Static phase error, ten mismatch samples | −10.8 to +15.8 ps (5 of 10 ran) | −28.1 to +32.1 ps (9 of 10 ran) | not run | within ±30 ps | schematic |
-| Phase error over the last ten reference cycles | 14.3 ps | 22.0 ps | 4.3 ps | at most 30 ps | schematic |
-| Oscillator cycles per reference cycle | 31.9952 | 31.9988 | 32.0022 | 31.99 to 32.01 | schematic |
-| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 125.6 ps | 161.1 ps | 171.5 ps | at least 1 ps | schematic |
+| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.80 ps | 0.72 ps | 0.91 ps | at most 1.5 ps | model |
+| Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.25 to 4.41 MHz | 3.08 to 4.60 MHz | 3.41 to 4.27 MHz | 3 to 7 MHz | model |
+| Phase margin, same points | 58.3° to 62.0° | 58.5° to 64.0° | 60.2° to 62.0° | at least 50° | model |
+| Reference spur, worst of three lock points | −67.2 dBc | −67.2 dBc | −68.1 dBc | at most −42 dBc | schematic |
+| Static phase error, nominal, worst of three lock points | +4.2 ps | +4.4 ps | +4.2 ps | within ±30 ps | schematic |
+| Static phase error, ten mismatch samples | −17.8 to +16.1 ps | −18.7 to +26.3 ps | −14.5 to +10.6 ps | within ±30 ps | schematic |
+| Phase error over the last ten reference cycles | 15.5 ps | 18.1 ps | 4.5 ps | at most 30 ps | schematic |
+| Oscillator cycles per reference cycle | 31.9958 | 32.0007 | 32.0031 | 31.99 to 32.01 | schematic |
+| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 128.8 ps | 144.5 ps | 190.1 ps | at least 1 ps | schematic |
 | Supply power with lane loads | 14.0 mW | 11.1 mW | 16.9 mW | at most 36 mW at tt | schematic |
-| Model against the transistor step | 13.9% | 21.5% | 3.6% | at most 20% | model and schematic |
+| Model against the transistor step | 1.6% | 11.2% | 0.05% | at most 20% | model and schematic |
 | Cold-start lock with band search | not built | | | at most 20 µs | model |
 
-The bandwidth misses 3 MHz at the top of the varactor's window, where Kvco falls to 192 to 203 MHz/V,
-because the pump delivers 25 to 30% less charge per unit of phase error than its DC current. The static
-phase error misses 30 ps in one mismatch sample at slow_hot, and the model misses the slow_hot step by
-21.5%. The tt and slow_hot mismatch runs are `signoff sim signoff/pll.toml pump --corner C --samples 10`
-(the tt samples that stopped at their operating point were run before the bench's retry was added).
+These runs are from after a 0.5 pF C2 was added at the pump node, which raised the pump's charge per
+pulse from 64 to 87% of its DC current to 77 to 94% and brought the bandwidth above 3 MHz (see the note
+"lpf: C2 at the pump node"); the runs before it are in `build/run/icp300/`. The mismatch samples are
+`signoff sim signoff/pll.toml pump --corner C --samples 10`, the same seeds that CI's `signoff run` uses.
+Their figures are the bench's measurement as it now stands, applied to the lock runs of
+`build/run/samples_first/C` (tt, and slow_hot and fast_cold samples 8 to 10) and `build/run/samples/C`
+(the rest); the note "pump: mismatch samples after C2" gives the change in between.
 
 ![Phase error of the loop bench's runs](doc/lock_transient.png)
 
@@ -72,7 +74,7 @@ The list of what is not met or not built yet is `signoff/pending`; CI prints it 
 | bias | `cells/bias.sp` | Vgs/R and PTAT current reference with start-up; 20 µA to each block, `icp[1:0]` trim of the pump's current, vmid and both vtune windows as ratios of vdd |
 | pfd | `cells/pfd.sp` | Dead-zone-free phase-frequency detector |
 | cp | `cells/cp.sp` | 300 µA charge pump with a two-finger replica op-amp and a class-AB dump buffer, hold to vmid |
-| lpf | `cells/lpf.sp` | Third-order passive filter (13.35 kΩ, 21.6 pF) with the hold switch that ties vtune to a filtered vmid |
+| lpf | `cells/lpf.sp` | Third-order passive filter (13.35 kΩ, 21.6 pF, 0.5 pF C2 at the pump node) with the hold switch that ties vtune to a filtered vmid |
 | vco_core | `cells/vco_core.sp` | 16 drain-switched unit pairs, a fixed cross pair, 4-bit MIM bank, three staggered pMOS varactor slices, pMOS tail at the centre tap |
 | coil | `cells/coil.sp` | Pi model of the 1.8 nH centre-tapped coil, Q set by the corner's `coilq` |
 | div2_cml | `cells/div2_cml.sp` | CML divide-by-2 to the 3.2 GHz I and Q pairs |
@@ -104,7 +106,9 @@ bash .ci/run     # installs what CI uses and runs the tests: the measurement and
 
 `make main` takes about 35 minutes of CPU on one core (the loop bench at tt: tuning runs, a 30-cycle step
 of the whole deck, a settling run, ten locked cycles and the model comparison). `bash .ci/run` runs every
-bench at every corner and sample on all cores, 60 to 80 minutes on 8 cores by the recorded costs of each bench (see the note on the loop's cost).
+bench at every corner and sample on all cores. The CI of the first submission of this design took 83 minutes
+(4,975 s, 8 cores); the loop bench, about 35 minutes of CPU a corner, starts only once the blocks and pump
+runs are under way and sets the end.
 
 `make test` is the test command that CI runs. Other targets, each at `CORNER=tt` unless given:
 

@@ -38,21 +38,21 @@ run, and the model is compared with the step run.
 
 | Figure | tt | slow_hot | fast_cold | Run |
 |---|---|---|---|---|
-| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −342.8 ps, +100.3 mV | −347.1 ps, +75.4 mV | +350.3 ps, −65.3 mV | step |
-| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 125.6 ps | 161.1 ps | 171.5 ps | step |
-| Settled error, mean of the last ten cycles | −0.6 ps | −5.8 ps | −5.0 ps | settle |
-| Worst error over the last ten reference cycles | 14.3 ps | 22.0 ps | 4.3 ps | lock |
-| Oscillator cycles per reference cycle | 31.9952 | 31.9988 | 32.0022 | lock |
+| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −342.4 ps, +100.2 mV | −344.9 ps, +75.1 mV | +350.7 ps, −64.7 mV | step |
+| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 128.8 ps | 144.5 ps | 190.1 ps | step |
+| Settled error, mean of the last ten cycles | −1.5 ps | −1.9 ps | −0.7 ps | settle |
+| Worst error over the last ten reference cycles | 15.5 ps | 18.1 ps | 4.5 ps | lock |
+| Oscillator cycles per reference cycle | 31.9958 | 32.0007 | 32.0031 | lock |
 | Supply power with lane loads | 14.0 mW | 11.1 mW | 16.9 mW | lock |
-| Pump charge per unit of phase error, up and down | 214.6, 212.9 µA | 178.7, 224.6 µA | 218.9, 276.5 µA | pump_pulse |
-| Model bandwidth and margin at the lock point | 3.44 MHz, 67.9° | 3.90 MHz, 67.8° | 3.64 MHz, 67.2° | model |
-| Model against the step, larger of timing and peaking error | 13.9% | 21.5% | 3.6% | model and step |
-| CPU of the corner | 2,004 s | 2,152 s | 1,971 s | all |
+| Pump charge per unit of phase error, up and down | 249.1, 259.7 µA | 213.3, 247.4 µA | 263.5, 298.2 µA | pump_pulse |
+| Model bandwidth and margin at the lock point | 3.86 MHz, 59.3° | 4.13 MHz, 56.8° | 3.94 MHz, 60.4° | model |
+| Model against the step, larger of timing and peaking error | 1.6% | 11.2% | 0.05% | model and step |
+| CPU of the corner | 2,004 s | 2,173 s | 2,002 s | all |
 
-At fast_cold a first design run stopped after its step run, because its preset came within 3.4 mV of the
-deck's own lock point (see the fast_cold preset note); the figures above are from the rerun with the preset
-120 mV low. The tt, slow_hot and fast_cold design runs used the charge-per-pulse run with its filter held by
-`.ic`, which the bench has since replaced by a 1 GΩ tie to the lock point.
+These runs are from after C2 was added to the filter (see the note "lpf: C2 at the pump node"); the runs
+before it are in `build/run/icp300/`. The charge-per-pulse run holds the filter by `.ic`, and where no
+operating point is found that way, ties it to the lock point through 1 GΩ, and then without the 1 TΩ
+shunts on every node (fast_cold needed the second try in the loop bench and the third in the blocks bench).
 
 ![Phase error of the loop bench's runs](lock_transient.png)
 
@@ -103,12 +103,12 @@ the pump, the core's varactors and the monitor on it, and Kvco at both ends of e
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | Pump current DC at `icp` 0, 1, 2, 3 (schematic) | 227, 298, 369, 439 µA | 199, 262, 324, 385 µA | 260, 342, 422, 502 µA |
-| Charge per unit of phase error, up and down (schematic) | 213.4, 224.7 µA | 178.6, 227.4 µA | 218.7, 272.9 µA |
-| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 13.3 kΩ, C1 21.6 pF, R3 2.3 kΩ, C3 0.47 pF | R1 14.9 kΩ, C1 23.8 pF, R3 3.5 kΩ, C3 0.43 pF | R1 11.9 kΩ, C1 19.5 pF, R3 1.9 kΩ, C3 0.47 pF |
-| Bandwidth at the smallest and largest Kvco | 2.92 to 4.03 MHz | 2.86 to 4.39 MHz | 3.15 to 3.98 MHz |
-| Phase margin | 68.2° to 69.1° | 70.6° to 72.2° | 67.6° to 67.7° |
-| Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.86 ps | 0.76 ps | 0.96 ps |
-| Closed-loop noise at 1 MHz: total, pump, oscillator | −100.3, −100.4, −119.1 dBc/Hz | see the run's log | |
+| Charge per unit of phase error, up and down (schematic) | 249.5, 261.9 µA | 213.6, 246.8 µA | 263.3, 291.1 µA |
+| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 13.4 kΩ, C1 21.6 pF, C2 0.46 pF, R3 2.2 kΩ, C3 0.51 pF | R1 14.9 kΩ, C1 23.8 pF, C2 0.53 pF, R3 1.6 kΩ, C3 0.39 pF | R1 11.9 kΩ, C1 19.5 pF, C2 0.36 pF, R3 1.4 kΩ, C3 0.57 pF |
+| Bandwidth at the smallest and largest Kvco | 3.25 to 4.41 MHz | 3.08 to 4.60 MHz | 3.41 to 4.27 MHz |
+| Phase margin | 58.3° to 62.0° | 58.5° to 64.0° | 60.2° to 62.0° |
+| Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.80 ps | 0.72 ps | 0.91 ps |
+| Closed-loop noise at 1 MHz: total, pump, oscillator | −101.6, −101.8, −120.3 dBc/Hz | see the run's log | |
 | Pump's output current noise at 1 MHz, both sources on (schematic) | 53 pA/√Hz | 42 pA/√Hz | 67 pA/√Hz |
 | Hold path at vtune at 1 MHz, and with Kvco (schematic) | 2.5 nV/√Hz, −127.2 dBc/Hz | 3.5 nV/√Hz, −123.9 dBc/Hz | 2.0 nV/√Hz, −129.0 dBc/Hz |
 
@@ -126,14 +126,15 @@ vtune) locks at 0.25·vdd, 0.5·vdd and 0.75·vdd in turn, with Kvco from its ow
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | 7.1, 3.3, −8.4 ps | 8.5, 3.8, −4.6 ps | 7.5, 1.5, −9.5 ps |
-| Reference spur at those points | −75.5, −64.8, −60.5 dBc | −79.5, −64.5, −59.8 dBc | −76.5, −67.0, −62.2 dBc |
-| Ten mismatch samples, worst static error | −10.8 to +15.8 ps (5 ran) | −28.1 to +32.1 ps (9 ran) | not run |
+| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | 4.2, 3.9, 0.3 ps | 4.4, 4.1, 3.6 ps | 4.2, 2.1, −0.5 ps |
+| Reference spur at those points | −79.7, −71.6, −67.2 dBc | −87.9, −72.4, −67.2 dBc | −80.6, −72.7, −68.1 dBc |
+| Ten mismatch samples, worst static error | −17.8 to +16.1 ps | −18.7 to +26.3 ps | −14.5 to +10.6 ps |
 
-The nominal tt and slow_hot runs and the mismatch samples are `signoff sim signoff/pll.toml pump --corner C
---samples 10`; in those runs five tt samples and one slow_hot sample stopped before a figure (see the note on
-the pump bench's operating points), which the bench now retries. The mismatch of the pump alone is 1.80% at
-worst over ten seeds at slow_hot (a DC copy of the pump's deck).
+The nominal runs are `python3 benches/pump.py --corner C` (`build/run/pump/C`), and the mismatch samples
+`signoff sim signoff/pll.toml pump --corner C --samples 10`, all after C2 was added to the filter. The
+sample figures are the bench's measurement as it now stands, applied to the lock runs of
+`build/run/samples_first/C` (tt, and slow_hot and fast_cold samples 8 to 10) and `build/run/samples/C`. The
+mismatch of the pump alone is 1.80% at worst over ten seeds at slow_hot (a DC copy of the pump's deck).
 
 ## Blocks
 
@@ -150,7 +151,7 @@ Figures from each block's own design deck in `benches/` (schematic), at the thre
 | cp | Icp up / down at 0.5·vdd | 299.6 / 299.8 µA | 292.4 / 292.6 µA | 308.2 / 308.4 µA | `cp.sp` |
 | cp | worst mismatch over the window | 0.24% | 0.81% | 0.17% | `cp.sp` |
 | cp | leakage into out | 0.02 nA | 0.40 nA | 0.04 nA | `cp.sp` |
-| lpf | capacitance the pump node sees | 548 fF | 542 fF | 562 fF | `lpf.sp` |
+| lpf | capacitance the pump node sees, C2 included | 1030 fF | 1069 fF | 997 fF | `lpf.sp` |
 | lpf | hold path noise at vtune, 1 MHz | 2.50 nV/√Hz | 3.47 nV/√Hz | 2.01 nV/√Hz | `lpf.sp` |
 | div2_cml | divides 5.5, 6.4 and 7.5 GHz | yes | yes | yes | `div2_cml.sp` |
 | div2_cml | free-running output with no input | 3.80 GHz | 3.46 GHz | 4.04 GHz | `div2_cml.sp` |

@@ -1,11 +1,12 @@
 # Loop filter
 
-The filter is third order and passive, on rppd and cap_cmim. R1 and C1 run from the pump node `in` to ground and set the zero. The capacitance that the pump node sees besides C1 sets the second pole, and R3 with the varactors, the monitor inputs and the wiring at `vtune` sets the third. There is no drawn C2 or C3. The pump's own output, the switches and the wires already give about 0.15 pF at `in`, and the vtune side about 0.4 pF, and every femtofarad added there costs phase margin at the high end of the loop gain (see the note "lpf: phase margin at the top of the gain spread").
+The filter is third order and passive, on rppd and cap_cmim. R1 and C1 run from the pump node `in` to ground and set the zero. C2 (0.5 pF) with the capacitance that the pump node sees besides C1 sets the second pole, and R3 with the varactors, the monitor inputs and the wiring at `vtune` sets the third. There is no drawn C3, because the vtune side already gives about 0.4 pF. The first cut had no drawn C2 either, to keep phase margin at the high end of the loop gain (see the note "lpf: phase margin at the top of the gain spread"). Without it the pump node swung by about 300 mV on each pulse and the pump delivered 25 to 30% less charge than its DC current, which left the bandwidth under 3 MHz, so C2 now trades 7 to 10° of margin for that charge (see the note "lpf: C2 at the pump node").
 
 | Part | Value | Reason |
 |---|---|---|
 | R1 | 13.35 kΩ (rppd 1 × 51.7 µm) | sets the bandwidth, 4.8 MHz with Icp 300 µA, N = 32 and Kvco 250 MHz/V |
-| C1 | 21.6 pF (four 60 × 60 µm plates) | about 40 times the capacitance that the pump node sees |
+| C1 | 21.6 pF (four 60 × 60 µm plates) | about 20 times C2 with the rest of what the pump node sees |
+| C2 | 0.5 pF (18 × 18 µm) | holds the pump node within about 50 mV of a 100 ps pulse |
 | R3 | 2 kΩ plus its switch, about 2.5 kΩ | third pole near 160 MHz with the vtune side, over 30 times the bandwidth |
 | Rf, Cf | 2 MΩ, 10 pF | filtered vmid for hold |
 | hold switch | 24 µm nMOS, 48 µm pMOS | about 400 Ω at vmid, slow_hot |
@@ -34,6 +35,18 @@ A start-up check of the filter alone (a scratch testbench in `build/run/pump/hol
 
 Schematic figures from `benches/lpf.sp`: the bias cell, the idle pump, the filter, the core (band 7, eight pairs, `vco_en` low) with its coil, and the monitor, with vtune at 0.5·vdd. The loop gain is Icp·Kvco·Z(s)/(N·s) with the pump's sampling lag of half a reference period, and Z is the measured transimpedance from `in` to `vtune`. The capacitance seen is the sum of the parts, each measured alone at 20 MHz.
 
+With C2 (run folders `build/run/lpf/CORNER`):
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| `bw_mhz` | 4.49 | 4.84 | 4.12 |
+| `pm_deg` | 57.3 | 53.4 | 59.8 |
+| `c_filter_in_ff` | 534 | 577 | 493 |
+| `c_seen_ff` (with 10 fF of wire at `in`) | 1030 | 1069 | 997 |
+| `hold_noise_nv` at 1 MHz | 2.50 | 3.46 | 1.98 |
+
+The deck takes the pump's DC current and Kvco at 250 MHz/V, so its bandwidth lies above what the loop sees with the pump's charge per pulse, and its margin below; the blocks bench gives the loop's own figures. Before C2 the deck gave the table below, and the spread after it is from before C2 too.
+
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | `bw_mhz` | 4.77 | 5.25 | 4.30 |
@@ -45,7 +58,7 @@ Schematic figures from `benches/lpf.sp`: the bias cell, the idle pump, the filte
 | `c_seen_ff` (with 10 fF of wire at `in`) | 549 | 542 | 562 |
 | `hold_noise_nv` at 1 MHz | 2.52 | 3.47 | 2.01 |
 
-C1 is 39 to 40 times the capacitance seen. `c_filter_in_ff` holds R3's switch, the wire and about 13 fF of C1 that R1 does not hide at 20 MHz, and `c_filter_vtune_ff` holds the hold switch and the wire.
+Before C2, C1 was 39 to 40 times the capacitance seen; with C2 it is about 21 times. `c_filter_in_ff` holds R3's switch, the wire and about 13 fF of C1 that R1 does not hide at 20 MHz, and `c_filter_vtune_ff` holds the hold switch and the wire.
 
 The same deck with Kvco at 75% and 125% of 250 MHz/V (copies with `kvco` changed, run folders `build/run/pump/spread3`):
 

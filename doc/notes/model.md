@@ -35,7 +35,7 @@ We do not use `scipy.linalg.expm` in the step loop. On a machine loaded by simul
 
 `model/netlist.py` reads the filter cell and applies the kit's model cards. An rppd instance is rsh·l/(w + 0.012 µm) plus 35 Ω·µm/w for each of its two contacts, with its own temperature coefficients for the body and the contacts, and it carries 90 aF/µm² and 25 aF/µm of fixed capacitance at each end. A cap_cmim is 1.5 fF/µm² of area plus 0.04 fF/µm of perimeter. The perimeter term does not follow the cap corner. Resistors that no rppd path joins to the pump node (the filtered vmid) and every MOS device are left out and listed, so the hold switch's junctions must be given as a load. We checked these formulas against ngspice with the kit's models at tt (`build/run/model/kit_check.sp`). An rppd of 1 × 69 µm gave 17797.28 Ω at 27 °C, 17631.65 Ω at −40 °C and 18070.29 Ω at 105 °C, and a 44.7 µm square cap_cmim gave 3.004287 pF. The formulas agree to 3 ppm.
 
-`python3 model/design.py --pump-cap C --varactor-cap C --monitor-cap C` prints the filter as seen, C1/(C2+C3), the zero and the R3-C3 pole, and the bandwidth and margin at nominal and at the eight corners of Icp·Kvco ±25% with R and C ±10%. Icp defaults to 300 µA and Kvco to 250 MHz/V.
+`python3 model/design.py --pump-cap C --varactor-cap C --monitor-cap C` prints the filter as seen, C1/(C2+C3), the zero and the R3-C3 pole, and the bandwidth and margin at nominal and at the eight corners of Icp·Kvco ±25% with R and C ±10%. Icp defaults to 300 µA and Kvco to 250 MHz/V. R3's switch pair (`XMsn`, `XMsp`) counts as one closed resistor of `--switch-ohms` (450 Ω by default, near mid-window); before this option the script stopped on the filter cell as built, because the switch broke the rppd chain from the pump node to vtune.
 
 `Filter.fit()` fits the five values to a measured transimpedance table. Note that v(vtune)/i(pump node) fixes only four combinations of them (R1·C1, C1+C2+C3 and two more), so a one-parameter family of filters matches it exactly with the same loop gain and different resistor noise. To fix all five, the pump node's own impedance v(in)/i(in) from the same .ac run must be passed as `z_in`. Without it, the fit returns the member nearest to a given guess, or the member with C2 = C3. A fit whose rms relative error exceeds 2% is refused.
 
