@@ -5,12 +5,12 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt slow_hot fast_cold
 
-.PHONY: main setup loop test signoff blocks pump plots osc-check drift decks cost-slow-hot clean
+.PHONY: main setup loop test signoff blocks pump logic firmware band-map plots osc-check drift decks cost-slow-hot clean
 
 main: setup loop
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib cocotb
 
 # closed loop on transistors at one corner, then the datasheet table
 loop:
@@ -34,6 +34,18 @@ blocks:
 
 pump:
 	$(PYTHON) benches/pump.py --corner $(CORNER) --run build/run/pump/$(CORNER) | tee build/run/pump-$(CORNER).log
+
+# control logic in Icarus with the plant and the C bring-up
+logic:
+	$(PYTHON) benches/logic.py --run build/run/logic | tee build/run/logic.log
+
+firmware:
+	mkdir -p build/fw
+	gcc -std=c99 -O2 -Wall -Wextra -Werror -shared -fPIC -o build/fw/libpll_bringup.so fw/pll_bringup.c
+
+# the logic bench's band map, from the blocks design run at tt
+band-map:
+	$(PYTHON) model/band_map.py build/run/blocks-tt.log --out model/band_map_tt.json
 
 # tuning curves and phase noise by source from the blocks runs of the three corners
 plots:

@@ -14,7 +14,7 @@ import loop as loop_bench  # noqa: E402
 import measure  # noqa: E402
 import osc_noise  # noqa: E402
 import sim  # noqa: E402
-from model import Filter, Loop, fit_measured  # noqa: E402
+from model import Filter, Loop, fit_measured, read_timing, sequence, settling  # noqa: E402
 
 F_TARGET = 6.4e9
 F_REF = 200e6
@@ -318,6 +318,38 @@ def loop_figures(icp, filt, kvco_ends, sources):
     return {"bw_mhz": bandwidths, "pm_deg": margins, "jitter_ps": [max(jitters) * 1e12]}
 
 
+# ---- COLD START ----
+
+def cold_lock(timing, icp, filt, kvco_ends, vdd):
+    """Cold-start lock time in us: the worst path of the logic to its last fall of hold, then the model's
+    settling from vmid to a lock point at either end of the wide window."""
+    if not kvco_ends:
+        raise BenchError("no band to judge the cold start in")
+    parts = sequence(timing)
+    names = {"bias": "bias", "oscillator": "oscillator and dividers", "search": "band search",
+             "retries": f"{timing['RETRY_MAX']} retries", "return": "return to the band tried first"}
+    hold_fall = sum(parts.values())
+    log("cold start (model): " + ", ".join(f"{names[part]} {seconds * 1e6:.2f} us" for part, seconds in parts.items())
+        + f", last fall of hold at {hold_fall * 1e6:.2f} us")
+
+    # A lock point at a window end works on that end of the tuning curve. The secants over the window
+    # bracket its slope, so the loop runs at both Kvco ends of every band that can lock.
+    kvcos = sorted({kvco for ends in kvco_ends.values() for kvco in ends})
+    worst = {}
+    for window, shares in (("wide", WINDOW), ("accept", core.ACCEPT)):
+        for share in shares:
+            vlock = share * vdd
+            times = [settling(Loop(icp, kvco, filt), vlock, vdd / 2) for kvco in kvcos]
+            worst[window] = max(worst.get(window, 0.0), max(times))
+            log(f"cold start (model), lock point {vlock:.3f} V ({share:.2f} vdd, {window} window): settled after "
+                + ", ".join(f"{t * 1e6:.3f} us at {kvco / 1e6:.0f} MHz/V" for kvco, t in zip(kvcos, times))
+                + ", worst over the starting phases")
+    total = hold_fall + worst["wide"]
+    log(f"cold start (model): lock at {total * 1e6:.2f} us with {worst['wide'] * 1e6:.3f} us of settling at the "
+        f"wide window's ends; {(hold_fall + worst['accept']) * 1e6:.2f} us at the accept window's ends")
+    return total * 1e6
+
+
 # ---- MASK SPREAD UNDER MISMATCH ----
 
 def mask_spread(inp, band, mask_count):
@@ -347,6 +379,7 @@ def spread_pct(values):
 # ---- THE BENCH ----
 
 def run(inp):
+    timing = read_timing()
     mask = core.default_mask()
     log(f"bench blocks at {inp.corner}: mask 0x{mask:04x} of {core.K_SEL} pairs, every figure schematic "
         "unless it says model")
@@ -428,6 +461,8 @@ def run(inp):
     spectra = {source: np.asarray(level, dtype=float) for source, level in loop.noise(freq, sources).items()}
     for source, level in spectra.items():
         log(f"model output noise at 1 MHz from {source}: {float(np.interp(6.0, np.log10(freq), level)):.1f} dBc/Hz")
+
+    figures["cold_lock_us"] = [cold_lock(timing, icp, filt, kvco_ends, inp.vdd)]
 
     spread = mask_spread(inp, centre, core.K_SEL)
     extra["mask_kvco_spread_pct"] = spread_pct([item[1] for item in spread])

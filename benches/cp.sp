@@ -108,6 +108,24 @@ foreach tag 25 50 75
 end
 echo "mismatch_pct_worst = $worst"
 echo "dump_one_sided_mv_worst = $dump_worst"
+
+* OUTPUT RANGE: OUT WHERE EACH SOURCE HAS FALLEN TO HALF ITS CURRENT AT VDD/2
+alter Vup1 dc = $vsup
+alter Vupb1 dc = 0
+alter Vdn1 dc = 0
+alter Vdnb1 dc = $vsup
+dc Vout 0 $vsup 5m
+let half = 0.5*i(Vout)[length(i(Vout))/2]
+meas dc range_up_half_v when i(Vout)=half fall=last
+alter Vup1 dc = 0
+alter Vupb1 dc = $vsup
+alter Vdn1 dc = $vsup
+alter Vdnb1 dc = 0
+dc Vout 0 $vsup 5m
+let half = 0.5*i(Vout)[length(i(Vout))/2]
+meas dc range_dn_half_v when i(Vout)=half fall=1
+alter Vdn1 dc = 0
+alter Vdnb1 dc = $vsup
 alter Vout dc = 0.6
 
 * TRANSIENT: NET CHARGE, POWER, HOLD
@@ -136,7 +154,7 @@ foreach tag 50 25 75
   echo "hold_dev_mv_$tag = $&hold_dev"
   let node_hi = 0
   let node_lo = 0
-  foreach node sp sn dump g_upo g_upd g_dno g_dnd na nd nb1 nc1 holdb pgr vr rsp rsn cmil a_oc b_x1 b_y1 b_sx b_sy
+  foreach node sp sn dump g_upo g_upd g_dno g_dnd na nd nb1 nc1 holdb pgr vr rsp rsn cmil a_oc b_x1 b_y1 b_y2 b_tn
     let node_hi = max(node_hi, vecmax(v(xtr.$node)))
     let node_lo = min(node_lo, vecmin(v(xtr.$node)))
   end

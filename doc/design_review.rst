@@ -67,14 +67,18 @@ state come from the design runs that the datasheet names.
        vtune inside the window.
      - Logic-bench cases with band maps that miss 6.4 GHz by 12 MHz and by one band, both divider start
        states.
-     - open (logic pending); ``vtune_mon`` is built
+     - covered: ``band_miss_12mhz`` and ``band_miss_one_band`` lock in both start states, one retry in the
+       state whose count keeps the missing band, vtune inside the accept window and no slip for 20 µs
+       (``logic`` bench, RTL against the plant)
    * - DR-6
      - A dead tank leaves the AC-coupled CML divider free-running, which can read 128 for every band; a retry
        from code 15 wraps to 0.
      - serious
      - First two trial counts must differ by 3 or more, else ``cal_fail``; no wrap past code 0 or 15.
      - Logic-bench case with a band-independent ``fb2``; the divider's free-running frequency is recorded.
-     - open (logic pending); the free-running frequency is printed by the divider's own deck
+     - covered: ``dead_tank_free_running`` (``fb2`` at 3.80 GHz / 32) and ``dead_tank_6g4`` end in
+       ``cal_fail`` with cause 1; ``range_end_fast`` and ``range_end_slow`` end with cause 2 at code 15 and 0
+       without a wrap (``logic`` bench)
    * - DR-7
      - Calibrated at −40 °C near a band edge, the varactor's threshold drift moves 6.4 GHz out of the band at
        105 °C with nothing flagged.
@@ -83,7 +87,9 @@ state come from the design runs that the datasheet names.
        flags the rest.
      - ``make drift`` records the drift; a model case calibrated at each temperature end.
      - open: ``make drift`` gives 37 to 49 MHz, and the span (137 to 146 MHz) falls about 45 MHz short of the
-       accept window plus twice that; the model case comes with the logic
+       accept window plus twice that. The logic bench's ``drift_cold_to_hot`` and ``drift_hot_to_cold`` keep
+       lock on the tt band map with that drift (vtune 0.69 to 0.87 V over the sweep from −40 °C), which
+       shows one calibration, not the worst lock point
    * - DR-8
      - A tail gate filter with a corner at or below 1 MHz needs 0.7 to 2.4 µs, so the search counts a moving
        frequency or the cold start passes 20 µs.
@@ -92,7 +98,8 @@ state come from the design runs that the datasheet names.
        switches the source's output.
      - The core deck records the start-up time from ``vco_en`` (3.1 ns at tt, 5.6 ns at slow_hot); the model's
        cold start uses it.
-     - open: built in ``vco_core``; the cold start and the settling of the tail filter from bias start are not
+     - open: built in ``vco_core``; the model's cold start (``cold_lock_us``, 16.60 to 17.11 µs over the
+       corners) allows ``T_VCO`` = 0.5 µs for the tail, but the tail filter's settling from bias start is not
        run
    * - DR-9
      - Ten transistor cycles started with 30 ps of error give 32.018 cycles per reference cycle; counting
@@ -123,7 +130,8 @@ state come from the design runs that the datasheet names.
      - A CTRL test bit keeps ``hold`` high after the band search while the oscillator and dividers run; vmid
        and the hold path stay quiet (DR-31).
      - Logic-bench case with the test bit set.
-     - open (logic pending); the hold switch at vtune is built
+     - covered: ``test_hold`` keeps ``hold`` high for 20 µs after the search with ``fb2`` running and vtune
+       at vmid (``logic`` bench)
    * - DR-13
      - At 105 °C the search can keep a band whose lock point is 0.33 V; cooling to −40 °C then needs 0.22 V,
        so lock is lost while the lanes run.
@@ -132,7 +140,9 @@ state come from the design runs that the datasheet names.
        band; keep the wide window for loss of lock.
      - Model case calibrated at 105 °C next to a band edge and cooled to −40 °C; logic-bench case with a lock
        point outside the accept window.
-     - open (logic and model case pending); the monitor's accept comparators are built
+     - covered: ``accept_window_step`` steps from a lock point at 0.81 V to one at 0.48 V, and
+       ``drift_hot_to_cold`` calibrates at 105 °C and cools to −40 °C in lock (``logic`` bench, against the
+       plant rather than the phase-domain model)
    * - DR-14
      - The pump bench locks its behavioural oscillator at mid-range only, while a part may lock near the
        window's ends.
@@ -159,9 +169,9 @@ state come from the design runs that the datasheet names.
        ``K_SEL`` bits.
      - ``blocks`` prints the spread of Kvco, amplitude and tank peak over four masks of ``K_SEL`` pairs under
        the kit's mismatch (seed 7); a logic case writes a mask of the wrong count; ``select``.
-     - open: ``K_SEL`` = 8 in the core and every bench; the spread over four masks under mismatch is 0.02 to
-       0.05% in Kvco and 0.07 to 0.09% in amplitude (design runs); the MASK register and ``select`` are
-       pending
+     - open: ``K_SEL`` = 8 in the core, every bench and the logic; the spread over four masks under mismatch
+       is 0.02 to 0.05% in Kvco and 0.07 to 0.09% in amplitude (design runs); ``mask_count`` shows MASK
+       refusing 0, 7, 9 and 16 pairs and flagging them (``logic`` bench); ``select`` is pending
    * - DR-17
      - Kvco at the lock point spanned 118 to 300 MHz/V, a ratio of 2.54 against the 2.33 of 3 to 7 MHz, and
        C1/(C2+C3) was 18 to 25, giving 2.7 to 7.5 MHz and 47.7°.
@@ -247,10 +257,12 @@ state come from the design runs that the datasheet names.
        the retry bounces between two bands.
      - blocker
      - The accept window wider than the largest step plus hysteresis, offset and the 1.14 V shrink, with 10%
-       to spare; the logic keeps the band it tried first when neighbours read on opposite sides.
+       to spare; the logic keeps the band it tried first when neighbours read on opposite sides, unless that
+       one read outside the wide window and the other did not.
      - ``blocks`` prints ``step_mhz`` and ``accept_mhz``; a logic case with a lock point between two bands.
-     - covered for the circuit: the accept window is 91 to 94 MHz against the largest step of 62 to 77 MHz,
-       1.19 to 1.51 steps (design runs of ``blocks``); the logic case is pending
+     - covered: the accept window is 91 to 94 MHz against the largest step of 62 to 77 MHz, 1.19 to 1.51
+       steps (design runs of ``blocks``); ``between_bands`` keeps the band inside the wide window in both
+       orders (``logic`` bench)
    * - DR-28
      - An ``icp`` table indexed by band code corrects a term that is zero at lock, and one table step off
        gives about 3.0 MHz.
@@ -284,5 +296,6 @@ state come from the design runs that the datasheet names.
      - In hold a switch ties vtune to a filtered vmid and R3 is switched off; ``locked`` is gated by ``hold``.
      - ``blocks`` prints the hold path's noise at vtune at 1 MHz and its phase noise with Kvco; a logic case
        with the test bit set.
-     - open: the hold path gives 2.0 to 3.5 nV/√Hz at vtune, −123.5 dBc/Hz at 1 MHz at worst (design runs of
-       ``blocks``); gating ``locked`` by ``hold`` comes with the logic
+     - covered: the hold path gives 2.0 to 3.5 nV/√Hz at vtune, −123.5 dBc/Hz at 1 MHz at worst (design runs
+       of ``blocks``); ``test_hold`` shows ``locked`` low throughout with the counts in range (``logic``
+       bench)

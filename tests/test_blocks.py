@@ -191,3 +191,17 @@ def test_a_band_at_half_kvco_shows_in_the_bandwidths(order):
 def test_loop_figures_without_a_band_fail():
     with pytest.raises(blocks.BenchError):
         blocks.loop_figures(300e-6, FILTER, {}, QUIET)
+
+
+def test_cold_lock_takes_the_slowest_kvco_in_either_order(monkeypatch):
+    from model import Filter, Loop, read_timing, sequence, settling
+    starts = (0.875, 0.125)
+    monkeypatch.setattr(blocks, "settling", lambda loop, vlock, vmid: settling(loop, vlock, vmid, starts=starts))
+    timing = read_timing()
+    filt = Filter(13.37e3, 21.64e-12, 0.463e-12, 2.17e3, 0.509e-12)
+    icp = 256e-6
+    ends = [{7: (150e6, 290e6)}, {8: (290e6, 150e6)}]
+    figures = [blocks.cold_lock(timing, icp, filt, kvco_ends, 1.2) for kvco_ends in ends]
+    slowest = max(settling(Loop(icp, kvco, filt), share * 1.2, 0.6, starts=starts) for kvco in (150e6, 290e6)
+                  for share in (0.25, 0.75))
+    assert figures[0] == figures[1] == pytest.approx((sum(sequence(timing).values()) + slowest) * 1e6)

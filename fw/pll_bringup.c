@@ -1,0 +1,57 @@
+#include "pll_bringup.h"
+#include "pll_regs.h"
+
+unsigned pll_mask_count(uint32_t mask)
+{
+    unsigned count = 0;
+
+    for (; mask != 0; mask &= mask - 1)
+        count++;
+    return count;
+}
+
+static int fail(const struct pll_bus *bus, int result)
+{
+    /* park the loop: bias, oscillator and dividers off, hold high */
+    bus->write(PLL_CTRL, 0);
+    return result;
+}
+
+int pll_bringup(const struct pll_bus *bus, const struct pll_stored *stored, uint32_t *status)
+{
+    uint32_t ctrl;
+    unsigned icp = PLL_ICP_DEFAULT;
+    unsigned poll;
+
+    *status = 0;
+    if (bus->read(PLL_ID) != PLL_ID_VALUE)
+        return PLL_ERR_ID;
+
+    /* STORED MASK AND ICP */
+    if (pll_mask_count(stored->mask) != PLL_K_SEL)
+        return PLL_ERR_MASK;
+    if (stored->icp < -1 || stored->icp > 3)
+        return PLL_ERR_ICP;
+    bus->write(PLL_STATUS, PLL_STATUS_MASK_ERROR);
+    bus->write(PLL_MASK, stored->mask);
+    if ((bus->read(PLL_STATUS) & PLL_STATUS_MASK_ERROR) || bus->read(PLL_MASK) != stored->mask)
+        return PLL_ERR_MASK;
+    if (stored->icp >= 0)
+        icp = (unsigned)stored->icp;
+
+    /* START AND SUPERVISE */
+    ctrl = PLL_CTRL_ENABLE | PLL_CTRL_RELOCK | (icp << PLL_CTRL_ICP_SHIFT);
+    bus->write(PLL_CTRL, ctrl | PLL_CTRL_START);
+
+    for (poll = 0; poll < PLL_POLL_LIMIT; poll++) {
+        bus->wait(PLL_POLL_CYCLES);
+        *status = bus->read(PLL_STATUS);
+        if (*status & PLL_STATUS_CAL_FAIL)
+            return fail(bus, PLL_ERR_CAL_FAIL);
+        if (*status & PLL_STATUS_LOCKED) {
+            bus->write(PLL_STATUS, PLL_STATUS_LOSS);
+            return PLL_OK;
+        }
+    }
+    return fail(bus, PLL_ERR_TIMEOUT);
+}

@@ -1,0 +1,207 @@
+import json
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import core  # noqa: E402
+import logic  # noqa: E402
+from model import band_map  # noqa: E402
+from model.plant import BandMap, Plant, PlantError  # noqa: E402
+
+XML = """<testsuites><testsuite name="all">
+<testcase name="reset_outputs" classname="logic_tb"/>
+<testcase name="cold_start" classname="logic_tb"><failure message="cold_start: cal_fail, cause 1"/></testcase>
+<testcase name="registers" classname="logic_tb"><error message="crashed"/></testcase>
+<testcase name="test_hold" classname="logic_tb"/>
+</testsuite></testsuites>"""
+
+
+def write_results(tmp_path, xml=XML, records=({"case": "reset_outputs", "reset_unknowns": 3},)):
+    xml_path = tmp_path / "results.xml"
+    xml_path.write_text(xml)
+    records_path = tmp_path / "records.jsonl"
+    records_path.write_text("".join(json.dumps(r) + "\n" for r in records))
+    return xml_path, records_path
+
+
+# ---- RESULTS OF THE LOGIC BENCH ----
+
+def test_results_count_cases_failures_and_unknowns(tmp_path):
+    cases, failed, records, unknowns = logic.read_results(*write_results(tmp_path))
+    assert cases == ["reset_outputs", "cold_start", "registers", "test_hold"]
+    assert [name for name, _ in failed] == ["cold_start", "registers"]
+    assert failed[0][1] == "cold_start: cal_fail, cause 1"
+    assert unknowns == 3
+
+
+def test_results_missing_file_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="did not finish"):
+        logic.read_results(tmp_path / "none.xml", tmp_path / "none.jsonl")
+
+
+def test_results_garbled_xml_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="garbled"):
+        logic.read_results(*write_results(tmp_path, xml="<testsuites><testcase name="))
+
+
+def test_results_without_cases_fail(tmp_path):
+    with pytest.raises(logic.BenchError, match="no test case"):
+        logic.read_results(*write_results(tmp_path, xml="<testsuites></testsuites>"))
+
+
+def test_results_without_reset_count_fail(tmp_path):
+    with pytest.raises(logic.BenchError, match="unknown outputs"):
+        logic.read_results(*write_results(tmp_path, records=({"case": "registers"},)))
+
+
+def test_results_garbled_record_fails(tmp_path):
+    xml_path, records_path = write_results(tmp_path)
+    records_path.write_text('{"case": "reset_outputs", "reset_unknowns": 0}\n{"case": \n')
+    with pytest.raises(logic.BenchError, match="unreadable"):
+        logic.read_results(xml_path, records_path)
+
+
+# ---- PLANT ----
+
+def flat_map(centre=6.4e9, kvco=250e6):
+    return BandMap.from_centres([centre - band * 65e6 for band in range(16)], [kvco] * 16)
+
+
+def plant(band_map, **kw):
+    return Plant(band_map, [200e-6, 255e-6, 316e-6, 376e-6], 13.37e3, 21.64e-12, **kw)
+
+
+def test_fb2_runs_at_a_64th_of_the_oscillator():
+    p = plant(flat_map())
+    p.apply(bias_en=1, vco_en=1, div_rst_n=1, hold=1, band=0)
+    toggles = 0
+    while p.time < 1e-6 - 1e-12:
+        toggles += p.advance(min(p.step_length(), 1e-6 - p.time))
+    assert toggles == 200          # 100 MHz, both edges
+
+
+def test_loop_settles_at_the_lock_voltage_from_either_side():
+    for centre, side in ((6.45e9, -1), (6.35e9, +1)):
+        p = plant(flat_map(centre))
+        p.apply(bias_en=1, vco_en=1, div_rst_n=1, hold=0, band=0)
+        target = p.lock_vtune()
+        assert (target - p.vmid) * side == pytest.approx(0.2, abs=1e-9)
+        while p.time < 4e-6:
+            p.advance(p.step_length())
+        assert p.vtune == pytest.approx(target, abs=1e-3)
+        assert abs(p.phase_error_s()) < 1e-12
+
+
+def test_pump_current_scales_the_pull_in():
+    times = []
+    for icp in (0, 3):
+        p = plant(flat_map(6.45e9))
+        p.apply(bias_en=1, vco_en=1, div_rst_n=1, hold=0, band=0, icp=icp)
+        while abs(p.vtune - p.lock_vtune()) > 0.02:
+            p.advance(p.step_length())
+        times.append(p.time)
+    assert times[1] < 0.8 * times[0]
+
+
+def test_hold_pins_vtune_to_vmid_and_dead_tank_ignores_the_band():
+    p = plant(flat_map(6.45e9), dead_fb2_hz=118.75e6)
+    p.apply(bias_en=1, vco_en=1, div_rst_n=1, hold=0, band=0)
+    f0 = p.f_fb2()
+    p.apply(band=15)
+    assert p.f_fb2() == f0 == pytest.approx(118.75e6)
+    p.apply(hold=1)
+    p.vtune = p.v1 = 0.9
+    p.advance(200e-9)
+    assert p.vtune == pytest.approx(p.vmid, abs=1e-4)
+
+
+def test_comparators_hysteresis_both_ways():
+    p = plant(flat_map())
+    vdd = p.vdd
+    p.vtune = 0.25 * vdd - 0.004      # inside the hysteresis: stays clear
+    p._compare()
+    assert p.comparators()["vt_lo"] == 0
+    p.vtune = 0.25 * vdd - 0.006
+    p._compare()
+    assert p.comparators()["vt_lo"] == 1
+    p.vtune = 0.25 * vdd + 0.004      # inside the hysteresis: stays set
+    p._compare()
+    assert p.comparators()["vt_lo"] == 1
+    p.vtune = 0.65 * vdd + 0.006
+    p._compare()
+    assert p.comparators() == {"vt_lo": 0, "vt_hi": 0, "va_lo": 0, "va_hi": 1}
+
+
+def test_plant_refuses_unknown_controls_and_wrong_masks():
+    p = plant(flat_map())
+    with pytest.raises(PlantError, match="unknown"):
+        p.apply(band=None)
+    with pytest.raises(PlantError, match="unknown control"):
+        p.apply(trim=1)
+    with pytest.raises(PlantError, match="pairs"):
+        p.apply(bias_en=1, vco_en=1, mask=0x01FF)
+
+
+def test_band_map_refuses_a_falling_band():
+    bands = [[6.4e9, 6.5e9]] * 15 + [[6.5e9, 6.4e9]]
+    with pytest.raises(PlantError, match="rising"):
+        BandMap(bands, (0.3, 0.9))
+
+
+def test_measured_map_drifts_down_as_it_heats():
+    measured, _ = BandMap.measured()
+    cold = measured.frequency(8, 0.6, -40)
+    hot = measured.frequency(8, 0.6, 105)
+    assert cold - hot == pytest.approx(40.8e6, rel=1e-3)
+
+
+# ---- BAND MAP FROM A BLOCKS LOG ----
+
+def blocks_log(bands=16, filter_line=True):
+    lines = [f"# band {b}: {6.9 - 0.065 * b:.4f} to {7.05 - 0.065 * b:.4f} GHz over vtune 0.25 to 0.75 vdd"
+             for b in range(bands)]
+    if filter_line:
+        lines.append("# filter fitted to the .ac run: R1 13.37 k, C1 21.64 p, C2 0.463 p, R3 2.17 k, C3 0.509 p")
+    for code, current in enumerate((227.0, 298.0, 369.0, 439.0)):
+        lines += [f"icp_up_ua_{code} = {current}", f"icp_dn_ua_{code} = {current}"]
+    lines += ["icp_pulse_up_ua = 250", "icp_pulse_dn_ua = 262"]
+    return "\n".join(lines) + "\n"
+
+
+def test_band_map_reads_a_blocks_log():
+    record = band_map.band_map(blocks_log(), "tt", "log", 1.2)
+    assert record["window_v"] == [0.3, 0.9]
+    assert record["bands_hz"][2] == [pytest.approx(6.77e9), pytest.approx(6.92e9)]
+    assert record["r1_ohm"] == pytest.approx(13.37e3)
+    assert record["c1_f"] == pytest.approx(21.64e-12)
+    assert record["icp_a"][1] == pytest.approx(256e-6)
+    assert record["icp_a"][3] == pytest.approx(256e-6 * 439 / 298)
+
+
+def test_band_map_refuses_a_short_log():
+    with pytest.raises(ValueError, match="codes"):
+        band_map.band_map(blocks_log(bands=15), "tt", "log", 1.2)
+    with pytest.raises(ValueError, match="filter"):
+        band_map.band_map(blocks_log(filter_line=False), "tt", "log", 1.2)
+    with pytest.raises(ValueError, match="icp_pulse_dn_ua"):
+        band_map.band_map(blocks_log().replace("icp_pulse_dn_ua = 262\n", ""), "tt", "log", 1.2)
+
+
+# ---- ONE PAIR COUNT EVERYWHERE ----
+
+def test_pair_count_agrees_across_rtl_firmware_and_benches():
+    timing = (ROOT / "rtl" / "pll_timing.svh").read_text()
+    header = (ROOT / "fw" / "pll_regs.h").read_text()
+    rtl = int(re.search(r"localparam int K_SEL\s*=\s*(\d+);", timing)[1])
+    firmware = int(re.search(r"#define PLL_K_SEL\s+(\d+)u", header)[1])
+    reset = int(re.search(r"MASK_RESET = 16'h([0-9a-f]+);", timing)[1], 16)
+    assert rtl == firmware == core.K_SEL == 8
+    assert reset == core.default_mask()
+    from model import plant as plant_module
+    assert plant_module.K_SEL == core.K_SEL

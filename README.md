@@ -21,8 +21,12 @@ jitter from parameters that the benches measure on the transistors at each corne
  bias (Vt/R with start-up) ─► currents to CP (icp trim), VCO, CML, buffers, monitor; vmid and windows from vdd
 ```
 
-The logic and its C bring-up code are not built yet; the benches hold the codes that the logic would set as
-static levels.
+The control logic in `rtl/` (SystemVerilog, on the 100 MHz `clk_ctl`) starts the bias, oscillator and
+dividers, searches the band by counting the divided feedback against `clk_ctl`, checks the lock point
+against the monitor's accept window and steps the band where needed, detects lock and its loss, and holds
+the APB3 registers with the band code and the pair mask. The C bring-up code in `fw/` loads the stored mask
+and starts and supervises the search. The logic bench runs both in Icarus under cocotb against a
+phase-domain plant of the loop. The analog benches hold the codes that the logic sets as static levels.
 
 ## Results
 
@@ -48,7 +52,13 @@ phase-domain model fed with what the same bench measured on the transistors at t
 | Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 128.8 ps | 144.5 ps | 190.1 ps | at least 1 ps | schematic |
 | Supply power with lane loads | 14.0 mW | 11.1 mW | 16.9 mW | at most 36 mW at tt | schematic |
 | Model against the transistor step | 1.6% | 11.2% | 0.05% | at most 20% | model and schematic |
-| Cold-start lock with band search | not built | | | at most 20 µs | model |
+| Cold-start lock with band search, worst path | 16.84 µs | 17.11 µs | 16.60 µs | at most 20 µs | model |
+| Logic bench: failed cases, of cases run | 0 of 21 | | | 0 failed, at least 6 run | RTL against the plant |
+| Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
+
+The cold start is the worst path of the logic's search, two retries and a return, counted from
+`rtl/pll_timing.svh`, plus the model's settling from vmid to a lock point at either end of the wide window
+(note "Cold-start lock time"). The logic rows come from `make logic` (run folder `build/run/logic`).
 
 These runs are from after a 0.5 pF C2 was added at the pump node, which raised the pump's charge per
 pulse from 64 to 87% of its DC current to 77 to 94% and brought the bandwidth above 3 MHz (see the note
@@ -89,7 +99,8 @@ The list of what is not met or not built yet is `signoff/pending`; CI prints it 
 
 - ngspice 45 with OSDI, and the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (its compiled PSP models in
   `libs.tech/ngspice/osdi`).
-- Python 3.11 or later. `make setup` installs NumPy, SciPy, pytest and matplotlib with pip.
+- Python 3.11 or later. `make setup` installs NumPy, SciPy, pytest, matplotlib and cocotb with pip.
+- Icarus Verilog (13 on the design machines) and gcc, for the logic bench.
 - The `signoff` command, which judges every row of the specification from the benches in
   `signoff/pll.toml`. It is a tool this project needs and is installed on the design machines and in CI.
   Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
@@ -106,9 +117,10 @@ bash .ci/run     # installs what CI uses and runs the tests: the measurement and
 
 `make main` takes about 35 minutes of CPU on one core (the loop bench at tt: tuning runs, a 30-cycle step
 of the whole deck, a settling run, ten locked cycles and the model comparison). `bash .ci/run` runs every
-bench at every corner and sample on all cores. The CI of the first submission of this design took 83 minutes
-(4,975 s, 8 cores); the loop bench, about 35 minutes of CPU a corner, starts only once the blocks and pump
-runs are under way and sets the end.
+bench at every corner and sample on all cores. A clean-clone CI run of commit 422b700, before the logic,
+took 88 minutes (5,260 s, 8 cores); the loop bench, about 35 minutes of CPU a corner, starts only once the
+blocks and pump runs are under way and sets the end. The logic bench takes under a minute, and its fault
+reruns only that bench.
 
 `make test` is the test command that CI runs. Other targets, each at `CORNER=tt` unless given:
 
@@ -117,6 +129,9 @@ runs are under way and sets the end.
 | `make loop CORNER=slow_hot` | The loop bench at another corner | `build/run/loop/CORNER` |
 | `make blocks` | The blocks bench: bands, oscillator noise, pump, filter and the model's loop figures | `build/run/blocks/CORNER` |
 | `make pump` | The pump bench, nominal, locked at 0.25, 0.5 and 0.75 of vdd | `build/run/pump/CORNER` |
+| `make logic` | The logic bench: the RTL and the C bring-up in Icarus against the plant | `build/run/logic` |
+| `make firmware` | The bring-up code as a shared library | `build/fw` |
+| `make band-map` | The logic bench's band map `model/band_map_tt.json` from the tt blocks run's log | |
 | `make plots` | `doc/tuning_curves.png` and `doc/phase_noise.png` from the three blocks runs, `doc/lock_transient.png` from the tt loop run | |
 | `make osc-check` | Oscillator peaks at fast_cold over every code, loop gain at slow_hot | `build/run/osc/` |
 | `make drift` | Drift of a fixed band code from −40 to 105 °C | `build/run/drift/` |
@@ -130,8 +145,10 @@ Sign-off runs its benches in `build/signoff/pll/spec/BENCH/CORNER` (and `CORNER_
 | Folder | Contents |
 |---|---|
 | `cells/` | One block a file, as a SPICE subcircuit |
-| `benches/` | Block design decks, the loop wiring, and the sign-off benches `blocks.py`, `pump.py` and `loop.py` with their measurements |
-| `model/` | The phase-domain model |
+| `benches/` | Block design decks, the loop wiring, and the sign-off benches `blocks.py`, `pump.py`, `loop.py` and `logic.py` (cases in `logic_tb.py`) with their measurements |
+| `model/` | The phase-domain model, the cold start, and the logic bench's plant and band map |
+| `rtl/` | The control logic, with its timing in `pll_timing.svh` |
+| `fw/` | The C bring-up code and the register map header |
 | `tests/` | Tests of the measurements and the model (`cases/` our inputs, `faults/` the deliberate test bugs) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design notes and plots with their generators |

@@ -136,6 +136,55 @@ sample figures are the bench's measurement as it now stands, applied to the lock
 `build/run/samples_first/C` (tt, and slow_hot and fast_cold samples 8 to 10) and `build/run/samples/C`. The
 mismatch of the pump alone is 1.80% at worst over ten seeds at slow_hot (a DC copy of the pump's deck).
 
+## Start-up and control
+
+The logic runs on `clk_ctl`, 100 MHz from the reference, and the host reaches it by APB3. A start
+(CTRL enable and start) raises `bias_en`, then `vco_en`, releases the dividers and searches the band by
+counting `fb2` for 128 cycles of `clk_ctl` at each of four trial codes with vtune held at vmid. `hold` then
+falls, and after 2 µs the accept window is read. Outside it the band steps once towards the window, at most
+twice, and the lock detector takes over. With auto relock set, a loss of lock starts the search again. The
+waits and windows are in `rtl/pll_timing.svh`, and the design note "Control logic" gives the rules in full.
+
+| Figure | tt | slow_hot | fast_cold | Run |
+|---|---|---|---|---|
+| Cold-start lock, worst path (two retries and a return), from the start | 16.84 µs | 17.11 µs | 16.60 µs | model, `build/run/blocks/CORNER` |
+| Last fall of `hold` on that path | 15.59 µs | 15.59 µs | 15.59 µs | model, checked against the RTL |
+| Settling after it, to 10 ps, lock point at a wide-window end | 1.25 µs | 1.52 µs | 1.01 µs | model |
+| Lock flag on the measured band map, no retry, from the start | 12.37 µs | | | RTL against the plant, `build/run/logic` |
+
+### Registers
+
+| Address | Register | Bits |
+|---|---|---|
+| 0x00 | CTRL | 0 enable, 1 start (reads 0), 2 manual band, 3 auto relock, 5:4 icp (reset 1), 6 test hold |
+| 0x04 | STATUS | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 cal_done, 3 cal_fail, 5:4 cause, 11:8 state, 12 mask refused (sticky, write 1 to clear) |
+| 0x08 | BAND | 3:0 band in use; a write sets the code for manual mode |
+| 0x0C | MASK | 15:0 pair mask, reset 0x00FF |
+| 0x10 | COUNT | 8:0 last window count |
+| 0x14 | ID | 0x64170001 |
+
+A MASK write without exactly `K_SEL` = 8 ones keeps the old mask, sets bit 12 of STATUS and answers with
+`pslverr`. So does an access to an unmapped address. The fail causes are 1 (no tuning: the first two trial
+counts differ by less than 3), 2 (a retry would step past code 0 or 15) and 3 (the counter saw no `fb2`, or no
+lock within `T_LOCK_WAIT` after the search). The states are 0 off, 1 bias, 2 oscillator, 3 dividers, 4 search,
+5 manual band, 6 acquiring, 7 locked and 8 failed.
+
+### Bring-up code
+
+`pll_bringup(bus, stored, &status)` in `fw/pll_bringup.c` takes the bus's read, write and wait functions
+and the mask and `icp` that production test stored (`icp` −1 when none was stored). It polls STATUS every
+100 `clk_ctl` cycles, at most 60 times, and on any failure after the start it clears CTRL, which parks the
+loop with the bias, oscillator and dividers off and `hold` high.
+
+| Return | Meaning |
+|---|---|
+| 0 | Locked; the loss-of-lock flag has been cleared |
+| −1 | The ID register does not read 0x64170001 |
+| −2 | The stored mask has not exactly 8 pairs, or MASK did not take it |
+| −3 | `cal_fail`; `status` holds STATUS with its cause |
+| −4 | Neither lock nor `cal_fail` within the 60 polls |
+| −5 | The stored `icp` is outside 0 to 3 |
+
 ## Blocks
 
 Figures from each block's own design deck in `benches/` (schematic), at the three sign-off corners.
@@ -185,5 +234,6 @@ From each block's own deck at tt (schematic), against the design budget.
   near-minimum devices, so a simulated selection gain of the mask search is a lower bound. The spread over
   masks above is the kit's mismatch only.
 - The fixed cross pair's noise lies above that of the whole array, which lowers what a mask can gain.
-- The logic is not built: the benches hold the band, mask, `icp` and `hold` as static levels.
+- The analog benches hold the band, mask, `icp` and `hold` as static levels. The logic is simulated
+  against the phase-domain plant of the logic bench, not inside the transistor deck.
 - What is not met or not built yet is listed in `signoff/pending`.

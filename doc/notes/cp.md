@@ -37,6 +37,7 @@ Schematic figures from `benches/cp.sp`, with 20 µA into `ib_cp` and 100 Ω and 
 | `hold_dev_mv` (`out` from vmid, pulses running), worst | 0.79 | 0.91 | 0.50 | |
 | `p_mw` at 0.5·vdd, 20 µA bias included | 0.56 | 0.51 | 0.61 | 0.9 at tt |
 | `c_out_ff` | 94 | 100 | 87 | |
+| `range_dn_half_v`, `range_up_half_v` (a source at half its current at vdd/2) | 0.079, 1.179 | | | |
 | `v_node_max_v` / `v_node_min_v`, internal nodes, worst | 1.30 / -0.06 | 1.24 / -0.07 | 1.35 / -0.05 | 1.45 between any two |
 | `vr_offset_mv` | -3.8 | -5.7 | -1.9 | |
 | `dump_ring_mv` (15 to 30 ns after the step) | 0.81 | 1.56 | 0.16 | |

@@ -5,7 +5,7 @@ The filter is third order and passive, on rppd and cap_cmim. R1 and C1 run from 
 | Part | Value | Reason |
 |---|---|---|
 | R1 | 13.35 kΩ (rppd 1 × 51.7 µm) | sets the bandwidth, 4.8 MHz with Icp 300 µA, N = 32 and Kvco 250 MHz/V |
-| C1 | 21.6 pF (four 60 × 60 µm plates) | about 20 times C2 with the rest of what the pump node sees |
+| C1 | 21.6 pF (four 60 × 60 µm plates) | about 21 times C2 with the rest of what the pump node sees |
 | C2 | 0.5 pF (18 × 18 µm) | holds the pump node within about 50 mV of a 100 ps pulse |
 | R3 | 2 kΩ plus its switch, about 2.5 kΩ | third pole near 160 MHz with the vtune side, over 30 times the bandwidth |
 | Rf, Cf | 2 MΩ, 10 pF | filtered vmid for hold |
@@ -69,6 +69,6 @@ The same deck with Kvco at 75% and 125% of 250 MHz/V (copies with `kvco` changed
 | slow_hot, 187.5 MHz/V | 4.01 | 67.3 |
 | fast_cold, 187.5 MHz/V | 3.28 | 67.1 |
 
-The corners move R and C together. To spread them apart, we put the tt values as seen (R1 13.35 kΩ, C1 21.6 pF, 155 fF at `in`, 2.5 kΩ and 394 fF at `vtune`) into the loop model and took every combination of Icp·Kvco ±25%, R ±10% and C ±10%. The model gives 4.76 MHz and 65.4° at nominal, against 4.77 MHz and 65.8° from the deck, and its worst case is 59.0° at Icp·Kvco +25% with R and C both +10%, with the bandwidth between 3.28 and 6.40 MHz.
+The corners move R and C together. To spread them apart, we put the tt values as seen (R1 13.35 kΩ, C1 21.6 pF, 155 fF at `in`, 2.5 kΩ and 394 fF at `vtune`) into the loop model and took every combination of Icp·Kvco ±25%, R ±10% and C ±10%. The model gives 4.76 MHz and 65.4° at nominal, against 4.77 MHz and 65.8° from the deck, and its worst case is 59.0° at Icp·Kvco +25% with R and C both +10%, with the bandwidth between 3.28 and 6.40 MHz. This spread and the Kvco copies above predate C2, and no spread run with C2 is recorded here; the corners' own figures with C2 are in the datasheet.
 
 The capacitance of the vtune loads is the small-signal value of the idle core with its varactors (band 7, eight pairs). It moved between 160 and 350 fF while the core was being reworked, and it sets the margin more than anything in this block. In the model each 100 fF more at `vtune` costs about 3° at the top of the spread (56.0° with 494 fF), so about 60 fF more than today's loads would take the worst case below 57°. Growing C1 with the count would win back only part of it, because R1 is fixed by the bandwidth. An oscillating varactor averages its capacitance over the swing, which the idle measurement does not show.
