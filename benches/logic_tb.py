@@ -1,4 +1,3 @@
-"""Cases of the logic bench: pll_ctrl in Icarus with the phase-domain plant closing the loop."""
 import ctypes
 import json
 import os
@@ -34,11 +33,6 @@ def record(name, **fields):
         stream.write(json.dumps({"case": name, **fields}) + "\n")
 
 
-def measured_map():
-    band_map, rec = BandMap.measured()
-    return band_map, rec
-
-
 def value(signal):
     raw = signal.value
     return int(raw) if raw.is_resolvable else None
@@ -49,7 +43,7 @@ class Harness:
 
     def __init__(self, dut, band_map=None, temp=27.0, fb2_start=0.0, dead_fb2_hz=None, fb2_absent=False):
         self.dut = dut
-        measured, rec = measured_map()
+        measured, rec = BandMap.measured()
         self.plant = Plant(band_map or measured, rec["icp_a"], rec["r1_ohm"], rec["c1_f"], temp, fb2_start,
                            dead_fb2_hz)
         self.fb2_absent = fb2_absent
@@ -147,8 +141,9 @@ class Harness:
         await Timer(round(microseconds * 1e6), unit="ps")
 
     async def wait_for(self, mask, limit_us, step_us=0.2):
-        """Poll STATUS until a bit of mask is set; None after limit_us."""
-        for _ in range(round(limit_us / step_us)):
+        """Poll STATUS until a bit of mask is set; None once limit_us of simulated time has passed."""
+        end = self.now_us() + limit_us
+        while self.now_us() < end:
             status = await self.read(STATUS)
             if status is not None and status & mask:
                 return status
@@ -189,7 +184,8 @@ async def locked_case(harness, name, limit_us=20.0, hold_us=20.0, window="wide")
     vdd = plant.vdd
     fields = {"flag_us": round(flag_us, 3), "phase_lock_us": phase_us and round(phase_us, 3),
               "bands": harness.bands_seen, "retries": harness.hold_falls - 1,
-              "hold_falls_us": [round(t * 1e6 - started, 3) for t in harness.fall_times], "vtune": round(plant.vtune, 4), "slips_after_lock": plant.slips - slips}
+              "hold_falls_us": [round(t * 1e6 - started, 3) for t in harness.fall_times],
+              "vtune": round(plant.vtune, 4), "slips_after_lock": plant.slips - slips}
     record(name, **fields)
     assert status & LOCKED and not status & LOSS, f"{name}: lock not held for {hold_us} us ({status:#x})"
     assert plant.slips == slips, f"{name}: {plant.slips - slips} cycle slips after lock"
@@ -349,7 +345,8 @@ async def feedback_absent(dut):
 @cocotb.test()
 async def range_end_fast(dut):
     """Every band too fast: the search ends at code 15 and must not wrap to 0."""
-    harness = Harness(dut, band_map=BandMap.from_centres([F_TARGET + 1.2e9 - band * 65e6 for band in range(16)], [250e6] * 16))
+    fast = BandMap.from_centres([F_TARGET + 1.2e9 - band * 65e6 for band in range(16)], [250e6] * 16)
+    harness = Harness(dut, band_map=fast)
     await harness.start()
     await expect_fail(harness, "range_end_fast", CAUSE_RANGE_END)
     assert harness.bands_seen[-1] == 15 and 0 not in harness.bands_seen[4:], harness.bands_seen
@@ -357,7 +354,9 @@ async def range_end_fast(dut):
 
 @cocotb.test()
 async def range_end_slow(dut):
-    harness = Harness(dut, band_map=BandMap.from_centres([F_TARGET - 0.2e9 - band * 65e6 for band in range(16)], [250e6] * 16))
+    """Every band too slow: the search ends at code 0 and must not wrap to 15."""
+    slow = BandMap.from_centres([F_TARGET - 0.2e9 - band * 65e6 for band in range(16)], [250e6] * 16)
+    harness = Harness(dut, band_map=slow)
     await harness.start()
     await expect_fail(harness, "range_end_slow", CAUSE_RANGE_END)
     assert harness.bands_seen[-1] == 0 and 15 not in harness.bands_seen[4:], harness.bands_seen
@@ -409,8 +408,7 @@ async def loss_and_relock(dut):
     first = value(dut.band)
 
     # the whole map steps by two bands, as a large supply or temperature step would
-    shifted = harness.plant.map.bands + 130e6
-    harness.plant.map.bands = shifted
+    harness.plant.map.bands = harness.plant.map.bands + 130e6
     status = await harness.wait_for(LOSS, 10.0)
     assert status is not None, "loss of lock not flagged"
     status = await harness.wait_for(LOCKED, 20.0)
@@ -449,15 +447,17 @@ async def test_hold(dut):
     await start_pll(harness, TEST_HOLD)
     status = await harness.wait_for(CAL_DONE | CAL_FAIL, 20.0)
     assert status is not None and status & CAL_DONE, "search did not finish with the test bit set"
-    highest = 0
+    seen_locked = 0
     for _ in range(100):
         await harness.wait_us(0.2)
-        highest |= value(dut.locked) or 0
+        level = value(dut.locked)
+        assert level is not None, "locked is unknown"
+        seen_locked |= level
         assert value(dut.hold) == 1, "hold fell with the test bit set"
     status = await harness.read(STATUS)
     harness.check_plant()
     record("test_hold", status=status, vtune=round(harness.plant.vtune, 4), fb2_running=harness.plant.f_fb2() > 0)
-    assert not highest and not status & LOCKED, "locked rose while hold was high"
+    assert not seen_locked and not status & LOCKED, "locked rose while hold was high"
     assert abs(harness.plant.vtune - harness.plant.vmid) < 1e-3, "vtune not held at vmid"
     assert harness.plant.f_fb2() > 0, "dividers stopped in test hold"
 
@@ -502,7 +502,7 @@ class Stored(ctypes.Structure):
     _fields_ = [("mask", ctypes.c_uint16), ("icp", ctypes.c_int)]
 
 
-PLL_OK, PLL_ERR_MASK, PLL_ERR_CAL_FAIL, PLL_ERR_TIMEOUT = 0, -2, -3, -4
+PLL_OK, PLL_ERR_MASK, PLL_ERR_CAL_FAIL = 0, -2, -3
 
 
 def firmware():
@@ -530,8 +530,17 @@ async def run_firmware(harness, mask, icp):
     async def bus_wait(cycles):
         await Timer(cycles * CLK_PS, unit="ps")
 
-    callbacks = Bus(Bus._fields_[0][1](lambda a: bus_read(a) or 0), Bus._fields_[1][1](bus_write),
-                    Bus._fields_[2][1](bus_wait))
+    # ctypes swallows an exception in a callback, so unknown reads are kept and judged afterwards
+    unknown = []
+
+    def read_known(address):
+        data = bus_read(address)
+        if data is None:
+            unknown.append(address)
+            return 0
+        return data
+
+    callbacks = Bus(Bus._fields_[0][1](read_known), Bus._fields_[1][1](bus_write), Bus._fields_[2][1](bus_wait))
     stored = Stored(mask, icp)
     status = ctypes.c_uint32(0)
 
@@ -540,6 +549,7 @@ async def run_firmware(harness, mask, icp):
         return library.pll_bringup(ctypes.byref(callbacks), ctypes.byref(stored), ctypes.byref(status))
 
     result = await bringup()
+    assert not unknown, f"the bring-up code read unknown bits at {unknown}"
     return result, status.value
 
 

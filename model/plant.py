@@ -1,4 +1,3 @@
-"""Phase-domain stand-in for the analog loop around the control logic: fb2 and the vtune monitor."""
 import json
 import math
 from pathlib import Path
@@ -14,7 +13,7 @@ MAP_FILE = Path(__file__).resolve().parent / "band_map_tt.json"
 
 # out where each pump source falls to half its current at vdd/2 (benches/cp.sp, tt, schematic)
 PUMP_RANGE = (0.079, 1.179)
-HOLD_TAU = 20e-9                # hold switch and C1, vtune to vmid
+HOLD_TAU = 20e-9                # vtune to vmid in hold, an allowance; T_STEP is 15 times longer
 HYSTERESIS = 0.010
 ACCEPT = (0.35, 0.65)
 WINDOW = (0.25, 0.75)
