@@ -14,7 +14,7 @@ import loop as loop_bench  # noqa: E402
 import measure  # noqa: E402
 import osc_noise  # noqa: E402
 import sim  # noqa: E402
-from model import Filter, Loop, fit_measured, read_timing, sequence, settling  # noqa: E402
+from model import Filter, Loop, NotSettled, fit_measured, read_timing, sequence, settling  # noqa: E402
 
 F_TARGET = 6.4e9
 F_REF = 200e6
@@ -339,7 +339,12 @@ def cold_lock(timing, icp, filt, kvco_ends, vdd):
     for window, shares in (("wide", WINDOW), ("accept", core.ACCEPT)):
         for share in shares:
             vlock = share * vdd
-            times = [settling(Loop(icp, kvco, filt), vlock, vdd / 2) for kvco in kvcos]
+            try:
+                times = [settling(Loop(icp, kvco, filt), vlock, vdd / 2) for kvco in kvcos]
+            except NotSettled as error:
+                # a loop that never settles has no lock time; the row then fails for want of a figure
+                log(f"cold start (model): {error}, so no cold_lock_us is printed")
+                return None
             worst[window] = max(worst.get(window, 0.0), max(times))
             log(f"cold start (model), lock point {vlock:.3f} V ({share:.2f} vdd, {window} window): settled after "
                 + ", ".join(f"{t * 1e6:.3f} us at {kvco / 1e6:.0f} MHz/V" for kvco, t in zip(kvcos, times))
@@ -462,7 +467,9 @@ def run(inp):
     for source, level in spectra.items():
         log(f"model output noise at 1 MHz from {source}: {float(np.interp(6.0, np.log10(freq), level)):.1f} dBc/Hz")
 
-    figures["cold_lock_us"] = [cold_lock(timing, icp, filt, kvco_ends, inp.vdd)]
+    lock_time = cold_lock(timing, icp, filt, kvco_ends, inp.vdd)
+    if lock_time is not None:
+        figures["cold_lock_us"] = [lock_time]
 
     spread = mask_spread(inp, centre, core.K_SEL)
     extra["mask_kvco_spread_pct"] = spread_pct([item[1] for item in spread])

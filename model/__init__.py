@@ -1,6 +1,6 @@
-from .coldstart import read_timing, sequence, settling
+from .coldstart import NotSettled, read_timing, sequence, settling
 from .filter import Filter, fit_measured
 from .loop import Loop, integrate_loglog, reference_spectrum
 
-__all__ = ["Filter", "fit_measured", "Loop", "integrate_loglog", "reference_spectrum", "read_timing", "sequence",
-           "settling"]
+__all__ = ["Filter", "fit_measured", "Loop", "integrate_loglog", "reference_spectrum", "NotSettled", "read_timing",
+           "sequence", "settling"]

@@ -24,6 +24,10 @@ STARTS = (-0.875, -0.625, -0.375, -0.125, 0.125, 0.375, 0.625, 0.875)  # e0 as s
 DECLARATION = re.compile(r"localparam\s+int\s+(\w+)\s*=\s*(-?\d+)\s*;\s*(//.*)?")
 
 
+class NotSettled(ValueError):
+    """The loop did not hold the tolerance by the end of the run."""
+
+
 # TIMING FILE
 
 def read_timing(path=TIMING):
@@ -124,7 +128,7 @@ def settling(loop, vlock, vmid, starts=STARTS, cycles=CYCLES, tolerance=TOLERANC
         outside = np.nonzero(~(np.abs(errors) <= tolerance))[0]
         first = int(outside[-1]) + 1 if outside.size else 0
         if first > cycles - HELD:
-            raise ValueError(
+            raise NotSettled(
                 f"the loop did not settle within {tolerance * 1e12:.0f} ps in {cycles} reference cycles "
                 f"(Kvco {loop.kvco / 1e6:.0f} MHz/V, lock at {vlock:.3f} V, e0 {share:+.3f} of a period, "
                 f"last error {errors[-1] * 1e12:.1f} ps)")

@@ -205,3 +205,15 @@ def test_cold_lock_takes_the_slowest_kvco_in_either_order(monkeypatch):
     slowest = max(settling(Loop(icp, kvco, filt), share * 1.2, 0.6, starts=starts) for kvco in (150e6, 290e6)
                   for share in (0.25, 0.75))
     assert figures[0] == figures[1] == pytest.approx((sum(sequence(timing).values()) + slowest) * 1e6)
+
+
+def test_cold_lock_of_a_loop_that_never_settles_is_no_figure(monkeypatch, capsys):
+    from model import Filter, NotSettled, read_timing
+
+    def never(loop, vlock, vmid):
+        raise NotSettled("the loop did not settle within 10 ps in 1000 reference cycles")
+
+    monkeypatch.setattr(blocks, "settling", never)
+    filt = Filter(13.37e3, 21.64e-12, 0.463e-12, 2.17e3, 0.509e-12)
+    assert blocks.cold_lock(read_timing(), 256e-6, filt, {7: (200e6, 290e6)}, 1.2) is None
+    assert "no cold_lock_us" in capsys.readouterr().out
