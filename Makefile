@@ -5,9 +5,9 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt slow_hot fast_cold
 
-.PHONY: main setup loop test signoff blocks pump logic firmware band-map plots osc-check drift decks cost-slow-hot clean
+.PHONY: main setup loop test signoff gds extracted blocks pump logic firmware band-map plots osc-check drift decks cost-slow-hot clean
 
-main: setup loop
+main: setup extracted loop
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib cocotb
@@ -18,15 +18,36 @@ loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --run build/run/loop/$(CORNER) | tee build/loop-$(CORNER).log
 	$(PYTHON) doc/table.py build/loop-$(CORNER).log
 
-# measurement and model tests, then the whole sign-off
-test:
+# measurement and model tests, then the whole sign-off; the drawn core's own run is short and
+# goes beside the loop's
+test: extracted
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/pll.toml
-	@echo "pending items (signoff/pending):"
-	@cat signoff/pending
+	signoff run signoff/vco_core.toml > build/signoff-vco_core.log 2>&1 & job=$$!; \
+	pll=0; signoff run signoff/pll.toml || pll=$$?; \
+	core=0; wait $$job || core=$$?; \
+	cat build/signoff-vco_core.log; \
+	echo "pending items (signoff/pending):"; cat signoff/pending; \
+	test $$pll -eq 0 -a $$core -eq 0
 
-signoff:
+signoff: extracted
+	signoff run signoff/vco_core.toml
 	signoff run signoff/pll.toml
+
+# the drawn oscillator core, from the Magic script; Magic leaves out the rppd marker
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+gds: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.tcl
+	rm -rf build/gds && mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco_core.tcl > magic.log 2>&1
+	test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Magic's extraction, matched to the schematic, with each device's fingers joined for simulation
+extracted: gds
+	rm -f build/extracted/vco_core_sim.spice
+	signoff extract -D simulated= signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_sim.spice
 
 # the sign-off benches as design runs at one corner
 blocks:
@@ -47,10 +68,11 @@ firmware:
 band-map:
 	$(PYTHON) model/band_map.py build/run/blocks-tt.log --out model/band_map_tt.json
 
-# tuning curves and phase noise by source from the blocks runs of the three corners
-plots:
+# tuning curves and phase noise by source from the blocks runs of the three corners, and the core's layout
+plots: gds
 	$(PYTHON) doc/plot_blocks.py $(addprefix build/run/blocks/,$(CORNERS))
 	$(PYTHON) doc/plot_lock.py doc/lock_transient.png build/run/loop/tt tt
+	$(PYTHON_EXE) doc/plot_layout.py build/gds/vco_core.gds doc/layout.png
 
 # oscillator checks: peaks at fast_cold over every code, loop gain at slow_hot
 osc-check:

@@ -3,6 +3,7 @@
 import argparse
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,7 @@ FIT_TOP = 5e7                   # ten times the bandwidth; the hold switch in se
 T_RESET = 300e-12               # both pump sources on for the PFD's reset pulse at lock
 # Input-referred noise of the feedback divider and PFD at 200 MHz; an allowance, not a simulation.
 DIVIDER_PFD_DBC = -150.0
+PROCESSES = 3                   # ngspice processes at once; the CI runs 6 to 9 benches side by side on 8 cores
 
 
 class BenchError(Exception):
@@ -64,6 +66,8 @@ def mask_levels(mask, vdd):
 def band_levels(band, vdd):
     return {f"b{k}": vdd * ((band >> k) & 1) for k in range(4)}
 
+
+# ---- NGSPICE ----
 
 # ---- BANDS ----
 
@@ -104,11 +108,10 @@ def tuning_deck(inp, header, runs, mask):
     return "\n".join(lines) + "\n"
 
 
-def tuning(inp, runs, mask, name, header=None):
-    """Frequency, amplitude and tank peak of each run (band, vtune)."""
-    runs = [(f"{name}_{k}", band, vtune) for k, (band, vtune) in enumerate(runs)]
+def tuning_process(inp, runs, mask, name, header=None):
+    """Frequency, amplitude and tank peak of each run (tag, band, vtune) in one process, and its CPU time."""
     text, cpu = sim.ngspice(tuning_deck(inp, header or inp.header, runs, mask), name, inp.run_dir,
-                            [f"tune_{tag}.txt" for tag, _, _ in runs])
+                        [f"tune_{tag}.txt" for tag, _, _ in runs])
     results = []
     for tag, band, vtune in runs:
         t, waves = measure.read_wrdata(inp.run_dir / f"tune_{tag}.txt", ["p", "n"])
@@ -120,15 +123,59 @@ def tuning(inp, runs, mask, name, header=None):
         results.append({"band": band, "vtune": vtune, "f": (edges.size - 1) / (edges[-1] - edges[0]),
                         "amp": (diff.max() - diff.min()) / 2,
                         "peak": max(waves["p"][keep].max(), waves["n"][keep].max())})
-    log(f"run {name}: {len(runs)} tuning runs in one process, CPU {cpu:.0f} s (schematic)")
+    return results, cpu
+
+
+def tagged(runs, name):
+    return [(f"{name}_{k}", band, vtune) for k, (band, vtune) in enumerate(runs)]
+
+
+def tuning_note(name, runs, cpu, kind, split=False):
+    bands = sorted({band for _, band, _ in runs})
+    which = ""
+    if split:
+        which = f" of band {bands[0]}" if len(bands) == 1 else f" of bands {bands[0]} to {bands[-1]}"
+    return f"run {name}: {len(runs)} tuning runs{which} in one process, CPU {cpu:.0f} s ({kind})"
+
+
+def tuning(inp, runs, mask, name, header=None):
+    """Frequency, amplitude and tank peak of each run (band, vtune), all in one process."""
+    runs = tagged(runs, name)
+    results, cpu = tuning_process(inp, runs, mask, name, header)
+    log(tuning_note(name, runs, cpu, sim.kind(inp.netlist)))
     return results
 
 
-def band_edges(inp, mask):
+def run_groups(runs, parts):
+    """Runs (tag, band, vtune) in up to parts groups of neighbouring runs, even in size."""
+    return [[runs[k] for k in group] for group in np.array_split(np.arange(len(runs)), min(parts, len(runs)))]
+
+
+def start_tuning(pool, inp, runs, mask, name, parts=1, header=None):
+    """Submits the runs (band, vtune) as processes of neighbouring runs, named name0, name1, ... once split.
+
+    Every run keeps the tag it has in one process, so its output file does not depend on the split."""
+    groups = run_groups(tagged(runs, name), parts)
+    names = [name] if len(groups) == 1 else [f"{name}{k}" for k in range(len(groups))]
+    return [(process, group, pool.submit(tuning_process, inp, group, mask, process, header))
+            for process, group in zip(names, groups)]
+
+
+def finish_tuning(started, kind):
+    """Results of the runs in band order, and a log line for each process."""
+    results = []
+    for name, runs, future in started:
+        found, cpu = future.result()
+        log(tuning_note(name, runs, cpu, kind, split=len(started) > 1))
+        results += found
+    return results
+
+
+def band_edges(pool, inp, mask):
     lo, hi = (share * inp.vdd for share in WINDOW)
     runs = [(band, v) for band in range(16) for v in (lo, hi)]
     table = {}
-    for result in tuning(inp, runs, mask, "bands"):
+    for result in finish_tuning(start_tuning(pool, inp, runs, mask, "bands", PROCESSES), sim.kind(inp.netlist)):
         table.setdefault(result["band"], {})[result["vtune"]] = result["f"]
     return {band: (edges[lo], edges[hi]) for band, edges in table.items()}
 
@@ -161,14 +208,14 @@ def coverage(edges):
     return fmin, fmax, min(overlaps)
 
 
-def curves(inp, edges, mask):
+def curves(pool, inp, edges, mask):
     """f against vtune over the window for every band whose range holds 6.4 GHz."""
     holding = [band for band, (low, high) in edges.items() if low <= F_TARGET <= high]
     if not holding:
         raise BenchError("no band holds 6.4 GHz within the window")
     runs = [(band, share * inp.vdd) for band in holding for share in CURVE]
     table = {}
-    for result in tuning(inp, runs, mask, "curves"):
+    for result in finish_tuning(start_tuning(pool, inp, runs, mask, "curves", PROCESSES), sim.kind(inp.netlist)):
         table.setdefault(result["band"], []).append((result["vtune"], result["f"], result["amp"], result["peak"]))
     return {band: np.array(sorted(points)) for band, points in table.items()}
 
@@ -235,8 +282,7 @@ def pump(inp):
         # a sourcing pump pushes current into vout's positive node
         currents[code] = (sim.echoed(text, f"icp_up_ua_{code}") - off, off - sim.echoed(text, f"icp_dn_ua_{code}"))
     noise = sim.echoed(text, "pump_noise_a")   # across 1 ohm, so A/rtHz
-    log(f"run pump_dc: bias and pump, DC at out = vdd/2 and .noise at 1 MHz, CPU {cpu:.0f} s (schematic)")
-    return currents, noise
+    return currents, noise, cpu
 
 
 # ---- FILTER AND HOLD PATH ----
@@ -281,9 +327,7 @@ def filter_and_hold(inp, vtune, mask):
     if table.shape[1] != 6:
         raise BenchError(f"filter_ac.txt has {table.shape[1]} columns, expected 6")
     f, z, z_in = table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 4] + 1j * table[:, 5]
-    log(f"run filter: pump off, filter, varactors and monitor, .ac at vtune {vtune:.3f} V, "
-        f"then .noise with hold high, CPU {cpu:.0f} s (schematic)")
-    return f, z, z_in, sim.echoed(text, "hold_noise_v")
+    return f, z, z_in, sim.echoed(text, "hold_noise_v"), cpu
 
 
 def fit_filter(f, z, z_in, top=FIT_TOP):
@@ -320,17 +364,17 @@ def loop_figures(icp, filt, kvco_ends, sources):
 
 # ---- COLD START ----
 
-def cold_lock(timing, icp, filt, kvco_ends, vdd):
+def cold_lock(timing, icp, filt, kvco_ends, vdd, note=log):
     """Cold-start lock time in us: the worst path of the logic to its last fall of hold, then the model's
-    settling from vmid to a lock point at either end of the wide window."""
+    settling from vmid to a lock point at either end of the wide window. Log lines go to note."""
     if not kvco_ends:
         raise BenchError("no band to judge the cold start in")
     parts = sequence(timing)
     names = {"bias": "bias", "oscillator": "oscillator and dividers", "search": "band search",
              "retries": f"{timing['RETRY_MAX']} retries", "return": "return to the band tried first"}
     hold_fall = sum(parts.values())
-    log("cold start (model): " + ", ".join(f"{names[part]} {seconds * 1e6:.2f} us" for part, seconds in parts.items())
-        + f", last fall of hold at {hold_fall * 1e6:.2f} us")
+    note("cold start (model): " + ", ".join(f"{names[part]} {seconds * 1e6:.2f} us" for part, seconds in parts.items())
+         + f", last fall of hold at {hold_fall * 1e6:.2f} us")
 
     # A lock point at a window end works on that end of the tuning curve. The secants over the window
     # bracket its slope, so the loop runs at both Kvco ends of every band that can lock.
@@ -343,21 +387,21 @@ def cold_lock(timing, icp, filt, kvco_ends, vdd):
                 times = [settling(Loop(icp, kvco, filt), vlock, vdd / 2) for kvco in kvcos]
             except NotSettled as error:
                 # a loop that never settles has no lock time; the row then fails for want of a figure
-                log(f"cold start (model): {error}, so no cold_lock_us is printed")
+                note(f"cold start (model): {error}, so no cold_lock_us is printed")
                 return None
             worst[window] = max(worst.get(window, 0.0), max(times))
-            log(f"cold start (model), lock point {vlock:.3f} V ({share:.2f} vdd, {window} window): settled after "
-                + ", ".join(f"{t * 1e6:.3f} us at {kvco / 1e6:.0f} MHz/V" for kvco, t in zip(kvcos, times))
-                + ", worst over the starting phases")
+            note(f"cold start (model), lock point {vlock:.3f} V ({share:.2f} vdd, {window} window): settled after "
+                 + ", ".join(f"{t * 1e6:.3f} us at {kvco / 1e6:.0f} MHz/V" for kvco, t in zip(kvcos, times))
+                 + ", worst over the starting phases")
     total = hold_fall + worst["wide"]
-    log(f"cold start (model): lock at {total * 1e6:.2f} us with {worst['wide'] * 1e6:.3f} us of settling at the "
-        f"wide window's ends; {(hold_fall + worst['accept']) * 1e6:.2f} us at the accept window's ends")
+    note(f"cold start (model): lock at {total * 1e6:.2f} us with {worst['wide'] * 1e6:.3f} us of settling at the "
+         f"wide window's ends; {(hold_fall + worst['accept']) * 1e6:.2f} us at the accept window's ends")
     return total * 1e6
 
 
 # ---- MASK SPREAD UNDER MISMATCH ----
 
-def mask_spread(inp, band, mask_count):
+def start_masks(pool, inp, band):
     rng = np.random.default_rng(MISMATCH_SEED)
     masks = []
     while len(masks) < MISMATCH_MASKS:
@@ -366,10 +410,16 @@ def mask_spread(inp, band, mask_count):
             masks.append(mask)
     header = inp.mismatch_header(MISMATCH_SEED)
     lo, hi = (share * inp.vdd for share in WINDOW)
+    runs = [(band, lo), (band, inp.vdd / 2), (band, hi)]
+    return [(mask, start_tuning(pool, inp, runs, mask, f"mask{index}", header=header))
+            for index, mask in enumerate(masks)]
+
+
+def mask_spread(started, kind):
     figures = []
-    for index, mask in enumerate(masks):
-        results = tuning(inp, [(band, lo), (band, inp.vdd / 2), (band, hi)], mask, f"mask{index}", header)
-        kvco = (results[2]["f"] - results[0]["f"]) / (hi - lo)
+    for mask, runs in started:
+        results = finish_tuning(runs, kind)
+        kvco = (results[2]["f"] - results[0]["f"]) / (results[2]["vtune"] - results[0]["vtune"])
         figures.append((mask, kvco, np.mean([r["amp"] for r in results]), max(r["peak"] for r in results)))
         log(f"mask 0x{mask:04x} under mismatch seed {MISMATCH_SEED}: Kvco over the window "
             f"{kvco / 1e6:.1f} MHz/V, amplitude {figures[-1][2]:.3f} V, tank peak {figures[-1][3]:.3f} V")
@@ -384,13 +434,25 @@ def spread_pct(values):
 # ---- THE BENCH ----
 
 def run(inp):
+    pool = ThreadPoolExecutor(max_workers=PROCESSES)
+    try:
+        return measure_blocks(pool, inp)
+    finally:
+        # after a failure the runs not yet started are dropped; the running ones end first
+        pool.shutdown(cancel_futures=True)
+
+
+def measure_blocks(pool, inp):
+    """Every run goes to the pool once its inputs are known. This thread takes the results in the order of
+    the steps and logs them, so the log keeps its order and the first step to fail gives the error."""
     timing = read_timing()
     mask = core.default_mask()
-    log(f"bench blocks at {inp.corner}: mask 0x{mask:04x} of {core.K_SEL} pairs, every figure schematic "
-        "unless it says model")
+    log(f"bench blocks at {inp.corner}: mask 0x{mask:04x} of {core.K_SEL} pairs, every figure "
+        f"{sim.kind(inp.netlist)} unless it says model")
     figures, extra = {}, {}
 
-    edges = band_edges(inp, mask)
+    pumping = pool.submit(pump, inp)
+    edges = band_edges(pool, inp, mask)
     fmin, fmax, (overlap, boundary) = coverage(edges)
     figures["fmin_ghz"] = [fmin / 1e9]
     figures["fmax_ghz"] = [fmax / 1e9]
@@ -400,7 +462,7 @@ def run(inp):
             f"{WINDOW[0]:.2f} to {WINDOW[1]:.2f} vdd")
     log(f"smallest overlap at the boundary of bands {boundary} and {boundary + 1}")
 
-    tuning_curves = curves(inp, edges, mask)
+    tuning_curves = curves(pool, inp, edges, mask)
     kvco_ends, locks = {}, {}
     for band, points in tuning_curves.items():
         low, high, lock, kvco_lock = kvco_range(points)
@@ -422,31 +484,48 @@ def run(inp):
     extra["kvco_lock_mhz_v"] = kvco_lock / 1e6
     extra["tank_amp_v"] = float(np.interp(vlock, curve[:, 0], curve[:, 2]))
 
-    currents, pump_noise = pump(inp)
+    # oscillator noise first, as the longest run
+    noise_run = pool.submit(osc_noise.estimate, inp.run_dir, inp.header, inp.netlist, inp.vdd, centre, vlock, mask,
+                            PN_OFFSET)
+    filter_run = pool.submit(filter_and_hold, inp, vlock, mask)
+
+    currents, pump_noise, cpu = pumping.result()
+    log(f"run pump_dc: bias and pump, DC at out = vdd/2 and .noise at 1 MHz, CPU {cpu:.0f} s ({sim.kind(inp.netlist)})")
     for code, (up, down) in currents.items():
         extra[f"icp_up_ua_{code}"] = up
         extra[f"icp_dn_ua_{code}"] = down
     extra["pump_noise_pa_rthz"] = pump_noise * 1e12
 
-    f, z, z_in, hold_noise = filter_and_hold(inp, vlock, mask)
+    f, z, z_in, hold_noise, cpu = filter_run.result()
+    log(f"run filter: pump off, filter, varactors and monitor, .ac at vtune {vlock:.3f} V, "
+        f"then .noise with hold high, CPU {cpu:.0f} s ({sim.kind(inp.netlist)})")
     filt = fit_filter(f, z, z_in)
 
     # The loop takes charge per unit of phase error, which is below the DC current, so the model takes
     # the detector and pump's charge per pulse. C3 as fitted stands for the core's varactors there.
     runner = loop_bench.Runner(inp.run_dir, inp.header, inp.netlist, inp.vdd, inp.corner)
-    pulse_up, pulse_dn = loop_bench.pulse_currents(runner, vlock, filt.c3)
+    pulse_run = pool.submit(loop_bench.pulse_currents, runner, vlock, filt.c3)
+    masks = start_masks(pool, inp, centre)
+
+    # pulse_currents logs from its own thread, so this thread logs nothing until it returns
+    pulse_up, pulse_dn = pulse_run.result()
     icp = 0.5 * (pulse_up + pulse_dn)
+
+    # The cold start is a minute of model work, so it runs beside the oscillator noise run in a slot of
+    # the pool, and its lines are logged in their place below.
+    cold_notes = []
+    cold_run = pool.submit(cold_lock, timing, icp, filt, kvco_ends, inp.vdd, cold_notes.append)
     extra["icp_pulse_up_ua"] = pulse_up * 1e6
     extra["icp_pulse_dn_ua"] = pulse_dn * 1e6
     log(f"run pump_pulse: detector, pump and filter at fixed phase errors: {pulse_up * 1e6:.1f} uA up and "
         f"{pulse_dn * 1e6:.1f} uA down per unit of phase error, against {np.mean(currents[ICP_DEFAULT]):.1f} uA DC "
-        "(schematic); the model takes their mean")
+        f"({sim.kind(inp.netlist)}); the model takes their mean")
     log(f"filter fitted to the .ac run: R1 {filt.r1 / 1e3:.2f} k, C1 {filt.c1 * 1e12:.2f} p, C2 {filt.c2 * 1e12:.3f} p, "
         f"R3 {filt.r3 / 1e3:.2f} k, C3 {filt.c3 * 1e12:.3f} p (as the pump node and vtune see them)")
     extra["hold_noise_nv_rthz"] = hold_noise * 1e9
     extra["hold_noise_dbc"] = float(fm_noise_dbc(kvco_lock, hold_noise, PN_OFFSET))
 
-    noise = osc_noise.estimate(inp.run_dir, inp.header, inp.netlist, inp.vdd, centre, vlock, mask, PN_OFFSET)
+    noise = noise_run.result()
     pn = float(noise["pn_dbc"])
     figures["pn1m_dbc"] = [pn]
     for source, value in sorted(noise["sources"].items(), key=lambda item: -item[1]):
@@ -467,11 +546,13 @@ def run(inp):
     for source, level in spectra.items():
         log(f"model output noise at 1 MHz from {source}: {float(np.interp(6.0, np.log10(freq), level)):.1f} dBc/Hz")
 
-    lock_time = cold_lock(timing, icp, filt, kvco_ends, inp.vdd)
+    lock_time = cold_run.result()
+    for line in cold_notes:
+        log(line)
     if lock_time is not None:
         figures["cold_lock_us"] = [lock_time]
 
-    spread = mask_spread(inp, centre, core.K_SEL)
+    spread = mask_spread(masks, sim.kind(inp.netlist))
     extra["mask_kvco_spread_pct"] = spread_pct([item[1] for item in spread])
     extra["mask_amp_spread_pct"] = spread_pct([item[2] for item in spread])
     extra["mask_peak_max_v"] = max(item[3] for item in spread)

@@ -12,10 +12,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import core  # noqa: E402
+import sim  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias", "pfd", "cp", "lpf", "vco_core", "coil", "div2_cml", "cml2cmos", "div16_tspc", "div2_clk", "vtune_mon"]
 
 REF_PERIOD = 5e-9
 F_TARGET = 6.4e9
@@ -27,7 +27,6 @@ TUNE_POINTS = (0.45, 0.6, 0.75)
 RELEASE = 4e-9                  # feedback divider leaves reset once the tank has its amplitude
 PRE_RUN = RELEASE + 16e-9
 EDGE = 40e-12
-KIND = "schematic"
 
 # STARTS AND PATHS
 # The step is fixed per corner: the feedback edge's error at the stepped comparison and the vtune preset
@@ -205,7 +204,7 @@ class Tuning:
             if key not in self.points:
                 self.points[key] = tune(runner, band, vtune)
                 log(f"tuning run: band {band}, vtune {vtune:.3f} V, {self.points[key][0] / 1e9:.4f} GHz, "
-                    f"vtune input {self.points[key][1] * 1e15:.0f} fF ({KIND})")
+                    f"vtune input {self.points[key][1] * 1e15:.0f} fF ({sim.kind(runner.netlist)})")
             return self.points[key][0]
 
         band = 0
@@ -457,7 +456,7 @@ def first_feedback_edge(runner, band, state, name):
     edges = edges[edges > RELEASE]
     if edges.size == 0:
         raise BenchError(f"no feedback edge in {name}")
-    log(f"run {name}: whole deck ({KIND}), first feedback edge at {edges[0] * 1e9:.4f} ns, CPU {cpu:.0f} s")
+    log(f"run {name}: whole deck ({sim.kind(runner.netlist)}), first feedback edge at {edges[0] * 1e9:.4f} ns, CPU {cpu:.0f} s")
     return float(edges[0])
 
 
@@ -470,7 +469,7 @@ def second_feedback_edge(runner, band, state, t1, name):
     edges = edges[edges > RELEASE]
     if edges.size < 2:
         raise BenchError(f"no second feedback edge in {name}")
-    log(f"run {name}: whole deck ({KIND}), second feedback edge at {edges[1] * 1e9:.4f} ns, CPU {cpu:.0f} s")
+    log(f"run {name}: whole deck ({sim.kind(runner.netlist)}), second feedback edge at {edges[1] * 1e9:.4f} ns, CPU {cpu:.0f} s")
     return float(edges[1])
 
 
@@ -486,7 +485,7 @@ def transistor_run(runner, band, state, ref_edges, cycles, name):
         raise BenchError(f"only {ref.size} reference edges in {name}")
     errors = measure.phase_errors(ref, fb, REF_PERIOD)
     np.savetxt(runner.run_dir / f"{name}_phase_error.txt", np.column_stack([ref, errors]), header="t_ref_s error_s")
-    log(f"run {name}: whole deck ({KIND}), {ref.size - 1} reference cycles after the first comparison, "
+    log(f"run {name}: whole deck ({sim.kind(runner.netlist)}), {ref.size - 1} reference cycles after the first comparison, "
         f"{steps} time points, CPU {cpu:.0f} s")
     log(f"{name} phase error by reference cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     return t, waves, ref, fb, errors
@@ -552,7 +551,7 @@ def settling_run(runner, fit, c_vtune, state, e0):
     t_state = ref[-1] - REF_PERIOD / 2
     state = tuple(float(np.interp(t_state, t, waves[k])) for k in ("n1", "cpout", "vtune"))
     log(f"run settle: transistor detector, pump, filter, bias and monitor with the testbench's feedback stand-in "
-        f"({KIND}), {ref.size - 1} reference cycles, {steps} time points, CPU {cpu:.0f} s")
+        f"({sim.kind(runner.netlist)}), {ref.size - 1} reference cycles, {steps} time points, CPU {cpu:.0f} s")
     log("settle phase error every tenth reference cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
     return errors, state
 
@@ -569,7 +568,7 @@ def run_bench(runner):
     vpreset = tuning.vlock + dv_target
     log(f"preset: band {band}, mask 0x{core.default_mask():04x} ({core.K_SEL} pairs), lock point "
         f"{tuning.vlock:.4f} V, Kvco {tuning.kvco / 1e6:.0f} MHz/V there, vtune preset {vpreset:.4f} V, "
-        f"core vtune input {tuning.c_vtune * 1e15:.0f} fF (tuning runs, {KIND})")
+        f"core vtune input {tuning.c_vtune * 1e15:.0f} fF (tuning runs, {sim.kind(runner.netlist)})")
 
     # STEP: first reference edge on the divider's first edge, the stepped edge next
     start = (vpreset, vpreset, vpreset)
@@ -692,7 +691,7 @@ def run_cost(runner, t_stop):
     state = (tuning.vlock,) * 3
     edges = [5e-9 + REF_PERIOD * k for k in range(int(t_stop / REF_PERIOD) + 1)]
     _, steps, cpu = runner.run(whole_deck(runner, tuning.band, edges, t_stop, state), "cost", "loop.txt")
-    log(f"run cost: whole deck ({KIND}), {t_stop * 1e9:.0f} ns from band {tuning.band} and vtune {tuning.vlock:.4f} V")
+    log(f"run cost: whole deck ({sim.kind(runner.netlist)}), {t_stop * 1e9:.0f} ns from band {tuning.band} and vtune {tuning.vlock:.4f} V")
     return {"cost_steps": steps, "cost_cpu_s": cpu}
 
 
@@ -704,20 +703,11 @@ def main():
     args = parser.parse_args()
 
     if args.corner:
-        run_dir = Path(args.run or ROOT / "build" / "run" / "loop" / args.corner).resolve()
-        run_dir.mkdir(parents=True, exist_ok=True)
-        header = run_dir / "header.spice"
-        done = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), args.corner],
-                              capture_output=True, text=True)
-        if done.returncode != 0:
-            raise SystemExit(done.stderr.strip())
-        header.write_text(done.stdout)
-        netlist = run_dir / "cells.spice"
-        netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
-        subprocess.run(["bash", str(ROOT / "benches" / "spiceinit.sh"), str(run_dir)], check=True)
-        os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
-        vdd = float(header.read_text().split(".param vdd=")[1].split()[0])
-        corner = args.corner
+        try:
+            inp = sim.from_corner("loop", args.corner, args.run)
+        except sim.SimError as error:
+            raise SystemExit(f"loop: {error}")
+        run_dir, header, netlist, vdd, corner = inp.run_dir, inp.header, inp.netlist, inp.vdd, inp.corner
         log(f"design run at {corner}")
     else:
         try:

@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "vco_core", "coil", "div2_cml"]
@@ -976,16 +977,11 @@ def main():
     parser.add_argument("--run", help="run folder")
     args = parser.parse_args()
 
-    run_dir = Path(args.run or ROOT / "build" / "run" / "osc_noise" / args.corner).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header = run_dir / "header.spice"
-    header.write_text(subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), args.corner],
-                                     check=True, capture_output=True, text=True).stdout)
-    netlist = run_dir / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
-    subprocess.run(["bash", str(ROOT / "benches" / "spiceinit.sh"), str(run_dir)], check=True)
-    os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
-    vdd = float(header.read_text().split(".param vdd=")[1].split()[0])
+    try:
+        inp = sim.from_corner("osc_noise", args.corner, args.run, cells=CELLS)
+    except sim.SimError as error:
+        raise SystemExit(f"osc_noise: {error}")
+    run_dir, header, netlist, vdd = inp.run_dir, inp.header, inp.netlist, inp.vdd
     try:
         mask = int(args.mask, 0)
         band = pick_band(run_dir, header, netlist, vdd, args.vtune, mask) if args.band == "auto" else int(args.band)
@@ -994,7 +990,7 @@ def main():
         print(f"osc_noise: {error}", file=sys.stderr)
         return 1
     log(f"design run at {args.corner}, band {band}, vtune {args.vtune} V, mask {mask:#06x} "
-        f"(schematic estimate, {result['main_steps']} time points, CPU {result['cpu_s']:.0f} s)")
+        f"({sim.kind(netlist)}, estimate, {result['main_steps']} time points, CPU {result['cpu_s']:.0f} s)")
     for group, value in result["sources"].items():
         parts = ", ".join(f"{k} {v:.1f}" for k, v in result["parts"][group].items() if v > -200)
         log(f"source {group}: {value:.1f} dBc/Hz ({parts})")

@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import core  # noqa: E402
 import measure  # noqa: E402
+import sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "pfd", "cp", "lpf", "vco_core", "coil", "vtune_mon"]
@@ -378,7 +379,7 @@ def run(run_dir, header, netlist, vdd, shares=POINTS):
         kvco, f_mid, cpu = kvco_point(run_dir, header, netlist, vdd, share)
         total += cpu
         log(f"tuning runs at {share:.2f} vdd, band {BAND}: {f_mid / 1e9:.4f} GHz, "
-            f"Kvco {kvco / 1e6:.1f} MHz/V at 6.4 GHz (schematic, CPU {cpu:.0f} s)")
+            f"Kvco {kvco / 1e6:.1f} MHz/V at 6.4 GHz ({sim.kind(netlist)}, CPU {cpu:.0f} s)")
         try:
             point = lock_point(run_dir, header, netlist, vdd, share, kvco)
         except BenchError as error:
@@ -430,19 +431,13 @@ def mismatch_header(text, seed):
 
 
 def design_inputs(corner, seed, run_dir):
-    run_dir.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SystemExit(done.stderr.strip())
-    text = done.stdout if seed is None else mismatch_header(done.stdout, seed)
-    header = run_dir / "header.spice"
-    header.write_text(text)
-    netlist = run_dir / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
-    subprocess.run(["bash", str(ROOT / "benches" / "spiceinit.sh"), str(run_dir)], check=True)
-    os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
-    vdd = float(re.search(r"^\.param vdd=(\S+)", text, re.M)[1])
-    return header, netlist, vdd
+    try:
+        inp = sim.from_corner("pump", corner, run_dir, cells=CELLS)
+    except sim.SimError as error:
+        raise SystemExit(f"pump: {error}")
+    if seed is not None:
+        inp.header.write_text(mismatch_header(inp.header.read_text(), seed))
+    return inp.header, inp.netlist, inp.vdd
 
 
 def main():

@@ -3,10 +3,13 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "pfd", "cp", "lpf", "vco_core", "coil", "div2_cml", "cml2cmos", "div16_tspc", "div2_clk", "vtune_mon"]
+# drawn cells: design runs take the extraction that sign-off simulates (make extracted)
+EXTRACTED = {"vco_core": ROOT / "build" / "extracted" / "vco_core_sim.spice"}
 FAILED = re.compile(r"aborted|Timestep too small|IC on non-existent node|^Error|^ERROR|error:|"
                     r"Unable to open|no such command|Too (few|many) parameters|could not find", re.M)
 
@@ -72,30 +75,53 @@ def from_corner(name, corner, run_dir=None, cells=CELLS):
         raise SimError(done.stderr.strip())
     header.write_text(done.stdout)
     netlist = run_dir / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in cells))
+    netlist.write_text("\n".join(cell_netlist(cell).read_text() for cell in cells))
     subprocess.run(["bash", str(ROOT / "benches" / "spiceinit.sh"), str(run_dir)], check=True)
     os.environ["SPICE_USERINIT_DIR"] = str(run_dir)
     vdd = float(re.search(r"\.param vdd=(\S+)", done.stdout)[1])
     return Inputs(run_dir, header, netlist, vdd, corner)
 
 
+def kind(netlist):
+    """What a netlist holds, for the logs: the drawn core as extracted, or every block as drawn in cells/."""
+    text = Path(netlist).read_text()
+    if re.search(r"^\s*\.subckt\s+vco_core\s", text, re.M | re.I) is None:
+        return "schematic"
+    return "schematic" if re.search(r"^\s*\.subckt\s+vco_core_pair\s", text, re.M | re.I) else \
+        "schematic, vco_core extracted"
+
+
+def cell_netlist(cell):
+    if cell not in EXTRACTED:
+        return ROOT / "cells" / f"{cell}.sp"
+    if not EXTRACTED[cell].is_file():
+        raise SimError(f"no extracted {cell} at {EXTRACTED[cell]}: run make extracted")
+    return EXTRACTED[cell]
+
+
 def ngspice(deck_text, name, run_dir, outputs=()):
-    """Run one deck in batch mode; any error line, a missing output or a non-zero exit fails the bench."""
+    """Run one deck in batch mode; any error line, a missing output or a non-zero exit fails the bench.
+
+    The process is reaped with wait4 for its own CPU time: os.times() would add every child that ends
+    meanwhile, which counts the others in once runs overlap."""
     run_dir = Path(run_dir)
     deck = run_dir / f"{name}.sp"
     deck.write_text(deck_text)
     for output in outputs:
         (run_dir / output).unlink(missing_ok=True)
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    after = os.times()
-    text = done.stdout + done.stderr
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)    # reaped, so Popen does not wait again
+        out.seek(0)
+        err.seek(0)
+        text = out.read() + err.read()
     (run_dir / f"{name}.log").write_text(text)
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    cpu = usage.ru_utime + usage.ru_stime
     bad = FAILED.search(text)
     missing = [output for output in outputs if not (run_dir / output).exists()]
-    if done.returncode != 0 or bad or missing:
-        reason = bad.group(0) if bad else f"missing {missing}" if missing else f"exit {done.returncode}"
+    if process.returncode != 0 or bad or missing:
+        reason = bad.group(0) if bad else f"missing {missing}" if missing else f"exit {process.returncode}"
         raise SimError(f"ngspice failed in {name} ({reason}): see {run_dir / (name + '.log')}")
     return text, cpu
 

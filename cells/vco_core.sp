@@ -8,10 +8,10 @@ XMn dn tank_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68
 
 * A disabled pair's inner drains are held at vss. Left floating, they are pulled below vss by the
 * tank swing, and the off switch then sees about 0.18 V more than the tank's own peak.
-XMip en_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static, drives two small gates
-XMin en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMcp dp en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds a node with no DC load
-XMcn dn en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMip en_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; static; the narrowest strip the generator takes a via on
+XMin en_b en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMcp dp en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; holds a node with no DC load
+XMcn dn en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends vco_core_pair
 
 .subckt vco_core vdd vss tank_p tank_n ct vtune b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vco_en ib_vco
@@ -33,8 +33,6 @@ Xpair12 vdd tank_p tank_n m12 vss vco_core_pair
 Xpair13 vdd tank_p tank_n m13 vss vco_core_pair
 Xpair14 vdd tank_p tank_n m14 vss vco_core_pair
 Xpair15 vdd tank_p tank_n m15 vss vco_core_pair
-Xwp tank_p vss cparasitic c=20f  ; tank rail along the array
-Xwn tank_n vss cparasitic c=20f
 
 * FIXED PAIR
 * Start-up gm that does not depend on the mask. Its source switch sits on the pair's common node,
@@ -42,26 +40,24 @@ Xwn tank_n vss cparasitic c=20f
 XMfp tank_p tank_n fixs vss sg13_lv_nmos w=40u l=0.15u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; loop gain 2.9 at slow_hot with 8 pairs, longer than the unit for less flicker
 XMfn tank_n tank_p fixs vss sg13_lv_nmos w=40u l=0.15u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
 XMfen fixs vco_en vss vss sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  ; wide, so its drop lifts the common mode little
-Xcfix tank_p tank_n cap_cmim w=5.72u l=5.72u  ; 49 fF, centres the bank on 6.4 GHz
-Xwf fixs vss cparasitic c=5f
 
 * TAIL MIRROR
 XMbias ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 uA diode, long L for matching
 XMmir pdiode ib_vco vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u  ; 5x, 100 uA into the pMOS diode
 XMpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=21u l=0.3u ng=7 as=4.44p ad=4.44p ps=27u pd=27u  ; unit of the tail, 3 um fingers
 Xrfilt pdiode pgate vss rppd w=0.5u l=1923u  ; 1 M, filter corner near 16 kHz
-Xcfilt pgate vdd cap_cmim w=81.6u l=81.6u  ; 10 pF to vdd, the tail's Vsg reference
+Xcfilta pgate vdd cap_cmim w=57.7u l=57.7u  ; 10 pF to vdd, the tail's Vsg reference, as two caps under the MIM area limit
+Xcfiltb pgate vdd cap_cmim w=57.7u l=57.7u
 
 * The filter resistor is shorted while vco_en is low, so the gate settles with the bias cell and
 * the tail is at its current when vco_en rises. Through 1 M alone the gate would take about 70 us.
 XMfast pdiode en_b pgate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; narrow, so its charge barely moves the 10 pF when it opens
 XMtail tail pgate vdd vdd sg13_lv_pmos w=588u l=0.3u ng=196 as=112.6p ad=111.7p ps=669.1u pd=662.5u  ; 28x for 2.8 mA, which keeps the fast_cold amplitude near 1.3 V
-Xwt tail vss cparasitic c=10f
 
 * ENABLE
 * vco_en opens the tail's output only, so the gate filter stays charged while the core is off.
 XMeninvp en_b vco_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMeninvn en_b vco_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMeninvn en_b vco_en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMen ct en_b tail vdd sg13_lv_pmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=228u pd=219u  ; about 30 mV drop at 3 mA
 
 * The tail current is steered into a dummy load while vco_en is low, so the tail's drain stays
@@ -69,39 +65,38 @@ XMen ct en_b tail vdd sg13_lv_pmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=228u 
 * Cgd kicks the 10 pF gate filter, which then holds the current high for its 10 us time constant.
 XMdump dump vco_en tail vdd sg13_lv_pmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=228u pd=219u
 XMdumpload dump dump vss vss sg13_lv_nmos w=30u l=0.13u ng=20 as=6.15p ad=5.7p ps=41.2u pd=37.6u  ; near the tank's common mode at 3 mA
-Xwc ct vss cparasitic c=10f
 
 * BAND BANK
 * Off-state bank nodes are pulled to ct, near the tank's common mode, so an off switch
 * stays off on the negative swing. The pull-up pMOS draws no DC from ct.
-XMbinvp0 bias0 b0 ct ct sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bias only, no DC load
-XMbinvn0 bias0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xcb0p tank_p bp0 cap_cmim w=3.6u l=3.6u  ; 19.4 fF, about 62 MHz a step at 6.4 GHz with the off-state remainder
-Xcb0n tank_n bn0 cap_cmim w=3.6u l=3.6u
+XMbinvp0 bias0 b0 ct ct sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; bias only, no DC load
+XMbinvn0 bias0 b0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xcb0p tank_p bp0 cap_cmim w=3.1u l=3.1u  ; 14.4 fF; sized on the extracted tank to put 6.4 GHz near the middle codes
+Xcb0n tank_n bn0 cap_cmim w=3.1u l=3.1u
 XMb0 bp0 b0 bn0 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; Q near 40 for the unit cap
 Xrb0p bp0 bias0 vss rppd w=0.5u l=77u  ; 40 k
 Xrb0n bn0 bias0 vss rppd w=0.5u l=77u
 
-XMbinvp1 bias1 b1 ct ct sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMbinvn1 bias1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xcb1p tank_p bp1 cap_cmim w=4.91u l=4.91u  ; 2x unit less 7%
-Xcb1n tank_n bn1 cap_cmim w=4.91u l=4.91u
+XMbinvp1 bias1 b1 ct ct sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMbinvn1 bias1 b1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xcb1p tank_p bp1 cap_cmim w=4.22u l=4.22u  ; 2x unit less 7%
+Xcb1n tank_n bn1 cap_cmim w=4.22u l=4.22u
 XMb1 bp1 b1 bn1 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 Xrb1p bp1 bias1 vss rppd w=0.5u l=77u
 Xrb1n bn1 bias1 vss rppd w=0.5u l=77u
 
-XMbinvp2 bias2 b2 ct ct sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMbinvn2 bias2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xcb2p tank_p bp2 cap_cmim w=6.82u l=6.82u  ; 4x unit less 10%, evens the step at bit 2
-Xcb2n tank_n bn2 cap_cmim w=6.82u l=6.82u
+XMbinvp2 bias2 b2 ct ct sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMbinvn2 bias2 b2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xcb2p tank_p bp2 cap_cmim w=5.87u l=5.87u  ; 4x unit less 10%, evens the step at bit 2
+Xcb2n tank_n bn2 cap_cmim w=5.87u l=5.87u
 XMb2 bp2 b2 bn2 vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u
 Xrb2p bp2 bias2 vss rppd w=0.5u l=77u
 Xrb2n bn2 bias2 vss rppd w=0.5u l=77u
 
-XMbinvp3 bias3 b3 ct ct sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMbinvn3 bias3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xcb3p tank_p bp3 cap_cmim w=9.61u l=9.61u  ; 8x unit less 11%, evens the step at the MSB
-Xcb3n tank_n bn3 cap_cmim w=9.61u l=9.61u
+XMbinvp3 bias3 b3 ct ct sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMbinvn3 bias3 b3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xcb3p tank_p bp3 cap_cmim w=8.26u l=8.26u  ; 8x unit less 11%, evens the step at the MSB
+Xcb3n tank_n bn3 cap_cmim w=8.26u l=8.26u
 XMb3 bp3 b3 bn3 vss sg13_lv_nmos w=64u l=0.13u ng=32 as=12.8p ad=12.2p ps=80.8u pd=76.2u
 Xrb3p bp3 bias3 vss rppd w=0.5u l=77u
 Xrb3n bn3 bias3 vss rppd w=0.5u l=77u
@@ -134,15 +129,6 @@ Xccn2 tank_n wn2 cap_cmim w=7.3u l=7.3u
 XMvn2 wn2 vtune wn2 wn2 sg13_lv_pmos w=21u l=0.5u ng=14 as=4.44p ad=3.99p ps=29.92u pd=26.32u
 Xrvn2 wn2 vg2f vss rppd w=0.5u l=28u
 
-* n-well to substrate and routing
-Xwwp0 wp0 vss cparasitic c=7f
-Xwwn0 wn0 vss cparasitic c=7f
-Xwwp1 wp1 vss cparasitic c=7f
-Xwwn1 wn1 vss cparasitic c=7f
-Xwwp2 wp2 vss cparasitic c=12f
-Xwwn2 wn2 vss cparasitic c=12f
-Xwv vtune vss cparasitic c=5f
-
 * VARACTOR BIAS STRING
 * Taps at 0.45, 0.72 and 0.98 vdd from about 1 Mohm, each held by 5 pF. The top tap sits only
 * 20 k below vdd, so it gets a second RC (500 k) to put its noise corner near 60 kHz as well.
@@ -150,10 +136,22 @@ Xrs3 vdd vg2 vss rppd w=0.5u l=40u
 Xrs2 vg2 vg1 vss rppd w=0.5u l=520u
 Xrs1 vg1 vg0 vss rppd w=0.5u l=540u
 Xrs0 vg0 vss vss rppd w=0.5u l=900u
-Xcs2 vg2 vss cap_cmim w=57.7u l=57.7u
+Xcs2a vg2 vss cap_cmim w=28.85u l=28.85u  ; 5 pF in four units of the generator's default size
+Xcs2b vg2 vss cap_cmim w=28.85u l=28.85u
+Xcs2c vg2 vss cap_cmim w=28.85u l=28.85u
+Xcs2d vg2 vss cap_cmim w=28.85u l=28.85u
 Xrf2 vg2 vg2f vss rppd w=0.5u l=962u  ; 500 k
-Xcf2 vg2f vss cap_cmim w=57.7u l=57.7u
-Xcs1 vg1 vss cap_cmim w=57.7u l=57.7u
-Xcs0 vg0 vss cap_cmim w=57.7u l=57.7u
+Xcf2a vg2f vss cap_cmim w=28.85u l=28.85u
+Xcf2b vg2f vss cap_cmim w=28.85u l=28.85u
+Xcf2c vg2f vss cap_cmim w=28.85u l=28.85u
+Xcf2d vg2f vss cap_cmim w=28.85u l=28.85u
+Xcs1a vg1 vss cap_cmim w=28.85u l=28.85u
+Xcs1b vg1 vss cap_cmim w=28.85u l=28.85u
+Xcs1c vg1 vss cap_cmim w=28.85u l=28.85u
+Xcs1d vg1 vss cap_cmim w=28.85u l=28.85u
+Xcs0a vg0 vss cap_cmim w=28.85u l=28.85u
+Xcs0b vg0 vss cap_cmim w=28.85u l=28.85u
+Xcs0c vg0 vss cap_cmim w=28.85u l=28.85u
+Xcs0d vg0 vss cap_cmim w=28.85u l=28.85u
 
 .ends vco_core

@@ -86,8 +86,9 @@ state come from the design runs that the datasheet names.
      - Band span at least the accept window plus twice the measured drift of a fixed code; the vtune window
        flags the rest.
      - ``make drift`` records the drift; a model case calibrated at each temperature end.
-     - open: ``make drift`` gives 37 to 49 MHz, and the span (137 to 146 MHz) falls about 45 MHz short of the
-       accept window plus twice that. The logic bench's ``drift_cold_to_hot`` and ``drift_hot_to_cold`` keep
+     - open: ``make drift`` gives 37 to 49 MHz (schematic core, before the layout), and the span falls short
+       of the accept window plus twice that: 137 to 146 MHz on the schematic core, about 145 to 155 MHz near
+       6.4 GHz on the extracted core with its resized bank (blocks design runs), against about 165 to 190 MHz. The logic bench's ``drift_cold_to_hot`` and ``drift_hot_to_cold`` keep
        lock on the tt band map with that drift (vtune 0.69 to 0.87 V over the sweep from −40 °C), which
        shows one calibration, not the worst lock point
    * - DR-8
@@ -279,7 +280,8 @@ state come from the design runs that the datasheet names.
      - ``K_SEL`` fixed only once the core shows both margins; gm outside the array (a fixed nMOS cross pair,
        since a complementary pMOS pair needs about 1.5 V of stack at 1.14 V).
      - The core deck's start-up and peak runs with ``K_SEL`` pairs and the bias cell's current.
-     - open: as DR-2, codes 14 and 15 at slow_hot
+     - open: as DR-2, codes 14 and 15 at slow_hot (core deck on the schematic before the layout; not rerun
+       on the extracted core, whose resized bank puts band 15 about 200 MHz higher)
    * - DR-30
      - With C1 near 24 pF the loop needs about 0.7 µs to settle, so the two-run path applies, and a model
        compared over the whole run passes with 30% too much gain.

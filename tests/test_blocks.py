@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -217,3 +218,93 @@ def test_cold_lock_of_a_loop_that_never_settles_is_no_figure(monkeypatch, capsys
     filt = Filter(13.37e3, 21.64e-12, 0.463e-12, 2.17e3, 0.509e-12)
     assert blocks.cold_lock(read_timing(), 256e-6, filt, {7: (200e6, 290e6)}, 1.2) is None
     assert "no cold_lock_us" in capsys.readouterr().out
+
+
+def test_cold_lock_lines_can_wait_for_their_place(monkeypatch, capsys):
+    from model import Filter, NotSettled, read_timing
+
+    def never(loop, vlock, vmid):
+        raise NotSettled("the loop did not settle")
+
+    monkeypatch.setattr(blocks, "settling", never)
+    filt = Filter(13.37e3, 21.64e-12, 0.463e-12, 2.17e3, 0.509e-12)
+    lines = []
+    blocks.cold_lock(read_timing(), 256e-6, filt, {7: (200e6, 290e6)}, 1.2, lines.append)
+    assert capsys.readouterr().out == ""
+    assert lines[0].startswith("cold start (model): bias") and "no cold_lock_us" in lines[-1]
+
+
+# RUNS SIDE BY SIDE
+
+def test_bands_split_into_even_groups_that_keep_their_tags():
+    runs = blocks.tagged([(band, v) for band in range(16) for v in (0.3, 0.9)], "bands")
+    groups = blocks.run_groups(runs, 3)
+    assert [len(group) for group in groups] == [11, 11, 10]
+    assert [run for group in groups for run in group] == runs
+    assert groups[1][0] == ("bands_11", 5, 0.9)
+
+
+@pytest.mark.parametrize("holding, sizes", [([7], [5, 4, 4]), ([7, 8], [9, 9, 8]), ([5, 6, 7, 8, 9], [22, 22, 21])])
+def test_curves_split_evenly_whatever_the_bands(holding, sizes):
+    runs = blocks.tagged([(band, v) for band in holding for v in blocks.CURVE], "curves")
+    groups = blocks.run_groups(runs, blocks.PROCESSES)
+    assert [len(group) for group in groups] == sizes
+    assert [run for group in groups for run in group] == runs
+
+
+def fake_tuning(inp, runs, mask, name, header=None):
+    if name == "bands1":
+        raise sim.SimError(f"ngspice failed in {name}")
+    return [{"band": band, "vtune": vtune, "tag": tag} for tag, band, vtune in runs], 1.0
+
+
+def test_split_runs_come_back_in_order_with_a_line_each(monkeypatch, capsys):
+    monkeypatch.setattr(blocks, "tuning_process", fake_tuning)
+    runs = [(band, v) for band in (7, 8) for v in (0.3, 0.6, 0.9)]
+    with blocks.ThreadPoolExecutor(max_workers=blocks.PROCESSES) as pool:
+        results = blocks.finish_tuning(blocks.start_tuning(pool, None, runs, 0xff, "curves", blocks.PROCESSES), "schematic")
+    assert [(r["band"], r["vtune"]) for r in results] == runs
+    assert [r["tag"] for r in results] == [f"curves_{k}" for k in range(6)]
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["# run curves0: 2 tuning runs of band 7 in one process, CPU 1 s (schematic)",
+                     "# run curves1: 2 tuning runs of bands 7 to 8 in one process, CPU 1 s (schematic)",
+                     "# run curves2: 2 tuning runs of band 8 in one process, CPU 1 s (schematic)"]
+
+
+def test_a_failed_process_fails_the_step(monkeypatch):
+    monkeypatch.setattr(blocks, "tuning_process", fake_tuning)
+    runs = [(band, 0.3) for band in range(16)]
+    with blocks.ThreadPoolExecutor(max_workers=blocks.PROCESSES) as pool:
+        with pytest.raises(sim.SimError, match="bands1"):
+            blocks.finish_tuning(blocks.start_tuning(pool, None, runs, 0xff, "bands", blocks.PROCESSES), "schematic")
+
+
+def fake_ngspice(tmp_path, body):
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    return folder
+
+
+def test_each_run_counts_its_own_cpu_time(tmp_path, monkeypatch):
+    # the busy run ends while the idle one still sleeps, so os.times() would give both its time
+    folder = fake_ngspice(tmp_path, 'case "$2" in busy*) i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done;; '
+                                    '*) sleep 2;; esac\necho "x = 1"')
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    with blocks.ThreadPoolExecutor(max_workers=2) as pool:
+        idle = pool.submit(sim.ngspice, "* idle\n", "idle", tmp_path)
+        busy = pool.submit(sim.ngspice, "* busy\n", "busy", tmp_path)
+        (busy_text, busy_cpu), (_, idle_cpu) = busy.result(), idle.result()
+    assert sim.echoed(busy_text, "x") == 1
+    assert busy_cpu > 0.2
+    assert idle_cpu < 0.1
+    assert (tmp_path / "busy.log").read_text() == "x = 1\n"
+
+
+@pytest.mark.parametrize("body", ["echo 'Error: no such model'", "exit 1", "true"])
+def test_a_failed_run_raises(tmp_path, monkeypatch, body):
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, body)}:{os.environ['PATH']}")
+    with pytest.raises(sim.SimError, match="ngspice failed in deck"):
+        sim.ngspice("* deck\n", "deck", tmp_path, ["out.txt"])

@@ -1,0 +1,121 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import cover  # noqa: E402
+
+CORE = ".subckt vco_core vdd vss tank_p tank_n\n.ends vco_core\n"
+
+
+def bench(env=None, args=()):
+    clean = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    clean.update(env or {})
+    return subprocess.run([sys.executable, "benches/cover.py", *args], cwd=ROOT, env=clean,
+                          capture_output=True, text=True)
+
+
+# MARGIN
+
+def test_margin_of_equal_sides():
+    assert cover.margin(6.60e9, 6.20e9) == pytest.approx(50e6)
+
+
+@pytest.mark.parametrize("f_high, f_low, expected", [
+    (6.62e9, 6.10e9, 70e6),     # top side short of the bottom's 150 MHz
+    (6.75e9, 6.21e9, 40e6),     # bottom side short of the top's 200 MHz
+])
+def test_margin_takes_the_smaller_side(f_high, f_low, expected):
+    assert cover.margin(f_high, f_low) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("f_high, f_low, expected", [
+    (6.50e9, 6.15e9, -50e6),
+    (6.70e9, 6.30e9, -50e6),
+    (6.45e9, 6.35e9, -100e6),
+])
+def test_margin_is_negative_where_a_side_falls_short(f_high, f_low, expected):
+    assert cover.margin(f_high, f_low) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("f_high, f_low", [
+    (float("nan"), 6.2e9), (6.6e9, float("inf")), (None, 6.2e9), ("7 GHz", 6.2e9),
+    (6.2e9, 6.6e9), (6.4e9, 6.4e9), (6.6e9, 0.0),
+])
+def test_margin_of_garbled_edges_fails(f_high, f_low):
+    with pytest.raises(cover.BenchError):
+        cover.margin(f_high, f_low)
+
+
+# BAND EDGES
+
+def test_edges_are_band_0_at_the_top_and_band_15_at_the_bottom():
+    results = [{"band": 15, "vtune": 0.9, "f": 6.0e9}, {"band": 15, "vtune": 0.3, "f": 5.9e9},
+               {"band": 0, "vtune": 0.3, "f": 6.8e9}, {"band": 0, "vtune": 0.9, "f": 7.0e9}]
+    assert cover.edge_frequencies(results) == (7.0e9, 5.9e9)
+
+
+def test_a_missing_edge_fails():
+    with pytest.raises(cover.BenchError):
+        cover.edge_frequencies([{"band": 0, "vtune": 0.9, "f": 7.0e9}])
+
+
+# NETLIST
+
+def test_loads_are_added_to_the_core(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE)
+    text = cover.with_loads(netlist, tmp_path).read_text()
+    assert f".include {netlist.resolve()}" in text
+    for cell in ("bias", "coil", "div2_cml"):
+        assert f".include {ROOT / 'cells' / (cell + '.sp')}" in text
+
+
+def test_a_load_already_in_the_netlist_is_not_added(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE + ".SUBCKT coil vdd vss p n ct\n.ends coil\n")
+    text = cover.with_loads(netlist, tmp_path).read_text()
+    assert "coil.sp" not in text
+    assert "bias.sp" in text and "div2_cml.sp" in text
+
+
+def test_a_netlist_without_the_core_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt coil vdd vss p n ct\n.ends coil\n")
+    with pytest.raises(cover.BenchError):
+        cover.with_loads(netlist, tmp_path)
+
+
+# SIGN-OFF INPUTS
+
+def test_bench_without_its_sign_off_inputs_fails():
+    done = bench()
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr
+    assert "cover_mhz" not in done.stdout
+
+
+def test_bench_with_a_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n.temp 27\n")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+           "SIGNOFF_NETLIST": str(tmp_path / "none.spice"), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt"}
+    done = bench(env)
+    assert done.returncode != 0
+    assert "cover_mhz" not in done.stdout
+
+
+def test_bench_with_a_garbled_supply_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n.temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE)
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+           "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.2V", "SIGNOFF_CORNER": "tt"}
+    done = bench(env)
+    assert done.returncode != 0
+    assert "cover_mhz" not in done.stdout

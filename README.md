@@ -8,7 +8,10 @@ Near-minimum devices vary widely in flicker and thermal noise, so at production 
 the mask, with measured phase noise as its fitness, and the chosen mask is stored and loaded at start-up.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices (sg13_lv transistors, rppd,
-cap_cmim, cparasitic wire loads). The coil is a pi model, because the kit has no inductor model. The
+cap_cmim, cparasitic wire loads). The oscillator core is also drawn: `layout/vco_core.tcl` places the kit's
+device generators in Magic, and every bench simulates the core as extracted from that layout (capacitance
+only), while the other blocks stay schematics with estimated wire loads. The coil is a pi model outside the
+drawn cell, because the kit has no inductor model. The
 phase-domain model in `model/` (NumPy and SciPy) gives the loop's bandwidth, margin, noise by source and
 jitter from parameters that the benches measure on the transistors at each corner.
 
@@ -30,50 +33,56 @@ phase-domain plant of the loop. The analog benches hold the codes that the logic
 
 ## Results
 
-The reworked blocks were judged at tt, slow_hot and fast_cold. Figures below come from design runs of the
-sign-off benches at each corner (`make blocks`, `make pump`, `make loop`; run folders as in the targets
-table), each marked schematic (transistors), estimate (phase noise from the ISF and `.noise`) or model (the
-phase-domain model fed with what the same bench measured on the transistors at that corner). The CI's own
-`signoff run` is the figure of record.
+The blocks were judged at tt, slow_hot and fast_cold on the oscillator core as extracted from its layout.
+Figures below come from design runs of the sign-off benches at each corner (`make blocks`, `make pump`,
+`make loop`; run folders as in the targets table), each marked extracted (transistors, with the core
+extracted and the other blocks schematic), schematic (runs from before the layout), estimate (phase noise
+from the ISF and `.noise`) or model (the phase-domain model fed with what the same bench measured on the
+transistors at that corner). The CI's own `signoff run` is the figure of record.
 
 | Row | tt | slow_hot | fast_cold | Limit | Kind |
 |---|---|---|---|---|---|
-| Bands, lowest and highest frequency, 8 pairs | 5.909 to 7.005 GHz | 5.837 to 7.026 GHz | 5.964 to 6.967 GHz | 6.25 to 6.55 GHz covered | schematic |
-| Smallest overlap of neighbours | 138% of a step | 109% | 170% | at least 30% | schematic |
-| Oscillator phase noise at 1 MHz | −108.1 dBc/Hz | −107.8 dBc/Hz | −109.7 dBc/Hz | at most −106 | estimate |
-| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.80 ps | 0.72 ps | 0.91 ps | at most 1.5 ps | model |
-| Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.25 to 4.41 MHz | 3.08 to 4.60 MHz | 3.41 to 4.27 MHz | 3 to 7 MHz | model |
-| Phase margin, same points | 58.3° to 62.0° | 58.5° to 64.0° | 60.2° to 62.0° | at least 50° | model |
-| Reference spur, worst of three lock points | −67.2 dBc | −67.2 dBc | −68.1 dBc | at most −42 dBc | schematic |
-| Static phase error, nominal, worst of three lock points | +4.2 ps | +4.4 ps | +4.2 ps | within ±30 ps | schematic |
+| Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 153 MHz | 203 MHz | 45 MHz | at least 0 | extracted |
+| Bands, lowest and highest frequency, 8 pairs | 6.041 to 6.703 GHz | 6.043 to 6.785 GHz | 6.027 to 6.606 GHz | 6.25 to 6.55 GHz covered | extracted |
+| Smallest overlap of neighbours | 287% of a step | 238% | 345% | at least 30% | extracted |
+| Oscillator phase noise at 1 MHz | −109.5 dBc/Hz | −108.5 dBc/Hz | −110.2 dBc/Hz | at most −106 | estimate, extracted |
+| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.82 ps | 0.73 ps | 0.91 ps | at most 1.5 ps | model |
+| Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.20 to 4.51 MHz | 3.10 to 4.65 MHz | 3.39 to 4.23 MHz | 3 to 7 MHz | model |
+| Phase margin, same points | 55.2° to 60.0° | 55.0° to 61.7° | 57.8° to 59.9° | at least 50° | model |
+| Reference spur, worst of three lock points | −68.8 dBc | −68.9 dBc | −69.5 dBc | at most −42 dBc | extracted |
+| Static phase error, nominal, worst of three lock points | +4.2 ps | +4.2 ps | +4.4 ps | within ±30 ps | extracted |
 | Static phase error, ten mismatch samples | −17.8 to +16.1 ps | −18.7 to +26.3 ps | −14.5 to +10.6 ps | within ±30 ps | schematic |
-| Phase error over the last ten reference cycles | 15.5 ps | 18.1 ps | 4.5 ps | at most 30 ps | schematic |
-| Oscillator cycles per reference cycle | 31.9958 | 32.0007 | 32.0031 | 31.99 to 32.01 | schematic |
-| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 128.8 ps | 144.5 ps | 190.1 ps | at least 1 ps | schematic |
-| Supply power with lane loads | 14.0 mW | 11.1 mW | 16.9 mW | at most 36 mW at tt | schematic |
-| Model against the transistor step | 1.6% | 11.2% | 0.05% | at most 20% | model and schematic |
-| Cold-start lock with band search, worst path | 16.84 µs | 17.11 µs | 16.60 µs | at most 20 µs | model |
+| Phase error over the last ten reference cycles | 12.7 ps | 17.0 ps | 8.2 ps | at most 30 ps | extracted |
+| Oscillator cycles per reference cycle | 31.9965 | 32.0014 | 32.0030 | 31.99 to 32.01 | extracted |
+| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 134.1 ps | 142.1 ps | 170.7 ps | at least 1 ps | extracted |
+| Supply power with lane loads | 14.0 mW | 11.1 mW | 16.9 mW | at most 36 mW at tt | extracted |
+| Model against the transistor step | 4.0% | 5.9% | 2.7% | at most 20% | model and extracted |
+| Cold-start lock with band search, worst path | 16.89 µs | 17.17 µs | 16.64 µs | at most 20 µs | model |
 | Logic bench: failed cases, of cases run | 0 of 21 | | | 0 failed, at least 6 run | RTL against the plant |
 | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
+
+The first row is the drawn core's own (`signoff/vco_core.toml`, bench `core`, `python3 benches/cover.py
+--corner C`); the core also passes the kit's DRC and matches its schematic in LVS there. The blocks rows are
+the runs with every step of the extracted netlist and R1 at 13.9 kΩ. The pump and loop rows were run before
+the last two steps of the extracted netlist and before R1 went from 13.35 to 13.9 kΩ (notes "vco_core: the
+extracted core simulated eight times slower" and "lpf: bandwidth under 3 MHz at slow_hot with the extracted
+core"); CI runs them on the netlist and filter as they now stand. The mismatch samples were not run again
+on the extracted core outside CI.
 
 The cold start is the worst path of the logic's search, two retries and a return, counted from
 `rtl/pll_timing.svh`, plus the model's settling from vmid to a lock point at either end of the wide window
 (note "Cold-start lock time"). The logic rows come from `make logic` (run folder `build/run/logic`).
 
-These runs are from after a 0.5 pF C2 was added at the pump node, which raised the pump's charge per
-pulse from 64 to 87% of its DC current to 77 to 94% and brought the bandwidth above 3 MHz (see the note
-"lpf: C2 at the pump node"); the runs before it are in `build/run/icp300/`. The mismatch samples are
-`signoff sim signoff/pll.toml pump --corner C --samples 10`, the same seeds that CI's `signoff run` uses.
-Their figures are the bench's measurement as it now stands, applied to the lock runs of
-`build/run/samples_first/C` (tt, and slow_hot and fast_cold samples 8 to 10) and `build/run/samples/C`
-(the rest); the note "pump: mismatch samples after C2" gives the change in between.
+The mismatch samples are `signoff sim signoff/pll.toml pump --corner C --samples 10` on the schematic core
+after C2 was added at the pump node, the same seeds that CI's `signoff run` uses (note "pump: mismatch
+samples after C2").
 
 ![Phase error of the loop bench's runs](doc/lock_transient.png)
 
 The oscillator core runs exactly `K_SEL` = 8 pairs beside a fixed cross pair. With the bias cell's own
-current its start-up loop gain is 2.92 at slow_hot in band 7 (2.44 to 2.48 in bands 14 and 15, which the
-search does not reach there), and its largest device peak at fast_cold is 1.41 V (schematic, `make
-osc-check`). The datasheet (`doc/datasheet.md`) has each block's own figures and the runs behind them.
+current its start-up loop gain was 2.92 at slow_hot in band 7 (2.44 to 2.48 in bands 14 and 15), and its
+largest device peak at fast_cold 1.41 V (schematic before the layout, `make osc-check`; not run on the
+extracted core). The datasheet (`doc/datasheet.md`) has each block's own figures and the runs behind them.
 
 The list of what is not met or not built yet is `signoff/pending`; CI prints it after every run.
 
@@ -101,8 +110,10 @@ The list of what is not met or not built yet is `signoff/pending`; CI prints it 
   `libs.tech/ngspice/osdi`).
 - Python 3.11 or later. `make setup` installs NumPy, SciPy, pytest, matplotlib and cocotb with pip.
 - Icarus Verilog (13 on the design machines) and gcc, for the logic bench.
+- Magic and netgen with the kit's set-up, and KLayout's Python module in the interpreter that `$PYTHON_EXE`
+  names, for the drawn core.
 - The `signoff` command, which judges every row of the specification from the benches in
-  `signoff/pll.toml`. It is a tool this project needs and is installed on the design machines and in CI.
+  `signoff/pll.toml` and the drawn core in `signoff/vco_core.toml`. It is a tool this project needs and is installed on the design machines and in CI.
   Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
   the pending list.
 
@@ -111,34 +122,38 @@ The list of what is not met or not built yet is `signoff/pending`; CI prints it 
 On a fresh machine these two commands do all the set-up:
 
 ```
-make main        # installs the Python packages, runs the closed loop at tt, prints the results table
+make main        # installs the Python packages, draws and extracts the core, runs the closed loop at tt, prints the results table
 bash .ci/run     # installs what CI uses and runs the tests: the measurement and model tests, then signoff run
 ```
 
 `make main` takes about 35 minutes of CPU on one core (the loop bench at tt: tuning runs, a 30-cycle step
 of the whole deck, a settling run, ten locked cycles and the model comparison). `bash .ci/run` runs every
-bench at every corner and sample on all cores. A clean-clone CI run of commit 422b700, before the logic,
-took 88 minutes (5,260 s, 8 cores); the loop bench, about 35 minutes of CPU a corner, starts only once the
-blocks and pump runs are under way and sets the end. The logic bench takes under a minute, and its fault
-reruns only that bench.
+bench at every corner and sample on all cores, with the drawn core's own sign-off beside it. The last
+clean-clone CI run before the layout (commit b7f71b2) took 108 minutes on 8 cores; the loop bench, 35 to 55
+minutes of CPU a corner, starts only once the blocks and pump runs are under way and sets the end. The
+logic bench takes under a minute, and its fault reruns only that bench.
 
 `make test` is the test command that CI runs. Other targets, each at `CORNER=tt` unless given:
 
 | Target | What it runs | Run folder |
 |---|---|---|
+| `make gds` | The core's layout from `layout/vco_core.tcl`, with the rppd marker added | `build/gds` |
+| `make extracted` | Magic's extraction of the core through sign-off, and the netlist every bench simulates, with each device's fingers joined | `build/extracted` |
 | `make loop CORNER=slow_hot` | The loop bench at another corner | `build/run/loop/CORNER` |
 | `make blocks` | The blocks bench: bands, oscillator noise, pump, filter and the model's loop figures | `build/run/blocks/CORNER` |
 | `make pump` | The pump bench, nominal, locked at 0.25, 0.5 and 0.75 of vdd | `build/run/pump/CORNER` |
 | `make logic` | The logic bench: the RTL and the C bring-up in Icarus against the plant | `build/run/logic` |
 | `make firmware` | The bring-up code as a shared library | `build/fw` |
 | `make band-map` | The logic bench's band map `model/band_map_tt.json` from the tt blocks run's log | |
-| `make plots` | `doc/tuning_curves.png` and `doc/phase_noise.png` from the three blocks runs, `doc/lock_transient.png` from the tt loop run | |
+| `make plots` | `doc/tuning_curves.png` and `doc/phase_noise.png` from the three blocks runs, `doc/lock_transient.png` from the tt loop run, `doc/layout.png` from the core's GDS | |
 | `make osc-check` | Oscillator peaks at fast_cold over every code, loop gain at slow_hot | `build/run/osc/` |
 | `make drift` | Drift of a fixed band code from −40 to 105 °C | `build/run/drift/` |
 | `make decks` | Each block's own design deck | `build/run/DECK/CORNER` |
 | `make cost-slow-hot` | 20 ns of the whole deck at slow_hot, with its time points and CPU time | `build/run/loop_cost/slow_hot` |
 
-Sign-off runs its benches in `build/signoff/pll/spec/BENCH/CORNER` (and `CORNER_sample_N` for mismatch).
+Sign-off runs its benches in `build/signoff/pll/spec/BENCH/CORNER` (and `CORNER_sample_N` for mismatch), and
+the drawn core's DRC, LVS, extraction and `core` bench in `build/signoff/vco_core`. Design runs of every bench
+take the core from `build/extracted/vco_core_sim.spice`, so `make extracted` comes first.
 
 ## Repository
 
@@ -150,5 +165,6 @@ Sign-off runs its benches in `build/signoff/pll/spec/BENCH/CORNER` (and `CORNER_
 | `rtl/` | The control logic, with its timing in `pll_timing.svh` |
 | `fw/` | The C bring-up code and the register map header |
 | `tests/` | Tests of the measurements and the model (`cases/` our inputs, `faults/` the deliberate test bugs) |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The core's Magic script and the two steps after it (the rppd marker, the joined fingers) |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design notes and plots with their generators |

@@ -6,11 +6,13 @@ through a CML divide-by-2 and two CML-to-CMOS buffers. The oscillator's core is 
 near-minimum nMOS pairs, of which a stored mask enables exactly `K_SEL` = 8, beside a fixed cross pair that
 gives the start-up gain.
 
-Figures are schematic simulations with junction areas and estimated wire loads, or the phase-domain model fed
-with parameters that the same bench measured on the transistors at that corner; each says which. Nothing is
-extracted yet. Phase noise and jitter are estimates from simulated sensitivities and device noise (ngspice has
-no periodic noise analysis and its devices are silent in transient); no figure here is the jitter of a
-noiseless run.
+Figures are transistor simulations, or the phase-domain model fed with parameters that the same bench
+measured on the transistors at that corner; each says which. In every transistor run from this issue on, the
+oscillator core is the one extracted from its layout (capacitance only, marked "extracted core"), and the
+other blocks are schematics with junction areas and estimated wire loads. Figures from runs before the
+layout say "schematic" and are kept only where no run has replaced them. Phase noise and jitter are
+estimates from simulated sensitivities and device noise (ngspice has no periodic noise analysis and its
+devices are silent in transient); no figure here is the jitter of a noiseless run.
 
 ## Operating conditions
 
@@ -28,57 +30,65 @@ below give the runs behind them.
 
 ## Closed loop
 
-The loop bench (`python3 benches/loop.py --corner CORNER`, run folders `build/run/loop/CORNER`, schematic)
-takes the two-run path at every corner. It finds the band and lock point by its own tuning runs, then runs
-the whole transistor deck for 30 reference cycles from a start of its choosing (the step run), settles the
-transistor detector, pump, filter, bias and monitor with a behavioural feedback stand-in fitted to its tuning
-runs (the settling run), and runs ten reference cycles of the whole deck from that settled state (the lock
-run). `correction_ps` comes from the step run, `lock_err_ps`, `cycles_per_ref` and `power_mw` from the lock
-run, and the model is compared with the step run.
+The loop bench (`python3 benches/loop.py --corner CORNER`, run folders `build/run/loop/CORNER`, extracted
+core) takes the two-run path at every corner. It finds the band and lock point by its own tuning runs, then
+runs the whole transistor deck for 30 reference cycles from a start of its choosing (the step run), settles
+the transistor detector, pump, filter, bias and monitor with a behavioural feedback stand-in fitted to its
+tuning runs (the settling run), and runs ten reference cycles of the whole deck from that settled state (the
+lock run). `correction_ps` comes from the step run, `lock_err_ps`, `cycles_per_ref` and `power_mw` from the
+lock run, and the model is compared with the step run.
 
 | Figure | tt | slow_hot | fast_cold | Run |
 |---|---|---|---|---|
-| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −342.4 ps, +100.2 mV | −344.9 ps, +75.1 mV | +350.7 ps, −64.7 mV | step |
-| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 128.8 ps | 144.5 ps | 190.1 ps | step |
-| Settled error, mean of the last ten cycles | −1.5 ps | −1.9 ps | −0.7 ps | settle |
-| Worst error over the last ten reference cycles | 15.5 ps | 18.1 ps | 4.5 ps | lock |
-| Oscillator cycles per reference cycle | 31.9958 | 32.0007 | 32.0031 | lock |
+| Band and lock point of the deck | 6, 0.525 V | 7, 0.493 V | 4, 0.511 V | step |
+| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −339.6 ps, +88.1 mV | −352.0 ps, +76.1 mV | +352.4 ps, −62.2 mV | step |
+| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 134.1 ps | 142.1 ps | 170.7 ps | step |
+| Settled error, mean of the last ten cycles | +1.0 ps | −2.2 ps | +3.0 ps | settle |
+| Worst error over the last ten reference cycles | 12.7 ps | 17.0 ps | 8.2 ps | lock |
+| Oscillator cycles per reference cycle | 31.9965 | 32.0014 | 32.0030 | lock |
 | Supply power with lane loads | 14.0 mW | 11.1 mW | 16.9 mW | lock |
-| Pump charge per unit of phase error, up and down | 249.1, 259.7 µA | 213.3, 247.4 µA | 263.5, 298.2 µA | pump_pulse |
-| Model bandwidth and margin at the lock point | 3.86 MHz, 59.3° | 4.13 MHz, 56.8° | 3.94 MHz, 60.4° | model |
-| Model against the step, larger of timing and peaking error | 1.6% | 11.2% | 0.05% | model and step |
-| CPU of the corner | 2,004 s | 2,173 s | 2,002 s | all |
+| Pump charge per unit of phase error, up and down | 247.9, 263.8 µA | 225.0, 233.4 µA | 273.0, 289.1 µA | pump_pulse |
+| Model bandwidth and margin at the lock point | 3.84 MHz, 57.4° | 3.87 MHz, 55.5° | 3.69 MHz, 58.4° | model |
+| Model against the step, larger of timing and peaking error | 4.0% | 5.9% | 2.7% | model and step |
+| CPU of the corner (machine loaded) | 3,175 s | 3,305 s | 3,235 s | all |
 
-These runs are from after C2 was added to the filter (see the note "lpf: C2 at the pump node"); the runs
-before it are in `build/run/icp300/`. The charge-per-pulse run holds the filter by `.ic`, and where no
-operating point is found that way, ties it to the lock point through 1 GΩ, and then without the 1 TΩ
-shunts on every node (fast_cold needed the second try in the loop bench and the third in the blocks bench).
+These runs are on the extracted core as the note "vco_core: the extracted core simulated eight times
+slower" describes them (resistors and metal islands still as Magic wrote them), and with R1 at 13.35 kΩ,
+before the change of the note "lpf: bandwidth under 3 MHz at slow_hot with the extracted core"; CI's
+sign-off run is on the netlist and filter as they now stand. The charge-per-pulse run holds the filter by
+`.ic`, and where no operating point is found that way, ties it to the lock point through 1 GΩ, and then
+without the 1 TΩ shunts on every node.
 
 ![Phase error of the loop bench's runs](lock_transient.png)
 
 ## Oscillator
 
 Runs: `python3 benches/blocks.py --corner CORNER` (run folders `build/run/blocks/CORNER`), band edges over the
-window 0.25·vdd to 0.75·vdd with 8 pairs, the core driving its divider, fed by the bias cell (schematic).
+window 0.25·vdd to 0.75·vdd with 8 pairs, the extracted core driving its divider, fed by the bias cell.
 Kvco is the secant between neighbouring points of thirteen over the window, about 50 mV apart.
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Lowest and highest frequency over every code | 5.909 to 7.005 GHz | 5.837 to 7.026 GHz | 5.964 to 6.967 GHz |
-| Smallest overlap of neighbours, share of the step | 138% | 109% | 170% |
-| Largest step near 6.4 GHz | 69.2 MHz | 76.7 MHz | 61.6 MHz |
-| Accept window in MHz, band nearest vmid | 94.0 MHz | 91.3 MHz | 92.9 MHz |
-| Bands that hold 6.4 GHz, lock point | 7 (0.513 V), 8 (0.756 V) | 6 (0.336 V), 7 (0.604 V) | 7 (0.487 V), 8 (0.722 V) |
-| Kvco over the window in those bands | 203 to 285 MHz/V | 192 to 299 MHz/V | 218 to 280 MHz/V |
-| Differential amplitude at the lock point | 1.11 V | 0.93 V | 1.26 V |
-| Phase noise at 1 MHz, 8 pairs (estimate) | −108.1 dBc/Hz | −107.8 dBc/Hz | −109.7 dBc/Hz |
-| Largest sources at 1 MHz (estimate) | fixed pair −113.9, tail −114.1, varactor bias −115.1, coil −118.0 dBc/Hz | varactor bias −112.9, fixed pair −113.7, coil −115.8, tail −117.8 dBc/Hz | fixed pair −115.2, tail −116.0, varactor bias −117.1, coil −119.3 dBc/Hz |
-| Each enabled pair at 1 MHz (estimate) | −124.8 dBc/Hz | −124.8 dBc/Hz | −126.3 dBc/Hz |
-| Spread over four masks under mismatch (seed 7): Kvco, amplitude | 0.02%, 0.08% | 0.03%, 0.09% | 0.05%, 0.07% |
+| Lowest and highest frequency over every code | 6.041 to 6.703 GHz | 6.043 to 6.785 GHz | 6.027 to 6.606 GHz |
+| Smallest overlap of neighbours, share of the step | 287% | 238% | 345% |
+| Largest step near 6.4 GHz | 38.1 MHz | 43.6 MHz | 32.1 MHz |
+| Accept window in MHz, band nearest vmid | 91.6 MHz | 91.5 MHz | 90.9 MHz |
+| Bands that hold 6.4 GHz, lock point | 4 (0.321 V) to 8 (0.890 V) | 6 (0.389 V) to 8 (0.702 V) | 2 (0.371 V) to 6 (0.871 V) |
+| Kvco over the window in those bands | 196 to 288 MHz/V | 188 to 299 MHz/V | 210 to 270 MHz/V |
+| Differential amplitude at the lock point nearest vmid | 1.09 V | 0.91 V | 1.26 V |
+| Phase noise at 1 MHz, 8 pairs (estimate) | −109.5 dBc/Hz | −108.5 dBc/Hz | −110.2 dBc/Hz |
+| Largest sources at 1 MHz (estimate) | fixed pair −114.7, varactor bias −115.6, other core −116.7, tail −118.3 dBc/Hz | varactor bias −113.6, fixed pair −114.0, other core −115.9, coil −116.2 dBc/Hz | fixed pair −115.5, tail −116.8, varactor bias −117.3, other core −117.5 dBc/Hz |
+| Spread over four masks under mismatch (seed 7): Kvco, amplitude | 0.04%, 0.15% | 0.05%, 0.18% | 0.05%, 0.13% |
+
+The core's resized bank puts four or five bands on 6.4 GHz with steps of 32 to 44 MHz (note "vco_core: the
+extracted tank sat 1.1 GHz low"). The source named "other core" gathers the devices that the noise
+estimate's grouping does not place in the flat extracted netlist; it finds the array's pairs by their
+subcircuit, which the extraction no longer has (read in `benches/osc_noise.py`).
 
 ![Tuning curves](tuning_curves.png)
 
-The core's own deck (`benches/vco_core.sp`, schematic) gives, with 8 pairs and the bias cell's current:
+The core's own deck (`benches/vco_core.sp`, schematic before the layout, with the bank and centring cap
+of then and estimated wire loads; not run again) gave, with 8 pairs and the bias cell's current:
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
@@ -91,8 +101,43 @@ The core's own deck (`benches/vco_core.sp`, schematic) gives, with 8 pairs and t
 | Pushing | −29.5 MHz/mA | | |
 | Capacitance on vtune at 0.3, 0.6, 0.9 V | 383, 303, 161 fF | 363, 280, 154 fF | 404, 334, 214 fF |
 
-`make drift` (band 8, tt process, 1.2 V, schematic) gives a drift of 37.3, 40.8 and 49.2 MHz from −40 to
+`make drift` (band 8, tt process, 1.2 V, schematic before the layout) gives a drift of 37.3, 40.8 and 49.2 MHz from −40 to
 105 °C at vtune 0.3, 0.6 and 0.9 V, the frequency falling as the core heats.
+
+## Layout of the oscillator core
+
+The core is drawn by `layout/vco_core.tcl` from the kit's Magic generators (`make gds`) and signed off by
+`signoff run signoff/vco_core.toml`: zero errors in the kit's KLayout deck, an LVS match against
+`cells/vco_core.sp`, and the `core` row on the extracted core at every corner. The coil stays outside as its
+pi model. The sixteen pairs, the fixed pair, the bank and the varactor slices stand in one strip between two
+TopMetal1 rails, each cell mirrored about the strip's axis so that both tank nodes see the same wiring;
+buses on metal3 run under the strip, and the tail and the varactors' bias string sit below them.
+
+| Figure | Value | Run |
+|---|---|---|
+| Cell, width by height | 317.5 by 187.0 µm (59,380 µm²) | sign-off of `vco_core` |
+| Extracted wiring capacitance, all nets | 2,728 fF | Magic, capacitance only |
+| On tank_p, tank_n | 127, 133 fF (77, 65 fF of it to vss, 14 fF between them) | Magic |
+| On vtune, ct | 125, 121 fF | Magic |
+| Devices | 664 fingers of 159 transistors, 19 MIM caps (32 units), 20 rppd (150 segments) | Magic |
+
+The bands moved down with the extraction; the note "vco_core: the extracted tank sat 1.1 GHz low" gives the
+attempts. The core bench (`core`, band 0 at 0.9 V and band 15 at 0.3 V, 8 pairs, coil and divider load):
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| Schematic without wire loads | 8.013 / 6.788 GHz | 8.192 / 6.803 GHz | 7.819 / 6.761 GHz |
+| Extracted | 6.703 / 6.041 GHz | 6.793 / 6.047 GHz | 6.596 / 6.024 GHz |
+| Shift | −16.3% / −11.0% | −17.1% / −11.1% | −15.6% / −10.9% |
+| Cover of 6.25 to 6.55 GHz, extracted | 153 MHz | 203 MHz | 45 MHz |
+
+The schematic rows are `signoff sim signoff/vco_core.toml core --schematic` at each corner; the extracted
+rows are design runs of the same bench on the netlist as sign-off simulates it (`python3 benches/cover.py
+--corner C`, `build/run/cover/C`). Every bench simulates the extraction with each device's fingers joined and the
+couplings under 0.2 fF moved to vss (`make extracted`, note "vco_core: the extracted core simulated eight
+times slower").
+
+![Layout of vco_core](layout.png)
 
 ## Loop model and noise
 
@@ -102,15 +147,18 @@ the pump, the core's varactors and the monitor on it, and Kvco at both ends of e
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Pump current DC at `icp` 0, 1, 2, 3 (schematic) | 227, 298, 369, 439 µA | 199, 262, 324, 385 µA | 260, 342, 422, 502 µA |
-| Charge per unit of phase error, up and down (schematic) | 249.5, 261.9 µA | 213.6, 246.8 µA | 263.3, 291.1 µA |
-| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 13.4 kΩ, C1 21.6 pF, C2 0.46 pF, R3 2.2 kΩ, C3 0.51 pF | R1 14.9 kΩ, C1 23.8 pF, C2 0.53 pF, R3 1.6 kΩ, C3 0.39 pF | R1 11.9 kΩ, C1 19.5 pF, C2 0.36 pF, R3 1.4 kΩ, C3 0.57 pF |
-| Bandwidth at the smallest and largest Kvco | 3.25 to 4.41 MHz | 3.08 to 4.60 MHz | 3.41 to 4.27 MHz |
-| Phase margin | 58.3° to 62.0° | 58.5° to 64.0° | 60.2° to 62.0° |
-| Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.80 ps | 0.72 ps | 0.91 ps |
-| Closed-loop noise at 1 MHz: total, pump, oscillator | −101.6, −101.8, −120.3 dBc/Hz | see the run's log | |
-| Pump's output current noise at 1 MHz, both sources on (schematic) | 53 pA/√Hz | 42 pA/√Hz | 67 pA/√Hz |
-| Hold path at vtune at 1 MHz, and with Kvco (schematic) | 2.5 nV/√Hz, −127.2 dBc/Hz | 3.5 nV/√Hz, −123.9 dBc/Hz | 2.0 nV/√Hz, −129.0 dBc/Hz |
+| Pump current DC at `icp` 0, 1, 2, 3 | 227, 298, 369, 439 µA | 199, 262, 324, 385 µA | 260, 342, 422, 502 µA |
+| Charge per unit of phase error, up and down | 243.8, 269.1 µA | 221.8, 240.5 µA | 268.2, 291.9 µA |
+| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 13.9 kΩ, C1 21.6 pF, C2 0.47 pF, R3 2.3 kΩ, C3 0.61 pF | R1 15.5 kΩ, C1 23.8 pF, C2 0.54 pF, R3 1.9 kΩ, C3 0.49 pF | R1 12.4 kΩ, C1 19.5 pF, C2 0.36 pF, R3 1.7 kΩ, C3 0.68 pF |
+| Bandwidth at the smallest and largest Kvco | 3.20 to 4.51 MHz | 3.10 to 4.65 MHz | 3.39 to 4.23 MHz |
+| Phase margin | 55.2° to 60.0° | 55.0° to 61.7° | 57.8° to 59.9° |
+| Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.82 ps | 0.73 ps | 0.91 ps |
+| Closed-loop noise at 1 MHz: total, pump, oscillator | −101.6, −101.8, −121.5 dBc/Hz | −102.9, −103.1, −120.8 dBc/Hz | −100.3, −100.4, −122.0 dBc/Hz |
+| Pump's output current noise at 1 MHz, both sources on | 53 pA/√Hz | 42 pA/√Hz | 67 pA/√Hz |
+| Hold path at vtune at 1 MHz, and with Kvco | 2.5 nV/√Hz, −127.7 dBc/Hz | 3.4 nV/√Hz, −124.5 dBc/Hz | 2.0 nV/√Hz, −130.0 dBc/Hz |
+
+The blocks design runs of this table are on the extracted core with R1 at 13.9 kΩ; the transistor rows
+are extracted core and schematic pump, filter and bias, the rest model.
 
 ![Phase noise by source](phase_noise.png)
 
@@ -121,17 +169,21 @@ free-running noise enters the model as its 1 MHz estimate falling 20 dB a decade
 ## Pump and static phase error
 
 The pump bench (`python3 benches/pump.py --corner CORNER`, schematic pump, filter, detector and bias
-around a behavioural 200 MHz oscillator and divider of the testbench, with the real core and monitor on
-vtune) locks at 0.25·vdd, 0.5·vdd and 0.75·vdd in turn, with Kvco from its own tuning runs at each point.
+around a behavioural 200 MHz oscillator and divider of the testbench, with the extracted core and the
+monitor on vtune) locks at 0.25·vdd, 0.5·vdd and 0.75·vdd in turn, with Kvco from its own tuning runs of
+band 7 at each point.
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | 4.2, 3.9, 0.3 ps | 4.4, 4.1, 3.6 ps | 4.2, 2.1, −0.5 ps |
-| Reference spur at those points | −79.7, −71.6, −67.2 dBc | −87.9, −72.4, −67.2 dBc | −80.6, −72.7, −68.1 dBc |
-| Ten mismatch samples, worst static error | −17.8 to +16.1 ps | −18.7 to +26.3 ps | −14.5 to +10.6 ps |
+| Static phase error at 0.25, 0.5, 0.75·vdd, nominal, extracted core | 4.2, 3.6, 0.3 ps | 4.2, 4.0, 4.0 ps | 4.4, 2.1, −1.0 ps |
+| Reference spur at those points, extracted core | −80.6, −73.3, −68.8 dBc | −90.2, −73.8, −68.9 dBc | −81.9, −74.2, −69.5 dBc |
+| Ten mismatch samples, worst static error, schematic core | −17.8 to +16.1 ps | −18.7 to +26.3 ps | −14.5 to +10.6 ps |
 
-The nominal runs are `python3 benches/pump.py --corner C` (`build/run/pump/C`), and the mismatch samples
-`signoff sim signoff/pll.toml pump --corner C --samples 10`, all after C2 was added to the filter. The
+The nominal runs are `python3 benches/pump.py --corner C` (`build/run/pump/C`) on the extracted core with
+its bias-string and filter resistors still in segments (the netlist before the last step of the note
+"vco_core: the extracted core simulated eight times slower"); the mismatch samples are
+`signoff sim signoff/pll.toml pump --corner C --samples 10` on the schematic core, after C2 was added to the
+filter, and were not run again on the extracted core outside CI. The
 sample figures are the bench's measurement as it now stands, applied to the lock runs of
 `build/run/samples_first/C` (tt, and slow_hot and fast_cold samples 8 to 10) and `build/run/samples/C`. The
 mismatch of the pump alone is 1.80% at worst over ten seeds at slow_hot (a DC copy of the pump's deck).

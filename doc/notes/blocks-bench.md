@@ -2,11 +2,12 @@
 
 `benches/blocks.py` measures the blocks through sign-off's header and netlist at one corner and feeds the
 model with what it measured. It prints every figure of the band, noise, bandwidth, margin and jitter rows.
-Every run is schematic unless it says model.
+Every run is on the transistors (the core as extracted from its layout, the other blocks schematic) unless
+it says model.
 
 | Step | Run | What it gives |
 |---|---|---|
-| Band edges | 32 tuning transients in one ngspice process (core, coil, divider, bias cell; 4.5 ns, 3 ps steps, 16 cycles counted) | f at 0.25·vdd and 0.75·vdd for every code: `fmin_ghz`, `fmax_ghz`, `overlap_pct` |
+| Band edges | 32 tuning transients in three ngspice processes (core, coil, divider, bias cell; 4.5 ns, 3 ps steps, 16 cycles counted) | f at 0.25·vdd and 0.75·vdd for every code: `fmin_ghz`, `fmax_ghz`, `overlap_pct` |
 | Tuning curves | 13 points over the window for each band that holds 6.4 GHz | Kvco as secants, the lock point, `step_mhz`, `accept_mhz` |
 | Pump | DC operating points at each `icp` code, `.noise` with both sources on | Icp by code, the pump's current noise at 1 MHz |
 | Filter and hold path | `.ac` of the filter with the idle pump, the core's varactors and the monitor; `.noise` at vtune with `hold` high | the five filter values fitted up to 50 MHz, the hold path's noise |
@@ -25,3 +26,10 @@ between 0.8 and 0.855 V. The curve now has thirteen points about 50 mV apart and
 between neighbours.
 
 A first run of the whole bench took 13 minutes of CPU at tt; the thirteen-point curves add about 3 minutes.
+
+The bench starts its independent runs side by side, at most three ngspice processes at once: the pump's DC
+run beside the band edges, the tuning runs split evenly over three processes, then the oscillator noise,
+the filter, the charge per pulse, the four masks and the model's cold start as their inputs come in. At tt
+one corner went from about 16.5 to 9 minutes of wall time with every figure unchanged (design run of the
+schematic core, `build/run/blocks_par-tt.log`). Splitting only by whole bands left one process with two
+bands' curves once the resized bank put four bands on 6.4 GHz, so the runs are now split evenly, bands or not.
