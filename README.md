@@ -48,10 +48,10 @@ transistors at that corner). The CI's own `signoff run` is the figure of record.
 | Oscillator phase noise at 1 MHz | −109.5 dBc/Hz | −108.5 dBc/Hz | −110.2 dBc/Hz | at most −106 | estimate, extracted |
 | Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.82 ps | 0.73 ps | 0.91 ps | at most 1.5 ps | model |
 | Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.20 to 4.51 MHz | 3.10 to 4.65 MHz | 3.39 to 4.23 MHz | 3 to 7 MHz | model |
-| Phase margin, same points | 55.2° to 60.0° | 55.0° to 61.7° | 57.8° to 59.9° | at least 50° | model |
+| Phase margin, same points | 55.2° to 60.2° | 55.0° to 61.7° | 57.8° to 60.1° | at least 50° | model |
 | Reference spur, worst of three lock points | −68.8 dBc | −68.9 dBc | −69.5 dBc | at most −42 dBc | extracted |
 | Static phase error, nominal, worst of three lock points | +4.2 ps | +4.2 ps | +4.4 ps | within ±30 ps | extracted |
-| Static phase error, ten mismatch samples | −17.8 to +16.1 ps | −18.7 to +26.3 ps | −14.5 to +10.6 ps | within ±30 ps | schematic |
+| Static phase error, ten mismatch samples | −18.1 to +16.0 ps | −18.9 to +26.4 ps | −14.7 to +10.4 ps, 8 of 10 samples | within ±30 ps | extracted, CI of 47a46e8 |
 | Phase error over the last ten reference cycles | 12.7 ps | 17.0 ps | 8.2 ps | at most 30 ps | extracted |
 | Oscillator cycles per reference cycle | 31.9965 | 32.0014 | 32.0030 | 31.99 to 32.01 | extracted |
 | Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 134.1 ps | 142.1 ps | 170.7 ps | at least 1 ps | extracted |
@@ -67,7 +67,8 @@ the runs with every step of the extracted netlist and R1 at 13.9 kΩ. The pump a
 the last two steps of the extracted netlist and before R1 went from 13.35 to 13.9 kΩ (notes "vco_core: the
 extracted core simulated eight times slower" and "lpf: bandwidth under 3 MHz at slow_hot with the extracted
 core"); CI runs them on the netlist and filter as they now stand. The mismatch samples were not run again
-on the extracted core outside CI.
+on the extracted core outside CI; the clean-clone CI of commit 47a46e8 ran them, and at fast_cold two
+samples gave no value (pending `pll:spec:static_phase`).
 
 The cold start is the worst path of the logic's search, two retries and a return, counted from
 `rtl/pll_timing.svh`, plus the model's settling from vmid to a lock point at either end of the wide window

@@ -151,7 +151,7 @@ the pump, the core's varactors and the monitor on it, and Kvco at both ends of e
 | Charge per unit of phase error, up and down | 243.8, 269.1 µA | 221.8, 240.5 µA | 268.2, 291.9 µA |
 | Filter as the pump node and vtune see it, fitted to 50 MHz | R1 13.9 kΩ, C1 21.6 pF, C2 0.47 pF, R3 2.3 kΩ, C3 0.61 pF | R1 15.5 kΩ, C1 23.8 pF, C2 0.54 pF, R3 1.9 kΩ, C3 0.49 pF | R1 12.4 kΩ, C1 19.5 pF, C2 0.36 pF, R3 1.7 kΩ, C3 0.68 pF |
 | Bandwidth at the smallest and largest Kvco | 3.20 to 4.51 MHz | 3.10 to 4.65 MHz | 3.39 to 4.23 MHz |
-| Phase margin | 55.2° to 60.0° | 55.0° to 61.7° | 57.8° to 59.9° |
+| Phase margin | 55.2° to 60.2° | 55.0° to 61.7° | 57.8° to 60.1° |
 | Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.82 ps | 0.73 ps | 0.91 ps |
 | Closed-loop noise at 1 MHz: total, pump, oscillator | −101.6, −101.8, −121.5 dBc/Hz | −102.9, −103.1, −120.8 dBc/Hz | −100.3, −100.4, −122.0 dBc/Hz |
 | Pump's output current noise at 1 MHz, both sources on | 53 pA/√Hz | 42 pA/√Hz | 67 pA/√Hz |
@@ -177,13 +177,16 @@ band 7 at each point.
 |---|---|---|---|
 | Static phase error at 0.25, 0.5, 0.75·vdd, nominal, extracted core | 4.2, 3.6, 0.3 ps | 4.2, 4.0, 4.0 ps | 4.4, 2.1, −1.0 ps |
 | Reference spur at those points, extracted core | −80.6, −73.3, −68.8 dBc | −90.2, −73.8, −68.9 dBc | −81.9, −74.2, −69.5 dBc |
-| Ten mismatch samples, worst static error, schematic core | −17.8 to +16.1 ps | −18.7 to +26.3 ps | −14.5 to +10.6 ps |
+| Ten mismatch samples, worst static error, extracted core (CI of 47a46e8) | −18.1 to +16.0 ps | −18.9 to +26.4 ps | −14.7 to +10.4 ps, 8 of 10 |
+| The same on the schematic core, before the layout | −17.8 to +16.1 ps | −18.7 to +26.3 ps | −14.5 to +10.6 ps |
 
 The nominal runs are `python3 benches/pump.py --corner C` (`build/run/pump/C`) on the extracted core with
 its bias-string and filter resistors still in segments (the netlist before the last step of the note
 "vco_core: the extracted core simulated eight times slower"); the mismatch samples are
 `signoff sim signoff/pll.toml pump --corner C --samples 10` on the schematic core, after C2 was added to the
-filter, and were not run again on the extracted core outside CI. The
+filter, and were not run again on the extracted core outside CI. In the clean-clone CI of commit 47a46e8
+two fast_cold samples gave no value: sample 3 found no operating point at 0.25·vdd after the bench's
+retries, and sample 9's lock run lost its feedback edge (pending `pll:spec:static_phase`). The
 sample figures are the bench's measurement as it now stands, applied to the lock runs of
 `build/run/samples_first/C` (tt, and slow_hot and fast_cold samples 8 to 10) and `build/run/samples/C`. The
 mismatch of the pump alone is 1.80% at worst over ten seeds at slow_hot (a DC copy of the pump's deck).
