@@ -1,9 +1,9 @@
-"""Join the fingers of each MOS in an extracted netlist back into one device with ng fingers.
+"""The extracted core as every bench simulates it, from Magic's netlist.
 
-Magic extracts every finger of a generator device as its own transistor. The simulations of the
-whole loop take the core as the schematic writes it, one PSP instance per device: fingers whose four
-nets, model and length agree become one instance with their widths, areas and perimeters summed and
-ng set to their count. Every capacitance is kept, the smallest couplings moved to vss (see grounded).
+Magic extracts every finger of a generator device as its own transistor and every folded resistor as its
+segments. Here fingers whose four nets, model and length agree become one instance with their widths,
+areas and perimeters summed and ng set to their count; folded resistors become one (resistor_chains);
+metal islands leave exactly (floating_removed); the smallest couplings go to vss (grounded).
 Written to build/, never committed; made by `make extracted`."""
 import re
 import sys
@@ -134,7 +134,7 @@ def resistor_chains(lines):
                 out.append(f"{fields[0]}_{k} {a} {b} {share * 1e15:.6g}f")
             continue
         out.append(line)
-    return out, len(resistors), len(chains)
+    return out
 
 
 def floating_removed(lines):
@@ -210,7 +210,7 @@ def combined(lines):
 
 def merge(text):
     """The netlist with fingers merged, and the number of MOS instances before and after."""
-    lines = floating_removed(resistor_chains(joined(text.splitlines()))[0])
+    lines = floating_removed(resistor_chains(joined(text.splitlines())))
     groups = OrderedDict()
     out, first_mos = [], None
     for line in lines:
