@@ -1,22 +1,42 @@
 #!/usr/bin/env python3
-"""Print the ngspice header of one corner of signoff/pll.limits.toml, for design runs outside sign-off."""
+"""Print the ngspice header of one design corner, for design runs outside sign-off."""
 import os
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "pll.limits.toml"
+LIMITS = [ROOT / "signoff" / "pll.limits.toml", ROOT / "signoff" / "vco_core.limits.toml"]
 MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 DIODE = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
 
+# Crossings that the supply and temperature ranges allow but the locked corners do not hold:
+# slow transistors cold, fast transistors hot at low supply, each with the passives the other way.
+CROSSINGS = [
+    {"name": "slow_cold", "process": "ss", "vdd": 1.14, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "wcs",
+     "params": {"coilq": 10}},
+    {"name": "fast_hot", "process": "ff", "vdd": 1.14, "temp": 105, "res": "wcs", "cap": "wcs", "hbt": "bcs",
+     "params": {"coilq": 12}},
+]
+
+
+def corners():
+    """Every corner of the limits files, the first file's where both name one, then the crossings."""
+    found = {}
+    for path in LIMITS:
+        with open(path, "rb") as handle:
+            for entry in tomllib.load(handle).get("corner", []):
+                found.setdefault(entry["name"], entry)
+    for entry in CROSSINGS:
+        found.setdefault(entry["name"], entry)
+    return found
+
 
 def corner(name):
-    with open(LIMITS, "rb") as handle:
-        corners = {c["name"]: c for c in tomllib.load(handle)["corner"]}
-    if name not in corners:
-        raise SystemExit(f"corner: no corner '{name}' in {LIMITS.name} (have {', '.join(corners)})")
-    return corners[name]
+    known = corners()
+    if name not in known:
+        raise SystemExit(f"corner: no corner '{name}' (have {', '.join(known)})")
+    return known[name]
 
 
 def header(name, temp=None, vdd=None):

@@ -82,9 +82,26 @@ def from_corner(name, corner, run_dir=None, cells=CELLS):
     return Inputs(run_dir, header, netlist, vdd, corner)
 
 
+def netlist_text(netlist, depth=2):
+    """A netlist's text with the files it includes, so that a wrapper is judged by what it pulls in."""
+    path = Path(netlist)
+    text = path.read_text()
+    if depth == 0:
+        return text
+    included = re.findall(r"^\s*\.include\s+(\S+)", text, re.M | re.I)
+    parts = [text]
+    for name in included:
+        target = Path(name.strip("'\""))
+        target = target if target.is_absolute() else path.parent / target
+        if not target.is_file():
+            raise SimError(f"{path} includes {name}, which is not there")
+        parts.append(netlist_text(target, depth - 1))
+    return "\n".join(parts)
+
+
 def kind(netlist):
     """What a netlist holds, for the logs: the drawn core as extracted, or every block as drawn in cells/."""
-    text = Path(netlist).read_text()
+    text = netlist_text(netlist)
     if re.search(r"^\s*\.subckt\s+vco_core\s", text, re.M | re.I) is None:
         return "schematic"
     return "schematic" if re.search(r"^\s*\.subckt\s+vco_core_pair\s", text, re.M | re.I) else \

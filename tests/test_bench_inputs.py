@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -64,6 +66,23 @@ def test_corner_header_carries_the_corner(tmp_path):
     assert "mos_ss" in done.stdout and ".temp 105" in done.stdout and ".param vdd=1.14" in done.stdout
 
 
+def test_corner_header_serves_the_core_mim_corners():
+    done = run(["benches/corner.py", "fast_cold_mim_wcs"])
+    assert done.returncode == 0
+    assert "mos_ff" in done.stdout and "cap_wcs" in done.stdout and ".temp -40" in done.stdout
+    done = run(["benches/corner.py", "slow_hot_mim_bcs"])
+    assert done.returncode == 0
+    assert "mos_ss" in done.stdout and "cap_bcs" in done.stdout and ".temp 105" in done.stdout
+
+
+def test_corner_header_serves_the_crossings():
+    cold = run(["benches/corner.py", "slow_cold"])
+    hot = run(["benches/corner.py", "fast_hot"])
+    assert cold.returncode == 0 and hot.returncode == 0
+    assert "mos_ss" in cold.stdout and ".temp -40" in cold.stdout and ".param vdd=1.14" in cold.stdout
+    assert "mos_ff" in hot.stdout and ".temp 105" in hot.stdout and ".param vdd=1.14" in hot.stdout
+
+
 def test_table_of_a_log_without_figures_fails(tmp_path):
     log = tmp_path / "loop.log"
     log.write_text("# run loop: nothing printed\n")
@@ -86,3 +105,24 @@ def test_table_gives_cycles_per_reference_to_four_decimals(tmp_path):
     assert done.returncode == 0
     assert "| 31.9987 | 31.99 to 32.01 | lock_count |" in done.stdout
     assert "second comparison" in done.stdout
+
+
+def test_kind_follows_an_include_to_the_extracted_core(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import sim
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt vco_core tank_p tank_n\nR1 tank_p tank_n 1k\n.ends\n")
+    wrapper = tmp_path / "wrapper.spice"
+    wrapper.write_text(f"* loads\n.include {core}\n")
+    assert sim.kind(wrapper) == "schematic, vco_core extracted"
+    core.write_text(".subckt vco_core_pair a b\n.ends\n.subckt vco_core tank_p tank_n\n.ends\n")
+    assert sim.kind(wrapper) == "schematic"
+
+
+def test_kind_of_a_wrapper_with_a_missing_include_fails(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import sim
+    wrapper = tmp_path / "wrapper.spice"
+    wrapper.write_text(f".include {tmp_path / 'gone.spice'}\n")
+    with pytest.raises(sim.SimError):
+        sim.kind(wrapper)
