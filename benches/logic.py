@@ -12,11 +12,20 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["pll_sync.sv", "pll_count.sv", "pll_search.sv", "pll_lockdet.sv", "pll_regs.sv", "pll_seq.sv",
            "pll_ctrl.sv"]
 CASE_MODULE = "logic_tb"
+MAP_FILE = ROOT / "model" / "band_map_tt.json"
 SEED = 1
 
 
 class BenchError(Exception):
     pass
+
+
+def map_label(path):
+    """The band map's own account of the run it came from; a map that cannot be read stops the bench."""
+    try:
+        return json.loads(Path(path).read_text())["generated_by"]
+    except (OSError, KeyError, TypeError, json.JSONDecodeError) as error:
+        raise BenchError(f"band map {path}: {error}") from None
 
 
 def build_firmware(run_dir):
@@ -29,7 +38,7 @@ def build_firmware(run_dir):
     return library
 
 
-def simulate(run_dir, library):
+def simulate(run_dir, library, band_map):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
@@ -42,6 +51,7 @@ def simulate(run_dir, library):
     xml = runner.test(hdl_toplevel="pll_ctrl", test_module=CASE_MODULE, build_dir=build_dir,
                       test_dir=run_dir, seed=SEED,
                       extra_env={"LOGIC_RESULTS": str(results), "LOGIC_FIRMWARE": str(library),
+                                 "LOGIC_MAP": str(band_map),
                                  "PYTHONPATH": os.pathsep.join([str(ROOT / "benches"), str(ROOT)])},
                       results_xml=str(run_dir / "results.xml"), log_file=run_dir / "sim.log")
     return Path(xml), results
@@ -84,12 +94,15 @@ def read_results(xml_path, records_path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", help="run folder of a design run; sign-off gives $SIGNOFF_DIR")
+    parser.add_argument("--map", help="band map of a design run in place of model/band_map_tt.json")
     args = parser.parse_args()
     run_dir = Path(args.run or os.environ.get("SIGNOFF_DIR") or "build/run/logic").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
+        map_path = Path(args.map).resolve() if args.map else MAP_FILE
+        label = map_label(map_path)
         library = build_firmware(run_dir)
-        xml, records_path = simulate(run_dir, library)
+        xml, records_path = simulate(run_dir, library, map_path)
         cases, failed, records, unknowns = read_results(xml, records_path)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"logic: {error}", file=sys.stderr)
@@ -98,6 +111,7 @@ def main():
         print(f"# {json.dumps(item)}")
     for name, message in failed:
         print(f"# failed: {name}: {message.splitlines()[0] if message else 'no message'}")
+    print(f"# band map: {label}")
     print(f"# cases run: {', '.join(cases)} (RTL in Icarus, plant from the model)")
     print(f"failures = {len(failed)}")
     print(f"cases = {len(cases)}")

@@ -17,6 +17,23 @@ static int fail(const struct pll_bus *bus, int result)
     return result;
 }
 
+/* The logic refuses MASK from its bias state to the end of a search, so a loop left running by an
+ * earlier start is parked first. */
+static int park(const struct pll_bus *bus)
+{
+    unsigned poll;
+
+    bus->write(PLL_CTRL, 0);
+    for (poll = 0; poll < PLL_PARK_LIMIT; poll++) {
+        uint32_t status = bus->read(PLL_STATUS);
+
+        if ((status & PLL_STATUS_STATE_MASK) >> PLL_STATUS_STATE_SHIFT == PLL_STATE_OFF)
+            return PLL_OK;
+        bus->wait(PLL_PARK_CYCLES);
+    }
+    return PLL_ERR_TIMEOUT;
+}
+
 int pll_bringup(const struct pll_bus *bus, const struct pll_stored *stored, uint32_t *status)
 {
     uint32_t ctrl;
@@ -32,6 +49,8 @@ int pll_bringup(const struct pll_bus *bus, const struct pll_stored *stored, uint
         return PLL_ERR_MASK;
     if (stored->icp < -1 || stored->icp > 3)
         return PLL_ERR_ICP;
+    if (park(bus) != PLL_OK)
+        return PLL_ERR_TIMEOUT;
     bus->write(PLL_STATUS, PLL_STATUS_MASK_ERROR);
     bus->write(PLL_MASK, stored->mask);
     if ((bus->read(PLL_STATUS) & PLL_STATUS_MASK_ERROR) || bus->read(PLL_MASK) != stored->mask)

@@ -26,6 +26,8 @@ enum pll_result {
 /* polls of STATUS, and clk_ctl cycles between them */
 #define PLL_POLL_CYCLES     100u
 #define PLL_POLL_LIMIT      60u
+#define PLL_PARK_CYCLES     10u
+#define PLL_PARK_LIMIT      10u
 
 int pll_bringup(const struct pll_bus *bus, const struct pll_stored *stored, uint32_t *status);
 unsigned pll_mask_count(uint32_t mask);

@@ -31,6 +31,17 @@
 #define PLL_STATUS_STATE_MASK   (15u << PLL_STATUS_STATE_SHIFT)
 #define PLL_STATUS_MASK_ERROR   (1u << 12)  /* sticky, write 1 to clear */
 
+/* STATUS state field */
+#define PLL_STATE_OFF           0u
+#define PLL_STATE_BIAS          1u
+#define PLL_STATE_VCO           2u
+#define PLL_STATE_DIVIDERS      3u
+#define PLL_STATE_SEARCH        4u
+#define PLL_STATE_MANUAL        5u
+#define PLL_STATE_ACQUIRE       6u
+#define PLL_STATE_LOCKED        7u
+#define PLL_STATE_FAILED        8u
+
 /* fail causes */
 #define PLL_CAUSE_NO_TUNING     1u
 #define PLL_CAUSE_RANGE_END     2u

@@ -9,6 +9,16 @@ from pathlib import Path
 BAND = re.compile(r"^# band (\d+): ([\d.]+) to ([\d.]+) GHz over vtune ([\d.]+) to ([\d.]+) vdd$", re.M)
 FILTER = re.compile(r"filter fitted to the \.ac run: R1 ([\d.]+) k, C1 ([\d.]+) p")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+HEADER = re.compile(r"^# bench blocks at (\w+): (.*)$", re.M)
+
+
+def read_header(text):
+    """The corner of a blocks log and what its oscillator core was, from the log's first line."""
+    found = HEADER.search(text)
+    if not found:
+        raise ValueError("the log has no '# bench blocks at' line")
+    core = "vco_core extracted" if "vco_core extracted" in found[2] else "vco_core schematic"
+    return found[1], core
 
 
 def read_log(text):
@@ -32,13 +42,16 @@ def read_log(text):
 
 
 def band_map(text, corner, source, vdd):
+    logged_corner, core = read_header(text)
+    if logged_corner != corner:
+        raise ValueError(f"the log is of corner {logged_corner}, not {corner}")
     bands, (low, high), r1, c1, figures = read_log(text)
     dc = [(figures[f"icp_up_ua_{code}"] + figures[f"icp_dn_ua_{code}"]) / 2 for code in range(4)]
     pulse = (figures["icp_pulse_up_ua"] + figures["icp_pulse_dn_ua"]) / 2
     return {
-        "generated_by": f"model/band_map.py from {source}, the blocks design run at {corner} (schematic); "
-                        "regenerate, never edit",
+        "generated_by": f"model/band_map.py from {source}, blocks run at {corner}, {core}; regenerate, never edit",
         "corner": corner,
+        "core": core,
         "vdd": vdd,
         "window_v": [round(low * vdd, 6), round(high * vdd, 6)],
         "bands_hz": [[bands[code][0], bands[code][1]] for code in range(16)],

@@ -8,7 +8,7 @@ from .loop import Loop
 
 TIMING = Path(__file__).resolve().parent.parent / "rtl" / "pll_timing.svh"
 CLK_CTL = 10e-9                 # period of clk_ctl
-SEARCH_BITS = 4                 # band code bits 3 to 0, one trial each
+TRIALS = 4                      # codes 0 and 15, then two codes of the window they place
 # The counter's handshake after each count: two-flop synchronisers each way and one fb2 cycle.
 # T_ACK is only the logic's timeout for it, so it is not on a working path.
 HANDSHAKE = 8
@@ -68,23 +68,25 @@ def read_timing(path=TIMING):
 
 # SEQUENCE UP TO THE LAST HOLD FALL
 
-# Each of the logic's timers ends one cycle after it reaches zero, and the accept window is read in a
-# cycle of its own. The logic bench holds these counts against the RTL's own falls of hold.
+# Each of the logic's timers ends one cycle after it reaches zero, the accept window is read in a
+# cycle of its own, and hold leaves the sequencer through a flop one cycle after the search moves it.
+# The logic bench holds these counts against the RTL's own falls of hold.
 TIMER_END = 1
 READ = 1
+OUTPUT = 1
 
 
 def sequence(timing):
     """Worst path up to the last fall of hold, in seconds, by part.
 
-    Every search trial is counted and all RETRY_MAX retries, each after its own read of the accept
-    window. The last retry's read can still find the neighbours on opposite sides, and the logic then
+    Every one of the TRIALS counts is taken and all RETRY_MAX retries, each after its own read of the
+    accept window. The last retry's read can still find the neighbours on opposite sides, and the logic then
     steps back to the band it tried first, so the path ends with that return's fall of hold."""
     move = _move(timing)
     cycles = {
         "bias": _wait(timing, "T_BIAS"),
         "oscillator": _wait(timing, "T_VCO") + _wait(timing, "T_DIV"),
-        "search": SEARCH_BITS * (_wait(timing, "T_STEP") + timing["WIN"] + HANDSHAKE) + _wait(timing, "T_STEP"),
+        "search": TRIALS * (_wait(timing, "T_STEP") + timing["WIN"] + HANDSHAKE) + _wait(timing, "T_STEP") + OUTPUT,
         "retries": timing["RETRY_MAX"] * move,
         "return": move if timing["RETRY_MAX"] > 0 else 0,
     }

@@ -93,7 +93,8 @@ class Plant:
     phase is the feedback edge's lead over the reference in reference cycles. The detector is linear
     over one cycle either way and slips a cycle beyond it, so a large frequency error pulls in as a
     tri-state detector's sawtooth does. The filter is R1 in series with C1; C2 and C3 only round off
-    each pulse, which this stand-in does not resolve.
+    each pulse, which this stand-in does not resolve. With the reference stopped (reference False) the
+    detector sees only feedback edges and holds DN, so the pump drives vtune to its low clamp.
     """
 
     def __init__(self, band_map, icp_a, r1, c1, temp=T_NOMINAL, fb2_start=0.0, dead_fb2_hz=None):
@@ -112,6 +113,7 @@ class Plant:
         self.fb2 = fb2_start % 1.0 >= 0.5
         self.slips = 0
         self.time = 0.0
+        self.reference = True
         self.controls = {"bias_en": 0, "vco_en": 0, "div_rst_n": 0, "hold": 1, "band": 0,
                          "mask": (1 << K_SEL) - 1, "icp": 1}
         self.monitor = {"vt_lo": Comparator(WINDOW[0] * self.vdd, False),
@@ -169,10 +171,13 @@ class Plant:
 
         # LOOP
         if closed:
-            current = -self.icp_a[c["icp"]] * self.phase
+            current = -self.icp_a[c["icp"]] * (self.phase if self.reference else 1.0)
             self.v1 = min(max(self.v1 + current * dt / self.c1, self.v_low), self.v_high)
             self.vtune = min(max(self.v1 + current * self.r1, self.v_low), self.v_high)
-            self.phase += (self.f_vco() / N - F_REF) * dt
+            if self.reference:
+                self.phase += (self.f_vco() / N - F_REF) * dt
+            else:
+                self.phase = 0.0
             if abs(self.phase) >= 1.0:
                 self.phase -= math.copysign(1.0, self.phase)
                 self.slips += 1

@@ -5,11 +5,13 @@ module pll_count (
     input  logic       rst_n,        // clk_ctl domain, released synchronously
     input  logic       fb2,
     input  logic       fb2_arst_n,   // counter domain, asserted asynchronously
+    input  logic       fb2_reset,    // clk_ctl domain, high while the counter domain is held in reset
+    input  logic       abort,
     input  logic       start,
     input  logic [7:0] length,       // window, clk_ctl cycles
     output logic [8:0] count,
     output logic       done,         // one cycle, count valid
-    output logic       timeout,      // one cycle, fb2 absent or stopped
+    output logic       timeout,      // one cycle, fb2 absent, stopped or reset
     output logic       busy
 );
 
@@ -21,7 +23,7 @@ module pll_count (
     logic       req_meta, req_sync, req_last;
     logic [8:0] edges;
 
-    pll_reset_sync fb2_reset (.clk(fb2), .arst_n(fb2_arst_n), .rst_n(fb2_rst_n));
+    pll_reset_sync fb2_reset_bridge (.clk(fb2), .arst_n(fb2_arst_n), .rst_n(fb2_rst_n));
 
     // The count is frozen one fb2 edge before req_last falls, and clk_ctl reads it only after
     // req_last has crossed back, so the bus is stable when sampled.
@@ -43,13 +45,18 @@ module pll_count (
 
     // CLK_CTL DOMAIN
     logic ack;
+    logic cut;
 
     pll_sync ack_sync (.clk(clk), .rst_n(rst_n), .d(req_last), .q(ack));
 
-    typedef enum logic [1:0] {IDLE, WINDOW, DRAIN} phase_t;
+    typedef enum logic [1:0] {IDLE, CLEAR, WINDOW, DRAIN} phase_t;
     phase_t     phase;
     logic [7:0] timer;
     logic       ack_seen;
+
+    // A reset of the counter domain during a window leaves a partial or zero count behind it, so the
+    // window ends as a timeout.
+    assign cut = abort || fb2_reset;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -63,43 +70,66 @@ module pll_count (
         end else begin
             done    <= 1'b0;
             timeout <= 1'b0;
-            case (phase)
-                IDLE:
-                    if (start) begin
-                        req      <= 1'b1;
-                        timer    <= length - 8'd1;
-                        ack_seen <= 1'b0;
-                        phase    <= WINDOW;
+            if (cut) begin
+                req     <= 1'b0;
+                timeout <= phase != IDLE;
+                phase   <= IDLE;
+            end else
+                case (phase)
+                    IDLE:
+                        if (start) begin
+                            ack_seen <= 1'b0;
+                            if (ack) begin
+                                timer <= 8'(T_ACK);
+                                phase <= CLEAR;
+                            end else begin
+                                req   <= 1'b1;
+                                timer <= length - 8'd1;
+                                phase <= WINDOW;
+                            end
+                        end
+
+                    // the last handshake has not drained, as after a cut window
+                    CLEAR:
+                        if (!ack) begin
+                            req   <= 1'b1;
+                            timer <= length - 8'd1;
+                            phase <= WINDOW;
+                        end else if (timer == '0) begin
+                            timeout <= 1'b1;
+                            phase   <= IDLE;
+                        end else begin
+                            timer <= timer - 8'd1;
+                        end
+
+                    WINDOW: begin
+                        if (ack)
+                            ack_seen <= 1'b1;
+                        if (timer == '0) begin
+                            req   <= 1'b0;
+                            timer <= 8'(T_ACK);
+                            phase <= DRAIN;
+                        end else begin
+                            timer <= timer - 8'd1;
+                        end
                     end
 
-                WINDOW: begin
-                    if (ack)
-                        ack_seen <= 1'b1;
-                    if (timer == '0) begin
-                        req   <= 1'b0;
-                        timer <= 8'(T_ACK);
-                        phase <= DRAIN;
-                    end else begin
-                        timer <= timer - 8'd1;
-                    end
-                end
+                    DRAIN:
+                        // no acknowledge within the window means no fb2 at all
+                        if (!(ack_seen || ack) || timer == '0) begin
+                            timeout <= 1'b1;
+                            phase   <= IDLE;
+                        end else if (!ack) begin
+                            count <= edges;
+                            done  <= 1'b1;
+                            phase <= IDLE;
+                        end else begin
+                            timer <= timer - 8'd1;
+                        end
 
-                DRAIN:
-                    // no acknowledge within the window means no fb2 at all
-                    if (!(ack_seen || ack) || timer == '0) begin
-                        timeout <= 1'b1;
-                        phase   <= IDLE;
-                    end else if (!ack) begin
-                        count <= edges;
-                        done  <= 1'b1;
+                    default:
                         phase <= IDLE;
-                    end else begin
-                        timer <= timer - 8'd1;
-                    end
-
-                default:
-                    phase <= IDLE;
-            endcase
+                endcase
         end
 
     assign busy = phase != IDLE;

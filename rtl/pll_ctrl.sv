@@ -41,11 +41,16 @@ module pll_ctrl (
     logic       cal_done, cal_fail;
     logic [1:0] fail_cause;
     logic [3:0] state;
+    logic       abort;
+    logic       locked_ctl;
+    logic       clock_stopped;
+    logic       mask_busy;
 
     logic       search_go, search_done, search_fail, search_hold, search_busy;
     logic [1:0] search_cause;
     logic [3:0] search_band;
     logic       lock_run, lock_raw, lost;
+    logic       lock_active;
 
     logic       search_count_start, lock_count_start;
     logic [7:0] lock_count_length;
@@ -60,12 +65,15 @@ module pll_ctrl (
         .d({vt_lo, vt_hi, va_lo, va_hi}), .q(monitor)
     );
 
+    // START or enable falling sends the search, the counter and the lock detector to idle
+    assign abort = start || !enable;
+
     // REGISTERS
     pll_regs regs (
         .clk(clk_ctl), .rst_n(ctl_rst_n),
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-        .enable, .start, .manual, .auto_relock, .icp, .test_hold, .band_manual, .mask,
-        .locked, .lost, .cal_done, .cal_fail, .fail_cause, .state, .band, .count
+        .enable, .start, .manual, .auto_relock, .icp, .test_hold, .band_manual, .mask, .mask_busy,
+        .locked(locked_ctl), .lost, .cal_done, .cal_fail, .fail_cause, .state, .band, .count
     );
 
     // SEQUENCER
@@ -75,13 +83,13 @@ module pll_ctrl (
         .search_go, .search_done, .search_fail, .search_cause, .search_band, .search_hold,
         .lock_run, .lock_raw, .lost,
         .bias_en, .vco_en, .div_rst_n, .hold, .band,
-        .locked, .cal_done, .cal_fail, .fail_cause, .state
+        .locked(locked_ctl), .cal_done, .cal_fail, .fail_cause, .state, .mask_busy
     );
 
     // BAND SEARCH
     pll_search search (
         .clk(clk_ctl), .rst_n(ctl_rst_n),
-        .go(search_go), .test_hold, .va_lo(monitor[1]), .va_hi(monitor[0]),
+        .go(search_go), .abort, .test_hold, .va_lo(monitor[1]), .va_hi(monitor[0]),
         .vt_lo(monitor[3]), .vt_hi(monitor[2]),
         .count_start(search_count_start), .count, .count_done, .count_timeout, .count_busy,
         .band(search_band), .hold(search_hold), .busy(search_busy),
@@ -89,9 +97,11 @@ module pll_ctrl (
     );
 
     // LOCK DETECTOR
+    assign lock_active = lock_run && !hold && !abort;
+
     pll_lockdet lockdet (
-        .clk(clk_ctl), .rst_n(ctl_rst_n), .run(lock_run),
-        .vt_lo(monitor[3]), .vt_hi(monitor[2]),
+        .clk(clk_ctl), .rst_n(ctl_rst_n), .run(lock_active),
+        .vt_lo(monitor[3]), .vt_hi(monitor[2]), .clock_stopped,
         .count_start(lock_count_start), .count_length(lock_count_length),
         .count, .count_done, .count_timeout, .count_busy,
         .locked(lock_raw), .lost
@@ -100,10 +110,16 @@ module pll_ctrl (
     // COUNTER ON FB2
     pll_count counter (
         .clk(clk_ctl), .rst_n(ctl_rst_n),
-        .fb2, .fb2_arst_n(rst_n && div_rst_n),
+        .fb2, .fb2_arst_n(rst_n && div_rst_n), .fb2_reset(!div_rst_n), .abort,
         .start(search_count_start || lock_count_start),
         .length(search_busy ? 8'(WIN) : lock_count_length),
         .count, .done(count_done), .timeout(count_timeout), .busy(count_busy)
+    );
+
+    // LOCK PIN ON FB2
+    pll_watchdog watchdog (
+        .clk(clk_ctl), .rst_n(ctl_rst_n), .fb2, .arst_n(rst_n),
+        .locked_ctl, .locked, .stopped(clock_stopped)
     );
 
 endmodule

@@ -23,6 +23,7 @@ module pll_regs (
     output logic        test_hold,
     output logic [3:0]  band_manual,
     output logic [15:0] mask,
+    input  logic        mask_busy,    // from bias to the end of the search
 
     // status
     input  logic        locked,
@@ -49,7 +50,9 @@ module pll_regs (
     logic mask_error;
     logic access;
     logic mask_ok;
+    logic mask_taken;
     logic known;
+    logic read_only;
 
     function automatic logic [4:0] ones(input logic [15:0] value);
         logic [4:0] total;
@@ -59,12 +62,16 @@ module pll_regs (
         return total;
     endfunction
 
-    assign access  = psel && penable;
-    assign mask_ok = ones(pwdata[15:0]) == 5'(K_SEL);
-    assign known   = paddr == ADDR_CTRL || paddr == ADDR_STATUS || paddr == ADDR_BAND ||
-                     paddr == ADDR_MASK || paddr == ADDR_COUNT || paddr == ADDR_ID;
-    assign pready  = 1'b1;
-    assign pslverr = access && (!known || (pwrite && paddr == ADDR_MASK && !mask_ok));
+    assign access    = psel && penable;
+    assign mask_ok   = ones(pwdata[15:0]) == 5'(K_SEL);
+    assign known     = paddr == ADDR_CTRL || paddr == ADDR_STATUS || paddr == ADDR_BAND ||
+                       paddr == ADDR_MASK || paddr == ADDR_COUNT || paddr == ADDR_ID;
+    assign read_only = paddr == ADDR_COUNT || paddr == ADDR_ID;
+    assign pready    = 1'b1;
+    assign pslverr   = access && (!known || (pwrite && (read_only || (paddr == ADDR_MASK && !mask_taken))));
+
+    // Production test swaps masks with hold high, so the test bit lets a write through in any state.
+    assign mask_taken = mask_ok && (!mask_busy || test_hold);
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n)
@@ -103,8 +110,7 @@ module pll_regs (
                     ADDR_BAND:
                         band_manual <= pwdata[3:0];
                     ADDR_MASK:
-                        // a mask of another pair count is refused, and the old one kept
-                        if (mask_ok)
+                        if (mask_taken)
                             mask <= pwdata[15:0];
                         else
                             mask_error <= 1'b1;

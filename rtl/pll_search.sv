@@ -4,6 +4,7 @@ module pll_search (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       go,           // one cycle
+    input  logic       abort,        // back to idle at once
     input  logic       test_hold,    // stop after the count, hold stays high
     input  logic       va_lo,        // synchronised
     input  logic       va_hi,
@@ -33,31 +34,66 @@ module pll_search (
 
     typedef enum logic [2:0] {IDLE, STEP, COUNT, SETTLE, READ, RETURN} state_t;
     state_t     state;
-    logic [1:0] bit_index;
+    logic [1:0] trial;            // codes 0 and 15, then two codes of the placed window
     logic       trial_phase;      // counting trials, not yet accepting
-    logic [8:0] first_count;
-    logic [1:0] trials;
+    logic [8:0] fast_count;       // count of code 0
     logic [1:0] retries;
     logic       moved_up;         // direction of the last retry
     logic [3:0] last_band;        // neighbour tried before the present band
     logic       last_inside;      // last_band read inside the wide window
     logic [8:0] timer;
-    logic [3:0] kept;
+    logic       not_slow;
+    logic [3:0] first_window_code;
 
-    // from 128 up the band is not slow, so the bit stays and adds capacitance
-    assign kept = count >= 9'(WIN) ? band : band & ~(4'b0001 << bit_index);
+    // from 128 up the band is not slow, so the next code adds capacitance
+    assign not_slow = count >= 9'(WIN);
 
-    function automatic logic [8:0] distance(input logic [8:0] a, input logic [8:0] b);
-        return a > b ? a - b : b - a;
+    // WINDOW PLACEMENT
+    // A straight line through the counts of codes 0 and 15 gives the code where the count crosses WIN.
+    // The two remaining trials search the four codes from one below it, as the last two bits of a
+    // binary search would.
+    function automatic logic [3:0] crossing(input logic [8:0] fast, input logic [8:0] slow);
+        logic [14:0] remainder;
+        logic [14:0] divisor;
+        logic [3:0]  code;
+        if (fast <= 9'(WIN))
+            return 4'd0;
+        if (slow >= 9'(WIN))
+            return 4'd15;
+
+        // 15 (fast - WIN) / (fast - slow) rounded, below 15.5 because slow < WIN < fast
+        remainder = 15'(30 * (fast - 9'(WIN)) + (fast - slow));
+        divisor   = 15'(2 * (fast - slow));
+        code      = '0;
+        for (int i = 3; i >= 0; i--)
+            if (remainder >= divisor << i) begin
+                remainder = remainder - (divisor << i);
+                code[i]   = 1'b1;
+            end
+        return code;
     endfunction
+
+    function automatic logic [3:0] window_base(input logic [3:0] code);
+        if (code == 4'd0)
+            return 4'd0;
+        if (code > 4'd12)
+            return 4'd12;
+        return code - 4'd1;
+    endfunction
+
+    // a dead tank leaves a free-running divider that no band moves
+    function automatic logic apart(input logic [8:0] fast, input logic [8:0] slow);
+        return {1'b0, fast} >= {1'b0, slow} + 10'(DEAD_DIFF);
+    endfunction
+
+    assign first_window_code = window_base(crossing(fast_count, count)) + 4'd2;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state       <= IDLE;
-            bit_index   <= 2'd3;
+            trial       <= '0;
             trial_phase <= 1'b0;
-            first_count <= '0;
-            trials      <= '0;
+            fast_count  <= '0;
             retries     <= '0;
             moved_up    <= 1'b0;
             last_band   <= '0;
@@ -69,6 +105,12 @@ module pll_search (
             done        <= 1'b0;
             fail        <= 1'b0;
             cause       <= '0;
+        end else if (abort) begin
+            state       <= IDLE;
+            hold        <= 1'b1;
+            count_start <= 1'b0;
+            done        <= 1'b0;
+            fail        <= 1'b0;
         end else begin
             count_start <= 1'b0;
             done        <= 1'b0;
@@ -77,11 +119,10 @@ module pll_search (
             case (state)
                 IDLE:
                     if (go) begin
-                        bit_index   <= 2'd3;
-                        band        <= 4'b1000;
+                        trial       <= '0;
+                        band        <= 4'd0;
                         hold        <= 1'b1;
                         trial_phase <= 1'b1;
-                        trials      <= '0;
                         retries     <= '0;
                         cause       <= '0;
                         timer       <= 9'(T_STEP);
@@ -112,26 +153,29 @@ module pll_search (
                         fail  <= 1'b1;
                         state <= IDLE;
                     end else if (count_done) begin
-                        trials <= trials + 2'd1;
-                        if (trials == 2'd0)
-                            first_count <= count;
-
-                        // a dead tank leaves a free-running divider that no band moves
-                        if (trials == 2'd1 && distance(count, first_count) < 9'(DEAD_DIFF)) begin
-                            cause <= CAUSE_NO_TUNING;
-                            fail  <= 1'b1;
-                            state <= IDLE;
-                        end else begin
-                            if (bit_index == 2'd0) begin
-                                band        <= kept;
-                                trial_phase <= 1'b0;
-                            end else begin
-                                band      <= kept | (4'b0001 << (bit_index - 2'd1));
-                                bit_index <= bit_index - 2'd1;
+                        trial <= trial + 2'd1;
+                        timer <= 9'(T_STEP);
+                        state <= STEP;
+                        case (trial)
+                            2'd0: begin
+                                fast_count <= count;
+                                band       <= 4'd15;
                             end
-                            timer <= 9'(T_STEP);
-                            state <= STEP;
-                        end
+                            2'd1:
+                                if (!apart(fast_count, count)) begin
+                                    cause <= CAUSE_NO_TUNING;
+                                    fail  <= 1'b1;
+                                    state <= IDLE;
+                                end else begin
+                                    band <= first_window_code;
+                                end
+                            2'd2:
+                                band <= not_slow ? band + 4'd1 : band - 4'd1;
+                            default: begin
+                                band        <= not_slow ? band : band - 4'd1;
+                                trial_phase <= 1'b0;
+                            end
+                        endcase
                     end
 
                 // LOOP CLOSED, ACCEPT WINDOW

@@ -35,7 +35,8 @@ module pll_seq (
     output logic       cal_done,
     output logic       cal_fail,
     output logic [1:0] fail_cause,
-    output logic [3:0] state
+    output logic [3:0] state,
+    output logic       mask_busy     // from bias to the end of the search
 );
 
     `include "pll_timing.svh"
@@ -62,11 +63,7 @@ module pll_seq (
     assign state     = now;
     assign searching = now == SEARCH;
     assign lock_run  = now == ACQUIRE || now == LOCKED;
-    assign band      = searching ? search_band : band_kept;
-    assign hold      = searching ? search_hold : !(lock_run && !test_hold);
-
-    // an open loop can count right, so the flag never rises while hold is high
-    assign locked    = now == LOCKED && !hold;
+    assign mask_busy = now == BIAS || now == VCO || now == DIVIDERS || now == SEARCH || now == MANUAL;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -76,6 +73,9 @@ module pll_seq (
             bias_en    <= 1'b0;
             vco_en     <= 1'b0;
             div_rst_n  <= 1'b0;
+            hold       <= 1'b1;
+            band       <= '0;
+            locked     <= 1'b0;
             search_go  <= 1'b0;
             cal_done   <= 1'b0;
             cal_fail   <= 1'b0;
@@ -83,17 +83,26 @@ module pll_seq (
         end else begin
             search_go <= 1'b0;
 
+            // OUTPUT FLOPS
+            // The search takes its first code one cycle after search_go, so until then the band in
+            // use stays. An open loop can count right, so the flag never rises while hold is high.
+            band   <= searching && !search_go ? search_band : band_kept;
+            hold   <= searching && !search_go ? search_hold : !(lock_run && !test_hold);
+            locked <= now == LOCKED && lock_raw && !lost && !test_hold;
+
             if (!enable) begin
                 now       <= OFF;
                 bias_en   <= 1'b0;
                 vco_en    <= 1'b0;
                 div_rst_n <= 1'b0;
+                locked    <= 1'b0;
             end else if (start) begin
                 now        <= BIAS;
                 timer      <= 10'(T_BIAS);
                 bias_en    <= 1'b1;
                 vco_en     <= 1'b0;
                 div_rst_n  <= 1'b0;
+                locked     <= 1'b0;
                 cal_done   <= 1'b0;
                 cal_fail   <= 1'b0;
                 fail_cause <= '0;
@@ -133,6 +142,7 @@ module pll_seq (
                     SEARCH:
                         if (search_fail) begin
                             band_kept  <= search_band;
+                            cal_done   <= 1'b0;
                             cal_fail   <= 1'b1;
                             fail_cause <= search_cause;
                             now        <= FAILED;
@@ -154,21 +164,21 @@ module pll_seq (
                         if (lock_raw) begin
                             now <= LOCKED;
                         end else if (timer == '0 && !test_hold) begin
+                            cal_done   <= 1'b0;
                             cal_fail   <= 1'b1;
                             fail_cause <= CAUSE_TIMEOUT;
                             now        <= FAILED;
                         end
 
+                    // The detector drops lock without a loss when it is held in reset by the test bit.
                     LOCKED:
-                        if (lost) begin
-                            if (auto_relock && !manual) begin
-                                cal_done  <= 1'b0;
-                                search_go <= 1'b1;
-                                now       <= SEARCH;
-                            end else begin
-                                timer <= 10'(T_LOCK_WAIT);
-                                now   <= ACQUIRE;
-                            end
+                        if (lost && auto_relock && !manual) begin
+                            cal_done  <= 1'b0;
+                            search_go <= 1'b1;
+                            now       <= SEARCH;
+                        end else if (lost || !lock_raw) begin
+                            timer <= 10'(T_LOCK_WAIT);
+                            now   <= ACQUIRE;
                         end
 
                     default: ;

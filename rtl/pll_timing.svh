@@ -8,7 +8,7 @@ localparam int T_DIV       = 8;     // dividers out of reset before the first co
 // BAND SEARCH
 localparam int T_STEP      = 30;    // after each band change, vtune held at vmid
 localparam int WIN         = 128;   // search window; one count is 50 MHz at the oscillator
-localparam int DEAD_DIFF   = 3;     // first two trial counts must differ by this much
+localparam int DEAD_DIFF   = 4;     // codes 0 and 15 must count at least this far apart
 localparam int T_ACK       = 64;    // longest wait for the counter's handshake
 
 // ACCEPT WINDOW AND RETRIES
@@ -23,6 +23,10 @@ localparam int WIN_TRACK   = 128;
 localparam int TRACK_TOL   = 2;     // a 128-cycle window off by this much is loss of lock
 localparam int T_SAMPLE    = 16;    // vt_lo and vt_hi sampled this often
 localparam int VT_RUN      = 2;     // samples in a row outside the window for loss of lock
+
+// CLK_CTL WATCHDOG
+localparam int BEAT        = 4;     // the heartbeat toggles every BEAT cycles
+localparam int T_WATCHDOG  = 16;    // fb2 cycles without a heartbeat edge before locked falls
 
 // MASK
 localparam int K_SEL       = 8;     // pairs a mask must enable

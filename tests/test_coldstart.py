@@ -25,18 +25,18 @@ def garbled(tmp_path, old, new):
 
 def test_path_of_a_known_timing_file():
     parts = sequence(read_timing(CASE))
-    # each timer one cycle past its count: 4 trials of 11 + 64 + 8 cycles and the final 11, then 3
-    # retries and the return, 51 + 11 + 1 cycles each
-    expected = {"bias": 0.41, "oscillator": 0.26, "search": 3.43, "retries": 1.89, "return": 0.63}
+    # each timer one cycle past its count: 4 trials of 11 + 64 + 8 cycles, the final 11 and the output
+    # flop, then 3 retries and the return, 51 + 11 + 1 cycles each
+    expected = {"bias": 0.41, "oscillator": 0.26, "search": 3.44, "retries": 1.89, "return": 0.63}
     assert list(parts) == list(expected)
     for part, microseconds in expected.items():
         assert parts[part] * 1e6 == pytest.approx(microseconds, abs=1e-9)
-    assert sum(parts.values()) * 1e6 == pytest.approx(6.62, abs=1e-9)
+    assert sum(parts.values()) * 1e6 == pytest.approx(6.63, abs=1e-9)
 
 
 def test_hold_falls_step_by_one_move():
     falls = coldstart.hold_falls(read_timing(CASE), 2)
-    assert [round(t * 1e6, 6) for t in falls] == [4.10, 4.73, 5.36]
+    assert [round(t * 1e6, 6) for t in falls] == [4.11, 4.74, 5.37]
     with pytest.raises(ValueError):
         coldstart.hold_falls(read_timing(CASE), 5)
 

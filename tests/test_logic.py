@@ -1,5 +1,8 @@
 import json
+import math
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -58,6 +61,19 @@ def test_results_without_cases_fail(tmp_path):
 def test_results_without_reset_count_fail(tmp_path):
     with pytest.raises(logic.BenchError, match="unknown outputs"):
         logic.read_results(*write_results(tmp_path, records=({"case": "registers"},)))
+
+
+def test_map_label_names_the_run():
+    assert "vco_core extracted" in logic.map_label(logic.MAP_FILE)
+
+
+def test_map_label_of_a_missing_or_garbled_map_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="band map"):
+        logic.map_label(tmp_path / "none.json")
+    garbled = tmp_path / "map.json"
+    garbled.write_text('{"corner": "tt"}\n')
+    with pytest.raises(logic.BenchError, match="generated_by"):
+        logic.map_label(garbled)
 
 
 def test_results_garbled_record_fails(tmp_path):
@@ -154,6 +170,18 @@ def test_band_map_refuses_a_falling_band():
         BandMap(bands, (0.3, 0.9))
 
 
+def test_reference_stopped_pumps_vtune_to_the_low_clamp_and_fb2_runs_on():
+    p = plant(flat_map(6.4e9))
+    p.apply(bias_en=1, vco_en=1, div_rst_n=1, hold=0, band=0)
+    p.reference = False
+    while p.time < 2e-6:
+        p.advance(p.step_length())
+    assert p.vtune == pytest.approx(p.v_low)
+    assert p.comparators()["vt_lo"] == 1
+    assert p.f_fb2() == pytest.approx(p.map.frequency(0, p.v_low) / 64)
+    assert p.f_fb2() > 90e6
+
+
 def test_measured_map_drifts_down_as_it_heats():
     measured, _ = BandMap.measured()
     cold = measured.frequency(8, 0.6, -40)
@@ -161,11 +189,29 @@ def test_measured_map_drifts_down_as_it_heats():
     assert cold - hot == pytest.approx(40.8e6, rel=1e-3)
 
 
+def test_committed_map_is_the_extracted_core_at_tt():
+    _, record = BandMap.measured()
+    assert record["corner"] == "tt" and record["core"] == "vco_core extracted"
+    assert "blocks run at tt, vco_core extracted" in record["generated_by"]
+
+    # the drawn core steps 26 to 45 MHz over the three runs, the schematic core about 65
+    centres = [sum(band) / 2 for band in record["bands_hz"]]
+    steps = [a - b for a, b in zip(centres, centres[1:])]
+    assert 28e6 < min(steps) and max(steps) < 40e6
+    bench = (ROOT / "benches" / "logic_tb.py").read_text()
+    smallest = float(re.search(r"^SMALLEST_STEP = ([\d.e]+)$", bench, re.M)[1])
+    assert smallest <= min(steps)
+
+
 # ---- BAND MAP FROM A BLOCKS LOG ----
 
-def blocks_log(bands=16, filter_line=True):
-    lines = [f"# band {b}: {6.9 - 0.065 * b:.4f} to {7.05 - 0.065 * b:.4f} GHz over vtune 0.25 to 0.75 vdd"
-             for b in range(bands)]
+HEADER = "# bench blocks at tt: mask 0x00ff of 8 pairs, every figure schematic, vco_core extracted unless it says model"
+
+
+def blocks_log(bands=16, filter_line=True, header=HEADER):
+    lines = [header] if header else []
+    lines += [f"# band {b}: {6.9 - 0.065 * b:.4f} to {7.05 - 0.065 * b:.4f} GHz over vtune 0.25 to 0.75 vdd"
+              for b in range(bands)]
     if filter_line:
         lines.append("# filter fitted to the .ac run: R1 13.37 k, C1 21.64 p, C2 0.463 p, R3 2.17 k, C3 0.509 p")
     for code, current in enumerate((227.0, 298.0, 369.0, 439.0)):
@@ -182,6 +228,22 @@ def test_band_map_reads_a_blocks_log():
     assert record["c1_f"] == pytest.approx(21.64e-12)
     assert record["icp_a"][1] == pytest.approx(256e-6)
     assert record["icp_a"][3] == pytest.approx(256e-6 * 439 / 298)
+    assert record["core"] == "vco_core extracted"
+    assert record["generated_by"].startswith("model/band_map.py from log, blocks run at tt, vco_core extracted")
+
+
+def test_band_map_tells_a_schematic_core():
+    header = "# bench blocks at tt: mask 0x00ff of 8 pairs, every figure schematic"
+    record = band_map.band_map(blocks_log(header=header), "tt", "log", 1.2)
+    assert record["core"] == "vco_core schematic"
+    assert "vco_core schematic" in record["generated_by"]
+
+
+def test_band_map_refuses_a_log_without_its_header_or_of_another_corner():
+    with pytest.raises(ValueError, match="bench blocks"):
+        band_map.band_map(blocks_log(header=None), "tt", "log", 1.2)
+    with pytest.raises(ValueError, match="slow_hot"):
+        band_map.band_map(blocks_log(), "slow_hot", "log", 1.2)
 
 
 def test_band_map_refuses_a_short_log():
@@ -205,3 +267,56 @@ def test_pair_count_agrees_across_rtl_firmware_and_benches():
     assert reset == core.default_mask()
     from model import plant as plant_module
     assert plant_module.K_SEL == core.K_SEL
+
+
+# ---- WINDOW PLACEMENT IN THE RTL ----
+
+def placed(fast, slow):
+    """Code where a straight line through the counts of codes 0 and 15 crosses 128, half rounded up."""
+    if fast <= 128:
+        return 0
+    if slow >= 128:
+        return 15
+    return math.floor(15 * (fast - 128) / (fast - slow) + 0.5)
+
+
+@pytest.fixture(scope="module")
+def rtl_crossings(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus (iverilog, vvp) is not installed")
+    build = tmp_path_factory.mktemp("crossing") / "crossing.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(build),
+                               str(ROOT / "tests" / "cases" / "logic_crossing.sv"), str(ROOT / "rtl" / "pll_search.sv")],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    rows = [tuple(int(field) for field in line.split()) for line in run.stdout.splitlines()
+            if re.fullmatch(r"\d+ \d+ \d+ \d+", line)]
+    assert len(rows) == 73 * 73 + 2
+    return {(fast, slow): (code, apart) for fast, slow, code, apart in rows}
+
+
+def test_placement_known_answers():
+    assert placed(132, 122) == 6          # 15 * 4 / 10
+    assert placed(133, 122) == 7          # 6.82
+    assert placed(129, 127) == 8          # 7.5, half up
+    assert placed(128, 100) == 0 and placed(160, 128) == 15
+
+
+def test_rtl_places_the_window_as_the_straight_line(rtl_crossings):
+    wrong = {pair: got[0] for pair, got in rtl_crossings.items() if got[0] != placed(*pair)}
+    assert not wrong, f"RTL crossing differs at {sorted(wrong.items())[:5]}"
+    assert rtl_crossings[(511, 0)][0] == 11 and rtl_crossings[(0, 511)][0] == 0
+
+
+def test_rtl_dead_tank_test_is_signed_and_four_counts(rtl_crossings):
+    timing = (ROOT / "rtl" / "pll_timing.svh").read_text()
+    dead_diff = int(re.search(r"localparam int DEAD_DIFF\s*=\s*(\d+);", timing)[1])
+    assert dead_diff == 4
+    assert rtl_crossings[(132, 128)][1] == 1 and rtl_crossings[(131, 128)][1] == 0
+    assert rtl_crossings[(128, 132)][1] == 0, "a band map that rises with the code passed"
+    assert rtl_crossings[(152, 152)][1] == 0 and rtl_crossings[(153, 152)][1] == 0
+    wrong = [pair for pair, got in rtl_crossings.items() if got[1] != (pair[0] - pair[1] >= dead_diff)]
+    assert not wrong, f"dead-tank test differs at {wrong[:5]}"
+

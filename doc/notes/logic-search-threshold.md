@@ -9,5 +9,7 @@ at vmid, so its lock point lay 0.54 V below vmid at 120 MHz/V) instead of band 9
 
 The bit is now kept at 128 or more. The search ends on the slowest band that is not slow, which lies from
 a count below 6.4 GHz to a step above it, so the lock point is within about 50 to 65 MHz of vmid either way
-and the accept window with one retry covers it. On the measured map at tt the search ends on band 7, which
-holds 6.4 GHz at 0.51 V (logic bench, `cold_start`, run folder `build/run/logic`).
+and the accept window with one retry covers it. The search that counts codes 0 and 15 first keeps the same
+rule within the four codes it places. On the extracted core's map at tt it ends on band 6 in one divider start
+state and band 7 in the other, which hold 6.4 GHz at 0.59 and 0.73 V (logic bench, `cold_start`, run folder
+`build/run/logic_h/tt`).
