@@ -5,12 +5,20 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt slow_hot fast_cold
 
-.PHONY: main setup loop test signoff gds extracted blocks pump logic firmware band-map plots osc-check drift decks cost-slow-hot clean
+.PHONY: main setup loop test signoff gds extracted blocks pump logic firmware band-map plots osc-check drift decks crossings cost-slow-hot clean
 
 main: setup extracted loop
 
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib cocotb
+# the project's own Python, pinned; every recipe and sign-off's benches find it first on PATH
+VENV = build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+setup: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # closed loop on transistors at one corner, then the datasheet table
 loop:
@@ -20,7 +28,7 @@ loop:
 
 # measurement and model tests, then the whole sign-off; the drawn core's own run is short and
 # goes beside the loop's
-test: extracted
+test: setup extracted
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/vco_core.toml > build/signoff-vco_core.log 2>&1 & job=$$!; \
 	pll=0; signoff run signoff/pll.toml || pll=$$?; \
@@ -90,6 +98,30 @@ drift:
 DECKS = bias pfd cp lpf vco_core div2_cml cml2cmos div16_tspc div2_clk vtune_mon
 decks:
 	@for deck in $(DECKS); do echo "== $$deck"; benches/run_deck.sh benches/$$deck.sp $(CORNER) || exit 1; done
+
+# each block's deck at the two crossings, run by hand outside CI, two decks at once with make -j2;
+# a deck that fails to run is recorded in its folder's status and the others go on
+# ngspice carries on through the control section after an aborted analysis, so an abort in the log
+# fails the deck as well
+CROSSINGS = slow_cold fast_hot
+CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(addprefix crossings/$(corner)/,$(DECKS)))
+.PHONY: $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+	@failed=0; for run in $(CROSSING_RUNS); do \
+	  status=$$(cat build/run/$$run/status 2>/dev/null || echo missing); \
+	  printf '%-34s exit %-7s cpu %s s\n' $$run $$status "$$(cat build/run/$$run/cpu_s 2>/dev/null)"; \
+	  test "$$status" = 0 || failed=1; \
+	done; test $$failed -eq 0
+
+$(CROSSING_RUNS): crossings/%:
+	@run=$(CURDIR)/build/run/crossings/$*; rm -rf $$run; mkdir -p $$run; status=0; \
+	/usr/bin/time -f '%U %S' -o $$run/time.txt benches/run_deck.sh benches/$(*F).sp $(*D) $$run \
+	  > $$run/figures.log 2> $$run/errors.log || status=$$?; \
+	if [ $$status = 0 ] && grep -qE 'simulation\(s\) aborted|[Tt]imestep too small' $$run/run.log; then status=aborted; fi; \
+	echo $$status > $$run/status; \
+	awk 'END { print $$1 + $$2 }' $$run/time.txt > $$run/cpu_s; \
+	echo "$(*D) $(*F): exit $$status, $$(grep -c ' = ' $$run/figures.log || true) figures"
 
 # cost of the longest run: 20 ns of the whole deck at slow_hot
 cost-slow-hot:
