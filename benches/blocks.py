@@ -15,7 +15,8 @@ import loop as loop_bench  # noqa: E402
 import measure  # noqa: E402
 import osc_noise  # noqa: E402
 import sim  # noqa: E402
-from model import Filter, Loop, NotSettled, fit_measured, read_timing, sequence, settling  # noqa: E402
+from model import (Filter, Loop, NotSettled, fit_measured, read_timing, sequence, settling,  # noqa: E402
+                   steered_density)
 
 F_TARGET = 6.4e9
 F_REF = 200e6
@@ -29,8 +30,10 @@ ICP_DEFAULT = 1
 MISMATCH_SEED = 7
 MISMATCH_MASKS = 4
 PN_OFFSET = 1e6
+PUMP_SWEEP = (1e4, 1e8, 20)     # the pump's .noise over the jitter band, points a decade
+FLOOR_DECADE = (1e7, 1e8)       # where the sources' channel noise sets the white floor
+INBAND_ALLOWANCE_DBC = -103.0
 FIT_TOP = 5e7                   # ten times the bandwidth; the hold switch in series with R3 adds a node above it
-T_RESET = 300e-12               # both pump sources on for the PFD's reset pulse at lock
 # Input-referred noise of the feedback divider and PFD at 200 MHz; an allowance, not a simulation.
 DIVIDER_PFD_DBC = -150.0
 PROCESSES = 3                   # ngspice processes at once; the CI runs 6 to 9 benches side by side on 8 cores
@@ -239,25 +242,28 @@ def kvco_range(points):
 
 # ---- PUMP CURRENT AND NOISE ----
 
-def pump_deck(inp):
-    vdd = inp.vdd
-    levels = {"en": vdd, "hold": 0, "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, **icp_levels(ICP_DEFAULT, vdd)}
-    lines = [
-        "* pump current at each trim code, and its noise with both sources on",
+def pump_lines(inp, title, levels, vout):
+    return [
+        f"* {title}",
         f".include {inp.header}",
         f".include {inp.netlist}",
-        f"vdd vdd 0 dc {vdd}",
+        f"vdd vdd 0 dc {inp.vdd}",
         *code_lines(levels),
         bias_line(),
         "xcp vdd 0 up upb dn dnb ib_cp hold vmid out cp",
-        f"vout outs 0 dc {vdd / 2} ac 1",
+        f"vout outs 0 dc {vout:.4f} ac 1",
         "rsense out outs 1 noisy=0",
         "xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u",
         "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u",
         "xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u",
         "xdmon ib_mon ib_mon 0 0 sg13_lv_nmos w=2u l=0.5u",
-        ".control",
     ]
+
+
+def pump_deck(inp):
+    vdd = inp.vdd
+    levels = {"en": vdd, "hold": 0, "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, **icp_levels(ICP_DEFAULT, vdd)}
+    lines = pump_lines(inp, "pump current at each trim code", levels, vdd / 2) + [".control"]
     for code in ICP_CODES:
         for name, value in icp_levels(code, vdd).items():
             lines.append(f"alter v{name} dc = {value}")
@@ -266,11 +272,7 @@ def pump_deck(inp):
                          ("off", {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd})):
             lines += [f"alter v{name} dc = {value}" for name, value in on.items()]
             lines += ["op", "let current = i(vout) * 1e6", f'echo "icp_{side}_ua_{code} = $&current"']
-    lines += [f"alter v{name} dc = {value}" for name, value in icp_levels(ICP_DEFAULT, vdd).items()]
-    lines += [f"alter v{name} dc = {value}" for name, value in {"up": vdd, "upb": 0, "dn": vdd, "dnb": 0}.items()]
-    lines += [f"noise v(out,outs) vout dec 1 {PN_OFFSET:.1e} {10 * PN_OFFSET:.1e}",
-              "setplot previous", "let noise = onoise_spectrum[0]", 'echo "pump_noise_a = $&noise"',
-              ".endc", ".end"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -281,8 +283,81 @@ def pump(inp):
         off = sim.echoed(text, f"icp_off_ua_{code}")
         # a sourcing pump pushes current into vout's positive node
         currents[code] = (sim.echoed(text, f"icp_up_ua_{code}") - off, off - sim.echoed(text, f"icp_dn_ua_{code}"))
-    noise = sim.echoed(text, "pump_noise_a")   # across 1 ohm, so A/rtHz
-    return currents, noise, cpu
+    return currents, cpu
+
+
+def pump_noise_deck(inp, vlock):
+    vdd = inp.vdd
+    levels = {"en": vdd, "hold": 0, "up": vdd, "upb": 0, "dn": vdd, "dnb": 0, **icp_levels(ICP_DEFAULT, vdd)}
+    start, stop, points = PUMP_SWEEP
+    # KLU gives wrong .noise results, so the deck asks for the default solver whatever the header says.
+    lines = pump_lines(inp, "pump noise with both sources steered to out, at the lock point", levels, vlock) + [
+        ".option sparse",
+        ".control",
+        f"noise v(out,outs) vout dec {points} {start:.1e} {stop:.1e}",
+        "setplot previous",
+        "wrdata pump_noise.txt onoise_spectrum",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(path):
+    """Frequencies and densities of a wrdata file of one real vector; the density across 1 ohm is in A²/Hz."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"pump noise sweep {path}: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 2:
+        raise BenchError(f"pump noise sweep {path} has {table.shape[0]} rows of {table.shape[1]} columns")
+    return table[:, 0], table[:, 1] ** 2
+
+
+def pump_noise(inp, vlock):
+    text, cpu = sim.ngspice(pump_noise_deck(inp, vlock), "pump_noise", inp.run_dir, ["pump_noise.txt"])
+    f, density = read_sweep(inp.run_dir / "pump_noise.txt")
+    return f, density, cpu
+
+
+def pump_floor(f, density, sweep=PUMP_SWEEP, decade=FLOOR_DECADE):
+    """White floor of the pump's noise PSD, S_w of a fit S_w + K/f over the top decade, with K and the fit's
+    rms relative error.
+
+    The sweep must span the jitter band with finite densities above zero and fall towards its floor: no rise
+    over the top decade, the fit within 5% rms, the top point within 15% of the floor and no point 10% below it."""
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if f.shape != density.shape or f.size < 2 or not np.all(np.isfinite(f)) or np.any(np.diff(f) <= 0):
+        raise BenchError("the pump noise sweep needs rising frequencies and one density for each")
+    if f[0] > sweep[0] * 1.001 or f[-1] < sweep[1] * 0.999:
+        raise BenchError(f"the pump noise sweep spans {f[0]:.3g} to {f[-1]:.3g} Hz, not {sweep[0]:.0e} to "
+                         f"{sweep[1]:.0e} Hz")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise BenchError("the pump noise sweep has a density that is not a number above zero")
+    top = (f >= decade[0] * 0.999) & (f <= decade[1] * 1.001)
+    if np.count_nonzero(top) < 5:
+        raise BenchError("the pump noise sweep has fewer than 5 points in its top decade")
+
+    # least squares on the relative error, so every point of the decade counts alike
+    basis = np.column_stack([np.ones(np.count_nonzero(top)), 1 / f[top]]) / density[top, None]
+    (floor, slope), *_ = np.linalg.lstsq(basis, np.ones(np.count_nonzero(top)), rcond=None)
+    rms = float(np.sqrt(np.mean((basis @ np.array([floor, slope]) - 1) ** 2)))
+    if not floor > 0:
+        raise BenchError(f"the pump noise sweep's top decade fits no floor above zero ({floor:.3g} A2/Hz)")
+    if slope / decade[0] < -0.01 * floor:
+        raise BenchError("the pump noise sweep rises over its top decade, so it does not fall towards a floor")
+    if rms > 0.05:
+        raise BenchError(f"the fit of a floor and 1/f over the top decade misses by {100 * rms:.1f}% rms")
+    if density[-1] > 1.15 * floor:
+        raise BenchError(f"the pump noise sweep ends {density[-1] / floor:.2f} times above its fitted floor")
+    if np.any(density < 0.9 * floor):
+        raise BenchError("the pump noise sweep falls more than 10% below its fitted floor")
+    return float(floor), float(slope), rms
+
+
+def at_offsets(f, values, offsets):
+    """Values of a table at offsets, interpolated in log f."""
+    return np.interp(np.log10(offsets), np.log10(f), values)
 
 
 # ---- FILTER AND HOLD PATH ----
@@ -348,18 +423,29 @@ def loop_figures(icp, filt, kvco_ends, sources):
     Every pair is printed, so sign-off judges each band and each end on its own."""
     if not kvco_ends:
         raise BenchError("no band to judge the loop in")
-    bandwidths, margins, jitters = [], [], []
+    bandwidths, margins, jitters, inband, pump_inband = [], [], [], [], []
     for band, (low, high) in sorted(kvco_ends.items()):
         for kvco in (low, high):
             loop = Loop(icp, kvco, filt)
             bw, pm = loop.crossover()
             jitter = loop.jitter(sources)
+            highest = loop.in_band(sources)
             bandwidths.append(bw / 1e6)
             margins.append(pm)
             jitters.append(jitter)
+            inband.append(highest["total"])
+            pump = ""
+            if "pump" in highest:
+                pump_inband.append(highest["pump"])
+                pump = f", pump {highest['pump']:.1f}"
             log(f"model, band {band}, Kvco {kvco / 1e6:.0f} MHz/V, Icp {icp * 1e6:.0f} uA: bandwidth {bw / 1e6:.2f} MHz, "
-                f"margin {pm:.1f} deg, jitter {jitter * 1e12:.3f} ps")
-    return {"bw_mhz": bandwidths, "pm_deg": margins, "jitter_ps": [max(jitters) * 1e12]}
+                f"margin {pm:.1f} deg, jitter {jitter * 1e12:.3f} ps, in band at most {highest['total']:.1f} dBc/Hz"
+                f"{pump}")
+    figures = {"bw_mhz": bandwidths, "pm_deg": margins, "jitter_ps": [max(jitters) * 1e12],
+               "inband_dbc": [max(inband)]}
+    if pump_inband:
+        figures["pump_inband_dbc"] = [max(pump_inband)]
+    return figures
 
 
 # ---- COLD START ----
@@ -488,13 +574,29 @@ def measure_blocks(pool, inp):
     noise_run = pool.submit(osc_noise.estimate, inp.run_dir, inp.header, inp.netlist, inp.vdd, centre, vlock, mask,
                             PN_OFFSET)
     filter_run = pool.submit(filter_and_hold, inp, vlock, mask)
+    pump_noise_run = pool.submit(pump_noise, inp, vlock)
 
-    currents, pump_noise, cpu = pumping.result()
-    log(f"run pump_dc: bias and pump, DC at out = vdd/2 and .noise at 1 MHz, CPU {cpu:.0f} s ({sim.kind(inp.netlist)})")
+    currents, cpu = pumping.result()
+    log(f"run pump_dc: bias and pump, DC at out = vdd/2 at each icp code, CPU {cpu:.0f} s ({sim.kind(inp.netlist)})")
     for code, (up, down) in currents.items():
         extra[f"icp_up_ua_{code}"] = up
         extra[f"icp_dn_ua_{code}"] = down
-    extra["pump_noise_pa_rthz"] = pump_noise * 1e12
+
+    pump_freq, pump_density, cpu = pump_noise_run.result()
+    log(f"run pump_noise: bias and pump with both sources steered to out, .noise at out = {vlock:.3f} V from "
+        f"{PUMP_SWEEP[0] / 1e3:.0f} kHz to {PUMP_SWEEP[1] / 1e6:.0f} MHz, {pump_freq.size} points, default solver, "
+        f"CPU {cpu:.1f} s ({sim.kind(inp.netlist)})")
+    floor, _, rms = pump_floor(pump_freq, pump_density)
+    offsets = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
+    swept = np.sqrt(at_offsets(pump_freq, pump_density, offsets)) * 1e12
+    log("pump noise, both sources on: " + ", ".join(f"{value:.1f} pA/rtHz at {label}" for value, label in
+                                                    zip(swept, ("10 kHz", "100 kHz", "1 MHz", "10 MHz", "100 MHz")))
+        + f"; white floor {np.sqrt(floor) * 1e12:.2f} pA/rtHz from a fit of S_w + K/f over "
+        f"{FLOOR_DECADE[0] / 1e6:.0f} to {FLOOR_DECADE[1] / 1e6:.0f} MHz, {100 * rms:.1f}% rms, with the top point "
+        f"{pump_density[-1] / floor:.3f} times the floor")
+    extra["pump_noise_pa_rthz"] = float(swept[2])
+    extra["pump_noise_10k_pa_rthz"] = float(swept[0])
+    extra["pump_floor_pa_rthz"] = float(np.sqrt(floor) * 1e12)
 
     f, z, z_in, hold_noise, cpu = filter_run.result()
     log(f"run filter: pump off, filter, varactors and monitor, .ac at vtune {vlock:.3f} V, "
@@ -532,19 +634,32 @@ def measure_blocks(pool, inp):
         log(f"oscillator noise at 1 MHz from {source}: {value:.1f} dBc/Hz (estimate, ISF and .noise)")
 
     # model: bandwidth, margin and jitter at both Kvco ends of every band that can lock
+    loop = Loop(icp, kvco_lock, filt)
+    duty = loop.t_reset * loop.f_ref
+    steered = np.sqrt(steered_density(at_offsets(pump_freq, pump_density, offsets[:3]), floor, duty)) * 1e12
+    log(f"pump noise at out with the sources steered there {duty:.3f} of the period (model, floor by the duty, "
+        f"excess by its square): " + ", ".join(f"{value:.2f} pA/rtHz at {label}" for value, label in
+                                                zip(steered, ("10 kHz", "100 kHz", "1 MHz"))))
     sources = {
         "oscillator": lambda freq: pn - 20 * np.log10(np.asarray(freq) / PN_OFFSET),
-        "pump": pump_noise ** 2,
-        "pump_duty": T_RESET * F_REF,
+        "pump": (pump_freq, pump_density),
+        "pump_floor": floor,
         "divider_pfd": lambda freq: np.full_like(np.asarray(freq, dtype=float), DIVIDER_PFD_DBC),
         "temp_k": 273.15 + float(inp.temp),
     }
     figures.update(loop_figures(icp, filt, kvco_ends, sources))
-    loop = Loop(icp, kvco_lock, filt)
-    freq = np.logspace(4, 8, 200)
+    met = "met" if figures["inband_dbc"][0] < INBAND_ALLOWANCE_DBC else "not met"
+    log(f"in-band noise (model), worst of every band and Kvco end: total {figures['inband_dbc'][0]:.1f} dBc/Hz, "
+        f"pump {figures['pump_inband_dbc'][0]:.1f} dBc/Hz, against the allowance of {INBAND_ALLOWANCE_DBC:.0f} "
+        f"dBc/Hz: {met}")
+    bandwidth, _ = loop.crossover()
+    highest = loop.in_band(sources)
+    freq = np.logspace(4, 8, 201)
     spectra = {source: np.asarray(level, dtype=float) for source, level in loop.noise(freq, sources).items()}
     for source, level in spectra.items():
-        log(f"model output noise at 1 MHz from {source}: {float(np.interp(6.0, np.log10(freq), level)):.1f} dBc/Hz")
+        near = at_offsets(freq, level, np.array([1e5, 1e6]))
+        log(f"model output noise from {source} at {kvco_lock / 1e6:.0f} MHz/V: {near[0]:.1f} dBc/Hz at 100 kHz, "
+            f"{near[1]:.1f} at 1 MHz, {highest[source]:.1f} at most below the {bandwidth / 1e6:.2f} MHz bandwidth")
 
     lock_time = cold_run.result()
     for line in cold_notes:
@@ -561,7 +676,10 @@ def measure_blocks(pool, inp):
     record = {"corner": inp.corner, "vdd": inp.vdd, "edges": {str(b): list(e) for b, e in edges.items()},
               "curves": {str(b): points.tolist() for b, points in tuning_curves.items()},
               "noise_freq": freq.tolist(), "noise": {k: v.tolist() for k, v in spectra.items()},
-              "oscillator_sources": noise["sources"], "pn1m_dbc": pn}
+              "oscillator_sources": noise["sources"], "pn1m_dbc": pn, "bandwidth_hz": bandwidth,
+              "inband_allowance_dbc": INBAND_ALLOWANCE_DBC,
+              "pump_noise": {"freq": pump_freq.tolist(), "density": pump_density.tolist(), "floor": floor,
+                             "duty": duty}}
     (inp.run_dir / "blocks.json").write_text(json.dumps(record, indent=1))
     return figures, extra
 

@@ -41,28 +41,37 @@ def tuning(records, out):
     figure.savefig(out, dpi=90)
 
 
-def noise(record, out):
-    figure, axis = plt.subplots(figsize=(5, 3.4))
-    freq = [f / 1e6 for f in record["noise_freq"]]
-    for source, level in record["noise"].items():
-        axis.semilogx(freq, level, lw=2.0 if source == "total" else 1.0, label=source)
-    axis.set_xlabel("offset from 6.4 GHz (MHz)")
-    axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_ylim(-170, -80)
-    axis.grid(True, which="both", lw=0.3)
-    axis.set_title(f"closed loop by source, model, {record['corner']}", fontsize=9)
-    axis.legend(fontsize=7)
+def noise(records, out):
+    figure, axes = plt.subplots(1, len(records), figsize=(3.6 * len(records), 3.4), sharey=True, squeeze=False)
+    for axis, record in zip(axes[0], records):
+        for key in ("noise_freq", "noise", "bandwidth_hz", "inband_allowance_dbc"):
+            if key not in record:
+                raise SystemExit(f"plot_blocks: the {record['corner']} record has no {key}; run the blocks bench again")
+        freq = [f / 1e6 for f in record["noise_freq"]]
+        for source, level in record["noise"].items():
+            axis.semilogx(freq, level, lw=2.0 if source == "total" else 1.0, label=source)
+        bandwidth = record["bandwidth_hz"] / 1e6
+        axis.plot([freq[0], bandwidth], [record["inband_allowance_dbc"]] * 2, color="k", ls="--", lw=0.8,
+                  label="in-band allowance")
+        axis.set_xlabel("offset from 6.4 GHz (MHz)")
+        axis.set_ylim(-170, -80)
+        axis.grid(True, which="both", lw=0.3)
+        axis.set_title(f"closed loop by source, model, {record['corner']}", fontsize=9)
+    axes[0][0].set_ylabel("L(f) (dBc/Hz)")
+    axes[0][-1].legend(fontsize=7, loc="upper right", ncol=2)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folders", nargs="+", help="run folders of the blocks bench, the first one for the noise plot")
+    parser.add_argument("folders", nargs="+", help="run folders of the blocks bench, one for each corner")
+    parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the two PNG files")
     args = parser.parse_args()
     records = load(args.folders)
-    tuning(records, ROOT / "doc" / "tuning_curves.png")
-    noise(records[0], ROOT / "doc" / "phase_noise.png")
+    out = Path(args.out)
+    tuning(records, out / "tuning_curves.png")
+    noise(records, out / "phase_noise.png")
     return 0
 
 

@@ -7,7 +7,8 @@ from .checks import frequencies, non_negative, positive
 from .filter import Filter
 
 BOLTZMANN = 1.380649e-23
-SOURCES = ("oscillator", "pump", "pump_duty", "reference", "divider_pfd", "bias", "filter", "temp_k")
+SOURCES = ("oscillator", "pump", "pump_floor", "pump_duty", "reference", "divider_pfd", "bias", "filter",
+           "temp_k")
 
 
 class Loop:
@@ -110,9 +111,13 @@ class Loop:
           reference    L(f) of the 200 MHz reference; shaped by N·G/(1+G). Default −150 dBc/Hz at
                        100 kHz falling 10 dB a decade to a −160 dBc/Hz floor; False leaves it out
           divider_pfd  input-referred L(f) of the dividers and PFD at 200 MHz; shaped by N·G/(1+G)
-          pump         the pump output's current noise PSD while on, in A²/Hz (single-sided), a callable
-                       or a number; scaled by pump_duty and shaped by (2π/Icp)·N·G/(1+G)
-          pump_duty    fraction of the period the pump is on; default 2·t_reset·f_ref (0.12)
+          pump         the pump output's current noise PSD with both sources steered to it, in A²/Hz
+                       (single-sided), a callable, a pair (f, PSD) interpolated in log-log, or a number;
+                       taken through steered_density() and shaped by (2π/Icp)·N·G/(1+G)
+          pump_floor   the white floor of that PSD in A²/Hz; needed unless pump is a number, which is
+                       all floor
+          pump_duty    fraction of the period both sources are steered to the output; default
+                       t_reset·f_ref (0.06)
           filter       thermal noise of R1 and R3 through vtune and 2π·Kvco/s, shaped by 1/(1+G);
                        included unless False
           temp_k       temperature of the filter resistors, default 300.15 K
@@ -143,14 +148,21 @@ class Loop:
 
         # PUMP
         if "pump" in sources:
-            duty = sources.get("pump_duty", 2 * self.t_reset * self.f_ref)
+            duty = sources.get("pump_duty", self.t_reset * self.f_ref)
             duty = positive("pump_duty", duty)
             if duty > 1.0:
                 raise ValueError(f"pump_duty must not exceed 1, got {duty}")
-            current = _density("pump", sources["pump"])(f)
-            parts["pump"] = _dbc(duty * current * np.abs(self.pump_transfer(f)) ** 2)
-        elif "pump_duty" in sources:
-            raise ValueError("pump_duty given without pump")
+            density = _density("pump", sources["pump"])(f)
+            if "pump_floor" in sources:
+                floor = positive("pump_floor", sources["pump_floor"])
+            elif isinstance(sources["pump"], numbers.Real):
+                floor = positive("pump", sources["pump"])
+            else:
+                raise ValueError("a pump density that varies with f needs its pump_floor")
+            current = steered_density(density, floor, duty)
+            parts["pump"] = _dbc(current * np.abs(self.pump_transfer(f)) ** 2)
+        elif "pump_duty" in sources or "pump_floor" in sources:
+            raise ValueError("pump_duty or pump_floor given without pump")
 
         # FILTER RESISTORS
         filter_on = sources.get("filter", True)
@@ -183,6 +195,15 @@ class Loop:
         level = self.noise(f, sources)["total"] - 20 * np.log10(divide)
         variance = integrate_loglog(f, 2 * 10 ** (level / 10))
         return np.sqrt(variance) / (2 * np.pi * self.f_vco / divide)
+
+    def in_band(self, sources, f_lo=10e3, points=401):
+        """Highest level in dBc/Hz of each part of L(f) and of the total, from f_lo up to the loop bandwidth."""
+        f_lo = positive("f_lo", f_lo)
+        bandwidth, _ = self.crossover()
+        if bandwidth <= f_lo:
+            raise ValueError(f"the loop bandwidth of {bandwidth:.4g} Hz is not above f_lo")
+        f = np.logspace(np.log10(f_lo), np.log10(bandwidth), points)
+        return {name: float(np.max(level)) for name, level in self.noise(f, sources).items()}
 
     # STEP RESPONSE
 
@@ -331,6 +352,25 @@ def reference_spectrum(f):
     return 10 * np.log10(1e-16 + 9e-16 * 1e5 / f)
 
 
+def steered_density(density, floor, duty):
+    """Output current noise of pump sources that run continuously and reach the output for a share duty of
+    each period, in A²/Hz: d·S_w + d²·(S − S_w).
+
+    White noise is chopped by the pulses and keeps d of its power. Noise much slower than the reference
+    passes as its average over the period, d·i, so its power falls as d². The excess below the floor is
+    taken as zero, and a density more than 10% under its floor is refused as a floor that does not fit.
+    """
+    density = np.asarray(density, dtype=float)
+    floor = positive("floor", floor)
+    duty = positive("duty", duty)
+    if duty > 1.0:
+        raise ValueError(f"duty must not exceed 1, got {duty}")
+    if not np.all(np.isfinite(density)) or np.any(density < 0.9 * floor):
+        raise ValueError("the pump's density must be finite and not fall more than 10% below its floor")
+    excess = np.maximum(density - floor, 0.0)
+    return duty * floor + duty ** 2 * excess
+
+
 def integrate_loglog(f, density):
     """Integral of a density over f, exact for a power law between neighbouring points."""
     f = frequencies(f)
@@ -405,6 +445,16 @@ def _spectrum(name, spec):
 
 
 def _density(name, spec):
+    """A function of f giving a PSD, from a callable, an (f, PSD) pair or a flat level."""
+    if isinstance(spec, (tuple, list)) and len(spec) == 2:
+        try:
+            table = np.asarray(spec[1], dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError(f"{name} needs numbers for its densities") from None
+        if table.ndim != 1 or not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise ValueError(f"{name} needs finite densities above zero")
+        level = _spectrum(name, (spec[0], 10 * np.log10(table)))
+        return lambda f: 10 ** (level(f) / 10)
     if callable(spec):
         def density(f):
             values = np.broadcast_to(np.asarray(spec(f), dtype=float), f.shape)

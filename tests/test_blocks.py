@@ -114,6 +114,102 @@ def test_spread_in_both_orders():
     assert blocks.spread_pct([110, 100, 90]) == pytest.approx(20.0)
 
 
+# PUMP NOISE SWEEP
+
+SWEEP_F = np.logspace(4, 8, 81)
+WHITE = (10.2e-12) ** 2       # A²/Hz
+
+
+def pump_sweep(corner=3e6, gate=4e-20, gate_pole=265e3):
+    """A floor, 1/f of the sources above it and a gate noise behind a one-pole filter, like the pump's sweep."""
+    return WHITE * (1 + corner / SWEEP_F) + gate / (1 + (SWEEP_F / gate_pole) ** 2)
+
+
+def test_pump_floor_of_a_known_sweep():
+    floor, slope, rms = blocks.pump_floor(SWEEP_F, pump_sweep())
+    assert floor == pytest.approx(WHITE, rel=0.01)
+    assert slope == pytest.approx(WHITE * 3e6, rel=0.05)
+    assert rms < 0.03
+
+
+def test_pump_floor_of_a_white_sweep_is_all_of_it():
+    floor, _, _ = blocks.pump_floor(SWEEP_F, np.full(SWEEP_F.shape, WHITE))
+    assert floor == pytest.approx(WHITE, rel=1e-9)
+
+
+def test_pump_noise_reaches_the_model_as_floor_and_excess():
+    # the model's output current at 10 kHz and 100 MHz against floor·d + excess·d² with the fitted floor
+    density = pump_sweep()
+    floor, _, _ = blocks.pump_floor(SWEEP_F, density)
+    loop = blocks.Loop(300e-6, 250e6, FILTER)
+    duty = loop.t_reset * loop.f_ref
+    f = np.array([1e4, 1e8])
+    sources = {"pump": (SWEEP_F, density), "pump_floor": floor, "reference": False, "filter": False}
+    level = loop.noise(f, sources)["pump"]
+    transfer = np.abs(loop.pump_transfer(f)) ** 2 / 2
+    excess = density[[0, -1]] - floor
+    assert level == pytest.approx(10 * np.log10((duty * floor + duty ** 2 * excess) * transfer), abs=0.01)
+    for wrong in ((2 * duty * floor + duty ** 2 * excess), (duty * floor + 2 * duty ** 2 * excess),
+                  (duty * floor + duty * excess)):
+        assert np.max(np.abs(level - 10 * np.log10(wrong * transfer))) > 1.0
+
+
+@pytest.mark.parametrize("garble", ["nan", "zero", "rising", "short_top", "starts_late", "one_point", "unsorted",
+                                    "still_falling", "below_floor"])
+def test_a_garbled_pump_sweep_fails(garble):
+    f, density = SWEEP_F.copy(), pump_sweep()
+    if garble == "nan":
+        density[30] = np.nan
+    elif garble == "zero":
+        density[50] = 0.0
+    elif garble == "rising":
+        density = density * (1 + (f / 1e7) ** 2)
+    elif garble == "short_top":
+        f, density = f[:-10], density[:-10]
+    elif garble == "starts_late":
+        f, density = f[10:], density[10:]
+    elif garble == "one_point":
+        f, density = f[:1], density[:1]
+    elif garble == "unsorted":
+        f[[3, 4]] = f[[4, 3]]
+    elif garble == "still_falling":
+        density = pump_sweep(corner=1e8)
+    elif garble == "below_floor":
+        density[20] = 0.5 * WHITE
+    with pytest.raises(blocks.BenchError):
+        blocks.pump_floor(f, density)
+
+
+def test_a_missing_or_garbled_sweep_file_fails(tmp_path):
+    with pytest.raises(blocks.BenchError):
+        blocks.read_sweep(tmp_path / "pump_noise.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 1.0e+04 3.3e-10\n 1.1e+04 nonsense\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.read_sweep(garbled)
+    three = tmp_path / "three.txt"
+    three.write_text(" 1.0e+04 3.3e-10 1.0\n 1.1e+04 3.2e-10 1.0\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.read_sweep(three)
+    good = tmp_path / "good.txt"
+    good.write_text(" 1.0e+04 3.0e-10\n 1.0e+08 1.0e-11\n")
+    f, density = blocks.read_sweep(good)
+    assert f == pytest.approx([1e4, 1e8])
+    assert density == pytest.approx([9e-20, 1e-22])
+
+
+def test_pump_noise_deck_sweeps_the_band_at_the_lock_point(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    deck = blocks.pump_noise_deck(sim.Inputs(tmp_path, header, netlist, 1.2, "tt"), 0.4321)
+    assert "vout outs 0 dc 0.4321 ac 1" in deck
+    assert "noise v(out,outs) vout dec 20 1.0e+04 1.0e+08" in deck
+    assert ".option sparse" in deck and "klu" not in deck.lower()
+    assert "vup ups 0 dc 1.2" in deck and "vdn dns 0 dc 1.2" in deck
+
+
 # INPUTS
 
 def test_missing_inputs_fail(tmp_path):
@@ -187,6 +283,25 @@ def test_a_band_at_half_kvco_shows_in_the_bandwidths(order):
     assert max(figures["bw_mhz"]) == pytest.approx(4.8, abs=0.4)
     # half the Kvco falls below the 3 MHz of the bandwidth row
     assert min(figures["bw_mhz"]) < 3.0
+
+
+# a flat pump puts the worst in-band point at the peaking, which differs between the two Kvco
+NOISY = {**QUIET, "pump": 50 * WHITE}
+
+
+@pytest.mark.parametrize("order", [(250e6, 125e6), (125e6, 250e6)])
+def test_in_band_figures_take_the_worst_band_in_either_order(order):
+    ends = {7: (order[0], order[0]), 8: (order[1], order[1])}
+    figures = blocks.loop_figures(300e-6, FILTER, ends, NOISY)
+    each = [blocks.Loop(300e-6, kvco, FILTER).in_band(NOISY) for kvco in order]
+    assert each[0]["total"] != pytest.approx(each[1]["total"], abs=0.05)
+    assert figures["inband_dbc"] == [pytest.approx(max(item["total"] for item in each))]
+    assert figures["pump_inband_dbc"] == [pytest.approx(max(item["pump"] for item in each))]
+
+
+def test_in_band_figures_without_a_pump_have_no_pump_figure():
+    figures = blocks.loop_figures(300e-6, FILTER, {7: (250e6, 250e6)}, QUIET)
+    assert "inband_dbc" in figures and "pump_inband_dbc" not in figures
 
 
 def test_loop_figures_without_a_band_fail():

@@ -4,11 +4,12 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 from scipy.linalg import expm
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import Filter, Loop, integrate_loglog, reference_spectrum  # noqa: E402
+from model import Filter, Loop, integrate_loglog, reference_spectrum, steered_density  # noqa: E402
 from model import design  # noqa: E402
 from model.netlist import cmim_capacitance, read_filter, rppd_resistance  # noqa: E402
 
@@ -143,11 +144,122 @@ def test_pump_in_band_level():
     loop = Loop(icp, 190e6, nominal_filter())
     f = np.array([1e3])
     parts = loop.noise(f, {"pump": current, "reference": False, "filter": False})
-    duty = 2 * 300e-12 / 5e-9
+    duty = 300e-12 / 5e-9
     expected = 10 * math.log10(duty * current * (2 * math.pi / icp * 32) ** 2 / 2)
     assert parts["pump"][0] == pytest.approx(expected, abs=0.01)
     half = loop.noise(f, {"pump": current, "pump_duty": duty / 2, "reference": False, "filter": False})
     assert half["pump"][0] == pytest.approx(expected - 3.0103, abs=0.01)
+
+
+# PUMP NOISE SPLIT
+
+FLOOR = 1e-22           # A²/Hz, white
+CORNER = 1e6            # 1/f corner of the synthetic density
+
+
+def flicker_density(f):
+    return FLOOR * (1 + CORNER / np.asarray(f, dtype=float))
+
+
+def pump_only(spec, **more):
+    return {"pump": spec, "pump_floor": FLOOR, "reference": False, "filter": False, **more}
+
+
+def test_steered_density_takes_the_floor_by_duty_and_the_excess_by_its_square():
+    f = np.array([10e3, 100e6])
+    duty = 0.06
+    out = steered_density(flicker_density(f), FLOOR, duty)
+    assert out == pytest.approx(duty * FLOOR + duty ** 2 * FLOOR * CORNER / f, rel=1e-12)
+    # at 10 kHz the excess is 100 floors and passes at 0.36 of one, at 100 MHz it is 0.01
+    assert out[0] == pytest.approx(0.42 * FLOOR, rel=1e-12)
+    assert out[1] == pytest.approx((0.06 + 0.000036) * FLOOR, rel=1e-12)
+
+
+def test_steering_rule_against_a_chopped_random_sequence():
+    # a seeded sequence, 50 samples a reference period, steered to the output for 3 of them
+    rng = np.random.default_rng(3)
+    period, on, n = 50, 3, 2 ** 21
+    duty = on / period
+    window = (np.arange(n) % period) < on
+    white = rng.standard_normal(n)
+    b, a = signal.butter(1, 2 / (period * 100))
+    slow = signal.lfilter(b, a, rng.standard_normal(n))
+
+    f, white_in = signal.welch(white, nperseg=2 ** 12)
+    _, white_out = signal.welch(white * window, nperseg=2 ** 12)
+    below_half = (f > 0) & (f < 0.5 / period)
+    white_ratio = white_out[below_half].mean() / white_in[below_half].mean()
+
+    f, slow_in = signal.welch(slow, nperseg=2 ** 17)
+    _, slow_out = signal.welch(slow * window, nperseg=2 ** 17)
+    slow_band = (f > 0) & (f < 0.01 / period)
+    slow_ratio = slow_out[slow_band].mean() / slow_in[slow_band].mean()
+
+    # the model's share of a floor, and of an excess above it
+    floor, excess = 1e-22, 1e-19
+    assert white_ratio == pytest.approx(steered_density(floor, floor, duty) / floor, rel=0.05)
+    passed = steered_density(floor + excess, floor, duty) - duty * floor
+    assert slow_ratio == pytest.approx(passed / excess, rel=0.05)
+
+
+@pytest.mark.parametrize("spec", ["callable", "table"])
+def test_pump_noise_at_two_offsets_follows_the_split(spec):
+    icp = 300e-6
+    loop = Loop(icp, 190e6, nominal_filter())
+    duty = loop.t_reset * loop.f_ref
+    assert duty == pytest.approx(0.06)
+    table_f = np.logspace(4, 8, 81)
+    source = flicker_density if spec == "callable" else (table_f, flicker_density(table_f))
+    f = np.array([10e3, 100e6])
+    level = loop.noise(f, pump_only(source))["pump"]
+    transfer = np.abs(loop.pump_transfer(f)) ** 2 / 2
+
+    def expected(floor_scale=1.0, excess_scale=1.0, excess_power=2):
+        current = floor_scale * duty * FLOOR + excess_scale * duty ** excess_power * FLOOR * CORNER / f
+        return 10 * np.log10(current * transfer)
+
+    assert level == pytest.approx(expected(), abs=0.01)
+    # a factor of 2 in either part, or the excess taken by the duty, misses by more than 1 dB at one offset
+    for wrong in (expected(floor_scale=2), expected(floor_scale=0.5), expected(excess_scale=2),
+                  expected(excess_scale=0.5), expected(excess_power=1)):
+        assert np.max(np.abs(level - wrong)) > 1.0
+
+
+def test_flat_pump_density_is_all_floor():
+    loop = Loop(300e-6, 190e6, nominal_filter())
+    f = np.array([10e3, 1e6])
+    flat = loop.noise(f, {"pump": FLOOR, "reference": False, "filter": False})["pump"]
+    assert flat == pytest.approx(loop.noise(f, pump_only(FLOOR))["pump"], abs=1e-9)
+
+
+@pytest.mark.parametrize("sources", [
+    {"pump": flicker_density},
+    {"pump": flicker_density, "pump_floor": 2 * FLOOR},
+    {"pump": flicker_density, "pump_floor": -FLOOR},
+    {"pump": flicker_density, "pump_floor": float("nan")},
+    {"pump": (np.array([1e4, 1e8]), np.array([1e-20]))},
+    {"pump": (np.array([1e4, 1e8]), np.array([1e-20, float("nan")])), "pump_floor": FLOOR},
+    {"pump": (np.array([1e8, 1e4]), np.array([1e-22, 1e-20])), "pump_floor": FLOOR},
+    {"pump_floor": FLOOR},
+])
+def test_garbled_pump_split_fails(sources):
+    with pytest.raises(ValueError):
+        Loop(300e-6, 190e6, nominal_filter()).noise(np.array([1e4, 1e6, 1e8]), {"reference": False, **sources})
+
+
+def test_in_band_takes_the_highest_level_below_the_bandwidth():
+    loop = Loop(300e-6, 190e6, nominal_filter())
+    bandwidth, _ = loop.crossover()
+    sources = pump_only(flicker_density, divider_pfd=-150.0)
+    highest = loop.in_band(sources)
+    f = np.logspace(4, np.log10(bandwidth), 4001)
+    parts = loop.noise(f, sources)
+    for name in ("pump", "divider_pfd", "total"):
+        assert highest[name] == pytest.approx(parts[name].max(), abs=0.02)
+    # the flicker puts the pump's highest point at the bottom of the band, 10 kHz
+    assert highest["pump"] == pytest.approx(parts["pump"][0], abs=1e-9)
+    with pytest.raises(ValueError):
+        loop.in_band(sources, f_lo=2 * bandwidth)
 
 
 def test_oscillator_is_suppressed_in_band_and_passed_far_out():
