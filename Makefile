@@ -23,7 +23,7 @@ $(VENV)/done: requirements.txt
 # closed loop on transistors at one corner, then the datasheet table
 loop:
 	mkdir -p build
-	$(PYTHON) benches/loop.py --corner $(CORNER) --run build/run/loop/$(CORNER) | tee build/loop-$(CORNER).log
+	$(PYTHON) benches/loop.py --path two-run --corner $(CORNER) --run build/run/loop/$(CORNER) | tee build/loop-$(CORNER).log
 	$(PYTHON) doc/table.py build/loop-$(CORNER).log
 
 # measurement and model tests, then the whole sign-off; the drawn core's own run is short and
@@ -125,7 +125,7 @@ $(CROSSING_RUNS): crossings/%:
 
 # cost of the longest run: 20 ns of the whole deck at slow_hot
 cost-slow-hot:
-	$(PYTHON) benches/loop.py --corner slow_hot --cost-ns 20 --run build/run/loop_cost/slow_hot
+	$(PYTHON) benches/loop.py --path two-run --corner slow_hot --cost-ns 20 --run build/run/loop_cost/slow_hot
 
 clean:
 	rm -rf build

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: the whole PLL deck from a phase and frequency step chosen per corner, and the model from the same start."""
+"""Closed-loop bench: the whole PLL deck from a phase and frequency step set by the corner's own tuning, and the model from the same start."""
 import argparse
 import os
 import re
 import subprocess
 import sys
+import threading
+import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -24,22 +27,18 @@ ICP_TRIM = (1, 0)               # icp0, icp1: the default trim
 MAX_STEP = "3p"                 # 52 steps for each 6.4 GHz cycle at least
 TUNE_RUN = 10e-9                # oscillator tuning runs: start-up, then 30 cycles counted
 TUNE_POINTS = (0.45, 0.6, 0.75)
+DECK_TUNE_RUN = 9e-9            # whole deck with the dividers held in reset, second half counted
+DECK_TUNE_SPAN = 0.060          # second deck tuning point from the tuning runs' lock point, towards vmid
 RELEASE = 4e-9                  # feedback divider leaves reset once the tank has its amplitude
 PRE_RUN = RELEASE + 16e-9
 EDGE = 40e-12
 
-# STARTS AND PATHS
-# The step is fixed per corner: the feedback edge's error at the stepped comparison and the vtune preset
-# from the tuning runs' lock point, with both signs in CI. The frequency error always pushes the phase
-# error further at first, because a model with 30% more loop gain then moves the response's time scale by
-# 25 to 28% instead of 18%.
-# At fast_cold the whole deck locks 57 mV below the tuning runs' lock point, so a preset 60 mV low came
-# within 3.4 mV of it; 120 mV low leaves about 63 mV.
-START = {
-    "tt": (-0.34e-9, +0.060),
-    "slow_hot": (-0.34e-9, +0.060),
-    "fast_cold": (+0.34e-9, -0.120),
-}
+# START
+# The preset lies on the side of the lock point towards vmid: above it when the tuning runs lock below vmid,
+# below it otherwise, so the corners take both signs. The feedback then starts early with vtune high and late
+# with vtune low, so that the frequency error first pushes the phase error further.
+START_ERROR = 0.34e-9
+START_OFFSET = 0.060            # vtune preset from the whole deck's lock point
 MIN_START = (0.3e-9, 0.030)
 # The divider's first period after its asynchronous reset release comes short by about this much (51 to
 # 56 ps at tt), so the stepped reference edge is placed from it.
@@ -49,10 +48,11 @@ LINEAR_FROM = 7                 # first cycle of the step whose vtune and freque
 SETTLE_CYCLES = 160             # settling run with the testbench's feedback stand-in
 LOCK_CYCLES = 10
 EXTRA_ERROR = 7.5e-12           # added to the settled error at the start of the ten-cycle run
-# A whole-deck run to lock costs 40 to 60 minutes of CPU against about 35 for a corner (see the loop cost
-# note), so every corner takes the two-run path: settling with the stand-in, then ten transistor cycles
-# from the settled state.
-PATH = {"tt": "two-run", "slow_hot": "two-run", "fast_cold": "two-run"}
+WHOLE_CYCLES = 90               # step run of the whole path: lock, then the ten judged cycles
+FINAL_CYCLES = 3                # last locked cycles whose mean is the whole deck's final offset
+PATHS = ("two-run", "whole")
+WORKERS = 3                     # ngspice runs at once by default, one thread each
+F_REF = 1 / REF_PERIOD
 
 # Divider and detector states preset so that every run starts alike. Nets of transistor cells only.
 DIVIDER_PRESETS = {**{f"xfbdiv.q{k}": "0" for k in range(1, 5)}, "xfbdiv.a1": "0",
@@ -73,34 +73,66 @@ def log(text):
 
 
 class Runner:
-    """ngspice in one run folder, with the time points and CPU time of every run kept for the log."""
+    """ngspice in one run folder, up to `workers` runs at once, with the time points and CPU time of every run."""
 
-    def __init__(self, run_dir, header, netlist, vdd, corner):
+    def __init__(self, run_dir, header, netlist, vdd, corner, workers=WORKERS):
+        self.workers = workers
         self.run_dir = Path(run_dir)
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.vdd = vdd
         self.corner = corner
         self.costs = []
+        self.live = {}
+        self.stopped = False
+        self.lock = threading.Lock()
 
     def run(self, deck_text, name, output):
         deck = self.run_dir / f"{name}.sp"
         deck.write_text(deck_text)
         (self.run_dir / output).unlink(missing_ok=True)
-        before = os.times()
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run_dir, capture_output=True, text=True)
-        after = os.times()
-        text = done.stdout + done.stderr
-        (self.run_dir / f"{name}.log").write_text(text)
-        cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+        log_path = self.run_dir / f"{name}.log"
+        with self.lock:
+            if self.stopped:
+                raise BenchError(f"{name} not started: another run of the corner failed")
+            with open(log_path, "w") as log_file:
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.run_dir,
+                                           stdout=log_file, stderr=subprocess.STDOUT)
+            self.live[process.pid] = process
+        # wait4 gives this child's own CPU time, which os.times cannot while other runs finish beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.live.pop(process.pid, None)
+        cpu = usage.ru_utime + usage.ru_stime
+        text = log_path.read_text(errors="replace")
         failed = [line for line in text.splitlines()
                   if "aborted" in line or "Timestep too small" in line or "IC on non-existent node" in line
                   or line.startswith("Error") or "could not find" in line]
-        if done.returncode != 0 or failed or not (self.run_dir / output).exists():
-            raise BenchError(f"ngspice failed in {name}: see {self.run_dir / (name + '.log')}")
+        if process.returncode != 0 or failed or not (self.run_dir / output).exists():
+            raise BenchError(f"ngspice failed in {name}: see {log_path}")
         steps = steps_of(text)
-        self.costs.append((name, steps, cpu))
+        with self.lock:
+            self.costs.append((name, steps, cpu))
         return text, steps, cpu
+
+    def side_by_side(self, jobs):
+        """Run independent jobs at once; the first failure stops the runs still going and is raised."""
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            futures = [pool.submit(job) for job in jobs]
+            done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+            failures = [future.exception() for future in done if future.exception()]
+            if failures:
+                self.stop()
+        if failures:
+            raise failures[0]
+        return [future.result() for future in futures]
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.live.values():
+                process.terminate()
 
 
 def steps_of(text):
@@ -141,7 +173,7 @@ def reference_source(edges, vdd, t_stop):
 
 # ---- TUNING OF THE OSCILLATOR AT THIS CORNER ----
 
-def tuning_deck(runner, band, vtune):
+def tuning_deck(runner, band, vtune, output):
     vdd = runner.vdd
     lines = [
         "* oscillator tuning at one band and vtune, and the core's vtune input capacitance",
@@ -170,7 +202,7 @@ def tuning_deck(runner, band, vtune):
         "ac lin 1 10meg 10meg",
         "print imag(i(vtune))",
         f"tran 1p {TUNE_RUN:.1e} 0 {MAX_STEP}",
-        "wrdata tuning.txt v(tank_p)-v(tank_n)",
+        f"wrdata {output} v(tank_p)-v(tank_n)",
         ".endc",
         ".end",
     ]
@@ -179,12 +211,13 @@ def tuning_deck(runner, band, vtune):
 
 def tune(runner, band, vtune):
     """Frequency at one band and vtune, and the core's capacitance at vtune (small signal, 10 MHz)."""
-    text, _, _ = runner.run(tuning_deck(runner, band, vtune), f"tune_b{band}_v{vtune:.3f}", "tuning.txt")
+    name = f"tune_b{band}_v{vtune:.3f}"
+    text, _, _ = runner.run(tuning_deck(runner, band, vtune, f"{name}.txt"), name, f"{name}.txt")
     found = re.search(r"imag\(i\(vtune\)\)\s*=\s*(\S+)", text)
     if not found:
         raise BenchError(f"no vtune admittance in the tuning run at band {band}, vtune {vtune}")
     capacitance = abs(float(found[1])) / (2 * np.pi * 10e6)
-    t, waves = measure.read_wrdata(runner.run_dir / "tuning.txt", ["vd"])
+    t, waves = measure.read_wrdata(runner.run_dir / f"{name}.txt", ["vd"])
     edges = measure.crossings(t, waves["vd"], 0.0, "rise")
     edges = edges[edges > TUNE_RUN / 2]
     if edges.size < 20:
@@ -207,6 +240,11 @@ class Tuning:
                     f"vtune input {self.points[key][1] * 1e15:.0f} fF ({sim.kind(runner.netlist)})")
             return self.points[key][0]
 
+        def all_at(band, volts):
+            missing = [v for v in volts if (band, round(v, 4)) not in self.points]
+            runner.side_by_side([lambda v=v: f_at(band, v) for v in missing])
+            return np.array([f_at(band, v) for v in volts])
+
         band = 0
         for bit in (8, 4, 2, 1):
             # a higher code adds capacitance and lowers the frequency
@@ -216,7 +254,7 @@ class Tuning:
             band += 1
         self.band = band
         volts = np.array(TUNE_POINTS) * runner.vdd / 1.2
-        freqs = np.array([f_at(band, v) for v in volts])
+        freqs = all_at(band, volts)
         self.fit = np.polyfit(volts, freqs, 2)
         roots = [r.real for r in np.roots(self.fit - [0, 0, F_TARGET])
                  if abs(r.imag) < 1e-9 and 0.25 * runner.vdd <= r.real <= 0.75 * runner.vdd]
@@ -405,8 +443,10 @@ def filter_fit(runner, band, vlock):
 
 # ---- THE WHOLE DECK ----
 
-def whole_deck(runner, band, ref_edges, t_stop, state, stop_at_fb=False):
-    """Whole transistor deck. state holds the filter voltages at time zero (n1, cpout, vtune)."""
+def whole_deck(runner, band, ref_edges, t_stop, state, output, stop_at_fb=False, held=False):
+    """Whole transistor deck. state holds the filter voltages at time zero (n1, cpout, vtune).
+
+    held keeps the dividers in reset, so that the detector stays idle and vtune stays at its preset."""
     vdd = runner.vdd
     ics = [f"v(xtop.xlpf.n1)={state[0]:.5f}", f"v(xtop.cpout)={state[1]:.5f}", f"v(vtune)={state[2]:.5f}",
            "v(tank_p)=0.65", "v(tank_n)=0.55"]
@@ -419,7 +459,8 @@ def whole_deck(runner, band, ref_edges, t_stop, state, stop_at_fb=False):
         f".include {ROOT / 'benches' / 'pll_top.sp'}",
         f"vdd vdd 0 {vdd}",
         *reference_source(ref_edges, vdd, t_stop),
-        f"vrst rsts 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})", "rrst rsts rst_n 1k",
+        "vrst rsts 0 0" if held else f"vrst rsts 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})",
+        "rrst rsts rst_n 1k",
         f"ven ens 0 {vdd}", "ren ens en 1k",
         "vhold holds 0 0", "rhold holds hold 1k",
         f"vvco vcoens 0 {vdd}", "rvco vcoens vco_en 1k",
@@ -438,7 +479,7 @@ def whole_deck(runner, band, ref_edges, t_stop, state, stop_at_fb=False):
         # the pre-run needs only the first feedback edge, so it stops there
         f"stop when v(fb) > {vdd / 2}" if stop_at_fb else "",
         f"tran 1p {t_stop:.6e} 0 {MAX_STEP}",
-        "wrdata loop.txt v(ref) v(fb) v(tank_p)-v(tank_n) v(vtune) v(vdd) i(vdd) v(xtop.cpout) v(xtop.xlpf.n1)",
+        f"wrdata {output} v(ref) v(fb) v(tank_p)-v(tank_n) v(vtune) v(vdd) i(vdd) v(xtop.cpout) v(xtop.xlpf.n1)",
         ".endc",
         ".end",
     ]
@@ -450,8 +491,9 @@ WAVES = ["ref", "fb", "tank", "vtune", "vdd", "ivdd", "cpout", "n1"]
 
 def first_feedback_edge(runner, band, state, name):
     """Pre-run with the reference held low: the whole deck runs alike until the first comparison."""
-    _, _, cpu = runner.run(whole_deck(runner, band, [], PRE_RUN, state, stop_at_fb=True), name, "loop.txt")
-    t, waves = measure.read_wrdata(runner.run_dir / "loop.txt", WAVES)
+    output = f"{name}.txt"
+    _, _, cpu = runner.run(whole_deck(runner, band, [], PRE_RUN, state, output, stop_at_fb=True), name, output)
+    t, waves = measure.read_wrdata(runner.run_dir / output, WAVES)
     edges = measure.crossings(t, waves["fb"], runner.vdd / 2, "rise")
     edges = edges[edges > RELEASE]
     if edges.size == 0:
@@ -463,8 +505,9 @@ def first_feedback_edge(runner, band, state, name):
 def second_feedback_edge(runner, band, state, t1, name):
     """Pre-run with the first reference edge on the divider's first edge, to the divider's second edge."""
     t_stop = t1 + 1.2 * REF_PERIOD
-    _, _, cpu = runner.run(whole_deck(runner, band, [t1], t_stop, state), name, "loop.txt")
-    t, waves = measure.read_wrdata(runner.run_dir / "loop.txt", WAVES)
+    output = f"{name}.txt"
+    _, _, cpu = runner.run(whole_deck(runner, band, [t1], t_stop, state, output), name, output)
+    t, waves = measure.read_wrdata(runner.run_dir / output, WAVES)
     edges = measure.crossings(t, waves["fb"], runner.vdd / 2, "rise")
     edges = edges[edges > RELEASE]
     if edges.size < 2:
@@ -476,9 +519,9 @@ def second_feedback_edge(runner, band, state, t1, name):
 def transistor_run(runner, band, state, ref_edges, cycles, name):
     """Whole deck from state with the given reference edges; errors from the second comparison on."""
     t_stop = ref_edges[1] + (cycles + 0.3) * REF_PERIOD
-    _, steps, cpu = runner.run(whole_deck(runner, band, ref_edges, t_stop, state), name, "loop.txt")
-    t, waves = measure.read_wrdata(runner.run_dir / "loop.txt", WAVES)
-    (runner.run_dir / "loop.txt").rename(runner.run_dir / f"{name}.txt")
+    output = f"{name}.txt"
+    _, steps, cpu = runner.run(whole_deck(runner, band, ref_edges, t_stop, state, output), name, output)
+    t, waves = measure.read_wrdata(runner.run_dir / output, WAVES)
     ref = measure.crossings(t, waves["ref"], runner.vdd / 2, "rise")
     fb = measure.crossings(t, waves["fb"], runner.vdd / 2, "rise")
     if ref.size < cycles + 2:
@@ -489,6 +532,45 @@ def transistor_run(runner, band, state, ref_edges, cycles, name):
         f"{steps} time points, CPU {cpu:.0f} s")
     log(f"{name} phase error by reference cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     return t, waves, ref, fb, errors
+
+
+# ---- TUNING OF THE WHOLE DECK ----
+
+def deck_frequency(runner, band, vtune, name):
+    """Oscillator frequency of the whole deck at a held vtune, and mean vtune over the counted cycles."""
+    output = f"{name}.txt"
+    _, _, cpu = runner.run(whole_deck(runner, band, [], DECK_TUNE_RUN, (vtune,) * 3, output, held=True),
+                           name, output)
+    t, waves = measure.read_wrdata(runner.run_dir / output, WAVES)
+    edges = measure.crossings(t, waves["tank"], 0.0, "rise")
+    edges = edges[edges > DECK_TUNE_RUN / 2]
+    if edges.size < 20:
+        raise BenchError(f"the whole deck's oscillator did not run in {name}")
+    inside = (t >= edges[0]) & (t <= edges[-1])
+    v_mean = float(np.trapezoid(waves["vtune"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    log(f"run {name}: whole deck with the dividers in reset ({sim.kind(runner.netlist)}), vtune {v_mean:.4f} V, "
+        f"{frequency / 1e9:.4f} GHz, CPU {cpu:.0f} s")
+    return v_mean, frequency
+
+
+class DeckTuning:
+    """Lock point and Kvco of the whole deck, from two held-vtune runs at the tuning runs' band."""
+
+    def __init__(self, runner, tuning, side):
+        volts = (tuning.vlock, tuning.vlock + side * DECK_TUNE_SPAN)
+        points = runner.side_by_side([lambda k=k, v=v: deck_frequency(runner, tuning.band, v, f"deck_tune_{k}")
+                                      for k, v in enumerate(volts)])
+        (v_a, f_a), (v_b, f_b) = points
+        self.kvco = (f_b - f_a) / (v_b - v_a)
+        if self.kvco <= 0:
+            raise BenchError(f"the whole deck's Kvco came out {self.kvco / 1e6:.0f} MHz/V")
+        self.vlock = float(v_a + (F_TARGET - f_a) / self.kvco)
+        if not 0.25 * runner.vdd <= self.vlock <= 0.75 * runner.vdd:
+            raise BenchError(f"the whole deck reaches 6.4 GHz at {self.vlock:.3f} V, outside the window")
+
+    def frequency(self, vtune):
+        return F_TARGET + self.kvco * (vtune - self.vlock)
 
 
 # ---- SETTLING RUN WITH THE FEEDBACK STAND-IN ----
@@ -558,64 +640,28 @@ def settling_run(runner, fit, c_vtune, state, e0):
 
 # ---- THE BENCH ----
 
-def run_bench(runner):
-    corner = runner.corner
-    if corner not in START:
-        raise BenchError(f"no start chosen for corner '{corner}'")
-    e_target, dv_target = START[corner]
-    tuning = Tuning(runner)
-    band = tuning.band
-    vpreset = tuning.vlock + dv_target
-    log(f"preset: band {band}, mask 0x{core.default_mask():04x} ({core.K_SEL} pairs), lock point "
-        f"{tuning.vlock:.4f} V, Kvco {tuning.kvco / 1e6:.0f} MHz/V there, vtune preset {vpreset:.4f} V, "
-        f"core vtune input {tuning.c_vtune * 1e15:.0f} fF (tuning runs, {sim.kind(runner.netlist)})")
+def start_of(runner, tuning):
+    """Sign of the vtune preset from its lock point, and the stepped feedback error that goes with it."""
+    side = 1.0 if tuning.vlock < runner.vdd / 2 else -1.0
+    return side, -side * START_ERROR
 
-    # STEP: first reference edge on the divider's first edge, the stepped edge next
-    start = (vpreset, vpreset, vpreset)
+
+def step_run(runner, band, deck, start, e_target, cycles):
+    """Step of the whole deck: the first reference edge on the divider's first edge, the stepped edge next."""
     t1 = first_feedback_edge(runner, band, start, "pre_step")
-    period = DIVIDE / tuning.frequency(vpreset) - FIRST_PERIOD_SHORT
+    period = DIVIDE / deck.frequency(start[2]) - FIRST_PERIOD_SHORT
     edges = [t1, t1 + period - e_target]
-    edges += [edges[1] + REF_PERIOD * k for k in range(1, STRETCH + 1)]
-    t, waves, ref, fb, errors = transistor_run(runner, band, start, edges, STRETCH, "step")
-    step = errors[1:STRETCH + 2]
-    e0 = float(step[0])
-    if abs(e0) < MIN_START[0] or np.sign(e0) != np.sign(e_target):
-        raise BenchError(f"the step started at {e0 * 1e12:.1f} ps, not beyond {MIN_START[0] * 1e12:.0f} ps "
-                         f"with the chosen sign")
-    first_period = float(fb[np.argmin(np.abs(fb - ref[1]))] - fb[np.argmin(np.abs(fb - ref[0]))])
+    edges += [edges[1] + REF_PERIOD * k for k in range(1, cycles + 1)]
+    return transistor_run(runner, band, start, edges, cycles, "step")
 
-    # lock point of the whole deck, from its oscillator's cycles against mean vtune in each reference cycle
-    osc_edges = measure.crossings(t, waves["tank"], 0.0, "rise")
-    f_cycle, v_cycle = [], []
-    for a, b in zip(ref[1:-1], ref[2:]):
-        inside = (t >= a) & (t <= b)
-        f_cycle.append(measure.cycles_between(osc_edges, a, b) / (b - a))
-        v_cycle.append(np.trapezoid(waves["vtune"][inside], t[inside]) / (b - a))
-    # the first cycles' wide pulses swing vtune over the curved part of the varactor, so they are left out
-    used = slice(LINEAR_FROM, None)
-    deck_fit = np.polyfit(v_cycle[used], f_cycle[used], 1)
-    v_lock_deck = float((F_TARGET - deck_fit[1]) / deck_fit[0])
-    if not (deck_fit[0] > 0 and 0.25 * runner.vdd <= v_lock_deck <= 0.75 * runner.vdd):
-        raise BenchError("the whole deck's own tuning does not reach 6.4 GHz inside the window")
-    kvco_deck = float(deck_fit[0])
-    log(f"step: first comparison {errors[0] * 1e12:.1f} ps, stepped comparison {e0 * 1e12:.1f} ps, divider's "
-        f"first period {first_period * 1e9:.4f} ns; from cycle {LINEAR_FROM + 1} on, over vtune "
-        f"{min(v_cycle[used]):.3f} to {max(v_cycle[used]):.3f} V, the whole deck reaches 6.4 GHz at "
-        f"{v_lock_deck:.4f} V with {kvco_deck / 1e6:.0f} MHz/V, so the "
-        f"preset is {(vpreset - v_lock_deck) * 1e3:+.1f} mV off it (run step)")
-    if abs(vpreset - v_lock_deck) < MIN_START[1] or np.sign(vpreset - v_lock_deck) != np.sign(dv_target):
-        raise BenchError(f"vtune preset only {(vpreset - v_lock_deck) * 1e3:+.1f} mV off the deck's lock point")
-    correction = measure.correction(step[0], step[LOCK_CYCLES])
 
-    # SETTLING, with the stand-in moved onto the whole deck's own lock point
-    fit = tuning.fit.copy()
-    fit[2] += F_TARGET - np.polyval(fit, v_lock_deck)
-    settle_errors, settled = settling_run(runner, fit, tuning.c_vtune, start, e0)
+def lock_runs(runner, band, fit, c_vtune, start, e_target):
+    """Settling run with the stand-in, then ten cycles of the whole deck from the settled state."""
+    settle_errors, settled = settling_run(runner, fit, c_vtune, start, e_target)
     e_settled = float(np.mean(settle_errors[-LOCK_CYCLES:]))
     log(f"settle: last ten cycles within {abs(measure.worst_abs(settle_errors[-LOCK_CYCLES:])) * 1e12:.1f} ps, "
         f"mean {e_settled * 1e12:.2f} ps, vtune {settled[2]:.4f} V (run settle)")
 
-    # TEN CYCLES of the whole deck from the settled state, with extra error of the step's sign
     # At slow_hot the divider's first period moved by 110 ps between the step's start and the settled one,
     # so the second edge is found by a second pre-run rather than predicted.
     t1 = first_feedback_edge(runner, band, settled, "pre_lock")
@@ -623,61 +669,171 @@ def run_bench(runner):
     target = e_settled + np.sign(e_target) * EXTRA_ERROR
     edges = [t1, t2 - target]
     edges += [edges[1] + REF_PERIOD * k for k in range(1, LOCK_CYCLES + 1)]
-    t, waves, ref, fb, errors = transistor_run(runner, band, settled, edges, LOCK_CYCLES, "lock")
-    lock = errors[1:LOCK_CYCLES + 1]
-    osc_edges = measure.crossings(t, waves["tank"], 0.0, "rise")
-    figures = {
-        "lock_err_ps": abs(measure.worst_abs(lock)) * 1e12,
-        "cycles_per_ref": measure.cycles_between(osc_edges, ref[1], ref[LOCK_CYCLES + 1]) / LOCK_CYCLES,
-        "correction_ps": correction * 1e12,
-        "power_mw": measure.average_power(t, waves["vdd"], waves["ivdd"], ref[1], ref[LOCK_CYCLES + 1]) * 1e3,
-    }
-    log(f"lock: start {lock[0] * 1e12:.1f} ps, {(lock[0] - e_settled) * 1e12:+.1f} ps from the settled error; "
-        "lock_err_ps, cycles_per_ref and power_mw come from run lock, correction_ps from run step")
+    t, waves, ref, _, errors = transistor_run(runner, band, settled, edges, LOCK_CYCLES, "lock")
+    log(f"lock: start {errors[1] * 1e12:.1f} ps, {(errors[1] - e_settled) * 1e12:+.1f} ps from the settled error")
+    return e_settled, (t, waves, ref[1:LOCK_CYCLES + 2], errors[1:LOCK_CYCLES + 1])
 
+
+def locked_figures(runner, kvco, locked):
+    """Figures of ten locked reference cycles of the whole deck: ref holds their eleven edges."""
+    t, waves, ref, errors = locked
+    osc_edges = measure.crossings(t, waves["tank"], 0.0, "rise")
+    start, end = ref[0], ref[-1]
+    figures = {
+        "lock_err_ps": abs(measure.worst_abs(errors)) * 1e12,
+        "cycles_per_ref": measure.cycles_between(osc_edges, start, end) / LOCK_CYCLES,
+        "power_mw": measure.average_power(t, waves["vdd"], waves["ivdd"], start, end) * 1e3,
+    }
+
+    # SPUR FROM THE LOCKED CYCLES
+    # The oscillator's phase at each of its edges carries the loop's last settling, several hundred times
+    # the tones. A quadratic trend left 5 dB of it in the 200 MHz tone at tt; from a cubic on, the tones
+    # held within 0.8 dB, and the bench fits a quartic.
+    edges = osc_edges[(osc_edges >= start) & (osc_edges <= end)]
+    f_mean = (edges.size - 1) / (edges[-1] - edges[0])
+    phase = 2 * np.pi * (np.arange(edges.size) - f_mean * (edges - edges[0]))
+    deviation = measure.tone_amplitudes(edges, phase, F_REF, (1, 2), degree=4)
+    inside = (t >= start) & (t <= end)
+    ripple = measure.tone_amplitudes(t[inside], waves["vtune"][inside], F_REF, (1, 2), degree=4)
+    for n in (1, 2):
+        figures[f"loop_spur{n}_dbc"] = measure.sideband_dbc(deviation[n - 1])
+        figures[f"loop_spur{n}_vtune_dbc"] = measure.sideband_dbc(kvco * ripple[n - 1] / (n * F_REF))
+    log(f"spur over the locked cycles: the oscillator's phase {deviation[0] * 1e3:.3f} and "
+        f"{deviation[1] * 1e3:.3f} mrad peak at 200 and 400 MHz, {figures['loop_spur1_dbc']:.1f} and "
+        f"{figures['loop_spur2_dbc']:.1f} dBc; vtune's ripple {ripple[0] * 1e6:.1f} and {ripple[1] * 1e6:.1f} uV "
+        f"peak, with the deck's {kvco / 1e6:.0f} MHz/V {figures['loop_spur1_vtune_dbc']:.1f} and "
+        f"{figures['loop_spur2_vtune_dbc']:.1f} dBc")
+    return figures
+
+
+def run_bench(runner, path):
+    started = time.monotonic()
+    tuning = Tuning(runner)
+    band = tuning.band
+    side, e_target = start_of(runner, tuning)
+    deck = DeckTuning(runner, tuning, side)
+    vpreset = deck.vlock + side * START_OFFSET
+    log(f"preset: band {band}, mask 0x{core.default_mask():04x} ({core.K_SEL} pairs), lock point {tuning.vlock:.4f} V "
+        f"and Kvco {tuning.kvco / 1e6:.0f} MHz/V from the tuning runs, {deck.vlock:.4f} V and "
+        f"{deck.kvco / 1e6:.0f} MHz/V from runs deck_tune_0 and deck_tune_1, vtune preset {vpreset:.4f} V, "
+        f"stepped feedback error {e_target * 1e12:+.0f} ps, core vtune input {tuning.c_vtune * 1e15:.0f} fF "
+        f"({sim.kind(runner.netlist)})")
+    start = (vpreset, vpreset, vpreset)
+
+    # INDEPENDENT RUNS SIDE BY SIDE
+    cycles = STRETCH if path == "two-run" else WHOLE_CYCLES
+    jobs = [lambda: step_run(runner, band, deck, start, e_target, cycles),
+            lambda: model_runs(runner, tuning, band, deck.vlock)]
+    if path == "two-run":
+        # the stand-in moved onto the whole deck's own lock point
+        fit = tuning.fit.copy()
+        fit[2] += F_TARGET - np.polyval(fit, deck.vlock)
+        jobs.append(lambda: lock_runs(runner, band, fit, tuning.c_vtune, start, e_target))
+    results = runner.side_by_side(jobs)
+    (t, waves, ref, fb, errors), model_parts = results[:2]
+
+    # STEP
+    step = errors[1:cycles + 2]
+    e0 = float(step[0])
+    if abs(e0) < MIN_START[0] or np.sign(e0) != np.sign(e_target):
+        raise BenchError(f"the step started at {e0 * 1e12:.1f} ps, not beyond {MIN_START[0] * 1e12:.0f} ps "
+                         f"with the chosen sign")
+    first_period = float(fb[np.argmin(np.abs(fb - ref[1]))] - fb[np.argmin(np.abs(fb - ref[0]))])
+    osc_edges = measure.crossings(t, waves["tank"], 0.0, "rise")
+    f_start = measure.cycles_between(osc_edges, ref[0], ref[1]) / (ref[1] - ref[0])
+
+    # lock point of the whole deck, from its oscillator's cycles against mean vtune in each reference cycle
+    f_cycle, v_cycle = [], []
+    for a, b in zip(ref[1:STRETCH + 1], ref[2:STRETCH + 2]):
+        inside = (t >= a) & (t <= b)
+        f_cycle.append(measure.cycles_between(osc_edges, a, b) / (b - a))
+        v_cycle.append(np.trapezoid(waves["vtune"][inside], t[inside]) / (b - a))
+    # the first cycles' wide pulses swing vtune over the curved part of the varactor, so they are left out
+    used = slice(LINEAR_FROM, None)
+    step_fit = np.polyfit(v_cycle[used], f_cycle[used], 1)
+    v_lock_step = float((F_TARGET - step_fit[1]) / step_fit[0])
+    if not (step_fit[0] > 0 and 0.25 * runner.vdd <= v_lock_step <= 0.75 * runner.vdd):
+        raise BenchError("the whole deck's own tuning does not reach 6.4 GHz inside the window in run step")
+    log(f"step: first comparison {errors[0] * 1e12:.1f} ps, stepped comparison {e0 * 1e12:.1f} ps, divider's "
+        f"first period {first_period * 1e9:.4f} ns, oscillator {(f_start - F_TARGET) / 1e6:+.2f} MHz from 6.4 GHz "
+        f"before the stepped comparison; from cycle {LINEAR_FROM + 1} on, over vtune {min(v_cycle[used]):.3f} to "
+        f"{max(v_cycle[used]):.3f} V, the whole deck reaches 6.4 GHz at {v_lock_step:.4f} V with "
+        f"{step_fit[0] / 1e6:.0f} MHz/V ({(v_lock_step - deck.vlock) * 1e3:+.1f} mV from runs deck_tune), so the "
+        f"preset is {(vpreset - v_lock_step) * 1e3:+.1f} mV off it (run step)")
+    if abs(vpreset - v_lock_step) < MIN_START[1] or np.sign(vpreset - v_lock_step) != side:
+        raise BenchError(f"vtune preset only {(vpreset - v_lock_step) * 1e3:+.1f} mV off the deck's lock point")
+    correction = measure.correction(step[0], step[LOCK_CYCLES])
+
+    # LOCKED CYCLES
+    if path == "two-run":
+        e_settled, locked = results[2]
+        lock_run = "lock"
+    else:
+        tail = errors[cycles - LOCK_CYCLES + 1:cycles + 1]
+        e_settled = float(np.mean(tail))
+        locked = (t, waves, ref[cycles - LOCK_CYCLES + 1:cycles + 2], tail)
+        lock_run = "step"
+    # At slow_hot the whole deck held -15.4 ps where the stand-in settled at +1.5 ps, so the step's final
+    # offset is taken from the whole deck's own locked cycles.
+    e_final = float(np.mean(locked[3][-FINAL_CYCLES:]))
+    figures = {"correction_ps": correction * 1e12, **locked_figures(runner, deck.kvco, locked)}
+    log(f"lock_err_ps, cycles_per_ref, power_mw and the spurs come from run {lock_run}, correction_ps from run step")
     extra = {
         "start_err_ps": e0 * 1e12,
-        "start_dv_mv": (vpreset - v_lock_deck) * 1e3,
+        "start_dv_mv": (vpreset - v_lock_step) * 1e3,
+        "start_df_mhz": (f_start - F_TARGET) / 1e6,
         "settled_err_ps": e_settled * 1e12,
-        "lock_start_err_ps": lock[0] * 1e12,
-        "vtune_lock_v": v_lock_deck,
+        "final_err_ps": e_final * 1e12,
+        "lock_start_err_ps": locked[3][0] * 1e12,
+        "vtune_lock_v": v_lock_step,
         "band_code": band,
         "kvco_mhz_v": tuning.kvco / 1e6,
-        "kvco_deck_mhz_v": kvco_deck / 1e6,
+        "kvco_deck_mhz_v": deck.kvco / 1e6,
     }
     for name, value in {**figures, **extra}.items():
         print(f"{name} = {value:.6g}", flush=True)
 
-    # MODEL from the same start, with this corner's pump, filter and Kvco
-    error, model_extra = model_comparison(runner, tuning, band, step, vpreset, v_lock_deck, e_settled)
+    # MODEL from the deck's own start
+    error, model_extra = model_comparison(runner, model_parts, deck.kvco, step[:STRETCH + 1], f_start - F_TARGET,
+                                          deck.vlock, e_final, lock_run)
     for name, value in {"model_err_pct": error, **model_extra}.items():
         print(f"{name} = {value:.6g}", flush=True)
+    log(f"wall time of the corner {time.monotonic() - started:.0f} s")
 
 
-def model_comparison(runner, tuning, band, step, vpreset, vlock, offset):
-    from model import Loop
-    # the loop takes charge per unit of phase error, which the DC currents overstate
-    dc_up, dc_dn = pump_currents(runner, vlock)
-    icp_up, icp_dn = pulse_currents(runner, vlock, tuning.c_vtune)
+def model_runs(runner, tuning, band, vlock):
+    """Pump currents, DC and per unit of phase error, and the filter's fit, at the whole deck's lock point."""
+    dc = pump_currents(runner, vlock)
+    pulse = pulse_currents(runner, vlock, tuning.c_vtune)
     filt = filter_fit(runner, band, vlock)
-    loop = Loop(0.5 * (icp_up + icp_dn), tuning.kvco, filt)
+    return dc, pulse, filt
+
+
+def model_comparison(runner, parts, kvco, step, df0, vlock, offset, offset_run):
+    from model import Loop
+    (dc_up, dc_dn), (icp_up, icp_dn), filt = parts
+    # the loop takes charge per unit of phase error, which the DC currents overstate
+    loop = Loop(0.5 * (icp_up + icp_dn), kvco, filt)
     bandwidth, margin = loop.crossover()
     log(f"model: Icp up {icp_up * 1e6:.1f} uA, down {icp_dn * 1e6:.1f} uA from the charge per pulse (run "
         f"pump_pulse), against {dc_up * 1e6:.1f} and {dc_dn * 1e6:.1f} uA DC (run pump_current), {filt!r} fitted "
-        f"within {filt.fit_error * 100:.2f}% (run filter_ac), Kvco {tuning.kvco / 1e6:.0f} MHz/V (tuning runs); "
+        f"within {filt.fit_error * 100:.2f}% (run filter_ac), Kvco {kvco / 1e6:.0f} MHz/V (runs deck_tune); "
         f"{bandwidth / 1e6:.2f} MHz, {margin:.1f} deg")
-    # The model runs three stretches, so that its time scale can be fitted, and then to its own final offset.
-    # Its start takes the frequency error from the whole deck's lock point, not the tuning runs'.
-    _, e_model, _ = loop.step(float(step[0]), vpreset - vlock, 3 * STRETCH + 1,
-                              vlock=vlock, icp_up=icp_up, icp_dn=icp_dn)
-    _, e_final, _ = loop.step(float(step[0]), vpreset - vlock, 400, vlock=vlock, icp_up=icp_up, icp_dn=icp_dn)
+    # The model starts from the deck's frequency error in hertz, so that its own Kvco does not scale it. It
+    # runs three stretches, so that its time scale can be fitted, and then to its own final offset.
+    dv0 = df0 / kvco
+    _, e_model, _ = loop.step(float(step[0]), dv0, 3 * STRETCH + 1, vlock=vlock, icp_up=icp_up, icp_dn=icp_dn)
+    _, e_final, _ = loop.step(float(step[0]), dv0, 400, vlock=vlock, icp_up=icp_up, icp_dn=icp_dn)
     model_offset = float(np.mean(e_final[-LOCK_CYCLES:]))
     gap = measure.response_gap(step, offset, e_model, model_offset, STRETCH)
-    np.savetxt(runner.run_dir / "model_step.txt", np.column_stack([step, e_model[:step.size]]),
-               header="transistor_s model_s")
-    log(f"model against run step over {STRETCH} cycles: time scale {gap['scale']:.3f}, first zero crossing "
-        f"{gap['zero_ref']:.2f} against {gap['zero_other']:.2f} cycles, overshoot {gap['overshoot_ref'] * 1e12:.1f} "
-        f"against {gap['overshoot_other'] * 1e12:.1f} ps, final offsets {offset * 1e12:.2f} (run settle) and "
+    model = e_model[:step.size]
+    np.savetxt(runner.run_dir / "model_step.txt", np.column_stack([step, model, model - model_offset + offset]),
+               header="transistor_s model_s model_on_transistor_offset_s")
+    log(f"model against run step over {STRETCH} cycles from {step[0] * 1e12:.1f} ps and {df0 / 1e6:+.2f} MHz: "
+        f"time scale {gap['scale']:.3f}, first zero crossing {gap['zero_ref']:.2f} against "
+        f"{gap['zero_other']:.2f} cycles, overshoot {gap['overshoot_ref'] * 1e12:.1f} against "
+        f"{gap['overshoot_other'] * 1e12:.1f} ps, gaps " + ", ".join(f"{k} {v * 100:.1f}%" for k, v in gap["gaps"].items())
+        + f"; final offsets {offset * 1e12:.2f} (last {FINAL_CYCLES} cycles of run {offset_run}) and "
         f"{model_offset * 1e12:.2f} ps (model)")
     extra = {"model_bw_mhz": bandwidth / 1e6, "model_pm_deg": margin,
              "icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6, "icp_dc_up_ua": dc_up * 1e6,
@@ -690,7 +846,7 @@ def run_cost(runner, t_stop):
     tuning = Tuning(runner)
     state = (tuning.vlock,) * 3
     edges = [5e-9 + REF_PERIOD * k for k in range(int(t_stop / REF_PERIOD) + 1)]
-    _, steps, cpu = runner.run(whole_deck(runner, tuning.band, edges, t_stop, state), "cost", "loop.txt")
+    _, steps, cpu = runner.run(whole_deck(runner, tuning.band, edges, t_stop, state, "cost.txt"), "cost", "cost.txt")
     log(f"run cost: whole deck ({sim.kind(runner.netlist)}), {t_stop * 1e9:.0f} ns from band {tuning.band} and vtune {tuning.vlock:.4f} V")
     return {"cost_steps": steps, "cost_cpu_s": cpu}
 
@@ -699,6 +855,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="design run outside sign-off at this corner")
     parser.add_argument("--run", help="run folder for a design run")
+    parser.add_argument("--path", choices=PATHS,
+                        help="two-run: settling with the feedback stand-in, then ten cycles of the whole deck; "
+                             "whole: the step run of the whole deck on to lock and ten cycles more")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at once (default %(default)s)")
     parser.add_argument("--cost-ns", type=float, help="only time this many ns of the whole deck")
     args = parser.parse_args()
 
@@ -719,17 +879,17 @@ def main():
         except KeyError as missing:
             raise SystemExit(f"loop: {missing} is not set; give --corner for a design run")
         log(f"sign-off run at {corner}")
-    if not args.cost_ns and PATH.get(corner) != "two-run":
-        print(f"loop: no path fixed for corner '{corner}'", file=sys.stderr)
-        return 1
-
-    runner = Runner(run_dir, header, netlist, vdd, corner)
+    if not args.cost_ns and not args.path:
+        parser.error("give --path, as the recorded cost of the loop decides it")
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    runner = Runner(run_dir, header, netlist, vdd, corner, args.jobs)
     try:
         if args.cost_ns:
             for name, value in run_cost(runner, args.cost_ns * 1e-9).items():
                 print(f"{name} = {value:.6g}")
         else:
-            run_bench(runner)
+            run_bench(runner, args.path)
     except (BenchError, measure.MeasureError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

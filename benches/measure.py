@@ -119,6 +119,35 @@ def read_wrdata(path, names):
     return time[keep], {name: table[keep, 2 * k + 1] for k, name in enumerate(names)}
 
 
+def tone_amplitudes(t, x, frequency, harmonics=(1, 2), degree=2):
+    """Peak amplitude of x at each harmonic of frequency, fitted by least squares beside a polynomial trend.
+
+    The samples may be spaced unevenly, as edges are. They should span whole periods of frequency, so
+    that the trend and the tones stay apart."""
+    t, x = _checked(t, x)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError("tone frequency must be finite and positive")
+    span = t[-1] - t[0]
+    if span * frequency < 1 or t.size < 2 * (degree + 1 + 2 * len(harmonics)):
+        raise MeasureError("too few samples or too short a span for the tones")
+    u = 2 * (t - t[0]) / span - 1
+    columns = [u ** k for k in range(degree + 1)]
+    for n in harmonics:
+        columns += [np.cos(2 * np.pi * n * frequency * t), np.sin(2 * np.pi * n * frequency * t)]
+    solution = np.linalg.lstsq(np.column_stack(columns), x, rcond=None)[0]
+    tones = solution[degree + 1:].reshape(-1, 2)
+    return np.hypot(tones[:, 0], tones[:, 1])
+
+
+def sideband_dbc(phase_amplitude):
+    """One sideband of narrowband phase modulation of a given peak amplitude in radians, in dBc."""
+    if not (math.isfinite(phase_amplitude) and phase_amplitude >= 0):
+        raise MeasureError("phase amplitude must be finite and not negative")
+    if phase_amplitude == 0:
+        return -math.inf
+    return 20 * math.log10(phase_amplitude / 2)
+
+
 def _zero_crossing(values):
     """First index, interpolated, where values leave the sign of their first entry; None if they never do."""
     sign = math.copysign(1.0, values[0])
@@ -135,7 +164,8 @@ def response_gap(reference, reference_offset, other, other_offset, stretch):
     that it can be stretched in time. Each has its own final offset removed. The timing gaps are the time
     scale that best maps other onto reference over the stretch and, when reference crosses zero there, the
     first zero crossing as a fraction of the reference's own. The peaking gaps are the largest excursions
-    past the start and past zero, as fractions of the reference's starting error.
+    past the start and past zero, and the mean distance between the two responses as they are, each as a
+    fraction of the reference's starting error. The last one acts on a response that never crosses zero.
     """
     reference = np.asarray(reference, dtype=float)
     other = np.asarray(other, dtype=float)
@@ -173,8 +203,45 @@ def response_gap(reference, reference_offset, other, other_offset, stretch):
     rise_ref, rise_other = max(0.0, np.max(sign * ref) - start), max(0.0, np.max(sign * short) - start)
     over_ref, over_other = max(0.0, np.max(-sign * ref)), max(0.0, np.max(-sign * short))
     gaps = {"timing": abs(scale - 1.0), "zero": zero_gap,
-            "rise": abs(rise_other - rise_ref) / start, "overshoot": abs(over_other - over_ref) / start}
+            "rise": abs(rise_other - rise_ref) / start, "overshoot": abs(over_other - over_ref) / start,
+            "area": float(np.mean(np.abs(short - ref))) / start}
     return {"error": max(gaps.values()), "scale": scale, "gaps": gaps,
             "zero_ref": math.nan if zero_ref is None else zero_ref,
             "zero_other": math.nan if zero_other is None else zero_other,
             "overshoot_ref": over_ref * sign, "overshoot_other": over_other * sign}
+
+
+def charge(t, i, t_start, t_end):
+    """Charge of a current over a window, trapezoidal on the samples, with the window's ends interpolated."""
+    t, i = _checked(t, i)
+    if not (math.isfinite(t_start) and math.isfinite(t_end)) or t_end <= t_start:
+        raise MeasureError("the charge window must end after it starts")
+    if not (t[0] <= t_start and t_end <= t[-1]):
+        raise MeasureError("charge window lies outside the waveform")
+    grid = np.concatenate(([t_start], t[(t > t_start) & (t < t_end)], [t_end]))
+    return float(np.trapezoid(np.interp(grid, t, i), grid))
+
+
+def balance_zero(lags, charges):
+    """Lag at which the net charge per cycle crosses zero, interpolated between the two lags either side.
+
+    The lags must rise, and the charge must change sign exactly once over them, so that a set without a
+    crossing, or one that turns back through zero, fails. The slope of the pair is returned as well."""
+    lags = np.asarray(lags, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if lags.ndim != 1 or lags.shape != charges.shape or lags.size < 2:
+        raise MeasureError("balance needs at least two lags, each with one charge")
+    if not (np.all(np.isfinite(lags)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a lag or a charge is not finite")
+    if np.any(np.diff(lags) <= 0):
+        raise MeasureError("lags must rise")
+    positive = charges >= 0
+    changes = np.nonzero(positive[:-1] != positive[1:])[0]
+    if changes.size == 0:
+        raise MeasureError(f"the charge does not cross zero between {lags[0] * 1e12:.1f} and "
+                           f"{lags[-1] * 1e12:.1f} ps")
+    if changes.size > 1:
+        raise MeasureError(f"the charge crosses zero {changes.size} times")
+    k = int(changes[0])
+    slope = (charges[k + 1] - charges[k]) / (lags[k + 1] - lags[k])
+    return float(lags[k] - charges[k] / slope), float(slope)

@@ -40,14 +40,23 @@ def test_loop_bench_without_a_corner_fails(tmp_path):
     assert "SIGNOFF_CORNER" in done.stderr + done.stdout
 
 
-def test_loop_bench_refuses_a_corner_without_a_chosen_start(tmp_path):
+def sign_off_inputs(tmp_path, header_text):
     header = tmp_path / "header.spice"
-    header.write_text("* empty\n")
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
-           "SIGNOFF_NETLIST": str(header), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "nokit"}
-    done = run(["benches/loop.py"], env)
+    header.write_text(header_text)
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(header), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "nokit"}
+
+
+def test_loop_bench_without_a_chosen_path_fails(tmp_path):
+    done = run(["benches/loop.py"], sign_off_inputs(tmp_path, "* a corner\n.temp 27\n"))
     assert done.returncode != 0
-    assert "nokit" in done.stderr
+    assert "--path" in done.stderr
+
+
+def test_loop_bench_with_a_header_of_no_models_fails(tmp_path):
+    done = run(["benches/loop.py", "--path", "two-run"], sign_off_inputs(tmp_path, "* empty\n"))
+    assert done.returncode != 0
+    assert "ngspice failed" in done.stderr
 
 
 def test_loop_bench_refuses_an_unknown_design_corner(tmp_path):

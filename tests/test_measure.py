@@ -240,3 +240,175 @@ def test_missing_or_garbled_wrdata_fails(tmp_path):
     path.write_text("0 1\nx y\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(path, ["a"])
+
+
+# STEP RESPONSES AGAINST EACH OTHER
+
+STRETCH = 30
+LIMIT = 0.20                    # model_agreement row, as a fraction
+
+
+def ringing(scale=1.0, overshoot=1.0, cycles=3 * STRETCH + 1):
+    k = np.arange(cycles) / scale
+    wave = 400e-12 * np.exp(-k / 12) * np.cos(2 * np.pi * k / 40)
+    return np.where(wave < 0, overshoot * wave, wave)
+
+
+def decay(hump=0.0, cycles=3 * STRETCH + 1):
+    """A response that never crosses zero, with a hump of the given height added to its fall."""
+    k = np.arange(cycles, dtype=float)
+    return 300e-12 * (np.exp(-k / 8) + hump * (k / 5) * np.exp(-k / 5))
+
+
+def test_the_same_response_shows_no_gap():
+    gap = measure.response_gap(ringing(), 0.0, ringing(), 0.0, STRETCH)
+    assert gap["error"] == pytest.approx(0.0, abs=1e-3)
+    assert gap["scale"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_a_timing_gap_alone_is_reported():
+    gap = measure.response_gap(ringing(), 0.0, ringing(scale=1.25), 0.0, STRETCH)
+    assert gap["error"] == pytest.approx(max(gap["gaps"].values()))
+    assert gap["gaps"]["timing"] == pytest.approx(0.25, abs=0.01)
+    assert gap["error"] == pytest.approx(0.25, abs=0.01)
+
+
+@pytest.mark.parametrize("reference, other", [(1.0, 2.5), (2.5, 1.0)])
+def test_an_overshoot_gap_is_taken_in_either_order(reference, other):
+    gap = measure.response_gap(ringing(overshoot=reference), 0.0, ringing(overshoot=other), 0.0, STRETCH)
+    over = abs(np.min(ringing(overshoot=other)[:STRETCH + 1]) - np.min(ringing(overshoot=reference)[:STRETCH + 1]))
+    assert gap["gaps"]["overshoot"] == pytest.approx(over / 400e-12, rel=1e-6)
+    assert gap["error"] >= gap["gaps"]["overshoot"]
+    assert gap["error"] > LIMIT
+
+
+@pytest.mark.parametrize("reference, other", [(0.0, 0.4), (0.4, 0.0)])
+def test_a_monotonic_response_with_another_shape_is_seen(reference, other):
+    assert np.all(np.diff(decay(0.4)) < 0)
+    gap = measure.response_gap(decay(reference), 0.0, decay(other), 0.0, STRETCH)
+    k = np.arange(STRETCH + 1)
+    assert gap["gaps"]["area"] == pytest.approx(np.mean(0.4 * (k / 5) * np.exp(-k / 5)), rel=1e-6)
+    assert gap["gaps"]["zero"] == 0.0 and gap["gaps"]["overshoot"] == 0.0
+    assert gap["error"] > LIMIT
+
+
+def test_the_area_gap_counts_the_offset_left_in():
+    gap = measure.response_gap(decay() + 30e-12, 0.0, decay(), 0.0, STRETCH)
+    # normalised by the reference's own start, offset included
+    assert gap["gaps"]["area"] == pytest.approx(30 / 330, rel=1e-6)
+
+
+def test_a_nan_in_either_response_fails():
+    reference, other = ringing(), ringing()
+    reference[3] = math.nan
+    with pytest.raises(MeasureError):
+        measure.response_gap(reference, 0.0, ringing(), 0.0, STRETCH)
+    other[40] = math.nan
+    with pytest.raises(MeasureError):
+        measure.response_gap(ringing(), 0.0, other, 0.0, STRETCH)
+    with pytest.raises(MeasureError):
+        measure.response_gap(ringing(), math.nan, ringing(), 0.0, STRETCH)
+
+
+def test_responses_too_short_fail():
+    with pytest.raises(MeasureError):
+        measure.response_gap(ringing(cycles=STRETCH), 0.0, ringing(), 0.0, STRETCH)
+    with pytest.raises(MeasureError):
+        measure.response_gap(ringing(), 0.0, ringing(cycles=2 * STRETCH), 0.0, STRETCH)
+
+
+def test_starts_on_opposite_sides_fail():
+    with pytest.raises(MeasureError):
+        measure.response_gap(ringing(), 0.0, -ringing(), 0.0, STRETCH)
+
+
+def test_no_time_scale_within_range_fails():
+    with pytest.raises(MeasureError):
+        measure.response_gap(decay(), 0.0, np.full(3 * STRETCH + 1, 300e-12), 0.0, STRETCH)
+
+
+def test_first_zero_crossing_is_interpolated():
+    assert measure._zero_crossing(np.array([3.0, 1.0, -1.0, -2.0])) == pytest.approx(1.5)
+    assert measure._zero_crossing(np.array([-2.0, -1.0, 3.0])) == pytest.approx(1.25)
+    assert measure._zero_crossing(np.array([2.0, 1.0, 0.5])) is None
+
+
+# TONES AND SIDEBANDS
+
+def test_tones_of_a_known_ripple_on_a_drift():
+    t = np.sort(np.random.default_rng(7).uniform(0.0, 50e-9, 4000))
+    x = 0.5 + 2e6 * t + 1e-4 * np.sin(2 * np.pi * 200e6 * t + 0.3) + 2.5e-5 * np.cos(2 * np.pi * 400e6 * t)
+    assert measure.tone_amplitudes(t, x, 200e6, (1, 2)) == pytest.approx([1e-4, 2.5e-5], rel=1e-6)
+
+
+def test_harmonics_are_not_swapped():
+    t = np.linspace(0.0, 50e-9, 3001)
+    x = 3e-5 * np.sin(2 * np.pi * 400e6 * t)
+    first, second = measure.tone_amplitudes(t, x, 200e6, (1, 2))
+    assert first == pytest.approx(0.0, abs=1e-9) and second == pytest.approx(3e-5, rel=1e-6)
+
+
+def test_sideband_of_a_known_phase_amplitude():
+    assert measure.sideband_dbc(2e-3) == pytest.approx(-60.0)
+    assert measure.sideband_dbc(0.0) == -math.inf
+
+
+@pytest.mark.parametrize("value", [math.nan, -1e-3, math.inf])
+def test_garbled_phase_amplitude_fails(value):
+    with pytest.raises(MeasureError):
+        measure.sideband_dbc(value)
+
+
+def test_tones_from_too_short_or_garbled_input_fail():
+    t = np.linspace(0.0, 50e-9, 3001)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitudes(t[:10], t[:10], 200e6)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitudes(t[:200], np.ones(200), 200e6)
+    x = np.sin(2 * np.pi * 200e6 * t)
+    x[5] = math.nan
+    with pytest.raises(MeasureError):
+        measure.tone_amplitudes(t, x, 200e6)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitudes(t, np.sin(2 * np.pi * 200e6 * t), 0.0)
+
+
+# CHARGE AND BALANCE
+
+def test_charge_of_a_pulse_with_the_window_cut_between_samples():
+    t = np.arange(0, 5e-9, 10e-12)
+    i = np.where((t >= 1e-9) & (t < 1.1e-9), 300e-6, 0.0)
+    assert measure.charge(t, i, 0.0, 4.9e-9) == pytest.approx(30e-15, rel=0.05)
+    assert measure.charge(t, np.full_like(t, 2e-6), 1.005e-9, 2.005e-9) == pytest.approx(2e-15, rel=1e-9)
+
+
+def test_charge_window_outside_the_waveform_fails():
+    t = np.arange(0, 5e-9, 10e-12)
+    with pytest.raises(MeasureError):
+        measure.charge(t, np.zeros_like(t), 1e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        measure.charge(t, np.zeros_like(t), 2e-9, 1e-9)
+
+
+@pytest.mark.parametrize("slope", [0.3e-3, -0.3e-3])
+def test_balance_zero_of_a_known_line_either_slope(slope):
+    lags = np.array([-30, -15, 0, 15, 30]) * 1e-12
+    zero, found_slope = measure.balance_zero(lags, slope * (lags - 6e-12))
+    assert zero == pytest.approx(6e-12, abs=1e-16)
+    assert found_slope == pytest.approx(slope)
+
+
+def test_balance_zero_on_a_sample_is_that_lag():
+    assert measure.balance_zero([-1.0, 0.0, 1.0], [-2.0, 0.0, 2.0])[0] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("lags, charges", [
+    ([-30e-12, 0.0, 30e-12], [1e-15, 2e-15, 3e-15]),
+    ([-30e-12, 0.0, 30e-12], [-1e-15, 2e-15, -3e-15]),
+    ([0.0, -30e-12, 30e-12], [-1e-15, -2e-15, 3e-15]),
+    ([-30e-12, 0.0, 30e-12], [-1e-15, float("nan"), 3e-15]),
+    ([0.0], [1e-15]),
+])
+def test_balance_zero_fails_without_a_single_crossing_or_on_garbled_input(lags, charges):
+    with pytest.raises(MeasureError):
+        measure.balance_zero(lags, charges)

@@ -1,16 +1,33 @@
 # Start of the loop bench
 
-The loop bench starts the whole deck from a phase and frequency error of its own choice, fixed per corner:
+The loop bench starts the whole deck from a phase and frequency error that it derives from the corner's own
+tuning runs, so any corner that `benches/corner.py` serves can run. No table in the bench names a corner.
 
-| Corner | Feedback at the stepped comparison | vtune preset from the lock point |
-|---|---|---|
-| tt | 0.34 ns early | 60 mV high |
-| slow_hot | 0.34 ns early | 60 mV high |
-| fast_cold | 0.34 ns late | 60 mV low |
+- The tuning runs (core, bias and CML divider) give the band and their lock point.
+- Two runs of the whole deck with the dividers held in reset (`deck_tune_0` and `deck_tune_1`) hold vtune at
+  that lock point and 60 mV from it towards vmid. Their line gives the whole deck's own lock point and Kvco.
+- The vtune preset is 60 mV from the whole deck's lock point, on the side towards vmid: above it when the
+  tuning runs lock below vmid, below it otherwise.
+- The stepped comparison is 0.34 ns with the sign that lets the frequency error push the phase error
+  further at first: the feedback early with vtune high, late with vtune low.
 
-The lock point and the band come from the bench's tuning runs (core, bias and CML divider at the corner).
-The bench fails when the stepped comparison lands below 0.3 ns or with the wrong sign, or when the preset is
-less than 30 mV from the whole deck's own lock point, which the step run measures.
+The bench fails when the stepped comparison lands below 0.3 ns or with the other sign, or when the preset is
+less than 30 mV from the lock point that the step run itself measures.
+
+| Corner | Tuning runs' lock point | vmid | Preset | Feedback at the stepped comparison |
+|---|---|---|---|---|
+| tt | 0.6036 V, band 6 | 0.600 V | below | late |
+| slow_hot | 0.5439 V, band 7 | 0.570 V | above | early |
+| fast_cold | 0.6359 V, band 4 | 0.630 V | below | late |
+| slow_cold (crossing) | 0.5381 V, band 13 | 0.570 V | above | early |
+
+These come from the tuning runs of build/run/loop_h (tt, slow_hot, and fast_cold from the folders
+tune_fast_cold and fast_cold), with the extracted core. The slow_cold run went through its tuning runs, its
+held-vtune runs, the pump and filter runs and its pre-run, and was stopped by hand in its step run.
+
+The tuning runs place the tt lock point 3.6 mV above vmid and the fast_cold one 5.9 mV above, so their signs
+rest on small margins and may turn with the next change of the core. Both signs still run in CI as long as
+the three corners do not all lock on one side of vmid.
 
 ## The first comparison moves no charge
 
@@ -52,7 +69,13 @@ with UP pulses, so that both signs run.
 
 The whole deck runs faster than the tuning runs at the same vtune: at tt its lock point was 0.4852 V against
 0.5256 V from the tuning runs (build/run/loopdev/tt3), so the +60 mV preset stood 100 mV off the deck's own
-lock point. The bench takes the deck's lock point from the step run itself, as a straight line of each
-reference cycle's oscillator frequency against its mean vtune from the eighth cycle on, and uses it for the
-30 mV check, for the stand-in of the settling run and for the model's start. The first seven cycles are left
-out, because their wide pulses swing vtune by 40 mV within a cycle.
+lock point. The bench first took the deck's lock point from the step run alone, as a straight line of each
+reference cycle's oscillator frequency against its mean vtune from the eighth cycle on. The first seven
+cycles are left out, because their wide pulses swing vtune by 40 mV within a cycle.
+
+The held-vtune runs now give it before the step, so that the preset, the stand-in of the settling run and
+the pump and filter runs need not wait for the step. The step's own line still makes the 30 mV check. At tt
+the two came within 3.1 mV of each other (0.5803 V from runs deck_tune, 0.5834 V from run step, loop_h/tt),
+and the settling run ended at 0.5793 V. The held-vtune runs keep the dividers in reset, so the detector moves
+no charge, and vtune still rises by 4 to 7 mV over their 9 ns; the bench takes each run's mean vtune over the
+counted cycles.
