@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Pump bench: PFD, pump and filter on transistors around a behavioural oscillator, locked at three vtune points."""
+"""Pump bench: PFD, pump and filter on transistors with the filter held at three vtune points, by charge balance."""
 import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,28 +18,30 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "pfd", "cp", "lpf", "vco_core", "coil", "vtune_mon"]
 
 F_REF = 200e6
-N_DIV = 32
 F_LOCK = 6.4e9
 POINTS = (0.25, 0.5, 0.75)      # lock points as shares of vdd
 BAND = 7                        # Kvco is taken in this band and scaled to 6.4 GHz
 TUNE_STEP = 0.04                # tuning runs at each point, plus and minus this share of vdd
 TUNE_RUN = 3e-9
 TUNE_MAX_STEP = "2.5p"          # 62 steps a 6.4 GHz cycle
-CYCLES = 40                     # reference cycles of each lock run
-LAST = 10                       # cycles in each of the three stretches judged at the end
-SETTLED = 0.1e-12               # a smaller change in ten cycles leaves under 1 ps within the filter's 58-cycle time constant
-MAX_RATIO = 0.8                 # slowest approach accepted, change of one stretch over the one before
-TAIL_LIMIT = 6e-12              # largest rest of the approach that may be added
-TAIL_SHARE = 0.1                # or this share of the last stretch's mean, where that is larger
-RING_LIMIT = 2e-12              # largest turn back about the final value that counts as settled
-DRIFT_LIMIT = 0.4e-12           # largest slow change in ten cycles that counts as settled
-# With C2 in the filter the error wanders by up to about a picosecond about its final value. 120-cycle runs
-# of three slow_hot samples ended within 1.3 ps of their third stretch, so a turn back under RING_LIMIT
-# leaves the last stretch within about 2 ps. A slow change under DRIFT_LIMIT leaves under 2 ps even at the
-# filter zero's 58-cycle time constant (a ratio of 0.84 from one stretch to the next).
-LOCK_MAX_STEP = "100p"          # 50 steps a reference cycle at least
+LAG_STEP = 15e-12
+LAGS = tuple(k * LAG_STEP for k in (-2, -1, 0, 1, 2))
+MAX_LAG = 1e-9                  # fb's edge stays inside the quiet quarter before each window opens
+SWEEPS = 3                      # sweeps of five lags at most a lock point
+SETTLE = 3                      # cycles of each lag that are not judged, the reset at the end of the first
+MEASURED = 2                    # cycles judged at each lag
+SPREAD_LIMIT = 0.5e-15          # judged cycles of one lag may differ by two picoseconds of pump current
+SPREAD_SHARE = 0.05             # and by this share of their charge, for the settling that the reset leaves
+RESET_FROM, RESET_TO = 0.6, 0.35  # reset of the pump node before each new lag, in periods before its first edge
+RESET_SIEMENS = 0.01
+PRESET_TOLERANCE = 0.01
+CHARGE_MAX_STEP = "100p"
 EDGE = 40e-12
 T_FIRST = 2e-9                  # first reference edge
+
+# the detector idle with both inputs low
+PFD_PRESETS = {**{f"xpfd.{n}": "VDD" for n in "xup xdn qbup qbdn updrive dndrive upresb dnresb rstb refb fbb".split()},
+               **{f"xpfd.{n}": "0" for n in "upint dnint upbdrive dnbdrive upres dnres rstdrv rst clkref clkfb".split()}}
 
 
 class BenchError(Exception):
@@ -83,19 +84,6 @@ def kvco_at_lock(f_low, f_high, v_low, v_high, f_lock=F_LOCK):
     return slope * (f_lock / (0.5 * (f_low + f_high))) ** 3
 
 
-def tone_amplitude(t, v, freq, t_start, cycles):
-    """Peak amplitude of the component of v at freq over a whole number of its cycles from t_start."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    t_end = t_start + cycles / freq
-    if cycles < 1 or t_start < t[0] or t_end > t[-1]:
-        raise measure.MeasureError("the tone window lies outside the waveform")
-    grid = np.linspace(t_start, t_end, 64 * cycles, endpoint=False)
-    samples = np.interp(grid, t, v)
-    phase = 2 * np.pi * freq * (grid - t_start)
-    return float(2 * abs(np.mean(samples * np.exp(-1j * phase))))
-
-
 def spur_dbc(kvco, ripple, f_ref=F_REF):
     """Reference sideband of narrowband FM: ripple of peak amplitude A at vtune gives Kvco A / (2 f_ref)."""
     if kvco <= 0 or ripple < 0 or not (math.isfinite(kvco) and math.isfinite(ripple)):
@@ -105,51 +93,17 @@ def spur_dbc(kvco, ripple, f_ref=F_REF):
     return 20 * math.log10(kvco * ripple / (2 * f_ref))
 
 
-def static_error(errors, last=LAST):
-    """Static error from the means of the last three stretches of a run, with the tail still to come.
-
-    The error approaches its final value as a decaying exponential, so the change from one stretch to the
-    next shrinks by a fixed ratio, and the rest of the approach is d2 r / (1 - r) with r = d2 / d1 (Aitken).
-    A last change that turns back by less than RING_LIMIT, or a slow one under DRIFT_LIMIT, counts as
-    settled at the last stretch. A larger turn back, a slower approach, or a tail above TAIL_LIMIT and
-    above TAIL_SHARE of the error, is not settled."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < 3 * last or not np.all(np.isfinite(errors)):
-        raise measure.MeasureError(f"{errors.size} phase errors leave no three stretches of {last}")
-    tail_end = errors[errors.size - 3 * last:]
-    m1, m2, m3 = (float(np.mean(tail_end[k * last:(k + 1) * last])) for k in range(3))
-    d1, d2 = m2 - m1, m3 - m2
-    stretches = f"stretches of {m1 * 1e12:.2f}, {m2 * 1e12:.2f} and {m3 * 1e12:.2f} ps"
-    if abs(d2) <= SETTLED:
-        return m3, m3, 0.0
-    if d1 * d2 < 0:
-        if abs(d2) <= RING_LIMIT:
-            return m3, m3, 0.0
-        raise measure.MeasureError(f"the error swings: {stretches}")
-    ratio = d2 / d1 if d1 != 0 else math.inf
-    if not 0 < ratio < MAX_RATIO:
-        if abs(d2) <= DRIFT_LIMIT:
-            return m3, m3, 0.0
-        raise measure.MeasureError(f"the error is not settling: {stretches}")
-    tail = d2 * ratio / (1 - ratio)
-    if abs(tail) > max(TAIL_LIMIT, TAIL_SHARE * abs(m3)):
-        raise measure.MeasureError(f"the error still has {tail * 1e12:.2f} ps to go")
-    return m3 + tail, m3, tail
-
-
 def summary(points):
-    """spe_ps and spur_dbc of the bench from the lock points' own: the error of largest magnitude with its
-    sign, and the highest spur. A point whose error did not settle has no spe_ps, and then the bench
-    gives none (the row has no value), only the count of such points."""
+    """The bench's figures from the lock points' own: the error of largest magnitude with its sign, and the
+    highest of each spur."""
     if not points:
         raise measure.MeasureError("no lock points")
-    spe = [point["spe_ps"] for point in points.values()]
-    spur = np.array([point["spur_dbc"] for point in points.values()], dtype=float)
-    if np.any(np.isnan(spur)):
+    spurs = {name: np.array([point[name] for point in points.values()], dtype=float)
+             for name in ("spur_dbc", "spur2_dbc")}
+    if any(np.any(np.isnan(values)) for values in spurs.values()):
         raise measure.MeasureError("a spur is not a number")
-    result = {"spur_dbc": float(np.max(spur)), "unsettled_points": sum(value is None for value in spe)}
-    if result["unsettled_points"] == 0:
-        result["spe_ps"] = measure.worst_abs(spe)
+    result = {"spe_ps": measure.worst_abs([point["spe_ps"] for point in points.values()])}
+    result.update({name: float(np.max(values)) for name, values in spurs.items()})
     return result
 
 
@@ -210,58 +164,80 @@ def tuning_deck(header, netlist, vdd, vtune):
     return "\n".join(lines) + "\n"
 
 
-def lock_deck(header, netlist, vdd, vlock, kvco, nodeset=(), op_only=False, shunt=True):
-    t_stop = T_FIRST + CYCLES / F_REF
+def edge_pwl(edges, vdd):
+    """PWL of a square wave that rises at each of edges and falls half a period later, with EDGE ramps."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + 0.5 / F_REF, vdd), (edge + 0.5 / F_REF + EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
+
+
+def lag_schedule(lags):
+    """Reference edges and the feedback lag of each cycle, SETTLE + MEASURED cycles a lag."""
+    per_lag = SETTLE + MEASURED
+    ref_edges = T_FIRST + np.arange(len(lags) * per_lag) / F_REF
+    cycle_lags = np.repeat(np.asarray(lags, dtype=float), per_lag)
+    return ref_edges, cycle_lags
+
+
+def reset_pwl(lags):
+    """Conductance of the testbench's reset on the pump node and vtune, on in the quiet time after the
+    first cycle of each lag and off at the operating point and everywhere else."""
+    ref_edges, _ = lag_schedule(lags)
     period = 1 / F_REF
-    # fb's rising edge, mid-swing, sits on ref's at the start
-    offset = (T_FIRST + EDGE / 2) * F_REF
-    sharp = 2.2 / (2 * math.pi * F_REF * EDGE)
+    points = [(0.0, 0.0)]
+    for edge in ref_edges[1::SETTLE + MEASURED]:
+        start, end = edge - RESET_FROM * period, edge - RESET_TO * period
+        points += [(start, 0.0), (start + EDGE, RESET_SIEMENS), (end - EDGE, RESET_SIEMENS), (end, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
+
+
+def charge_deck(header, netlist, vdd, vlock, lags):
+    ref_edges, cycle_lags = lag_schedule(lags)
+    t_stop = ref_edges[-1] + 0.75 / F_REF + EDGE
+    if not np.all(np.abs(cycle_lags) < MAX_LAG):
+        raise BenchError(f"a lag of more than {MAX_LAG * 1e12:.0f} ps leaves the quiet time of the cycle")
+    ics = " ".join(f"v({node})={value.replace('VDD', str(vdd))}" for node, value in PFD_PRESETS.items())
     lines = [
-        "* PFD, pump and filter locked at one vtune",
+        "* PFD, pump and filter with C1 held at one lock point, the feedback lag stepped",
         f".include {header}",
         f".include {netlist}",
         f"vdd vdd 0 {vdd}",
         *[line.replace("{vdd}", str(vdd)) for line in BIAS],
-        "* REFERENCE",
-        f"vref refs 0 pulse(0 {vdd} {T_FIRST:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})",
+        "* REFERENCE AND FEEDBACK",
+        f"vref refs 0 {edge_pwl(ref_edges, vdd)}",
         "rref refs ref 100",
-        "* BEHAVIOURAL OSCILLATOR AND DIVIDER OF THE TESTBENCH",
-        "* phase node in feedback cycles, relative to a divider running exactly at 200 MHz",
-        f"bphase 0 phase i = {kvco / N_DIV:.6e}*(v(vtune) - {vlock:.6f})",
-        "cphase phase 0 1",
-        "rphase phase 0 1e15",
-        f"bfb fbs 0 v = {vdd / 2}*(1 + tanh({sharp:.4f}*sin(2*pi*({F_REF:.6e}*time + v(phase) - {offset:.6f}))))",
+        f"vfb fbs 0 {edge_pwl(ref_edges + cycle_lags, vdd)}",
         "rfb fbs fb 100",
-        "* DETECTOR, PUMP, FILTER AND THE LOADS ON VTUNE",
+        "* DETECTOR, PUMP AND FILTER",
         "vhold holds 0 0", "rhold holds hold 1k",
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
         "xcp vdd 0 up upb dn dnb ib_cp hold vmid cpout cp",
-        "xlpf vdd 0 cpout vtune hold vmid lpf",
+        "vprobe cpout filter 0",
+        "xlpf vdd 0 filter vtune hold vmid lpf",
+        f"vc1 xlpf.n1 0 {vlock:.5f}",
+        "* After the first cycle of each lag the pump node and vtune go back to the lock point, where the",
+        "* operating point left them, so that their 16 ns settling scales a lag's charge and leaves its zero.",
+        f"vreset reset 0 {reset_pwl(lags)}",
+        f"bresetcp cpout 0 i = v(reset)*(v(cpout) - {vlock:.5f})",
+        f"bresetvt vtune 0 i = v(reset)*(v(vtune) - {vlock:.5f})",
         "xwcp cpout 0 cparasitic c=10f", "xwvt vtune 0 cparasitic c=15f",
         "xwref ref 0 cparasitic c=20f", "xwfb fb 0 cparasitic c=15f",
+        "* LOADS ON VTUNE",
         "vvco vcos 0 0", "rvco vcos vco_en 1k",
         *code_sources(levels(vdd)),
         *CORE,
         "xmon vdd 0 vtune ib_mon vref_lo vref_hi vacc_lo vacc_hi vt_lo vt_hi va_lo va_hi vtune_mon",
         "cvl vt_lo 0 5f", "cvh vt_hi 0 5f", "cal va_lo 0 5f", "cah va_hi 0 5f",
-        f".ic v(cpout)={vlock:.5f} v(xlpf.n1)={vlock:.5f} v(xlpf.n3)={vlock:.5f} v(vtune)={vlock:.5f} v(phase)=0",
-        *nodeset,
-    ]
-    if op_only:
-        # a transient's first point, because a plain op ignores .ic. Under mismatch half the samples found
-        # no operating point until every node had a 1 Tohm path to ground (1 pA, far below the pump's leakage).
-        lines += [".option method=trap rshunt=1e12" if shunt else ".option method=trap", ".control",
-                  "tran 1p 2p 0 1p", "set filetype=ascii", "write op.raw all", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
-    lines += [
-        "* With the default reltol the error wandered by 2 to 5 ps from run to run: a 0.3 mV step error on",
-        "* 21.6 pF is 6 fC, the charge of 20 ps of pump current. The operating point at that tolerance",
-        "* failed at fast_cold, so it starts from the nodes of a first one at the default tolerance.",
+        ".ic " + ics,
+        "* A 0.3 mV step error on C2 is 0.15 fC, the charge of half a picosecond of pump current, so the run",
+        "* takes a tenth of the default reltol.",
         ".option method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10",
         ".control",
-        "save v(ref) v(fb) v(vtune) v(phase)",
-        f"tran 1p {t_stop:.4e} 0 {LOCK_MAX_STEP}",
-        "wrdata lock.txt v(ref) v(fb) v(vtune) v(phase)",
+        "save v(ref) v(fb) v(vtune) i(vprobe) i(vc1) " + " ".join(f"v({node})" for node in PFD_PRESETS),
+        f"tran 1p {t_stop:.6e} 0 {CHARGE_MAX_STEP}",
+        "wrdata charge.txt v(ref) v(fb) v(vtune) i(vprobe) i(vc1)",
+        "wrdata preset.txt " + " ".join(f"v({node})" for node in PFD_PRESETS),
         "rusage totiter tottime",
         ".endc",
         ".end",
@@ -269,38 +245,108 @@ def lock_deck(header, netlist, vdd, vlock, kvco, nodeset=(), op_only=False, shun
     return "\n".join(lines) + "\n"
 
 
-def nodeset_lines(raw_path):
-    """.nodeset lines for every node voltage of an ascii operating-point rawfile."""
-    try:
-        lines = Path(raw_path).read_text().splitlines()
-        start = lines.index("Variables:")
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        names = [lines[start + 1 + k].split()[1] for k in range(count)]
-        first = lines.index("Values:") + 1
-        values = [float(lines[first].split()[1])] + [float(lines[first + k].strip()) for k in range(1, count)]
-    except (OSError, ValueError, IndexError, StopIteration) as error:
-        raise BenchError(f"cannot read the operating point in {raw_path}: {error}") from error
-    nodes = [(name, value) for name, value in zip(names, values)
-             if name.startswith("v(") and "#" not in name and math.isfinite(value)]
-    if not nodes:
-        raise BenchError(f"no node voltages in {raw_path}")
-    return [f".nodeset {name}={value:.6g}" for name, value in nodes]
+# ---- OPERATING POINT ----
+
+FALLBACK = re.compile(r"^\s*Note: Transient op started", re.M)
 
 
-def ngspice(deck_text, name, run_dir, output):
-    deck = run_dir / f"{name}.sp"
-    deck.write_text(deck_text)
-    (run_dir / output).unlink(missing_ok=True)
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    after = os.times()
-    text = done.stdout + done.stderr
-    (run_dir / f"{name}.log").write_text(text)
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    failed = re.search(r"aborted|Timestep too small|IC on non-existent node|^Error|no such vector", text, re.M)
-    if done.returncode != 0 or failed or not (run_dir / output).exists():
-        raise BenchError(f"ngspice failed in {name}: see {run_dir / (name + '.log')}")
-    return text, cpu
+def transient_fallback(log_text):
+    """True when ngspice found its operating point by the transient ramp, which does not hold the .ic nodes."""
+    return FALLBACK.search(log_text) is not None
+
+
+def preset_misses(run_dir, vdd):
+    """The preset nodes whose value at the first time point is off their preset, with that value."""
+    names = list(PFD_PRESETS)
+    _, waves = measure.read_wrdata(run_dir / "preset.txt", names)
+    misses = {}
+    for name, value in PFD_PRESETS.items():
+        target = vdd if value == "VDD" else float(value)
+        first = float(waves[name][0])
+        if not (math.isfinite(first) and abs(first - target) <= PRESET_TOLERANCE):
+            misses[name] = first
+    return misses
+
+
+# ---- CHARGE BALANCE ----
+
+def cycle_charges(run_dir, vdd, lags):
+    """Per lag: the lag at the detector's pins, the net charge per cycle into the filter and its spread,
+    and the ripple's first two harmonics on vtune, each over the judged cycles."""
+    t, waves = measure.read_wrdata(run_dir / "charge.txt", ["ref", "fb", "vtune", "probe", "c1"])
+    period = 1 / F_REF
+    ref_edges, _ = lag_schedule(lags)
+    ref_pins = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+    fb_pins = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    if ref_pins.size != ref_edges.size:
+        raise BenchError(f"{ref_pins.size} reference edges at the detector, {ref_edges.size} driven")
+    pin_lags = measure.phase_errors(ref_pins, fb_pins, period)
+
+    # load leakage at the operating point
+    leakage = float(waves["probe"][0] - waves["c1"][0])
+    per_lag = SETTLE + MEASURED
+    steps = []
+    for k in range(len(lags)):
+        judged = range(k * per_lag + SETTLE, (k + 1) * per_lag)
+        windows = [(ref_edges[n] - 0.25 * period, ref_edges[n] + 0.75 * period) for n in judged]
+        net = [measure.charge(t, waves["probe"], *window) - leakage * period for window in windows]
+        start = windows[0][0]
+        tones = ripple_tones(t, waves["vtune"], start, MEASURED)
+        steps.append({
+            "lag": float(np.mean(pin_lags[list(judged)])),
+            "charge": float(np.mean(net)),
+            "spread": float(np.max(net) - np.min(net)),
+            "tone1": tones[0],
+            "tone2": tones[1],
+        })
+    return steps, leakage
+
+
+def ripple_tones(t, v, t_start, cycles, f_ref=F_REF):
+    """Complex amplitudes of the first two harmonics of f_ref in v over whole cycles from t_start.
+
+    A lag step leaves the pump node settling with R1 and C2, so the fit carries a quadratic trend and the
+    first six harmonics together; on two cycles a plain Fourier sum would read the trend as ripple."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    t_end = t_start + cycles / f_ref
+    if cycles < 1 or t_start < t[0] or t_end > t[-1]:
+        raise measure.MeasureError("the tone window lies outside the waveform")
+    grid = np.linspace(t_start, t_end, 64 * cycles, endpoint=False)
+    samples = np.interp(grid, t, v)
+    x = (grid - t_start) / (t_end - t_start) - 0.5
+    phase = 2 * np.pi * f_ref * (grid - t_start)
+    columns = [np.ones_like(x), x, x * x]
+    for h in range(1, 7):
+        columns += [np.cos(h * phase), np.sin(h * phase)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return [complex(fit[1 + 2 * h], -fit[2 + 2 * h]) for h in (1, 2)]
+
+
+def next_lags(lags, charges):
+    """Lags of the next sweep, centred where the line through the two smallest charges meets zero."""
+    order = np.argsort(np.abs(charges))[:2]
+    (lag_a, lag_b), (q_a, q_b) = np.asarray(lags)[order], np.asarray(charges)[order]
+    if q_a == q_b:
+        raise measure.MeasureError("the charge does not change with the lag")
+    centre = lag_a - q_a * (lag_b - lag_a) / (q_b - q_a)
+    if not abs(centre) + 2 * LAG_STEP < MAX_LAG:
+        raise measure.MeasureError(f"the balance lies near {centre * 1e12:.0f} ps, beyond the lags the deck can step")
+    return tuple(centre + k * LAG_STEP for k in (-2, -1, 0, 1, 2))
+
+
+def balance(steps):
+    """Static phase error and the ripple tones interpolated to it, from one sweep's steps."""
+    lags = [step["lag"] for step in steps]
+    charges = [step["charge"] for step in steps]
+    zero, slope = measure.balance_zero(lags, charges)
+    if slope <= 0:
+        raise measure.MeasureError(f"the charge falls as the feedback lags ({slope * 1e3:.3f} fC/ps at the zero)")
+    k = int(np.searchsorted(lags, zero))
+    k = min(max(k, 1), len(lags) - 1)
+    share = (zero - lags[k - 1]) / (lags[k] - lags[k - 1])
+    tones = [abs(steps[k - 1][name] + share * (steps[k][name] - steps[k - 1][name])) for name in ("tone1", "tone2")]
+    return zero, slope, tones
 
 
 # ---- ONE LOCK POINT ----
@@ -318,94 +364,79 @@ def kvco_point(run_dir, header, netlist, vdd, share):
     return kvco, 0.5 * (freqs[0] + freqs[1]), cpu
 
 
-PRESET_NODES = ("v(cpout)", "v(xlpf.n1)", "v(xlpf.n3)", "v(vtune)", "v(phase)")
+def ngspice(deck_text, name, run_dir, output):
+    try:
+        return sim.ngspice(deck_text, name, run_dir, [output])
+    except sim.SimError as error:
+        raise BenchError(str(error)) from None
 
 
-def lock_errors(run_dir, vdd):
-    """Waveforms of the last lock run and the phase error of each whole reference cycle."""
-    t, waves = measure.read_wrdata(run_dir / "lock.txt", ["ref", "fb", "vtune", "phase"])
-    ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
-    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges < t[-1] - 0.5 / F_REF]
-    return t, waves, ref_edges, measure.phase_errors(ref_edges, fb_edges, 1 / F_REF)
+def sweep(run_dir, header, netlist, vdd, vlock, lags, name):
+    text, cpu = ngspice(charge_deck(header, netlist, vdd, vlock, lags), name, run_dir, "charge.txt")
+    if transient_fallback(text):
+        raise BenchError(f"the operating point of {name} came from ngspice's transient fallback, which drops the "
+                         f"PFD's preset: see {run_dir / (name + '.log')}")
+    misses = preset_misses(run_dir, vdd)
+    if misses:
+        listed = ", ".join(f"{node} at {value:.3f} V" for node, value in misses.items())
+        raise BenchError(f"the operating point of {name} left preset nodes off their presets: {listed}")
+    steps, leakage = cycle_charges(run_dir, vdd, lags)
+    (run_dir / f"{name}.txt").write_bytes((run_dir / "charge.txt").read_bytes())
+    return steps, leakage, cpu
 
 
-def lock_point(run_dir, header, netlist, vdd, share, kvco, hint=()):
-    """One lock run. hint holds .nodeset lines of another point's operating point, for a second try."""
+def lock_point(run_dir, header, netlist, vdd, share, kvco):
     vlock = share * vdd
     tag = f"{round(share * 100):02d}"
-    hint = [line for line in hint if not any(f".nodeset {node}=" in line for node in PRESET_NODES)]
-    # With C2 in the filter some fast_cold samples found no operating point with the shunts and did without
-    try:
-        _, cpu_op = ngspice(lock_deck(header, netlist, vdd, vlock, kvco, hint, op_only=True), f"op_{tag}", run_dir,
-                            "op.raw")
-    except BenchError as error:
-        log(f"operating point at {share:.2f} vdd: {error}; again without the 1 Tohm shunts")
-        _, cpu_op = ngspice(lock_deck(header, netlist, vdd, vlock, kvco, hint, op_only=True, shunt=False),
-                            f"op_plain_{tag}", run_dir, "op.raw")
-    nodeset = nodeset_lines(run_dir / "op.raw")
-    _, cpu = ngspice(lock_deck(header, netlist, vdd, vlock, kvco, nodeset), f"lock_{tag}", run_dir, "lock.txt")
-    cpu += cpu_op
-    t, waves, ref_edges, errors = lock_errors(run_dir, vdd)
-    try:
-        final, last_mean, tail = static_error(errors)
-    except measure.MeasureError as error:
-        # No static error from this point; the ripple of its last cycles still gives the spur.
-        log(f"lock run at {share:.2f} vdd: {error} after {CYCLES} cycles")
-        final, last_mean, tail = None, float(np.mean(errors[-LAST:])), None
-    (run_dir / f"lock_{tag}.txt").write_bytes((run_dir / "lock.txt").read_bytes())
-    ripple = tone_amplitude(t, waves["vtune"], F_REF, ref_edges[-LAST - 1], LAST)
+    lags = LAGS
+    cpu = 0.0
+    for attempt in range(1, SWEEPS + 1):
+        name = f"charge_{tag}" if attempt == 1 else f"charge_{tag}_{attempt}"
+        steps, leakage, seconds = sweep(run_dir, header, netlist, vdd, vlock, lags, name)
+        cpu += seconds
+        table = ", ".join(f"{step['lag'] * 1e12:+.1f} ps {step['charge'] * 1e15:+.3f} fC" for step in steps)
+        log(f"{name}: net charge a cycle {table}; filter loads {leakage * 1e9:+.2f} nA")
+        for step in steps:
+            if step["spread"] > SPREAD_LIMIT + SPREAD_SHARE * abs(step["charge"]):
+                raise BenchError(f"{name}: the judged cycles at {step['lag'] * 1e12:+.1f} ps differ by "
+                                 f"{step['spread'] * 1e15:.3f} fC")
+        try:
+            zero, slope, tones = balance(steps)
+            break
+        except measure.MeasureError as error:
+            if attempt == SWEEPS:
+                raise BenchError(f"{name}: {error} after {SWEEPS} sweeps") from None
+            lags = next_lags([step["lag"] for step in steps], [step["charge"] for step in steps])
+            log(f"{name}: {error}; next sweep about {lags[2] * 1e12:+.1f} ps")
     return {
-        "spe_ps": None if final is None else final * 1e12,
-        "spur_dbc": spur_dbc(kvco, ripple),
-        "ripple_uv": ripple * 1e6,
-        "vtune_end_v": float(np.interp(ref_edges[-1], t, waves["vtune"])),
-        "spe_last_ps": last_mean * 1e12,
-        "spe_tail_ps": None if tail is None else tail * 1e12,
-        "lock_cpu_s": cpu,
+        "spe_ps": zero * 1e12,
+        "spur_dbc": spur_dbc(kvco, tones[0]),
+        "spur2_dbc": spur_dbc(kvco, tones[1], 2 * F_REF),
+        "ripple_uv": tones[0] * 1e6,
+        "ripple2_uv": tones[1] * 1e6,
+        "slope_fc_ps": slope * 1e3,
+        "leakage_na": leakage * 1e9,
+        "sweeps": attempt,
+        "charge_cpu_s": cpu,
     }
 
 
-def spe_text(point):
-    return "not settled" if point["spe_ps"] is None else f"{point['spe_ps']:.2f} ps"
-
-
 def run(run_dir, header, netlist, vdd, shares=POINTS):
+    log("static phase error: the feedback lag at zero net charge a cycle, positive when fb's edge is late")
     points = {}
     total = 0.0
-    hints, failed = [], []
     for share in shares:
         tag = f"{round(share * 100):02d}"
         kvco, f_mid, cpu = kvco_point(run_dir, header, netlist, vdd, share)
         total += cpu
         log(f"tuning runs at {share:.2f} vdd, band {BAND}: {f_mid / 1e9:.4f} GHz, "
             f"Kvco {kvco / 1e6:.1f} MHz/V at 6.4 GHz ({sim.kind(netlist)}, CPU {cpu:.0f} s)")
-        try:
-            point = lock_point(run_dir, header, netlist, vdd, share, kvco)
-        except BenchError as error:
-            # Under mismatch some operating points are not found from scratch; the nodes of a point that
-            # was found are a close start.
-            if not hints:
-                failed.append((share, kvco, error))
-                continue
-            log(f"lock run at {share:.2f} vdd: {error}; again from the operating point of another point")
-            point = lock_point(run_dir, header, netlist, vdd, share, kvco, hints[-1])
-        hints.append(nodeset_lines(run_dir / "op.raw"))
-        total += point["lock_cpu_s"]
-        log(f"lock run at {share:.2f} vdd (schematic pump, behavioural oscillator): "
-            f"{spe_text(point)}, {point['spur_dbc']:.1f} dBc, CPU {point['lock_cpu_s']:.0f} s")
+        point = lock_point(run_dir, header, netlist, vdd, share, kvco)
+        total += point["charge_cpu_s"]
+        log(f"balance at {share:.2f} vdd (schematic pump, behavioural oscillator): {point['spe_ps']:+.2f} ps, "
+            f"{point['spur_dbc']:.1f} and {point['spur2_dbc']:.1f} dBc, CPU {point['charge_cpu_s']:.0f} s")
         point["kvco_mhz_v"] = kvco / 1e6
         points[tag] = point
-    for share, kvco, error in failed:
-        if not hints:
-            raise error
-        log(f"lock run at {share:.2f} vdd: {error}; again from the operating point of another point")
-        point = lock_point(run_dir, header, netlist, vdd, share, kvco, hints[-1])
-        total += point["lock_cpu_s"]
-        log(f"lock run at {share:.2f} vdd (schematic pump, behavioural oscillator): "
-            f"{spe_text(point)}, {point['spur_dbc']:.1f} dBc, CPU {point['lock_cpu_s']:.0f} s")
-        point["kvco_mhz_v"] = kvco / 1e6
-        points[f"{round(share * 100):02d}"] = point
     result = summary(points)
     for tag, point in points.items():
         result.update({f"{name}_{tag}": value for name, value in point.items()})
@@ -475,11 +506,7 @@ def main():
         print(f"pump: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        if value is not None:
-            print(f"{name} = {value:.6g}")
-    if "spe_ps" not in figures:
-        print(f"pump: {figures['unsettled_points']} lock points did not settle, so spe_ps is not given",
-              file=sys.stderr)
+        print(f"{name} = {value:.6g}")
     return 0
 
 

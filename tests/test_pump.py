@@ -50,14 +50,15 @@ def test_kvco_refuses_swapped_points_and_a_falling_slope():
 def test_tone_amplitude_picks_the_reference_tone():
     t = np.arange(0, 100e-9, 1e-12)
     v = 0.6 + 1e-3 * np.sin(2 * np.pi * 200e6 * t + 0.7) + 3e-3 * np.sin(2 * np.pi * 400e6 * t)
-    assert pump.tone_amplitude(t, v, 200e6, 40e-9, 10) == pytest.approx(1e-3, rel=1e-3)
+    assert abs(pump.ripple_tones(t, v, 40e-9, 10)[0]) == pytest.approx(1e-3, rel=1e-3)
+    assert abs(pump.ripple_tones(t, v, 40e-9, 10)[1]) == pytest.approx(3e-3, rel=1e-3)
 
 
 def test_tone_window_must_lie_inside_the_waveform():
     t = np.arange(0, 20e-9, 1e-12)
     v = np.zeros_like(t)
     with pytest.raises(MeasureError):
-        pump.tone_amplitude(t, v, 200e6, 15e-9, 10)
+        pump.ripple_tones(t, v, 15e-9, 10)
 
 
 def test_spur_of_a_known_ripple():
@@ -71,101 +72,6 @@ def test_spur_refuses_a_bad_kvco():
         pump.spur_dbc(-250e6, 1e-3)
     with pytest.raises(MeasureError):
         pump.spur_dbc(float("nan"), 1e-3)
-
-
-# STATIC ERROR
-
-def approach(final, cycles=40, per_cycle=0.9):
-    n = np.arange(cycles)
-    return final * (1 - per_cycle ** n)
-
-
-def test_static_error_of_a_settled_run_has_no_tail():
-    final, last_mean, tail = pump.static_error(np.full(40, 8e-12), last=10)
-    assert final == pytest.approx(8e-12) and last_mean == pytest.approx(8e-12) and tail == 0
-
-
-def test_static_error_adds_the_rest_of_an_exponential_approach():
-    final, last_mean, tail = pump.static_error(approach(10e-12), last=10)
-    assert final == pytest.approx(10e-12, abs=1e-15)
-    assert last_mean < 9.9e-12
-    assert tail == pytest.approx(10e-12 - last_mean, abs=1e-15)
-
-
-def test_static_error_keeps_its_sign():
-    final, _, tail = pump.static_error(approach(-9e-12), last=10)
-    assert final == pytest.approx(-9e-12, abs=1e-15)
-    assert tail < 0
-
-
-def test_static_error_refuses_a_run_that_swings():
-    errors = approach(10e-12)
-    errors[-10:] -= 4e-12
-    with pytest.raises(MeasureError):
-        pump.static_error(errors, last=10)
-
-
-def stretches(*means_ps):
-    return np.repeat(np.array(means_ps) * 1e-12, 10)
-
-
-@pytest.mark.parametrize("means", [(10.70, 11.60, 10.83), (-13.43, -15.06, -14.49), (12.65, 13.27, 12.48)])
-def test_static_error_takes_a_small_wander_as_settled(means):
-    final, last_mean, tail = pump.static_error(stretches(0.0, *means), last=10)
-    assert final == pytest.approx(means[-1] * 1e-12) and tail == 0
-
-
-def test_static_error_takes_a_small_slow_change_and_refuses_a_larger_one():
-    final, _, tail = pump.static_error(stretches(0.0, 0.28, 0.28, 0.39), last=10)
-    assert final == pytest.approx(0.39e-12) and tail == 0
-    for means in [(5.0, 5.5, 6.0), (6.0, 5.5, 5.0)]:
-        with pytest.raises(MeasureError):
-            pump.static_error(stretches(0.0, *means), last=10)
-
-
-def test_static_error_refuses_a_long_tail():
-    with pytest.raises(MeasureError):
-        pump.static_error(approach(20e-12, per_cycle=0.97), last=10)
-
-
-def test_static_error_needs_three_stretches():
-    with pytest.raises(MeasureError):
-        pump.static_error(np.full(25, 1e-12), last=10)
-    with pytest.raises(MeasureError):
-        pump.static_error(np.array([1e-12] * 39 + [np.nan]), last=10)
-
-
-# WORST OF THE THREE POINTS
-
-def points(*pairs):
-    return {f"p{k}": {"spe_ps": spe, "spur_dbc": spur} for k, (spe, spur) in enumerate(pairs)}
-
-
-def test_worst_error_is_the_largest_magnitude_with_its_sign():
-    assert pump.summary(points((8.0, -70), (-12.0, -65), (3.0, -80)))["spe_ps"] == -12.0
-    assert pump.summary(points((3.0, -80), (-12.0, -65), (8.0, -70)))["spe_ps"] == -12.0
-    assert pump.summary(points((-8.0, -70), (12.0, -65)))["spe_ps"] == 12.0
-
-
-def test_worst_spur_is_the_highest():
-    assert pump.summary(points((1.0, -70.0), (1.0, -45.0)))["spur_dbc"] == -45.0
-    assert pump.summary(points((1.0, -45.0), (1.0, -70.0)))["spur_dbc"] == -45.0
-
-
-def test_summary_refuses_no_points_or_a_missing_spur():
-    with pytest.raises(MeasureError):
-        pump.summary({})
-    with pytest.raises(MeasureError):
-        pump.summary(points((1.0, float("nan"))))
-
-
-def test_an_unsettled_point_leaves_no_static_error_but_keeps_the_spur():
-    for pairs in [((None, -40.0), (-12.0, -65)), ((-12.0, -65), (None, -40.0))]:
-        result = pump.summary(points(*pairs))
-        assert "spe_ps" not in result
-        assert result["unsettled_points"] == 1
-        assert result["spur_dbc"] == -40.0
-    assert pump.summary(points((3.0, -70), (-4.0, -60)))["unsettled_points"] == 0
 
 
 # MISMATCH HEADER
@@ -184,27 +90,6 @@ def test_mismatch_header_refuses_a_header_without_mos_sections():
         pump.mismatch_header(".lib /kit/cornerRES.lib res_wcs\n.option seed=1\n", 3)
 
 
-def overshoot(final):
-    # stretch means of a damped loop that rose past its final value and turned back by a little
-    means = np.array([0.5, 0.927, 1.005, 0.998]) * final
-    return np.repeat(means, 10)
-
-
-@pytest.mark.parametrize("final", [17.3e-12, -15e-12])
-def test_static_error_after_an_overshoot_is_the_last_stretch(final):
-    result, last_mean, tail = pump.static_error(overshoot(final), last=10)
-    assert result == pytest.approx(0.998 * final)
-    assert last_mean == pytest.approx(0.998 * final)
-    assert tail == 0
-
-
-def test_static_error_refuses_a_large_turn_back():
-    errors = overshoot(17.3e-12)
-    errors[-10:] -= 2.5e-12
-    with pytest.raises(MeasureError):
-        pump.static_error(errors, last=10)
-
-
 # TUNING POINTS
 
 @pytest.mark.parametrize("share, expected", [(0.25, (0.25, 0.33)), (0.5, (0.46, 0.54)), (0.75, (0.67, 0.75))])
@@ -212,7 +97,165 @@ def test_tuning_points_stay_inside_the_window(share, expected):
     assert pump.tuning_shares(share) == pytest.approx(expected)
 
 
-def test_static_error_takes_a_tail_that_is_small_against_a_large_error():
-    final, last_mean, tail = pump.static_error(approach(-280e-12, per_cycle=0.9), last=10)
-    assert final == pytest.approx(-280e-12, rel=0.01)
-    assert abs(tail) > 6e-12
+# RIPPLE HARMONICS
+
+def ripple(t, first, second, start=40e-9):
+    x = t - start
+    return (0.6 + 3e-3 * np.exp(-x / 16e-9) + first * np.cos(2 * np.pi * 200e6 * x + 0.4)
+            + second * np.cos(2 * np.pi * 400e6 * x - 1.1) + 0.2e-3 * np.cos(2 * np.pi * 600e6 * x))
+
+
+def test_ripple_tones_separate_the_harmonics_from_a_settling_trend():
+    t = np.arange(0, 60e-9, 1e-12)
+    for first, second in [(1e-3, 0.5e-3), (0.5e-3, 1e-3)]:
+        tones = pump.ripple_tones(t, ripple(t, first, second), 40e-9, 2)
+        assert abs(tones[0]) == pytest.approx(first, rel=0.02)
+        assert abs(tones[1]) == pytest.approx(second, rel=0.02)
+    assert np.angle(pump.ripple_tones(t, ripple(t, 1e-3, 0.5e-3), 40e-9, 2)[0]) == pytest.approx(0.4, abs=0.02)
+
+
+def test_second_spur_is_judged_at_twice_the_reference():
+    assert pump.spur_dbc(250e6, 1e-3, 400e6) == pytest.approx(pump.spur_dbc(250e6, 1e-3) - 20 * math.log10(2))
+
+
+# OPERATING POINT
+
+def test_transient_fallback_is_read_from_captured_logs():
+    # bias bench at slow_cold, where the ramp succeeded, and the tt charge deck with gmin and source
+    # stepping switched off, where it failed
+    assert pump.transient_fallback((CASES / "pump_op_fallback.log").read_text())
+    assert pump.transient_fallback((CASES / "pump_op_fallback_failed.log").read_text())
+    assert not pump.transient_fallback((CASES / "pump_op_direct.log").read_text())
+
+
+def write_wrdata(path, t, columns):
+    table = np.column_stack([value for column in columns for value in (t, column)])
+    np.savetxt(path, table)
+
+
+def test_preset_nodes_off_their_presets_are_named(tmp_path):
+    vdd = 1.2
+    values = [vdd if value == "VDD" else 0.0 for value in pump.PFD_PRESETS.values()]
+    t = np.array([0.0, 1e-12])
+    write_wrdata(tmp_path / "preset.txt", t, [np.full(2, value) for value in values])
+    assert pump.preset_misses(tmp_path, vdd) == {}
+    values[list(pump.PFD_PRESETS).index("xpfd.qbup")] = 0.43
+    write_wrdata(tmp_path / "preset.txt", t, [np.full(2, value) for value in values])
+    assert pump.preset_misses(tmp_path, vdd) == {"xpfd.qbup": pytest.approx(0.43)}
+
+
+def test_preset_check_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        pump.preset_misses(tmp_path, 1.2)
+
+
+# CHARGE BALANCE
+
+VDD = 1.2
+SLOPE = 0.3e-15 / 1e-12        # 300 uA of pump current
+
+
+def square(t, edges, vdd=VDD):
+    v = np.zeros_like(t)
+    for edge in edges:
+        v += vdd * (np.clip((t - edge) / pump.EDGE, 0, 1) - np.clip((t - edge - 2.5e-9) / pump.EDGE, 0, 1))
+    return v
+
+
+def balance_run(path, lags, zero, slope=SLOPE, leakage=0.0):
+    """A charge.txt of a pump whose net charge a cycle is slope (lag - zero), in 100 ps pulses after ref."""
+    ref_edges, cycle_lags = pump.lag_schedule(lags)
+    t = np.arange(0, ref_edges[-1] + 4e-9, 2e-12)
+    probe = np.full_like(t, leakage)
+    width = 30e-12
+    for edge, lag in zip(ref_edges, cycle_lags):
+        pulse = np.exp(-0.5 * ((t - edge - 0.25e-9) / width) ** 2) / (width * math.sqrt(2 * math.pi))
+        probe += slope * (lag - zero) * pulse
+    ref = square(t, ref_edges)
+    fb = square(t, ref_edges + cycle_lags)
+    vtune = 0.6 + 1e-3 * np.cos(2 * np.pi * 200e6 * t)
+    write_wrdata(path / "charge.txt", t, [ref, fb, vtune, probe, probe - leakage])
+
+
+@pytest.mark.parametrize("zero", [7e-12, -22e-12, 0.0])
+def test_balance_finds_a_known_lag(tmp_path, zero):
+    balance_run(tmp_path, pump.LAGS, zero)
+    steps, leakage = pump.cycle_charges(tmp_path, VDD, pump.LAGS)
+    assert [step["lag"] for step in steps] == pytest.approx(pump.LAGS, abs=0.05e-12)
+    assert steps[0]["charge"] == pytest.approx(SLOPE * (pump.LAGS[0] - zero), rel=0.01)
+    found, slope, tones = pump.balance(steps)
+    assert found == pytest.approx(zero, abs=0.1e-12)
+    assert slope == pytest.approx(SLOPE, rel=0.01)
+    assert tones[0] == pytest.approx(1e-3, rel=0.01) and tones[1] < 1e-5
+
+
+def test_late_feedback_is_a_positive_lag(tmp_path):
+    lags = (10e-12, 20e-12, 30e-12)
+    balance_run(tmp_path, lags, 25e-12)
+    steps, _ = pump.cycle_charges(tmp_path, VDD, lags)
+    assert [step["lag"] for step in steps] == pytest.approx(lags, abs=0.05e-12)
+    assert pump.balance(steps)[0] == pytest.approx(25e-12, abs=0.1e-12)
+
+
+def test_leakage_of_the_filter_loads_counts_in_the_balance(tmp_path):
+    # 30 nA drawn by the loads for a whole cycle is 0.15 fC, half a picosecond of pump current
+    balance_run(tmp_path, pump.LAGS, 5e-12, leakage=30e-9)
+    steps, leakage = pump.cycle_charges(tmp_path, VDD, pump.LAGS)
+    assert leakage == pytest.approx(30e-9)
+    assert pump.balance(steps)[0] == pytest.approx(5e-12, abs=0.1e-12)
+
+
+def test_balance_refuses_a_charge_that_falls_with_the_lag(tmp_path):
+    balance_run(tmp_path, pump.LAGS, 5e-12, slope=-SLOPE)
+    steps, _ = pump.cycle_charges(tmp_path, VDD, pump.LAGS)
+    with pytest.raises(MeasureError):
+        pump.balance(steps)
+
+
+def test_balance_without_a_crossing_fails_and_the_next_sweep_is_centred_on_the_line(tmp_path):
+    balance_run(tmp_path, pump.LAGS, -270e-12)
+    steps, _ = pump.cycle_charges(tmp_path, VDD, pump.LAGS)
+    with pytest.raises(MeasureError):
+        pump.balance(steps)
+    lags = pump.next_lags([step["lag"] for step in steps], [step["charge"] for step in steps])
+    assert lags[2] == pytest.approx(-270e-12, abs=0.5e-12)
+    assert np.diff(lags) == pytest.approx([pump.LAG_STEP] * 4)
+
+
+def test_next_sweep_beyond_the_quiet_time_fails():
+    with pytest.raises(MeasureError):
+        pump.next_lags([0.0, 15e-12], [-300e-15, -299e-15])
+
+
+def test_a_missing_reference_edge_fails(tmp_path):
+    balance_run(tmp_path, pump.LAGS, 0.0)
+    with pytest.raises(pump.BenchError):
+        pump.cycle_charges(tmp_path, VDD, pump.LAGS + (45e-12,))
+
+
+# WORST OF THE THREE POINTS
+
+def points(*rows):
+    return {f"p{k}": {"spe_ps": spe, "spur_dbc": spur, "spur2_dbc": spur2}
+            for k, (spe, spur, spur2) in enumerate(rows)}
+
+
+def test_worst_error_is_the_largest_magnitude_with_its_sign():
+    assert pump.summary(points((8.0, -70, -80), (-12.0, -65, -75), (3.0, -80, -90)))["spe_ps"] == -12.0
+    assert pump.summary(points((3.0, -80, -90), (-12.0, -65, -75), (8.0, -70, -80)))["spe_ps"] == -12.0
+    assert pump.summary(points((-8.0, -70, -80), (12.0, -65, -75)))["spe_ps"] == 12.0
+
+
+def test_worst_spurs_are_the_highest_of_each_harmonic():
+    for rows in [((1.0, -70.0, -48.0), (1.0, -45.0, -80.0)), ((1.0, -45.0, -80.0), (1.0, -70.0, -48.0))]:
+        result = pump.summary(points(*rows))
+        assert result["spur_dbc"] == -45.0 and result["spur2_dbc"] == -48.0
+
+
+def test_summary_refuses_no_points_a_missing_spur_or_a_missing_error():
+    with pytest.raises(MeasureError):
+        pump.summary({})
+    with pytest.raises(MeasureError):
+        pump.summary(points((1.0, float("nan"), -80.0)))
+    with pytest.raises(MeasureError):
+        pump.summary(points((float("nan"), -70.0, -80.0)))

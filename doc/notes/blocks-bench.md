@@ -9,7 +9,7 @@ it says model.
 |---|---|---|
 | Band edges | 32 tuning transients in three ngspice processes (core, coil, divider, bias cell; 4.5 ns, 3 ps steps, 16 cycles counted) | f at 0.25·vdd and 0.75·vdd for every code: `fmin_ghz`, `fmax_ghz`, `overlap_pct` |
 | Tuning curves | 13 points over the window for each band that holds 6.4 GHz | Kvco as secants, the lock point, `step_mhz`, `accept_mhz` |
-| Pump | DC operating points at each `icp` code, `.noise` with both sources on | Icp by code, the pump's current noise at 1 MHz |
+| Pump | DC operating points at each `icp` code; `.noise` with both sources on and `out` at the lock point, 10 kHz to 100 MHz | Icp by code, the pump's current noise over the band and its white floor |
 | Filter and hold path | `.ac` of the filter with the idle pump, the core's varactors and the monitor; `.noise` at vtune with `hold` high | the five filter values fitted up to 50 MHz, the hold path's noise |
 | Charge per pulse | the detector and pump into the filter at fixed phase errors | the Icp that the model takes |
 | Oscillator noise | `benches/osc_noise.py`: 24 charge kicks in one transient and `.noise` at 16 points of the cycle | `pn1m_dbc` with each source in the log |

@@ -18,7 +18,7 @@ Every source is given as its own L(f) in dBc/Hz (single-sided, half of S_φ) or 
 | `bias` | bias noise reaching the oscillator, L(f) at 6.4 GHz | 1/(1+G) |
 | `reference` | L(f) at 200 MHz, default −150 dBc/Hz at 100 kHz falling 10 dB a decade to a −160 dBc/Hz floor | N·G/(1+G) |
 | `divider_pfd` | input-referred L(f) at 200 MHz | N·G/(1+G) |
-| `pump` | output current noise in A²/Hz while on, times `pump_duty` (default 2·300 ps/5 ns) | (2π/Icp)·N·G/(1+G) |
+| `pump` | output current noise in A²/Hz with both sources on, as a number (all white floor) or an (f, density) table with its floor `pump_floor`; the floor passes with the duty d = `pump_duty` (default 300 ps/5 ns) and the excess above it with d², because the sources run all the time and are steered to the filter only during the reset pulse | (2π/Icp)·N·G/(1+G) |
 | `filter` | 4kTR of R1 and R3 at `temp_k` (default 300.15 K) | own transfer to vtune, then 2π·Kvco/s and 1/(1+G) |
 
 A source in series with R1 acts at vtune as Z(s)/(R1 + 1/(s·C1)). A source in series with R3 sees the pump node's shunt impedance, R3 and C3 as a divider, because the pump's output is a current source.

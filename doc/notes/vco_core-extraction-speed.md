@@ -32,6 +32,6 @@ bank's plates and the varactor wells, which lowers band 0 by 29 MHz at tt (6.701
 
 With the islands out and the short resistors still in segments, the tuning run took 11.4 s of CPU against
 13.9 s for the schematic (loaded machine), at 6.7314 GHz.
-The design runs of `pump` and `loop` in this issue were made with the resistors and islands as Magic wrote
+The design runs of `pump` and `loop` of that change were made with the resistors and islands as Magic wrote
 them and only the first and last steps; `blocks` and `core` with every step. Sign-off simulates this
 netlist in both configurations (`extracted` key), after checking that it matches the schematic.
