@@ -5,8 +5,9 @@ The plan was reviewed before design work, by readings that had no part in it and
 specification, the locked limits and the plan, and again after the first transistor loop landed, when its
 netlists, notes and runs were read with a few short runs of single blocks. Each finding below comes with a
 worked failing case. DR-1 to DR-11 came from the first round, DR-12 to DR-15 from a second reading of the
-plan, DR-16 to DR-26 from the review of the first loop, and DR-27 to DR-31 from a reading of the plan as it
-was changed after that review. No limit of the specification was eased by any fix.
+plan, DR-16 to DR-26 from the review of the first loop, DR-27 to DR-31 from a reading of the plan as it
+was changed after that review, and DR-32 to DR-47 from the review of the drawn core and the logic, which read
+the layout, its extraction, the logic, the benches and the model with short runs of single blocks. No limit of the specification was eased by any fix.
 
 State is one of: *covered* (the named test or run exists and runs in CI or as a make target), *fixed* or
 *built, not run in CI* (the part exists and its own deck was run outside CI, with the run named), or *open*
@@ -122,8 +123,9 @@ state come from the design runs that the datasheet names.
      - minor
      - In-band allowance −103 dBc/Hz; the pump's mirror gate is filtered.
      - The model's phase noise by source and ``jitter_ps`` in ``blocks``.
-     - open: the model's jitter is 0.76 to 0.86 ps, but the pump's in-band part is −100.4 dBc/Hz at 1 MHz at
-       tt, above the −103 dBc/Hz allowance (design run, model)
+     - open: with the pump's noise swept and steered (DR-43) the jitter is 0.27 to 0.29 ps, but the in-band
+       noise peaks at −98.6 to −98.9 dBc/Hz at 10 kHz, −99.1 dBc/Hz of it the pump's gate-filter resistors
+       and replica flicker (design runs of ``blocks``, model; pending ``inband_noise``)
    * - DR-12
      - At production test the loop is closed and suppresses oscillator noise at 1 MHz by about 15 dB, so two
        masks 2 dB apart differ by less than 0.05 dB at the output.
@@ -301,3 +303,166 @@ state come from the design runs that the datasheet names.
      - covered: the hold path gives 2.0 to 3.5 nV/√Hz at vtune, −123.5 dBc/Hz at 1 MHz at worst (design runs
        of ``blocks``); ``test_hold`` shows ``locked`` low throughout with the counts in range (``logic``
        bench)
+   * - DR-32
+     - The fixed 40/0.15 µm cross pair holds about three quarters of the cross-coupled W/L (267 against 92
+       for eight units), and the array with the rest of the core carries 17.5% of the 1 MHz noise at
+       slow_hot (19% at tt), so a mask 2 dB quieter moves the oscillator by under 0.3 dB.
+     - blocker
+     - The ``K_SEL`` selected pairs carry the oscillator: the largest single source at every corner and at
+       least 40% of the 1 MHz noise power at tt, any fixed pair under a fifth of the gm, units at minimum
+       length and no wider than a start-up loop gain of 2.5 at slow_hot in every band needs.
+     - ``blocks`` prints the array's share at every corner; ``select`` prints the gain.
+     - open: the core is redesigned in the next change; ``cells/vco_core.sp`` and ``layout/`` are unchanged
+       here
+   * - DR-33
+     - The corners pair the MIM with the transistors in the favourable direction. The drawn core covers
+       6.25 to 6.55 GHz by 45.5 MHz at fast_cold (cap bcs), but by −35.5 MHz at fast_cold with cap wcs and
+       −2.6 MHz at slow_hot with cap bcs.
+     - blocker
+     - The bank covers the span with the MIM at either end at every transistor corner; the core's
+       configuration judges ``core_cover`` at two more corners.
+     - ``core`` at five corners.
+     - open: the locked limits now judge the two corners, and the drawn core misses there (−35.5 and
+       −2.6 MHz, ``signoff run`` of the core's configuration; pending ``vco_core:spec:core_cover``)
+   * - DR-34
+     - The simulated netlist drops the 216 rppd segments' body capacitance (820 fF), and the merge moves band
+       0 at fast_cold by 25 MHz against Magic's own netlist with its fingers joined.
+     - serious
+     - The bodies' capacitance goes to the segments' ends before any other step; the shift against Magic's
+       netlist is measured and held within 5 MHz.
+     - A test of the merging step on a cut of a netlist; the core bench on both netlists.
+     - open: ``layout/merge_fingers.py`` is unchanged here; the sign-off configuration's comment now states
+       what the merge drops
+   * - DR-35
+     - The tail's 3 mA and the fixed pair's source current pass single via3 cuts and a 0.3 µm metal3 bar.
+     - serious
+     - Vias and wires sized from the kit's current-density rules at 105 °C, the count from the tap's width.
+     - The core's DRC; a current-density table in the datasheet.
+     - open: the layout is redrawn in the next change
+   * - DR-36
+     - The tank rails run 287 µm from the coil's port to the bank (about 0.25 to 0.3 nH in series, which a
+       capacitance-only extraction cannot show), and the pair cell is not a mirror image (127 against
+       133 fF).
+     - serious
+     - A compact, mirrored floorplan with the coil's port at the centre of short rails; the rails'
+       inductance estimated in the datasheet.
+     - The core bench on the new extraction; tank_p and tank_n within 2%.
+     - open: the layout is redrawn in the next change
+   * - DR-37
+     - The dead-tank check needed the first two trial counts (codes 8 and 4 or 12) to differ by 3, while the
+       drawn core's 38 MHz step gives 2.6 to 2.85 counts, so a healthy part failed with cause 1 in one
+       divider start state; the logic bench passed only on the schematic core's map.
+     - blocker
+     - The search counts codes 0 and 15 first and calls the tank dead when they are less than 4 counts
+       apart (healthy cores give 8.7 to 11.9); a straight line through the two counts places the last two
+       trials, so the search still takes four counts. The plant's map is the extracted core's tt blocks
+       run.
+     - ``logic`` on the drawn core's map, every case from both divider states, ``smallest_step`` at the
+       26.15 MHz step of bands 13 and 14 at fast_cold.
+     - covered: 0 failed of 28 on the committed map (``make logic``, ``build/run/logic_h/tt``); worst search
+       path 15.60 µs to the last fall of ``hold``, ``cold_lock`` 16.90, 17.18 and 16.65 µs (model)
+   * - DR-38
+     - START written again, or ``enable`` toggled, during a search restarted the sequencer but not the
+       search or the counter, and a window cut by the fb2 domain's reset returned a count of 0.
+     - serious
+     - START and ``enable`` falling abort the search, the counter and the lock detector to idle; a cut
+       window ends as a timeout.
+     - Logic cases ``start_twice``, ``enable_toggled``, ``c_bringup_during_search``.
+     - covered: the cases pass from both divider states (``make logic``)
+   * - DR-39
+     - With the reference stopped, ``clk_ctl`` stops and ``locked`` stayed high.
+     - serious
+     - ``locked`` leaves the logic from a flip-flop in the fb2 domain, which a watchdog clears when
+       ``clk_ctl`` stops; the datasheet says that APB needs ``clk_ctl``.
+     - Logic case ``reference_stopped``.
+     - covered: the pin falls 0.20 to 0.22 µs after the reference stops, and the logic relocks when it
+       returns (``make logic``)
+   * - DR-40
+     - At fast_cold mismatch sample 3 the PFD's dynamic nodes had no defined DC state; ngspice fell back to a
+       transient operating point that ignores ``.ic``, and the bench's retries fed that point's node sets to
+       the next deck, which went to NaN. Sample 9's lost feedback edge was not examined.
+     - serious
+     - The pump bench presets the detector's state; an operating point from the transient fallback, or with
+       a preset node more than 10 mV off, fails the run; no shunts, no retries, no node sets from another
+       point.
+     - ``pump`` at every corner and sample; ``tests/test_pump.py`` reads captured logs with and without the
+       fallback.
+     - covered: all 99 charge decks of the 33 design runs found their operating point directly
+       (``build/run/pump_h``); sample 9 rerun on the old bench lost no edge and slipped no cycle (note
+       "pump: fast_cold sample 9 lost no edge when run again"), and the cause of the CI's failure is not
+       known
+   * - DR-41
+     - ``static_error`` read a settling tail 30 to 40 cycles after the preset, 9 to 22% past its final
+       value, and the turn-back and drift rules accepted it.
+     - serious
+     - Static phase error from the charge balance: C1 held at each lock point, the feedback lag stepped,
+       the lag of zero net charge per reference cycle interpolated, leakage included.
+     - ``pump`` at every corner and sample; tests with known lags of both signs, a falling slope and a
+       sweep without a zero.
+     - covered: every one of the 30 samples gives a value, −14.00 to +27.81 ps (design runs,
+       ``build/run/pump_h``); the balance agrees with a 160-cycle lock run within 0.01 ps when the feedback
+       has the same edge shape
+   * - DR-42
+     - The spur of −68 dBc is the pump's ripple alone, with the core off and the oscillator behavioural,
+       and the ripple's second harmonic was not reported.
+     - minor
+     - ``pump`` also prints ``spur2_dbc``; ``loop`` prints both harmonics from the whole deck's ten locked
+       cycles, from the oscillator's phase and from vtune's ripple.
+     - ``pump`` and ``loop`` at every corner; tests of the tone fit on a known ripple.
+     - covered: −64.8 dBc worst in the pump's samples, −73.9 to −78.1 dBc and −78.8 to −81.4 dBc at 200 and
+       400 MHz from the whole deck's phase (design runs); no row judges the loop's figures
+   * - DR-43
+     - The model took the pump's ``.noise`` at 1 MHz flat from 10 kHz to 100 MHz and scaled it by the duty,
+       while the steered sources pass slow noise with the square of the duty and only the white floor with
+       the duty; the pump's share at 1 MHz was about 10 dB too high and too low at 10 kHz.
+     - serious
+     - ``blocks`` sweeps the pump's ``.noise`` from 10 kHz to 100 MHz at the lock point, fits the white floor,
+       and the model scales the floor by d and the excess by d².
+     - ``blocks`` at every corner; ``test_pump_noise_at_two_offsets_follows_the_split``,
+       ``test_steering_rule_against_a_chopped_random_sequence`` and
+       ``test_pump_noise_reaches_the_model_as_floor_and_excess``.
+     - covered: the pump at 1 MHz moves from −101.8 to −112.1 dBc/Hz at tt and ``jitter_ps`` from 0.82 to
+       0.28 ps (design runs of ``blocks``, ``build/run/blocks_h``); the in-band noise that the sweep now
+       shows is DR-11's and is open
+   * - DR-44
+     - ``model_err_pct`` missed a Kvco 30% off (15.6 to 17.1%), because the model started from a vtune
+       offset that scales with its own Kvco, and no response crossed zero within 30 cycles, so the peaking
+       part never acted.
+     - serious
+     - The model starts from the deck's measured frequency error in hertz; the gap adds the mean distance
+       between the responses over the stretch, which acts on a monotonic response.
+     - ``tests/test_loop.py``: Icp, Kvco and R1 each 1.3 and 0.7 times fail from both start signs, the true
+       model passes; ``tests/test_measure.py`` for the monotonic case.
+     - covered: 5.1, 9.4 and 3.4% at tt, slow_hot and fast_cold (design runs of ``loop``,
+       ``build/run/loop_h``); no response crossed zero there, so the mean distance set the figure
+   * - DR-45
+     - The oscillator estimate runs at one lock point a corner; at slow_hot band 8 at 0.70 V gives
+       −107.65 dBc/Hz against −108.4 at band 7, and the varactor groups' gains sum to −298 MHz/V against
+       vtune's 246.
+     - serious
+     - The estimate at the lock points of the largest and the smallest Kvco among the bands that hold
+       6.4 GHz, the worse signed off; a run whose groups miss vtune's gain by more than 10% fails.
+     - ``blocks`` at every corner.
+     - open: the estimate is reworked with the redesigned core in the next change
+   * - DR-46
+     - The loop bench fixed its start and path by corner name and refused any other corner, so the crossings
+       could not run.
+     - serious
+     - The deck's own lock point and Kvco come from two held-vtune runs of the whole deck; the preset sits
+       60 mV from it on the side towards vmid, and the feedback starts late when vtune is low; the path is
+       an option of the bench's command in ``signoff/pll.toml``.
+     - ``make crossings`` for the blocks; ``loop`` at any corner of the limits files.
+     - covered for the rule: tt and fast_cold start low, slow_hot high (design runs of ``loop``); the loop
+       bench at slow_cold passed its tuning, held-vtune, model and first runs and was stopped in its step
+       run, and ``make crossings`` runs the blocks' decks, not the loop
+   * - DR-47
+     - The logic bench's map, ``static_phase``'s reason, ``pump_pulse_gain``'s figures and the README's pump
+       and loop rows described designs older than the one built; the pump's in-band noise had no pending
+       row; ``.ci/run`` installed unpinned packages into whatever Python came first.
+     - serious
+     - Figures from the runs of the commit they describe, the clean-clone CI as the record; ``make setup``
+       installs ``requirements.txt`` (pinned) into ``build/venv``, which every recipe and sign-off's benches
+       find first on PATH; pending rows rewritten.
+     - The clean-clone CI; ``signoff/pending``.
+     - open until the clean-clone CI of this change has run: the logic bench's map, the pending rows and the
+       packages are mended; the README and datasheet give the design runs of the committed code, named

@@ -34,49 +34,44 @@ phase-domain plant of the loop. The analog benches hold the codes that the logic
 ## Results
 
 The blocks were judged at tt, slow_hot and fast_cold on the oscillator core as extracted from its layout.
-Figures below come from design runs of the sign-off benches at each corner (`make blocks`, `make pump`,
-`make loop`; run folders as in the targets table), each marked extracted (transistors, with the core
-extracted and the other blocks schematic), schematic (runs from before the layout), estimate (phase noise
-from the ISF and `.noise`) or model (the phase-domain model fed with what the same bench measured on the
-transistors at that corner). The CI's own `signoff run` is the figure of record.
+Figures below come from design runs of the sign-off benches at each corner on the code as committed (run
+folders under `build/run/`, named in the datasheet), each marked extracted (transistors, with the core
+extracted and the other blocks schematic), estimate (phase noise from the ISF and `.noise`) or model (the
+phase-domain model fed with what the same bench measured on the transistors at that corner). The CI's own
+`signoff run` is the figure of record.
 
 | Row | tt | slow_hot | fast_cold | Limit | Kind |
 |---|---|---|---|---|---|
-| Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 153 MHz | 203 MHz | 45 MHz | at least 0 | extracted |
+| Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 152.9 MHz | 203.4 MHz | 45.5 MHz | at least 0 | extracted |
+| The same with the MIM at its other end (fast_cold with cap wcs, slow_hot with cap bcs) | | −2.6 MHz | −35.5 MHz | at least 0 | extracted, not met |
 | Bands, lowest and highest frequency, 8 pairs | 6.041 to 6.703 GHz | 6.043 to 6.785 GHz | 6.027 to 6.606 GHz | 6.25 to 6.55 GHz covered | extracted |
 | Smallest overlap of neighbours | 287% of a step | 238% | 345% | at least 30% | extracted |
 | Oscillator phase noise at 1 MHz | −109.5 dBc/Hz | −108.5 dBc/Hz | −110.2 dBc/Hz | at most −106 | estimate, extracted |
-| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.82 ps | 0.73 ps | 0.91 ps | at most 1.5 ps | model |
+| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.280 ps | 0.291 ps | 0.270 ps | at most 1.5 ps | model |
 | Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.20 to 4.51 MHz | 3.10 to 4.65 MHz | 3.39 to 4.23 MHz | 3 to 7 MHz | model |
 | Phase margin, same points | 55.2° to 60.2° | 55.0° to 61.7° | 57.8° to 60.1° | at least 50° | model |
-| Reference spur, worst of three lock points | −68.8 dBc | −68.9 dBc | −69.5 dBc | at most −42 dBc | extracted |
-| Static phase error, nominal, worst of three lock points | +4.2 ps | +4.2 ps | +4.4 ps | within ±30 ps | extracted |
-| Static phase error, ten mismatch samples | −18.1 to +16.0 ps | −18.9 to +26.4 ps | −14.7 to +10.4 ps, 8 of 10 samples | within ±30 ps | extracted, CI of 47a46e8 |
-| Phase error over the last ten reference cycles | 12.7 ps | 17.0 ps | 8.2 ps | at most 30 ps | extracted |
-| Oscillator cycles per reference cycle | 31.9965 | 32.0014 | 32.0030 | 31.99 to 32.01 | extracted |
-| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 134.1 ps | 142.1 ps | 170.7 ps | at least 1 ps | extracted |
-| Supply power with lane loads | 14.0 mW | 11.1 mW | 16.9 mW | at most 36 mW at tt | extracted |
-| Model against the transistor step | 4.0% | 5.9% | 2.7% | at most 20% | model and extracted |
-| Cold-start lock with band search, worst path | 16.89 µs | 17.17 µs | 16.64 µs | at most 20 µs | model |
-| Logic bench: failed cases, of cases run | 0 of 21 | | | 0 failed, at least 6 run | RTL against the plant |
+| Reference spur, worst of three lock points | −68.7 dBc | −69.0 dBc | −69.3 dBc | at most −42 dBc | extracted |
+| Static phase error by charge balance, nominal, worst of three lock points | +7.25 ps | +7.81 ps | +6.90 ps | within ±30 ps | extracted |
+| Static phase error, ten mismatch samples | −10.18 to +22.65 ps | −14.00 to +27.81 ps | −8.40 to +18.49 ps | within ±30 ps | extracted |
+| Phase error over the last ten reference cycles | 10.2 ps | 15.4 ps | 5.5 ps | at most 30 ps | extracted |
+| Oscillator cycles per reference cycle | 32.0034 | 32.0021 | 32.0014 | 31.99 to 32.01 | extracted |
+| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 183.8 ps | 153.8 ps | 182.5 ps | at least 1 ps | extracted |
+| Supply power with lane loads | 14.03 mW | 11.07 mW | 16.87 mW | at most 36 mW at tt | extracted |
+| Model against the transistor step | 5.1% | 9.4% | 3.4% | at most 20% | model and extracted |
+| Cold-start lock with band search, worst path | 16.90 µs | 17.18 µs | 16.65 µs | at most 20 µs | model |
+| Logic bench: failed cases, of cases run | 0 of 28 | | | 0 failed, at least 6 run | RTL against the plant |
 | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
 
-The first row is the drawn core's own (`signoff/vco_core.toml`, bench `core`, `python3 benches/cover.py
---corner C`); the core also passes the kit's DRC and matches its schematic in LVS there. The blocks rows are
-the runs with every step of the extracted netlist and R1 at 13.9 kΩ. The pump and loop rows were run before
-the last two steps of the extracted netlist and before R1 went from 13.35 to 13.9 kΩ (notes "vco_core: the
-extracted core simulated eight times slower" and "lpf: bandwidth under 3 MHz at slow_hot with the extracted
-core"); CI runs them on the netlist and filter as they now stand. The mismatch samples were not run again
-on the extracted core outside CI; the clean-clone CI of commit 47a46e8 ran them, and at fast_cold two
-samples gave no value (pending `pll:spec:static_phase`).
-
-The cold start is the worst path of the logic's search, two retries and a return, counted from
-`rtl/pll_timing.svh`, plus the model's settling from vmid to a lock point at either end of the wide window
-(note "Cold-start lock time"). The logic rows come from `make logic` (run folder `build/run/logic`).
-
-The mismatch samples are `signoff sim signoff/pll.toml pump --corner C --samples 10` on the schematic core
-after C2 was added at the pump node, the same seeds that CI's `signoff run` uses (note "pump: mismatch
-samples after C2").
+The first two rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, `python3 benches/cover.py
+--corner C`), from `signoff run signoff/vco_core.toml` on this extraction; the core also passes the kit's DRC
+and matches its schematic in LVS there. With the MIM at the other end of its spread from the transistors the
+core misses the band (pending `vco_core:spec:core_cover`); the core is to be re-ranged. The blocks rows are
+`make blocks`, the pump rows `make pump` and `benches/pump.py --seed N`, the loop rows `make loop`, the logic
+rows `make logic`. The cold start is the worst path of the logic's search (codes 0 and 15 counted first, two
+trials placed from them, two retries and a return), counted from `rtl/pll_timing.svh`, plus the model's
+settling from vmid to a lock point at either end of the wide window (note "Cold-start lock time"). The model's
+in-band noise misses the design's own allowance of −103 dBc/Hz (−98.6 to −98.9 dBc/Hz at 10 kHz, pending
+`inband_noise`), while the jitter row holds with a wide margin.
 
 ![Phase error of the loop bench's runs](doc/lock_transient.png)
 
@@ -109,7 +104,8 @@ The list of what is not met or not built yet is `signoff/pending`; CI prints it 
 
 - ngspice 45 with OSDI, and the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (its compiled PSP models in
   `libs.tech/ngspice/osdi`).
-- Python 3.11 or later. `make setup` installs NumPy, SciPy, pytest, matplotlib and cocotb with pip.
+- Python 3.11 or later with its `venv` module. `make setup` installs NumPy, SciPy, pytest, matplotlib and cocotb at the
+  versions of `requirements.txt` into `build/venv`, which the Makefile puts first on PATH.
 - Icarus Verilog (13 on the design machines) and gcc, for the logic bench.
 - Magic and netgen with the kit's set-up, and KLayout's Python module in the interpreter that `$PYTHON_EXE`
   names, for the drawn core.
@@ -127,12 +123,18 @@ make main        # installs the Python packages, draws and extracts the core, ru
 bash .ci/run     # installs what CI uses and runs the tests: the measurement and model tests, then signoff run
 ```
 
-`make main` takes about 35 minutes of CPU on one core (the loop bench at tt: tuning runs, a 30-cycle step
-of the whole deck, a settling run, ten locked cycles and the model comparison). `bash .ci/run` runs every
-bench at every corner and sample on all cores, with the drawn core's own sign-off beside it. The last
-clean-clone CI run before the layout (commit b7f71b2) took 108 minutes on 8 cores; the loop bench, 35 to 55
-minutes of CPU a corner, starts only once the blocks and pump runs are under way and sets the end. The
-logic bench takes under a minute, and its fault reruns only that bench.
+`make main` takes about 30 minutes of CPU (the loop bench at tt: tuning runs, two held-vtune runs of the
+whole deck, a 30-cycle step, a settling run, ten locked cycles and the model comparison, with at most three
+ngspice processes at once, about 20 minutes of wall time). `bash .ci/run` makes a virtual environment with
+the pinned packages of `requirements.txt` in `build/venv`, draws and extracts the core, runs the tests, and
+then every bench at every corner and sample on all cores, with the drawn core's own sign-off beside it.
+
+The design runs of the code as committed give these costs a run: loop 1,535 to 1,911 s of CPU (15 to 20
+minutes of wall time with two ngspice processes), blocks 711 to 1,245 s, pump 175 to 233 s (33 runs, 6,470 s
+in all), logic about 45 s. Sign-off starts the runs in the order of the locked rows, so the loop's three runs
+start once the blocks and pump runs ahead of them have started, and the faults run side by side after the
+rows. The clean-clone CI time is given in the closing record of each change; before these changes it took
+86 minutes (commit 47a46e8) and 130 minutes on a shared machine (commit 87643ee).
 
 `make test` is the test command that CI runs. Other targets, each at `CORNER=tt` unless given:
 
@@ -140,9 +142,9 @@ logic bench takes under a minute, and its fault reruns only that bench.
 |---|---|---|
 | `make gds` | The core's layout from `layout/vco_core.tcl`, with the rppd marker added | `build/gds` |
 | `make extracted` | Magic's extraction of the core through sign-off, and the netlist every bench simulates, with each device's fingers joined | `build/extracted` |
-| `make loop CORNER=slow_hot` | The loop bench at another corner | `build/run/loop/CORNER` |
+| `make loop CORNER=slow_hot` | The loop bench at another corner (any corner of the limits files, or `slow_cold` and `fast_hot`) | `build/run/loop/CORNER` |
 | `make blocks` | The blocks bench: bands, oscillator noise, pump, filter and the model's loop figures | `build/run/blocks/CORNER` |
-| `make pump` | The pump bench, nominal, locked at 0.25, 0.5 and 0.75 of vdd | `build/run/pump/CORNER` |
+| `make pump` | The pump bench, nominal: static phase error by charge balance and the spur at 0.25, 0.5 and 0.75 of vdd (`python3 benches/pump.py --corner C --seed N` for a mismatch sample) | `build/run/pump/CORNER` |
 | `make logic` | The logic bench: the RTL and the C bring-up in Icarus against the plant | `build/run/logic` |
 | `make firmware` | The bring-up code as a shared library | `build/fw` |
 | `make band-map` | The logic bench's band map `model/band_map_tt.json` from the tt blocks run's log | |
@@ -150,6 +152,7 @@ logic bench takes under a minute, and its fault reruns only that bench.
 | `make osc-check` | Oscillator peaks at fast_cold over every code, loop gain at slow_hot | `build/run/osc/` |
 | `make drift` | Drift of a fixed band code from −40 to 105 °C | `build/run/drift/` |
 | `make decks` | Each block's own design deck | `build/run/DECK/CORNER` |
+| `make -j2 crossings` | Each block's own deck at slow_cold and fast_hot, outside CI (`CROSSINGS=tt` for tt) | `build/run/crossings/CORNER/BLOCK` |
 | `make cost-slow-hot` | 20 ns of the whole deck at slow_hot, with its time points and CPU time | `build/run/loop_cost/slow_hot` |
 
 Sign-off runs its benches in `build/signoff/pll/spec/BENCH/CORNER` (and `CORNER_sample_N` for mismatch), and

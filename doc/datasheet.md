@@ -7,7 +7,7 @@ near-minimum nMOS pairs, of which a stored mask enables exactly `K_SEL` = 8, bes
 gives the start-up gain.
 
 Figures are transistor simulations, or the phase-domain model fed with parameters that the same bench
-measured on the transistors at that corner; each says which. In every transistor run from this issue on, the
+measured on the transistors at that corner; each says which. In every transistor run since the core was drawn, the
 oscillator core is the one extracted from its layout (capacitance only, marked "extracted core"), and the
 other blocks are schematics with junction areas and estimated wire loads. Figures from runs before the
 layout say "schematic" and are kept only where no run has replaced them. Phase noise and jitter are
@@ -30,40 +30,47 @@ below give the runs behind them.
 
 ## Closed loop
 
-The loop bench (`python3 benches/loop.py --corner CORNER`, run folders `build/run/loop/CORNER`, extracted
-core) takes the two-run path at every corner. It finds the band and lock point by its own tuning runs, then
-runs the whole transistor deck for 30 reference cycles from a start of its choosing (the step run), settles
-the transistor detector, pump, filter, bias and monitor with a behavioural feedback stand-in fitted to its
-tuning runs (the settling run), and runs ten reference cycles of the whole deck from that settled state (the
-lock run). `correction_ps` comes from the step run, `lock_err_ps`, `cycles_per_ref` and `power_mw` from the
-lock run, and the model is compared with the step run.
+The loop bench (`python3 benches/loop.py --path two-run --corner CORNER`, extracted core, other blocks
+schematic) takes the two-run path at every corner, as its command in `signoff/pll.toml` says. It finds the
+band by its own tuning runs, and the whole deck's own lock point and Kvco from two runs of the whole deck
+with vtune held and the dividers in reset. The preset sits 60 mV from that lock point on the side towards
+vmid that the tuning runs' lock point gives, and the feedback edge starts late when vtune starts low, so the
+signs differ between corners. It then runs the whole transistor deck for 30 reference cycles from that start
+(the step run), settles the transistor detector, pump, filter, bias and monitor with a behavioural feedback
+stand-in fitted to its tuning runs (the settling run), and runs ten reference cycles of the whole deck from
+that settled state (the lock run). `correction_ps` comes from the step run, `lock_err_ps`, `cycles_per_ref`,
+`power_mw` and the spur from the lock run, and the model is compared with the step run. The chains run side
+by side, two ngspice processes a corner.
 
 | Figure | tt | slow_hot | fast_cold | Run |
 |---|---|---|---|---|
-| Band and lock point of the deck | 6, 0.525 V | 7, 0.493 V | 4, 0.511 V | step |
-| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −339.6 ps, +88.1 mV | −352.0 ps, +76.1 mV | +352.4 ps, −62.2 mV | step |
-| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 134.1 ps | 142.1 ps | 170.7 ps | step |
-| Settled error, mean of the last ten cycles | +1.0 ps | −2.2 ps | +3.0 ps | settle |
-| Worst error over the last ten reference cycles | 12.7 ps | 17.0 ps | 8.2 ps | lock |
-| Oscillator cycles per reference cycle | 31.9965 | 32.0014 | 32.0030 | lock |
-| Supply power with lane loads | 14.0 mW | 11.1 mW | 16.9 mW | lock |
-| Pump charge per unit of phase error, up and down | 247.9, 263.8 µA | 225.0, 233.4 µA | 273.0, 289.1 µA | pump_pulse |
-| Model bandwidth and margin at the lock point | 3.84 MHz, 57.4° | 3.87 MHz, 55.5° | 3.69 MHz, 58.4° | model |
-| Model against the step, larger of timing and peaking error | 4.0% | 5.9% | 2.7% | model and step |
-| CPU of the corner (machine loaded) | 3,175 s | 3,305 s | 3,235 s | all |
+| Band and the deck's lock point | 6, 0.583 V | 7, 0.530 V | 4, 0.583 V | held-vtune runs |
+| Kvco of the tuning runs and of the whole deck | 254, 231 MHz/V | 261, 252 MHz/V | 240, 216 MHz/V | tuning, held-vtune runs |
+| Start: feedback error at the stepped comparison, vtune off the deck's lock point | +346.9 ps, −63.1 mV | −332.9 ps, +59.6 mV | +363.7 ps, −61.3 mV | step |
+| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 183.8 ps | 153.8 ps | 182.5 ps | step |
+| Settled error of the stand-in run, mean of the last ten cycles | +5.2 ps | +1.5 ps | +0.3 ps | settle |
+| Worst error over the last ten reference cycles | 10.2 ps | 15.4 ps | 5.5 ps | lock |
+| Oscillator cycles per reference cycle | 32.0034 | 32.0021 | 32.0014 | lock |
+| Supply power with lane loads | 14.03 mW | 11.07 mW | 16.87 mW | lock |
+| Reference spur and its second harmonic, from the oscillator's phase | −73.9, −81.4 dBc | −74.9, −78.8 dBc | −78.1, −81.2 dBc | lock |
+| The same from vtune's ripple and the deck's Kvco | −70.4, −82.9 dBc | −72.7, −82.7 dBc | −75.0, −83.7 dBc | lock |
+| Pump charge per unit of phase error, up and down | 242.5, 269.8 µA | 221.5, 239.3 µA | 268.4, 294.3 µA | pump_pulse |
+| Model bandwidth and margin at the lock point | 3.69 MHz, 57.8° | 3.91 MHz, 54.7° | 3.47 MHz, 59.2° | model |
+| Model against the step, largest of timing, peaking and mean distance | 5.1% | 9.4% | 3.4% | model and step |
+| CPU and wall time of the corner | 1,741 s, 1,743 s (one job) | 1,535 s, 922 s (two jobs) | 1,911 s, 1,185 s (three jobs) | all |
 
-These runs are on the extracted core as the note "vco_core: the extracted core simulated eight times
-slower" describes them (resistors and metal islands still as Magic wrote them), and with R1 at 13.35 kΩ,
-before the change of the note "lpf: bandwidth under 3 MHz at slow_hot with the extracted core"; CI's
-sign-off run is on the netlist and filter as they now stand. The charge-per-pulse run holds the filter by
-`.ic`, and where no operating point is found that way, ties it to the lock point through 1 GΩ, and then
-without the 1 TΩ shunts on every node.
+These are design runs of this change (`build/run/loop_h/tt2`, `slow_hot2`, `fast_cold`); the clean-clone
+CI's `signoff run` is the figure of record. The model starts from the deck's measured frequency error in
+hertz, over the cycle before the stepped comparison, and each response is taken about its own final offset
+(the whole deck's mean over its last three locked cycles). No response crossed zero within the 30 cycles,
+so the mean distance between the responses set the figure (note "Comparing the model with the transistor step").
 
 ![Phase error of the loop bench's runs](lock_transient.png)
 
 ## Oscillator
 
-Runs: `python3 benches/blocks.py --corner CORNER` (run folders `build/run/blocks/CORNER`), band edges over the
+Runs: `python3 benches/blocks.py --corner CORNER` (run folders `build/run/blocks_h/CORNER`, design runs of
+this change, which repeat every figure of the previous runs on the same netlist), band edges over the
 window 0.25·vdd to 0.75·vdd with 8 pairs, the extracted core driving its divider, fed by the bias cell.
 Kvco is the secant between neighbouring points of thirteen over the window, about 50 mV apart.
 
@@ -141,9 +148,14 @@ times slower").
 
 ## Loop model and noise
 
-Runs: the blocks bench as above. The model takes the pump's charge per unit of phase error from a run of the
+Runs: the blocks bench (`python3 benches/blocks.py --corner CORNER`, run folders `build/run/blocks_h/CORNER`,
+design runs of this change). The model takes the pump's charge per unit of phase error from a run of the
 detector and pump into the filter (`pump_pulse`), the filter fitted to an `.ac` run of the filter cell with
-the pump, the core's varactors and the monitor on it, and Kvco at both ends of each band's window.
+the pump, the core's varactors and the monitor on it, and Kvco at both ends of each band's window. The pump's
+noise comes from a `.noise` sweep of its output current from 10 kHz to 100 MHz with both sources on at the
+lock point; the white floor is fitted over 10 to 100 MHz, and because the sources run all the time and reach
+the filter only during the reset pulse, the model passes the floor with the duty d = 0.06 and the excess
+above it with d² (note "model: the pump's noise as its sources are steered").
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
@@ -152,13 +164,18 @@ the pump, the core's varactors and the monitor on it, and Kvco at both ends of e
 | Filter as the pump node and vtune see it, fitted to 50 MHz | R1 13.9 kΩ, C1 21.6 pF, C2 0.47 pF, R3 2.3 kΩ, C3 0.61 pF | R1 15.5 kΩ, C1 23.8 pF, C2 0.54 pF, R3 1.9 kΩ, C3 0.49 pF | R1 12.4 kΩ, C1 19.5 pF, C2 0.36 pF, R3 1.7 kΩ, C3 0.68 pF |
 | Bandwidth at the smallest and largest Kvco | 3.20 to 4.51 MHz | 3.10 to 4.65 MHz | 3.39 to 4.23 MHz |
 | Phase margin | 55.2° to 60.2° | 55.0° to 61.7° | 57.8° to 60.1° |
-| Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.82 ps | 0.73 ps | 0.91 ps |
-| Closed-loop noise at 1 MHz: total, pump, oscillator | −101.6, −101.8, −121.5 dBc/Hz | −102.9, −103.1, −120.8 dBc/Hz | −100.3, −100.4, −122.0 dBc/Hz |
-| Pump's output current noise at 1 MHz, both sources on | 53 pA/√Hz | 42 pA/√Hz | 67 pA/√Hz |
+| Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.280 ps | 0.291 ps | 0.270 ps |
+| Closed-loop noise at 1 MHz: total, pump, oscillator | −110.5, −112.1, −121.5 dBc/Hz | −110.7, −112.6, −120.8 dBc/Hz | −110.1, −111.3, −122.0 dBc/Hz |
+| In-band noise, worst point (10 kHz): total, pump | −98.7, −99.1 dBc/Hz | −98.6, −98.9 dBc/Hz | −98.9, −99.3 dBc/Hz |
+| In-band noise at 100 kHz, total | −102.8 dBc/Hz | −102.7 dBc/Hz | −103.0 dBc/Hz |
+| Pump's output current noise, both sources on: 10 kHz, 1 MHz, white floor | 332, 53, 10.1 pA/√Hz | 305, 42, 10.1 pA/√Hz | 355, 67, 10.0 pA/√Hz |
 | Hold path at vtune at 1 MHz, and with Kvco | 2.5 nV/√Hz, −127.7 dBc/Hz | 3.4 nV/√Hz, −124.5 dBc/Hz | 2.0 nV/√Hz, −130.0 dBc/Hz |
 
-The blocks design runs of this table are on the extracted core with R1 at 13.9 kΩ; the transistor rows
-are extracted core and schematic pump, filter and bias, the rest model.
+The transistor rows are the extracted core with schematic pump, filter and bias; the rest is model. The
+in-band noise misses the design's allowance of −103 dBc/Hz at every corner (pending `inband_noise`): below
+the 265 kHz corner of the pump's gate filters, their 150 kΩ resistors and the flicker of the replica's UP
+source set it. The model holds the reset pulse at 300 ps at every corner, while the detector gives 211 to
+392 ps; at 392 ps the pump's in-band part would be about 2.3 dB higher.
 
 ![Phase noise by source](phase_noise.png)
 
@@ -168,68 +185,88 @@ free-running noise enters the model as its 1 MHz estimate falling 20 dB a decade
 
 ## Pump and static phase error
 
-The pump bench (`python3 benches/pump.py --corner CORNER`, schematic pump, filter, detector and bias
-around a behavioural 200 MHz oscillator and divider of the testbench, with the extracted core and the
-monitor on vtune) locks at 0.25·vdd, 0.5·vdd and 0.75·vdd in turn, with Kvco from its own tuning runs of
+The pump bench (`python3 benches/pump.py --corner CORNER [--seed N]`, schematic detector, pump, filter and
+bias, with the extracted core and the monitor as vtune's load and a 200 MHz feedback of the testbench)
+holds C1 at 0.25·vdd, 0.5·vdd and 0.75·vdd in turn and steps the feedback's lag, five reference cycles a lag.
+The static phase error is the lag at which the pump puts no net charge into the filter in a reference cycle,
+leakage included, positive when the feedback edge is late. The detector starts from its preset state, and an
+operating point that ngspice reached by its transient fallback, or with a preset node off its value, fails
+the run. The spur is vtune's ripple at 200 MHz (and 400 MHz) with Kvco from the bench's own tuning runs of
 band 7 at each point.
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Static phase error at 0.25, 0.5, 0.75·vdd, nominal, extracted core | 4.2, 3.6, 0.3 ps | 4.2, 4.0, 4.0 ps | 4.4, 2.1, −1.0 ps |
-| Reference spur at those points, extracted core | −80.6, −73.3, −68.8 dBc | −90.2, −73.8, −68.9 dBc | −81.9, −74.2, −69.5 dBc |
-| Ten mismatch samples, worst static error, extracted core (CI of 47a46e8) | −18.1 to +16.0 ps | −18.9 to +26.4 ps | −14.7 to +10.4 ps, 8 of 10 |
-| The same on the schematic core, before the layout | −17.8 to +16.1 ps | −18.7 to +26.3 ps | −14.5 to +10.6 ps |
+| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +7.25, +7.03, +3.62 ps | +7.62, +7.64, +7.81 ps | +6.90, +5.00, +2.18 ps |
+| Ten mismatch samples, worst of the three points each | −10.18 to +22.65 ps | −14.00 to +27.81 ps | −8.40 to +18.49 ps |
+| Reference spur and second harmonic, nominal, worst point | −68.7, −77.2 dBc | −69.0, −78.0 dBc | −69.3, −77.5 dBc |
+| The same, worst over the samples | −65.5, −73.9 dBc | −64.8, −73.8 dBc | −66.6, −74.7 dBc |
+| CPU of a run, nominal and mean of the samples | 233, 227 s | 198, 184 s | 175, 175 s |
 
-The nominal runs are `python3 benches/pump.py --corner C` (`build/run/pump/C`) on the extracted core with
-its bias-string and filter resistors still in segments (the netlist before the last step of the note
-"vco_core: the extracted core simulated eight times slower"); the mismatch samples are
-`signoff sim signoff/pll.toml pump --corner C --samples 10` on the schematic core, after C2 was added to the
-filter, and were not run again on the extracted core outside CI. In the clean-clone CI of commit 47a46e8
-two fast_cold samples gave no value: sample 3 found no operating point at 0.25·vdd after the bench's
-retries, and sample 9's lock run lost its feedback edge (pending `pll:spec:static_phase`). The
-sample figures are the bench's measurement as it now stands, applied to the lock runs of
-`build/run/samples_first/C` (tt, and slow_hot and fast_cold samples 8 to 10) and `build/run/samples/C`. The
-mismatch of the pump alone is 1.80% at worst over ten seeds at slow_hot (a DC copy of the pump's deck).
+These are design runs of this change (`build/run/pump_h/CORNER` and `CORNER_seedN`, the same seeds and
+header sections as sign-off's mismatch runs); every sample at every corner gave a value. The bench drives ref
+and fb with equal 40 ps ramps behind 100 Ω; with the feedback's edge shaped as a tanh, as the earlier lock
+run had it, the balance at tt, 0.25·vdd, gives +3.75 ps, which a 160-cycle lock run confirms (+3.74 ps), so a
+few picoseconds of the figure depend on the shape of the divider's edge, which only the loop's whole deck
+carries (note "pump: static phase error from the charge balance"). The slow_hot samples come within 2.2 ps
+of the ±30 ps limit.
 
 ## Start-up and control
 
-The logic runs on `clk_ctl`, 100 MHz from the reference, and the host reaches it by APB3. A start
-(CTRL enable and start) raises `bias_en`, then `vco_en`, releases the dividers and searches the band by
-counting `fb2` for 128 cycles of `clk_ctl` at each of four trial codes with vtune held at vmid. `hold` then
-falls, and after 2 µs the accept window is read. Outside it the band steps once towards the window, at most
-twice, and the lock detector takes over. With auto relock set, a loss of lock starts the search again. The
-waits and windows are in `rtl/pll_timing.svh`, and the design note "Control logic" gives the rules in full.
+The logic runs on `clk_ctl`, 100 MHz from the reference, and the host reaches it by APB3, so the registers
+need `clk_ctl` and the reference. A start (CTRL enable and start) raises `bias_en`, then `vco_en`, releases
+the dividers and searches the band by counting `fb2` for 128 cycles of `clk_ctl` at each of four trial codes
+with vtune held at vmid. The first two trials are codes 0 and 15: a healthy core counts them 8.7 to 11.9
+apart, and less than 4 apart (or code 15 counting more) ends in `cal_fail` with cause 1, the dead-tank test.
+A straight line through the two counts places the last two trials. `hold` then falls, and after 2 µs the
+accept window is read. Outside it the band steps once towards the window, at most twice, and the lock
+detector takes over; it is held in reset while `hold` is high. With auto relock set, a loss of lock starts the
+search again. START written again, or `enable` falling, aborts the search, the counter and the lock detector.
+The waits and windows are in `rtl/pll_timing.svh`, and the design note "Control logic" gives the rules.
+
+`hold`, `band`, `vco_en`, the mask and `locked` leave the logic from flip-flops. The `locked` pin comes from
+a flip-flop in the `fb2` domain, which a watchdog clears when `clk_ctl` stops; with the reference stopped
+the pin falls within 0.22 µs in the logic bench, and the logic reports a loss and relocks when it returns.
 
 | Figure | tt | slow_hot | fast_cold | Run |
 |---|---|---|---|---|
-| Cold-start lock, worst path (two retries and a return), from the start | 16.84 µs | 17.11 µs | 16.60 µs | model, `build/run/blocks/CORNER` |
-| Last fall of `hold` on that path | 15.59 µs | 15.59 µs | 15.59 µs | model, checked against the RTL |
-| Settling after it, to 10 ps, lock point at a wide-window end | 1.25 µs | 1.52 µs | 1.01 µs | model |
-| Lock flag on the measured band map, no retry, from the start | 12.37 µs | | | RTL against the plant, `build/run/logic` |
+| Cold-start lock, worst path (two retries and a return), from the start | 16.90 µs | 17.18 µs | 16.65 µs | model, `build/run/blocks_h/CORNER` with the 15.60 µs path |
+| Last fall of `hold` on that path | 15.60 µs | 15.60 µs | 15.60 µs | model, from `rtl/pll_timing.svh` |
+| Settling after it, to 10 ps, lock point at a wide-window end | 1.295 µs | 1.575 µs | 1.045 µs | model |
+| Lock flag on the committed band map, no retry, from the start | 12.37 µs | | | RTL against the plant, `make logic` |
+| Logic bench: failed cases of those run, unknown output bits after reset | 0 of 28, 0 | | | `make logic` |
+
+The logic bench's plant takes its band map from the tt blocks run on the extracted core
+(`model/band_map_tt.json`, labelled "blocks run at tt, vco_core extracted"). Every case that can start from
+either divider state runs both. With the maps of the slow_hot and fast_cold blocks runs (design runs with
+`--map`, outside sign-off) the bench gives 0 of 28 and 1 of 28: on the fast_cold map a part calibrated at
+0.781 V at −40 °C leaves the wide window on the way to 105 °C and relocks in another band, because the bands'
+span is short of the accept window plus twice the drift (pending `span_drift_rule`).
 
 ### Registers
 
-| Address | Register | Bits |
-|---|---|---|
-| 0x00 | CTRL | 0 enable, 1 start (reads 0), 2 manual band, 3 auto relock, 5:4 icp (reset 1), 6 test hold |
-| 0x04 | STATUS | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 cal_done, 3 cal_fail, 5:4 cause, 11:8 state, 12 mask refused (sticky, write 1 to clear) |
-| 0x08 | BAND | 3:0 band in use; a write sets the code for manual mode |
-| 0x0C | MASK | 15:0 pair mask, reset 0x00FF |
-| 0x10 | COUNT | 8:0 last window count |
-| 0x14 | ID | 0x64170001 |
+| Address | Register | Fields | Access | Reset | PSLVERR |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 enable, 1 start (self-clearing, reads 0, acts only with enable), 2 manual band, 3 auto relock, 5:4 icp, 6 test hold | read/write | 0x0000_0010 | never |
+| 0x04 | STATUS | 0 locked, 1 loss of lock (sticky), 2 cal_done, 3 cal_fail, 5:4 fail cause, 11:8 state, 12 MASK refused (sticky) | read; write 1 clears bits 1 and 12 | 0 | never |
+| 0x08 | BAND | 3:0 band in use; a write sets the manual code | read/write | 0 | never |
+| 0x0C | MASK | 15:0 pair mask | read/write | 0x0000_00FF | a write without exactly 8 ones; a write in states 1 to 5 unless test hold is set |
+| 0x10 | COUNT | 8:0 last window count | read only | 0 | any write |
+| 0x14 | ID | 0x6417_0001 | read only | 0x6417_0001 | any write |
+| other | | | | 0 | any access |
 
-A MASK write without exactly `K_SEL` = 8 ones keeps the old mask, sets bit 12 of STATUS and answers with
-`pslverr`. So does an access to an unmapped address. The fail causes are 1 (no tuning: the first two trial
-counts differ by less than 3), 2 (a retry would step past code 0 or 15) and 3 (the counter saw no `fb2`, or no
-lock within `T_LOCK_WAIT` after the search). The states are 0 off, 1 bias, 2 oscillator, 3 dividers, 4 search,
-5 manual band, 6 acquiring, 7 locked and 8 failed.
+A refused MASK write keeps the old mask and sets bit 12 of STATUS. `cal_done` clears on every failure. The
+fail causes are 1 (no tuning: codes 0 and 15 counted less than 4 apart, or code 15 counted more), 2 (a retry
+would step past code 0 or 15) and 3 (the counter saw no `fb2`, or no lock within `T_LOCK_WAIT` after the
+search). The states are 0 off, 1 bias, 2 oscillator, 3 dividers, 4 search, 5 manual band, 6 acquiring,
+7 locked and 8 failed.
 
 ### Bring-up code
 
 `pll_bringup(bus, stored, &status)` in `fw/pll_bringup.c` takes the bus's read, write and wait functions
-and the mask and `icp` that production test stored (`icp` −1 when none was stored). It polls STATUS every
-100 `clk_ctl` cycles, at most 60 times, and on any failure after the start it clears CTRL, which parks the
-loop with the bias, oscillator and dividers off and `hold` high.
+and the mask and `icp` that production test stored (`icp` −1 when none was stored). It first parks the loop
+(CTRL cleared, STATUS polled until the state reads off, at most 10 polls), then writes MASK and START. It
+polls STATUS every 100 `clk_ctl` cycles, at most 60 times, and on any failure after the start it clears
+CTRL, which parks the loop with the bias, oscillator and dividers off and `hold` high.
 
 | Return | Meaning |
 |---|---|
@@ -237,7 +274,7 @@ loop with the bias, oscillator and dividers off and `hold` high.
 | −1 | The ID register does not read 0x64170001 |
 | −2 | The stored mask has not exactly 8 pairs, or MASK did not take it |
 | −3 | `cal_fail`; `status` holds STATUS with its cause |
-| −4 | Neither lock nor `cal_fail` within the 60 polls |
+| −4 | The loop did not park within 10 polls, or neither lock nor `cal_fail` came within the 60 polls |
 | −5 | The stored `icp` is outside 0 to 3 |
 
 ## Blocks
@@ -267,6 +304,21 @@ Figures from each block's own design deck in `benches/` (schematic), at the thre
 | vtune_mon | trip points rising, vt_lo, va_lo, va_hi, vt_hi | 0.306, 0.426, 0.785, 0.905 V | | | `vtune_mon.sp` |
 | vtune_mon | hysteresis, static | 9.8 to 10.3 mV | 10.7 to 11.7 mV | 8.6 to 9.6 mV | `vtune_mon.sp` |
 | div2_clk | output, duty | 100 MHz, 49.8% | 100 MHz, 49.7% | 100 MHz, 49.8% | `div2_clk.sp` |
+
+### At the crossings
+
+`make crossings` runs each block's deck once outside CI at slow_cold (ss, 1.14 V, −40 °C, passives bcs) and
+fast_hot (ff, 1.14 V, 105 °C, passives wcs). All twenty decks ran to their end; the blocks miss their budget
+in these places (schematic, note "Crossings: each block's deck at slow_cold and fast_hot"), each listed in
+`signoff/pending`:
+
+| Block | Corner | Figure | Value | Budget |
+|---|---|---|---|---|
+| cml2cmos | slow_cold | duty from 0.4 V pp at 3.2 GHz | 94.4%; no edge from 0.3 V pp (49.8% from the divider's 0.84 V pp) | 50 ± 3% |
+| div16_tspc | slow_cold | divided output from a 7.2 GHz tank through the lane chain | none (the 5.8 GHz case and 4.0 GHz alone pass) | divides |
+| lpf | slow_cold | hold path noise at vtune, 1 MHz | 5.41 nV/√Hz | 4 nV/√Hz |
+| vtune_mon | both | static hysteresis | 8.1 to 8.5 mV, 11.1 to 11.4 mV | 10 mV |
+| bias | fast_hot | vmid noise at 1 MHz | 23.9 nV/√Hz | 20 nV/√Hz |
 
 ## Power by block at tt
 
