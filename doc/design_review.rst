@@ -399,8 +399,8 @@ state come from the design runs that the datasheet names.
        the lag of zero net charge per reference cycle interpolated, leakage included.
      - ``pump`` at every corner and sample; tests with known lags of both signs, a falling slope and a
        sweep without a zero.
-     - covered: every one of the 30 samples gives a value, −14.00 to +27.81 ps (design runs,
-       ``build/run/pump_h``); the balance agrees with a 160-cycle lock run within 0.01 ps when the feedback
+     - covered: every one of sign-off's 30 samples gives a value, −12.15 to +28.22 ps (clean-clone CI of
+       fe33922), and so do the 30 design runs (``build/run/pump_h``); the balance agrees with a 160-cycle lock run within 0.01 ps when the feedback
        has the same edge shape
    * - DR-42
      - The spur of −68 dBc is the pump's ripple alone, with the core off and the oscillator behavioural,
@@ -464,5 +464,6 @@ state come from the design runs that the datasheet names.
        installs ``requirements.txt`` (pinned) into ``build/venv``, which every recipe and sign-off's benches
        find first on PATH; pending rows rewritten.
      - The clean-clone CI; ``signoff/pending``.
-     - open until the clean-clone CI of this change has run: the logic bench's map, the pending rows and the
-       packages are mended; the README and datasheet give the design runs of the committed code, named
+     - covered: the clean-clone CI of fe33922 ran with the pinned packages in its own environment (3,567 s,
+       every failure on the pending list); the README and datasheet give that CI's figures where they
+       differ from the design runs of the same code (the mismatch samples), and name every run

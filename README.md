@@ -34,11 +34,11 @@ phase-domain plant of the loop. The analog benches hold the codes that the logic
 ## Results
 
 The blocks were judged at tt, slow_hot and fast_cold on the oscillator core as extracted from its layout.
-Figures below come from design runs of the sign-off benches at each corner on the code as committed (run
-folders under `build/run/`, named in the datasheet), each marked extracted (transistors, with the core
+Figures below come from the clean-clone CI of commit fe33922 (`signoff run`, the figure of record), which
+repeats the design runs of the same code (run folders under `build/run/`, named in the datasheet) in every
+figure but the mismatch samples, whose seeds the design runs do not share; each is marked extracted (transistors, with the core
 extracted and the other blocks schematic), estimate (phase noise from the ISF and `.noise`) or model (the
-phase-domain model fed with what the same bench measured on the transistors at that corner). The CI's own
-`signoff run` is the figure of record.
+phase-domain model fed with what the same bench measured on the transistors at that corner).
 
 | Row | tt | slow_hot | fast_cold | Limit | Kind |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ phase-domain model fed with what the same bench measured on the transistors at t
 | Phase margin, same points | 55.2° to 60.2° | 55.0° to 61.7° | 57.8° to 60.1° | at least 50° | model |
 | Reference spur, worst of three lock points | −68.7 dBc | −69.0 dBc | −69.3 dBc | at most −42 dBc | extracted |
 | Static phase error by charge balance, nominal, worst of three lock points | +7.25 ps | +7.81 ps | +6.90 ps | within ±30 ps | extracted |
-| Static phase error, ten mismatch samples | −10.18 to +22.65 ps | −14.00 to +27.81 ps | −8.40 to +18.49 ps | within ±30 ps | extracted |
+| Static phase error, ten mismatch samples | −12.15 to +18.38 ps | −12.02 to +28.22 ps | −9.74 to +13.13 ps | within ±30 ps | extracted, CI of fe33922 |
 | Phase error over the last ten reference cycles | 10.2 ps | 15.4 ps | 5.5 ps | at most 30 ps | extracted |
 | Oscillator cycles per reference cycle | 32.0034 | 32.0021 | 32.0014 | 31.99 to 32.01 | extracted |
 | Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 183.8 ps | 153.8 ps | 182.5 ps | at least 1 ps | extracted |
@@ -129,12 +129,12 @@ ngspice processes at once, about 20 minutes of wall time). `bash .ci/run` makes 
 the pinned packages of `requirements.txt` in `build/venv`, draws and extracts the core, runs the tests, and
 then every bench at every corner and sample on all cores, with the drawn core's own sign-off beside it.
 
-The design runs of the code as committed give these costs a run: loop 1,535 to 1,911 s of CPU (15 to 20
-minutes of wall time with two ngspice processes), blocks 711 to 1,245 s, pump 175 to 233 s (33 runs, 6,470 s
-in all), logic about 45 s. Sign-off starts the runs in the order of the locked rows, so the loop's three runs
-start once the blocks and pump runs ahead of them have started, and the faults run side by side after the
-rows. The clean-clone CI time is given in the closing record of each change; before these changes it took
-86 minutes (commit 47a46e8) and 130 minutes on a shared machine (commit 87643ee).
+The clean-clone CI of commit fe33922 took 3,567 s (59.5 minutes) on 8 cores: set-up, layout, extraction and
+tests about 1 minute, the specification's rows 2,258 s, the faults 1,241 s. Sign-off starts the runs in the
+order of the locked rows, so the loop's three runs (1,631 to 1,826 s of CPU, 17 to 18 minutes of wall time
+with two ngspice processes each) started 17 minutes in, once the blocks runs (9 to 11 minutes each) and the
+33 pump runs (6,225 s of CPU in all, at most 238 s a run) ahead of them had started; the faults run side by
+side after the rows. Before these changes CI took 86 minutes (commit 47a46e8).
 
 `make test` is the test command that CI runs. Other targets, each at `CORNER=tt` unless given:
 

@@ -60,12 +60,13 @@ by side, two ngspice processes a corner.
 | CPU and wall time of the corner | 1,741 s, 1,743 s (one job) | 1,535 s, 922 s (two jobs) | 1,911 s, 1,185 s (three jobs) | all |
 
 These are design runs of this change (`build/run/loop_h/tt2`, `slow_hot2`, `fast_cold`); the clean-clone
-CI's `signoff run` is the figure of record. The model starts from the deck's measured frequency error in
+CI of commit fe33922 gave the same figures, with 1,631, 1,826 and 1,685 s of CPU and 17 to 18 minutes of
+wall time a corner while the machine was shared with the other benches. The model starts from the deck's measured frequency error in
 hertz, over the cycle before the stepped comparison, and each response is taken about its own final offset
 (the whole deck's mean over its last three locked cycles). No response crossed zero within the 30 cycles,
 so the mean distance between the responses set the figure (note "Comparing the model with the transistor step").
 
-![Phase error of the loop bench's runs](lock_transient.png)
+![Phase error of the loop bench's runs at tt, from the clean-clone CI of fe33922](lock_transient.png)
 
 ## Oscillator
 
@@ -197,17 +198,20 @@ band 7 at each point.
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +7.25, +7.03, +3.62 ps | +7.62, +7.64, +7.81 ps | +6.90, +5.00, +2.18 ps |
-| Ten mismatch samples, worst of the three points each | −10.18 to +22.65 ps | −14.00 to +27.81 ps | −8.40 to +18.49 ps |
+| Ten mismatch samples of sign-off, worst of the three points each | −12.15 to +18.38 ps | −12.02 to +28.22 ps | −9.74 to +13.13 ps |
+| Ten mismatch samples of the design runs (`--seed 1` to `10`) | −10.18 to +22.65 ps | −14.00 to +27.81 ps | −8.40 to +18.49 ps |
 | Reference spur and second harmonic, nominal, worst point | −68.7, −77.2 dBc | −69.0, −78.0 dBc | −69.3, −77.5 dBc |
-| The same, worst over the samples | −65.5, −73.9 dBc | −64.8, −73.8 dBc | −66.6, −74.7 dBc |
+| The same, worst over sign-off's samples | −66.7, −75.2 dBc | −66.2, −75.3 dBc | −67.7, −75.7 dBc |
 | CPU of a run, nominal and mean of the samples | 233, 227 s | 198, 184 s | 175, 175 s |
 
-These are design runs of this change (`build/run/pump_h/CORNER` and `CORNER_seedN`, the same seeds and
-header sections as sign-off's mismatch runs); every sample at every corner gave a value. The bench drives ref
+The nominal figures are design runs of this change (`build/run/pump_h/CORNER`) and equal those of the
+clean-clone CI of commit fe33922; sign-off's samples come from that CI. The design runs' seeds (`--seed N`
+switches the header's MOS sections to their mismatch sections with that seed) do not reproduce sign-off's
+samples, so the two sets differ; every sample of both gave a value. The bench drives ref
 and fb with equal 40 ps ramps behind 100 Ω; with the feedback's edge shaped as a tanh, as the earlier lock
 run had it, the balance at tt, 0.25·vdd, gives +3.75 ps, which a 160-cycle lock run confirms (+3.74 ps), so a
 few picoseconds of the figure depend on the shape of the divider's edge, which only the loop's whole deck
-carries (note "pump: static phase error from the charge balance"). The slow_hot samples come within 2.2 ps
+carries (note "pump: static phase error from the charge balance"). The slow_hot samples come within 1.8 ps
 of the ±30 ps limit.
 
 ## Start-up and control
