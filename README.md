@@ -172,3 +172,4 @@ take the core from `build/extracted/vco_core_sim.spice`, so `make extracted` com
 | `layout/` | The core's Magic script and the two steps after it (the rppd marker, the joined fingers) |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design notes and plots with their generators |
+| `requirements.txt` | The Python packages of the model, the benches and the tests, each at a pinned version |
