@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt slow_hot fast_cold
 
-.PHONY: main setup loop test signoff gds extracted blocks pump logic firmware band-map plots osc-check drift decks crossings cost-slow-hot clean
+.PHONY: main setup loop test signoff gds extracted blocks pump logic firmware band-map plots osc-check drift merge-shift decks crossings cost-slow-hot clean
 
 main: setup extracted loop
 
@@ -51,11 +51,16 @@ build/gds/vco_core.gds: layout/vco_core.tcl
 	test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# Magic's extraction, matched to the schematic, with each device's fingers joined for simulation
+# Magic's extraction, matched to the schematic, with each device's fingers joined for simulation and the
+# resistor bodies' capacitance moved to their segments' ends
 extracted: gds
 	rm -f build/extracted/vco_core_sim.spice
 	signoff extract -D simulated= signoff/vco_core.toml vco_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_sim.spice
+
+# band 0 and band 15 at tt and fast_cold on Magic's netlist with its fingers joined against the merged one
+merge-shift: extracted
+	$(PYTHON) layout/merge_shift.py build/extracted/vco_core.spice --run build/run/merge
 
 # the sign-off benches as design runs at one corner
 blocks:
@@ -82,15 +87,24 @@ plots: gds
 	$(PYTHON) doc/plot_lock.py doc/lock_transient.png build/run/loop/tt tt
 	$(PYTHON_EXE) doc/plot_layout.py build/gds/vco_core.gds doc/layout.png
 
-# oscillator checks: peaks at fast_cold over every code, loop gain at slow_hot
-osc-check:
-	mkdir -p build/run/osc
-	sed 's/^\.param freq=.*/.param freq=1 table=1 kvco=0 gain=1 startup=0 push=0/' benches/vco_core.sp > build/run/osc/vco_core_table.sp
-	benches/run_deck.sh build/run/osc/vco_core_table.sp fast_cold build/run/osc/fast_cold
-	benches/run_deck.sh benches/vco_core.sp slow_hot build/run/osc/slow_hot
+# oscillator checks on the extracted core: peaks at fast_cold over every code and vtune, and the
+# start-up loop gain at slow_hot in every band with vtune held at vmid, as during the band search
+EXTRACTED_CORE = sed -e 's/^\.param first_code=0 extracted=0/.param first_code=0 extracted=1/' \
+	-e 's|^\.include cells/vco_core\.sp$$|.include $(CURDIR)/build/extracted/vco_core_sim.spice|' benches/vco_core.sp
+BANDS = 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+osc-check: extracted
+	rm -rf build/run/osc && mkdir -p build/run/osc
+	$(EXTRACTED_CORE) | sed 's/^\.param freq=.*/.param freq=1 table=1 kvco=0 gain=0 startup=0 push=0/' > build/run/osc/table.sp
+	benches/run_deck.sh build/run/osc/table.sp fast_cold build/run/osc/fast_cold | grep -E '^(vpk|amp_b0_)'
+	for band in $(BANDS); do \
+	  $(EXTRACTED_CORE) | sed -e "s/^\.param band=7 vtune=0.6/.param band=$$band vtune=0.57/" \
+	    -e 's/^\.param freq=.*/.param freq=0 table=0 kvco=0 gain=1 startup=0 push=0/' > build/run/osc/gain_$$band.sp; \
+	  printf 'band %2d: ' $$band; benches/run_deck.sh build/run/osc/gain_$$band.sp slow_hot build/run/osc/slow_hot_$$band | \
+	    grep -E '^(loop_gain|f_small_ghz)' | tr '\n' ' '; echo; \
+	done | tee build/run/osc/gain.log
 
-# drift of a fixed code from -40 to 105 C
-drift:
+# drift of a fixed code from -40 to 105 C, on the extracted core
+drift: extracted
 	mkdir -p build
 	$(PYTHON) benches/drift.py --band 8 | tee build/drift.log
 

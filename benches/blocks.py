@@ -448,6 +448,52 @@ def loop_figures(icp, filt, kvco_ends, sources):
     return figures
 
 
+# ---- OSCILLATOR NOISE ----
+
+def noise_points(locks):
+    """Bands of the largest and the smallest Kvco at their lock points, of those that hold 6.4 GHz.
+
+    locks[band] = (lock voltage, Kvco there). One band serves both ends when it is the only one."""
+    held = {band: point for band, point in locks.items() if np.all(np.isfinite(point)) and point[1] > 0}
+    if not held:
+        raise BenchError("no band has a lock point for the oscillator noise")
+    largest = max(held, key=lambda band: held[band][1])
+    smallest = min(held, key=lambda band: held[band][1])
+    return [largest] if largest == smallest else [largest, smallest]
+
+
+def worse_noise(results):
+    """The run (band, result) of the higher phase noise, which signs off."""
+    if not results:
+        raise BenchError("no oscillator noise run to judge")
+    return max(results, key=lambda item: item[1]["pn_dbc"])
+
+
+def oscillator_noise(runs, locks, kind):
+    """Results of the noise runs in submission order, logged with their lock points; the worse one returned."""
+    results = []
+    for band, future in runs:
+        try:
+            results.append((band, future.result()))
+        except osc_noise.NoiseError as error:
+            raise BenchError(f"oscillator noise at band {band}, vtune {locks[band][0]:.3f} V: {error}") from None
+    ends = ["largest", "smallest"]
+    for (band, result), end in zip(results, ends):
+        vlock, kvco = locks[band]
+        log(f"run noise_b{band}: oscillator noise at the lock point of the {end} Kvco, band {band}, vtune {vlock:.3f} V, "
+            f"Kvco {kvco / 1e6:.0f} MHz/V: {result['pn_dbc']:.2f} dBc/Hz at 1 MHz, {result['main_steps']} time points, "
+            f"CPU {result['cpu_s']:.0f} s ({kind}, estimate)")
+    if len(results) == 1:
+        log(f"only band {results[0][0]} holds 6.4 GHz within the window, so one lock point serves both Kvco ends")
+    worse_band, worse = worse_noise(results)
+    for band, result in sorted(results, key=lambda item: item[0] != worse_band):
+        which = "the worse, signed off" if band == worse_band else "the better"
+        log(f"oscillator noise at band {band} ({which}):")
+        for line in osc_noise.summary(result):
+            log(f"  {line}")
+    return worse
+
+
 # ---- COLD START ----
 
 def cold_lock(timing, icp, filt, kvco_ends, vdd, note=log):
@@ -570,9 +616,10 @@ def measure_blocks(pool, inp):
     extra["kvco_lock_mhz_v"] = kvco_lock / 1e6
     extra["tank_amp_v"] = float(np.interp(vlock, curve[:, 0], curve[:, 2]))
 
-    # oscillator noise first, as the longest run
-    noise_run = pool.submit(osc_noise.estimate, inp.run_dir, inp.header, inp.netlist, inp.vdd, centre, vlock, mask,
-                            PN_OFFSET)
+    # oscillator noise first, as the longest runs, at both Kvco ends side by side
+    points = noise_points(locks)
+    noise_runs = [(band, pool.submit(osc_noise.estimate, inp.run_dir, inp.header, inp.netlist, inp.vdd, band,
+                                     locks[band][0], mask, PN_OFFSET, tag=f"noise_b{band}_")) for band in points]
     filter_run = pool.submit(filter_and_hold, inp, vlock, mask)
     pump_noise_run = pool.submit(pump_noise, inp, vlock)
 
@@ -627,11 +674,10 @@ def measure_blocks(pool, inp):
     extra["hold_noise_nv_rthz"] = hold_noise * 1e9
     extra["hold_noise_dbc"] = float(fm_noise_dbc(kvco_lock, hold_noise, PN_OFFSET))
 
-    noise = noise_run.result()
+    noise = oscillator_noise(noise_runs, locks, sim.kind(inp.netlist))
     pn = float(noise["pn_dbc"])
     figures["pn1m_dbc"] = [pn]
-    for source, value in sorted(noise["sources"].items(), key=lambda item: -item[1]):
-        log(f"oscillator noise at 1 MHz from {source}: {value:.1f} dBc/Hz (estimate, ISF and .noise)")
+    extra["array_share_pct"] = noise["array_share_pct"]
 
     # model: bandwidth, margin and jitter at both Kvco ends of every band that can lock
     loop = Loop(icp, kvco_lock, filt)

@@ -1,6 +1,6 @@
 """Mask and accept window of the oscillator core, in one place for every bench."""
 
-K_SEL = 8                   # pairs enabled by every mask
+K_SEL = 10                  # pairs enabled by every mask
 ACCEPT = (0.35, 0.65)       # start-up accept window, vacc_lo and vacc_hi as shares of vdd
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Frequency drift of a fixed band code and vtune from -40 to 105 C (tt process, 1.2 V)."""
+"""Frequency drift of a fixed band code and vtune from -40 to 105 C (tt process, 1.2 V), on the extracted core."""
 import argparse
 import re
 import subprocess
@@ -8,7 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import core  # noqa: E402
+
 DECK = ROOT / "benches" / "vco_core.sp"
+EXTRACTED = ROOT / "build" / "extracted" / "vco_core_sim.spice"
 TEMPS = (-40.0, 27.0, 105.0)
 TUNES = (0.3, 0.6, 0.9)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -48,8 +52,12 @@ def worst_drift(freqs):
     return by_tune, max(by_tune.values())
 
 
-def deck_text(band, vtune, pairs):
-    text = DECK.read_text()
+def deck_text(band, vtune, pairs, netlist=EXTRACTED):
+    if not Path(netlist).is_file():
+        raise DriftError(f"no extracted core at {netlist}: run make extracted")
+    text, swapped = re.subn(r"^\.include cells/vco_core\.sp$", f".include {netlist}", DECK.read_text(), count=1, flags=re.M)
+    if swapped != 1:
+        raise DriftError(f"{DECK.name}: the core's include line not found")
     conditions = f".param band={band} vtune={vtune} pairs={pairs} first=0"
     text, count = re.subn(r"^\.param band=.*$", conditions, text, count=1, flags=re.M)
     text, found = re.subn(r"^\.param freq=.*$", ".param freq=1 table=0 kvco=0 gain=0 startup=0 push=0",
@@ -78,7 +86,7 @@ def run_point(run_root, band, vtune, pairs, temp):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band", type=int, default=8)
-    parser.add_argument("--pairs", type=int, default=8)
+    parser.add_argument("--pairs", type=int, default=core.K_SEL)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "run" / "drift")
     args = parser.parse_args()

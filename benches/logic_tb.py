@@ -11,7 +11,8 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import coldstart  # noqa: E402
-from model.plant import BandMap, Plant, PlantError  # noqa: E402
+from model.plant import K_SEL, BandMap, Plant, PlantError  # noqa: E402
+from fw.bringup import PLL_ERR_CAL_FAIL, PLL_ERR_MASK, PLL_OK, Bus, Stored, load  # noqa: E402
 
 CLK_PS = 10_000
 F_TARGET = 6.4e9
@@ -22,9 +23,9 @@ FIRMWARE = os.environ.get("LOGIC_FIRMWARE", "")
 MAP = os.environ.get("LOGIC_MAP") or None
 
 STARTS = (0.0, 0.5)              # the dividers' two start states, in fb2 cycles
-# Smallest step between neighbouring codes at vmid over the blocks runs of the extracted core: bands 13
-# and 14 at fast_cold (build/run/blocks-fast_cold.log).
-SMALLEST_STEP = 26.15e6
+# Smallest step between neighbouring codes at vmid over the blocks runs of the extracted core: bands 11
+# and 12 at fast_cold (build/run/blocks-fast_cold.log).
+SMALLEST_STEP = 36.00e6
 SEARCH_US = 4.2                  # inside the count of code 15 on every map here
 
 CTRL, STATUS, BAND, MASK, COUNT, ID = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
@@ -32,6 +33,13 @@ ENABLE, START, MANUAL, RELOCK, TEST_HOLD = 1, 2, 4, 8, 64
 LOCKED, LOSS, CAL_DONE, CAL_FAIL, MASK_ERROR = 1, 2, 4, 8, 1 << 12
 CAUSE_NO_TUNING, CAUSE_RANGE_END, CAUSE_TIMEOUT = 1, 2, 3
 STATE_OFF, STATE_SEARCH = 0, 4
+
+# MASKS
+MASK_RESET = (1 << K_SEL) - 1
+MASK_STORED = 0x1F1F             # 10 pairs, as production test stores them
+MASK_TEST = 0x3E3E               # 10 pairs, swapped in under test hold
+WRONG_MASKS = (0x0000, 0x00FF, 0x01FF, 0x1F0F, 0x07FF, 0x3F1F, 0xFFFF)   # 0, 8, 9, 9, 11, 11 and 16 pairs
+
 OUTPUTS = ["prdata", "pready", "pslverr", "bias_en", "vco_en", "div_rst_n", "hold", "band", "mask", "icp",
            "locked"]
 
@@ -292,7 +300,7 @@ async def reset_outputs(dut):
 async def registers(dut):
     harness = Harness(dut)
     await harness.start()
-    expected = {CTRL: 0x10, STATUS: 0, BAND: 0, MASK: 0x00FF, COUNT: 0, ID: 0x64170001}
+    expected = {CTRL: 0x10, STATUS: 0, BAND: 0, MASK: MASK_RESET, COUNT: 0, ID: 0x64170001}
     for address, reset in expected.items():
         got = await harness.read(address)
         assert got == reset, f"register {address:#04x} reads {got} after reset, expected {reset:#x}"
@@ -651,16 +659,16 @@ async def reference_stopped(dut):
 @cocotb.test()
 async def mask_count(dut):
     async def case(harness, start):
-        assert await harness.write(MASK, 0x0F0F) == 0
-        assert await harness.read(MASK) == 0x0F0F
-        for wrong in (0x0000, 0x007F, 0x01FF, 0xFFFF):
+        assert await harness.write(MASK, MASK_STORED) == 0
+        assert await harness.read(MASK) == MASK_STORED
+        for wrong in WRONG_MASKS:
             assert await harness.write(MASK, wrong) == 1, f"mask {wrong:#06x} not refused"
-            assert await harness.read(MASK) == 0x0F0F, f"mask {wrong:#06x} replaced the stored one"
+            assert await harness.read(MASK) == MASK_STORED, f"mask {wrong:#06x} replaced the stored one"
             assert (await harness.read(STATUS)) & MASK_ERROR, f"mask {wrong:#06x} not flagged"
             assert await harness.write(STATUS, MASK_ERROR) == 0
             assert not (await harness.read(STATUS)) & MASK_ERROR
         await locked_case(harness, start_name("mask_count", start), hold_us=2.0)
-        assert value(dut.mask) == 0x0F0F
+        assert value(dut.mask) == MASK_STORED
 
     await each_start(dut, case)
 
@@ -674,23 +682,24 @@ async def mask_during_search(dut):
         await start_pll(harness, RELOCK)
         started = harness.now_us()
         await harness.wait_us(SEARCH_US)
-        error = await harness.write(MASK, 0x0F0F)
+        error = await harness.write(MASK, MASK_STORED)
         mask, status = await harness.read(MASK), await harness.read(STATUS)
         record(name, pslverr=error, mask=mask, status=status)
         assert status >> 8 & 15 == STATE_SEARCH, f"{name}: not searching at the write"
-        assert error == 1 and mask == 0x00FF and value(dut.mask) == 0x00FF, f"{name}: mask taken during the search"
+        assert error == 1 and mask == MASK_RESET and value(dut.mask) == MASK_RESET, \
+            f"{name}: mask taken during the search"
         assert status & MASK_ERROR, f"{name}: refused mask not flagged"
         await lock_held(harness, f"{name}_locked", t0, hold_us=2.0, started=started)
-        error = await harness.write(MASK, 0x0F0F)
-        assert error == 0 and await harness.read(MASK) == 0x0F0F, f"{name}: mask refused in lock"
+        error = await harness.write(MASK, MASK_STORED)
+        assert error == 0 and await harness.read(MASK) == MASK_STORED, f"{name}: mask refused in lock"
 
         await harness.write(CTRL, 0)
         await start_pll(harness, TEST_HOLD)
         await harness.wait_us(SEARCH_US)
-        error = await harness.write(MASK, 0x3C3C)
+        error = await harness.write(MASK, MASK_TEST)
         mask = await harness.read(MASK)
         record(f"{name}_test_hold", pslverr=error, mask=mask)
-        assert error == 0 and mask == 0x3C3C and value(dut.mask) == 0x3C3C, f"{name}: mask refused in test hold"
+        assert error == 0 and mask == MASK_TEST and value(dut.mask) == MASK_TEST, f"{name}: mask refused in test hold"
 
     await each_start(dut, case)
 
@@ -753,26 +762,12 @@ async def drift_hot_to_cold(dut):
 
 # ---- C BRING-UP ----
 
-class Bus(ctypes.Structure):
-    _fields_ = [("read", ctypes.CFUNCTYPE(ctypes.c_uint32, ctypes.c_uint32)),
-                ("write", ctypes.CFUNCTYPE(None, ctypes.c_uint32, ctypes.c_uint32)),
-                ("wait", ctypes.CFUNCTYPE(None, ctypes.c_uint32))]
-
-
-class Stored(ctypes.Structure):
-    _fields_ = [("mask", ctypes.c_uint16), ("icp", ctypes.c_int)]
-
-
-PLL_OK, PLL_ERR_MASK, PLL_ERR_CAL_FAIL = 0, -2, -3
 
 
 def firmware():
     if not FIRMWARE or not Path(FIRMWARE).is_file():
         raise FileNotFoundError(f"bring-up library {FIRMWARE!r} not built")
-    library = ctypes.CDLL(FIRMWARE)
-    library.pll_bringup.argtypes = [ctypes.POINTER(Bus), ctypes.POINTER(Stored), ctypes.POINTER(ctypes.c_uint32)]
-    library.pll_bringup.restype = ctypes.c_int
-    return library
+    return load(FIRMWARE)
 
 
 async def run_firmware(harness, mask, icp):
@@ -818,11 +813,11 @@ async def run_firmware(harness, mask, icp):
 async def c_bringup(dut):
     async def case(harness, start):
         name = start_name("c_bringup", start)
-        result, status = await run_firmware(harness, 0x3C3C, 2)
+        result, status = await run_firmware(harness, MASK_STORED, 2)
         harness.check_plant()
         record(name, result=result, status=status, mask=value(dut.mask), icp=value(dut.icp))
         assert result == PLL_OK and status & LOCKED, f"{name}: bring-up returned {result}, {flag_text(status)}"
-        assert value(dut.mask) == 0x3C3C and value(dut.icp) == 2
+        assert value(dut.mask) == MASK_STORED and value(dut.icp) == 2
 
     await each_start(dut, case)
 
@@ -834,11 +829,11 @@ async def c_bringup_during_search(dut):
         name = start_name("c_bringup_during_search", start)
         await start_pll(harness, RELOCK)
         await harness.wait_us(SEARCH_US)
-        result, status = await run_firmware(harness, 0x3C3C, 2)
+        result, status = await run_firmware(harness, MASK_STORED, 2)
         harness.check_plant()
         record(name, result=result, status=status, mask=value(dut.mask))
         assert result == PLL_OK and status & LOCKED, f"{name}: bring-up returned {result}, {flag_text(status)}"
-        assert value(dut.mask) == 0x3C3C, f"{name}: mask {value(dut.mask):#06x} in use"
+        assert value(dut.mask) == MASK_STORED, f"{name}: mask {value(dut.mask):#06x} in use"
 
     await each_start(dut, case)
 
@@ -847,14 +842,16 @@ async def c_bringup_during_search(dut):
 async def c_error_path(dut):
     async def case(harness, start):
         name = start_name("c_error_path", start)
-        result, status = await run_firmware(harness, 0x3C3C, -1)
+        result, status = await run_firmware(harness, MASK_STORED, -1)
         ctrl = await harness.read(CTRL)
         record(f"{name}_dead_tank", result=result, status=status, ctrl=ctrl)
         assert result == PLL_ERR_CAL_FAIL and cause_of(status) == CAUSE_NO_TUNING, f"returned {result}, {status:#x}"
         assert ctrl & ENABLE == 0 and value(dut.bias_en) == 0, "error path left the PLL enabled"
 
-        result, status = await run_firmware(harness, 0x0FFF, -1)
-        record(f"{name}_mask", result=result, mask=value(dut.mask))
-        assert result == PLL_ERR_MASK and value(dut.mask) == 0x3C3C, "a stored mask of 12 pairs was not refused"
+        for wrong in WRONG_MASKS:
+            result, status = await run_firmware(harness, wrong, -1)
+            record(f"{name}_mask", stored=wrong, result=result, mask=value(dut.mask))
+            assert result == PLL_ERR_MASK and value(dut.mask) == MASK_STORED, \
+                f"a stored mask {wrong:#06x} of {bin(wrong).count('1')} pairs was not refused"
 
     await each_start(dut, case, dead_fb2_hz=F_TARGET / 64)

@@ -52,9 +52,9 @@ Xwcp cpout 0 cparasitic c=10f
 Xwvt vtune 0 cparasitic c=15f
 Vvco vcos 0 0
 Rvco vcos vco_en 1k
-* band 7, eight pairs
+* band 7, ten pairs
 Xvco vdd 0 tank_p tank_n ct vtune hi hi hi lo
-+ hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo vco_en ib_vco vco_core
++ hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo lo vco_en ib_vco vco_core
 Xcoil vdd 0 tank_p tank_n ct coil
 Xmon vdd 0 vtune ib_mon vref_lo vref_hi vacc_lo vacc_hi vt_lo vt_hi va_lo va_hi vtune_mon
 

@@ -6,12 +6,14 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import core  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 
@@ -25,6 +27,7 @@ GOLDEN = 0.6180339887
 KICK_CHARGE = 2e-15             # even kicks +q, odd kicks -2q, for the linearity check
 KICK_WIDTH = 2e-12
 KICK_SETTLE = 1.5               # cycles after a kick left out of the phase fit
+DRIFT_ORDER = 4                 # of the slow phase drift fitted under the kicks' steps
 STEPS_PER_CYCLE = 200
 PRE_IC = 0.4                    # differential .ic of the pre-run, V
 SETTLE_CYCLES = 24              # from the operating point to the first kick
@@ -32,14 +35,14 @@ INSTANTS = 16                   # bias points of the cycle for .noise
 SENSE_OHM = 1e-3                # noiseless sense resistors of the held tank nodes
 SWING_MIN = 0.03                # a node that swings more than this is held at its instant's voltage
 HOLD_OHM = (2e3, 1e6)           # ... when its DC resistance lies in this range, by a noiseless current
-FM_STEP_V = 0.02                # shift aimed at on each varactor control group
-FM_CT_AMPS = 100e-6             # step of the current into the centre tap
-FM_VTUNE_STEP = 0.01            # vtune step at the end, a check on the sum of the well gains
-FM_VTUNE_CYCLES = 6
-FM_BASE_CYCLES = 6
-FM_GATE_CYCLES = 8
-FM_CT_SETTLE = 8
-FM_CT_CYCLES = 6
+QUIET_CYCLES = 5                # after the last kick's settling window, for the bias points
+FM_VTUNE_STEP = 0.01
+FM_STEP_V = 0.01                # DC shift aimed at on each varactor control group, downwards
+FM_CT_AMPS = 100e-6             # DC current into the centre tap
+FM_SETTLE_CYCLES = 16           # static runs: from the operating point to the first counted cycle
+FM_COUNT_CYCLES = 8
+FM_STEPS_PER_CYCLE = 100
+GAIN_TOLERANCE = 0.10           # the varactor groups' gains together against vtune's
 
 # pins driven by the bench through the logic's output resistance
 LOGIC_OHM = "1k"
@@ -148,12 +151,39 @@ def is_mos(leaf):
 
 # ---- DEVICE GROUPS ----
 
-def device_groups(leaves, core, ports, mask, held):
-    """Source group of every leaf: array pairs by instance, varactor network, bank, tail, and the rest.
+CORE_OTHER = "core other"
 
-    Groups inside the core come from connectivity, so new devices fall into place without names:
-    a nested instance on a mask pin is an array pair, and the varactor, bank and tail groups are
-    whatever their pins reach without crossing another port of the core."""
+
+def is_capacitor(leaf):
+    """Capacitors carry no DC and join no two nets into one group: wire loads, extracted C and MIM."""
+    return leaf.model in ("c", "cparasitic") or leaf.model.startswith("cap")
+
+
+def _reach(seeds, pool, stop):
+    """Leaves of pool that the seed nets reach through non-capacitor leaves, without passing a net in stop."""
+    nets = set(seeds)
+    found = set()
+    grew = True
+    while grew:
+        grew = False
+        for leaf in pool:
+            if leaf.path in found or is_capacitor(leaf) or not nets & set(leaf.nets):
+                continue
+            found.add(leaf.path)
+            for net in leaf.nets:
+                if net not in stop and net not in nets:
+                    nets.add(net)
+                    grew = True
+    return found
+
+
+def device_groups(leaves, core, ports, mask, held):
+    """Source group of every leaf: the array pairs, varactor network, bank, tail, and the rest.
+
+    Groups inside the core come from connectivity alone, so a flat extracted netlist groups as the
+    schematic does. An array pair is what its mask pin reaches without crossing a port of the core.
+    The varactor, bank and tail groups are what their pins reach in the same way. A capacitor joins
+    the group of the first net it shares with a grouped device; a leaf placed nowhere is core other."""
     groups = {}
     core_leaves = [leaf for leaf in leaves if leaf.path.startswith(core + ".")]
     port_nets = set(ports.values()) | {"0"}
@@ -163,63 +193,61 @@ def device_groups(leaves, core, ports, mask, held):
             top = leaf.path.split(".")[0]
             groups[leaf.path] = {"xcoil": "coil", "xdiv": "divider load", "xbias": "bias cell"}.get(top, "bench")
 
-    # array pairs: a nested instance whose nets include a mask pin
-    remaining = []
-    for leaf in core_leaves:
-        parts = leaf.path.split(".")
-        if len(parts) > 2:
-            instance = parts[1]
-            mask_pins = [k for k in range(16) if ports.get(f"m{k}") in leaf.nets
-                         or _instance_reaches(core_leaves, core, instance, ports.get(f"m{k}"))]
-            if mask_pins:
-                k = mask_pins[0]
-                groups[leaf.path] = f"pair {instance}" if (mask >> k) & 1 else "disabled pairs"
-                continue
-        remaining.append(leaf)
+    # array pairs: a leaf reached from two mask pins belongs to neither
+    owners = {}
+    for k in range(16):
+        if f"m{k}" in ports:
+            for path in _reach({ports[f"m{k}"]}, core_leaves, port_nets):
+                owners.setdefault(path, []).append(k)
+    for path, pins in owners.items():
+        if len(pins) == 1:
+            groups[path] = f"pair {pins[0]}" if (mask >> pins[0]) & 1 else "disabled pairs"
 
+    remaining = [leaf for leaf in core_leaves if leaf.path not in groups]
     rails = {"0", ports.get("vdd"), ports.get("tank_p"), ports.get("tank_n"), ports.get("ct")}
+    stop = port_nets | rails
 
-    def reach(seed_nets):
-        nets = set(seed_nets) - rails
-        found = set()
-        grew = True
-        while grew:
-            grew = False
-            for leaf in remaining:
-                if leaf.path in found or leaf.path in groups:
-                    continue
-                if nets & set(leaf.nets):
-                    found.add(leaf.path)
-                    for net in leaf.nets:
-                        if net not in port_nets and net not in nets:
-                            nets.add(net)
-                            grew = True
-        return found
+    def place(paths, group):
+        for path in paths:
+            groups.setdefault(path, group)
 
     tank = {ports.get("tank_p"), ports.get("tank_n")}
-    cross = [leaf for leaf in remaining if is_mos(leaf) and leaf.nets[1] in tank and leaf.nets[0] in tank
-             and leaf.nets[0] != leaf.nets[1]]
-    for path in reach({net for leaf in cross for net in leaf.nets[2:]}) | {leaf.path for leaf in cross}:
-        groups[path] = "fixed cross pair"
-    varactors = [leaf for leaf in remaining if is_mos(leaf) and leaf.nets[0] == leaf.nets[2]]
-    seeds = {net for leaf in varactors for net in leaf.nets[:3] if net not in held}
-    for path in reach(seeds) | {leaf.path for leaf in varactors}:
-        groups[path] = "varactor and bias"
-    for path in reach({ports[p] for p in ports if re.fullmatch(r"b\d+", p)}):
-        groups[path] = "bank switches"
-    for path in reach({ports[p] for p in ("ib_vco", "vco_en") if p in ports}):
-        groups[path] = "tail and enable"
-    for leaf in remaining:
-        if leaf.path not in groups:
-            groups[leaf.path] = "core other"
+    cross = [leaf for leaf in remaining if is_mos(leaf) and leaf.nets[1] in tank
+             and ({leaf.nets[0], leaf.nets[2]} & tank) - {leaf.nets[1]}]
+    place([leaf.path for leaf in cross], "fixed cross pair")
+    seeds = {net for leaf in cross for net in leaf.nets[:1] + leaf.nets[2:]} - stop
+    place(_reach(seeds, [leaf for leaf in remaining if leaf.path not in groups], stop), "fixed cross pair")
+    varactors = [leaf for leaf in remaining if is_mos(leaf) and leaf.nets[0] == leaf.nets[2]
+                 and leaf.path not in groups]
+    seeds = {net for leaf in varactors for net in leaf.nets[:3] if net not in held} - rails
+    place([leaf.path for leaf in varactors], "varactor and bias")
+    place(_reach(seeds, [leaf for leaf in remaining if leaf.path not in groups], stop), "varactor and bias")
+    place(_reach({ports[p] for p in ports if re.fullmatch(r"b\d+", p)},
+                 [leaf for leaf in remaining if leaf.path not in groups], stop), "bank switches")
+    place(_reach({ports[p] for p in ("ib_vco", "vco_en") if p in ports},
+                 [leaf for leaf in remaining if leaf.path not in groups], stop), "tail and enable")
+
+    # capacitors, by the group of a device on one of their nets
+    owner_of_net = {}
+    for leaf in core_leaves:
+        if leaf.path in groups and not is_capacitor(leaf):
+            for net in leaf.nets:
+                if net not in stop:
+                    owner_of_net.setdefault(net, groups[leaf.path])
+    for leaf in core_leaves:
+        if leaf.path not in groups and is_capacitor(leaf):
+            named = [owner_of_net[net] for net in leaf.nets if net in owner_of_net]
+            if named:
+                groups[leaf.path] = named[0]
+    for leaf in core_leaves:
+        groups.setdefault(leaf.path, CORE_OTHER)
     return groups
 
 
-def _instance_reaches(core_leaves, core, instance, net):
-    if net is None:
-        return False
-    prefix = f"{core}.{instance}."
-    return any(net in leaf.nets for leaf in core_leaves if leaf.path.startswith(prefix))
+def ungrouped(leaves, groups):
+    """Leaves of the core other group that make noise: plain capacitors make none and are left out."""
+    silent = {leaf.path for leaf in leaves if leaf.model in ("c", "cparasitic")}
+    return sorted(path for path, group in groups.items() if group == CORE_OTHER and path not in silent)
 
 
 def varactor_controls(leaves, core, fixed):
@@ -248,9 +276,10 @@ class Bench:
     core_ports: dict
     driven: set
     nodeset: str = ""
+    tag: str = ""               # prefix of the run's file names, so two estimates share a folder
 
 
-def build_bench(header, netlist, vdd, band, vtune, mask):
+def build_bench(header, netlist, vdd, band, vtune, mask, tag=""):
     header, netlist = Path(header), Path(netlist)
     for path in (header, netlist):
         if not path.is_file():
@@ -279,7 +308,7 @@ def build_bench(header, netlist, vdd, band, vtune, mask):
     ]
     leaves = flatten(subckts, instances)
     return Bench(header, netlist, vdd, band, vtune, mask, subckts, leaves,
-                 {p: core_ports[p] for p in core.ports}, driven)
+                 {p: core_ports[p] for p in core.ports}, driven, tag=tag)
 
 
 def bench_lines(bench, extra=(), vtune_wave=None):
@@ -322,16 +351,21 @@ def bench_lines(bench, extra=(), vtune_wave=None):
 def ngspice(run_dir, name, lines):
     deck = Path(run_dir) / f"{name}.sp"
     deck.write_text(f"* {name}\n" + "\n".join(lines) + "\n.end\n")
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    after = os.times()
-    text = done.stdout + done.stderr
+    # reaped with wait4 for the process's own CPU time, since os.times() would count in the other
+    # estimate's runs that end meanwhile
+    with tempfile.TemporaryFile("w+") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out, stderr=subprocess.STDOUT,
+                                   text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        text = out.read()
     (Path(run_dir) / f"{name}.log").write_text(text)
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    cpu = usage.ru_utime + usage.ru_stime
     bad = [line for line in text.splitlines() if re.search(
         r"aborted|Timestep too small|no such vector|Error:|could not find|unknown subckt", line, re.I)]
-    if done.returncode != 0 or bad:
-        raise NoiseError(f"ngspice failed in {name}: {bad[0] if bad else 'exit ' + str(done.returncode)}; "
+    if process.returncode != 0 or bad:
+        raise NoiseError(f"ngspice failed in {name}: {bad[0] if bad else 'exit ' + str(process.returncode)}; "
                          f"see {Path(run_dir) / (name + '.log')}")
     return text, cpu
 
@@ -418,16 +452,18 @@ def phase_steps(t, v, kick_times, period_guess, settle=KICK_SETTLE):
             raise NoiseError(f"fewer than two crossings settle between kick {k} and the next")
     cycles = half_cycles[rows] - half_cycles[rows].mean()
     scale = max(np.ptp(cycles), 1.0)
-    design = np.zeros((rows.size, 4 + kick_times.size))
+    first_kick = DRIFT_ORDER + 2
+    design = np.zeros((rows.size, first_kick + kick_times.size))
     design[:, 0] = 1.0
     design[:, 1] = cycles
-    design[:, 2] = (cycles / scale) ** 2
-    design[:, 3] = kinds[rows]
+    for power in range(2, DRIFT_ORDER + 1):
+        design[:, power] = (cycles / scale) ** power
+    design[:, DRIFT_ORDER + 1] = kinds[rows]
     for k, t_kick in enumerate(kick_times):
-        design[:, 4 + k] = -(times[rows] > t_kick).astype(float)
+        design[:, first_kick + k] = -(times[rows] > t_kick).astype(float)
     solution, *_ = np.linalg.lstsq(design, times[rows], rcond=None)
     period = solution[1]
-    shifts = solution[4:]
+    shifts = solution[first_kick:]
     residual = times[rows] - design @ solution
     steps = 2 * math.pi * shifts / period
 
@@ -535,28 +571,123 @@ def dbc(value):
 
 # ---- FREQUENCY SENSITIVITY ----
 
-def cycle_table(t, wave, nodes, t_from, t_to):
-    """Per-cycle frequency and mean node voltages between two instants, on rising crossings."""
+def cycle_means(t, wave, nodes, first, count):
+    """Frequency and mean node voltages of count cycles from the first-th rising crossing on."""
     rises = measure.crossings(t, wave, 0.0, "rise")
-    rises = rises[(rises >= t_from) & (rises <= t_to)]
-    if rises.size < 3:
-        raise NoiseError("too few cycles in a frequency window")
+    if rises.size < first + count + 1:
+        raise NoiseError(f"a static run has {rises.size} rising crossings, fewer than the {first + count + 1} it needs")
+    rises = rises[first:first + count + 1]
     starts, ends = rises[:-1], rises[1:]
-    freq = 1.0 / (ends - starts)
     means = {}
     for name, values in nodes.items():
         cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(t))])
-        area = np.interp(ends, t, cumulative) - np.interp(starts, t, cumulative)
-        means[name] = area / (ends - starts)
-    return 0.5 * (starts + ends), freq, means
+        means[name] = (np.interp(ends, t, cumulative) - np.interp(starts, t, cumulative)) / (ends - starts)
+    return 1.0 / (ends - starts), means
 
 
-def fm_gains(freq, regressors, use):
-    """Least-squares gains of frequency (rad/s) on each regressor over the cycles in use."""
-    names = list(regressors)
-    design = np.column_stack([np.ones(int(np.sum(use)))] + [regressors[n][use] for n in names])
-    solution, *_ = np.linalg.lstsq(design, 2 * math.pi * freq[use], rcond=None)
-    return dict(zip(names, solution[1:]))
+def static_shift(reference, run, groups, controls):
+    """Angular frequency shift of a static run against the reference, and each control group's mean
+    voltage shift, both taken cycle by cycle and averaged, so the start-up they share cancels."""
+    (f_ref, v_ref), (f_run, v_run) = reference, run
+    if f_ref.shape != f_run.shape:
+        raise NoiseError("static runs counted different numbers of cycles")
+    omega = 2 * math.pi * float(np.mean(f_run - f_ref))
+    wells = np.array([np.mean([np.mean(v_run[controls[k]] - v_ref[controls[k]]) for k in members])
+                      for members in groups])
+    return omega, wells
+
+
+def fm_gains(shifts, vtune_step, ct_amps):
+    """Gains in rad/s per unit of each control group (g0, g1, ...), of vtune and of the centre-tap current.
+
+    shifts[case] = (angular frequency shift, control groups' voltage shifts) of the static runs g0, g1, ...,
+    vtune and ct. A group's current moves the other groups' taps too, so the group gains solve the
+    whole set, and vtune's and the centre tap's gains are what remains once the wells' part is taken off."""
+    names = sorted((case for case in shifts if re.fullmatch(r"g\d+", case)), key=lambda case: int(case[1:]))
+    if names != [f"g{g}" for g in range(len(names))] or not names:
+        raise NoiseError(f"static runs {sorted(shifts)} do not hold one run for each control group")
+    for case in names + ["vtune", "ct"]:
+        if case not in shifts:
+            raise NoiseError(f"no static run {case}")
+        if not np.isfinite(shifts[case][0]) or not np.all(np.isfinite(shifts[case][1])) \
+                or len(shifts[case][1]) != len(names):
+            raise NoiseError(f"static run {case} gave no usable shift")
+    moved = np.array([shifts[case][1] for case in names])
+    own = np.diag(moved)
+    if np.any(np.abs(own) < 0.25 * FM_STEP_V) or np.linalg.cond(moved) > 100:
+        raise NoiseError("the control groups' own shifts are too small or too alike to solve: "
+                         + ", ".join(f"{1e3 * v:.2f} mV" for v in own))
+    gains = np.linalg.solve(moved, np.array([shifts[case][0] for case in names]))
+    result = {case: float(gain) for case, gain in zip(names, gains)}
+    result["vtune"] = (shifts["vtune"][0] - float(gains @ shifts["vtune"][1])) / vtune_step
+    result["ct"] = (shifts["ct"][0] - float(gains @ shifts["ct"][1])) / ct_amps
+    return result
+
+
+def gain_miss(k_groups, k_vtune, tolerance=GAIN_TOLERANCE):
+    """Relative miss of the control groups' gains together against vtune's, which they must cancel.
+
+    A varactor's capacitance follows its gate-to-well voltage, so the wells together move the frequency
+    as vtune does with the opposite sign. A miss beyond the tolerance fails the run."""
+    k_groups = [float(k) for k in k_groups]
+    if not k_groups:
+        raise NoiseError("no varactor control group, so the gain check cannot run")
+    if not (np.isfinite(k_vtune) and k_vtune > 0 and np.all(np.isfinite(k_groups))):
+        raise NoiseError(f"vtune's gain is {k_vtune / (2 * math.pi) / 1e6:.1f} MHz/V, not a rising tuning")
+    miss = -sum(k_groups) / k_vtune - 1.0
+    if abs(miss) > tolerance:
+        raise NoiseError(f"the varactor control groups' gains sum to {sum(k_groups) / (2 * math.pi) / 1e6:.1f} MHz/V "
+                         f"against vtune's {k_vtune / (2 * math.pi) / 1e6:.1f} MHz/V, {100 * miss:+.1f}% off, "
+                         f"beyond {100 * tolerance:.0f}%")
+    return miss
+
+
+def _fm_runs(run_dir, bench, pre, controls, groups, resistance):
+    """Static runs from operating points with a DC shift on each control group, on vtune and on the
+    centre tap, and one without; all in one process, from the same .ic and with the same steps."""
+    period = pre["period"]
+    cases = [("reference", {})]
+    for g, members in enumerate(groups):
+        # the whole DC response of a member to the group's currents, taps and string included
+        shift = np.mean([sum(resistance[k, j] for j in members) for k in members])
+        if not shift > 0:
+            raise NoiseError(f"control group {g} has no DC resistance to feed")
+        # Drawn out of the wells, so the gate-to-well voltage rises as in the vtune run, over the same
+        # span: the two secants then sample the same side of a curved tuning characteristic.
+        cases.append((f"g{g}", {f"ifm{k}": -FM_STEP_V / shift for k in members}))
+    cases += [("vtune", {"vtune": bench.vtune + FM_VTUNE_STEP}), ("ct", {"ifmct": FM_CT_AMPS})]
+    rest = {f"ifm{k}": 0.0 for k in range(len(controls))}
+    rest.update({"vtune": bench.vtune, "ifmct": 0.0})
+
+    extra = [f"ifm{k} 0 {net} dc 0" for k, net in enumerate(controls)] + ["ifmct 0 ct dc 0"]
+    saved = " ".join(node_key(n) for n in ["tank_p", "tank_n"] + controls)
+    step = period / FM_STEPS_PER_CYCLE
+    t_stop = (FM_SETTLE_CYCLES + FM_COUNT_CYCLES + 2) * period
+    lines = bench_lines(bench, extra) + [
+        f".ic v(tank_p)={pre['cm'] + pre['ic'] / 2:.4f} v(tank_n)={pre['cm'] - pre['ic'] / 2:.4f}",
+        ".option method=trap",
+        ".control",
+        "set filetype=binary",
+        "save " + saved,
+    ]
+    for case, values in cases:
+        lines += [f"alter {source} dc = {value:.6e}" for source, value in values.items()]
+        lines += [f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}", f"write {bench.tag}fm_{case}.raw {saved}",
+                  "destroy all"]
+        lines += [f"alter {source} dc = {rest[source]:.6e}" for source in values]
+    lines.append(".endc")
+    _, cpu = ngspice(run_dir, f"{bench.tag}fm", lines)
+
+    counted = {}
+    for case, _ in cases:
+        raw = read_raw(Path(run_dir) / f"{bench.tag}fm_{case}.raw")
+        keep = np.append(np.diff(raw["time"]) > 0, True)
+        t = raw["time"][keep]
+        counted[case] = cycle_means(t, raw["v(tank_p)"][keep] - raw["v(tank_n)"][keep],
+                                    {n: raw[node_key(n)][keep] for n in controls}, FM_SETTLE_CYCLES, FM_COUNT_CYCLES)
+    shifts = {case: static_shift(counted["reference"], counted[case], groups, controls)
+              for case, _ in cases[1:]}
+    return fm_gains(shifts, FM_VTUNE_STEP, FM_CT_AMPS), shifts, cpu
 
 
 # ---- THE ESTIMATE ----
@@ -583,10 +714,10 @@ def _pre_run(run_dir, bench):
         "save v(tank_p) v(tank_n) v(ct)",
         f"tran 1p {t_stop:.3e} 0 3p",
         "set filetype=binary",
-        "write pre.raw v(tank_p) v(tank_n) v(ct)",
+        f"write {bench.tag}pre.raw v(tank_p) v(tank_n) v(ct)",
         ".endc",
     ]
-    text, cpu = ngspice(run_dir, "pre", lines)
+    text, cpu = ngspice(run_dir, f"{bench.tag}pre", lines)
     try:
         block = text.split("@@ op")[1].split("@@ end")[0]
     except IndexError as error:
@@ -598,7 +729,7 @@ def _pre_run(run_dir, bench):
     if "tank_p" not in nodes:
         raise NoiseError("pre-run operating point has no tank_p")
     bench.nodeset = ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes.items())
-    raw = read_raw(Path(run_dir) / "pre.raw")
+    raw = read_raw(Path(run_dir) / f"{bench.tag}pre.raw")
     t = raw["time"]
     vd = raw["v(tank_p)"] - raw["v(tank_n)"]
     rises = measure.crossings(t, vd, 0.0, "rise")
@@ -624,7 +755,7 @@ def _dc_probe(run_dir, bench, nets, amps=1e-6):
         control += [f"alter iprobe{k} dc = {amps}", "op", "print " + " ".join(node_key(n) for n in nets),
                     f"alter iprobe{k} dc = 0"]
     control.append(".endc")
-    text, cpu = ngspice(run_dir, "dc_probe", bench_lines(bench, sources) + control)
+    text, cpu = ngspice(run_dir, f"{bench.tag}dc_probe", bench_lines(bench, sources) + control)
     values = [v for name, v in print_values(text) if name.startswith("v(")]
     if len(values) != len(nets) * (len(nets) + 1):
         raise NoiseError(f"dc probe printed {len(values)} values, expected {len(nets) * (len(nets) + 1)}")
@@ -648,10 +779,10 @@ def _control_groups(controls, leaves):
 
 
 def estimate(run_dir, header, netlist, vdd, band, vtune, mask, offset_hz=1e6,
-             kicks=KICKS, spacing_cycles=KICK_SPACING, settle_cycles=SETTLE_CYCLES, instants=INSTANTS):
+             kicks=KICKS, spacing_cycles=KICK_SPACING, settle_cycles=SETTLE_CYCLES, instants=INSTANTS, tag=""):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    bench = build_bench(header, netlist, vdd, band, vtune, mask)
+    bench = build_bench(header, netlist, vdd, band, vtune, mask, tag)
     cpu_total = 0.0
 
     # free-running period and swing
@@ -667,7 +798,14 @@ def estimate(run_dir, header, netlist, vdd, band, vtune, mask, offset_hz=1e6,
     cpu_total += cpu
     groups = _control_groups(controls, bench.leaves)
 
-    # main run: settle, capture a cycle, kicks, then the frequency steps
+    # frequency gains of the varactor controls, vtune and the centre tap, checked before the long run
+    gains, shifts, cpu = _fm_runs(run_dir, bench, pre, controls, groups, resistance)
+    cpu_total += cpu
+    k_common = gains.pop("ct")
+    k_vtune = gains.pop("vtune")
+    miss = gain_miss(gains.values(), k_vtune)
+
+    # main run: settle, kicks, and quiet cycles for the bias points
     step = period / STEPS_PER_CYCLE
     t_first = settle_cycles * period
     spacing = (spacing_cycles + GOLDEN) * period
@@ -677,40 +815,22 @@ def estimate(run_dir, header, netlist, vdd, band, vtune, mask, offset_hz=1e6,
     for t_kick, charge in zip(kick_times, charges):
         peak = 2 * charge / KICK_WIDTH
         points += [f"{t_kick - KICK_WIDTH / 2:.6e} 0", f"{t_kick:.6e} {peak:.6e}", f"{t_kick + KICK_WIDTH / 2:.6e} 0"]
-    # The centre tap step comes first, while the varactor wells are still, so its gain does not
-    # rest on the well gains. The well steps follow, each with the wells' own voltages as regressors.
-    t_fm = kick_times[-1] + (KICK_SETTLE + 3) * period
-    t_ct = t_fm + FM_BASE_CYCLES * period
-    t_gate = [t_ct + (FM_CT_SETTLE + FM_CT_CYCLES + FM_GATE_CYCLES * g) * period for g in range(len(groups))]
-    t_vtune = t_ct + (FM_CT_SETTLE + FM_CT_CYCLES + FM_GATE_CYCLES * len(groups)) * period
-    t_stop = t_vtune + (FM_VTUNE_CYCLES + 1) * period
+    t_stop = kick_times[-1] + (KICK_SETTLE + QUIET_CYCLES) * period
     extra = ["ikick tank_n tank_p pwl(" + " ".join(points) + ")"]
-    for g, members in enumerate(groups):
-        # Sized on the resistance the group does not share (its own gate or well resistors), because the
-        # shared bias node behind it is too slow to move within the window.
-        own = [resistance[k, k] - np.mean([resistance[k, j] for j in members if j != k] or [0.0]) for k in members]
-        amps = FM_STEP_V / max(np.mean(own), 1.0)
-        # each group's current is switched off again after its window, so the groups' responses differ in shape
-        t_off = t_gate[g] + FM_GATE_CYCLES * period
-        for k in members:
-            extra.append(f"ifm{g}_{k} 0 {controls[k]} pwl(0 0 {t_gate[g]:.6e} 0 {t_gate[g] + 20e-12:.6e} {amps:.6e} "
-                         f"{t_off:.6e} {amps:.6e} {t_off + 20e-12:.6e} 0)")
-    extra.append(f"ifmct 0 ct pwl(0 0 {t_ct:.6e} 0 {t_ct + 20e-12:.6e} {FM_CT_AMPS:.6e})")
     saved = ["tank_p", "tank_n", "ct"] + probe_nets
-    vtune_wave = (f"pwl(0 {vtune} {t_vtune:.6e} {vtune} {t_vtune + 20e-12:.6e} {vtune + FM_VTUNE_STEP})")
-    lines = bench_lines(bench, extra, vtune_wave) + [
+    lines = bench_lines(bench, extra) + [
         f".ic v(tank_p)={pre['cm'] + pre['ic'] / 2:.4f} v(tank_n)={pre['cm'] - pre['ic'] / 2:.4f}",
         ".option method=trap",
         ".control",
         "save " + " ".join(node_key(n) for n in saved),
         f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}",
         "set filetype=binary",
-        "write main.raw " + " ".join(node_key(n) for n in saved),
+        f"write {bench.tag}main.raw " + " ".join(node_key(n) for n in saved),
         ".endc",
     ]
-    _, cpu = ngspice(run_dir, "main", lines)
+    _, cpu = ngspice(run_dir, f"{bench.tag}main", lines)
     cpu_total += cpu
-    raw = read_raw(run_dir / "main.raw")
+    raw = read_raw(run_dir / f"{bench.tag}main.raw")
     t = raw["time"]
     keep = np.append(np.diff(t) > 0, True)
     raw = {name: values[keep] for name, values in raw.items()}
@@ -728,25 +848,11 @@ def estimate(run_dir, header, netlist, vdd, band, vtune, mask, offset_hz=1e6,
     model = offset_rad + charges * fourier_eval(fit, theta)
     scatter = float(np.sqrt(np.mean((steps - model) ** 2) / np.mean((steps - offset_rad) ** 2)))
 
-    # frequency sensitivity to the varactor controls and to the centre tap current
-    cycle_t, freq, means = cycle_table(t, vd, {n: raw[node_key(n)] for n in controls},
-                                       t_fm, t_stop - period)
-    base = cycle_t < t_ct
-    regressors = {}
-    for g, members in enumerate(groups):
-        regressors[f"g{g}"] = np.mean([means[controls[k]] - np.mean(means[controls[k]][base]) for k in members], axis=0)
-    regressors["ct"] = np.where(cycle_t > t_ct, FM_CT_AMPS, 0.0)
-    regressors["vtune"] = np.where(cycle_t > t_vtune, FM_VTUNE_STEP, 0.0)
-    use = ~((cycle_t > t_ct) & (cycle_t < t_ct + FM_CT_SETTLE * period))
-    gains = fm_gains(freq, regressors, use)
-    k_common = gains.pop("ct")
-    k_vtune = gains.pop("vtune")
-
-    # bias points of the last quiet cycle, after the kicks and before the frequency steps
+    # bias points of the last whole cycle, after the last kick has settled
     rises = measure.crossings(t, vd, 0.0, "rise")
-    quiet = rises[rises < t_ct - period]
-    if quiet.size == 0 or quiet[-1] < kick_times[-1] + 2 * period:
-        raise NoiseError("no quiet cycle between the kicks and the frequency steps")
+    quiet = rises[rises < t_stop - 1.2 * period]
+    if quiet.size == 0 or quiet[-1] < kick_times[-1] + (KICK_SETTLE + 1) * period:
+        raise NoiseError("no quiet cycle after the kicks")
     start = quiet[-1]
     times_held = start + period * np.arange(instants) / instants
     theta_instants = 2 * math.pi * np.arange(instants) / instants
@@ -790,6 +896,7 @@ def estimate(run_dir, header, netlist, vdd, band, vtune, mask, offset_hz=1e6,
     total = sum(sources.values())
     if total <= 0:
         raise NoiseError("no noise reached the tank")
+    share, largest = array_share(sources)
     devices = sorted(((sum(part.values()), name) for name, part in per_device.items()), reverse=True)
 
     return {
@@ -806,15 +913,43 @@ def estimate(run_dir, header, netlist, vdd, band, vtune, mask, offset_hz=1e6,
         "kvco_hz_per_v": k_vtune / (2 * math.pi),
         "k_varactor_hz_per_v": {"+".join(controls[k] for k in members): gains[f"g{g}"] / (2 * math.pi)
                                 for g, members in enumerate(groups)},
+        "varactor_shift_v": {"+".join(controls[k] for k in members): float(shifts[f"g{g}"][1][g])
+                             for g, members in enumerate(groups)},
+        "gain_miss": miss,
         "held_by_current": corrected,
         "hold_residual_v": residual_v,
         "sources": {g: dbc(v) for g, v in sorted(sources.items(), key=lambda item: -item[1])},
         "parts": {g: {k: dbc(v) for k, v in p.items()} for g, p in parts.items()},
         "devices": {name.split(".", 1)[-1]: dbc(value) for value, name in devices[:10]},
         "unmatched": unmatched,
+        "core_other": ungrouped(bench.leaves, group_of),
+        "array_share_pct": share,
+        "largest_source": largest,
+        "array_dbc": dbc(sum(v for g, v in sources.items() if PAIR.fullmatch(g))),
         "main_steps": main_steps,
         "cpu_s": cpu_total,
     }
+
+
+PAIR = re.compile(r"pair \d+")
+
+
+def array_share(powers):
+    """Share in percent of the enabled pairs' noise power in the oscillator's total, and the largest group.
+
+    The disabled pairs are not the selected pairs, so they count in the total only. The largest group
+    takes the enabled pairs together as one source, the array."""
+    powers = {group: float(value) for group, value in powers.items()}
+    if any(not np.isfinite(value) or value < 0 for value in powers.values()):
+        raise NoiseError("a source's noise power is negative or not finite")
+    total = sum(powers.values())
+    if not total > 0:
+        raise NoiseError("no noise power to share")
+    array = sum(value for group, value in powers.items() if PAIR.fullmatch(group))
+    others = {group: value for group, value in powers.items() if not PAIR.fullmatch(group)}
+    if array > 0:
+        others["selected pairs"] = array
+    return 100 * array / total, max(others, key=others.get)
 
 
 def _group_of_noise_name(name, group_of):
@@ -875,7 +1010,7 @@ def _noise_runs(run_dir, bench, corrected, target, resistance, index, held_p, he
             control += [f"noise v({out}) vnref lin 1 {freq:.6e} {freq:.6e} 1", f"echo @@ {key} {m}",
                         "print all", "destroy all"]
     control.append(".endc")
-    text, cpu = ngspice(run_dir, "noise", bench_lines(bench, holds) + control)
+    text, cpu = ngspice(run_dir, f"{bench.tag}noise", bench_lines(bench, holds) + control)
     noise, biases = parse_noise_log(text, instants)
     residual = 0.0
     for m, got in biases.items():
@@ -939,7 +1074,7 @@ def _instant_bias(run_dir, bench, holds, corrected, held_p, held_n, held_ct, ins
                     f"alter vhct dc = {held_ct[m]:.6f}", "op",
                     "print " + " ".join(node_key(n) for n in corrected)]
     control.append(".endc")
-    text, _ = ngspice(run_dir, "instant_bias", bench_lines(bench, holds) + control)
+    text, _ = ngspice(run_dir, f"{bench.tag}instant_bias", bench_lines(bench, holds) + control)
     values = [v for name, v in print_values(text) if name.startswith("v(")]
     if len(values) != instants * len(corrected):
         raise NoiseError("instant bias run printed too few values")
@@ -947,6 +1082,36 @@ def _instant_bias(run_dir, bench, holds, corrected, held_p, held_n, held_ct, ins
 
 
 # ---- DESIGN RUN ----
+
+def summary(result):
+    """Log lines of an estimate: sources by group with their paths, the array's share, each selected
+    pair, the varactor gains against vtune's, and every device or vector that fell in no group."""
+    lines = []
+    for group, value in result["sources"].items():
+        parts = ", ".join(f"{k} {v:.1f}" for k, v in result["parts"][group].items() if v > -200)
+        lines.append(f"source {group}: {value:.1f} dBc/Hz ({parts})")
+    pairs = sorted((g for g in result["sources"] if PAIR.fullmatch(g)), key=lambda g: int(g.split()[1]))
+    lines.append(f"array share {result['array_share_pct']:.1f}% of the noise power at "
+                 f"{result['offset_hz'] / 1e6:g} MHz, {len(pairs)} selected pairs together "
+                 f"{result['array_dbc']:.1f} dBc/Hz; largest source {result['largest_source']}")
+    if pairs:
+        lines.append("selected pairs: " + ", ".join(f"{g} {result['sources'][g]:.1f}" for g in pairs) + " dBc/Hz")
+    for name, value in result["k_varactor_hz_per_v"].items():
+        lines.append(f"varactor control {name}: {value / 1e6:.1f} MHz/V, moved "
+                     f"{1e3 * result['varactor_shift_v'][name]:.1f} mV in its static run")
+    total = sum(result["k_varactor_hz_per_v"].values())
+    lines.append(f"varactor controls together {total / 1e6:.1f} MHz/V against vtune's "
+                 f"{result['kvco_hz_per_v'] / 1e6:.1f} MHz/V, {100 * result['gain_miss']:+.1f}% off (static runs); "
+                 f"centre tap {result['k_common_hz_per_a'] / 1e9:.1f} MHz/mA")
+    lines.append(f"ISF: gamma_rms {result['gamma_rms']:.3f}, gamma_dc {result['gamma_dc']:+.4f}, "
+                 f"q_max {result['qmax_c'] * 1e15:.0f} fC, scatter {100 * result['isf_scatter']:.1f}%, "
+                 f"linearity {100 * result['isf_linearity']:+.1f}%, offset {1e3 * result['isf_offset_rad']:+.3f} mrad")
+    if result["core_other"]:
+        lines.append(f"{CORE_OTHER}, devices in no group: " + " ".join(result["core_other"]))
+    if result["unmatched"]:
+        lines.append("noise vectors with no device: " + " ".join(result["unmatched"]))
+    return lines
+
 
 def pick_band(run_dir, header, netlist, vdd, vtune, mask, target=6.4e9):
     """Band code nearest the target at this vtune, by binary search on pre-runs (a higher code is lower in f)."""
@@ -972,7 +1137,7 @@ def main():
     parser.add_argument("--corner", required=True)
     parser.add_argument("--band", default="auto", help="band code, or auto for the one nearest 6.4 GHz")
     parser.add_argument("--vtune", type=float, default=0.6)
-    parser.add_argument("--mask", default="0x00ff", help="16-bit mask of enabled pairs")
+    parser.add_argument("--mask", default=f"{core.default_mask():#06x}", help="16-bit mask of enabled pairs")
     parser.add_argument("--offset", type=float, default=1e6, help="offset frequency, Hz")
     parser.add_argument("--run", help="run folder")
     args = parser.parse_args()
@@ -991,22 +1156,14 @@ def main():
         return 1
     log(f"design run at {args.corner}, band {band}, vtune {args.vtune} V, mask {mask:#06x} "
         f"({sim.kind(netlist)}, estimate, {result['main_steps']} time points, CPU {result['cpu_s']:.0f} s)")
-    for group, value in result["sources"].items():
-        parts = ", ".join(f"{k} {v:.1f}" for k, v in result["parts"][group].items() if v > -200)
-        log(f"source {group}: {value:.1f} dBc/Hz ({parts})")
-    for name in ("pn_dbc", "f_osc_hz", "amplitude_v", "gamma_rms", "gamma_dc", "qmax_c", "isf_scatter",
-                 "isf_linearity", "isf_offset_rad", "phase_fit_residual_s", "k_common_hz_per_a", "kvco_hz_per_v",
-                 "hold_residual_v", "main_steps", "cpu_s"):
-        print(f"{name} = {result[name]:.6g}")
+    for line in summary(result):
+        log(line)
     for name, value in result["devices"].items():
         log(f"device {name}: {value:.1f} dBc/Hz")
-    for name, value in result["k_varactor_hz_per_v"].items():
-        log(f"varactor control {name}: {value / 1e6:.1f} MHz/V")
-    if result["k_varactor_hz_per_v"]:
-        total = sum(result["k_varactor_hz_per_v"].values())
-        log(f"varactor controls together {total / 1e6:.1f} MHz/V, vtune {result['kvco_hz_per_v'] / 1e6:.1f} MHz/V")
-    if result["unmatched"]:
-        log("noise vectors with no device: " + " ".join(result["unmatched"]))
+    for name in ("pn_dbc", "array_share_pct", "f_osc_hz", "amplitude_v", "gamma_rms", "gamma_dc", "qmax_c",
+                 "isf_scatter", "isf_linearity", "isf_offset_rad", "phase_fit_residual_s", "k_common_hz_per_a",
+                 "kvco_hz_per_v", "gain_miss", "hold_residual_v", "main_steps", "cpu_s"):
+        print(f"{name} = {result[name]:.6g}")
     return 0
 
 

@@ -9,9 +9,9 @@
 * table=1 sweeps the band codes from first_code up at vtune 0.3, 0.6 and 0.9 V, kvco=1 sweeps band
 * from 0.3 to 0.9 V in 0.1 V steps, otherwise one run at band and vtune.
 * The mask enables pairs first to first+pairs-1 (modulo 16).
-.param band=7 vtune=0.6 pairs=8 first=0
+.param band=7 vtune=0.6 pairs=10 first=0
 .param freq=1 table=0 kvco=0 gain=1 startup=0 push=0
-.param first_code=0
+.param first_code=0 extracted=0
 .param tstop=7n tfrom=3.6n tstep=2.5p push_ua=2
 .csparam band={band}
 .csparam vtune={vtune}
@@ -20,6 +20,7 @@
 .csparam freq={freq}
 .csparam table={table}
 .csparam first_code={first_code}
+.csparam extracted={extracted}
 .csparam kvco={kvco}
 .csparam gain={gain}
 .csparam startup={startup}
@@ -138,8 +139,12 @@ ikick tank_n tank_p dc 0 pulse(0 2m 20p 1p 1p 10p 1)
 define pk(a, b) vecmax(abs(a - b))
 define pk4(d, g, s, b) max(max(max(pk(d, g), pk(d, s)), max(pk(d, b), pk(g, s))), max(pk(g, b), pk(s, b)))
 set pk_pair = 0
+* a pair's inner nodes are xpair0.dp in the schematic and xpair0_dp in Magic's flat netlist
+set sep = "."
+if extracted > 0
+  set sep = "_"
+end
 set pk_offpair = 0
-set pk_fixed = 0
 set pk_bank = 0
 set pk_var = 0
 set pk_tail = 0
@@ -321,30 +326,26 @@ foreach code $codes
     let vh = v(vdd)
     let mon = v(m$kon)
     let moff = v(m$koff)
-    let p = pk4(v(tank_p), mon, v(xcore.xpair{$kon}.dp), z)
-    let p = max(p, pk4(v(tank_n), mon, v(xcore.xpair{$kon}.dn), z))
-    let p = max(p, pk4(v(xcore.xpair{$kon}.dp), v(tank_n), z, z))
-    let p = max(p, pk4(v(xcore.xpair{$kon}.dn), v(tank_p), z, z))
-    let p = max(p, pk4(v(xcore.xpair{$kon}.dp), v(xcore.xpair{$kon}.en_b), z, z))
-    let p = max(p, pk4(v(xcore.xpair{$kon}.dn), v(xcore.xpair{$kon}.en_b), z, z))
-    let p = max(p, pk4(v(xcore.xpair{$kon}.en_b), v(m$kon), vh, vh))
-    let p = max(p, pk4(v(xcore.xpair{$kon}.en_b), v(m$kon), z, z))
+    let p = pk4(v(tank_p), mon, v(xcore.xpair{$kon}{$sep}dp), z)
+    let p = max(p, pk4(v(tank_n), mon, v(xcore.xpair{$kon}{$sep}dn), z))
+    let p = max(p, pk4(v(xcore.xpair{$kon}{$sep}dp), v(tank_n), z, z))
+    let p = max(p, pk4(v(xcore.xpair{$kon}{$sep}dn), v(tank_p), z, z))
+    let p = max(p, pk4(v(xcore.xpair{$kon}{$sep}dp), v(xcore.xpair{$kon}{$sep}en_b), z, z))
+    let p = max(p, pk4(v(xcore.xpair{$kon}{$sep}dn), v(xcore.xpair{$kon}{$sep}en_b), z, z))
+    let p = max(p, pk4(v(xcore.xpair{$kon}{$sep}en_b), v(m$kon), vh, vh))
+    let p = max(p, pk4(v(xcore.xpair{$kon}{$sep}en_b), v(m$kon), z, z))
     let w = max(p, $pk_pair)
     set pk_pair = "$&w"
-    let p = pk4(v(tank_p), moff, v(xcore.xpair{$koff}.dp), z)
-    let p = max(p, pk4(v(tank_n), moff, v(xcore.xpair{$koff}.dn), z))
-    let p = max(p, pk4(v(xcore.xpair{$koff}.dp), v(tank_n), z, z))
-    let p = max(p, pk4(v(xcore.xpair{$koff}.dn), v(tank_p), z, z))
-    let p = max(p, pk4(v(xcore.xpair{$koff}.dp), v(xcore.xpair{$koff}.en_b), z, z))
-    let p = max(p, pk4(v(xcore.xpair{$koff}.dn), v(xcore.xpair{$koff}.en_b), z, z))
-    let p = max(p, pk4(v(xcore.xpair{$koff}.en_b), v(m$koff), vh, vh))
-    let p = max(p, pk4(v(xcore.xpair{$koff}.en_b), v(m$koff), z, z))
+    let p = pk4(v(tank_p), moff, v(xcore.xpair{$koff}{$sep}dp), z)
+    let p = max(p, pk4(v(tank_n), moff, v(xcore.xpair{$koff}{$sep}dn), z))
+    let p = max(p, pk4(v(xcore.xpair{$koff}{$sep}dp), v(tank_n), z, z))
+    let p = max(p, pk4(v(xcore.xpair{$koff}{$sep}dn), v(tank_p), z, z))
+    let p = max(p, pk4(v(xcore.xpair{$koff}{$sep}dp), v(xcore.xpair{$koff}{$sep}en_b), z, z))
+    let p = max(p, pk4(v(xcore.xpair{$koff}{$sep}dn), v(xcore.xpair{$koff}{$sep}en_b), z, z))
+    let p = max(p, pk4(v(xcore.xpair{$koff}{$sep}en_b), v(m$koff), vh, vh))
+    let p = max(p, pk4(v(xcore.xpair{$koff}{$sep}en_b), v(m$koff), z, z))
     let w = max(p, $pk_offpair)
     set pk_offpair = "$&w"
-    let p = pk4(v(tank_p), v(tank_n), v(xcore.fixs), z)
-    let p = max(p, pk4(v(xcore.fixs), v(vco_en), z, z))
-    let w = max(p, $pk_fixed)
-    set pk_fixed = "$&w"
     let p = 0
     foreach bit 0 1 2 3
       let p = max(p, pk4(v(xcore.bp$bit), v(b$bit), v(xcore.bn$bit), z))
@@ -442,13 +443,11 @@ end
 
 echo "vpk_pair_v = $pk_pair"
 echo "vpk_offpair_v = $pk_offpair"
-echo "vpk_fixed_v = $pk_fixed"
 echo "vpk_bank_v = $pk_bank"
 echo "vpk_var_v = $pk_var"
 echo "vpk_tail_v = $pk_tail"
 echo "vpk_mim_v = $pk_mim"
 let w = max($pk_pair, $pk_offpair)
-let w = max(w, $pk_fixed)
 let w = max(w, $pk_bank)
 let w = max(w, $pk_var)
 let w = max(w, $pk_tail)

@@ -1,7 +1,7 @@
 .subckt lpf vdd vss in vtune hold vmid
 
 * LOOP FILTER
-Xr1 in n1 vss rppd w=1u l=53.8u  $ 13.9 kohm, the one value that sets the bandwidth
+Xr1 in n1 vss rppd w=1u l=59.2u  $ 15.3 kohm, the one value that sets the bandwidth: 3 MHz and more at the lowest Kvco
 Xc1a n1 vss cap_cmim w=60u l=60u  $ C1 in four plates of 5.4 pF, 20 times C2 with what the pump node sees
 Xc1b n1 vss cap_cmim w=60u l=60u  $ second plate of C1
 Xc1c n1 vss cap_cmim w=60u l=60u  $ third plate of C1

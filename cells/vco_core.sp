@@ -1,10 +1,10 @@
 * UNIT PAIR
 * The switch drains (shared middle diffusion) face the tank, to keep the tank's own capacitance low.
 .subckt vco_core_pair vdd tank_p tank_n en vss
-XMsp tank_p en dp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; wider does not raise the loop gain, it only adds loss
-XMsn tank_n en dn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMp dp tank_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; largest W with W*L <= 0.2 um2
-XMn dn tank_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMsp tank_p en dp vss sg13_lv_nmos w=7.2u l=0.13u ng=4 as=1.91p ad=1.37p ps=12.92u pd=8.72u  ; at 4 um the phase step from a kick at slow_hot is 3.7 times larger, and the noise with it
+XMsn tank_n en dn vss sg13_lv_nmos w=7.2u l=0.13u ng=4 as=1.91p ad=1.37p ps=12.92u pd=8.72u
+XMp dp tank_n vss vss sg13_lv_nmos w=5.4u l=0.13u ng=2 as=1.38p ad=0.81p ps=11.66u pd=6.02u  ; ten of them give the start-up gain of 2.5 at slow_hot without a fixed pair
+XMn dn tank_p vss vss sg13_lv_nmos w=5.4u l=0.13u ng=2 as=1.38p ad=0.81p ps=11.66u pd=6.02u
 
 * A disabled pair's inner drains are held at vss. Left floating, they are pulled below vss by the
 * tank swing, and the off switch then sees about 0.18 V more than the tank's own peak.
@@ -34,13 +34,6 @@ Xpair13 vdd tank_p tank_n m13 vss vco_core_pair
 Xpair14 vdd tank_p tank_n m14 vss vco_core_pair
 Xpair15 vdd tank_p tank_n m15 vss vco_core_pair
 
-* FIXED PAIR
-* Start-up gm that does not depend on the mask. Its source switch sits on the pair's common node,
-* which is a virtual ground for the differential signal, so it costs no gm.
-XMfp tank_p tank_n fixs vss sg13_lv_nmos w=40u l=0.15u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; loop gain 2.9 at slow_hot with 8 pairs, longer than the unit for less flicker
-XMfn tank_n tank_p fixs vss sg13_lv_nmos w=40u l=0.15u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
-XMfen fixs vco_en vss vss sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  ; wide, so its drop lifts the common mode little
-
 * TAIL MIRROR
 XMbias ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 uA diode, long L for matching
 XMmir pdiode ib_vco vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u  ; 5x, 100 uA into the pMOS diode
@@ -52,51 +45,51 @@ Xcfiltb pgate vdd cap_cmim w=57.7u l=57.7u
 * The filter resistor is shorted while vco_en is low, so the gate settles with the bias cell and
 * the tail is at its current when vco_en rises. Through 1 M alone the gate would take about 70 us.
 XMfast pdiode en_b pgate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; narrow, so its charge barely moves the 10 pF when it opens
-XMtail tail pgate vdd vdd sg13_lv_pmos w=588u l=0.3u ng=196 as=112.6p ad=111.7p ps=669.1u pd=662.5u  ; 28x for 2.8 mA, which keeps the fast_cold amplitude near 1.3 V
+XMtail tail pgate vdd vdd sg13_lv_pmos w=900u l=0.3u ng=300 as=176.9p ad=175.6p ps=1051.6u pd=1041.2u  ; 44x for 4.4 mA, the start-up gain at slow_hot against the tank's peak at fast_cold
 
 * ENABLE
 * vco_en opens the tail's output only, so the gate filter stays charged while the core is off.
 XMeninvp en_b vco_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMeninvn en_b vco_en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMen ct en_b tail vdd sg13_lv_pmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=228u pd=219u  ; about 30 mV drop at 3 mA
+XMen ct en_b tail vdd sg13_lv_pmos w=240u l=0.13u ng=60 as=47.0p ad=45.6p ps=273.6u pd=262.8u  ; about 40 mV drop at 4.4 mA
 
 * The tail current is steered into a dummy load while vco_en is low, so the tail's drain stays
 * near its running voltage. Left open, the drain rises to vdd and the change in the tail's
 * Cgd kicks the 10 pF gate filter, which then holds the current high for its 10 us time constant.
-XMdump dump vco_en tail vdd sg13_lv_pmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=228u pd=219u
-XMdumpload dump dump vss vss sg13_lv_nmos w=30u l=0.13u ng=20 as=6.15p ad=5.7p ps=41.2u pd=37.6u  ; near the tank's common mode at 3 mA
+XMdump dump vco_en tail vdd sg13_lv_pmos w=240u l=0.13u ng=60 as=47.0p ad=45.6p ps=273.6u pd=262.8u
+XMdumpload dump dump vss vss sg13_lv_nmos w=36u l=0.13u ng=24 as=7.38p ad=6.84p ps=49.4u pd=45.1u  ; near the tank's common mode at the tail's current
 
 * BAND BANK
 * Off-state bank nodes are pulled to ct, near the tank's common mode, so an off switch
 * stays off on the negative swing. The pull-up pMOS draws no DC from ct.
 XMbinvp0 bias0 b0 ct ct sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; bias only, no DC load
 XMbinvn0 bias0 b0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xcb0p tank_p bp0 cap_cmim w=3.1u l=3.1u  ; 14.4 fF; sized on the extracted tank to put 6.4 GHz near the middle codes
-Xcb0n tank_n bn0 cap_cmim w=3.1u l=3.1u
+Xcb0p tank_p bp0 cap_cmim w=3.72u l=3.72u  ; 20.8 fF; the range covers 6.25 to 6.55 GHz with the MIM at either end
+Xcb0n tank_n bn0 cap_cmim w=3.72u l=3.72u
 XMb0 bp0 b0 bn0 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; Q near 40 for the unit cap
 Xrb0p bp0 bias0 vss rppd w=0.5u l=77u  ; 40 k
 Xrb0n bn0 bias0 vss rppd w=0.5u l=77u
 
 XMbinvp1 bias1 b1 ct ct sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMbinvn1 bias1 b1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xcb1p tank_p bp1 cap_cmim w=4.22u l=4.22u  ; 2x unit less 7%
-Xcb1n tank_n bn1 cap_cmim w=4.22u l=4.22u
+Xcb1p tank_p bp1 cap_cmim w=5.06u l=5.06u  ; 2x unit less 7%
+Xcb1n tank_n bn1 cap_cmim w=5.06u l=5.06u
 XMb1 bp1 b1 bn1 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 Xrb1p bp1 bias1 vss rppd w=0.5u l=77u
 Xrb1n bn1 bias1 vss rppd w=0.5u l=77u
 
 XMbinvp2 bias2 b2 ct ct sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMbinvn2 bias2 b2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xcb2p tank_p bp2 cap_cmim w=5.87u l=5.87u  ; 4x unit less 10%, evens the step at bit 2
-Xcb2n tank_n bn2 cap_cmim w=5.87u l=5.87u
+Xcb2p tank_p bp2 cap_cmim w=7.04u l=7.04u  ; 4x unit less 10%, evens the step at bit 2
+Xcb2n tank_n bn2 cap_cmim w=7.04u l=7.04u
 XMb2 bp2 b2 bn2 vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u
 Xrb2p bp2 bias2 vss rppd w=0.5u l=77u
 Xrb2n bn2 bias2 vss rppd w=0.5u l=77u
 
 XMbinvp3 bias3 b3 ct ct sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMbinvn3 bias3 b3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xcb3p tank_p bp3 cap_cmim w=8.26u l=8.26u  ; 8x unit less 11%, evens the step at the MSB
-Xcb3n tank_n bn3 cap_cmim w=8.26u l=8.26u
+Xcb3p tank_p bp3 cap_cmim w=9.91u l=9.91u  ; 8x unit less 11%, evens the step at the MSB
+Xcb3n tank_n bn3 cap_cmim w=9.91u l=9.91u
 XMb3 bp3 b3 bn3 vss sg13_lv_nmos w=64u l=0.13u ng=32 as=12.8p ad=12.2p ps=80.8u pd=76.2u
 Xrb3p bp3 bias3 vss rppd w=0.5u l=77u
 Xrb3n bn3 bias3 vss rppd w=0.5u l=77u

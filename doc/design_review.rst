@@ -42,8 +42,9 @@ state come from the design runs that the datasheet names.
      - Tank common mode near one Vgs, every device at most 1.45 V; coil 1.8 nH; tail about 3 mA; DC-blocked
        varactor. The reworked core adds a fixed cross pair beside the array (DR-29).
      - ``make osc-check``: peaks of every core device at fast_cold over every code, loop gain at slow_hot.
-     - open: the peaks hold (1.41 V at most), and the loop gain is 2.91 at code 7 but 2.44 to 2.48 at codes 14
-       and 15 at slow_hot
+     - fixed: on the redesigned core (no fixed pair, ten enabled units) the loop gain at slow_hot with vtune
+       at vmid is 2.55 in band 15 to 3.29 in band 0, and the largest peak at fast_cold over every code and
+       vtune 1.421 V (``make osc-check`` on the extracted core, ``build/run/osc``)
    * - DR-3
      - The MIM step grows 10% at cap wcs while the varactor span does not, so 1.3 steps of span leave 14 to
        18% overlap at slow_hot.
@@ -312,8 +313,11 @@ state come from the design runs that the datasheet names.
        least 40% of the 1 MHz noise power at tt, any fixed pair under a fifth of the gm, units at minimum
        length and no wider than a start-up loop gain of 2.5 at slow_hot in every band needs.
      - ``blocks`` prints the array's share at every corner; ``select`` prints the gain.
-     - open: the core is redesigned in the next change; ``cells/vco_core.sp`` and ``layout/`` are unchanged
-       here
+     - fixed: no fixed pair; ten enabled units of 5.4/0.13 µm (``K_SEL`` = 10, note "vco_core: the array
+       carries the oscillator"); the selected pairs are the largest source at every corner and carry 43.1%,
+       39.1% and 40.7% at tt, slow_hot and fast_cold (design runs of ``blocks``, ``build/run/blocks/CORNER``);
+       start-up gain 2.55 to 3.29 at slow_hot in every band, peaks 1.421 V at fast_cold (``make
+       osc-check``); ``select`` is not built
    * - DR-33
      - The corners pair the MIM with the transistors in the favourable direction. The drawn core covers
        6.25 to 6.55 GHz by 45.5 MHz at fast_cold (cap bcs), but by −35.5 MHz at fast_cold with cap wcs and
@@ -322,8 +326,9 @@ state come from the design runs that the datasheet names.
      - The bank covers the span with the MIM at either end at every transistor corner; the core's
        configuration judges ``core_cover`` at two more corners.
      - ``core`` at five corners.
-     - open: the locked limits now judge the two corners, and the drawn core misses there (−35.5 and
-       −2.6 MHz, ``signoff run`` of the core's configuration; pending ``vco_core:spec:core_cover``)
+     - fixed: bank caps 44% larger and a 1.53 nH coil; 84.5 MHz at fast_cold with cap wcs and 97.8 MHz at
+       slow_hot with cap bcs (design runs of ``core``, ``build/run/cd/cov_k4_*``); the pll's band rows
+       hold; the span and accept-window rules stay open (``span_drift_rule``)
    * - DR-34
      - The simulated netlist drops the 216 rppd segments' body capacitance (820 fF), and the merge moves band
        0 at fast_cold by 25 MHz against Magic's own netlist with its fingers joined.
@@ -331,14 +336,18 @@ state come from the design runs that the datasheet names.
      - The bodies' capacitance goes to the segments' ends before any other step; the shift against Magic's
        netlist is measured and held within 5 MHz.
      - A test of the merging step on a cut of a netlist; the core bench on both netlists.
-     - open: ``layout/merge_fingers.py`` is unchanged here; the sign-off configuration's comment now states
-       what the merge drops
+     - covered: the bodies' capacitance goes to the ends first, less the 500 fF to the bulk that the kit's
+       rppd model already holds, and small couplings between nets that swing with the tank are kept (note
+       "layout: merge bodies"); ``make merge-shift`` gives −2.49, −0.54, −2.25 and −0.49 MHz at band 0 and
+       15, tt and fast_cold, on the redrawn core (``build/run/merge2``); tests on cuts of Magic's netlist
    * - DR-35
      - The tail's 3 mA and the fixed pair's source current pass single via3 cuts and a 0.3 µm metal3 bar.
      - serious
      - Vias and wires sized from the kit's current-density rules at 105 °C, the count from the tap's width.
      - The core's DRC; a current-density table in the datasheet.
-     - open: the layout is redrawn in the next change
+     - fixed: the script sizes every via field and wire on the tail's path from 5.4 mA with a margin of 1.2;
+       the smallest margin is 1.22 (the metal3 buses); the datasheet's table is made from ``make gds``'s log;
+       DRC and LVS pass (``signoff run signoff/vco_core.toml --only drc,lvs``)
    * - DR-36
      - The tank rails run 287 µm from the coil's port to the bank (about 0.25 to 0.3 nH in series, which a
        capacitance-only extraction cannot show), and the pair cell is not a mirror image (127 against
@@ -347,7 +356,10 @@ state come from the design runs that the datasheet names.
      - A compact, mirrored floorplan with the coil's port at the centre of short rails; the rails'
        inductance estimated in the datasheet.
      - The core bench on the new extraction; tank_p and tank_n within 2%.
-     - open: the layout is redrawn in the next change
+     - fixed: the port at the middle of the strip, bank and varactors beside it, eight pairs each side, every
+       other pair turned over; rails 147 µm each way, about 54 pH across both as the pairs see them (163 pH to
+       the farthest); tank_p 140.2 fF and tank_n 140.6 fF of wiring, 0.25% apart (Magic's netlist of the
+       core as built)
    * - DR-37
      - The dead-tank check needed the first two trial counts (codes 8 and 4 or 12) to differ by 3, while the
        drawn core's 38 MHz step gives 2.6 to 2.85 counts, so a healthy part failed with cause 1 in one
@@ -443,7 +455,9 @@ state come from the design runs that the datasheet names.
      - The estimate at the lock points of the largest and the smallest Kvco among the bands that hold
        6.4 GHz, the worse signed off; a run whose groups miss vtune's gain by more than 10% fails.
      - ``blocks`` at every corner.
-     - open: the estimate is reworked with the redesigned core in the next change
+     - covered: both lock points run side by side and the worse is ``pn1m_dbc``; the groups' gains now come
+       from static runs and sum within 0.6% of vtune's at tt and slow_hot (design runs of ``blocks``); each
+       selected pair is named in the log on the extracted netlist
    * - DR-46
      - The loop bench fixed its start and path by corner name and refused any other corner, so the crossings
        could not run.

@@ -33,7 +33,7 @@ def tuning(records, out):
             volts = [p[0] for p in points]
             axis.plot(volts, [p[1] / 1e9 for p in points], lw=1.5, label=f"band {band}")
         axis.axhspan(6.25, 6.55, color="tab:green", alpha=0.12)
-        axis.set_title(f"{record['corner']}, schematic", fontsize=9)
+        axis.set_title(f"{record['corner']}, extracted core", fontsize=9)
         axis.set_xlabel("vtune (V)")
         axis.legend(fontsize=7)
     axes[0][0].set_ylabel("frequency (GHz)")

@@ -47,7 +47,7 @@
 #define PLL_CAUSE_RANGE_END     2u
 #define PLL_CAUSE_TIMEOUT       3u
 
-#define PLL_K_SEL           8u          /* pairs every mask enables */
+#define PLL_K_SEL           10u         /* pairs every mask enables */
 #define PLL_ICP_DEFAULT     1u
 
 #endif

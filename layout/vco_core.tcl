@@ -1,6 +1,63 @@
+# SIZES
+# Each device as W (total) and L in um and its finger count, as cells/vco_core.sp gives them; MIM
+# sides and rppd lengths in um. Everything below is placed from these and the generators' boxes.
+array set size {
+    switch     {7.2 0.13 4}
+    cross      {5.4 0.13 2}
+    clamp      {0.6 0.13 1}
+    pair_invp  {0.6 0.13 1}
+    pair_invn  {0.6 0.13 1}
+    bank_invp  {0.6 0.13 1}
+    bank_invn  {0.6 0.13 1}
+    bank0      {8 0.13 4}
+    bank1      {16 0.13 8}
+    bank2      {32 0.13 16}
+    bank3      {64 0.13 32}
+    var0       {9 0.5 6}
+    var1       {9 0.5 6}
+    var2       {21 0.5 14}
+    bias       {2 1 1}
+    mirror     {10 1 5}
+    pdiode     {21 0.3 7}
+    fast       {2 0.13 1}
+    tail       {900 0.3 300}
+    en_invp    {1 0.13 1}
+    en_invn    {0.6 0.13 1}
+    enable     {240 0.13 60}
+    dump       {240 0.13 60}
+    dump_load  {36 0.13 24}
+}
+array set cap {
+    bank       {3.72 5.06 7.04 9.91}
+    coupling   {9.45 7.75 7.3}
+    filter     57.7
+    string     28.85
+}
+array set res {
+    bank       77
+    tap        28
+    filter     1923
+    string     {Xrs0 900 Xrs1 540 Xrs2 520 Xrs3 40 Xrf2 962}
+}
+
+# CURRENT
+# The tail's current at fast_cold, shared by the ten enabled pairs, against the kit's
+# electromigration limits for 105 C (process specification, section 2.15).
+set current(tail)  5.4                    ;# mA
+set current(pair)  [expr {$current(tail) / 10.0}]
+set limit(via)     0.4                    ;# JMAXVIA1 to JMAXVIA4, mA a cut
+set limit(topvia)  1.4                    ;# JMAXTVIA1, mA a cut
+set limit(metal)   2.0                    ;# JMAXM2 to JMAXM5, mA/um over 0.3 um
+set limit(top)     15.0                   ;# JMAXM6, mA/um
+set margin         1.2                    ;# parallel cuts and strips do not share evenly
+
+# tank rails on TopMetal1, centred on y = +-rail
+set rail       12.5
+set rail_width 3.0
+
 # GEOMETRY HELPERS
 # Every length is in um. Devices come from the kit's generators; the helpers below only paint
-# wires, vias and labels, and remember where each device's terminals landed.
+# wires, vias and labels, and remember where each device's terminals and each cell's pins landed.
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3f $x1]um [format %.3f $y1]um [format %.3f $x2]um [format %.3f $y2]um
@@ -26,6 +83,63 @@ proc stack {a b x y} {
     }
 }
 
+# Cuts of via n (2 to 5) for the given current in mA with the margin, as many columns as fit in
+# the width and as many rows as the kit's limit then needs, centred on (x, y). Rows are 0.48 apart (Vn.b1) and
+# columns 0.41 (Vn.b); TopVia1 cuts 0.84 both ways. Returns the field's half height.
+proc via_field {n current x y width {name ""}} {
+    global limit margin
+    if {$n == 5} {
+        lassign {0.62 0.84 0.84 0.14 0.54 1.4} cut dx dy lo up per
+    } else {
+        lassign {0.2 0.41 0.48 0.05 0.05 0.4} cut dx dy lo up per
+    }
+    set need [expr {max(1, int(ceil($current * $margin / $per - 1e-9)))}]
+    set columns [expr {int(floor(($width - $cut - 2 * $lo) / $dx + 1e-6)) + 1}]
+    if {$columns < 1} { error "via field of via$n: $width um is too narrow" }
+    set columns [expr {min($columns, $need)}]
+    set rows [expr {int(ceil(double($need) / $columns))}]
+    set count [expr {$rows * $columns}]
+    set half_x [expr {(($columns - 1) * $dx + $cut) / 2.0}]
+    set half_y [expr {(($rows - 1) * $dy + $cut) / 2.0}]
+    set lower [expr {$n == 5 ? "m5" : "m$n"}]
+    set upper [expr {$n == 5 ? "metal6" : "m[expr {$n + 1}]"}]
+    # a small field's pads are stretched along y to the metal area rule (0.144 um2)
+    foreach layer [list $lower $upper] border [list $lo $up] {
+        set pad_x [expr {$half_x + $border}]
+        set pad_y [expr {max($half_y + $border, 0.16 / (4.0 * $pad_x))}]
+        rect $layer [expr {$x - $pad_x}] [expr {$y - $pad_y}] [expr {$x + $pad_x}] [expr {$y + $pad_y}]
+    }
+    set c [expr {$cut / 2.0}]
+    set layer [expr {$n == 5 ? "via5" : "via$n"}]
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            set xc [expr {$x - $half_x + $c + $i * $dx}]
+            set yc [expr {$y - $half_y + $c + $j * $dy}]
+            rect $layer [expr {$xc - $c}] [expr {$yc - $c}] [expr {$xc + $c}] [expr {$yc + $c}]
+        }
+    }
+    if {$name ne ""} {
+        puts [format "current: %s | %s | %s | %.3f mA | %.2f mA | %.2f" $name \
+            [expr {$n == 5 ? "TopVia1" : "Via$n"}] [expr {$count == 1 ? "1 cut" : "$count cuts"}] \
+            $current [expr {$count * $per}] [expr {$count * $per / $current}]]
+    }
+    return [expr {$half_y + max($lo, $up)}]
+}
+
+# metal width for a current in mA with the margin, in steps of 0.1 um and at least the given width
+proc width_for {current {least 0.6}} {
+    global limit margin
+    return [expr {max($least, ceil($current * $margin / $limit(metal) * 10.0 - 1e-9) / 10.0)}]
+}
+
+# a metal run's share of the table
+proc metal_note {name layer current width} {
+    global limit
+    set density [expr {$layer eq "TopMetal1" ? $limit(top) : $limit(metal)}]
+    puts [format "current: %s | %s | %.2f um | %.3f mA | %.2f mA | %.2f" $name $layer $width \
+        $current [expr {$width * $density}] [expr {$width * $density / $current}]]
+}
+
 # a wire of width w between two points on one axis
 proc wire {layer x1 y1 x2 y2 {w 0.3}} {
     set h [expr {$w / 2.0}]
@@ -33,12 +147,38 @@ proc wire {layer x1 y1 x2 y2 {w 0.3}} {
                 [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
 }
 
+# start a cell; pins drawn in it are kept by name
+proc open_cell {name} {
+    global cell
+    load $name
+    set cell $name
+}
+
 # port label on metal, in the cell being edited
 proc pin {name layer x y} {
+    global cell pinat
     box [format %.3f $x]um [format %.3f $y]um [format %.3f $x]um [format %.3f $y]um
     label $name c $layer
     select area label
     port make
+    set pinat($cell,$name) [list $x $y]
+}
+
+# finger width, length and fingers of a device in the table
+proc dims {key} {
+    global size
+    lassign $size($key) w l nf
+    return [list [expr {$w / double($nf)}] $l $nf]
+}
+
+# generator box of a MOS: width and height
+proc mos_width {key} {
+    lassign [dims $key] w l nf
+    return [expr {$nf * ($l + 0.38) + 1.94}]
+}
+proc mos_height {key} {
+    lassign [dims $key] w l nf
+    return [expr {$w + 2.1}]
 }
 
 # DEVICES
@@ -46,12 +186,14 @@ proc pin {name layer x y} {
 # metal1 and metal2. The even strips (0, 2, ...) are carried up on metal2 to a metal3 bar above
 # the device, the odd strips down to a bar below it. The guard ring's left side has no contacts,
 # so the gate bars are joined round that end to a metal2 pad; the ring's pad is on the right.
-# "flip 1" sends the even strips down and the odd ones up.
+# "flip 1" sends the even strips down and the odd ones up; "cuts n" gives every strip n via2
+# cuts into its bar.
 # dev($name,*) keeps the bars and pads.
 proc mos {name type x y w l nf args} {
     global dev
     set flip [expr {[dict exists $args flip] ? [dict get $args flip] : 0}]
-    set args [dict remove $args flip]
+    set cuts [expr {[dict exists $args cuts] ? [dict get $args cuts] : 1}]
+    set args [dict remove $args flip cuts]
     box [format %.3f $x]um [format %.3f $y]um [format %.3f $x]um [format %.3f $y]um
     # vias only on the half of each strip that its bar leaves from, which keeps the metal2 of
     # neighbouring strips apart
@@ -70,12 +212,19 @@ proc mos {name type x y w l nf args} {
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [expr {$x0 + $k * $pitch}]
         if {($k + $flip) % 2 == 0} {
+            set bar $top
+            set toward -1
             rect m2 [expr {$xs - 0.1}] $cy [expr {$xs + 0.1}] [expr {$top + 0.15}]
-            via 2 $xs $top
         } else {
+            set bar $bot
+            set toward 1
             rect m2 [expr {$xs - 0.1}] [expr {$bot - 0.15}] [expr {$xs + 0.1}] $cy
-            via 2 $xs $bot
         }
+        for {set j 0} {$j < $cuts} {incr j} { via 2 $xs [expr {$bar + $toward * 0.48 * $j}] }
+        wire m3 $xs $bar $xs [expr {$bar + $toward * 0.48 * ($cuts - 1)}]
+        # a strip of several cuts is widened to their pads until it meets the generator's own
+        # metal2, which leaves no notch, and kept clear of the gate pad
+        if {$cuts > 1} { wire m2 $xs $bar $xs [expr {$cy - $toward * 0.6}] }
     }
     wire m3 [expr {$x0 - 0.05}] $top [expr {$xn + 0.05}] $top 0.3
     wire m3 [expr {$x0 - 0.05}] $bot [expr {$xn + 0.05}] $bot 0.3
@@ -98,6 +247,20 @@ proc mos {name type x y w l nf args} {
     set dev($name,c)    [list $cx $cy]
 }
 
+# a device of the table, placed by the centre of its diffusion
+proc mosc {name type key cx cy args} {
+    lassign [dims $key] w l nf
+    set x [expr {$cx - [mos_width $key] / 2.0 + 0.46}]
+    set y [expr {$cy - [mos_height $key] / 2.0 + 0.46}]
+    mos $name $type $x $y $w $l $nf {*}$args
+}
+
+# a device of the table, placed by the lower left corner of its box
+proc mosb {name type key bx by args} {
+    lassign [dims $key] w l nf
+    mos $name $type [expr {$bx + 0.46}] [expr {$by + 0.46}] $w $l $nf {*}$args
+}
+
 # gate pad of a device to a metal4 track at x, along metal3; returns the pad's y
 proc gate_track {name x} {
     global dev
@@ -110,51 +273,85 @@ proc gate_track {name x} {
 
 # cross-coupled gate of the half on side s (1 above the axis) down or up to the other rail
 proc cross_gate {name x s} {
+    global rail
     set gy [gate_track $name $x]
-    wire m4 $x $gy $x [expr {-11 * $s}]
-    stack 4 6 $x [expr {-11 * $s}]
+    wire m4 $x $gy $x [expr {-$rail * $s}]
+    stack 4 6 $x [expr {-$rail * $s}]
 }
 
-# the same, placed by the centre of its diffusion
-proc mosc {name type cx cy w l nf args} {
-    set x [expr {$cx - ($nf * ($l + 0.38) + 1.94) / 2.0 + 0.46}]
-    set y [expr {$cy - ($w + 2.1) / 2.0 + 0.46}]
-    mos $name $type $x $y $w $l $nf {*}$args
+# both tank rails across a cell
+proc rails {x1 x2} {
+    global rail rail_width
+    set h [expr {$rail_width / 2.0}]
+    rect metal6 $x1 [expr {$rail - $h}] $x2 [expr {$rail + $h}]
+    rect metal6 $x1 [expr {-$rail - $h}] $x2 [expr {-$rail + $h}]
 }
 
 # PAIR
-# One drain-switched pair, mirrored about y = 0 between the tank rails at y = +-11 (metal6).
-# Column A holds the switch and the cross-coupled device of each side, column B the enable
-# inverter and the clamps. Tracks on metal4: the two gate crossings at the left, en, en_b, vss
-# and vdd to the right.
+# One drain-switched pair, mirrored about y = 0 between the tank rails. Column A holds the
+# switch and the cross-coupled device of each side, column B the clamps and the enable inverter.
+# Tracks on metal4: the two gate crossings at the left, en, en_b, vss and vdd to the right.
+# Each switch's middle strip is its tank drain, each cross device's middle strip its inner drain.
 proc draw_vco_pair {} {
-    global dev
-    load vco_pair
-    set ax 4.0
-    set bx 8.0
-    set cross(1) 1.3
+    global dev extent rail current margin limit
+    open_cell vco_pair
+
+    # columns and tracks from the devices' widths
     set cross(-1) 0.5
-    set en 6.2
+    set cross(1) 1.3
+    set column_a [expr {max([mos_width switch], [mos_width cross])}]
+    set column_b [expr {max([mos_width clamp], [mos_width pair_invn], [mos_width pair_invp])}]
+    set ax [expr {2.5 + $column_a / 2.0}]
+    set en [expr {$ax + $column_a / 2.0 + 0.72}]
+    set bx [expr {$en + 0.575 + $column_b / 2.0}]
     set vss [expr {$bx + 1.0}]
     set vdd [expr {$bx + 1.9}]
+    # 1.0 um past the vdd track keeps the next pair's crossing track further from it, about 3.5 fF
+    # less on each tank node than 0.5 um
+    set width [expr {$vdd + 1.0}]
 
-    foreach s {1 -1} side {p n} other {n p} {
+    # rows from the devices' heights: the cross device's source bar on y = 0.5, the clamp's
+    # drain bar level with the cross device's, the switch and the inverter above them
+    lassign [dims cross] cross_w
+    lassign [dims switch] switch_w
+    lassign [dims clamp] clamp_w
+    set cross_y [expr {1.25 + $cross_w / 2.0}]
+    set drain_y [expr {$cross_y + $cross_w / 2.0 + 0.75}]
+    set switch_y [expr {$cross_y + ([mos_height cross] + [mos_height switch]) / 2.0 + 0.55}]
+    set clamp_y [expr {$drain_y - $clamp_w / 2.0 - 0.75}]
+    set inv_y [expr {$clamp_y + ([mos_height clamp] + [mos_height pair_invn]) / 2.0 + 0.5}]
+    set tank_y [expr {$switch_y + $switch_w / 2.0 + 0.75}]
+    if {$switch_y + [mos_height switch] / 2.0 > $rail - 1.0} {
+        error "the pair's switch reaches the tank rail"
+    }
+
+    # A side carries the pair's whole current at the peak of the swing; each strip's cuts into
+    # its bar are sized for it.
+    set strip_cuts [expr {int(ceil($current(pair) * $margin / $limit(via) - 1e-9))}]
+    set strip_limit [expr {$strip_cuts * $limit(via)}]
+    puts [format "current: pair device strips to their bars | Via2 | %d cuts a strip | %.3f mA | %.2f mA | %.2f" \
+        $strip_cuts $current(pair) $strip_limit [expr {$strip_limit / $current(pair)}]]
+
+    foreach s {1 -1} side {p n} {
         set sw xms$side
         set gm xm$side
         set cl xmc$side
+        set up [expr {$s > 0}]
 
-        # switch: its middle strip is the tank, the outer strips the inner drain
-        mosc $sw sg13_lv_nmos $ax [expr {6.4 * $s}] 2 0.13 2 flip [expr {$s > 0}]
-        mosc $gm sg13_lv_nmos $ax [expr {2.0 * $s}] 1.5 0.13 1
-        mosc $cl sg13_lv_nmos $bx [expr {2.45 * $s}] 0.6 0.13 1
+        mosc $sw sg13_lv_nmos switch $ax [expr {$switch_y * $s}] flip $up cuts $strip_cuts
+        mosc $gm sg13_lv_nmos cross $ax [expr {$cross_y * $s}] flip $up cuts $strip_cuts
+        mosc $cl sg13_lv_nmos clamp $bx [expr {$clamp_y * $s}] flip [expr {!$up}]
 
-        # tank
-        wire m3 $ax [expr {8.15 * $s}] $ax [expr {11 * $s}]
-        stack 3 6 $ax [expr {11 * $s}]
+        # tank, sized for the whole pair's current on one side
+        set rail_y [expr {$rail * $s}]
+        wire m3 $ax [expr {$tank_y * $s}] $ax $rail_y
+        foreach n {3 4 5} field {0.8 0.8 1.0} {
+            via_field $n $current(pair) $ax $rail_y $field [expr {$s > 0 ? "pair tank tap" : ""}]
+        }
 
         # inner drain
-        wire m3 $ax [expr {3.5 * $s}] $ax [expr {4.65 * $s}]
-        wire m3 $ax [expr {3.5 * $s}] $bx [expr {3.5 * $s}]
+        wire m3 $ax [expr {$drain_y * $s}] $ax [expr {($switch_y - $switch_w / 2.0 - 0.75) * $s}]
+        wire m3 $ax [expr {$drain_y * $s}] $bx [expr {$drain_y * $s}]
 
         # gates: cross-coupled to the other rail, the switch to en, the clamp to en_b
         cross_gate $gm $cross($s) $s
@@ -168,112 +365,65 @@ proc draw_vco_pair {} {
         via 2 $tx $ty
         wire m3 $tx $ty $vss $ty
         via 3 $vss $ty
-        wire m3 $bx [expr {1.4 * $s}] $bx 0
+        wire m3 $bx [lindex $dev($cl,odd) 2] $bx 0
     }
-    rect m3 3.5 -0.65 $vss 0.65
-    via 2 5.02 0
-    via 3 $vss 0
+
+    # sources to the vss track
+    rect m3 [expr {$ax - 0.56}] -0.65 $vss 0.65
+    via 2 [lindex $dev(xmsp,tap) 0] 0
+    via_field 3 $current(pair) $vss 0 0.6 "pair sources to vss track"
+    metal_note "pair sources, metal3 collector" Metal3 $current(pair) 1.3
+    metal_note "pair vss track" Metal4 $current(pair) 0.6
 
     # ENABLE INVERTER
-    mosc xmin sg13_lv_nmos $bx 6.4 0.6 0.13 1
-    mosc xmip sg13_lv_pmos $bx -6.4 0.6 0.13 1
+    mosc xmin sg13_lv_nmos pair_invn $bx $inv_y
+    mosc xmip sg13_lv_pmos pair_invp $bx [expr {-$inv_y}]
     gate_track xmin $en
     gate_track xmip $en
-    via 3 $bx 5.35
-    via 3 $bx -5.35
-    wire m3 $bx 7.45 $vss 7.45
-    via 3 $vss 7.45
+    set out_n [lindex $dev(xmin,odd) 2]
+    set out_p [lindex $dev(xmip,even) 2]
+    via 3 $bx $out_n
+    via 3 $bx $out_p
+    set source_n [lindex $dev(xmin,even) 2]
+    wire m3 $bx $source_n $vss $source_n
+    via 3 $vss $source_n
     lassign $dev(xmin,tap) tx ty
     via 2 $tx $ty
     wire m3 $tx $ty $vss $ty
     via 3 $vss $ty
-    wire m3 $bx -7.45 $vdd -7.45
-    via 3 $vdd -7.45
+    set source_p [lindex $dev(xmip,odd) 2]
+    wire m3 $bx $source_p $vdd $source_p
+    via 3 $vdd $source_p
     lassign $dev(xmip,tap) tx ty
     via 2 $tx $ty
     wire m3 $tx $ty $vdd $ty
     via 3 $vdd $ty
 
     # TRACKS
-    wire m4 $en 6.4 $en -16.85 0.6
-    wire m4 $bx 5.35 $bx -5.35
-    wire m4 $vss 7.45 $vss -16.85 0.6
-    wire m4 $vdd -6.4 $vdd -16.85 0.6
-    rect metal6 0 9.5 10.4 12.5
-    rect metal6 0 -12.5 10.4 -9.5
+    # The long tracks run as far above the axis as below it, so that both rails cross the same
+    # lines and the pair may be placed upside down.
+    set bottom [expr {-$rail - 5.85}]
+    wire m4 $en [expr {-$bottom}] $en $bottom 0.6
+    wire m4 $bx $out_n $bx $out_p
+    wire m4 $vss [expr {-$bottom}] $vss $bottom 0.6
+    wire m4 $vdd [expr {-$bottom}] $vdd $bottom 0.6
+    rails 0 $width
 
-    pin tank_p metal6 5.2 11
-    pin tank_n metal6 5.2 -11
-    pin en m4 $en -16.8
-    pin vss m4 $vss -16.8
-    pin vdd m4 $vdd -16.8
-}
-
-# FIXED PAIR
-# The cross pair that gives start-up gm whatever the mask, and its source switch between the
-# two halves.
-proc draw_vco_fixed {} {
-    global dev
-    load vco_fixed
-    set cx 8.0
-    set cross(1) 1.2
-    set cross(-1) 0.5
-    set enable 3.0
-    set vss 15.5
-
-    mosc xmfp sg13_lv_nmos $cx 5 2 0.15 20
-    mosc xmfn sg13_lv_nmos $cx -5 2 0.15 20 flip 1
-    mosc xmfen sg13_lv_nmos $cx 0 2 0.13 12
-
-    foreach s {1 -1} device {xmfp xmfn} {
-        # drains to the rail
-        foreach x {4 8 12} {
-            wire m3 $x [expr {6.75 * $s}] $x [expr {11 * $s}]
-            stack 3 6 $x [expr {11 * $s}]
-        }
-
-        cross_gate $device $cross($s) $s
-
-        lassign $dev($device,tap) tx ty
-        via 2 $tx $ty
-        wire m3 $tx $ty $vss $ty
-        via 3 $vss $ty
-    }
-
-    # common source
-    foreach x {6 8 10} {
-        foreach y {3.25 1.75 -3.25} { via 3 $x $y }
-        wire m4 $x 3.25 $x -3.25
-    }
-
-    # switch
-    set gy [gate_track xmfen $enable]
-    wire m4 $enable $gy $enable -16.85 0.6
-    lassign $dev(xmfen,tap) tx ty
-    via 2 $tx $ty
-    wire m3 $tx $ty $vss $ty
-    via 3 $vss $ty
-    wire m3 4.9 -1.75 $vss -1.75
-    via 3 $vss -1.75
-    wire m4 $vss 5 $vss -16.85 1.0
-
-    rect metal6 0 9.5 16.5 12.5
-    rect metal6 0 -12.5 16.5 -9.5
-    pin tank_p metal6 8 11
-    pin tank_n metal6 8 -11
-    pin vco_en m4 $enable -16.8
-    pin vss m4 $vss -16.8
+    pin tank_p metal6 [expr {$width / 2.0}] $rail
+    pin tank_n metal6 [expr {$width / 2.0}] [expr {-$rail}]
+    pin en m4 $en [expr {$bottom + 0.05}]
+    pin vss m4 $vss [expr {$bottom + 0.05}]
+    pin vdd m4 $vdd [expr {$bottom + 0.05}]
+    set extent(vco_pair) $width
+    set extent(pair_tap) $ax
 }
 
 # BAND BANK
 # Each bit is mirrored about y = 0 so that tank_p and tank_n see the same wiring: the switch
 # straddles the axis, and each half holds one bias resistor under its cap.
 
-set bank(width)  {8 16 32 64}             ;# switch width per bit
-set bank(cap)    {3.1 4.22 5.87 8.26}     ;# cap side per bit
 set bank(res_y)  3.4                      ;# gap from the axis to a resistor ring
 set bank(res_nx) 8                        ;# series segments per bias resistor
-set bank(res_l)  9.625
 set bank(pitch)  0.98                     ;# rppd segment pitch, from the kit's generator
 
 # vias between metals a and b with pads large enough for the metal area rule
@@ -288,19 +438,19 @@ proc bank_stack {a b x y} {
 
 # one bit in the column from x; returns the right edge of its parts
 proc bank_bit {k x} {
-    global dev bank
-    set sw_w [lindex $bank(width) $k]
-    set side [lindex $bank(cap) $k]
-    set nf   [expr {$sw_w / 2}]
+    global dev bank cap res rail
+    lassign [dims bank$k] sw_w sw_l nf
+    set side [lindex $cap(bank) $k]
     set ry   $bank(res_y)
     set nx   $bank(res_nx)
+    set res_l [expr {round($res(bank) / double($nx) * 1000.0) / 1000.0}]
     set pitch  $bank(pitch)
-    set ring_h [expr {$bank(res_l) + 1.98}]
+    set ring_h [expr {$res_l + 1.98}]
     set plate  [expr {$side + 1.2}]
 
     # inverter
-    mos binvp$k sg13_lv_pmos [expr {$x + 0.5}] 0.71 0.6 0.13 1
-    mos binvn$k sg13_lv_nmos [expr {$x + 0.5}] -2.49 0.6 0.13 1
+    mosb binvp$k sg13_lv_pmos bank_invp [expr {$x + 0.04}] 0.25
+    mosb binvn$k sg13_lv_nmos bank_invn [expr {$x + 0.04}] -2.95
     lassign $dev(binvp$k,gate) gx gy
     wire m2 $gx 1.6 $gx -1.6 0.2
     lassign $dev(binvp$k,tap) tx ty
@@ -315,7 +465,7 @@ proc bank_bit {k x} {
     wire m4 $xb 2.65 $xb -2.65 0.3
 
     # band switch, tap to vss
-    mos bsw$k sg13_lv_nmos [expr {$x + 3.2}] -1.59 2 0.13 $nf
+    mos bsw$k sg13_lv_nmos [expr {$x + 3.2}] [expr {0.46 - [mos_height bank$k] / 2.0}] $sw_w $sw_l $nf
     lassign $dev(bsw$k,gate) sx sy
     wire m2 $gx 0 $sx 0 0.3
     lassign $dev(bsw$k,even) x0 xn
@@ -323,9 +473,9 @@ proc bank_bit {k x} {
     lassign $dev(bsw$k,tap) tx ty
     via 2 $tx -0.55
 
-    # control pin stub
+    # control pin line, as far up as down like every line that leaves the strip
     bank_stack 2 4 $gx 0
-    rect m4 [expr {$gx - 0.3}] -17 [expr {$gx + 0.3}] 0.2
+    rect m4 [expr {$gx - 0.3}] -17 [expr {$gx + 0.3}] 17
     pin b$k m4 $gx -16.8
 
     set ring_x [expr {$x + 0.2 + ($nx - 1) * $pitch + 1.62}]
@@ -335,7 +485,7 @@ proc bank_bit {k x} {
         set ring_y [expr {$s > 0 ? $ry : -$ry - $ring_h}]
         box [format %.3f [expr {$x + 0.2}]]um [format %.3f $ring_y]um \
             [format %.3f [expr {$x + 0.2}]]um [format %.3f $ring_y]um
-        magic::gencell sg13g2::rppd rb$k$plate_net w 0.5 l $bank(res_l) nx $nx bar 0
+        magic::gencell sg13g2::rppd rb$k$plate_net w 0.5 l $res_l nx $nx bar 0
         set near [expr {$s * ($ry + 0.71)}]
         set far  [expr {$s * ($ry + $ring_h - 0.71)}]
         for {set i 0} {$i < $nx - 1} {incr i} {
@@ -358,14 +508,14 @@ proc bank_bit {k x} {
         via 1 $ring_x [expr {$s * $ry}]
 
         # switch bar up to the bottom plate
-        set y_bar [expr {$s * 1.75}]
+        set y_bar [expr {$s * ($sw_w / 2.0 + 0.75)}]
         for {set xs $x0} {$xs <= $xn + 0.01} {set xs [expr {$xs + 1.02}]} {
             via 3 $xs $y_bar
             via 4 $xs $y_bar
         }
         wire m4 [expr {$x0 - 0.05}] $y_bar [expr {$xn + 0.05}] $y_bar 0.3
         set cap_x [expr {$center - $plate / 2.0}]
-        set cap_y [expr {$s * 11 - $plate / 2.0}]
+        set cap_y [expr {$s * $rail - $plate / 2.0}]
         box [format %.3f $cap_x]um [format %.3f $cap_y]um [format %.3f $cap_x]um [format %.3f $cap_y]um
         magic::gencell sg13g2::cap_cmim cb$k$plate_net w $side l $side
         set strap_x1 [expr {min($cap_x, $x0 - 0.2)}]
@@ -379,7 +529,8 @@ proc bank_bit {k x} {
 }
 
 proc draw_vco_bank {} {
-    load vco_bank
+    global extent rail pinwidth
+    open_cell vco_bank
 
     set x 0.5
     foreach k {3 2 1 0} {
@@ -393,17 +544,18 @@ proc draw_vco_bank {} {
     wire m3 1.31 -0.55 $x_vss -0.55 0.3
     via 3 $x_ct 0.55
     via 3 $x_vss -0.55
-    rect m4 [expr {$x_ct - 0.5}] -17 [expr {$x_ct + 0.5}] 0.7
-    rect m4 [expr {$x_vss - 0.6}] -17 [expr {$x_vss + 0.6}] -0.4
+    rect m4 [expr {$x_ct - 0.5}] -17 [expr {$x_ct + 0.5}] 17
+    rect m4 [expr {$x_vss - 0.6}] -17 [expr {$x_vss + 0.6}] 17
     pin ct m4 $x_ct -16.8
     pin vss m4 $x_vss -16.8
+    set pinwidth(vco_bank) {ct 1.0 vss 1.2}
 
     # tank rails
     set w [expr {$x_vss + 1.1}]
-    rect metal6 0 9.5 $w 12.5
-    rect metal6 0 -12.5 $w -9.5
-    pin tank_p metal6 [expr {$w - 0.8}] 11
-    pin tank_n metal6 [expr {$w - 0.8}] -11
+    rails 0 $w
+    pin tank_p metal6 [expr {$w - 0.8}] $rail
+    pin tank_n metal6 [expr {$w - 0.8}] [expr {-$rail}]
+    set extent(vco_bank) $w
 }
 
 # FOLDED RESISTOR
@@ -434,15 +586,18 @@ proc folded_resistor {name x top segments length} {
 }
 
 proc draw_vco_vbias {} {
-    load vco_vbias
-    set plate 30.05
-    set edge 127.0
+    global cap res extent pinwidth
+    open_cell vco_vbias
+    set plate [expr {$cap(string) + 1.2}]
+    set step [expr {$plate + 0.6}]
 
     # CAPS
-    # Each 5 pF cap is four 28.85 um units, the largest the generator draws, in a 2 x 2 group.
+    # Each 5 pF cap is four units, the largest the generator draws, in a 2 x 2 group.
     # A 5 um channel between the two rows of groups takes the top plates down to metal4.
-    set columns {0.3 30.95 61.6 92.25}
-    set rows {0.3 30.95 66.0 96.65}
+    set columns {}
+    foreach k {0 1 2 3} { lappend columns [expr {0.3 + $k * $step}] }
+    set rows [list 0.3 [expr {0.3 + $step}] [expr {4.7 + 2 * $step}] [expr {4.7 + 3 * $step}]]
+    set edge [expr {[lindex $rows 3] + $plate + 0.3}]
     foreach {group c r} {cs0 0 2  cs2 2 2  cs1 0 0  cf2 2 0} {
         set k 0
         foreach dc {0 1} {
@@ -450,7 +605,7 @@ proc draw_vco_vbias {} {
                 set x [lindex $columns [expr {$c + $dc}]]
                 set y [lindex $rows [expr {$r + $dr}]]
                 box ${x}um ${y}um ${x}um ${y}um
-                magic::gencell sg13g2::cap_cmim X${group}_$k w 28.85 l 28.85
+                magic::gencell sg13g2::cap_cmim X${group}_$k w $cap(string) l $cap(string)
                 incr k
             }
         }
@@ -475,8 +630,8 @@ proc draw_vco_vbias {} {
         }
     }
     foreach x $columns {
-        foreach {y0 y1} {0.3 30.95  30.95 66.0  66.0 96.65} {
-            set xs [expr {$y1 - $y0 > 31 ? $x + 20.0 : $x + 7.0}]
+        foreach {y0 y1} [list {*}[lrange $rows 0 1] {*}[lrange $rows 1 2] {*}[lrange $rows 2 3]] {
+            set xs [expr {$y1 - $y0 > $step + 0.5 ? $x + 20.0 : $x + 7.0}]
             rect m5 $xs [expr {$y0 + $plate - 0.1}] [expr {$xs + 1.0}] [expr {$y1 + 0.1}]
         }
     }
@@ -485,7 +640,8 @@ proc draw_vco_vbias {} {
     # The string sits under the upper caps, every end on one row just below the top edge.
     set top [expr {$edge - 0.83}]
     set x 1.0
-    foreach name {Xrs0 Xrs1 Xrs2 Xrs3 Xrf2} segments {36 20 20 2 26} length {25 27 26 20 37} {
+    foreach name {Xrs0 Xrs1 Xrs2 Xrs3 Xrf2} segments {36 20 20 2 26} {
+        set length [expr {round([dict get $res(string) $name] / double($segments) * 1000.0) / 1000.0}]
         set ends($name) [folded_resistor $name $x $top $segments $length]
         set x [expr {$x + 2.54 + ($segments - 1) * 0.98}]
     }
@@ -544,15 +700,20 @@ proc draw_vco_vbias {} {
     via 4 $vss [expr {$edge - 0.6}]
     rect m4 [expr {$vss - 0.5}] [expr {$yt - 0.15}] [expr {$vss + 0.5}] $edge
     pin vss m4 $vss [expr {$edge - 0.2}]
+    set pinwidth(vco_vbias) {vss 1.0}
+    set extent(vco_vbias) [list [expr {[lindex $columns 3] + $plate + 0.3}] $edge]
 }
 
 # VARACTOR SLICE
 # The p side sits above y = 0 and the n side mirrors it below. Each side has a pMOS whose
 # source, drain and well are one node, its coupling cap under the tank rail and its 15 k tap
 # resistor beside it. The two resistor rings share their inner edge on y = 0, which carries vss.
-proc varactor_slice {index left side fingers} {
-    global dev
-    set width  [expr {$fingers * 0.88 + 1.94}]
+proc varactor_slice {index left side} {
+    global dev rail res
+    lassign [dims var$index] var_w var_l fingers
+    set width  [mos_width var$index]
+    set tap_l  [expr {$res(tap) / 2.0}]
+    set tap_h  [expr {$tap_l / 2.0 + 0.28}]
     set center [expr {$left + $width / 2.0}]
     set plate  [expr {$side + 1.2}]
     set column [expr {$left + $width + 0.6}]
@@ -560,7 +721,8 @@ proc varactor_slice {index left side fingers} {
     foreach s {p n} sign {1 -1} {
         # varactor
         set name Mv$s$index
-        mos $name sg13_lv_pmos [expr {$left + 0.46}] [expr {$sign > 0 ? 1.66 : -4.34}] 1.5 0.5 $fingers
+        set y [expr {$sign > 0 ? 1.66 : -0.74 - [mos_height var$index]}]
+        mos $name sg13_lv_pmos [expr {$left + 0.46}] $y $var_w $var_l $fingers
         lassign $dev($name,even) x0 xn top
         lassign $dev($name,odd) - - bottom
         lassign $dev($name,tap) xt yt
@@ -570,7 +732,7 @@ proc varactor_slice {index left side fingers} {
         via 2 $xt $yt
 
         # coupling cap
-        set yc [expr {$sign * 11.0}]
+        set yc [expr {$sign * $rail}]
         box [expr {$center - $plate / 2.0}]um [expr {$yc - $plate / 2.0}]um \
             [expr {$center - $plate / 2.0}]um [expr {$yc - $plate / 2.0}]um
         magic::gencell sg13g2::cap_cmim Xcc$s$index w $side l $side
@@ -581,8 +743,9 @@ proc varactor_slice {index left side fingers} {
         set row  [expr {$edge + $sign * 0.35}]
         rect m4 [expr {$x0 - 0.2}] [expr {min($bar, $row) - 0.15}] \
                 [expr {$xn + 0.2}] [expr {max($bar, $row) + 0.15}]
+        set pitch [expr {$var_l + 0.38}]
         for {set k 0} {$k < $fingers} {incr k} {
-            via 3 [expr {$x0 + 0.44 + $k * 0.88}] $bar
+            via 3 [expr {$x0 + ($k + 0.5) * $pitch}] $bar
         }
         set x1 [expr {max($x0, $center - $plate / 2.0 + 0.5)}]
         set x2 [expr {min($xn, $center + $plate / 2.0 - 0.5)}]
@@ -590,15 +753,15 @@ proc varactor_slice {index left side fingers} {
             via 4 $x $row
         }
 
-        # tap resistor, two 14 um segments
-        box [expr {$column + 0.46}]um [expr {$sign > 0 ? 0 : -15.98}]um \
-            [expr {$column + 0.46}]um [expr {$sign > 0 ? 0 : -15.98}]um
-        magic::gencell sg13g2::rppd Xrv$s$index w 0.5 l 14 nx 2 bar 0
+        # tap resistor, two segments
+        set ring_y [expr {$sign > 0 ? 0 : -($tap_l + 1.98)}]
+        box [expr {$column + 0.46}]um ${ring_y}um [expr {$column + 0.46}]um ${ring_y}um
+        magic::gencell sg13g2::rppd Xrv$s$index w 0.5 l $tap_l nx 2 bar 0
         select cell Xrv$s$index
         lassign [box values] bx1 by1 bx2 by2
         set cx   [expr {($bx1 + $bx2) / 2.0}]
-        set near [expr {($by1 + $by2) / 2.0 - $sign * 7.28}]
-        set far  [expr {($by1 + $by2) / 2.0 + $sign * 7.28}]
+        set near [expr {($by1 + $by2) / 2.0 - $sign * $tap_h}]
+        set far  [expr {($by1 + $by2) / 2.0 + $sign * $tap_h}]
         wire m2 [expr {$cx - 0.49}] $far [expr {$cx + 0.49}] $far 0.37
         foreach x [list [expr {$cx - 0.49}] [expr {$cx + 0.49}]] {
             wire m2 $x $near $x [expr {$near + $sign * 0.4}] 0.36
@@ -614,21 +777,22 @@ proc varactor_slice {index left side fingers} {
     wire m2 [expr {$gx - 0.05}] [expr {-$gy}] [expr {$gx - 0.05}] $gy 0.2
 
     set tap [expr {$cx + 0.49}]
-    rect m4 [expr {$tap - 0.3}] -17 [expr {$tap + 0.3}] [expr {abs($near) + 0.15}]
+    rect m4 [expr {$tap - 0.3}] -17 [expr {$tap + 0.3}] 17
     return [list $gx $tap $column]
 }
 
 proc draw_vco_var {} {
+    global cap extent rail pinwidth
     draw_vco_vbias
-    load vco_var
+    open_cell vco_var
 
     # SLICES
     set left 1.8
     set gates {}
     set taps {}
     set columns {}
-    foreach index {0 1 2} side {9.45 7.75 7.3} fingers {6 6 14} {
-        lassign [varactor_slice $index $left $side $fingers] gx tap column
+    foreach index {0 1 2} side $cap(coupling) {
+        lassign [varactor_slice $index $left $side] gx tap column
         lappend gates $gx
         lappend taps $tap
         lappend columns $column
@@ -638,15 +802,15 @@ proc draw_vco_var {} {
     set width [expr {$ground + 0.8}]
 
     # TANK RAILS
-    rect metal6 0 9.5 $width 12.5
-    rect metal6 0 -12.5 $width -9.5
-    pin tank_p metal6 [expr {$width / 2.0}] 11
-    pin tank_n metal6 [expr {$width / 2.0}] -11
+    rails 0 $width
+    pin tank_p metal6 [expr {$width / 2.0}] $rail
+    pin tank_n metal6 [expr {$width / 2.0}] [expr {-$rail}]
+    set extent(vco_var) $width
 
     # VTUNE
     wire m2 0.5 0 [lindex $gates end] 0
     stack 2 4 0.5 0
-    rect m4 0.2 -17 0.8 0.15
+    rect m4 0.2 -17 0.8 17
     pin vtune m4 0.5 -16.8
 
     # TAPS
@@ -657,8 +821,9 @@ proc draw_vco_var {} {
     # VSS
     wire m1 [expr {[lindex $columns 0] + 0.5}] 0 $ground 0
     stack 1 4 $ground 0
-    rect m4 [expr {$ground - 0.5}] -17 [expr {$ground + 0.5}] 0.15
+    rect m4 [expr {$ground - 0.5}] -17 [expr {$ground + 0.5}] 17
     pin vss m4 $ground -16.8
+    set pinwidth(vco_var) {vss 1.0}
 }
 
 # TAIL
@@ -711,31 +876,76 @@ proc join_bars {upper lower x1 x2} {
 }
 
 proc draw_vco_tail {} {
-    global dev
-    load vco_tail
-    set height 58.9
-    set width 158.6
+    global dev size cap res current extent pinwidth
+    open_cell vco_tail
+    set plate [expr {$cap(filter) + 1.2}]
+    set height $plate
+    set caps_right [expr {2 * $plate}]
 
     # GATE FILTER CAP
-    # One 81.6 um MIM would break the 5625 um2 limit, so the 10 pF is two 57.7 um halves.
+    # One MIM of the whole 10 pF would break the 5625 um2 limit, so it is two halves.
     # The generator stops at 30 um unless its limits are raised.
-    foreach {name x} {cfilt0 0 cfilt1 58.9} {
+    foreach {name x} [list cfilt0 0 cfilt1 $plate] {
         box ${x}um 0um ${x}um 0um
-        magic::gencell sg13g2::cap_cmim $name w 57.7 l 57.7 wmax 75 lmax 75
+        magic::gencell sg13g2::cap_cmim $name w $cap(filter) l $cap(filter) wmax 75 lmax 75
     }
-    rect metal6 58.0 0.7 59.8 58.2
+    rect metal6 [expr {$plate - 0.9}] 0.7 [expr {$plate + 0.9}] [expr {$plate - 0.7}]
 
-    # pgate tab, dropped to metal4 beside the cap
-    set island_y 25.25
-    rect metal6 116.9 [expr {$island_y - 1.25}] 120.4 [expr {$island_y + 1.25}]
+    # DEVICE ROWS
+    # The tail is four equal rows between the enable device above and the dump device below;
+    # rows are placed by the lower-left corner of their box, top down, 1.8 apart.
+    lassign $size(tail) tail_w tail_l tail_nf
+    set size(tail_row) [list [expr {$tail_w / 4.0}] $tail_l [expr {$tail_nf / 4}]]
+    if {$tail_nf % 4} { error "the tail's $tail_nf fingers do not split into four rows" }
+    set left [expr {$caps_right + 2.2}]
+    set right [expr {$left + [mos_width tail_row]}]
+    set y [expr {$height - 2.5 - [mos_height enable]}]
+    set rows [list men pmos enable $y]
+    foreach name {mtail1 mtail2 mtail3 mtail4} {
+        set y [expr {$y - 1.8 - [mos_height tail_row]}]
+        lappend rows $name pmos tail_row $y
+    }
+    set y [expr {$y - 1.8 - [mos_height dump]}]
+    lappend rows mdump pmos dump $y
+    set y [expr {$y - 1.8 - [mos_height dump_load]}]
+    lappend rows mload nmos dump_load $y
+    foreach {name type key by} $rows {
+        set bx [expr {$name in {mtail1 mtail2 mtail3 mtail4} ? $left : $right - [mos_width $key]}]
+        mosb $name sg13_lv_$type $key $bx $by
+    }
+    if {$y < 7.6} { error "the dump load runs into the mirror row" }
+
+    # small devices at the left of the top row and along the bottom row, each a gap after the last
+    set place {
+        minvn   nmos en_invn 0.0 52.0
+        minvp   pmos en_invp 1.0 51.8
+        mfast   nmos fast    0.0 3.5
+        mpdiode pmos pdiode  1.2 2.5
+        mmir    nmos mirror  1.2 3.5
+        mbias   nmos bias    1.2 3.5
+    }
+    set x $left
+    foreach {name type key gap by} $place {
+        if {$name in {minvn mfast}} { set x $left }
+        mosb $name sg13_lv_$type $key [expr {$x + $gap}] $by
+        set x [expr {$x + $gap + [mos_width $key]}]
+    }
+
+    # pgate tab, dropped to metal4 beside the cap, level with the last tail row
+    set island_y [lindex $dev(mtail4,c) 1]
+    rect metal6 [expr {$caps_right - 0.9}] [expr {$island_y - 1.25}] \
+        [expr {$caps_right + 2.6}] [expr {$island_y + 1.25}]
 
     # FILTER RESISTOR
-    # Folded under the cap to save area. The plate above it is vdd, which the filter node is
-    # referred to anyway; the mirror devices stay clear of the MIM.
-    set rx 76.0
+    # Folded under the cap to save area, in an even number of segments so that both ends are on
+    # the bottom row. The plate above it is vdd, which the filter node is referred to anyway;
+    # the mirror devices stay clear of the MIM.
+    set rx [expr {$plate + 17.1}]
     set ry 1.65
-    set segments 36
-    set seg_length 53.42
+    set longest [expr {$height - $ry - 3.83}]
+    set segments [expr {2 * int(ceil($res(filter) / (2.0 * $longest)))}]
+    set seg_length [expr {round($res(filter) / double($segments) * 100.0) / 100.0}]
+    if {$rx + 0.98 * $segments > $caps_right - 2.5} { error "the filter resistor does not fit under the cap" }
     box ${rx}um ${ry}um ${rx}um ${ry}um
     magic::gencell sg13g2::rppd rfilt w 0.5 l $seg_length nx $segments bar 0
     set bottom_end [expr {$ry + 0.75}]
@@ -749,28 +959,7 @@ proc draw_vco_tail {} {
     }
     set pdiode_end [expr {$rx + 0.81}]
     set pgate_end [expr {$rx + 0.81 + 0.98 * ($segments - 1)}]
-    foreach x {78 86 94 102 110} { stack 1 3 $x $ry }
-
-    # DEVICES
-    # Rows are placed by the lower-left corner of their box; the generator adds 0.46 of well.
-    set place {
-        minvn  sg13_lv_nmos 0.6 0.13  1 120.0  52.0
-        minvp  sg13_lv_pmos 1   0.13  1 123.45 51.8
-        men    sg13_lv_pmos 4   0.13 50 127.82 50.3
-        mtail1 sg13_lv_pmos 3   0.3  49 120.0  43.4
-        mtail2 sg13_lv_pmos 3   0.3  49 120.0  36.5
-        mtail3 sg13_lv_pmos 3   0.3  49 120.0  29.6
-        mtail4 sg13_lv_pmos 3   0.3  49 120.0  22.7
-        mdump  sg13_lv_pmos 4   0.13 50 127.82 14.8
-        mload  sg13_lv_nmos 1.5 0.13 20 143.12  9.4
-        mfast  sg13_lv_nmos 2   0.13  1 120.0   3.5
-        mpdiode sg13_lv_pmos 3  0.3   7 123.65  2.5
-        mmir   sg13_lv_nmos 2   1     5 131.55  3.5
-        mbias  sg13_lv_nmos 2   1     1 141.55  3.5
-    }
-    foreach {name type w l nf bx by} $place {
-        mos $name $type [expr {$bx + 0.46}] [expr {$by + 0.46}] $w $l $nf
-    }
+    for {set x [expr {$rx + 2.0}]} {$x < $pgate_end - 1.0} {set x [expr {$x + 8.0}]} { stack 1 3 $x $ry }
 
     # WELL TIES
     foreach name {minvp men mtail1 mtail2 mtail3 mtail4 mdump mpdiode} {
@@ -780,12 +969,14 @@ proc draw_vco_tail {} {
 
     # LEFT CHANNEL
     # vss to the inverter, vco_en, en_b and pgate run down beside the devices on metal4.
-    set x_vss 115.6
-    set x_en 116.4
-    set x_enb 117.2
-    set x_pgate 119.1
+    set x_vss [expr {$caps_right - 2.2}]
+    set x_en [expr {$caps_right - 1.4}]
+    set x_enb [expr {$caps_right - 0.6}]
+    set x_pgate [expr {$caps_right + 1.3}]
 
-    # TAIL
+    # TAIL NODE
+    # The rows' drains meet on metal3 between rows and on metal4 strips over them; every strip's
+    # cuts are sized for the whole current, shared by the strips.
     lassign $dev(men,odd) x0 xn y
     set tail_x1 [expr {$x0 - 0.2}]
     set tail_x2 [expr {$xn + 0.2}]
@@ -796,19 +987,43 @@ proc draw_vco_tail {} {
     join_bars mtail1 mtail2 [expr {$x0 - 0.2}] [expr {$xn + 0.2}]
     join_bars mtail3 mtail4 [expr {$x0 - 0.2}] [expr {$xn + 0.2}]
 
-    set y_top [lindex $dev(mtail1,even) 2]
-    set y_mid [lindex $dev(mtail3,even) 2]
-    set y_low [lindex $dev(mdump,even) 2]
-    foreach x {130.5 135.5 140.5 145.5 150.5} {
-        rect m4 [expr {$x - 0.5}] [expr {$y_low - 0.3}] [expr {$x + 0.5}] [expr {$y_top + 0.3}]
-        foreach y [list $y_top $y_mid $y_low] {
-            via 3 [expr {$x - 0.25}] $y
-            via 3 [expr {$x + 0.25}] $y
-        }
+    set levels {}
+    foreach {upper lower} {men mtail1 mtail2 mtail3 mtail4 mdump} {
+        lappend levels [expr {([lindex $dev($upper,odd) 2] + [lindex $dev($lower,even) 2]) / 2.0}]
     }
+    set strips 5
+    set span [expr {($tail_x2 - $tail_x1) / $strips}]
+    set strip_x {}
+    for {set k 0} {$k < $strips} {incr k} { lappend strip_x [expr {$tail_x1 + ($k + 0.5) * $span}] }
+    set share [expr {$current(tail) / $strips}]
+    set label "tail drains to enable, each of $strips strips"
+    foreach x $strip_x {
+        set reach 0
+        foreach y $levels {
+            set reach [via_field 3 $share $x $y 1.0 $label]
+            set label ""
+        }
+        set low [expr {[lindex $levels 2] - $reach}]
+        set high [expr {[lindex $levels 0] + $reach}]
+        rect m4 [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
+    }
+    metal_note "tail node strips, $strips in parallel" Metal4 $current(tail) [expr {$strips * 1.0}]
+
+    # TAIL SOURCES
+    # Each vdd bar is half the tail's sources; it rises to the metal5 sheet between the strips and
+    # in the tail rows' part left of the strips.
+    set points {}
+    for {set k 1} {$k < $strips} {incr k} { lappend points [expr {$tail_x1 + $k * $span}] }
+    for {set x [expr {$tail_x1 - 3.5}]} {$x > $left + 1.5} {set x [expr {$x - 3.5}]} { lappend points $x }
+    set share [expr {$current(tail) / 2.0 / [llength $points]}]
+    set label "tail sources to the vdd sheet, each of [expr {2 * [llength $points]}] points"
     foreach name {mtail2 mtail4} {
         set y [lindex $dev($name,even) 2]
-        foreach x {122.5 126.0 133.0 138.0 143.0 148.0 153.0} { to_sheet $x $y 3 }
+        foreach x $points {
+            via_field 3 $share $x $y 0.8 $label
+            via_field 4 $share $x $y 0.8 $label
+            set label ""
+        }
     }
     foreach name {mtail1 mtail2 mtail3 mtail4} {
         gate_up $name
@@ -820,11 +1035,11 @@ proc draw_vco_tail {} {
     # CT
     lassign $dev(men,even) x0 xn y
     rect m3 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$xn + 0.2}] [expr {$height - 0.5}]
-    set x_ct 141.5
-    rect m4 [expr {$x_ct - 1.25}] [expr {$y - 0.15}] [expr {$x_ct + 1.25}] $height
-    foreach dx {-0.75 -0.25 0.25 0.75} {
-        foreach dy {0.3 1.0 1.7} { via 3 [expr {$x_ct + $dx}] [expr {$y + $dy}] }
-    }
+    set x_ct [expr {($x0 + $xn) / 2.0}]
+    set ct_width [width_for $current(tail) 2.5]
+    rect m4 [expr {$x_ct - $ct_width / 2.0}] [expr {$y - 0.15}] [expr {$x_ct + $ct_width / 2.0}] $height
+    via_field 3 $current(tail) $x_ct [expr {($y + $height - 0.5) / 2.0}] $ct_width "enable drains to the ct pin"
+    metal_note "ct pin in the tail" Metal4 $current(tail) $ct_width
 
     # ENABLE
     gate_up minvn
@@ -885,8 +1100,11 @@ proc draw_vco_tail {} {
     foreach x [list [expr {$x0 + 0.68}] [expr {$xn - 0.68}]] { to_sheet $x $y 3 }
 
     # VSS
-    set x_rail 157.4
-    rect m3 [expr {$rx - 0.2}] 0.3 [expr {$x_rail + 1.0}] 1.8
+    # The whole tail current leaves through the dump load while vco_en is low.
+    set vss_width [width_for $current(tail) 2.0]
+    set x_rail [expr {$right + 1.1 + $vss_width / 2.0}]
+    set width [expr {$x_rail + $vss_width / 2.0 + 0.2}]
+    rect m3 [expr {$rx - 0.2}] 0.3 [expr {$x_rail + $vss_width / 2.0}] 1.8
     foreach name {mmir mbias} {
         lassign $dev($name,odd) x0 xn y
         rect m3 [expr {$x0 - 0.2}] 1.8 [expr {$xn + 0.66}] [expr {$y + 0.15}]
@@ -894,45 +1112,56 @@ proc draw_vco_tail {} {
     lassign $dev(mfast,tap) x y
     wire m2 $x $y $x 1.05
     via 2 $x 1.05
-    # the dump current leaves here while vco_en is low
     lassign $dev(mload,odd) x0 xn y
-    rect m3 [expr {$x0 - 0.2}] 8.0 [expr {$x_rail + 0.65}] [expr {$y + 0.15}]
-    foreach dx {-0.5 0.0 0.5} {
-        via 3 [expr {$x_rail + $dx}] $y
-        foreach yr {0.7 1.4} { via 3 [expr {$x_rail + $dx}] $yr }
-    }
+    rect m3 [expr {$x0 - 0.2}] 8.0 [expr {$x_rail + $vss_width / 2.0}] [expr {$y + 0.15}]
+    via_field 3 $current(tail) $x_rail [expr {(8.0 + $y + 0.15) / 2.0}] $vss_width "dump load to the vss pin"
+    via_field 3 0.2 $x_rail 1.05 $vss_width
     via 3 $x_vss 1.05
+    metal_note "vss pin in the tail" Metal4 $current(tail) $vss_width
 
     # LONG RUNS ON METAL4
     wire m4 $x_vss 1.05 $x_vss [lindex $dev(minvn,odd) 2] 0.4
     rect m4 [expr {$x_en - 0.3}] [lindex $dev(mdump,gate) 1] [expr {$x_en + 0.3}] $height
     wire m4 $x_enb [lindex $dev(mfast,gate) 1] $x_enb $y_enb 0.4
     wire m4 $x_pgate $bottom_end $x_pgate [lindex $dev(mtail1,gate) 1] 0.4
-    rect m4 [expr {$x_rail - 1.0}] 0.3 [expr {$x_rail + 1.0}] $height
+    rect m4 [expr {$x_rail - $vss_width / 2.0}] 0.3 [expr {$x_rail + $vss_width / 2.0}] $height
 
-    set x_ib 155.75
+    set x_ib [expr {$right + 0.49}]
     rect m4 [expr {$x_ib - 0.3}] [lindex $dev(mbias,even) 2] [expr {$x_ib + 0.3}] $height
     lassign $dev(mbias,even) x0 xn y
     wire m3 $xn $y $x_ib $y
     via 3 $x_ib $y
 
     # VDD SHEET
-    # Two strips under 30 um wide, so metal5 needs no slits; the pgate island is cut out.
-    rect m5 117.8 0 137.0 $height
-    rect m5 137.5 0 $width $height
-    rect m5 137.0 0 137.5 0.9
-    rect m5 137.0 [expr {$height - 0.9}] 137.5 $height
-    box 117.8um [expr {$island_y - 1.25}]um 120.35um [expr {$island_y + 1.25}]um
+    # Strips under 30 um wide, so metal5 needs no slits, cut over tail strips and joined at both
+    # ends; the pgate island is cut out.
+    set sheet_x1 $caps_right
+    set pieces [expr {int(ceil(($width - $sheet_x1) / 29.0))}]
+    rect m5 $sheet_x1 0 $width $height
+    set cuts {}
+    for {set k 1} {$k < $pieces} {incr k} {
+        set target [expr {$sheet_x1 + $k * ($width - $sheet_x1) / $pieces}]
+        set best [lindex $strip_x 0]
+        foreach x $strip_x { if {abs($x - $target) < abs($best - $target)} { set best $x } }
+        box [expr {$best - 0.25}]um 0.9um [expr {$best + 0.25}]um [expr {$height - 0.9}]um
+        erase m5
+        lappend cuts $best
+    }
+    metal_note "vdd sheet, each of $pieces strips" Metal5 $current(tail) [expr {($width - $sheet_x1) / $pieces - 0.5}]
+    box [expr {$caps_right}]um [expr {$island_y - 1.25}]um [expr {$caps_right + 2.55}]um [expr {$island_y + 1.25}]um
     erase m5
-    rect m5 118.1 [expr {$island_y - 1.0}] 120.1 [expr {$island_y + 1.0}]
-    rect via5 118.35 [expr {$island_y - 0.75}] 119.85 [expr {$island_y + 0.75}]
+    rect m5 [expr {$caps_right + 0.3}] [expr {$island_y - 1.0}] [expr {$caps_right + 2.3}] [expr {$island_y + 1.0}]
+    rect via5 [expr {$caps_right + 0.55}] [expr {$island_y - 0.75}] [expr {$caps_right + 2.05}] [expr {$island_y + 0.75}]
     via 4 $x_pgate $island_y
 
-    set x_vdd 133.5
-    rect m4 [expr {$x_vdd - 1.0}] 56.0 [expr {$x_vdd + 1.0}] $height
-    foreach dx {-0.75 -0.25 0.25 0.75} {
-        foreach y {56.6 57.4 58.2} { via 4 [expr {$x_vdd + $dx}] $y }
+    set vdd_width [width_for $current(tail) 2.0]
+    set x_vdd [expr {$x_ct - 9.0}]
+    foreach x $cuts {
+        if {abs($x - $x_vdd) < $vdd_width / 2.0 + 0.5} { set x_vdd [expr {$x - $vdd_width / 2.0 - 0.6}] }
     }
+    rect m4 [expr {$x_vdd - $vdd_width / 2.0}] [expr {$height - 2.9}] [expr {$x_vdd + $vdd_width / 2.0}] $height
+    via_field 4 $current(tail) $x_vdd [expr {$height - 1.3}] $vdd_width "vdd pin to the sheet"
+    metal_note "vdd pin in the tail" Metal4 $current(tail) $vdd_width
 
     # PINS
     set y_pin [expr {$height - 0.2}]
@@ -941,84 +1170,164 @@ proc draw_vco_tail {} {
     pin ct m4 $x_ct $y_pin
     pin ib_vco m4 $x_ib $y_pin
     pin vco_en m4 $x_en $y_pin
+    set extent(vco_tail) [list $width $height]
+    set pinwidth(vco_tail) [list vdd $vdd_width vss $vss_width ct $ct_width ib_vco 0.6 vco_en 0.6]
 }
 
 # TOP
-# The strip between the tank rails runs left to right: fixed pair, the sixteen pairs, the bank and
-# the varactors. Below it a bus per net on metal3, each cell's metal4 pin dropping to its bus;
-# the tail and the varactors' bias string sit under the buses, pins up.
-proc bus_tap {x y_from y_bus {width 0.6}} {
+# The strip between the tank rails has the coil's port at its middle: eight pairs, the bank and
+# the varactors, eight pairs. Every other pair is placed upside down, so that each rail meets
+# either side of the pair cell equally often. Below the strip a bus per net on metal3, each
+# cell's metal4 pin dropping to its bus; the tail and the varactors' bias string sit under the
+# buses, pins up, with the tail's ct pin as near the port as the lines above allow.
+
+# whether a metal4 line of the given width at x keeps clear of the lines already drawn
+proc clear {x width} {
     global taken
     foreach line $taken {
         lassign $line lo hi
-        if {$x + $width / 2.0 + 0.25 > $lo && $x - $width / 2.0 - 0.25 < $hi} {
-            error "a metal4 line at x = $x would touch the one from $lo to $hi"
-        }
+        if {$x + $width / 2.0 + 0.25 > $lo && $x - $width / 2.0 - 0.25 < $hi} { return 0 }
     }
-    wire m4 $x $y_from $x $y_bus $width
-    via 3 $x $y_bus
-    lappend taken [list [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]]
+    return 1
 }
 
-# a cell at (x, y) whose pins {net x_in_cell width ...} end at y_pin in the cell, each dropped or raised to its bus
-proc place {cell x y y_pin pins} {
-    global bus
+# the smallest shift, in steps of 0.1 um, at which every pin line of a cell placed at x clears;
+# either way, or only to the right
+proc clear_shift {cell x nets {way both}} {
+    global pinat pinwidth taken
+    set before $taken
+    for {set step 0} {$step < 200} {incr step} {
+        if {$way eq "both"} {
+            set shift [expr {($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]
+        } else {
+            set shift [expr {$step * 0.1}]
+        }
+        set ok 1
+        foreach {net current} $nets {
+            set width 0.6
+            if {[info exists pinwidth($cell)] && [dict exists $pinwidth($cell) $net]} {
+                set width [dict get $pinwidth($cell) $net]
+            }
+            set at [expr {$x + $shift + [lindex $pinat($cell,$net) 0]}]
+            if {![clear $at $width]} { set ok 0; break }
+            lappend taken [list [expr {$at - $width / 2.0}] [expr {$at + $width / 2.0}]]
+        }
+        set taken $before
+        if {$ok} { return $shift }
+    }
+    error "no clear place for the pin lines of $cell near x = $x"
+}
+
+# a metal4 line from a pin to its bus; a line that carries current lands on a field of cuts
+proc bus_tap {x y_from net width {current 0} {name ""}} {
+    global taken bus bus_width span
+    if {![clear $x $width]} { error "a metal4 line at x = $x would touch another" }
+    wire m4 $x $y_from $x $bus($net) $width
+    if {$current > 0} {
+        set reach [via_field 3 $current $x $bus($net) $width $name]
+        if {$reach > $bus_width($net) / 2.0} { error "the cuts of $name overhang the $net bus" }
+    } else {
+        via 3 $x $bus($net)
+    }
+    lappend taken [list [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]]
+    lassign $span($net) lo hi
+    set span($net) [list [expr {min($lo, $x - $width / 2.0)}] [expr {max($hi, $x + $width / 2.0)}]]
+}
+
+# a cell at (x, y) with the named pins dropped or raised to their buses; each entry is the net
+# and the current in mA that its tap carries (0 for a lone via). A cell turned upside down
+# ("v") must have its pin lines drawn as far up as down.
+proc place {cell x y nets {turn ""}} {
+    global pinat pinwidth
     box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    foreach {net at width} $pins {
-        bus_tap [expr {$x + $at}] [expr {$y + $y_pin}] $bus($net) $width
+    getcell $cell {*}$turn child 0 0 parent ${x}um ${y}um
+    foreach {net current} $nets {
+        lassign $pinat($cell,$net) px py
+        set width 0.6
+        if {[info exists pinwidth($cell)] && [dict exists $pinwidth($cell) $net]} {
+            set width [dict get $pinwidth($cell) $net]
+        }
+        set name [expr {$current > 0 ? "$net pin of $cell to its bus" : ""}]
+        bus_tap [expr {$x + $px}] [expr {$y + $py}] $net $width $current $name
     }
 }
 
 proc draw_vco_core {} {
-    global bus taken
+    global bus bus_width span taken extent pinat current rail rail_width
     set taken {}
-    array set bus {vss -19.5 vdd -22.5 ct -25.5 vco_en -27.5 ib_vco -28.5 vtune -29.5
-                   vg0 -30.5 vg1 -31.5 vg2f -32.5 b0 -33.5 b1 -34.5 b2 -35.5 b3 -36.5}
-    set pitch 10.4
-    set array_x 16.5
-    set end [expr {$array_x + 16 * $pitch}]
-
-    load vco_core
-    box 0 0 0 0
-    getcell vco_fixed child 0 0 parent 0 0
-    bus_tap 3.0 -17 $bus(vco_en)
-    bus_tap 15.5 -17 $bus(vss) 1.0
-
-    for {set k 0} {$k < 16} {incr k} {
-        set x [expr {$array_x + $k * $pitch}]
-        box 0 0 0 0
-        getcell vco_pair child 0 0 parent ${x}um 0
-        wire m4 [expr {$x + 6.2}] -17 [expr {$x + 6.2}] -37.5 0.6
-        pin m$k m4 [expr {$x + 6.2}] -37.3
-        bus_tap [expr {$x + 9.0}] -17 $bus(vss) 0.6
-        bus_tap [expr {$x + 9.9}] -17 $bus(vdd) 0.6
-    }
-
-    # BANK AND VARACTORS
-    place vco_bank $end 0 -17 {b3 1.01 0.6  b2 22.5 0.6  b1 35.83 0.6  b0 45.77 0.6  ct 55.7 1.0  vss 57.4 1.2}
-    set end [expr {$end + 58.5}]
-    place vco_var $end 0 -17 {vtune 0.5 0.6  vg0 11.87 0.6  vg1 23.81 0.6  vg2f 42.79 0.6  vss 44.96 1.0}
-    set end [expr {$end + 45.76}]
-
-    # UNDER THE BUSES
-    # Placed where their pins rise between the lines that drop from the strip.
-    place vco_vbias 193.0 -171.0 127.0 {vss 2.27 1.0  vg0 37.84 0.6  vg1 59.0 0.6  vdd 82.41 0.6  vg2f 109.45 0.6}
-    set end [expr {max($end, 193.0 + 123.0)}]
-    place vco_tail 32.7 -102.9 58.9 {vco_en 116.4 0.6  vdd 133.5 2.0  ct 141.5 2.5  ib_vco 155.75 0.6  vss 157.4 2.0}
 
     # BUSES
-    foreach net [array names bus] {
-        set width [expr {$net in {vss vdd ct} ? 2.0 : 0.6}]
-        wire m3 0.5 $bus($net) $end $bus($net) $width
-        pin $net m3 0.6 $bus($net)
+    # From the top down; the three that carry the tail's current are sized for it.
+    set wide [width_for $current(tail) 3.0]
+    set y [expr {-$rail - 7.5}]
+    foreach net {vss vdd ct vco_en ib_vco vtune vg0 vg1 vg2f b0 b1 b2 b3} {
+        set bus_width($net) [expr {$net in {vss vdd ct} ? $wide : 0.6}]
+        set bus($net) [expr {$y - $bus_width($net) / 2.0}]
+        set span($net) {1e9 -1e9}
+        set y [expr {$y - $bus_width($net) - 0.4}]
     }
-    rect metal6 0 9.5 $end 12.5
-    rect metal6 0 -12.5 $end -9.5
-    pin tank_p metal6 1.5 11
-    pin tank_n metal6 1.5 -11
+    set lowest $y
+    foreach net {vss vdd ct} { metal_note "$net bus" Metal3 $current(tail) $wide }
+
+    # STRIP
+    open_cell vco_core
+    set pitch $extent(vco_pair)
+    set width [expr {16 * $pitch + $extent(vco_bank) + $extent(vco_var)}]
+    set middle [expr {$width / 2.0}]
+    lassign $pinat(vco_pair,en) en_x
+    set x 0.0
+    for {set k 0} {$k < 16} {incr k} {
+        if {$k == 8} {
+            place vco_bank $x 0 {b3 0 b2 0 b1 0 b0 0 ct 0 vss 0}
+            set x [expr {$x + $extent(vco_bank)}]
+            place vco_var $x 0 {vtune 0 vg0 0 vg1 0 vg2f 0 vss 0}
+            set x [expr {$x + $extent(vco_var)}]
+        }
+        place vco_pair $x 0 [list vss $current(pair) vdd 0] [expr {$k % 2 ? "v" : ""}]
+        wire m4 [expr {$x + $en_x}] [lindex $pinat(vco_pair,en) 1] [expr {$x + $en_x}] [expr {$lowest - 0.7}] 0.6
+        pin m$k m4 [expr {$x + $en_x}] [expr {$lowest - 0.5}]
+        lappend taken [list [expr {$x + $en_x - 0.3}] [expr {$x + $en_x + 0.3}]]
+        set x [expr {$x + $pitch}]
+    }
+
+    # UNDER THE BUSES
+    lassign $extent(vco_tail) tail_width tail_height
+    lassign $extent(vco_vbias) vbias_width vbias_height
+    set top [expr {$lowest - 6.8}]
+    set tail_x [expr {$middle - [lindex $pinat(vco_tail,ct) 0]}]
+    set nets [list vco_en 0 ib_vco 0 vdd $current(tail) ct $current(tail) vss $current(tail)]
+    set tail_x [expr {$tail_x + [clear_shift vco_tail $tail_x $nets]}]
+    place vco_tail $tail_x [expr {$top - $tail_height}] $nets
+    set vbias_x [expr {$tail_x + $tail_width + 1.7}]
+    set nets {vss 0 vg0 0 vg1 0 vdd 0 vg2f 0}
+    set vbias_x [expr {$vbias_x + [clear_shift vco_vbias $vbias_x $nets right]}]
+    place vco_vbias $vbias_x [expr {$top - $vbias_height}] $nets
+
+    # BUSES AND PORTS
+    # vdd and ct are labelled where the tail's pins meet their buses, vss under the coil's port.
+    set ports [dict create \
+        vdd [expr {$tail_x + [lindex $pinat(vco_tail,vdd) 0]}] \
+        ct [expr {$tail_x + [lindex $pinat(vco_tail,ct) 0]}] \
+        vss $middle]
+    puts [format "ct: the tail's tap %.2f um from the port" [expr {[dict get $ports ct] - $middle}]]
+    foreach net [array names bus] {
+        lassign $span($net) lo hi
+        set lo [expr {min($lo, 0.5)}]
+        wire m3 $lo $bus($net) $hi $bus($net) $bus_width($net)
+        pin $net m3 [expr {[dict exists $ports $net] ? [dict get $ports $net] : $lo + 0.1}] $bus($net)
+    }
+    rails 0 $width
+    pin tank_p metal6 $middle $rail
+    pin tank_n metal6 $middle [expr {-$rail}]
+    metal_note "tank rail, each" TopMetal1 [expr {$current(tail) / 2.0}] $rail_width
+
+    puts [format "rail: %.1f um from the port to each end, %.1f um wide" $middle $rail_width]
+    puts [format "rail: farthest pair's tank tap %.1f um from the port" \
+        [expr {$middle - $extent(pair_tap)}]]
 
     select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "size: %.1f x %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     writeall force
     gds write vco_core.gds
 }
@@ -1026,7 +1335,6 @@ proc draw_vco_core {} {
 # RUN
 gds readonly true
 draw_vco_pair
-draw_vco_fixed
 draw_vco_bank
 draw_vco_var
 draw_vco_tail

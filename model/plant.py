@@ -8,7 +8,7 @@ N = 32
 F_REF = 200e6
 FB2_DIVIDE = 64                 # oscillator cycles per fb2 cycle
 MAX_STEP = 5e-9                 # one reference cycle
-K_SEL = 8
+K_SEL = 10                      # pairs every mask enables
 MAP_FILE = Path(__file__).resolve().parent / "band_map_tt.json"
 
 # out where each pump source falls to half its current at vdd/2 (benches/cp.sp, tt, schematic)
@@ -18,9 +18,9 @@ HYSTERESIS = 0.010
 ACCEPT = (0.35, 0.65)
 WINDOW = (0.25, 0.75)
 
-# Drift of a fixed code from -40 to 105 C at vtune 0.3, 0.6 and 0.9 V (make drift, band 8, tt, schematic).
+# Drift of a fixed code from -40 to 105 C at vtune 0.3, 0.6 and 0.9 V (make drift, band 6, tt, extracted core).
 DRIFT_VTUNE = (0.3, 0.6, 0.9)
-DRIFT_HZ = (-37.3e6, -40.8e6, -49.2e6)
+DRIFT_HZ = (-63.64e6, -68.24e6, -75.81e6)
 DRIFT_SPAN_K = 145.0
 T_NOMINAL = 27.0
 

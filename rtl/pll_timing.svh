@@ -29,8 +29,10 @@ localparam int BEAT        = 4;     // the heartbeat toggles every BEAT cycles
 localparam int T_WATCHDOG  = 16;    // fb2 cycles without a heartbeat edge before locked falls
 
 // MASK
-localparam int K_SEL       = 8;     // pairs a mask must enable
-localparam logic [15:0] MASK_RESET = 16'h00ff;
+// Ten pairs, not eight, because the array alone carries the oscillator and needs ten for a start-up
+// loop gain of 2.5 at slow_hot.
+localparam int K_SEL       = 10;    // pairs a mask must enable
+localparam logic [15:0] MASK_RESET = 16'((1 << K_SEL) - 1);  // the lowest K_SEL pairs
 
 // LOCK TIMEOUT
 localparam int T_LOCK_WAIT = 1000;  // from the end of the search to the lock flag, else cal_fail

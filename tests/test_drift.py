@@ -51,3 +51,17 @@ def test_a_missing_or_dead_point_fails():
 
 def test_a_garbled_log_gives_no_figure():
     assert drift.parse_figures("f_b7_v0p6_ghz = six\nloop gain 2.7\n") == {}
+
+
+def test_the_deck_simulates_the_given_core_with_its_pair_count(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt vco_core\n.ends\n")
+    text = drift.deck_text(8, 0.6, 10, netlist)
+    assert f".include {netlist}" in text.splitlines()
+    assert ".include cells/vco_core.sp" not in text
+    assert ".param band=8 vtune=0.6 pairs=10 first=0" in text.splitlines()
+
+
+def test_a_missing_extraction_fails(tmp_path):
+    with pytest.raises(drift.DriftError):
+        drift.deck_text(8, 0.6, 10, tmp_path / "none.spice")

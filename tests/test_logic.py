@@ -1,3 +1,5 @@
+import ast
+import ctypes
 import json
 import math
 import re
@@ -15,7 +17,9 @@ sys.path.insert(0, str(ROOT))
 import core  # noqa: E402
 import logic  # noqa: E402
 from model import band_map  # noqa: E402
+from model import plant as plant_module  # noqa: E402
 from model.plant import BandMap, Plant, PlantError  # noqa: E402
+from fw.bringup import Bus, Stored, load  # noqa: E402
 
 XML = """<testsuites><testsuite name="all">
 <testcase name="reset_outputs" classname="logic_tb"/>
@@ -160,8 +164,17 @@ def test_plant_refuses_unknown_controls_and_wrong_masks():
         p.apply(band=None)
     with pytest.raises(PlantError, match="unknown control"):
         p.apply(trim=1)
-    with pytest.raises(PlantError, match="pairs"):
-        p.apply(bias_en=1, vco_en=1, mask=0x01FF)
+    for wrong in (0x01FF, 0x07FF, 0x00FF):
+        with pytest.raises(PlantError, match="pairs"):
+            p.apply(bias_en=1, vco_en=1, mask=wrong)
+
+
+def test_plant_runs_the_lowest_ten_pairs_and_any_other_ten():
+    p = plant(flat_map())
+    assert p.controls["mask"] == 0x03FF
+    for mask in (0x03FF, 0xFFC0, 0x555F):
+        p.apply(bias_en=1, vco_en=1, mask=mask)
+        assert p.running()
 
 
 def test_band_map_refuses_a_falling_band():
@@ -184,9 +197,9 @@ def test_reference_stopped_pumps_vtune_to_the_low_clamp_and_fb2_runs_on():
 
 def test_measured_map_drifts_down_as_it_heats():
     measured, _ = BandMap.measured()
-    cold = measured.frequency(8, 0.6, -40)
-    hot = measured.frequency(8, 0.6, 105)
-    assert cold - hot == pytest.approx(40.8e6, rel=1e-3)
+    cold = measured.frequency(6, 0.6, -40)
+    hot = measured.frequency(6, 0.6, 105)
+    assert cold - hot == pytest.approx(68.24e6, rel=1e-3)
 
 
 def test_committed_map_is_the_extracted_core_at_tt():
@@ -194,10 +207,10 @@ def test_committed_map_is_the_extracted_core_at_tt():
     assert record["corner"] == "tt" and record["core"] == "vco_core extracted"
     assert "blocks run at tt, vco_core extracted" in record["generated_by"]
 
-    # the drawn core steps 26 to 45 MHz over the three runs, the schematic core about 65
+    # the drawn core steps 36 to 76 MHz over the three runs, 42 to 65 MHz at tt
     centres = [sum(band) / 2 for band in record["bands_hz"]]
     steps = [a - b for a, b in zip(centres, centres[1:])]
-    assert 28e6 < min(steps) and max(steps) < 40e6
+    assert 38e6 < min(steps) and max(steps) < 70e6
     bench = (ROOT / "benches" / "logic_tb.py").read_text()
     smallest = float(re.search(r"^SMALLEST_STEP = ([\d.e]+)$", bench, re.M)[1])
     assert smallest <= min(steps)
@@ -205,7 +218,7 @@ def test_committed_map_is_the_extracted_core_at_tt():
 
 # ---- BAND MAP FROM A BLOCKS LOG ----
 
-HEADER = "# bench blocks at tt: mask 0x00ff of 8 pairs, every figure schematic, vco_core extracted unless it says model"
+HEADER = "# bench blocks at tt: mask 0x03ff of 10 pairs, every figure schematic, vco_core extracted unless it says model"
 
 
 def blocks_log(bands=16, filter_line=True, header=HEADER):
@@ -233,7 +246,7 @@ def test_band_map_reads_a_blocks_log():
 
 
 def test_band_map_tells_a_schematic_core():
-    header = "# bench blocks at tt: mask 0x00ff of 8 pairs, every figure schematic"
+    header = "# bench blocks at tt: mask 0x03ff of 10 pairs, every figure schematic"
     record = band_map.band_map(blocks_log(header=header), "tt", "log", 1.2)
     assert record["core"] == "vco_core schematic"
     assert "vco_core schematic" in record["generated_by"]
@@ -257,16 +270,99 @@ def test_band_map_refuses_a_short_log():
 
 # ---- ONE PAIR COUNT EVERYWHERE ----
 
-def test_pair_count_agrees_across_rtl_firmware_and_benches():
-    timing = (ROOT / "rtl" / "pll_timing.svh").read_text()
+def ones(mask):
+    return bin(mask).count("1")
+
+
+def rtl_mask_constants(tmp_path):
+    """K_SEL and MASK_RESET as Icarus elaborates them from the timing file."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus (iverilog, vvp) is not installed")
+    source = tmp_path / "mask_constants.sv"
+    source.write_text('module mask_constants;\n`include "pll_timing.svh"\n'
+                      'initial $display("%0d %0d", K_SEL, MASK_RESET);\nendmodule\n')
+    build = tmp_path / "mask_constants.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(build), str(source)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    found = re.fullmatch(r"(\d+) (\d+)", run.stdout.strip())
+    assert found, f"unexpected output {run.stdout!r}"
+    return int(found[1]), int(found[2])
+
+
+def test_pair_count_agrees_across_rtl_firmware_and_benches(tmp_path):
     header = (ROOT / "fw" / "pll_regs.h").read_text()
-    rtl = int(re.search(r"localparam int K_SEL\s*=\s*(\d+);", timing)[1])
+    rtl, reset = rtl_mask_constants(tmp_path)
     firmware = int(re.search(r"#define PLL_K_SEL\s+(\d+)u", header)[1])
-    reset = int(re.search(r"MASK_RESET = 16'h([0-9a-f]+);", timing)[1], 16)
-    assert rtl == firmware == core.K_SEL == 8
-    assert reset == core.default_mask()
-    from model import plant as plant_module
-    assert plant_module.K_SEL == core.K_SEL
+    assert rtl == firmware == core.K_SEL == plant_module.K_SEL == 10
+    assert reset == core.default_mask() == 0x03FF
+    assert Plant(flat_map(), [200e-6] * 4, 13.37e3, 21.64e-12).controls["mask"] == reset
+
+
+def test_logic_bench_masks_have_the_counts_their_cases_need():
+    tree = ast.parse((ROOT / "benches" / "logic_tb.py").read_text())
+    masks = {node.targets[0].id: ast.literal_eval(node.value) for node in tree.body
+             if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name)
+             and node.targets[0].id in ("MASK_STORED", "MASK_TEST", "WRONG_MASKS")}
+    reset = (1 << plant_module.K_SEL) - 1
+    stored, test, wrong = masks["MASK_STORED"], masks["MASK_TEST"], masks["WRONG_MASKS"]
+    assert ones(stored) == ones(test) == plant_module.K_SEL
+    assert len({stored, test, reset}) == 3
+    counts = [ones(mask) for mask in wrong]
+    assert plant_module.K_SEL not in counts
+    assert {0, plant_module.K_SEL - 1, plant_module.K_SEL + 1, 16} <= set(counts)
+    assert any(ones(mask) == plant_module.K_SEL - 1 and mask > 0xFF for mask in wrong)
+    assert any(ones(mask) == plant_module.K_SEL + 1 and mask & 0xF000 for mask in wrong)
+
+
+# ---- BRING-UP CODE'S MASK CHECK ----
+
+@pytest.fixture(scope="module")
+def bringup_library(tmp_path_factory):
+    if shutil.which("gcc") is None:
+        pytest.fail("gcc is not installed")
+    library = tmp_path_factory.mktemp("fw") / "libpll_bringup.so"
+    built = subprocess.run(["gcc", "-std=c99", "-O2", "-Wall", "-Wextra", "-Werror", "-shared", "-fPIC",
+                            "-o", str(library), str(ROOT / "fw" / "pll_bringup.c")], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    return load(library)
+
+
+def bring_up(library, mask):
+    """pll_bringup against registers that take any mask and lock at once, with the writes it made."""
+    registers = {0x0C: 0x03FF, 0x04: 0}
+    writes = []
+
+    def read(address):
+        return 0x64170001 if address == 0x14 else registers.get(address, 0)
+
+    def write(address, data):
+        writes.append((address, data))
+        if address == 0x00:
+            registers[0x04] = 1 if data & 2 else 0
+        elif address == 0x0C:
+            registers[0x0C] = data
+
+    bus = Bus(Bus._fields_[0][1](read), Bus._fields_[1][1](write), Bus._fields_[2][1](lambda cycles: None))
+    status = ctypes.c_uint32(0)
+    result = library.pll_bringup(ctypes.byref(bus), ctypes.byref(Stored(mask, -1)), ctypes.byref(status))
+    return result, writes
+
+
+def test_bringup_loads_a_mask_of_ten_pairs(bringup_library):
+    for mask in (0x1F1F, 0xFFC0):
+        result, writes = bring_up(bringup_library, mask)
+        assert result == 0
+        assert (0x0C, mask) in writes
+
+
+def test_bringup_refuses_a_stored_mask_of_nine_or_eleven_pairs(bringup_library):
+    for mask in (0x01FF, 0x1F0F, 0x07FF, 0x3F1F, 0x00FF, 0x0000, 0xFFFF):
+        result, writes = bring_up(bringup_library, mask)
+        assert result == -2, f"mask {mask:#06x} of {ones(mask)} pairs gave {result}"
+        assert writes == [], f"mask {mask:#06x} reached the bus"
 
 
 # ---- WINDOW PLACEMENT IN THE RTL ----

@@ -53,6 +53,26 @@ def test_slow_drift_does_not_leak_into_the_steps():
     assert found == pytest.approx(steps, abs=1e-4)
 
 
+def test_settling_frequency_under_the_kicks_does_not_bias_the_sensitivity(monkeypatch):
+    # frequency settling as exp(-t/40 T0), 0.2 rad of phase in all, like the wells after start-up
+    kicks = (24 + 4.618 * np.arange(24)) * T0
+    charges = np.where(np.arange(24) % 2 == 0, 2e-15, -4e-15)
+    theta = np.mod(2 * math.pi * F0 * kicks, 2 * math.pi)
+    steps = charges * np.cos(theta - 0.3) / 2.5e-13
+    t = np.arange(0, kicks[-1] + 8 * T0, T0 / 200)
+    phase = 2 * math.pi * F0 * t + 0.2 * (1 - np.exp(-t / (40 * T0)))
+    for t_kick, step in zip(kicks, steps):
+        phase += step * np.clip((t - t_kick) / 2e-12 + 0.5, 0, 1)
+    wave = 0.5 * np.sin(phase)
+    found, found_theta, _, _ = osc_noise.phase_steps(t, wave, kicks, T0)
+    assert found == pytest.approx(steps, abs=3e-4)
+    fit, _ = osc_noise.isf_fit(found_theta, charges, found, 5)
+    assert abs(osc_noise.isf_figures(fit)["gamma_dc"]) < 0.01
+    monkeypatch.setattr(osc_noise, "DRIFT_ORDER", 2)
+    quadratic, _, _, _ = osc_noise.phase_steps(t, wave, kicks, T0)
+    assert np.max(np.abs(quadratic - steps)) > 1e-3
+
+
 def test_flat_waveform_fails():
     t = np.arange(0, 40 * T0, T0 / 100)
     with pytest.raises(NoiseError):
@@ -174,7 +194,7 @@ def test_device_groups_follow_connectivity():
     bench = small_bench()
     groups = osc_noise.device_groups(bench.leaves, "xvco", bench.core_ports, bench.mask,
                                      bench.driven | {"tank_p", "tank_n", "ct"})
-    assert groups["xvco.xpair0.xmp"] == "pair xpair0"
+    assert groups["xvco.xpair0.xmp"] == "pair 0"
     assert groups["xvco.xpair1.xmp"] == "disabled pairs"
     assert groups["xvco.xmfp"] == "fixed cross pair"
     assert groups["xvco.xmfen"] == "fixed cross pair"
@@ -191,12 +211,81 @@ def test_mask_picks_which_pairs_are_listed():
     groups = osc_noise.device_groups(bench.leaves, "xvco", bench.core_ports, bench.mask,
                                      bench.driven | {"tank_p", "tank_n", "ct"})
     assert groups["xvco.xpair0.xmn"] == "disabled pairs"
-    assert groups["xvco.xpair1.xmn"] == "pair xpair1"
+    assert groups["xvco.xpair1.xmn"] == "pair 1"
+
+
+def flat_bench(mask=0b011, text=None, tmp_path=None):
+    netlist = CASES / "osc_noise_flat.sp"
+    if text is not None:
+        netlist = tmp_path / "flat.sp"
+        netlist.write_text(text)
+    bench = osc_noise.build_bench(CASES / "osc_noise_header.spice", netlist, 1.2, 0, 0.6, mask)
+    groups = osc_noise.device_groups(bench.leaves, "xvco", bench.core_ports, bench.mask,
+                                     bench.driven | {"tank_p", "tank_n", "ct"})
+    return bench, groups
+
+
+def test_flat_netlist_names_each_enabled_pair_by_its_mask_bit():
+    bench, groups = flat_bench()
+    assert {path for path, group in groups.items() if group == "pair 0"} >= \
+        {f"xvco.x{n}" for n in (4, 11, 7, 8, 20, 21, 22, 23)}
+    assert {path for path, group in groups.items() if group == "pair 1"} >= \
+        {f"xvco.x{n}" for n in (5, 12, 9, 10, 24, 25, 26, 27)}
+    assert {groups[f"xvco.x{n}"] for n in (6, 13, 14, 15)} == {"disabled pairs"}
+    assert groups["xvco.x31"] == groups["xvco.x38"] == groups["xvco.x30"] == "varactor and bias"
+    assert groups["xvco.x42"] == groups["xvco.x45"] == groups["xvco.x40"] == "bank switches"
+    assert groups["xvco.x50"] == groups["xvco.x54"] == groups["xvco.x57"] == "tail and enable"
+    assert "fixed cross pair" not in groups.values()
+
+
+def test_flat_netlist_follows_the_mask():
+    _, groups = flat_bench(mask=0b110)
+    assert {groups[f"xvco.x{n}"] for n in (4, 11, 7, 8, 20, 21, 22, 23)} == {"disabled pairs"}
+    assert {groups[f"xvco.x{n}"] for n in (6, 13, 14, 15)} == {"pair 2"}
+    assert groups["xvco.x9"] == "pair 1"
+
+
+def test_a_device_no_pin_reaches_is_core_other_and_listed():
+    bench, groups = flat_bench()
+    assert groups["xvco.x60"] == osc_noise.CORE_OTHER
+    # plain extracted capacitors make no noise, so only the device is listed
+    assert groups["xvco.c2"] == osc_noise.CORE_OTHER
+    assert osc_noise.ungrouped(bench.leaves, groups) == ["xvco.x60"]
+
+
+def test_pairs_joined_by_a_device_are_not_split_silently(tmp_path):
+    text = (CASES / "osc_noise_flat.sp").read_text().replace(
+        "X60 vdd vdd vss vss", "X61 xpair0_dp xpair1_dp vss rppd l=2u w=0.5u\nX60 vdd vdd vss vss")
+    bench, groups = flat_bench(text=text, tmp_path=tmp_path)
+    listed = osc_noise.ungrouped(bench.leaves, groups)
+    assert {"xvco.x4", "xvco.x61", "xvco.x27", "xvco.x60"} <= set(listed)
+    assert "pair 0" not in groups.values() and "pair 1" not in groups.values()
+
+
+def test_schematic_core_gives_one_instance_to_each_enabled_pair(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in osc_noise.CELLS))
+    mask = 0b1010_0101_1100_0011
+    bench = osc_noise.build_bench(CASES / "osc_noise_header.spice", netlist, 1.2, 7, 0.6, mask)
+    groups = osc_noise.device_groups(bench.leaves, "xvco", bench.core_ports, bench.mask,
+                                     bench.driven | {"tank_p", "tank_n", "ct"})
+    instances = {}
+    for path, group in groups.items():
+        if group.startswith("pair ") or group == "disabled pairs":
+            parts = path.split(".")
+            assert len(parts) == 3, path
+            instances.setdefault(group, set()).add(parts[1])
+    enabled = [k for k in range(16) if (mask >> k) & 1]
+    assert sorted(g for g in instances if g != "disabled pairs") == sorted(f"pair {k}" for k in enabled)
+    assert all(len(instances[f"pair {k}"]) == 1 for k in enabled)
+    assert len(instances["disabled pairs"]) == 16 - len(enabled)
+    assert len(set.union(*instances.values())) == 16
+    assert osc_noise.ungrouped(bench.leaves, groups) == []
 
 
 def test_noise_vector_names_map_to_devices():
-    groups = {"xvco.xpair0.xmp": "pair xpair0", "xvco.xpair0": "wrong", "xcoil.rp": "coil"}
-    assert osc_noise._group_of_noise_name("n.xvco.xpair0.xmp.nsg13_lv_nmos", groups) == "pair xpair0"
+    groups = {"xvco.xpair0.xmp": "pair 0", "xvco.xpair0": "wrong", "xcoil.rp": "coil"}
+    assert osc_noise._group_of_noise_name("n.xvco.xpair0.xmp.nsg13_lv_nmos", groups) == "pair 0"
     assert osc_noise._group_of_noise_name("r.xcoil.rp", groups) == "coil"
     assert osc_noise._group_of_noise_name("r.xcoil.rpx", groups) is None
 
@@ -298,3 +387,135 @@ def test_kicked_lc_tank_in_ngspice_matches_the_closed_form(tmp_path):
     parts = osc_noise.phase_noise_parts(osc_noise.fourier_eval(fit, instants), density, density,
                                         zeros, 0, zeros, 1e6)
     assert parts["white"] == pytest.approx(leeson(resistance, capacitance, amplitude, 1e6), rel=0.05)
+
+
+# ARRAY SHARE
+
+def test_array_share_counts_the_enabled_pairs_only():
+    powers = {"pair 0": 1.0, "pair 5": 1.0, "disabled pairs": 1.0, "coil": 2.0, "varactor and bias": 5.0}
+    share, largest = osc_noise.array_share(powers)
+    assert share == pytest.approx(20.0)
+    assert largest == "varactor and bias"
+
+
+def test_array_share_names_the_array_when_it_leads_in_either_order():
+    first = {"pair 0": 3.0, "pair 3": 3.0, "coil": 5.0, "tail and enable": 1.0}
+    second = dict(reversed(list(first.items())))
+    for powers in (first, second):
+        share, largest = osc_noise.array_share(powers)
+        assert share == pytest.approx(50.0)
+        assert largest == "selected pairs"
+    share, largest = osc_noise.array_share({"pair 0": 3.0, "coil": 5.0})
+    assert share == pytest.approx(37.5) and largest == "coil"
+
+
+def test_array_share_without_pairs_is_zero_and_bad_powers_fail():
+    assert osc_noise.array_share({"coil": 1.0, "disabled pairs": 1.0}) == (0.0, "coil")
+    for powers in ({}, {"pair 0": 0.0}, {"pair 0": -1.0, "coil": 2.0}, {"pair 0": float("nan"), "coil": 1.0}):
+        with pytest.raises(NoiseError):
+            osc_noise.array_share(powers)
+
+
+# FREQUENCY GAINS
+
+MHZ = 2 * math.pi * 1e6
+
+
+def static_case(k_groups, k_vtune, k_ct, moved, vtune_wells, ct_wells):
+    """Shifts of the static runs for known gains in rad/s per volt and per ampere."""
+    k_groups = np.asarray(k_groups)
+    shifts = {f"g{g}": (float(k_groups @ row), np.asarray(row)) for g, row in enumerate(moved)}
+    shifts["vtune"] = (k_vtune * 0.01 + float(k_groups @ vtune_wells), np.asarray(vtune_wells))
+    shifts["ct"] = (k_ct * 1e-4 + float(k_groups @ ct_wells), np.asarray(ct_wells))
+    return shifts
+
+
+def test_fm_gains_undo_the_crosstalk_between_groups():
+    k_groups = np.array([-80.0, -50.0, -120.0]) * MHZ
+    moved = [[0.020, 0.004, 0.002], [0.003, 0.018, 0.005], [0.001, 0.002, 0.021]]
+    shifts = static_case(k_groups, 250 * MHZ, -30e3 * MHZ, moved, [0.0005, 0.0003, 0.0002], [0.001, 0.0, -0.001])
+    gains = osc_noise.fm_gains(shifts, 0.01, 1e-4)
+    assert [gains[f"g{g}"] for g in range(3)] == pytest.approx(list(k_groups), rel=1e-9)
+    assert gains["vtune"] == pytest.approx(250 * MHZ, rel=1e-9)
+    assert gains["ct"] == pytest.approx(-30e3 * MHZ, rel=1e-9)
+
+
+def test_fm_gains_fail_on_a_missing_run_or_a_group_that_did_not_move():
+    moved = [[0.020, 0.0], [0.0, 0.018]]
+    shifts = static_case([-1e9, -1e9], 1.5e9, -1e11, moved, [0.0, 0.0], [0.0, 0.0])
+    for case in ("ct", "vtune", "g1"):
+        partial = dict(shifts)
+        del partial[case]
+        with pytest.raises(NoiseError):
+            osc_noise.fm_gains(partial, 0.01, 1e-4)
+    still = static_case([-1e9, -1e9], 1.5e9, -1e11, [[0.020, 0.0], [0.0, 0.0002]], [0.0, 0.0], [0.0, 0.0])
+    with pytest.raises(NoiseError):
+        osc_noise.fm_gains(still, 0.01, 1e-4)
+    shifts["g0"] = (float("nan"), shifts["g0"][1])
+    with pytest.raises(NoiseError):
+        osc_noise.fm_gains(shifts, 0.01, 1e-4)
+
+
+def test_gain_check_passes_within_ten_percent_and_fails_at_eleven_either_way():
+    k_vtune = 250 * MHZ
+    for ratio in (0.91, 1.0, 1.09):
+        miss = osc_noise.gain_miss([-0.4 * ratio * k_vtune, -0.6 * ratio * k_vtune], k_vtune)
+        assert miss == pytest.approx(ratio - 1)
+    for ratio in (0.89, 1.11):
+        with pytest.raises(NoiseError):
+            osc_noise.gain_miss([-0.4 * ratio * k_vtune, -0.6 * ratio * k_vtune], k_vtune)
+
+
+def test_gain_check_fails_on_a_flipped_sign_no_groups_or_a_falling_vtune():
+    with pytest.raises(NoiseError):
+        osc_noise.gain_miss([250 * MHZ], 250 * MHZ)
+    with pytest.raises(NoiseError):
+        osc_noise.gain_miss([], 250 * MHZ)
+    with pytest.raises(NoiseError):
+        osc_noise.gain_miss([250 * MHZ], -250 * MHZ)
+    with pytest.raises(NoiseError):
+        osc_noise.gain_miss([float("nan")], 250 * MHZ)
+
+
+def test_cycle_means_give_frequency_and_node_means():
+    t = np.arange(0, 30 * T0, T0 / 200)
+    wave = np.sin(2 * math.pi * F0 * (t - T0 / 4))
+    node = 0.5 + 0.2 * np.sin(2 * math.pi * F0 * t) + 1e6 * t
+    freq, means = osc_noise.cycle_means(t, wave, {"w": node}, 5, 8)
+    assert freq == pytest.approx(np.full(8, F0), rel=1e-6)
+    centres = (np.arange(5, 13) + 0.75) * T0
+    assert means["w"] == pytest.approx(0.5 + 1e6 * centres, abs=1e-6)
+    with pytest.raises(NoiseError):
+        osc_noise.cycle_means(t, wave, {"w": node}, 20, 10)
+
+
+def test_static_shift_cancels_the_start_up_both_runs_share():
+    drift = 2e6 * np.exp(-np.arange(8) / 3.0)
+    reference = (F0 + drift, {"a": 0.50 + 0.01 * drift / 2e6, "b": 0.52 + 0.01 * drift / 2e6})
+    run = (F0 - 1.5e6 + drift, {"a": reference[1]["a"] + 0.020, "b": reference[1]["b"] + 0.016})
+    omega, wells = osc_noise.static_shift(reference, run, [[0, 1]], ["a", "b"])
+    assert omega == pytest.approx(-1.5e6 * 2 * math.pi, rel=1e-9)
+    assert wells == pytest.approx([0.018], rel=1e-9)
+    with pytest.raises(NoiseError):
+        osc_noise.static_shift(reference, (run[0][:7], run[1]), [[0, 1]], ["a", "b"])
+
+
+# LOCK POINTS OF THE BLOCKS BENCH
+
+def test_noise_runs_at_the_largest_and_the_smallest_kvco():
+    import blocks
+    locks = {6: (0.389, 277e6), 7: (0.539, 246e6), 8: (0.702, 288e6)}
+    assert blocks.noise_points(locks) == [8, 7]
+    assert blocks.noise_points(dict(reversed(list(locks.items())))) == [8, 7]
+    assert blocks.noise_points({7: (0.539, 246e6), 8: (float("nan"), float("nan"))}) == [7]
+    with pytest.raises(blocks.BenchError):
+        blocks.noise_points({8: (float("nan"), float("nan"))})
+
+
+def test_the_worse_noise_run_signs_off_in_either_order():
+    import blocks
+    runs = [(8, {"pn_dbc": -107.65}), (7, {"pn_dbc": -108.4})]
+    assert blocks.worse_noise(runs)[0] == 8
+    assert blocks.worse_noise(runs[::-1])[0] == 8
+    with pytest.raises(blocks.BenchError):
+        blocks.worse_noise([])

@@ -3,7 +3,7 @@
 gulf-array is the clock PLL of a wide stacked-memory PHY on a 1.2 V IHP SG13G2 die. It is an integer-N
 charge-pump loop that multiplies a 200 MHz reference by 32 to 6.4 GHz in an LC oscillator, and a CML
 divide-by-2 gives the 3.2 GHz I and Q clocks of the lanes. The oscillator's core is an array of 16 unit pairs
-of near-minimum sg13_lv nMOS, each switched by a register bit, of which a mask enables exactly `K_SEL` = 8.
+of near-minimum sg13_lv nMOS, each switched by a register bit, of which a mask enables exactly `K_SEL` = 10.
 Near-minimum devices vary widely in flicker and thermal noise, so at production test a genetic search picks
 the mask, with measured phase noise as its fitness, and the chosen mask is stored and loaded at start-up.
 
@@ -33,52 +33,55 @@ phase-domain plant of the loop. The analog benches hold the codes that the logic
 
 ## Results
 
-The blocks were judged at tt, slow_hot and fast_cold on the oscillator core as extracted from its layout.
-Figures below come from the clean-clone CI of commit fe33922 (`signoff run`, the figure of record), which
-repeats the design runs of the same code (run folders under `build/run/`, named in the datasheet) in every
-figure but the mismatch samples, whose seeds the design runs do not share; each is marked extracted (transistors, with the core
-extracted and the other blocks schematic), estimate (phase noise from the ISF and `.noise`) or model (the
-phase-domain model fed with what the same bench measured on the transistors at that corner).
+The blocks were judged at tt, slow_hot and fast_cold on the oscillator core as extracted from its layout. The
+core was redesigned in this change (the array alone carries the oscillator, ten pairs enabled, a compact
+mirrored layout). The figures below are design runs of this change on that core (run folders under
+`build/run/`, named in the datasheet) where a row says so, and otherwise the clean-clone CI of commit fe33922
+on the previous core, marked "previous core"; the closing CI of this change runs every row. Each is marked
+extracted (transistors, with the core extracted and the other blocks schematic), estimate (phase noise from
+the ISF and `.noise`) or model (the phase-domain model fed with what the same bench measured on the
+transistors at that corner).
 
 | Row | tt | slow_hot | fast_cold | Limit | Kind |
 |---|---|---|---|---|---|
-| Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 152.9 MHz | 203.4 MHz | 45.5 MHz | at least 0 | extracted |
-| The same with the MIM at its other end (fast_cold with cap wcs, slow_hot with cap bcs) | | −2.6 MHz | −35.5 MHz | at least 0 | extracted, not met |
-| Bands, lowest and highest frequency, 8 pairs | 6.041 to 6.703 GHz | 6.043 to 6.785 GHz | 6.027 to 6.606 GHz | 6.25 to 6.55 GHz covered | extracted |
-| Smallest overlap of neighbours | 287% of a step | 238% | 345% | at least 30% | extracted |
-| Oscillator phase noise at 1 MHz | −109.5 dBc/Hz | −108.5 dBc/Hz | −110.2 dBc/Hz | at most −106 | estimate, extracted |
-| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.280 ps | 0.291 ps | 0.270 ps | at most 1.5 ps | model |
-| Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.20 to 4.51 MHz | 3.10 to 4.65 MHz | 3.39 to 4.23 MHz | 3 to 7 MHz | model |
-| Phase margin, same points | 55.2° to 60.2° | 55.0° to 61.7° | 57.8° to 60.1° | at least 50° | model |
-| Reference spur, worst of three lock points | −68.7 dBc | −69.0 dBc | −69.3 dBc | at most −42 dBc | extracted |
-| Static phase error by charge balance, nominal, worst of three lock points | +7.25 ps | +7.81 ps | +6.90 ps | within ±30 ps | extracted |
-| Static phase error, ten mismatch samples | −12.15 to +18.38 ps | −12.02 to +28.22 ps | −9.74 to +13.13 ps | within ±30 ps | extracted, CI of fe33922 |
-| Phase error over the last ten reference cycles | 10.2 ps | 15.4 ps | 5.5 ps | at most 30 ps | extracted |
-| Oscillator cycles per reference cycle | 32.0034 | 32.0021 | 32.0014 | 31.99 to 32.01 | extracted |
-| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 183.8 ps | 153.8 ps | 182.5 ps | at least 1 ps | extracted |
-| Supply power with lane loads | 14.03 mW | 11.07 mW | 16.87 mW | at most 36 mW at tt | extracted |
-| Model against the transistor step | 5.1% | 9.4% | 3.4% | at most 20% | model and extracted |
-| Cold-start lock with band search, worst path | 16.90 µs | 17.18 µs | 16.65 µs | at most 20 µs | model |
-| Logic bench: failed cases, of cases run | 0 of 28 | | | 0 failed, at least 6 run | RTL against the plant |
+| Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 275.3 MHz | 338.7 MHz | 147.2 MHz | at least 0 | extracted |
+| The same with the MIM at its other end (fast_cold with cap wcs, slow_hot with cap bcs) | | 106.9 MHz | 75.0 MHz | at least 0 | extracted |
+| Bands, lowest and highest frequency, 10 pairs | 5.931 to 6.825 GHz | 5.908 to 6.921 GHz | 5.933 to 6.707 GHz | 6.25 to 6.55 GHz covered | extracted |
+| Smallest overlap of neighbours | 137% of a step | 106% | 174% | at least 30% | extracted |
+| Oscillator phase noise at 1 MHz, worse of two lock points | −110.4 dBc/Hz | −108.6 dBc/Hz | −109.8 dBc/Hz | at most −106 | estimate, extracted |
+| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.272 ps | 0.289 ps | 0.270 ps | at most 1.5 ps | model |
+| Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz | 3 to 7 MHz | model |
+| Phase margin, same points | 55.7° to 59.7° | 56.0° to 61.6° | 58.2° to 61.1° | at least 50° | model |
+| Reference spur, worst of three lock points | −68.9 dBc | −69.0 dBc | −69.3 dBc | at most −42 dBc | extracted; slow_hot and fast_cold previous core |
+| Static phase error by charge balance, nominal, worst of three lock points | +7.01 ps | +7.81 ps | +6.90 ps | within ±30 ps | extracted; slow_hot and fast_cold previous core |
+| Static phase error, ten mismatch samples | −12.15 to +18.38 ps | −12.02 to +28.22 ps | −9.74 to +13.13 ps | within ±30 ps | extracted, previous core |
+| Phase error over the last ten reference cycles | 12.5 ps | 17.3 ps | 6.7 ps | at most 30 ps | extracted |
+| Oscillator cycles per reference cycle | 32.0006 | 32.0084 | 32.0041 | 31.99 to 32.01 | extracted |
+| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 159.4 ps | 168.1 ps | 182.7 ps | at least 1 ps | extracted |
+| Supply power with lane loads | 15.79 mW | 12.53 mW | 19.00 mW | at most 36 mW at tt | extracted |
+| Model against the transistor step | 8.1% | 8.8% | 6.2% | at most 20% | model and extracted |
+| Cold-start lock with band search, worst path | 17.01 µs | 17.31 µs | 16.74 µs | at most 20 µs | model |
+| Logic bench: failed cases, of cases run | 2 of 28 | | | 0 failed, at least 6 run | RTL against the plant, not met |
 | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
 
 The first two rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, `python3 benches/cover.py
---corner C`), from `signoff run signoff/vco_core.toml` on this extraction; the core also passes the kit's DRC
-and matches its schematic in LVS there. With the MIM at the other end of its spread from the transistors the
-core misses the band (pending `vco_core:spec:core_cover`); the core is to be re-ranged. The blocks rows are
-`make blocks`, the pump rows `make pump` and `benches/pump.py --seed N`, the loop rows `make loop`, the logic
-rows `make logic`. The cold start is the worst path of the logic's search (codes 0 and 15 counted first, two
-trials placed from them, two retries and a return), counted from `rtl/pll_timing.svh`, plus the model's
-settling from vmid to a lock point at either end of the wide window (note "Cold-start lock time"). The model's
-in-band noise misses the design's own allowance of −103 dBc/Hz (−98.6 to −98.9 dBc/Hz at 10 kHz, pending
-`inband_noise`), while the jitter row holds with a wide margin.
+--corner C`); the core also passes the kit's DRC and matches its schematic in LVS. The blocks rows are `make
+blocks`, the pump rows `make pump` and `benches/pump.py --seed N`, the loop rows `make loop`, the logic rows
+`make logic`. The cold start is the worst path of the logic's search (codes 0 and 15 counted first, two trials
+placed from them, two retries and a return), counted from `rtl/pll_timing.svh`, plus the model's settling from
+vmid to a lock point at either end of the wide window (note "Cold-start lock time"). The model's in-band noise
+misses the design's own allowance of −103 dBc/Hz (−98.3 to −98.8 dBc/Hz at 10 kHz, pending `inband_noise`),
+while the jitter row holds with a wide margin. The logic bench's two failures are its drift cases: the
+redesigned core drifts 68 to 76 MHz from −40 to 105 °C, and a part calibrated at one end loses lock at the
+other (pending `span_drift_rule`, `pll:spec:logic_bench`).
 
 ![Phase error of the loop bench's runs](doc/lock_transient.png)
 
-The oscillator core runs exactly `K_SEL` = 8 pairs beside a fixed cross pair. With the bias cell's own
-current its start-up loop gain was 2.92 at slow_hot in band 7 (2.44 to 2.48 in bands 14 and 15), and its
-largest device peak at fast_cold 1.41 V (schematic before the layout, `make osc-check`; not run on the
-extracted core). The datasheet (`doc/datasheet.md`) has each block's own figures and the runs behind them.
+The oscillator core runs exactly `K_SEL` = 10 pairs, and nothing else in it is cross-coupled. With the bias
+cell's own current its start-up loop gain at slow_hot, vtune at vmid, is 2.55 in band 15 and up to 3.29 in
+band 0, and its largest device peak at fast_cold over every code and vtune is 1.421 V (`make osc-check` on
+the extracted core). The selected pairs are the largest source of its noise at every corner and carry 43.1%
+of it at tt. The datasheet (`doc/datasheet.md`) has each block's own figures and the runs behind them.
 
 The list of what is not met or not built yet is `signoff/pending`; CI prints it after every run.
 
@@ -89,9 +92,9 @@ The list of what is not met or not built yet is `signoff/pending`; CI prints it 
 | bias | `cells/bias.sp` | Vgs/R and PTAT current reference with start-up; 20 µA to each block, `icp[1:0]` trim of the pump's current, vmid and both vtune windows as ratios of vdd |
 | pfd | `cells/pfd.sp` | Dead-zone-free phase-frequency detector |
 | cp | `cells/cp.sp` | 300 µA charge pump with a two-finger replica op-amp and a class-AB dump buffer, hold to vmid |
-| lpf | `cells/lpf.sp` | Third-order passive filter (13.35 kΩ, 21.6 pF, 0.5 pF C2 at the pump node) with the hold switch that ties vtune to a filtered vmid |
-| vco_core | `cells/vco_core.sp` | 16 drain-switched unit pairs, a fixed cross pair, 4-bit MIM bank, three staggered pMOS varactor slices, pMOS tail at the centre tap |
-| coil | `cells/coil.sp` | Pi model of the 1.8 nH centre-tapped coil, Q set by the corner's `coilq` |
+| lpf | `cells/lpf.sp` | Third-order passive filter (15.3 kΩ, 21.6 pF, 0.5 pF C2 at the pump node) with the hold switch that ties vtune to a filtered vmid |
+| vco_core | `cells/vco_core.sp` | 16 drain-switched unit pairs of 5.4/0.13 µm, which alone carry the oscillator, 4-bit MIM bank, three staggered pMOS varactor slices, pMOS tail at the centre tap |
+| coil | `cells/coil.sp` | Pi model of the 1.53 nH centre-tapped coil, Q set by the corner's `coilq` |
 | div2_cml | `cells/div2_cml.sp` | CML divide-by-2 to the 3.2 GHz I and Q pairs |
 | cml2cmos | `cells/cml2cmos.sp` | CML-to-CMOS lane clock buffer (two instances) |
 | div16_tspc | `cells/div16_tspc.sp` | TSPC divide-by-16 of the I clock to the 200 MHz feedback |
@@ -141,7 +144,8 @@ side after the rows. Before these changes CI took 86 minutes (commit 47a46e8).
 | Target | What it runs | Run folder |
 |---|---|---|
 | `make gds` | The core's layout from `layout/vco_core.tcl`, with the rppd marker added | `build/gds` |
-| `make extracted` | Magic's extraction of the core through sign-off, and the netlist every bench simulates, with each device's fingers joined | `build/extracted` |
+| `make extracted` | Magic's extraction of the core through sign-off, and the netlist every bench simulates, with each device's fingers joined and the resistor bodies' capacitance at their segments' ends | `build/extracted` |
+| `make merge-shift` | Band 0 and band 15 at tt and fast_cold on Magic's netlist with its fingers joined and on the merged one | `build/run/merge` |
 | `make loop CORNER=slow_hot` | The loop bench at another corner (any corner of the limits files, or `slow_cold` and `fast_hot`) | `build/run/loop/CORNER` |
 | `make blocks` | The blocks bench: bands, oscillator noise, pump, filter and the model's loop figures | `build/run/blocks/CORNER` |
 | `make pump` | The pump bench, nominal: static phase error by charge balance and the spur at 0.25, 0.5 and 0.75 of vdd (`python3 benches/pump.py --corner C --seed N` for a mismatch sample) | `build/run/pump/CORNER` |
@@ -149,8 +153,8 @@ side after the rows. Before these changes CI took 86 minutes (commit 47a46e8).
 | `make firmware` | The bring-up code as a shared library | `build/fw` |
 | `make band-map` | The logic bench's band map `model/band_map_tt.json` from the tt blocks run's log | |
 | `make plots` | `doc/tuning_curves.png` and `doc/phase_noise.png` from the three blocks runs, `doc/lock_transient.png` from the tt loop run, `doc/layout.png` from the core's GDS | |
-| `make osc-check` | Oscillator peaks at fast_cold over every code, loop gain at slow_hot | `build/run/osc/` |
-| `make drift` | Drift of a fixed band code from −40 to 105 °C | `build/run/drift/` |
+| `make osc-check` | On the extracted core: device peaks at fast_cold over every code and vtune, start-up loop gain at slow_hot in every band with vtune at vmid | `build/run/osc/` |
+| `make drift` | Drift of a fixed band code from −40 to 105 °C, on the extracted core | `build/run/drift/` |
 | `make decks` | Each block's own design deck | `build/run/DECK/CORNER` |
 | `make -j2 crossings` | Each block's own deck at slow_cold and fast_hot, outside CI (`CROSSINGS=tt` for tt) | `build/run/crossings/CORNER/BLOCK` |
 | `make cost-slow-hot` | 20 ns of the whole deck at slow_hot, with its time points and CPU time | `build/run/loop_cost/slow_hot` |
@@ -167,7 +171,7 @@ take the core from `build/extracted/vco_core_sim.spice`, so `make extracted` com
 | `benches/` | Block design decks, the loop wiring, and the sign-off benches `blocks.py`, `pump.py`, `loop.py` and `logic.py` (cases in `logic_tb.py`) with their measurements |
 | `model/` | The phase-domain model, the cold start, and the logic bench's plant and band map |
 | `rtl/` | The control logic, with its timing in `pll_timing.svh` |
-| `fw/` | The C bring-up code and the register map header |
+| `fw/` | The C bring-up code, the register map header and the code's ctypes view for the logic bench and the tests |
 | `tests/` | Tests of the measurements and the model (`cases/` our inputs, `faults/` the deliberate test bugs) |
 | `layout/` | The core's Magic script and the two steps after it (the rppd marker, the joined fingers) |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |

@@ -3,8 +3,9 @@
 gulf-array is an integer-N charge-pump PLL for the clock of a stacked-memory PHY on IHP SG13G2 at 1.2 V. It
 multiplies a 200 MHz reference by 32 to 6.4 GHz in an LC oscillator and gives 3.2 GHz I and Q lane clocks
 through a CML divide-by-2 and two CML-to-CMOS buffers. The oscillator's core is an array of 16 switchable
-near-minimum nMOS pairs, of which a stored mask enables exactly `K_SEL` = 8, beside a fixed cross pair that
-gives the start-up gain.
+near-minimum nMOS pairs, of which a stored mask enables exactly `K_SEL` = 10. The enabled pairs alone give
+the start-up gain and are the largest source of the oscillator's noise, which is what a mask chosen at
+production test can improve.
 
 Figures are transistor simulations, or the phase-domain model fed with parameters that the same bench
 measured on the transistors at that corner; each says which. In every transistor run since the core was drawn, the
@@ -22,7 +23,7 @@ devices are silent in transient); no figure here is the jitter of a noiseless ru
 | Temperature | −40 to 105 °C |
 | Reference | 200 MHz, CMOS levels, through 100 Ω with 40 ps edges in the benches |
 | Output | 3.2 GHz I and Q, each with its complement, 150 fF load on each output |
-| Mask | exactly `K_SEL` = 8 of 16 pairs; the benches use pairs 0 to 7 |
+| Mask | exactly `K_SEL` = 10 of 16 pairs; the benches use pairs 0 to 9 |
 | Pump trim | `icp[1:0]` = 1 (default) |
 
 The results table of the README holds every row of the specification at the three corners; the sections
@@ -42,114 +43,175 @@ that settled state (the lock run). `correction_ps` comes from the step run, `loc
 `power_mw` and the spur from the lock run, and the model is compared with the step run. The chains run side
 by side, two ngspice processes a corner.
 
+These are design runs of this change on the redesigned core (`make loop CORNER=C`, `build/run/loop/CORNER`).
+
 | Figure | tt | slow_hot | fast_cold | Run |
 |---|---|---|---|---|
-| Band and the deck's lock point | 6, 0.583 V | 7, 0.530 V | 4, 0.583 V | held-vtune runs |
-| Kvco of the tuning runs and of the whole deck | 254, 231 MHz/V | 261, 252 MHz/V | 240, 216 MHz/V | tuning, held-vtune runs |
-| Start: feedback error at the stepped comparison, vtune off the deck's lock point | +346.9 ps, −63.1 mV | −332.9 ps, +59.6 mV | +363.7 ps, −61.3 mV | step |
-| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 183.8 ps | 153.8 ps | 182.5 ps | step |
-| Settled error of the stand-in run, mean of the last ten cycles | +5.2 ps | +1.5 ps | +0.3 ps | settle |
-| Worst error over the last ten reference cycles | 10.2 ps | 15.4 ps | 5.5 ps | lock |
-| Oscillator cycles per reference cycle | 32.0034 | 32.0021 | 32.0014 | lock |
-| Supply power with lane loads | 14.03 mW | 11.07 mW | 16.87 mW | lock |
-| Reference spur and its second harmonic, from the oscillator's phase | −73.9, −81.4 dBc | −74.9, −78.8 dBc | −78.1, −81.2 dBc | lock |
-| The same from vtune's ripple and the deck's Kvco | −70.4, −82.9 dBc | −72.7, −82.7 dBc | −75.0, −83.7 dBc | lock |
-| Pump charge per unit of phase error, up and down | 242.5, 269.8 µA | 221.5, 239.3 µA | 268.4, 294.3 µA | pump_pulse |
-| Model bandwidth and margin at the lock point | 3.69 MHz, 57.8° | 3.91 MHz, 54.7° | 3.47 MHz, 59.2° | model |
-| Model against the step, largest of timing, peaking and mean distance | 5.1% | 9.4% | 3.4% | model and step |
-| CPU and wall time of the corner | 1,741 s, 1,743 s (one job) | 1,535 s, 922 s (two jobs) | 1,911 s, 1,185 s (three jobs) | all |
+| Band and the deck's lock point | 6, 0.523 V | 7, 0.628 V | 5, 0.585 V | held-vtune runs |
+| Kvco of the tuning runs and of the whole deck | 223, 215 MHz/V | 239, 236 MHz/V | 216, 194 MHz/V | tuning, held-vtune runs |
+| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −334.3 ps, +63.2 mV | +334.2 ps, −61.9 mV | +363.0 ps, −59.2 mV | step |
+| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 159.4 ps | 168.1 ps | 182.7 ps | step |
+| Settled error of the stand-in run, mean of the last ten cycles | +3.4 ps | +12.4 ps | +1.4 ps | settle |
+| Worst error over the last ten reference cycles | 12.5 ps | 17.3 ps | 6.7 ps | lock |
+| Oscillator cycles per reference cycle | 32.0006 | 32.0084 | 32.0041 | lock |
+| Supply power with lane loads | 15.79 mW | 12.53 mW | 19.00 mW | lock |
+| Reference spur and its second harmonic, from the oscillator's phase | −71.3, −77.0 dBc | −69.4, −81.2 dBc | −78.8, −84.0 dBc | lock |
+| The same from vtune's ripple and the deck's Kvco | −68.7, −79.0 dBc | −65.5, −81.1 dBc | −75.2, −83.6 dBc | lock |
+| Pump charge per unit of phase error, up and down | 245.0, 262.6 µA | see the blocks runs | see the blocks runs | pump_pulse |
+| Model bandwidth and margin at the lock point | 3.70 MHz, 57.2° | 3.93 MHz, 54.4° | 3.39 MHz, 59.5° | model |
+| Model against the step, largest of timing, peaking and mean distance | 8.1% | 8.8% | 6.2% | model and step |
+| CPU and wall time of the corner | 1,450 s, 857 s | 1,491 s, 886 s | 1,395 s, 847 s | all, two jobs each |
 
-These are design runs of this change (`build/run/loop_h/tt2`, `slow_hot2`, `fast_cold`); the clean-clone
-CI of commit fe33922 gave the same figures, with 1,631, 1,826 and 1,685 s of CPU and 17 to 18 minutes of
-wall time a corner while the machine was shared with the other benches. The model starts from the deck's measured frequency error in
-hertz, over the cycle before the stepped comparison, and each response is taken about its own final offset
-(the whole deck's mean over its last three locked cycles). No response crossed zero within the 30 cycles,
-so the mean distance between the responses set the figure (note "Comparing the model with the transistor step").
+The model starts from the deck's measured frequency error in hertz, over the cycle before the stepped
+comparison, and each response is taken about its own final offset (the whole deck's mean over its last three
+locked cycles). No response crossed zero within the 30 cycles, so the mean distance between the responses set
+the figure (note "Comparing the model with the transistor step"). The power is 1.5 to 2.1 mW above the
+previous core's at each corner, the oscillator's larger tail.
 
-![Phase error of the loop bench's runs at tt, from the clean-clone CI of fe33922](lock_transient.png)
+![Phase error of the loop bench's runs at tt, design run of this change](lock_transient.png)
 
 ## Oscillator
 
-Runs: `python3 benches/blocks.py --corner CORNER` (run folders `build/run/blocks_h/CORNER`, design runs of
-this change, which repeat every figure of the previous runs on the same netlist), band edges over the
-window 0.25·vdd to 0.75·vdd with 8 pairs, the extracted core driving its divider, fed by the bias cell.
-Kvco is the secant between neighbouring points of thirteen over the window, about 50 mV apart.
+The core is an nMOS cross-coupled array under a pMOS tail at the coil's centre tap. Each of its 16 unit pairs
+is a 5.4/0.13 µm device a side (0.70 µm² of gate, the area on which the mismatch that selection exploits
+depends), switched at its drain by a 7.2 µm device. A mask enables ten; nothing else in the core is
+cross-coupled. The tail gives about 4.4 mA at tt from the bias cell's 20 µA. The band bank is four binary MIM
+bits (20.8 fF unit) with nMOS switches, and the varactor three DC-blocked pMOS slices on staggered taps. The
+coil is 1.53 nH.
+
+Runs: `python3 benches/blocks.py --corner CORNER` (run folders `build/run/blocks/CORNER`, design runs of this
+change), band edges over the window 0.25·vdd to 0.75·vdd with 10 pairs, the extracted core driving its
+divider, fed by the bias cell. Kvco is the secant between neighbouring points of thirteen over the window,
+about 50 mV apart. The noise estimate runs at the lock points of the largest and the smallest Kvco among the
+bands that hold 6.4 GHz, and the worse is the figure.
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Lowest and highest frequency over every code | 6.041 to 6.703 GHz | 6.043 to 6.785 GHz | 6.027 to 6.606 GHz |
-| Smallest overlap of neighbours, share of the step | 287% | 238% | 345% |
-| Largest step near 6.4 GHz | 38.1 MHz | 43.6 MHz | 32.1 MHz |
-| Accept window in MHz, band nearest vmid | 91.6 MHz | 91.5 MHz | 90.9 MHz |
-| Bands that hold 6.4 GHz, lock point | 4 (0.321 V) to 8 (0.890 V) | 6 (0.389 V) to 8 (0.702 V) | 2 (0.371 V) to 6 (0.871 V) |
-| Kvco over the window in those bands | 196 to 288 MHz/V | 188 to 299 MHz/V | 210 to 270 MHz/V |
-| Differential amplitude at the lock point nearest vmid | 1.09 V | 0.91 V | 1.26 V |
-| Phase noise at 1 MHz, 8 pairs (estimate) | −109.5 dBc/Hz | −108.5 dBc/Hz | −110.2 dBc/Hz |
-| Largest sources at 1 MHz (estimate) | fixed pair −114.7, varactor bias −115.6, other core −116.7, tail −118.3 dBc/Hz | varactor bias −113.6, fixed pair −114.0, other core −115.9, coil −116.2 dBc/Hz | fixed pair −115.5, tail −116.8, varactor bias −117.3, other core −117.5 dBc/Hz |
-| Spread over four masks under mismatch (seed 7): Kvco, amplitude | 0.04%, 0.15% | 0.05%, 0.18% | 0.05%, 0.13% |
+| Lowest and highest frequency over every code | 5.931 to 6.825 GHz | 5.908 to 6.921 GHz | 5.933 to 6.707 GHz |
+| Smallest overlap of neighbours, share of the step | 137% | 106% | 174% |
+| Largest step near 6.4 GHz | 60.2 MHz | 67.4 MHz | 52.7 MHz |
+| Accept window in MHz, band nearest vmid | 81.6 MHz | 79.8 MHz | 80.6 MHz |
+| Bands that hold 6.4 GHz, lock point | 5 (0.342 V) to 7 (0.806 V) | 6 (0.378 V) to 7 (0.647 V) | 4 (0.443 V) to 6 (0.866 V) |
+| Kvco over the window in those bands | 186 to 249 MHz/V | 175 to 257 MHz/V | 174 to 237 MHz/V |
+| Differential amplitude at the lock point nearest vmid | 1.16 V | 0.96 V | 1.34 V |
+| Phase noise at 1 MHz, worse lock point (estimate) | −110.4 dBc/Hz (band 7) | −108.6 dBc/Hz (band 7) | −109.8 dBc/Hz (band 6) |
+| The other lock point | −111.3 dBc/Hz (band 6) | −109.0 dBc/Hz (band 6) | −111.1 dBc/Hz (band 4) |
+| Share of the ten selected pairs in the noise power at 1 MHz, worse lock point | 43.1% | 39.1% | 40.7% |
+| The same at the other lock point | 50.8% | 42.3% | 46.3% |
+| Largest sources at 1 MHz, worse lock point (estimate) | selected pairs −114.1, varactor bias −115.6, coil −118.9, tail −119.9 dBc/Hz | selected pairs −112.6, varactor bias −114.1, tail −115.8, coil −117.7 dBc/Hz | selected pairs −113.7, coil −114.9, varactor bias −117.3, tail −119.9 dBc/Hz |
+| Each selected pair | −124.1 dBc/Hz | −122.6 dBc/Hz | −123.7 dBc/Hz |
+| Varactor groups' gains against vtune's | +0.4% | +0.2% | −0.4% |
+| Spread over four masks under mismatch (seed 7): Kvco, amplitude | 0.02%, 0.22% | 0.04%, 0.21% | 0.04%, 0.19% |
 
-The core's resized bank puts four or five bands on 6.4 GHz with steps of 32 to 44 MHz (note "vco_core: the
-extracted tank sat 1.1 GHz low"). The source named "other core" gathers the devices that the noise
-estimate's grouping does not place in the flat extracted netlist; it finds the array's pairs by their
-subcircuit, which the extraction no longer has (read in `benches/osc_noise.py`).
+The selected pairs together are the largest source at every corner. Their share at slow_hot is under the
+40% that the design holds at tt, because the tail's common-mode conversion there is twice that at tt
+(28.4 against 15.5 MHz/mA at the centre tap). The varactor's bias network was not changed in this
+redesign. Its 15 kΩ tap resistors reach the frequency through the slices' gains (−116.0 dBc/Hz at tt, against
+−127.2 at the carrier through the coupling caps); smaller resistors would trade that for tank loss, and the
+start-up gain has 2% to spare at slow_hot. The worst corner gives −108.6 dBc/Hz against the design's own target
+of −110 dBc/Hz (limit −106; pending `osc_noise_target`).
 
 ![Tuning curves](tuning_curves.png)
 
-The core's own deck (`benches/vco_core.sp`, schematic before the layout, with the bank and centring cap
-of then and estimated wire loads; not run again) gave, with 8 pairs and the bias cell's current:
+`make osc-check` runs the core's own deck (`benches/vco_core.sp`) on the extracted core with ten pairs and the
+bias cell's current (`build/run/osc`, design run of this change):
 
-| Figure | tt | slow_hot | fast_cold |
-|---|---|---|---|
-| Start-up loop gain, code 7, vtune 0.6 V | 4.16 | 2.92 | 5.60 |
-| Start-up loop gain, codes 14 and 15 | | 2.44 to 2.48 | |
-| Largest peak across any device's terminals, every code | | | 1.407 V |
-| Differential amplitude (peak), every code | 1.04 to 1.22 V | 0.83 to 1.06 V | 1.22 to 1.38 V |
-| Start-up from `vco_en` to 90% of the amplitude | 3.1 ns | 5.6 ns | |
-| Supply current | 2.96 mA | | |
-| Pushing | −29.5 MHz/mA | | |
-| Capacitance on vtune at 0.3, 0.6, 0.9 V | 383, 303, 161 fF | 363, 280, 154 fF | 404, 334, 214 fF |
+| Figure | Value |
+|---|---|
+| Start-up loop gain at slow_hot, vtune at vmid (0.57 V), band 0 to band 15 | 3.29 to 2.55, falling with the code |
+| Largest peak across any device's terminals at fast_cold, every code at 0.3, 0.6 and 0.9 V | 1.421 V (a disabled pair) |
+| The same by group: enabled pair, disabled pair, bank, varactor, tail, tank | 1.417, 1.421, 1.319, 1.157, 1.319, 1.406 V |
+| Differential amplitude at fast_cold, band 0, vtune 0.3 to 0.9 V | 1.399 to 1.405 V |
 
-`make drift` (band 8, tt process, 1.2 V, schematic before the layout) gives a drift of 37.3, 40.8 and 49.2 MHz from −40 to
-105 °C at vtune 0.3, 0.6 and 0.9 V, the frequency falling as the core heats.
+The fast_cold table ran on the extraction before the last change to the merge (its band edges about 10 MHz
+higher); the loop-gain runs on the extraction as committed. `make drift` (band 6, tt process, 1.2 V,
+extracted core, `build/run/drift`) gives a drift of 63.6, 68.2 and 75.8 MHz from −40 to 105 °C at vtune 0.3,
+0.6 and 0.9 V, the frequency falling as the core heats, at a nearly constant tail current (4.35 to 4.49 mA).
+The previous core drifted 37 to 49 MHz (schematic).
 
 ## Layout of the oscillator core
 
 The core is drawn by `layout/vco_core.tcl` from the kit's Magic generators (`make gds`) and signed off by
 `signoff run signoff/vco_core.toml`: zero errors in the kit's KLayout deck, an LVS match against
-`cells/vco_core.sp`, and the `core` row on the extracted core at every corner. The coil stays outside as its
-pi model. The sixteen pairs, the fixed pair, the bank and the varactor slices stand in one strip between two
-TopMetal1 rails, each cell mirrored about the strip's axis so that both tank nodes see the same wiring;
-buses on metal3 run under the strip, and the tail and the varactors' bias string sit below them.
+`cells/vco_core.sp`, and the `core` row on the extracted core at five corners. The coil stays outside as its
+pi model. The coil's port is at the middle of a strip between two TopMetal1 rails: the bank and the varactor
+slices beside the port, eight pairs on each side, every other pair turned over so that both rails meet each
+side of the pair cell equally often. Buses on metal3 run under the strip, and the tail and the varactors'
+bias string sit below them. Every size is set once in the tables at the top of the script; the placement
+follows from the sizes and the generators' boxes.
 
 | Figure | Value | Run |
 |---|---|---|
-| Cell, width by height | 317.5 by 187.0 µm (59,380 µm²) | sign-off of `vco_core` |
-| Extracted wiring capacitance, all nets | 2,728 fF | Magic, capacitance only |
-| On tank_p, tank_n | 127, 133 fF (77, 65 fF of it to vss, 14 fF between them) | Magic |
-| On vtune, ct | 125, 121 fF | Magic |
-| Devices | 664 fingers of 159 transistors, 19 MIM caps (32 units), 20 rppd (150 segments) | Magic |
+| Cell, width by height | 308 by 193 µm (59,511 µm²) | `signoff run signoff/vco_core.toml --only drc,lvs` |
+| Extracted capacitance, all nets | 2,902 fF | Magic, capacitance only |
+| Wiring on tank_p, tank_n | 140.2, 140.6 fF (0.25% apart) | Magic |
+| Tank rails | 3 µm wide, 147 µm from the port to each end, farthest pair's tap at 143 µm | `make gds` log |
+| Rails' inductance, estimated | 0.57 pH/µm; 163 pH across both rails to the farthest pair, about 54 pH as the pairs see them spread along the rails | note "vco_core layout: compact strip" |
 
-The bands moved down with the extraction; the note "vco_core: the extracted tank sat 1.1 GHz low" gives the
-attempts. The core bench (`core`, band 0 at 0.9 V and band 15 at 0.3 V, 8 pairs, coil and divider load):
+The rails are estimated as a strip over a ground plane, L = (µ0/2π)·l·ln(8h/w + w/4h), 6.4 µm above the
+substrate, which overstates them because the other rail's current is opposite.
 
-| Figure | tt | slow_hot | fast_cold |
+The core bench (`core`, band 0 at 0.9 V and band 15 at 0.3 V, ten pairs, coil and divider load), design
+runs of this change on the extraction as committed (`python3 benches/cover.py --corner C`, `build/run/cover/C`):
+
+| Corner | Band 0 at 0.9 V | Band 15 at 0.3 V | Cover of 6.25 to 6.55 GHz |
 |---|---|---|---|
-| Schematic without wire loads | 8.013 / 6.788 GHz | 8.192 / 6.803 GHz | 7.819 / 6.761 GHz |
-| Extracted | 6.703 / 6.041 GHz | 6.793 / 6.047 GHz | 6.596 / 6.024 GHz |
-| Shift | −16.3% / −11.0% | −17.1% / −11.1% | −15.6% / −10.9% |
-| Cover of 6.25 to 6.55 GHz, extracted | 153 MHz | 203 MHz | 45 MHz |
+| tt | 6.825 GHz | 5.931 GHz | 275.3 MHz |
+| slow_hot | 6.929 GHz | 5.911 GHz | 338.7 MHz |
+| fast_cold | 6.697 GHz | 5.931 GHz | 147.2 MHz |
+| fast_cold with cap wcs | 6.625 GHz | 5.718 GHz | 75.0 MHz |
+| slow_hot with cap bcs | 7.002 GHz | 6.143 GHz | 106.9 MHz |
 
-The schematic rows are `signoff sim signoff/vco_core.toml core --schematic` at each corner; the extracted
-rows are design runs of the same bench on the netlist as sign-off simulates it (`python3 benches/cover.py
---corner C`, `build/run/cover/C`). Every bench simulates the extraction with each device's fingers joined and the
-couplings under 0.2 fF moved to vss (`make extracted`, note "vco_core: the extracted core simulated eight
-times slower").
+Every bench simulates Magic's netlist after `layout/merge_fingers.py` (`make extracted`): each device's
+fingers joined, each rppd body's capacitance moved to its segment's ends less what the kit's rppd model
+already holds to its bulk, resistor chains joined except the bank's, and couplings under 0.2 fF sent to vss
+unless both their nets swing with the tank (note "layout: merge bodies"). `make merge-shift` compares band 0
+at 0.9 V and band 15 at 0.3 V on that netlist with Magic's own, fingers joined (`build/run/merge2`):
+
+| Corner | Band 0 | Band 15 |
+|---|---|---|
+| tt | −2.49 MHz | −0.54 MHz |
+| fast_cold | −2.25 MHz | −0.49 MHz |
+
+The tail's current and each pair's share run on wires and via fields that the script sizes from 5.4 mA (the
+tail at fast_cold is 5.1 mA) with a margin of 1.2, against the kit's limits for 105 °C (SG13G2 process
+specification, section 2.15). The table is made by `python3 doc/current_table.py build/gds/magic.log`; a
+pair's rows take its whole share, the peak of the swing:
+
+| Path | Layer | Width or cuts | Current | Limit at 105 °C | Margin |
+|---|---|---|---|---|---|
+| pair device strips to their bars | Via2 | 2 cuts a strip | 0.540 mA | 0.80 mA | 1.48 |
+| pair tank tap | Via3 | 2 cuts | 0.540 mA | 0.80 mA | 1.48 |
+| pair tank tap | Via4 | 2 cuts | 0.540 mA | 0.80 mA | 1.48 |
+| pair tank tap | TopVia1 | 1 cut | 0.540 mA | 1.40 mA | 2.59 |
+| pair sources to vss track | Via3 | 2 cuts | 0.540 mA | 0.80 mA | 1.48 |
+| pair sources, metal3 collector | Metal3 | 1.30 um | 0.540 mA | 2.60 mA | 4.81 |
+| pair vss track | Metal4 | 0.60 um | 0.540 mA | 1.20 mA | 2.22 |
+| tail drains to enable, each of 5 strips | Via3 | 4 cuts | 1.080 mA | 1.60 mA | 1.48 |
+| tail node strips, 5 in parallel | Metal4 | 5.00 um | 5.400 mA | 10.00 mA | 1.85 |
+| tail sources to the vdd sheet, each of 18 points | Via3 | 1 cut | 0.300 mA | 0.40 mA | 1.33 |
+| tail sources to the vdd sheet, each of 18 points | Via4 | 1 cut | 0.300 mA | 0.40 mA | 1.33 |
+| enable drains to the ct pin | Via3 | 24 cuts | 5.400 mA | 9.60 mA | 1.78 |
+| ct pin in the tail | Metal4 | 3.30 um | 5.400 mA | 6.60 mA | 1.22 |
+| dump load to the vss pin | Via3 | 24 cuts | 5.400 mA | 9.60 mA | 1.78 |
+| vss pin in the tail | Metal4 | 3.30 um | 5.400 mA | 6.60 mA | 1.22 |
+| vdd sheet, each of 3 strips | Metal5 | 19.41 um | 5.400 mA | 38.83 mA | 7.19 |
+| vdd pin to the sheet | Via4 | 24 cuts | 5.400 mA | 9.60 mA | 1.78 |
+| vdd pin in the tail | Metal4 | 3.30 um | 5.400 mA | 6.60 mA | 1.22 |
+| vss bus | Metal3 | 3.30 um | 5.400 mA | 6.60 mA | 1.22 |
+| vdd bus | Metal3 | 3.30 um | 5.400 mA | 6.60 mA | 1.22 |
+| ct bus | Metal3 | 3.30 um | 5.400 mA | 6.60 mA | 1.22 |
+| vss pin of vco_pair to its bus (×16) | Via3 | 2 cuts | 0.540 mA | 0.80 mA | 1.48 |
+| vdd pin of vco_tail to its bus | Via3 | 24 cuts | 5.400 mA | 9.60 mA | 1.78 |
+| ct pin of vco_tail to its bus | Via3 | 24 cuts | 5.400 mA | 9.60 mA | 1.78 |
+| vss pin of vco_tail to its bus | Via3 | 24 cuts | 5.400 mA | 9.60 mA | 1.78 |
+| tank rail, each | TopMetal1 | 3.00 um | 2.700 mA | 45.00 mA | 16.67 |
 
 ![Layout of vco_core](layout.png)
 
 ## Loop model and noise
 
-Runs: the blocks bench (`python3 benches/blocks.py --corner CORNER`, run folders `build/run/blocks_h/CORNER`,
+Runs: the blocks bench (`python3 benches/blocks.py --corner CORNER`, run folders `build/run/blocks/CORNER`,
 design runs of this change). The model takes the pump's charge per unit of phase error from a run of the
 detector and pump into the filter (`pump_pulse`), the filter fitted to an `.ac` run of the filter cell with
 the pump, the core's varactors and the monitor on it, and Kvco at both ends of each band's window. The pump's
@@ -161,16 +223,16 @@ above it with d² (note "model: the pump's noise as its sources are steered").
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | Pump current DC at `icp` 0, 1, 2, 3 | 227, 298, 369, 439 µA | 199, 262, 324, 385 µA | 260, 342, 422, 502 µA |
-| Charge per unit of phase error, up and down | 243.8, 269.1 µA | 221.8, 240.5 µA | 268.2, 291.9 µA |
-| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 13.9 kΩ, C1 21.6 pF, C2 0.47 pF, R3 2.3 kΩ, C3 0.61 pF | R1 15.5 kΩ, C1 23.8 pF, C2 0.54 pF, R3 1.9 kΩ, C3 0.49 pF | R1 12.4 kΩ, C1 19.5 pF, C2 0.36 pF, R3 1.7 kΩ, C3 0.68 pF |
-| Bandwidth at the smallest and largest Kvco | 3.20 to 4.51 MHz | 3.10 to 4.65 MHz | 3.39 to 4.23 MHz |
-| Phase margin | 55.2° to 60.2° | 55.0° to 61.7° | 57.8° to 60.1° |
-| Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.280 ps | 0.291 ps | 0.270 ps |
-| Closed-loop noise at 1 MHz: total, pump, oscillator | −110.5, −112.1, −121.5 dBc/Hz | −110.7, −112.6, −120.8 dBc/Hz | −110.1, −111.3, −122.0 dBc/Hz |
-| In-band noise, worst point (10 kHz): total, pump | −98.7, −99.1 dBc/Hz | −98.6, −98.9 dBc/Hz | −98.9, −99.3 dBc/Hz |
-| In-band noise at 100 kHz, total | −102.8 dBc/Hz | −102.7 dBc/Hz | −103.0 dBc/Hz |
-| Pump's output current noise, both sources on: 10 kHz, 1 MHz, white floor | 332, 53, 10.1 pA/√Hz | 305, 42, 10.1 pA/√Hz | 355, 67, 10.0 pA/√Hz |
-| Hold path at vtune at 1 MHz, and with Kvco | 2.5 nV/√Hz, −127.7 dBc/Hz | 3.4 nV/√Hz, −124.5 dBc/Hz | 2.0 nV/√Hz, −130.0 dBc/Hz |
+| Charge per unit of phase error, up and down | 244.6, 265.5 µA | 207.6, 240.2 µA | 264.8, 290.2 µA |
+| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 15.3 kΩ, C1 21.6 pF, C2 0.46 pF, R3 2.3 kΩ, C3 0.59 pF | R1 17.0 kΩ, C1 23.8 pF, C2 0.53 pF, R3 1.8 kΩ, C3 0.47 pF | R1 13.7 kΩ, C1 19.5 pF, C2 0.35 pF, R3 1.6 kΩ, C3 0.66 pF |
+| Bandwidth at the smallest and largest Kvco | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz |
+| Phase margin | 55.7° to 59.7° | 56.0° to 61.6° | 58.2° to 61.1° |
+| Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.272 ps | 0.289 ps | 0.270 ps |
+| Closed-loop noise at 1 MHz: total, pump, oscillator | −110.6, −112.1, −122.4 dBc/Hz | −110.7, −112.3, −121.4 dBc/Hz | −110.0, −111.3, −121.4 dBc/Hz |
+| In-band noise, worst point (10 kHz): total, pump | −98.7, −99.0 dBc/Hz | −98.3, −98.6 dBc/Hz | −98.8, −99.2 dBc/Hz |
+| In-band noise at 100 kHz, total | −102.8 dBc/Hz | −102.4 dBc/Hz | −102.9 dBc/Hz |
+| Pump's output current noise, both sources on: 10 kHz, 1 MHz, white floor | 332, 53, 10.1 pA/√Hz | 306, 42, 10.1 pA/√Hz | 356, 67, 10.0 pA/√Hz |
+| Hold path at vtune at 1 MHz, and with Kvco | 2.5 nV/√Hz, −128.4 dBc/Hz | 3.4 nV/√Hz, −124.5 dBc/Hz | 2.0 nV/√Hz, −130.8 dBc/Hz |
 
 The transistor rows are the extracted core with schematic pump, filter and bias; the rest is model. The
 in-band noise misses the design's allowance of −103 dBc/Hz at every corner (pending `inband_noise`): below
@@ -204,8 +266,12 @@ band 7 at each point.
 | The same, worst over sign-off's samples | −66.7, −75.2 dBc | −66.2, −75.3 dBc | −67.7, −75.7 dBc |
 | CPU of a run, nominal and mean of the samples | 233, 227 s | 198, 184 s | 175, 175 s |
 
-The nominal figures are design runs of this change (`build/run/pump_h/CORNER`) and equal those of the
-clean-clone CI of commit fe33922; sign-off's samples come from that CI. The design runs' seeds (`--seed N`
+These are the previous core's figures: the nominal ones are design runs of the previous change
+(`build/run/pump_h/CORNER`) and equal those of the clean-clone CI of commit fe33922, and sign-off's samples
+come from that CI. The bench takes only the core's varactor load and its Kvco for the spur from the core. This
+change ran the nominal point at tt again on the redesigned core (`build/run/pump/tt`): +7.01, +6.99 and
++3.78 ps at 0.25, 0.5 and 0.75·vdd, and a spur of −68.9 and −77.2 dBc; the clean-clone CI of this change runs
+the rest. The design runs' seeds (`--seed N`
 switches the header's MOS sections to their mismatch sections with that seed) do not reproduce sign-off's
 samples, so the two sets differ; every sample of both gave a value. The bench drives ref
 and fb with equal 40 ps ramps behind 100 Ω; with the feedback's edge shaped as a tanh, as the earlier lock
@@ -219,8 +285,8 @@ of the ±30 ps limit.
 The logic runs on `clk_ctl`, 100 MHz from the reference, and the host reaches it by APB3, so the registers
 need `clk_ctl` and the reference. A start (CTRL enable and start) raises `bias_en`, then `vco_en`, releases
 the dividers and searches the band by counting `fb2` for 128 cycles of `clk_ctl` at each of four trial codes
-with vtune held at vmid. The first two trials are codes 0 and 15: a healthy core counts them 8.7 to 11.9
-apart, and less than 4 apart (or code 15 counting more) ends in `cal_fail` with cause 1, the dead-tank test.
+with vtune held at vmid. The first two trials are codes 0 and 15: a healthy core counts them 12.9 to 17.6
+apart (blocks runs of this change), and less than 4 apart (or code 15 counting more) ends in `cal_fail` with cause 1, the dead-tank test.
 A straight line through the two counts places the last two trials. `hold` then falls, and after 2 µs the
 accept window is read. Outside it the band steps once towards the window, at most twice, and the lock
 detector takes over; it is held in reset while `hold` is high. With auto relock set, a loss of lock starts the
@@ -233,18 +299,20 @@ the pin falls within 0.22 µs in the logic bench, and the logic reports a loss a
 
 | Figure | tt | slow_hot | fast_cold | Run |
 |---|---|---|---|---|
-| Cold-start lock, worst path (two retries and a return), from the start | 16.90 µs | 17.18 µs | 16.65 µs | model, `build/run/blocks_h/CORNER` with the 15.60 µs path |
+| Cold-start lock, worst path (two retries and a return), from the start | 17.01 µs | 17.31 µs | 16.74 µs | model, `build/run/blocks/CORNER` with the 15.60 µs path |
 | Last fall of `hold` on that path | 15.60 µs | 15.60 µs | 15.60 µs | model, from `rtl/pll_timing.svh` |
-| Settling after it, to 10 ps, lock point at a wide-window end | 1.295 µs | 1.575 µs | 1.045 µs | model |
+| Settling after it, to 10 ps, lock point at a wide-window end | 1.410 µs | 1.715 µs | 1.140 µs | model |
 | Lock flag on the committed band map, no retry, from the start | 12.37 µs | | | RTL against the plant, `make logic` |
-| Logic bench: failed cases of those run, unknown output bits after reset | 0 of 28, 0 | | | `make logic` |
+| Logic bench: failed cases of those run, unknown output bits after reset | 2 of 28, 0 | | | `make logic` |
 
 The logic bench's plant takes its band map from the tt blocks run on the extracted core
-(`model/band_map_tt.json`, labelled "blocks run at tt, vco_core extracted"). Every case that can start from
-either divider state runs both. With the maps of the slow_hot and fast_cold blocks runs (design runs with
-`--map`, outside sign-off) the bench gives 0 of 28 and 1 of 28: on the fast_cold map a part calibrated at
-0.781 V at −40 °C leaves the wide window on the way to 105 °C and relocks in another band, because the bands'
-span is short of the accept window plus twice the drift (pending `span_drift_rule`).
+(`model/band_map_tt.json`, labelled "blocks run at tt, vco_core extracted", made by `make band-map` from the
+design run of this change) and the drift of `make drift` above. Every case that can start from either divider
+state runs both. The two drift cases fail in one start state (`build/run/logic`): a part calibrated at one end
+of −40 to 105 °C loses lock on the way to the other, because the redesigned core drifts 68 to 76 MHz, about
+0.33 V of vtune, while the bands' span is short of the accept window plus twice the drift (pending
+`span_drift_rule` and `pll:spec:logic_bench`). The maps of the slow_hot and fast_cold runs were not tried
+with this core.
 
 ### Registers
 
@@ -253,7 +321,7 @@ span is short of the accept window plus twice the drift (pending `span_drift_rul
 | 0x00 | CTRL | 0 enable, 1 start (self-clearing, reads 0, acts only with enable), 2 manual band, 3 auto relock, 5:4 icp, 6 test hold | read/write | 0x0000_0010 | never |
 | 0x04 | STATUS | 0 locked, 1 loss of lock (sticky), 2 cal_done, 3 cal_fail, 5:4 fail cause, 11:8 state, 12 MASK refused (sticky) | read; write 1 clears bits 1 and 12 | 0 | never |
 | 0x08 | BAND | 3:0 band in use; a write sets the manual code | read/write | 0 | never |
-| 0x0C | MASK | 15:0 pair mask | read/write | 0x0000_00FF | a write without exactly 8 ones; a write in states 1 to 5 unless test hold is set |
+| 0x0C | MASK | 15:0 pair mask | read/write | 0x0000_03FF | a write without exactly 10 ones; a write in states 1 to 5 unless test hold is set |
 | 0x10 | COUNT | 8:0 last window count | read only | 0 | any write |
 | 0x14 | ID | 0x6417_0001 | read only | 0x6417_0001 | any write |
 | other | | | | 0 | any access |
@@ -276,7 +344,7 @@ CTRL, which parks the loop with the bias, oscillator and dividers off and `hold`
 |---|---|
 | 0 | Locked; the loss-of-lock flag has been cleared |
 | −1 | The ID register does not read 0x64170001 |
-| −2 | The stored mask has not exactly 8 pairs, or MASK did not take it |
+| −2 | The stored mask has not exactly 10 pairs, or MASK did not take it |
 | −3 | `cal_fail`; `status` holds STATUS with its cause |
 | −4 | The loop did not park within 10 polls, or neither lock nor `cal_fail` came within the 60 polls |
 | −5 | The stored `icp` is outside 0 to 3 |
@@ -326,11 +394,13 @@ in these places (schematic, note "Crossings: each block's deck at slow_cold and 
 
 ## Power by block at tt
 
-From each block's own deck at tt (schematic), against the design budget.
+From each block's own deck at tt (schematic; the core extracted), against the design budget. The core is
+over its budget: the start-up gain at slow_hot from the array alone needs about 4.4 mA at tt (note "vco_core:
+the array carries the oscillator"); the whole loop draws 15.8 mW at tt against the 36 mW limit.
 
 | Block | Power | Budget | Deck |
 |---|---|---|---|
-| vco_core | 3.55 mW | 3.6 mW | `vco_core.sp` |
+| vco_core | 5.30 mW | 3.6 mW | `vco_core.sp`, the 27 °C point of `make drift` |
 | div2_cml | 2.25 mW | 3.6 mW | `div2_cml.sp` |
 | cml2cmos, each with its lane load | 3.12 mW | 3.0 mW | `cml2cmos.sp` |
 | pfd | 0.07 mW | 0.4 mW | `pfd.sp` |
@@ -344,7 +414,8 @@ From each block's own deck at tt (schematic), against the design budget.
 - The kit's mismatch models vary threshold and mobility, not the trap count behind the flicker variance of
   near-minimum devices, so a simulated selection gain of the mask search is a lower bound. The spread over
   masks above is the kit's mismatch only.
-- The fixed cross pair's noise lies above that of the whole array, which lowers what a mask can gain.
+- The selected pairs carry 39 to 43% of the oscillator's noise at the worse lock point, so a mask that made
+  the array quieter by 2 dB would lower the oscillator's noise by about 0.7 dB.
 - The analog benches hold the band, mask, `icp` and `hold` as static levels. The logic is simulated
   against the phase-domain plant of the logic bench, not inside the transistor deck.
 - What is not met or not built yet is listed in `signoff/pending`.

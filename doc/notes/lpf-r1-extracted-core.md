@@ -8,3 +8,8 @@ the row's 3 MHz (design run at slow_hot, the core with its short resistors still
 
 R1 sets the bandwidth, which grows about as R1 here, so R1 went from 13.35 to 13.9 kΩ (51.7 to 53.8 µm of
 rppd). The fault that shortens R1 tenfold was moved to the new length.
+
+The redesigned core's Kvco at lock is about 15% lower, in proportion to its smaller coil, which put the
+bandwidth at the smallest Kvco at 3.07 MHz at tt with 13.9 kΩ, and slow_hot's smallest Kvco is lower still. R1 is now 15.3 kΩ:
+3.30, 3.06 and 3.07 MHz at tt, slow_hot and fast_cold, with the margin at 55.7° or more (blocks design runs
+of that change, model).

@@ -21,14 +21,15 @@ logic and of the filter's hold path is not the core's and is counted in the loop
    becomes a `.nodeset` for every later deck.
 2. A DC probe feeds 1 µA into each varactor control net and each net that may swing, and records the DC
    transresistance among them.
-3. The main transient (trap, a fixed step of T/200 throughout) starts from a `.ic` scaled to land on the
+3. Six static transients in one process give the frequency gains (note "Oscillator noise: the varactor
+   gains against vtune's"): a reference, one run with a DC current drawn out of each group of varactor
+   control nets (the p and n nets fed from one bias net), sized for a 10 mV fall, one with vtune 10 mV higher
+   and one with 100 µA into `ct`. A run whose groups' gains together miss vtune's by more than 10% fails here.
+4. The main transient (trap, a fixed step of T/200 throughout) starts from a `.ic` scaled to land on the
    settled swing and runs 24 cycles before the first kick. It then applies 24 differential kicks, a 2 ps
    triangle from `tank_n` into `tank_p`, spaced 4.618 cycles, so the kick phases follow a golden-ratio
-   sequence. Even kicks carry +2 fC and odd kicks −4 fC.
-4. After the kicks, six quiet cycles follow, and the last of them gives the bias points below. The same run
-   then steps 100 µA into `ct`. After 14 cycles it feeds a DC current into each group of varactor control
-   nets in turn (the p and n nets fed from one bias net) for 8 cycles, sized for 20 mV across the group's own
-   resistors, and finally steps vtune by 10 mV.
+   sequence. Even kicks carry +2 fC and odd kicks −4 fC. The last whole cycle, five cycles after the last
+   kick has settled, gives the bias points below.
 5. `.noise` runs at 16 instants of that quiet cycle. `tank_p`, `tank_n` and `ct` are held at the instant's
    voltages by sources through 1 mΩ noiseless sense resistors. Every other net that swings more than 30 mV and
    has a DC resistance between 2 kΩ and 1 MΩ (the varactor wells, the divider's clock inputs) is set to its
@@ -45,9 +46,10 @@ logic and of the filter's hold path is not the core's and is counted in the loop
 ### Phase steps and the ISF
 
 Every zero crossing of v(tank_p) − v(tank_n) outside 1.5 cycles after each kick is fitted by least squares
-to one start time, one period, a slow quadratic drift, a rise-to-fall offset and one time shift for each kick.
-No unkicked reference run is needed, and the slow settling of the varactor wells is taken up by the drift
-term. The steps are then fitted as Δφ_k = c + q_k · s(θ_k), where s is a Fourier series of up to 5 harmonics
+to one start time, one period, a slow drift (a polynomial of order 4 in the cycle count), a rise-to-fall
+offset and one time shift for each kick. No unkicked reference run is needed, and the slow settling of the
+varactor wells is taken up by the drift terms (note "Oscillator noise: Γ_dc and the drift under the kicks").
+The steps are then fitted as Δφ_k = c + q_k · s(θ_k), where s is a Fourier series of up to 5 harmonics
 in rad/C and c a common offset. Because the kicks carry charges of both signs, c is separable from the ISF.
 θ is counted from the rising crossing of the differential voltage. The charge per radian is
 q_max = 1/max|s|, and Γ = s · q_max, so Γ_rms and Γ_dc are shape figures (1/√2 and 0 for a sinusoidal tank).
@@ -64,14 +66,14 @@ S_cm(θ) its common-mode current density, S_fm(θ) its density of frequency devi
 - pushing: K_cm² · [mean(√S_cm)]² / (2 ω_m²)
 - varactor bias network: [mean(√S_fm)]² / (2 ω_m²)
 
-K_cm = dω/dI and each K_j = dω/dV come from one least-squares fit of the per-cycle frequency over the steps,
-with the `ct` current, vtune and the per-cycle mean of each control group as regressors. The first 8 cycles
-after the `ct` step are left out while the swing settles. The wells' own response to the `ct` step is a
-regressor too, because at the offset the wells sit at their bias.
+K_cm = dω/dI and each K_j = dω/dV come from the static runs, as cycle-by-cycle differences against the
+reference over cycles 16 to 24. Each group's current also moves the other groups' taps through the bias
+string, so the K_j solve the set of group runs, and the wells' share is taken off vtune's and the centre
+tap's runs. The static gains are the ones that act at 1 MHz, where the wells (corner near 50 MHz) follow.
 
 A varactor whose terminals other than the gate all sit on its control net has a capacitance set by the gate
-to well voltage alone, so the sum of the K_j must equal the vtune gain with the opposite sign. The design run
-logs both as a check.
+to well voltage alone, so the sum of the K_j must equal the vtune gain with the opposite sign. A run whose
+sum misses vtune's gain by more than 10% fails.
 
 The tail's current reaches the tank at baseband only as common mode, so it appears under pushing, together
 with the bias cell's noise that reaches the tail through `ib_vco`. Noise on the varactor wells (their
@@ -127,22 +129,28 @@ reaches the tail through `ib_vco` and the same filter. Its corner near 300 kHz t
 
 ## Calling it
 
-`osc_noise.estimate(run_dir, header, netlist, vdd, band, vtune, mask, offset_hz=1e6)` returns a dictionary
-with `pn_dbc`, the ISF figures (`gamma_rms`, `gamma_dc`, `qmax_c`, `isf_linearity`, `isf_scatter`), the
-frequency gains, `sources` (dBc/Hz by group), `parts` (each group by path), the ten largest `devices`,
-`main_steps` and `cpu_s`. The header is the corner's model lines with `.param vdd` and `coilq`. The netlist
-must hold `bias`, `vco_core`, `coil` and `div2_cml`. Device groups come from the core's connectivity and not
-from instance names:
+`osc_noise.estimate(run_dir, header, netlist, vdd, band, vtune, mask, offset_hz=1e6, tag="")` returns a
+dictionary with `pn_dbc`, the ISF figures (`gamma_rms`, `gamma_dc`, `qmax_c`, `isf_linearity`,
+`isf_scatter`), the frequency gains and `gain_miss`, `sources` (dBc/Hz by group), `parts` (each group by
+path), `array_share_pct`, `largest_source`, the ten largest `devices`, `core_other`, `main_steps` and
+`cpu_s`. The tag prefixes every file name, so that two estimates can share a run folder. The header is the
+corner's model lines with `.param vdd` and `coilq`. The netlist must hold `bias`, `vco_core`, `coil` and
+`div2_cml`. Device groups come from the core's connectivity and not from instance names, so the flat
+extracted core groups as the schematic does (note "Oscillator noise: source groups on the extracted core"):
 
 | Group | Devices |
 |---|---|
-| `pair xpairN` | an enabled array pair, by instance (a nested instance on a mask pin) |
-| `disabled pairs` | the array pairs off in the mask |
-| `fixed cross pair` | MOS with gate and drain on opposite tank nodes, and what their sources reach |
+| `pair K` | what mask pin `mK` reaches without crossing a port of the core, for an enabled bit K |
+| `disabled pairs` | the same for the pins off in the mask |
+| `fixed cross pair` | MOS with the gate on one tank node and drain or source on the other, and what their sources reach |
 | `varactor and bias` | MOS with drain tied to source, and every device their control nets reach |
 | `bank switches` | what the band pins reach |
 | `tail and enable` | what `ib_vco` and `vco_en` reach |
+| `core other` | any other device of the core, listed in the log |
 | `coil`, `divider load`, `bias cell` | the other cells |
+
+Capacitors join no two nets into a group. Each takes the group of a device on one of its nets, and the plain
+extracted capacitors that touch only ports make no noise and are left out of the list.
 
 A design run is `python3 benches/osc_noise.py --corner tt --band auto --vtune 0.6 --mask 0x00ff`. It writes
 its decks and logs under `build/run/osc_noise/CORNER/`, and `--band auto` picks the band nearest 6.4 GHz at

@@ -15,3 +15,13 @@ The frequency falls as the core heats. The drift is largest at vtune 0.9 V, wher
 This breaks the span rule. A band's span over 0.3 to 0.9 V (137 to 146 MHz near 6.4 GHz) must hold the accept window and twice the drift, and the accept window must itself be wider than the largest step (73 MHz at slow_hot) with its margins. With 49 MHz of drift, 98 MHz of the span goes to drift, which leaves about 40 MHz for a window that needs about 85.
 
 The taps are ratios of vdd, so nothing in the bias tracks the varactor's threshold. The top slice's tap sits at 0.98 vdd, so a pMOS source follower, which would make a tap fall with temperature and follow the process's pMOS threshold, has no headroom there. We have not found a fix within this core yet. Ways to try are a lower top tap with a follower and a larger top slice, a tap string that returns to a diode instead of vss for the lower slices, or a smaller Kvco with a smaller step, which shrinks the window and the drift in proportion but not the threshold drift in volts.
+
+## The redesigned core
+
+`make drift` now runs on the extracted core. With the redesigned core (ten units of 5.4/0.13 µm, no fixed
+pair, 1.53 nH coil), band 6 at tt and 1.2 V gives 63.6, 68.2 and 75.8 MHz at vtune 0.3, 0.6 and 0.9 V
+(`build/run/drift`). The tail current moves only from 4.35 to 4.49 mA over the range, so pushing is not the
+cause, and the amplitude falls from 1.22 to 1.13 V. Kvco at lock is lower than before (about 215 MHz/V, from
+the smaller coil), so the drift is about 0.33 V of vtune against 0.16 V before. The logic bench with this
+drift loses lock in both drift cases in one divider start state. We have not traced which devices add the
+drift beyond the varactor's threshold; the units' junctions facing the tank are the first suspect.
