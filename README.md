@@ -132,7 +132,8 @@ ngspice processes at once, about 20 minutes of wall time). `bash .ci/run` makes 
 the pinned packages of `requirements.txt` in `build/venv`, draws and extracts the core, runs the tests, and
 then every bench at every corner and sample on all cores, with the drawn core's own sign-off beside it.
 
-The clean-clone CI of commit fe33922 took 3,567 s (59.5 minutes) on 8 cores: set-up, layout, extraction and
+The clean-clone CI of commit 41690d4, the redesigned core, took 3,145 s (52.4 minutes) on 8 cores, with the
+specification's rows 1,942 s and the faults 1,150 s. That of commit fe33922 took 3,567 s (59.5 minutes): set-up, layout, extraction and
 tests about 1 minute, the specification's rows 2,258 s, the faults 1,241 s. Sign-off starts the runs in the
 order of the locked rows, so the loop's three runs (1,631 to 1,826 s of CPU, 17 to 18 minutes of wall time
 with two ngspice processes each) started 17 minutes in, once the blocks runs (9 to 11 minutes each) and the
