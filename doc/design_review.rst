@@ -169,13 +169,15 @@ state come from the design runs that the datasheet names.
      - The mask allowed 14 to 16 pairs at a fixed tail, so the pair count dominated the search's fitness (0.41
        V at 307 MHz/V against 0.63 V at 170 MHz/V at slow_hot).
      - blocker
-     - A mask enables exactly ``K_SEL`` = 8 pairs; MASK refuses other counts; the search repairs each child to
-       ``K_SEL`` bits.
+     - A mask enables exactly ``K_SEL`` pairs (8 planned, 10 for the start-up margin); MASK refuses other
+       counts; the search repairs each child to ``K_SEL`` bits.
      - ``blocks`` prints the spread of Kvco, amplitude and tank peak over four masks of ``K_SEL`` pairs under
        the kit's mismatch (seed 7); a logic case writes a mask of the wrong count; ``select``.
-     - open: ``K_SEL`` = 8 in the core, every bench and the logic; the spread over four masks under mismatch
-       is 0.02 to 0.05% in Kvco and 0.07 to 0.09% in amplitude (design runs); ``mask_count`` shows MASK
-       refusing 0, 7, 9 and 16 pairs and flagging them (``logic`` bench); ``select`` is pending
+     - open: ``K_SEL`` = 10 in the core, every bench and the logic since the core's redesign (DR-32); the
+       spread over four masks under mismatch was 0.02 to 0.05% in Kvco and 0.07 to 0.09% in amplitude on the
+       earlier core with eight pairs (design runs); ``mask_count`` shows MASK refusing other counts and
+       flagging them (``logic`` bench); the search with its repair is in ``model/search.py`` with its tests,
+       and the ``select`` bench is not built
    * - DR-17
      - Kvco at the lock point spanned 118 to 300 MHz/V, a ratio of 2.54 against the 2.33 of 3 to 7 MHz, and
        C1/(C2+C3) was 18 to 25, giving 2.7 to 7.5 MHz and 47.7°.
