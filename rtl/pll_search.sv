@@ -32,7 +32,7 @@ module pll_search (
     localparam logic [1:0] CAUSE_RANGE_END = 2'd2;
     localparam logic [1:0] CAUSE_TIMEOUT   = 2'd3;
 
-    typedef enum logic [2:0] {IDLE, STEP, COUNT, SETTLE, READ, RETURN} state_t;
+    typedef enum logic [2:0] {IDLE, STEP, COUNT, PLACE, SETTLE, READ, RETURN} state_t;
     state_t     state;
     logic [1:0] trial;            // codes 0 and 15, then two codes of the placed window
     logic       trial_phase;      // counting trials, not yet accepting
@@ -43,7 +43,7 @@ module pll_search (
     logic       last_inside;      // last_band read inside the wide window
     logic [8:0] timer;
     logic       not_slow;
-    logic [3:0] first_window_code;
+    logic [3:0] placement;        // crossing() of codes 0 and 15, registered
 
     // from 128 up the band is not slow, so the next code adds capacitance
     assign not_slow = count >= 9'(WIN);
@@ -86,8 +86,6 @@ module pll_search (
         return {1'b0, fast} >= {1'b0, slow} + 10'(DEAD_DIFF);
     endfunction
 
-    assign first_window_code = window_base(crossing(fast_count, count)) + 4'd2;
-
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state       <= IDLE;
@@ -99,6 +97,7 @@ module pll_search (
             last_band   <= '0;
             last_inside <= 1'b0;
             timer       <= '0;
+            placement   <= '0;
             band        <= '0;
             hold        <= 1'b1;
             count_start <= 1'b0;
@@ -167,7 +166,8 @@ module pll_search (
                                     fail  <= 1'b1;
                                     state <= IDLE;
                                 end else begin
-                                    band <= first_window_code;
+                                    placement <= crossing(fast_count, count);
+                                    state     <= PLACE;
                                 end
                             2'd2:
                                 band <= not_slow ? band + 4'd1 : band - 4'd1;
@@ -177,6 +177,14 @@ module pll_search (
                             end
                         endcase
                     end
+
+                // The division has a cycle of its own, for setup at the slow corner. The cycle is taken
+                // from the T_STEP wait, so every count keeps its time.
+                PLACE: begin
+                    band  <= window_base(placement) + 4'd2;
+                    timer <= timer - 9'd1;
+                    state <= STEP;
+                end
 
                 // LOOP CLOSED, ACCEPT WINDOW
                 SETTLE:
