@@ -314,6 +314,31 @@ of −40 to 105 °C loses lock on the way to the other, because the redesigned c
 `span_drift_rule` and `pll:spec:logic_bench`). The maps of the slow_hot and fast_cold runs were not tried
 with this core.
 
+### Logic implementation
+
+The logic goes through the kit's stock OpenROAD flow by `flow/run.sh` (`make flow`), from the RTL by Yosys's
+`read_slang`, at the standard cells' slow and fast corners with a 5% derate on every cell and wire delay,
+early and late. Both clocks are 10 ns. The crossings between `clk_ctl` and `fb2` are false paths into the
+synchronisers' first stages, and the counter's result is bounded by one `clk_ctl` period, because it is read
+only after the acknowledge has crossed (`flow/constraint.sdc`). The stock `make lvs` fails as installed and is
+not run; the router's own checks and the platform's KLayout DRC stand for the layout.
+
+| Figure | Value |
+|---|---|
+| Router violations | 0 |
+| Worst setup slack, slow corner (fast) | +0.590 ns (+4.184 ns) |
+| Worst hold slack, fast corner (slow) | +0.091 ns (+0.271 ns) |
+| Derate in force, measured on the final database | 5.0% |
+| Cells, without fill | 2,557 |
+| Core area | 48,934 µm² |
+| Power at the flow's default activity, slow and fast corner | 1.44 mW, 2.19 mW |
+| Platform DRC | 14 items, every one a block-wide density rule, with metal fill off |
+
+These are the flow run of this change in `build/flow` (6 min 14 s on 2 cores). The density rules judge a
+whole die, and the block's fill belongs to the chip (pending `flow_density_drc`).
+
+![Routed control logic](flow_layout.png)
+
 ### Registers
 
 | Address | Register | Fields | Access | Reset | PSLVERR |
@@ -348,6 +373,23 @@ CTRL, which parks the loop with the bias, oscillator and dividers off and `hold`
 | −3 | `cal_fail`; `status` holds STATUS with its cause |
 | −4 | The loop did not park within 10 polls, or neither lock nor `cal_fail` came within the 60 polls |
 | −5 | The stored `icp` is outside 0 to 3 |
+| −6 | `pll_stored_decode` refused the stored word |
+
+Production test stores one 32-bit word. `pll_stored_decode(word, &stored)` checks it and fills the mask and
+`icp` that `pll_bringup` takes. A refused word leaves mask 0 and `icp` −1, which `pll_bringup` refuses in turn
+before it writes any register.
+
+| Bits | Field |
+|---|---|
+| 15:0 | Pair mask, exactly 10 ones |
+| 17:16 | `icp` trim |
+| 23:18 | Zero |
+| 31:24 | CRC-8 of bytes 0 to 2 (polynomial 0x07, zero start, most significant bit first) |
+
+The reset mask with the default `icp` is stored as 0x130103FF. The CRC refuses every one- and two-bit error
+of the word, and a word whose mask bytes are swapped or whose mask has two bits moved
+(`tests/test_stored_word.py`, with the vector `tests/cases/stored_words.txt` shared by the Python and the C
+decoder). A word of all zeros passes the CRC and is refused for its mask count.
 
 ## Blocks
 
