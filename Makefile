@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt slow_hot fast_cold
 
-.PHONY: main setup loop test signoff gds extracted blocks pump logic flow firmware band-map plots osc-check drift merge-shift decks crossings cost-slow-hot clean
+.PHONY: main setup loop test signoff gds extracted blocks pump logic select flow firmware band-map plots osc-check drift merge-shift decks crossings cost-slow-hot clean
 
 main: setup extracted loop
 
@@ -72,6 +72,11 @@ pump:
 # control logic in Icarus with the plant and the C bring-up
 logic:
 	$(PYTHON) benches/logic.py --run build/run/logic | tee build/run/logic.log
+
+# the mask search of production test at tt, ten mismatch seeds
+select: extracted
+	mkdir -p build/run
+	$(PYTHON) benches/select_masks.py --corner tt --run build/run/select --jobs 6 | tee build/run/select.log
 
 # the logic through the stock OpenROAD flow, and doc/flow_layout.png of the routed block
 flow:

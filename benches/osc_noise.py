@@ -353,20 +353,23 @@ def ngspice(run_dir, name, lines):
     deck.write_text(f"* {name}\n" + "\n".join(lines) + "\n.end\n")
     # reaped with wait4 for the process's own CPU time, since os.times() would count in the other
     # estimate's runs that end meanwhile
-    with tempfile.TemporaryFile("w+") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out, stderr=subprocess.STDOUT,
-                                   text=True)
+    # Standard error goes to a file of its own: ngspice writes it unbuffered, and in one file with the
+    # buffered standard output its notes split printed values' lines.
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out, stderr=err, text=True)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         out.seek(0)
-        text = out.read()
+        err.seek(0)
+        text, notes = out.read(), err.read()
     (Path(run_dir) / f"{name}.log").write_text(text)
+    (Path(run_dir) / f"{name}.err").write_text(notes)
     cpu = usage.ru_utime + usage.ru_stime
-    bad = [line for line in text.splitlines() if re.search(
+    bad = [line for line in (text + "\n" + notes).splitlines() if re.search(
         r"aborted|Timestep too small|no such vector|Error:|could not find|unknown subckt", line, re.I)]
     if process.returncode != 0 or bad:
         raise NoiseError(f"ngspice failed in {name}: {bad[0] if bad else 'exit ' + str(process.returncode)}; "
-                         f"see {Path(run_dir) / (name + '.log')}")
+                         f"see {Path(run_dir) / (name + '.log')} and .err")
     return text, cpu
 
 
@@ -779,7 +782,8 @@ def _control_groups(controls, leaves):
 
 
 def estimate(run_dir, header, netlist, vdd, band, vtune, mask, offset_hz=1e6,
-             kicks=KICKS, spacing_cycles=KICK_SPACING, settle_cycles=SETTLE_CYCLES, instants=INSTANTS, tag=""):
+             kicks=KICKS, spacing_cycles=KICK_SPACING, settle_cycles=SETTLE_CYCLES, instants=INSTANTS, tag="",
+             fm_from=None):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     bench = build_bench(header, netlist, vdd, band, vtune, mask, tag)
@@ -799,8 +803,18 @@ def estimate(run_dir, header, netlist, vdd, band, vtune, mask, offset_hz=1e6,
     groups = _control_groups(controls, bench.leaves)
 
     # frequency gains of the varactor controls, vtune and the centre tap, checked before the long run
-    gains, shifts, cpu = _fm_runs(run_dir, bench, pre, controls, groups, resistance)
-    cpu_total += cpu
+    # Another mask of the same part may lend its gains (fm_from, an earlier result's "fm"), because the mask
+    # moves the array's currents by about a percent and leaves the varactors and the tail alone.
+    if fm_from is None:
+        gains, shifts, cpu = _fm_runs(run_dir, bench, pre, controls, groups, resistance)
+        cpu_total += cpu
+    else:
+        if fm_from["controls"] != controls or fm_from["vdd"] != vdd or fm_from["band"] != band \
+                or fm_from["vtune"] != vtune or fm_from["header"] != Path(header).read_text():
+            raise NoiseError("lent frequency gains come from another part, band or bias point")
+        gains, shifts = dict(fm_from["gains"]), fm_from["shifts"]
+    fm = {"gains": dict(gains), "shifts": shifts, "controls": list(controls), "vdd": vdd, "band": band,
+          "vtune": vtune, "header": Path(header).read_text(), "mask": mask}
     k_common = gains.pop("ct")
     k_vtune = gains.pop("vtune")
     miss = gain_miss(gains.values(), k_vtune)
@@ -928,6 +942,8 @@ def estimate(run_dir, header, netlist, vdd, band, vtune, mask, offset_hz=1e6,
         "array_dbc": dbc(sum(v for g, v in sources.items() if PAIR.fullmatch(g))),
         "main_steps": main_steps,
         "cpu_s": cpu_total,
+        "fm": fm,
+        "fm_lent": fm_from is not None,
     }
 
 
@@ -1114,12 +1130,16 @@ def summary(result):
 
 
 def pick_band(run_dir, header, netlist, vdd, vtune, mask, target=6.4e9):
-    """Band code nearest the target at this vtune, by binary search on pre-runs (a higher code is lower in f)."""
-    found = {}
+    """Band code nearest the target at this vtune, by binary search on pre-runs (a higher code is lower in f),
+    with each pre-run's frequency and their CPU time."""
+    found, cpu = {}, 0.0
 
     def frequency(band):
+        nonlocal cpu
         if band not in found:
-            found[band] = 1.0 / _pre_run(run_dir, build_bench(header, netlist, vdd, band, vtune, mask))["period"]
+            pre = _pre_run(run_dir, build_bench(header, netlist, vdd, band, vtune, mask))
+            found[band] = 1.0 / pre["period"]
+            cpu += pre["cpu"]
             log(f"pre-run: band {band}, vtune {vtune} V, {found[band] / 1e9:.4f} GHz")
         return found[band]
 
@@ -1129,7 +1149,7 @@ def pick_band(run_dir, header, netlist, vdd, vtune, mask, target=6.4e9):
             band |= bit
     if band < 15 and abs(frequency(band + 1) - target) < abs(frequency(band) - target):
         band += 1
-    return band
+    return band, found, cpu
 
 
 def main():
@@ -1149,7 +1169,7 @@ def main():
     run_dir, header, netlist, vdd = inp.run_dir, inp.header, inp.netlist, inp.vdd
     try:
         mask = int(args.mask, 0)
-        band = pick_band(run_dir, header, netlist, vdd, args.vtune, mask) if args.band == "auto" else int(args.band)
+        band = pick_band(run_dir, header, netlist, vdd, args.vtune, mask)[0] if args.band == "auto" else int(args.band)
         result = estimate(run_dir, header, netlist, vdd, band, args.vtune, mask, args.offset)
     except (NoiseError, measure.MeasureError, ValueError) as error:
         print(f"osc_noise: {error}", file=sys.stderr)

@@ -7,7 +7,12 @@ netlists, notes and runs were read with a few short runs of single blocks. Each 
 worked failing case. DR-1 to DR-11 came from the first round, DR-12 to DR-15 from a second reading of the
 plan, DR-16 to DR-26 from the review of the first loop, DR-27 to DR-31 from a reading of the plan as it
 was changed after that review, and DR-32 to DR-47 from the review of the drawn core and the logic, which read
-the layout, its extraction, the logic, the benches and the model with short runs of single blocks. No limit of the specification was eased by any fix.
+the layout, its extraction, the logic, the benches and the model with short runs of single blocks. DR-48 to
+DR-60 came from the review after the array redesign and the calibration benches, which read the core's drift
+and supply pushing, the mask search and its estimate, the pump's in-band noise and pulse gain, the lane
+buffer and the feedback chain at slow and cold, and the sign-off set-up and documents, with short runs of
+single blocks and the loop bench at slow_cold and fast_hot. No limit of the specification was eased by any
+fix.
 
 State is one of: *covered* (the named test or run exists and runs in CI or as a make target), *fixed* or
 *built, not run in CI* (the part exists and its own deck was run outside CI, with the run named), or *open*
@@ -144,9 +149,9 @@ state come from the design runs that the datasheet names.
        band; keep the wide window for loss of lock.
      - Model case calibrated at 105 °C next to a band edge and cooled to −40 °C; logic-bench case with a lock
        point outside the accept window.
-     - covered: ``accept_window_step`` steps from a lock point at 0.81 V to one at 0.48 V, and
-       ``drift_hot_to_cold`` calibrates at 105 °C and cools to −40 °C in lock (``logic`` bench, against the
-       plant rather than the phase-domain model)
+     - open: ``accept_window_step`` steps from a lock point at 0.81 V to one at 0.48 V, but
+       ``drift_hot_to_cold`` and ``drift_cold_to_hot`` fail on the redesigned core, which drifts 68 to
+       76 MHz (``logic`` bench, pending ``logic_bench`` and ``span_drift_rule``; DR-48)
    * - DR-14
      - The pump bench locks its behavioural oscillator at mid-range only, while a part may lock near the
        window's ends.
@@ -173,11 +178,11 @@ state come from the design runs that the datasheet names.
        counts; the search repairs each child to ``K_SEL`` bits.
      - ``blocks`` prints the spread of Kvco, amplitude and tank peak over four masks of ``K_SEL`` pairs under
        the kit's mismatch (seed 7); a logic case writes a mask of the wrong count; ``select``.
-     - open: ``K_SEL`` = 10 in the core, every bench and the logic since the core's redesign (DR-32); the
-       spread over four masks under mismatch was 0.02 to 0.05% in Kvco and 0.07 to 0.09% in amplitude on the
-       earlier core with eight pairs (design runs); ``mask_count`` shows MASK refusing other counts and
-       flagging them (``logic`` bench); the search with its repair is in ``model/search.py`` with its tests,
-       and the ``select`` bench is not built
+     - covered: ``K_SEL`` = 10 in the core, every bench and the logic since the core's redesign (DR-32);
+       ``blocks`` prints the spread over four masks under mismatch (0.011% in Kvco and 0.27% in amplitude on
+       the ten-pair core at fast_cold's process and supply at 105 °C, ``signoff sim``); ``mask_count`` shows
+       MASK refusing other counts and flagging them (``logic`` bench); the search repairs each child to
+       ``K_SEL`` (``model/search.py`` and its tests), and ``select`` runs it under ten mismatch seeds
    * - DR-17
      - Kvco at the lock point spanned 118 to 300 MHz/V, a ratio of 2.54 against the 2.33 of 3 to 7 MHz, and
        C1/(C2+C3) was 18 to 25, giving 2.7 to 7.5 MHz and 47.7°.
@@ -266,9 +271,9 @@ state come from the design runs that the datasheet names.
        to spare; the logic keeps the band it tried first when neighbours read on opposite sides, unless that
        one read outside the wide window and the other did not.
      - ``blocks`` prints ``step_mhz`` and ``accept_mhz``; a logic case with a lock point between two bands.
-     - covered: the accept window is 91 to 94 MHz against the largest step of 62 to 77 MHz, 1.19 to 1.51
-       steps (design runs of ``blocks``); ``between_bands`` keeps the band inside the wide window in both
-       orders (``logic`` bench)
+     - open: ``between_bands`` keeps the band inside the wide window in both orders (``logic`` bench), but
+       on the redesigned core the accept window of 79.8 to 81.6 MHz is short of 1.1 times the largest step
+       near 6.4 GHz (67.4 MHz) with the hysteresis and the 1.14 V shrink (pending ``span_drift_rule``)
    * - DR-28
      - An ``icp`` table indexed by band code corrects a term that is zero at lock, and one table step off
        gives about 3.0 MHz.
@@ -483,3 +488,141 @@ state come from the design runs that the datasheet names.
      - covered: the clean-clone CI of fe33922 ran with the pinned packages in its own environment (3,567 s,
        every failure on the pending list); the README and datasheet give that CI's figures where they
        differ from the design runs of the same code (the mismatch samples), and name every run
+   * - DR-48
+     - Each pair's drain switch has its gate at the mask pin and works as a cascode: the pair's drain clips
+       at the gate level less the switch's threshold, which falls 52 mV from −40 to 105 °C. The enabled
+       switches give 74% of a fixed code's drift of 64 to 78 MHz (varactor 21%, amplitude 21%, the rest
+       −12%), and the mask pins are a tuning port of about 0.84 GHz/V (+20 mV on vdd moves a code by
+       −17.6 MHz). A part calibrated at one temperature end loses lock at the other.
+     - blocker
+     - The switches take a quiet enable level that does not follow the logic supply and tracks their
+       threshold, or the switch leaves the tank's path; the varactor's taps track the pMOS threshold; the tail
+       holds the amplitude over temperature and coil Q. A fixed code drifts at most 20 MHz and the supply
+       pushes it at most 100 MHz/V at every corner; the span stays at least the accept window plus twice the
+       drift.
+     - ``core_drift`` and ``core_pushing`` in the drawn core's configuration at five corners; the logic
+       bench's drift cases with the drift that ``core`` measures.
+     - open: the core is unchanged; ``core`` does not print ``drift_mhz`` or ``pushing_mhz_per_v`` yet, and
+       both rows and the drift cases are on the pending list
+   * - DR-49
+     - The noise estimate drives the mask pins noiseless, while at 0.84 GHz/V the enable level needs about
+       2 nV/√Hz at 1 MHz to stay 10 dB under the oscillator; a flip-flop's output on the logic supply cannot
+       give that.
+     - serious
+     - The enable level is a filtered, quiet rail, and its noise is a named source of the estimate.
+     - ``blocks`` names the enable rail among the oscillator's sources.
+     - open: no enable rail is built yet
+   * - DR-50
+     - The model's estimate of a mask added each unit's contribution as if it were alone, but the units share
+       one tail current and one set of gate and source nodes: the array's noise moves 0.005 to 0.012 dB
+       across masks where the additive estimate predicts 0.036 to 0.10 dB, with a ranking that correlates
+       0.40 (tt) and 0.12 (slow_hot) with the circuit's.
+     - serious
+     - The estimate of a mask from each unit's threshold and mobility shift with the tail current fixed and
+       the gate and source nodes shared, checked within 20% against the transistors' estimate of the chosen
+       mask and two random masks a seed before it ranks anything.
+     - ``select`` prints the model's predicted gain beside the transistors' for its check masks.
+     - covered: ``select`` fits each unit's threshold and mobility shift from operating points of the part's
+       devices (residual under 0.3% of a device's current), splits the tail among the enabled units and checks
+       the chosen and two random masks of each of ten seeds on the transistors, 0.24% apart at most, printing
+       the model's gain beside the transistors' (design run ``build/run/select10``; the four units in both basis
+       runs move by at most 0.03 dB in either, under the resolution, so they do not test the split itself)
+   * - DR-51
+     - The kit's mismatch varies threshold and mobility only, so a mask chosen on it gains about 0 dB while
+       the estimate's own white parts move by up to 0.3 dB between settings, and a search on it would rank
+       the estimator's numerical noise.
+     - serious
+     - ``select`` prints its resolution (one mask estimated twice) and says "not resolved" where the gain is
+       below it; the datasheet gives the kit-only gain with its run and a second figure with an assumed
+       trap-count spread from a cited measurement; the stretch row stays unmet.
+     - ``select``'s log; the datasheet's selection section.
+     - covered: ``select`` prints ``resolution_db`` (0.062 dB) and marks every seed's gain not resolved
+       (−0.008 to +0.011 dB); the datasheet's selection section gives the kit-only gain and 0.02 dB with an
+       assumed trap count, cited; the stretch row stays unmet on the pending list
+   * - DR-52
+     - The genetic search needed 263 to 400 distinct masks to find the best of 8,008, each a phase-noise
+       measurement at production test, and kept the first noisy reading of each, so the score of its pick is
+       biased low.
+     - serious
+     - The search runs on a stated budget of distinct masks, its final candidates are measured again, and a
+       mask is stored only if it beats the default by more than the repeatability.
+     - ``select`` prints its distinct evaluations, the shortfall against the exhaustive best and the stored
+       mask of each seed.
+     - covered: the search reads the default, a fitted design of 16 rotations and the genetic search's
+       children up to 48 distinct masks (62 readings with a seeded 0.1 dB error), reads its three best again,
+       and stores a mask only if four fresh readings put it 0.1 dB under the default; every seed stores the
+       default, the chosen masks' first readings were 0.15 to 0.31 dB under their later ones, and the shortfall
+       is 0.0017 dB at the median (design run ``build/run/select10``)
+   * - DR-53
+     - The stored word's check byte was a plain byte sum, so a byte swap (0xFC01FF03 for 0x03FF) and a
+       two-bit move that keeps ten bits set both passed, and the register block would load a mask that was
+       never tested.
+     - serious
+     - A CRC-8 (polynomial 0x07) over the three data bytes, one test vector shared by the Python and the C
+       decoder.
+     - ``tests/test_stored_word.py``: the shared vector ``tests/cases/stored_words.txt`` in both decoders,
+       every one- and two-bit error, and a chosen mask of the ``select`` log round-tripped into the MASK
+       register of ``pll_ctrl`` in Icarus, with its byte-swapped and two-bit-moved words refused.
+     - covered: the CRC-8 is in ``model/search.py`` and ``fw/pll_bringup.c``, and the tests pass
+   * - DR-54
+     - The model's in-band noise (−98.3 to −98.8 dBc/Hz at 10 kHz against −103) comes from the pump's
+       replica branch, which reaches the UP source at 7.5:1, and from the 150 kΩ UP gate-filter resistor.
+     - serious
+     - A full-size replica, gate-filter resistors near 15 kΩ with larger capacitors, UP sources long enough
+       for their flicker.
+     - ``blocks`` prints the in-band noise; ``inband_noise`` met.
+     - open: the pump is unchanged (pending ``inband_noise``)
+   * - DR-55
+     - The pulse gain's loss is the filter node moving on C2 during a pulse, on both sides (262.6 and
+       260.1 µA per unit of error near lock against 298 µA DC; 303 and 302 µA with the output held).
+     - moderate
+     - The model takes the near-lock gain with the filter; 100 to 300 ps is an acquisition figure.
+     - The pump bench's gain by lag, near lock and large.
+     - open: not built (pending ``pump_pulse_gain``, whose reason still names the UP source)
+   * - DR-56
+     - The pump's switch drivers break before they make, so spikes of 450 to 530 µA reach the output at zero
+       error and the output moves 17 mV peak to peak at balance.
+     - serious
+     - Skewed drivers, so the incoming switch turns on before the outgoing one turns off.
+     - The pump bench prints the glitch at balance.
+     - open: the drivers are unchanged
+   * - DR-57
+     - At slow_cold the lane buffer's inverters sit 48 mV above threshold, the lane clock's duty is 94% from
+       0.4 V, and the feedback chain stops at 6.8 GHz while band 0 runs at 7.03 GHz at vmid, so every count
+       of the search times out.
+     - blocker
+     - The feedback chain divides at least 5% above the core's highest band frequency, and the lane clocks
+       hold 50 ± 3% duty, at both temperature ends of every process corner.
+     - ``feedback_chain_margin`` and ``lane_duty`` at the slow and fast corners at both temperature ends.
+     - open: ``blocks`` does not print ``chain_margin_pct`` or ``lane_duty_err_pct`` yet; both rows are on
+       the pending list
+   * - DR-58
+     - The replica fault aims at ``ref_spur``, which it cannot fail (−48.5 dBc against −42), and crashes at
+       slow_hot; the retry-direction fault waits on the drift cases.
+     - serious
+     - Faults aimed at short command benches: a nominal static error at tt for the replica, the search cases
+       alone for the retry fault.
+     - Both faults caught in CI.
+     - open: both faults still aim at their old rows and are on the pending list
+   * - DR-59
+     - At slow_cold the loop's margin is 48.6° at its lock point (model, Kvco 261 MHz/V at band 8), and no
+       row looked at a corner's other temperature end.
+     - serious
+     - Bandwidth and margin judged at both temperature ends of the slow and fast corners.
+     - ``bandwidth_crossings``, ``phase_margin_crossings``.
+     - open: both rows run in CI; at slow_hot's process and supply at −40 °C the ``blocks`` bench stops
+       at its own filter-fit check (2.07% rms against 2%), and at fast_cold's at 105 °C the bandwidth is 2.76
+       MHz at the smallest Kvco (``signoff sim``, model on the extracted core; both on the pending list)
+   * - DR-60
+     - Documents and states lagged the design: DR-13 and DR-27 said covered while the drift cases failed and
+       the accept window was short of 1.1 steps; the README's pump rows said "previous core" after two CIs
+       on this core; the core's 5.3 mW against its 3.6 mW budget had no pending row; the drift run was
+       named band 6 while ``make drift`` ran band 8; the chain and lane decks printed figures from start-up
+       edges when nothing divided and exited 0 with failures.
+     - moderate
+     - States and figures from the last CI of the commit; a deck that fails a case says so and exits
+       non-zero.
+     - The review table; ``make crossings`` fails on a failed case.
+     - open: DR-13 and DR-27 now say open, and the core's power has its pending row; the README's pump
+       rows, the drift run's band (the recorded figures say band 6, ``make drift`` runs band 8, and which
+       ran was not recorded) and the chain and lane decks' exit status are not mended

@@ -10,6 +10,37 @@ unsigned pll_mask_count(uint32_t mask)
     return count;
 }
 
+static uint8_t crc8(const uint8_t *data, unsigned length)
+{
+    uint8_t crc = 0;
+    unsigned bit;
+
+    while (length--) {
+        crc ^= *data++;
+        for (bit = 0; bit < 8; bit++)
+            crc = (uint8_t)(crc & 0x80u ? (crc << 1u) ^ PLL_WORD_CRC_POLY : (unsigned)crc << 1u);
+    }
+    return crc;
+}
+
+/* A refused word leaves no mask, which pll_bringup refuses in turn. */
+int pll_stored_decode(uint32_t word, struct pll_stored *stored)
+{
+    uint8_t data[3] = { (uint8_t)word, (uint8_t)(word >> 8), (uint8_t)(word >> 16) };
+    uint32_t mask = word & 0xFFFFu;
+    uint32_t icp = (word & PLL_WORD_ICP_MASK) >> PLL_WORD_ICP_SHIFT;
+
+    stored->mask = 0;
+    stored->icp = -1;
+    if ((word & PLL_WORD_ZERO_MASK) != 0 || word >> PLL_WORD_CHECK_SHIFT != crc8(data, 3))
+        return PLL_ERR_STORED;
+    if (pll_mask_count(mask) != PLL_K_SEL)
+        return PLL_ERR_MASK;
+    stored->mask = (uint16_t)mask;
+    stored->icp = (int)icp;
+    return PLL_OK;
+}
+
 static int fail(const struct pll_bus *bus, int result)
 {
     /* park the loop: bias, oscillator and dividers off, hold high */

@@ -20,7 +20,8 @@ enum pll_result {
     PLL_ERR_MASK = -2,
     PLL_ERR_CAL_FAIL = -3,
     PLL_ERR_TIMEOUT = -4,
-    PLL_ERR_ICP = -5
+    PLL_ERR_ICP = -5,
+    PLL_ERR_STORED = -6
 };
 
 /* polls of STATUS, and clk_ctl cycles between them */
@@ -29,6 +30,14 @@ enum pll_result {
 #define PLL_PARK_CYCLES     10u
 #define PLL_PARK_LIMIT      10u
 
+/* word stored at production test */
+#define PLL_WORD_ICP_SHIFT      16
+#define PLL_WORD_ICP_MASK       (3u << PLL_WORD_ICP_SHIFT)
+#define PLL_WORD_ZERO_MASK      (0x3Fu << 18)
+#define PLL_WORD_CHECK_SHIFT    24      /* CRC-8 of bytes 0 to 2 */
+#define PLL_WORD_CRC_POLY       0x07u
+
+int pll_stored_decode(uint32_t word, struct pll_stored *stored);
 int pll_bringup(const struct pll_bus *bus, const struct pll_stored *stored, uint32_t *status);
 unsigned pll_mask_count(uint32_t mask);
 

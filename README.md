@@ -63,6 +63,7 @@ transistors at that corner).
 | Cold-start lock with band search, worst path | 17.01 µs | 17.31 µs | 16.74 µs | at most 20 µs | model |
 | Logic bench: failed cases, of cases run | 2 of 28 | | | 0 failed, at least 6 run | RTL against the plant, not met |
 | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
+| Selection gain of the mask search, median of ten mismatch seeds (stretch) | −0.0004 dB, not resolved at 0.062 dB | | | at least 2 dB | estimate, extracted, the kit's mismatch only |
 | Stock flow of the logic: router violations, worst setup and hold slack with a 5% derate | 0, +0.590 ns, +0.091 ns | | | 0, at least 0, at least 0 | flow, slow and fast cell corners |
 
 The first two rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, `python3 benches/cover.py
@@ -153,6 +154,7 @@ side after the rows. Before these changes CI took 86 minutes (commit 47a46e8).
 | `make blocks` | The blocks bench: bands, oscillator noise, pump, filter and the model's loop figures | `build/run/blocks/CORNER` |
 | `make pump` | The pump bench, nominal: static phase error by charge balance and the spur at 0.25, 0.5 and 0.75 of vdd (`python3 benches/pump.py --corner C --seed N` for a mismatch sample) | `build/run/pump/CORNER` |
 | `make logic` | The logic bench: the RTL and the C bring-up in Icarus against the plant | `build/run/logic` |
+| `make select` | The mask search of production test under ten mismatch seeds, with its transistor checks | `build/run/select` |
 | `make flow` | The logic through the stock OpenROAD flow at its slow and fast corners, its figures, and `doc/flow_layout.png` | `build/flow` |
 | `make firmware` | The bring-up code as a shared library | `build/fw` |
 | `make band-map` | The logic bench's band map `model/band_map_tt.json` from the tt blocks run's log | |

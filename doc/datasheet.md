@@ -129,6 +129,44 @@ extracted core, `build/run/drift`) gives a drift of 63.6, 68.2 and 75.8 MHz from
 0.6 and 0.9 V, the frequency falling as the core heats, at a nearly constant tail current (4.35 to 4.49 mA).
 The previous core drifted 37 to 49 MHz (schematic).
 
+## Mask selection
+
+At production test the CTRL test bit keeps `hold` high, so the oscillator runs open-loop with vtune at vmid
+and its phase noise at 1 MHz can be read for each mask. The search reads the default mask and 16 rotations of
+`0x32BF`, fits each unit's effect by least squares, seeds the first generation with the fit's 16 best masks
+and runs the genetic search (better half kept, single-point crossover, random mutation, each child repaired to
+10 units) until 48 distinct masks are read. The three best by their first reading are read twice more, and
+the chosen and the default are read four times each. A mask is stored only if those last readings put it
+more than 0.1 dB, the assumed repeatability of one reading, below the default.
+
+The `select` bench runs this on the extracted core at tt under ten fixed kit mismatch seeds. Each unit's
+contribution comes from the oscillator estimate (two runs a part), a mask's estimate from each unit's
+threshold and mobility shift with the tail current fixed, and the search reads that estimate with a seeded
+0.1 dB error. The chosen mask and two random masks of each part are then estimated on the transistors.
+
+| Figure | Value | Run |
+|---|---|---|
+| Selection gain, chosen over the random masks, median of ten seeds | −0.0004 dB (−0.008 to +0.011), not resolved | estimate, extracted core |
+| Resolution, one mask estimated with two kick spacings | 0.062 dB | estimate, extracted core |
+| The same gain by the model of a mask, median | −0.0002 dB | model |
+| Model against the 30 transistor check estimates, largest | 0.24% of the noise power | model and estimate |
+| Distinct masks read on a part, readings | 48, 62 | model with a seeded reading error |
+| Shortfall of the chosen mask against the best of all 8,008, median | 0.0017 dB | model |
+| Parts that store a mask other than the default | 0 of 10 | model with a seeded reading error |
+| Gain with an assumed trap-count spread, best mask over the mean, median of 20 draws | 0.02 dB on every seed | model, log only |
+
+These are the design run `build/run/select10` of this change (log `tests/cases/select/select_tt.log`). The
+stretch goal of a 2 dB median gain is not met. The simulated mismatch does not model trap-count flicker
+variance: the kit's mismatch sections vary threshold, mobility, width and length, not the oxide trap count
+behind the flicker spread of near-minimum devices, so the kit-only gain of about 0 dB is a lower bound. The
+units share one tail current and one set of gate and source nodes, so a unit that draws more current takes
+it from the others, and the array's noise moves only 0.002 to 0.008 dB across all masks of a part. The
+second figure scales each device's flicker by a Poisson trap count, one trap per 90,000 nm² of gate on
+average ("Low Noise Integrated Circuits and Systems Using Nano-Scale MOSFETs and Intelligent Post-Fabrication
+Selection", Section 1.6), about 7.8 traps in a 5.4/0.13 µm device. It stays small because a unit's flicker
+reaches the 1 MHz offset only through its slow parts, and the array carries about half of the oscillator's
+noise. That density was measured on a 65 nm process, not on SG13G2.
+
 ## Layout of the oscillator core
 
 The core is drawn by `layout/vco_core.tcl` from the kit's Magic generators (`make gds`) and signed off by
