@@ -33,14 +33,11 @@ phase-domain plant of the loop. The analog benches hold the codes that the logic
 
 ## Results
 
-The blocks were judged at tt, slow_hot and fast_cold on the oscillator core as extracted from its layout. The
-core was redesigned in this change (the array alone carries the oscillator, ten pairs enabled, a compact
-mirrored layout). The figures below are design runs of this change on that core (run folders under
-`build/run/`, named in the datasheet) where a row says so, and otherwise the clean-clone CI of commit fe33922
-on the previous core, marked "previous core"; the closing CI of this change runs every row. Each is marked
-extracted (transistors, with the core extracted and the other blocks schematic), estimate (phase noise from
-the ISF and `.noise`) or model (the phase-domain model fed with what the same bench measured on the
-transistors at that corner).
+The blocks were judged at tt, slow_hot and fast_cold on the oscillator core as extracted from its layout (the
+array alone carries the oscillator, ten pairs enabled, a compact mirrored layout). The figures below are the
+clean-clone CI of commit f1bee12 unless a row names a design run. Each is marked extracted (transistors, with
+the core extracted and the other blocks schematic), estimate (phase noise from the ISF and `.noise`) or model
+(the phase-domain model fed with what the same bench measured on the transistors at that corner).
 
 | Row | tt | slow_hot | fast_cold | Limit | Kind |
 |---|---|---|---|---|---|
@@ -52,9 +49,10 @@ transistors at that corner).
 | Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.272 ps | 0.289 ps | 0.270 ps | at most 1.5 ps | model |
 | Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz | 3 to 7 MHz | model |
 | Phase margin, same points | 55.7° to 59.7° | 56.0° to 61.6° | 58.2° to 61.1° | at least 50° | model |
-| Reference spur, worst of three lock points | −68.9 dBc | −69.0 dBc | −69.3 dBc | at most −42 dBc | extracted; slow_hot and fast_cold previous core |
-| Static phase error by charge balance, nominal, worst of three lock points | +7.01 ps | +7.81 ps | +6.90 ps | within ±30 ps | extracted; slow_hot and fast_cold previous core |
-| Static phase error, ten mismatch samples | −12.15 to +18.38 ps | −12.02 to +28.22 ps | −9.74 to +13.13 ps | within ±30 ps | extracted, previous core |
+| Bandwidth and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.07%) | 2.76 to 3.56 MHz, 60.3° to 62.1° | 3 to 7 MHz, at least 50° | model, not met |
+| Reference spur, worst of three lock points | −68.9 dBc | −69.1 dBc | −69.8 dBc | at most −42 dBc | extracted |
+| Static phase error by charge balance, nominal, worst of three lock points | +7.01 ps | +7.90 ps | +6.75 ps | within ±30 ps | extracted |
+| Static phase error, ten mismatch samples | −12.22 to +18.12 ps | −12.64 to +28.16 ps | −9.81 to +13.03 ps | within ±30 ps | extracted |
 | Phase error over the last ten reference cycles | 12.5 ps | 17.3 ps | 6.7 ps | at most 30 ps | extracted |
 | Oscillator cycles per reference cycle | 32.0006 | 32.0084 | 32.0041 | 31.99 to 32.01 | extracted |
 | Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 159.4 ps | 168.1 ps | 182.7 ps | at least 1 ps | extracted |
@@ -63,7 +61,7 @@ transistors at that corner).
 | Cold-start lock with band search, worst path | 17.01 µs | 17.31 µs | 16.74 µs | at most 20 µs | model |
 | Logic bench: failed cases, of cases run | 2 of 28 | | | 0 failed, at least 6 run | RTL against the plant, not met |
 | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
-| Selection gain of the mask search, median of ten mismatch seeds (stretch) | −0.0004 dB, not resolved at 0.062 dB | | | at least 2 dB | estimate, extracted, the kit's mismatch only |
+| Selection gain of the mask search, median of ten mismatch seeds (stretch) | −0.0004 dB, not resolved at 0.062 dB | | | at least 2 dB | estimate, extracted, the kit's mismatch only, not met |
 | Stock flow of the logic: router violations, worst setup and hold slack with a 5% derate | 0, +0.590 ns, +0.091 ns | | | 0, at least 0, at least 0 | flow, slow and fast cell corners |
 
 The first two rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, `python3 benches/cover.py
@@ -135,13 +133,14 @@ ngspice processes at once, about 20 minutes of wall time). `bash .ci/run` makes 
 the pinned packages of `requirements.txt` in `build/venv`, draws and extracts the core, runs the tests, and
 then every bench at every corner and sample on all cores, with the drawn core's own sign-off beside it.
 
-The clean-clone CI of commit 41690d4, the redesigned core, took 3,145 s (52.4 minutes) on 8 cores, with the
-specification's rows 1,942 s and the faults 1,150 s. That of commit fe33922 took 3,567 s (59.5 minutes): set-up, layout, extraction and
-tests about 1 minute, the specification's rows 2,258 s, the faults 1,241 s. Sign-off starts the runs in the
-order of the locked rows, so the loop's three runs (1,631 to 1,826 s of CPU, 17 to 18 minutes of wall time
-with two ngspice processes each) started 17 minutes in, once the blocks runs (9 to 11 minutes each) and the
-33 pump runs (6,225 s of CPU in all, at most 238 s a run) ahead of them had started; the faults run side by
-side after the rows. Before these changes CI took 86 minutes (commit 47a46e8).
+The clean-clone CI of commit f1bee12 took 4,423 s (73.7 minutes) on 8 cores: set-up, layout, extraction and
+tests about 1 minute, the specification's rows 3,063 s, the faults 1,289 s. Sign-off starts the runs in the
+order of the locked rows, so the blocks runs at the corners and at the crossing rows' other temperature ends
+(seven runs of 6 to 12 minutes, three ngspice processes each) and the 33 pump runs start first, the loop's
+three runs (1,460 to 1,556 s of CPU each, two ngspice processes, 26 minutes of wall time) 19 minutes in, and
+`select` last, 34 minutes in (18 minutes of wall time with six processes), which set the rows' end; the
+faults run side by side after the rows. The crossing rows, `flow` and `select` added 21 minutes to the
+3,067 s of commit 50e6d0b.
 
 `make test` is the test command that CI runs. Other targets, each at `CORNER=tt` unless given:
 

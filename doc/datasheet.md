@@ -155,7 +155,8 @@ threshold and mobility shift with the tail current fixed, and the search reads t
 | Parts that store a mask other than the default | 0 of 10 | model with a seeded reading error |
 | Gain with an assumed trap-count spread, best mask over the mean, median of 20 draws | 0.02 dB on every seed | model, log only |
 
-These are the design run `build/run/select10` of this change (log `tests/cases/select/select_tt.log`). The
+These are the design run `build/run/select10` of this change (log `tests/cases/select/select_tt.log`), and
+the clean-clone CI of f1bee12 gave the same median gain. The
 stretch goal of a 2 dB median gain is not met. The simulated mismatch does not model trap-count flicker
 variance: the kit's mismatch sections vary threshold, mobility, width and length, not the oxide trap count
 behind the flicker spread of near-minimum devices, so the kit-only gain of about 0 dB is a lower bound. The
@@ -372,7 +373,8 @@ not run; the router's own checks and the platform's KLayout DRC stand for the la
 | Power at the flow's default activity, slow and fast corner | 1.44 mW, 2.19 mW |
 | Platform DRC | 14 items, every one a block-wide density rule, with metal fill off |
 
-These are the flow run of this change in `build/flow` (6 min 14 s on 2 cores). The density rules judge a
+These are the flow run of this change in `build/flow` (6 min 14 s on 2 cores), and the clean-clone CI of
+f1bee12 gave the same figures. The density rules judge a
 whole die, and the block's fill belongs to the chip (pending `flow_density_drc`).
 
 ![Routed control logic](flow_layout.png)
