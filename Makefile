@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt slow_hot fast_cold
 
-.PHONY: main setup loop test signoff gds extracted blocks pump logic select flow firmware band-map plots osc-check drift merge-shift decks crossings cost-slow-hot clean
+.PHONY: main setup loop test signoff gds extracted blocks pump logic select flow firmware band-map plots osc-check drift merge-shift core core-drift decks crossings cost-slow-hot clean
 
 main: setup extracted loop
 
@@ -69,6 +69,9 @@ blocks:
 pump:
 	$(PYTHON) benches/pump.py --corner $(CORNER) --run build/run/pump/$(CORNER) | tee build/run/pump-$(CORNER).log
 
+core: extracted
+	$(PYTHON) benches/cover.py --corner $(CORNER) --run build/run/core/$(CORNER) | tee build/run/core-$(CORNER).log
+
 # control logic in Icarus with the plant and the C bring-up
 logic:
 	$(PYTHON) benches/logic.py --run build/run/logic | tee build/run/logic.log
@@ -91,14 +94,19 @@ firmware:
 band-map:
 	$(PYTHON) model/band_map.py build/run/blocks-tt.log --out model/band_map_tt.json
 
+# the logic bench's drift and pushing of a fixed code, from the core design run at tt
+core-drift:
+	$(PYTHON) model/core_drift.py build/run/core-tt.log --corner tt --out model/core_drift.json
+
 # tuning curves and phase noise by source from the blocks runs of the three corners, and the core's layout
 plots: gds
 	$(PYTHON) doc/plot_blocks.py $(addprefix build/run/blocks/,$(CORNERS))
 	$(PYTHON) doc/plot_lock.py doc/lock_transient.png build/run/loop/tt tt
 	$(PYTHON_EXE) doc/plot_layout.py build/gds/vco_core.gds doc/layout.png
 
-# oscillator checks on the extracted core: peaks at fast_cold over every code and vtune, and the
-# start-up loop gain at slow_hot in every band with vtune held at vmid, as during the band search
+# oscillator checks on the extracted core: peaks at fast_cold over every code and vtune, the start-up
+# loop gain at slow_hot in every band with vtune held at vmid, as during the band search, and the
+# start-up time from vco_en at fast_cold and slow_hot, and the supply current at tt
 EXTRACTED_CORE = sed -e 's/^\.param first_code=0 extracted=0/.param first_code=0 extracted=1/' \
 	-e 's|^\.include cells/vco_core\.sp$$|.include $(CURDIR)/build/extracted/vco_core_sim.spice|' benches/vco_core.sp
 BANDS = 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -112,6 +120,15 @@ osc-check: extracted
 	  printf 'band %2d: ' $$band; benches/run_deck.sh build/run/osc/gain_$$band.sp slow_hot build/run/osc/slow_hot_$$band | \
 	    grep -E '^(loop_gain|f_small_ghz)' | tr '\n' ' '; echo; \
 	done | tee build/run/osc/gain.log
+	for corner in fast_cold slow_hot; do \
+	  $(EXTRACTED_CORE) | sed -e 's/^\.param band=7 vtune=0.6/.param band=0 vtune=0.6/' \
+	    -e 's/^\.param freq=.*/.param freq=0 table=0 kvco=0 gain=0 startup=1 push=0/' > build/run/osc/start_$$corner.sp; \
+	  printf '%s: ' $$corner; benches/run_deck.sh build/run/osc/start_$$corner.sp $$corner build/run/osc/start_$$corner | \
+	    grep -E '^(t_start_ns|amp_start_v|i_start_ma)' | tr '\n' ' '; echo; \
+	done | tee build/run/osc/start.log
+	$(EXTRACTED_CORE) | sed -e 's/^\.param band=7 vtune=0.6/.param band=6 vtune=0.6/' \
+	  -e 's/^\.param freq=.*/.param freq=1 table=0 kvco=0 gain=0 startup=0 push=0/' > build/run/osc/power.sp
+	benches/run_deck.sh build/run/osc/power.sp tt build/run/osc/power_tt | grep -E '^(f_b6|amp_b6|i_b6)' | tee build/run/osc/power.log
 
 # drift of a fixed code from -40 to 105 C, on the extracted core
 drift: extracted

@@ -74,7 +74,7 @@ def band_levels(band, vdd):
 
 # ---- BANDS ----
 
-def tuning_deck(inp, header, runs, mask):
+def tuning_deck(inp, header, runs, mask, stop=TUNE_STOP):
     """One ngspice process for many tuning runs: codes and vtune change by alter between transients."""
     vdd = inp.vdd
     levels = {"en": vdd, "vco_en": vdd, **icp_levels(ICP_DEFAULT, vdd), **band_levels(0, vdd), **mask_levels(mask, vdd)}
@@ -104,26 +104,26 @@ def tuning_deck(inp, header, runs, mask):
         for name, value in band_levels(band, vdd).items():
             lines.append(f"alter v{name} dc = {value}")
         lines += [f"alter vtune dc = {vtune:.5f}",
-                  f"tran 1p {TUNE_STOP:.2e} 0 {MAX_STEP}",
+                  f"tran 1p {stop:.2e} 0 {MAX_STEP}",
                   f"wrdata tune_{tag}.txt v(tank_p) v(tank_n)",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def tuning_process(inp, runs, mask, name, header=None):
+def tuning_process(inp, runs, mask, name, header=None, stop=TUNE_STOP, count_from=TUNE_COUNT_FROM):
     """Frequency, amplitude and tank peak of each run (tag, band, vtune) in one process, and its CPU time."""
-    text, cpu = sim.ngspice(tuning_deck(inp, header or inp.header, runs, mask), name, inp.run_dir,
+    text, cpu = sim.ngspice(tuning_deck(inp, header or inp.header, runs, mask, stop), name, inp.run_dir,
                         [f"tune_{tag}.txt" for tag, _, _ in runs])
     results = []
     for tag, band, vtune in runs:
         t, waves = measure.read_wrdata(inp.run_dir / f"tune_{tag}.txt", ["p", "n"])
-        keep = t >= TUNE_COUNT_FROM
+        keep = t >= count_from
         diff = waves["p"][keep] - waves["n"][keep]
         edges = measure.crossings(t[keep], diff, 0.0, "rise")
         if edges.size < 10:
             raise BenchError(f"the oscillator did not run at band {band}, vtune {vtune:.3f} V")
-        results.append({"band": band, "vtune": vtune, "f": (edges.size - 1) / (edges[-1] - edges[0]),
+        results.append({"band": band, "vtune": vtune, "f": (edges.size - 1) / (edges[-1] - edges[0]), "edges": edges,
                         "amp": (diff.max() - diff.min()) / 2,
                         "peak": max(waves["p"][keep].max(), waves["n"][keep].max())})
     return results, cpu

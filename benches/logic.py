@@ -13,19 +13,24 @@ SOURCES = ["pll_sync.sv", "pll_count.sv", "pll_search.sv", "pll_lockdet.sv", "pl
            "pll_ctrl.sv"]
 CASE_MODULE = "logic_tb"
 MAP_FILE = ROOT / "model" / "band_map_tt.json"
+DRIFT_FILE = ROOT / "model" / "core_drift.json"
 SEED = 1
+
+# the band search alone: counts of codes 0 and 15, the placed trials, retries, the accept window, the range's ends
+SEARCH_CASES = ("cold_start", "smallest_step", "band_miss_12mhz", "band_miss_one_band", "range_end_fast",
+                "range_end_slow", "accept_window_step", "between_bands", "start_timing")
 
 
 class BenchError(Exception):
     pass
 
 
-def map_label(path):
-    """The band map's own account of the run it came from; a map that cannot be read stops the bench."""
+def map_label(path, kind="band map"):
+    """A generated file's own account of the run it came from; a file that cannot be read stops the bench."""
     try:
         return json.loads(Path(path).read_text())["generated_by"]
     except (OSError, KeyError, TypeError, json.JSONDecodeError) as error:
-        raise BenchError(f"band map {path}: {error}") from None
+        raise BenchError(f"{kind} {path}: {error}") from None
 
 
 def build_firmware(run_dir):
@@ -38,7 +43,7 @@ def build_firmware(run_dir):
     return library
 
 
-def simulate(run_dir, library, band_map):
+def simulate(run_dir, library, band_map, drift, cases=None):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
@@ -48,16 +53,18 @@ def simulate(run_dir, library, band_map):
                  log_file=run_dir / "build.log")
     results = run_dir / "logic_results.jsonl"
     results.unlink(missing_ok=True)
+    selection = None if cases is None else rf"^{CASE_MODULE}\.({'|'.join(cases)})$"
+    (run_dir / "results.xml").unlink(missing_ok=True)
     xml = runner.test(hdl_toplevel="pll_ctrl", test_module=CASE_MODULE, build_dir=build_dir,
-                      test_dir=run_dir, seed=SEED,
+                      test_dir=run_dir, seed=SEED, test_filter=selection,
                       extra_env={"LOGIC_RESULTS": str(results), "LOGIC_FIRMWARE": str(library),
-                                 "LOGIC_MAP": str(band_map),
+                                 "LOGIC_MAP": str(band_map), "LOGIC_DRIFT": str(drift),
                                  "PYTHONPATH": os.pathsep.join([str(ROOT / "benches"), str(ROOT)])},
                       results_xml=str(run_dir / "results.xml"), log_file=run_dir / "sim.log")
     return Path(xml), results
 
 
-def read_results(xml_path, records_path):
+def read_results(xml_path, records_path, reset_count=True):
     """Cases run to their end, the failed ones with their messages, and the reset test's unknown bits."""
     if not xml_path.is_file():
         raise BenchError(f"no results file {xml_path}: the simulation did not finish")
@@ -86,24 +93,42 @@ def read_results(xml_path, records_path):
             except json.JSONDecodeError:
                 raise BenchError(f"unreadable case record: {line!r}") from None
     unknowns = [r["reset_unknowns"] for r in records if r.get("case") == "reset_outputs"]
+    if not reset_count:
+        return cases, failed, records, None
     if len(unknowns) != 1:
         raise BenchError("the reset test left no count of unknown outputs")
     return cases, failed, records, unknowns[0]
+
+
+def check_selection(cases, wanted):
+    """A selection must run exactly its own cases, so a renamed or dropped case cannot pass unseen."""
+    if sorted(cases) != sorted(wanted):
+        missing = sorted(set(wanted) - set(cases))
+        extra = sorted(set(cases) - set(wanted))
+        raise BenchError(f"the selection ran {len(cases)} cases, missing {missing or 'none'}, extra {extra or 'none'}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", help="run folder of a design run; sign-off gives $SIGNOFF_DIR")
     parser.add_argument("--map", help="band map of a design run in place of model/band_map_tt.json")
+    parser.add_argument("--drift", help="drift and pushing of a design run in place of model/core_drift.json")
+    parser.add_argument("--cases", choices=["all", "search"], default="all",
+                        help="search runs the band search's cases alone and exits non-zero when one fails")
     args = parser.parse_args()
     run_dir = Path(args.run or os.environ.get("SIGNOFF_DIR") or "build/run/logic").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    search = args.cases == "search"
     try:
         map_path = Path(args.map).resolve() if args.map else MAP_FILE
+        drift_path = Path(args.drift).resolve() if args.drift else DRIFT_FILE
         label = map_label(map_path)
+        drift_label = map_label(drift_path, "core drift")
         library = build_firmware(run_dir)
-        xml, records_path = simulate(run_dir, library, map_path)
-        cases, failed, records, unknowns = read_results(xml, records_path)
+        xml, records_path = simulate(run_dir, library, map_path, drift_path, SEARCH_CASES if search else None)
+        cases, failed, records, unknowns = read_results(xml, records_path, reset_count=not search)
+        if search:
+            check_selection(cases, SEARCH_CASES)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -112,9 +137,15 @@ def main():
     for name, message in failed:
         print(f"# failed: {name}: {message.splitlines()[0] if message else 'no message'}")
     print(f"# band map: {label}")
+    print(f"# core drift: {drift_label}")
     print(f"# cases run: {', '.join(cases)} (RTL in Icarus, plant from the model)")
     print(f"failures = {len(failed)}")
     print(f"cases = {len(cases)}")
+    if search:
+        if failed:
+            print(f"search cases failed: {', '.join(name for name, _ in failed)}")
+            return 1
+        return 0
     print(f"reset_unknowns = {unknowns}")
     return 0
 

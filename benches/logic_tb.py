@@ -11,7 +11,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import coldstart  # noqa: E402
-from model.plant import K_SEL, BandMap, Plant, PlantError  # noqa: E402
+from model.plant import DRIFT_FILE, K_SEL, MAP_FILE, THRESHOLDS, WINDOW, BandMap, Plant, PlantError  # noqa: E402
 from fw.bringup import PLL_ERR_CAL_FAIL, PLL_ERR_MASK, PLL_OK, Bus, Stored, load  # noqa: E402
 
 CLK_PS = 10_000
@@ -20,7 +20,8 @@ FREE_RUNNING_LANE_HZ = 3.80e9    # CML divider with no input, tt (div2_cml.sp)
 SETTLE_LIMIT = 10e-12            # phase error taken as locked, s
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 FIRMWARE = os.environ.get("LOGIC_FIRMWARE", "")
-MAP = os.environ.get("LOGIC_MAP") or None
+MAP = os.environ.get("LOGIC_MAP") or MAP_FILE
+DRIFT = os.environ.get("LOGIC_DRIFT") or DRIFT_FILE
 
 STARTS = (0.0, 0.5)              # the dividers' two start states, in fb2 cycles
 # Smallest step between neighbouring codes at vmid over the blocks runs of the extracted core: bands 11
@@ -59,7 +60,7 @@ class Harness:
 
     def __init__(self, dut, band_map=None, temp=27.0, fb2_start=0.0, dead_fb2_hz=None, fb2_absent=False):
         self.dut = dut
-        measured, rec = BandMap.measured(MAP) if MAP else BandMap.measured()
+        measured, rec = BandMap.measured(MAP, DRIFT)
         self.plant = Plant(band_map or measured, rec["icp_a"], rec["r1_ohm"], rec["c1_f"], temp, fb2_start,
                            dead_fb2_hz)
         self.fb2_absent = fb2_absent
@@ -758,6 +759,58 @@ async def drift_cold_to_hot(dut):
 @cocotb.test()
 async def drift_hot_to_cold(dut):
     await drift_case(dut, "drift_hot_to_cold", 105.0, -40.0)
+
+
+# ---- SUPPLY STEP AFTER CALIBRATION ----
+
+SUPPLY_STEP = 0.05               # of the nominal supply, at once
+SUPPLY_HOLD_US = 20.0
+
+
+async def supply_case(dut, name, step):
+    """Calibrate at the nominal supply, then step it: the oscillator moves by its pushing, the windows with vdd."""
+    async def case(harness, start):
+        label = start_name(name, start)
+        await locked_case(harness, f"{label}_calibrated", hold_us=1.0)
+        plant = harness.plant
+        band = value(dut.band)
+        slips = plant.slips
+        vtune_before = plant.vtune
+        f_before = plant.f_vco()
+        nominal = plant.map.vdd
+        plant.set_supply(nominal * (1 + step))
+        pushed = plant.f_vco() - f_before
+        expected = plant.map.drift.pushing * (plant.vdd - nominal)
+        thresholds = {signal: comparator.threshold for signal, comparator in plant.monitor.items()}
+
+        await harness.wait_us(SUPPLY_HOLD_US)
+        status = await harness.read(STATUS)
+        harness.check_plant()
+        record(label, band=value(dut.band), vdd=round(plant.vdd, 4), pushed_mhz=round(pushed / 1e6, 3),
+               vtune_before=round(vtune_before, 4), vtune_after=round(plant.vtune, 4),
+               slips=plant.slips - slips, status=status)
+        assert abs(pushed - expected) < 1.0, \
+            f"{label}: the oscillator moved {pushed:.4g} Hz, its pushing gives {expected:.4g} Hz"
+        for signal, (ratio, _) in THRESHOLDS.items():
+            assert abs(thresholds[signal] - ratio * plant.vdd) < 1e-9, f"{label}: {signal} did not follow vdd"
+        assert status & LOCKED and not status & LOSS, f"{label}: lock lost after the supply step ({flag_text(status)})"
+        assert plant.slips == slips, f"{label}: {plant.slips - slips} cycle slips after the supply step"
+        assert value(dut.band) == band, f"{label}: band {value(dut.band)}, calibrated in {band}"
+        low, high = WINDOW
+        assert low * plant.vdd < plant.vtune < high * plant.vdd, \
+            f"{label}: vtune {plant.vtune:.3f} V outside the wide window at {plant.vdd:.3f} V"
+
+    await each_start(dut, case)
+
+
+@cocotb.test()
+async def supply_step_up(dut):
+    await supply_case(dut, "supply_step_up", SUPPLY_STEP)
+
+
+@cocotb.test()
+async def supply_step_down(dut):
+    await supply_case(dut, "supply_step_down", -SUPPLY_STEP)
 
 
 # ---- C BRING-UP ----

@@ -150,8 +150,9 @@ state come from the design runs that the datasheet names.
      - Model case calibrated at 105 °C next to a band edge and cooled to −40 °C; logic-bench case with a lock
        point outside the accept window.
      - open: ``accept_window_step`` steps from a lock point at 0.81 V to one at 0.48 V, but
-       ``drift_hot_to_cold`` and ``drift_cold_to_hot`` fail on the redesigned core, which drifts 68 to
-       76 MHz (``logic`` bench, pending ``logic_bench`` and ``span_drift_rule``; DR-48)
+       ``drift_hot_to_cold`` and ``drift_cold_to_hot`` fail on the redesigned core, which drifts 72 to
+       87 MHz at tt (``core`` bench, design run; ``logic`` bench, pending ``logic_bench`` and
+       ``span_drift_rule``; DR-48)
    * - DR-14
      - The pump bench locks its behavioural oscillator at mid-range only, while a part may lock near the
        window's ends.
@@ -502,8 +503,13 @@ state come from the design runs that the datasheet names.
        drift.
      - ``core_drift`` and ``core_pushing`` in the drawn core's configuration at five corners; the logic
        bench's drift cases with the drift that ``core`` measures.
-     - open: the core is unchanged; ``core`` does not print ``drift_mhz`` or ``pushing_mhz_per_v`` yet, and
-       both rows and the drift cases are on the pending list
+     - open: the core is unchanged. ``core`` now prints ``drift_mhz`` and ``pushing_mhz_per_v`` (87.2 MHz and
+       807 MHz/V at tt, 82.7 MHz and 810 MHz/V at slow_hot, design runs ``make core``), and the logic bench's
+       drift cases take that drift from ``model/core_drift.json``. A drawn trial with source switching and a
+       tail current that rises with temperature held 20 MHz at all five corners (at most 17.5 MHz) but pushed
+       292 to 397 MHz/V and gave −103.7 dBc/Hz at 1 MHz at tt against −106, because the frequency then follows
+       the tail current at −82 MHz/mA; it is not on main (note "vco_core: what holds a fixed code over
+       temperature and supply")
    * - DR-49
      - The noise estimate drives the mask pins noiseless, while at 0.84 GHz/V the enable level needs about
        2 nV/√Hz at 1 MHz to stay 10 dB under the oscillator; a flip-flop's output on the logic supply cannot
@@ -511,7 +517,9 @@ state come from the design runs that the datasheet names.
      - serious
      - The enable level is a filtered, quiet rail, and its noise is a named source of the estimate.
      - ``blocks`` names the enable rail among the oscillator's sources.
-     - open: no enable rail is built yet
+     - open: no enable rail is built. In the source-switched trial the mask pins' level no longer reached the
+       frequency (0.1 MHz for +20 mV on the pins), but that trial failed the phase noise and is not on main
+       (note "vco_core: what holds a fixed code over temperature and supply")
    * - DR-50
      - The model's estimate of a mask added each unit's contribution as if it were alone, but the units share
        one tail current and one set of gate and source nodes: the array's noise moves 0.005 to 0.012 dB
@@ -603,7 +611,10 @@ state come from the design runs that the datasheet names.
      - Faults aimed at short command benches: a nominal static error at tt for the replica, the search cases
        alone for the retry fault.
      - Both faults caught in CI.
-     - open: both faults still aim at their old rows and are on the pending list
+     - open: the retry-direction fault now aims at ``python3 benches/logic.py --cases search``, which runs the
+       nine band-search cases alone and exits non-zero when one fails; in a patched copy of the tree five of
+       them fail (design run), and sign-off judges it by the command's output. The replica fault still aims at
+       ``ref_spur`` and is on the pending list
    * - DR-59
      - At slow_cold the loop's margin is 48.6° at its lock point (model, Kvco 261 MHz/V at band 8), and no
        row looked at a corner's other temperature end.

@@ -18,10 +18,11 @@ HYSTERESIS = 0.010
 ACCEPT = (0.35, 0.65)
 WINDOW = (0.25, 0.75)
 
-# Drift of a fixed code from -40 to 105 C at vtune 0.3, 0.6 and 0.9 V (make drift, band 6, tt, extracted core).
-DRIFT_VTUNE = (0.3, 0.6, 0.9)
-DRIFT_HZ = (-63.64e6, -68.24e6, -75.81e6)
-DRIFT_SPAN_K = 145.0
+THRESHOLDS = {"vt_lo": (WINDOW[0], False), "vt_hi": (WINDOW[1], True),
+              "va_lo": (ACCEPT[0], False), "va_hi": (ACCEPT[1], True)}
+
+# drift and pushing of a fixed code, written by model/core_drift.py from a core bench's log
+DRIFT_FILE = Path(__file__).resolve().parent / "core_drift.json"
 T_NOMINAL = 27.0
 
 
@@ -29,10 +30,39 @@ class PlantError(Exception):
     pass
 
 
+class CoreDrift:
+    """A fixed code's frequency moved by the die's temperature from 27 C and by the supply from its nominal."""
+
+    def __init__(self, vtune_v, drift_hz, span_k, pushing_hz_per_v):
+        vtune = np.asarray(vtune_v, dtype=float)
+        drift = np.asarray(drift_hz, dtype=float)
+        span_k, pushing = float(span_k), float(pushing_hz_per_v)
+        if vtune.ndim != 1 or vtune.shape != drift.shape or len(vtune) < 2 or np.any(np.diff(vtune) <= 0):
+            raise PlantError("the drift needs two or more rising vtune points, each with its drift")
+        if not (np.all(np.isfinite(drift)) and math.isfinite(pushing) and math.isfinite(span_k) and span_k > 0):
+            raise PlantError("the drift and the pushing must be finite, the temperature span positive")
+        self.vtune = vtune
+        self.drift_hz = drift
+        self.span_k = span_k
+        self.pushing = pushing
+
+    @classmethod
+    def measured(cls, path=DRIFT_FILE):
+        try:
+            record = json.loads(Path(path).read_text())
+            return cls(record["vtune_v"], record["drift_hz"], record["span_k"], record["pushing_hz_per_v"]), record
+        except (OSError, KeyError, TypeError, ValueError, PlantError) as error:
+            raise PlantError(f"core drift {path}: {error}") from None
+
+    def offset(self, vtune, temp, supply_step):
+        heat = float(np.interp(vtune, self.vtune, self.drift_hz)) * (temp - T_NOMINAL) / self.span_k
+        return heat + self.pushing * supply_step
+
+
 class BandMap:
     """Frequency of each band against vtune: straight through the window's two measured ends."""
 
-    def __init__(self, bands_hz, window_v, vdd=1.2, drift=True):
+    def __init__(self, bands_hz, window_v, vdd=1.2, drift=None):
         bands = np.asarray(bands_hz, dtype=float)
         if bands.shape != (16, 2) or not np.all(np.isfinite(bands)) or np.any(bands[:, 1] <= bands[:, 0]):
             raise PlantError("a band map needs 16 bands, each rising over the window")
@@ -45,10 +75,11 @@ class BandMap:
         self.drift = drift
 
     @classmethod
-    def measured(cls, path=MAP_FILE):
+    def measured(cls, path=MAP_FILE, drift_path=DRIFT_FILE):
+        drift, _ = CoreDrift.measured(drift_path)
         try:
             record = json.loads(Path(path).read_text())
-            return cls(record["bands_hz"], record["window_v"], record["vdd"]), record
+            return cls(record["bands_hz"], record["window_v"], record["vdd"], drift), record
         except (OSError, KeyError, TypeError, json.JSONDecodeError) as error:
             raise PlantError(f"band map {path}: {error}") from None
 
@@ -59,15 +90,15 @@ class BandMap:
         window = (WINDOW[0] * vdd, WINDOW[1] * vdd)
         bands = [[centre + kvco * (window[0] - vmid), centre + kvco * (window[1] - vmid)]
                  for centre, kvco in zip(centres_hz, kvcos)]
-        return cls(bands, window, vdd, drift=False)
+        return cls(bands, window, vdd)
 
     def kvco(self, band):
         return (self.bands[band, 1] - self.bands[band, 0]) / (self.high - self.low)
 
-    def frequency(self, band, vtune, temp=T_NOMINAL):
+    def frequency(self, band, vtune, temp=T_NOMINAL, vdd=None):
         f = self.bands[band, 0] + self.kvco(band) * (vtune - self.low)
-        if self.drift:
-            f += np.interp(vtune, DRIFT_VTUNE, DRIFT_HZ) * (temp - T_NOMINAL) / DRIFT_SPAN_K
+        if self.drift is not None:
+            f += self.drift.offset(vtune, temp, (self.vdd if vdd is None else vdd) - self.vdd)
         return float(f)
 
 
@@ -116,10 +147,20 @@ class Plant:
         self.reference = True
         self.controls = {"bias_en": 0, "vco_en": 0, "div_rst_n": 0, "hold": 1, "band": 0,
                          "mask": (1 << K_SEL) - 1, "icp": 1}
-        self.monitor = {"vt_lo": Comparator(WINDOW[0] * self.vdd, False),
-                        "vt_hi": Comparator(WINDOW[1] * self.vdd, True),
-                        "va_lo": Comparator(ACCEPT[0] * self.vdd, False),
-                        "va_hi": Comparator(ACCEPT[1] * self.vdd, True)}
+        self.monitor = {name: Comparator(ratio * self.vdd, above) for name, (ratio, above) in THRESHOLDS.items()}
+        self._compare()
+
+    # SUPPLY
+
+    def set_supply(self, vdd):
+        """vmid, the monitor's thresholds and the pump's top clamp follow the supply; vtune stays on C1."""
+        if not vdd > 0:
+            raise PlantError(f"a supply of {vdd} V")
+        self.vdd = vdd
+        self.vmid = vdd / 2
+        self.v_high = PUMP_RANGE[1] + vdd - self.map.vdd
+        for name, (ratio, _) in THRESHOLDS.items():
+            self.monitor[name].threshold = ratio * vdd
         self._compare()
 
     # CONTROLS
@@ -144,7 +185,7 @@ class Plant:
             return 0.0
         if self.dead_fb2_hz is not None:
             return self.dead_fb2_hz * FB2_DIVIDE
-        return self.map.frequency(self.controls["band"], self.vtune, self.temp)
+        return self.map.frequency(self.controls["band"], self.vtune, self.temp, self.vdd)
 
     def f_fb2(self):
         if not self.controls["div_rst_n"]:
@@ -215,9 +256,9 @@ class Plant:
     def lock_vtune(self, band=None):
         """vtune at which the band holds 6.4 GHz, without the pump's clamp."""
         band = self.controls["band"] if band is None else band
-        f_at_low = self.map.frequency(band, self.map.low, self.temp)
+        f_at_low = self.map.frequency(band, self.map.low, self.temp, self.vdd)
         kvco = self.map.kvco(band)
-        if self.map.drift:
-            f_at_high = self.map.frequency(band, self.map.high, self.temp)
+        if self.map.drift is not None:
+            f_at_high = self.map.frequency(band, self.map.high, self.temp, self.vdd)
             kvco = (f_at_high - f_at_low) / (self.map.high - self.map.low)
         return self.map.low + (N * F_REF - f_at_low) / kvco

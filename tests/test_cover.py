@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -119,3 +120,88 @@ def test_bench_with_a_garbled_supply_fails(tmp_path):
     done = bench(env)
     assert done.returncode != 0
     assert "cover_mhz" not in done.stdout
+
+
+# DRIFT AND PUSHING
+
+class Given:
+    def __init__(self, tmp_path, text):
+        self.run_dir = tmp_path
+        self.header = tmp_path / "header.spice"
+        self.header.write_text(text)
+
+
+HEADER = "* tt\n.lib models mos_tt\n.temp 27\n.param vdd=1.2\n.param coilq=11\n"
+
+
+def test_variant_header_replaces_temperature_and_coil_q(tmp_path):
+    text = cover.variant_header(Given(tmp_path, HEADER), "cold", temp=-40, coilq=12).read_text()
+    assert ".temp -40\n" in text and ".param coilq=12\n" in text
+    assert ".param vdd=1.2\n" in text and ".temp 27" not in text
+
+
+def test_variant_header_replaces_the_supply(tmp_path):
+    text = cover.variant_header(Given(tmp_path, HEADER), "low", vdd=1.18).read_text()
+    assert ".param vdd=1.1800\n" in text and ".temp 27\n" in text
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".param coilq=11\n", ""),
+                                  HEADER + ".param coilq=10\n"])
+def test_variant_header_without_exactly_one_coil_q_fails(tmp_path, text):
+    with pytest.raises(cover.BenchError):
+        cover.variant_header(Given(tmp_path, text), "hot", temp=105, coilq=10)
+
+
+def edges(first_hz, second_hz, cycles=20):
+    first = np.arange(cycles // 2 + 1) / first_hz
+    second = first[-1] + np.arange(1, cycles // 2 + 1) / second_hz
+    return np.concatenate([first, second])
+
+
+def test_a_settled_run_keeps_its_frequency():
+    result = {"band": 6, "vtune": 0.6, "f": 6.4e9, "edges": edges(6.4e9, 6.4e9 + 2e5)}
+    assert cover.settled_frequency(result) == 6.4e9
+
+
+@pytest.mark.parametrize("first, second", [(6.40e9, 6.41e9), (6.41e9, 6.40e9)])
+def test_a_run_still_moving_fails(first, second):
+    with pytest.raises(cover.BenchError, match="not settled"):
+        cover.settled_frequency({"band": 6, "vtune": 0.6, "f": 6.4e9, "edges": edges(first, second)})
+
+
+def test_a_run_with_too_few_edges_fails():
+    with pytest.raises(cover.BenchError):
+        cover.settled_frequency({"band": 6, "vtune": 0.6, "f": 6.4e9, "edges": edges(6.4e9, 6.4e9, cycles=6)})
+
+
+def test_nearest_code_from_an_even_bank():
+    # 1/f^2 rising by the same amount a code, from 6.8 GHz at code 0
+    top = 1 / 6.8e9 ** 2
+    step = (1 / 6.0e9 ** 2 - top) / 15
+    f = [1 / np.sqrt(top + step * code) for code in range(16)]
+    assert cover.nearest_code(f[0], f[15]) == 7
+    assert cover.nearest_code(6.3e9, 6.0e9) == cover.TOP_BAND
+    assert cover.nearest_code(6.6e9, 6.45e9) == cover.BOTTOM_BAND
+
+
+def test_nearest_code_from_swapped_ends_fails():
+    with pytest.raises(cover.BenchError):
+        cover.nearest_code(6.0e9, 6.8e9)
+
+
+@pytest.mark.parametrize("cold, hot, expected", [
+    ((6.40e9, 6.45e9, 6.50e9), (6.39e9, 6.43e9, 6.50e9), 20e6),
+    ((6.39e9, 6.43e9, 6.50e9), (6.40e9, 6.45e9, 6.50e9), 20e6),
+    ((6.40e9, 6.45e9, 6.50e9), (6.40e9, 6.45e9, 6.53e9), 30e6),
+])
+def test_worst_drift_takes_the_largest_change_of_either_sign(cold, hot, expected):
+    assert cover.worst_drift(cold, hot) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("low, nominal, high, expected", [
+    (6.402e9, 6.400e9, 6.399e9, 100e6),
+    (6.401e9, 6.400e9, 6.398e9, 100e6),
+    (6.399e9, 6.400e9, 6.4005e9, 50e6),
+])
+def test_worst_pushing_is_the_larger_step_over_20_mv(low, nominal, high, expected):
+    assert cover.worst_pushing(low, nominal, high) == pytest.approx(expected)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 import core  # noqa: E402
 import logic  # noqa: E402
-from model import band_map  # noqa: E402
+from model import band_map, core_drift  # noqa: E402
 from model import plant as plant_module  # noqa: E402
 from model.plant import BandMap, Plant, PlantError  # noqa: E402
 from fw.bringup import Bus, Stored, load  # noqa: E402
@@ -78,6 +78,38 @@ def test_map_label_of_a_missing_or_garbled_map_fails(tmp_path):
     garbled.write_text('{"corner": "tt"}\n')
     with pytest.raises(logic.BenchError, match="generated_by"):
         logic.map_label(garbled)
+
+
+def test_drift_label_names_its_kind(tmp_path):
+    with pytest.raises(logic.BenchError, match="core drift .*none.json"):
+        logic.map_label(tmp_path / "none.json", "core drift")
+
+
+def test_results_of_a_selection_need_no_reset_count(tmp_path):
+    xml_path, records_path = write_results(tmp_path, records=({"case": "cold_start_start0"},))
+    cases, failed, _, unknowns = logic.read_results(xml_path, records_path, reset_count=False)
+    assert unknowns is None and len(cases) == 4 and len(failed) == 2
+
+
+def test_selection_must_run_exactly_its_cases():
+    logic.check_selection(list(reversed(logic.SEARCH_CASES)), logic.SEARCH_CASES)
+    with pytest.raises(logic.BenchError, match="missing \\['start_timing'\\]"):
+        logic.check_selection(logic.SEARCH_CASES[:-1], logic.SEARCH_CASES)
+    with pytest.raises(logic.BenchError, match="extra \\['registers'\\]"):
+        logic.check_selection([*logic.SEARCH_CASES, "registers"], logic.SEARCH_CASES)
+
+
+def cocotb_cases():
+    tree = ast.parse((ROOT / "benches" / "logic_tb.py").read_text())
+    return [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
+            and any(ast.unparse(d) == "cocotb.test()" for d in node.decorator_list)]
+
+
+def test_search_cases_are_cases_of_the_bench():
+    cases = cocotb_cases()
+    assert set(logic.SEARCH_CASES) <= set(cases)
+    assert len(set(logic.SEARCH_CASES)) == len(logic.SEARCH_CASES)
+    assert {"supply_step_up", "supply_step_down", "drift_cold_to_hot", "drift_hot_to_cold"} <= set(cases)
 
 
 def test_results_garbled_record_fails(tmp_path):
@@ -195,15 +227,61 @@ def test_reference_stopped_pumps_vtune_to_the_low_clamp_and_fb2_runs_on():
     assert p.f_fb2() > 90e6
 
 
-def test_measured_map_drifts_down_as_it_heats():
-    measured, _ = BandMap.measured()
+def present_drift(tmp_path):
+    """The array core's recorded drift and pushing, through the generator as the bench takes them."""
+    path = tmp_path / "core_drift.json"
+    record = core_drift.core_drift((ROOT / "tests" / "cases" / "core_drift_present.log").read_text(), "tt", "log")
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_measured_map_drifts_down_as_it_heats(tmp_path):
+    measured, _ = BandMap.measured(drift_path=present_drift(tmp_path))
     cold = measured.frequency(6, 0.6, -40)
     hot = measured.frequency(6, 0.6, 105)
     assert cold - hot == pytest.approx(68.24e6, rel=1e-3)
+    assert measured.frequency(6, 0.6, 27) == measured.frequency(6, 0.6)
+
+
+def test_supply_step_pushes_the_oscillator_and_moves_the_windows(tmp_path):
+    measured, record = BandMap.measured(drift_path=present_drift(tmp_path))
+    p = Plant(measured, record["icp_a"], record["r1_ohm"], record["c1_f"])
+    p.apply(bias_en=1, vco_en=1, div_rst_n=1, hold=0, band=6)
+    p.vtune = p.v1 = 0.6
+    before = p.f_vco()
+    p.set_supply(1.26)
+    assert p.vtune == 0.6
+    assert p.f_vco() - before == pytest.approx(-880e6 * 0.06, abs=1.0)
+    assert p.vmid == pytest.approx(0.63)
+    assert {name: c.threshold for name, c in p.monitor.items()} == pytest.approx(
+        {"vt_lo": 0.315, "vt_hi": 0.945, "va_lo": 0.441, "va_hi": 0.819})
+    assert p.v_high == pytest.approx(1.239)
+
+    # the thresholds moved under a vtune that stayed put
+    p.vtune = 0.31
+    p._compare()
+    assert p.comparators()["vt_lo"] == 0
+    p.vtune = 0.6
+    p.set_supply(1.14)
+    assert p.f_vco() - before == pytest.approx(880e6 * 0.06, abs=1.0)
+    p.vtune = 0.29
+    p._compare()
+    assert p.comparators() == {"vt_lo": 0, "vt_hi": 0, "va_lo": 1, "va_hi": 0}
+    with pytest.raises(PlantError, match="supply"):
+        p.set_supply(0.0)
+
+
+def test_own_maps_neither_drift_nor_push():
+    p = plant(flat_map())
+    p.apply(bias_en=1, vco_en=1, div_rst_n=1, hold=0, band=0)
+    before = p.f_vco()
+    p.temp = 105.0
+    p.set_supply(1.26)
+    assert p.f_vco() == before
 
 
 def test_committed_map_is_the_extracted_core_at_tt():
-    _, record = BandMap.measured()
+    record = json.loads(plant_module.MAP_FILE.read_text())
     assert record["corner"] == "tt" and record["core"] == "vco_core extracted"
     assert "blocks run at tt, vco_core extracted" in record["generated_by"]
 

@@ -43,6 +43,8 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 |---|---|---|---|---|---|
 | Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 275.3 MHz | 338.7 MHz | 147.2 MHz | at least 0 | extracted |
 | The same with the MIM at its other end (fast_cold with cap wcs, slow_hot with cap bcs) | | 106.9 MHz | 75.0 MHz | at least 0 | extracted |
+| Drift of the band nearest 6.4 GHz from −40 to 105 °C (coil Q 12 to 10), worst of vtune 0.3, 0.6, 0.9 V | 87.2 MHz | 82.7 MHz (81.1 with cap bcs) | 85.9 MHz (87.2 with cap wcs) | at most 20 MHz | extracted, design run of this change, not met |
+| Pushing of that band by the supply, 20 mV either way, codes and vmid moving with it | 807 MHz/V | 810 MHz/V (807 with cap bcs) | 749 MHz/V (778 with cap wcs) | at most 100 MHz/V | extracted, design run of this change, not met |
 | Bands, lowest and highest frequency, 10 pairs | 5.931 to 6.825 GHz | 5.908 to 6.921 GHz | 5.933 to 6.707 GHz | 6.25 to 6.55 GHz covered | extracted |
 | Smallest overlap of neighbours | 137% of a step | 106% | 174% | at least 30% | extracted |
 | Oscillator phase noise at 1 MHz, worse of two lock points | −110.4 dBc/Hz | −108.6 dBc/Hz | −109.8 dBc/Hz | at most −106 | estimate, extracted |
@@ -59,21 +61,21 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 | Supply power with lane loads | 15.79 mW | 12.53 mW | 19.00 mW | at most 36 mW at tt | extracted |
 | Model against the transistor step | 8.1% | 8.8% | 6.2% | at most 20% | model and extracted |
 | Cold-start lock with band search, worst path | 17.01 µs | 17.31 µs | 16.74 µs | at most 20 µs | model |
-| Logic bench: failed cases, of cases run | 2 of 28 | | | 0 failed, at least 6 run | RTL against the plant, not met |
+| Logic bench: failed cases, of cases run | 2 of 30 (design run of this change) | | | 0 failed, at least 6 run | RTL against the plant, not met |
 | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
 | Selection gain of the mask search, median of ten mismatch seeds (stretch) | −0.0004 dB, not resolved at 0.062 dB | | | at least 2 dB | estimate, extracted, the kit's mismatch only, not met |
 | Stock flow of the logic: router violations, worst setup and hold slack with a 5% derate | 0, +0.590 ns, +0.091 ns | | | 0, at least 0, at least 0 | flow, slow and fast cell corners |
 
-The first two rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, `python3 benches/cover.py
---corner C`); the core also passes the kit's DRC and matches its schematic in LVS. The blocks rows are `make
+The first four rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, `make core CORNER=C`,
+design runs of this change for the drift and the pushing); the core also passes the kit's DRC and matches its schematic in LVS. The blocks rows are `make
 blocks`, the pump rows `make pump` and `benches/pump.py --seed N`, the loop rows `make loop`, the logic rows
 `make logic`. The cold start is the worst path of the logic's search (codes 0 and 15 counted first, two trials
 placed from them, two retries and a return), counted from `rtl/pll_timing.svh`, plus the model's settling from
 vmid to a lock point at either end of the wide window (note "Cold-start lock time"). The model's in-band noise
 misses the design's own allowance of −103 dBc/Hz (−98.3 to −98.8 dBc/Hz at 10 kHz, pending `inband_noise`),
 while the jitter row holds with a wide margin. The logic bench's two failures are its drift cases: the
-redesigned core drifts 68 to 76 MHz from −40 to 105 °C, and a part calibrated at one end loses lock at the
-other (pending `span_drift_rule`, `pll:spec:logic_bench`).
+core drifts 72 to 87 MHz from −40 to 105 °C at tt (`make core`, design run), and a part calibrated at one end
+loses lock at the other (pending `span_drift_rule`, `pll:spec:logic_bench`).
 
 ![Phase error of the loop bench's runs](doc/lock_transient.png)
 
@@ -152,14 +154,16 @@ faults run side by side after the rows. The crossing rows, `flow` and `select` a
 | `make loop CORNER=slow_hot` | The loop bench at another corner (any corner of the limits files, or `slow_cold` and `fast_hot`) | `build/run/loop/CORNER` |
 | `make blocks` | The blocks bench: bands, oscillator noise, pump, filter and the model's loop figures | `build/run/blocks/CORNER` |
 | `make pump` | The pump bench, nominal: static phase error by charge balance and the spur at 0.25, 0.5 and 0.75 of vdd (`python3 benches/pump.py --corner C --seed N` for a mismatch sample) | `build/run/pump/CORNER` |
-| `make logic` | The logic bench: the RTL and the C bring-up in Icarus against the plant | `build/run/logic` |
+| `make logic` | The logic bench: the RTL and the C bring-up in Icarus against the plant (`python3 benches/logic.py --cases search` for the band search's nine cases alone) | `build/run/logic` |
 | `make select` | The mask search of production test under ten mismatch seeds, with its transistor checks | `build/run/select` |
 | `make flow` | The logic through the stock OpenROAD flow at its slow and fast corners, its figures, and `doc/flow_layout.png` | `build/flow` |
 | `make firmware` | The bring-up code as a shared library | `build/fw` |
 | `make band-map` | The logic bench's band map `model/band_map_tt.json` from the tt blocks run's log | |
 | `make plots` | `doc/tuning_curves.png` and `doc/phase_noise.png` from the three blocks runs, `doc/lock_transient.png` from the tt loop run, `doc/layout.png` from the core's GDS | |
 | `make osc-check` | On the extracted core: device peaks at fast_cold over every code and vtune, start-up loop gain at slow_hot in every band with vtune at vmid | `build/run/osc/` |
-| `make drift` | Drift of a fixed band code from −40 to 105 °C, on the extracted core | `build/run/drift/` |
+| `make core` | The core bench at one corner: band cover, the drift of the band nearest 6.4 GHz from −40 to 105 °C and its pushing by the supply | `build/run/core/CORNER`, log `build/run/core-CORNER.log` |
+| `make core-drift` | The logic bench's drift and pushing `model/core_drift.json` from the tt core run's log | |
+| `make drift` | Drift of band 8 from −40 to 105 °C at 1.2 V and a fixed coil Q, on the extracted core | `build/run/drift/` |
 | `make decks` | Each block's own design deck | `build/run/DECK/CORNER` |
 | `make -j2 crossings` | Each block's own deck at slow_cold and fast_hot, outside CI (`CROSSINGS=tt` for tt) | `build/run/crossings/CORNER/BLOCK` |
 | `make cost-slow-hot` | 20 ns of the whole deck at slow_hot, with its time points and CPU time | `build/run/loop_cost/slow_hot` |

@@ -124,10 +124,23 @@ bias cell's current (`build/run/osc`, design run of this change):
 | Differential amplitude at fast_cold, band 0, vtune 0.3 to 0.9 V | 1.399 to 1.405 V |
 
 The fast_cold table ran on the extraction before the last change to the merge (its band edges about 10 MHz
-higher); the loop-gain runs on the extraction as committed. `make drift` (band 6, tt process, 1.2 V,
-extracted core, `build/run/drift`) gives a drift of 63.6, 68.2 and 75.8 MHz from −40 to 105 °C at vtune 0.3,
-0.6 and 0.9 V, the frequency falling as the core heats, at a nearly constant tail current (4.35 to 4.49 mA).
-The previous core drifted 37 to 49 MHz (schematic).
+higher); the loop-gain runs on the extraction as committed.
+
+The core bench runs the band nearest 6.4 GHz at vmid at −40 °C with the coil's Q at 12 and at 105 °C with
+Q 10, at the corner's process, supply and passives, and the same band at vmid with the supply 20 mV low and
+high, codes, mask and vmid moving with it. Design runs of this change on the extraction as committed
+(`make core CORNER=C`, logs `build/run/core-C.log`):
+
+| Corner | Band | Change from −40 to 105 °C at vtune 0.3, 0.6, 0.9 V | Pushing | Limits |
+|---|---|---|---|---|
+| tt | 6 | −72.1, −76.3, −87.2 MHz | 807 MHz/V | 20 MHz, 100 MHz/V |
+| slow_hot | 7 | −72.9, −81.5, −82.7 MHz | 810 MHz/V | |
+| fast_cold | 5 | −69.3, −74.1, −85.9 MHz | 749 MHz/V | |
+| fast_cold with cap wcs | 2 | −68.9, −73.4, −87.2 MHz | 778 MHz/V | |
+| slow_hot with cap bcs | 10 | −73.0, −79.3, −81.1 MHz | 807 MHz/V | |
+
+Neither limit is met: the drain switches work as cascodes with their gates at the mask pins (pending
+`core_drift`, `core_pushing`, note "vco_core: what holds a fixed code over temperature and supply").
 
 ## Mask selection
 
@@ -342,15 +355,17 @@ the pin falls within 0.22 µs in the logic bench, and the logic reports a loss a
 | Last fall of `hold` on that path | 15.60 µs | 15.60 µs | 15.60 µs | model, from `rtl/pll_timing.svh` |
 | Settling after it, to 10 ps, lock point at a wide-window end | 1.410 µs | 1.715 µs | 1.140 µs | model |
 | Lock flag on the committed band map, no retry, from the start | 12.37 µs | | | RTL against the plant, `make logic` |
-| Logic bench: failed cases of those run, unknown output bits after reset | 2 of 28, 0 | | | `make logic` |
+| Logic bench: failed cases of those run, unknown output bits after reset | 2 of 30, 0 | | | `make logic`, design run |
 
 The logic bench's plant takes its band map from the tt blocks run on the extracted core
 (`model/band_map_tt.json`, labelled "blocks run at tt, vco_core extracted", made by `make band-map` from the
-design run of this change) and the drift of `make drift` above. Every case that can start from either divider
-state runs both. The two drift cases fail in one start state (`build/run/logic`): a part calibrated at one end
-of −40 to 105 °C loses lock on the way to the other, because the redesigned core drifts 68 to 76 MHz, about
-0.33 V of vtune, while the bands' span is short of the accept window plus twice the drift (pending
-`span_drift_rule` and `pll:spec:logic_bench`). The maps of the slow_hot and fast_cold runs were not tried
+design run of this change) and the drift and pushing of the tt core run (`model/core_drift.json`, made by
+`make core-drift` from `make core CORNER=tt`). Every case that can start from either divider state runs both.
+The two drift cases fail in one start state (`build/run/logic`): a part calibrated at one end of −40 to 105 °C
+loses lock on the way to the other, because the core drifts 72 to 87 MHz, 0.3 to 0.4 V of vtune, while the
+bands' span is short of the accept window plus twice the drift (pending `span_drift_rule` and
+`pll:spec:logic_bench`). The two supply-step cases step the supply by 5% either way after lock, with the
+core's −799 MHz/V and the monitor's thresholds following vdd, and both hold lock. The maps of the slow_hot and fast_cold runs were not tried
 with this core.
 
 ### Logic implementation
