@@ -33,7 +33,7 @@ PN_OFFSET = 1e6
 PUMP_SWEEP = (1e4, 1e8, 20)     # the pump's .noise over the jitter band, points a decade
 FLOOR_DECADE = (1e7, 1e8)       # where the sources' channel noise sets the white floor
 INBAND_ALLOWANCE_DBC = -103.0
-FIT_TOP = 5e7                   # ten times the bandwidth; the hold switch in series with R3 adds a node above it
+FIT_TOP = 5e7                   # ten times the bandwidth; R3's switch and the varactors' loss add nodes above it
 # Input-referred noise of the feedback divider and PFD at 200 MHz; an allowance, not a simulation.
 DIVIDER_PFD_DBC = -150.0
 PROCESSES = 3                   # ngspice processes at once; the CI runs 6 to 9 benches side by side on 8 cores

@@ -209,8 +209,9 @@ def _start(f, z, guess):
 def fit_measured(f, z, z_in, top=5e7):
     """The five values from an .ac run of the filter cell with its loads, up to top.
 
-    Above about ten times the bandwidth the hold switch in series with R3 and the varactors' bias
-    resistors add nodes that a third-order filter cannot hold, so the table is cut there. The start
+    Above about ten times the bandwidth R3's switch and the varactors' channels and tap resistors add
+    nodes that a third-order filter cannot hold, so the table is cut there. The loss of the varactors
+    still shows below the cut once the R3-C3 pole comes down near it, and the fit then misses. The start
     is read off the table: the total capacitance at its lowest frequency, R1 from the pump node's
     resistance at 1 MHz, and small equal C2 and C3."""
     f = frequencies(f)

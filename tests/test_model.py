@@ -9,7 +9,7 @@ from scipy.linalg import expm
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import Filter, Loop, integrate_loglog, reference_spectrum, steered_density  # noqa: E402
+from model import Filter, Loop, fit_measured, integrate_loglog, reference_spectrum, steered_density  # noqa: E402
 from model import design  # noqa: E402
 from model.netlist import cmim_capacitance, read_filter, rppd_resistance  # noqa: E402
 
@@ -403,6 +403,33 @@ def test_fit_tolerates_small_noise():
     wobble = 1 + 0.005 * np.random.default_rng(7).standard_normal(f.size)
     fitted = Filter.fit(f, truth.transimpedance(f) * wobble, truth.input_impedance(f))
     assert fitted.values == pytest.approx(truth.values, rel=0.02)
+
+
+def lossy_vtune_network(f, r3):
+    """R1, C1 and C2 at the pump node, R3 to vtune, and at vtune 0.1 pF with 0.39 pF behind 3 kohm.
+
+    The series resistance stands for the varactors' channels and tap resistors, which the five values
+    do not hold."""
+    s = 2j * np.pi * f
+    z_vtune = 1 / (s * 0.1e-12 + 1 / (3e3 + 1 / (s * 0.39e-12)))
+    z_in = 1 / (s * 0.5e-12 + 1 / (16.6e3 + 1 / (s * 23.8e-12)) + 1 / (r3 + z_vtune))
+    return z_in * z_vtune / (r3 + z_vtune), z_in
+
+
+def test_measured_fit_holds_lossy_loads_behind_a_small_r3():
+    f = np.logspace(4, np.log10(3e8), 131)
+    fitted = fit_measured(f, *lossy_vtune_network(f, 2e3))
+    assert fitted.fit_error < 0.012
+    assert fitted.r1 == pytest.approx(16.6e3, rel=0.01)
+    assert fitted.c1 == pytest.approx(23.8e-12, rel=0.01)
+    assert fitted.c2 + fitted.c3 == pytest.approx(0.99e-12, rel=0.1)
+
+
+def test_measured_fit_refuses_the_r3_pole_inside_its_band():
+    # 11 kohm puts the R3-C3 pole near 30 MHz, below the table's 50 MHz top, where the loads' loss shows
+    f = np.logspace(4, np.log10(3e8), 131)
+    with pytest.raises(ValueError, match="rms"):
+        fit_measured(f, *lossy_vtune_network(f, 11e3))
 
 
 @pytest.mark.parametrize("garble", ["reverse", "nan", "short", "text", "phase", "zero"])

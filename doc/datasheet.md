@@ -119,12 +119,11 @@ bias cell's current (`build/run/osc`, design run of this change):
 | Figure | Value |
 |---|---|
 | Start-up loop gain at slow_hot, vtune at vmid (0.57 V), band 0 to band 15 | 3.29 to 2.55, falling with the code |
-| Largest peak across any device's terminals at fast_cold, every code at 0.3, 0.6 and 0.9 V | 1.421 V (a disabled pair) |
-| The same by group: enabled pair, disabled pair, bank, varactor, tail, tank | 1.417, 1.421, 1.319, 1.157, 1.319, 1.406 V |
-| Differential amplitude at fast_cold, band 0, vtune 0.3 to 0.9 V | 1.399 to 1.405 V |
-
-The fast_cold table ran on the extraction before the last change to the merge (its band edges about 10 MHz
-higher); the loop-gain runs on the extraction as committed.
+| Largest peak across any device's terminals at fast_cold, every code at 0.3, 0.6 and 0.9 V | 1.414 V (a disabled pair) |
+| The same by group: enabled pair, disabled pair, bank, varactor, tail, tank | 1.409, 1.414, 1.319, 1.155, 1.318, 1.396 V |
+| Differential amplitude at fast_cold, band 0, vtune 0.3 to 0.9 V | 1.390 to 1.396 V |
+| Start-up from `vco_en` to 90% of the final swing, band 0 at vtune 0.6 V | 2.42 ns at fast_cold, 4.66 ns at slow_hot |
+| Supply current of the core at tt, band 6 at vtune 0.6 V | 4.41 mA (5.30 mW, budget 3.6 mW) |
 
 The core bench runs the band nearest 6.4 GHz at vmid at −40 °C with the coil's Q at 12 and at 105 °C with
 Q 10, at the corner's process, supply and passives, and the same band at vmid with the supply 20 mV low and
@@ -275,18 +274,21 @@ above it with d² (note "model: the pump's noise as its sources are steered").
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | Pump current DC at `icp` 0, 1, 2, 3 | 227, 298, 369, 439 µA | 199, 262, 324, 385 µA | 260, 342, 422, 502 µA |
-| Charge per unit of phase error, up and down | 244.6, 265.5 µA | 207.6, 240.2 µA | 264.8, 290.2 µA |
-| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 15.3 kΩ, C1 21.6 pF, C2 0.46 pF, R3 2.3 kΩ, C3 0.59 pF | R1 17.0 kΩ, C1 23.8 pF, C2 0.53 pF, R3 1.8 kΩ, C3 0.47 pF | R1 13.7 kΩ, C1 19.5 pF, C2 0.35 pF, R3 1.6 kΩ, C3 0.66 pF |
-| Bandwidth at the smallest and largest Kvco | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz |
-| Phase margin | 55.7° to 59.7° | 56.0° to 61.6° | 58.2° to 61.1° |
+| Charge per unit of phase error, up and down | 250.5, 266.6 µA | 212.3, 239.7 µA | 275.7, 293.9 µA |
+| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 15.3 kΩ, C1 21.6 pF, C2 0.48 pF, R3 1.41 kΩ, C3 0.67 pF | R1 17.0 kΩ, C1 23.8 pF, C2 0.59 pF, R3 1.41 kΩ, C3 0.51 pF | R1 13.7 kΩ, C1 19.5 pF, C2 0.37 pF, R3 1.14 kΩ, C3 0.74 pF |
+| Bandwidth at the smallest and largest Kvco | 3.31 to 4.25 MHz | 3.04 to 4.24 MHz | 3.11 to 4.10 MHz |
+| Phase margin | 54.5° to 58.6° | 54.5° to 60.3° | 56.6° to 59.8° |
 | Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.272 ps | 0.289 ps | 0.270 ps |
 | Closed-loop noise at 1 MHz: total, pump, oscillator | −110.6, −112.1, −122.4 dBc/Hz | −110.7, −112.3, −121.4 dBc/Hz | −110.0, −111.3, −121.4 dBc/Hz |
 | In-band noise, worst point (10 kHz): total, pump | −98.7, −99.0 dBc/Hz | −98.3, −98.6 dBc/Hz | −98.8, −99.2 dBc/Hz |
 | In-band noise at 100 kHz, total | −102.8 dBc/Hz | −102.4 dBc/Hz | −102.9 dBc/Hz |
 | Pump's output current noise, both sources on: 10 kHz, 1 MHz, white floor | 332, 53, 10.1 pA/√Hz | 306, 42, 10.1 pA/√Hz | 356, 67, 10.0 pA/√Hz |
-| Hold path at vtune at 1 MHz, and with Kvco | 2.5 nV/√Hz, −128.4 dBc/Hz | 3.4 nV/√Hz, −124.5 dBc/Hz | 2.0 nV/√Hz, −130.8 dBc/Hz |
+| Hold path at vtune at 1 MHz, and with Kvco | 2.48 nV/√Hz, −128.4 dBc/Hz | 3.45 nV/√Hz, −124.5 dBc/Hz | 1.97 nV/√Hz, −130.8 dBc/Hz |
 
-The transistor rows are the extracted core with schematic pump, filter and bias; the rest is model. The
+The transistor rows are the extracted core with schematic pump, filter and bias; the rest is model. The charge,
+filter, bandwidth, margin and hold-path rows are `signoff sim` runs of the blocks bench after R3's switch was
+widened (note "lpf: the filter fit at slow and cold"); the jitter and noise rows are from the runs before that
+change and were not run again. The
 in-band noise misses the design's allowance of −103 dBc/Hz at every corner (pending `inband_noise`): below
 the 265 kHz corner of the pump's gate filters, their 150 kΩ resistors and the flicker of the replica's UP
 source set it. The model holds the reset pulse at 300 ps at every corner, while the detector gives 211 to
