@@ -7,11 +7,9 @@ Xc1b n1 vss cap_cmim w=60u l=60u  $ second plate of C1
 Xc1c n1 vss cap_cmim w=60u l=60u  $ third plate of C1
 Xc1d n1 vss cap_cmim w=60u l=60u  $ fourth plate of C1
 Xc2 in vss cap_cmim w=18u l=18u  $ 0.5 pF C2, a 100 ps pulse moves the pump node by about 50 mV, not 300, so the pump delivers its charge
-* Near mid-window both devices of R3's switch sit close to threshold, so at ss and -40 C it needs this
-* width to stay under 2 kohm and keep the R3-C3 pole above 15 times the bandwidth.
-XMsn in holdb n3 vss sg13_lv_nmos w=24u l=0.13u ng=12 as=3.4p ad=3.4p ps=31.2u pd=31.2u  $ R3's own switch, cuts R3 off vtune in hold, 1.8 kohm at mid-window, ss and -40 C
-XMsp in hold n3 vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=6.8p ad=6.8p ps=62.4u pd=62.4u  $ 2x the nMOS, carries the upper half of the window
-Xr3 n3 vtune vss rppd w=1u l=7.8u  $ 2 kohm, with its switch a pole at 95 MHz or more with the vtune loads
+XMsn in holdb n3 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u  $ R3's own switch, cuts R3 off vtune in hold, near 400 ohm at 0.3 V
+XMsp in hold n3 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u  $ 2x the nMOS, carries the upper half of the window
+Xr3 n3 vtune vss rppd w=1u l=7.8u  $ 2 kohm, with its switch about 2.5 kohm, pole near 160 MHz with the vtune loads
 
 * FILTERED VMID FOR HOLD
 * 2 Mohm and 10 pF put the resistor's own noise at 1.6 nV/rtHz at 1 MHz and 105 C, and the string's far below.
@@ -24,7 +22,7 @@ Xcfb vmf vss cap_cmim w=58u l=58u  $ second plate of the 10 pF
 * vtune in full, because vmf's 10 pF is far larger than the varactor, so it must stay near 400 ohm.
 XMhn vtune hold vmf vss sg13_lv_nmos w=24u l=0.13u ng=12 as=3.4p ad=3.4p ps=31.2u pd=31.2u  $ weak at vmid, helps the pMOS
 XMhp vtune holdb vmf vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=6.8p ad=6.8p ps=62.4u pd=62.4u  $ 400 ohm at vmid, slow_hot
-XMi1 holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives 72 um of switch gate, timing not critical
+XMi1 holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives 56 um of switch gate, timing not critical
 XMi2 holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half the pMOS
 
 * FAST CHARGE OF VMF

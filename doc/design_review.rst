@@ -621,11 +621,12 @@ state come from the design runs that the datasheet names.
      - serious
      - Bandwidth and margin judged at both temperature ends of the slow and fast corners.
      - ``bandwidth_crossings``, ``phase_margin_crossings``.
-     - open: both rows run in CI. R3's switch was widened, so the filter fit passes at slow_hot's process and
-       supply at −40 °C (note "lpf: the filter fit at slow and cold"); there the bandwidth is 2.48 to 4.71 MHz
-       and the margin 49.7° to 61.1° over Kvco 143 to 301 MHz/V, and at fast_cold's at 105 °C 2.78 to 3.57 MHz
-       and 58.7° to 60.8° (``signoff sim``, model on the extracted core; both rows on the pending list). R1
-       alone cannot meet both ends, so the Kvco spread over temperature must narrow
+     - open: both rows run in CI; at slow_hot's process and supply at −40 °C the ``blocks`` bench stops
+       at its own filter-fit check (2.07% rms against 2%), and at fast_cold's at 105 °C the bandwidth is 2.76
+       MHz at the smallest Kvco (model on the extracted core; both on the pending list). A wider R3 switch let
+       the fit pass and gave 2.48 to 4.71 MHz and 49.7° to 61.1° over Kvco 143 to 301 MHz/V at −40 °C, but
+       was taken back because the loop bench's model agreement at slow_hot then failed (note "lpf: the filter
+       fit at slow and cold"); R1 alone cannot meet both ends, so the Kvco spread over temperature must narrow
    * - DR-60
      - Documents and states lagged the design: DR-13 and DR-27 said covered while the drift cases failed and
        the accept window was short of 1.1 steps; the README's pump rows said "previous core" after two CIs

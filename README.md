@@ -49,9 +49,9 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 | Smallest overlap of neighbours | 137% of a step | 106% | 174% | at least 30% | extracted |
 | Oscillator phase noise at 1 MHz, worse of two lock points | −110.4 dBc/Hz | −108.6 dBc/Hz | −109.8 dBc/Hz | at most −106 | estimate, extracted |
 | Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.272 ps | 0.289 ps | 0.270 ps | at most 1.5 ps | model |
-| Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.31 to 4.25 MHz | 3.04 to 4.24 MHz | 3.11 to 4.10 MHz | 3 to 7 MHz | model, `signoff sim` of this change |
-| Phase margin, same points | 54.5° to 58.6° | 54.5° to 60.3° | 56.6° to 59.8° | at least 50° | model, `signoff sim` of this change |
-| Bandwidth and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | 2.48 to 4.71 MHz, 49.7° to 61.1° | 2.78 to 3.57 MHz, 58.7° to 60.8° | 3 to 7 MHz, at least 50° | model, `signoff sim` of this change, not met |
+| Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz | 3 to 7 MHz | model |
+| Phase margin, same points | 55.7° to 59.7° | 56.0° to 61.6° | 58.2° to 61.1° | at least 50° | model |
+| Bandwidth and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.07%) | 2.76 to 3.56 MHz, 60.3° to 62.1° | 3 to 7 MHz, at least 50° | model, not met |
 | Reference spur, worst of three lock points | −68.9 dBc | −69.1 dBc | −69.8 dBc | at most −42 dBc | extracted |
 | Static phase error by charge balance, nominal, worst of three lock points | +7.01 ps | +7.90 ps | +6.75 ps | within ±30 ps | extracted |
 | Static phase error, ten mismatch samples | −12.22 to +18.12 ps | −12.64 to +28.16 ps | −9.81 to +13.03 ps | within ±30 ps | extracted |

@@ -274,21 +274,18 @@ above it with d² (note "model: the pump's noise as its sources are steered").
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | Pump current DC at `icp` 0, 1, 2, 3 | 227, 298, 369, 439 µA | 199, 262, 324, 385 µA | 260, 342, 422, 502 µA |
-| Charge per unit of phase error, up and down | 250.5, 266.6 µA | 212.3, 239.7 µA | 275.7, 293.9 µA |
-| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 15.3 kΩ, C1 21.6 pF, C2 0.48 pF, R3 1.41 kΩ, C3 0.67 pF | R1 17.0 kΩ, C1 23.8 pF, C2 0.59 pF, R3 1.41 kΩ, C3 0.51 pF | R1 13.7 kΩ, C1 19.5 pF, C2 0.37 pF, R3 1.14 kΩ, C3 0.74 pF |
-| Bandwidth at the smallest and largest Kvco | 3.31 to 4.25 MHz | 3.04 to 4.24 MHz | 3.11 to 4.10 MHz |
-| Phase margin | 54.5° to 58.6° | 54.5° to 60.3° | 56.6° to 59.8° |
+| Charge per unit of phase error, up and down | 244.6, 265.5 µA | 207.6, 240.2 µA | 264.8, 290.2 µA |
+| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 15.3 kΩ, C1 21.6 pF, C2 0.46 pF, R3 2.3 kΩ, C3 0.59 pF | R1 17.0 kΩ, C1 23.8 pF, C2 0.53 pF, R3 1.8 kΩ, C3 0.47 pF | R1 13.7 kΩ, C1 19.5 pF, C2 0.35 pF, R3 1.6 kΩ, C3 0.66 pF |
+| Bandwidth at the smallest and largest Kvco | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz |
+| Phase margin | 55.7° to 59.7° | 56.0° to 61.6° | 58.2° to 61.1° |
 | Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.272 ps | 0.289 ps | 0.270 ps |
 | Closed-loop noise at 1 MHz: total, pump, oscillator | −110.6, −112.1, −122.4 dBc/Hz | −110.7, −112.3, −121.4 dBc/Hz | −110.0, −111.3, −121.4 dBc/Hz |
 | In-band noise, worst point (10 kHz): total, pump | −98.7, −99.0 dBc/Hz | −98.3, −98.6 dBc/Hz | −98.8, −99.2 dBc/Hz |
 | In-band noise at 100 kHz, total | −102.8 dBc/Hz | −102.4 dBc/Hz | −102.9 dBc/Hz |
 | Pump's output current noise, both sources on: 10 kHz, 1 MHz, white floor | 332, 53, 10.1 pA/√Hz | 306, 42, 10.1 pA/√Hz | 356, 67, 10.0 pA/√Hz |
-| Hold path at vtune at 1 MHz, and with Kvco | 2.48 nV/√Hz, −128.4 dBc/Hz | 3.45 nV/√Hz, −124.5 dBc/Hz | 1.97 nV/√Hz, −130.8 dBc/Hz |
+| Hold path at vtune at 1 MHz, and with Kvco | 2.5 nV/√Hz, −128.4 dBc/Hz | 3.4 nV/√Hz, −124.5 dBc/Hz | 2.0 nV/√Hz, −130.8 dBc/Hz |
 
-The transistor rows are the extracted core with schematic pump, filter and bias; the rest is model. The charge,
-filter, bandwidth, margin and hold-path rows are `signoff sim` runs of the blocks bench after R3's switch was
-widened (note "lpf: the filter fit at slow and cold"); the jitter and noise rows are from the runs before that
-change and were not run again. The
+The transistor rows are the extracted core with schematic pump, filter and bias; the rest is model. The
 in-band noise misses the design's allowance of −103 dBc/Hz at every corner (pending `inband_noise`): below
 the 265 kHz corner of the pump's gate filters, their 150 kΩ resistors and the flicker of the replica's UP
 source set it. The model holds the reset pulse at 300 ps at every corner, while the detector gives 211 to

@@ -42,11 +42,11 @@ kept):
 The linear resistor misses as the switch does, so the switch's own capacitance does not cause the miss;
 its resistance does.
 
-## Fix
+## Trial
 
-R3's switch is now 24 µm nMOS and 48 µm pMOS, the size of the hold switch: 1.75 kΩ at 0.5·vdd at ss and
-−40 °C, 0.35 kΩ at slow_hot and 0.20 kΩ at tt. At 16 and 32 µm the pole at slow and cold would sit at
-about 16 times the bandwidth, with little room for its spread. The fit's limit and its check are
+We widened R3's switch to 24 µm nMOS and 48 µm pMOS, the size of the hold switch: 1.75 kΩ at 0.5·vdd at
+ss and −40 °C, 0.35 kΩ at slow_hot and 0.20 kΩ at tt. At 16 and 32 µm the pole at slow and cold would sit
+at about 16 times the bandwidth, with little room for its spread. The fit's limit and its check were
 unchanged.
 
 ## Result
@@ -76,3 +76,15 @@ bandwidth is 2.48 to 2.62 MHz at the smallest Kvco of each band (143 to 151 MHz/
 model a longer R1 that lifts the smallest bandwidth to 2.95 MHz takes the margin at the top to 41.6°, so
 R1 alone cannot meet both. The hold noise there is 5.34 nV/√Hz, where the hold switch also sits near
 threshold.
+
+## Taken back
+
+In the clean-clone CI of ca494ad the loop bench at slow_hot lost its model agreement with the wider switch
+(`model_err_pct` infinite, the row failed). The transistor step crossed its final offset at 22.9 reference
+cycles, but the model, which ends 44.3 ps from zero because it takes unequal up and down charge per pulse
+(211.8 and 242.9 µA there), approached its offset without crossing it, so the zero-crossing gap has no
+value. The previous filter gave 8.8% at slow_hot. The model's pulse gain near lock is the fault (design
+review DR-55), not the switch, but until the model takes that gain the switch stays at 4 and 8 µm, the fit
+still misses at slow and cold, and both crossing rows stay without a figure there. The worst mismatch
+sample of the pump bench at slow_hot (seed 9) moved from +28.16 to +28.35 ps at its first lock point with
+the wider switch, a run beside that CI.

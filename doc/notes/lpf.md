@@ -7,7 +7,7 @@ The filter is third order and passive, on rppd and cap_cmim. R1 and C1 run from 
 | R1 | 13.35 kΩ (rppd 1 × 51.7 µm) | sets the bandwidth, 4.8 MHz with Icp 300 µA, N = 32 and Kvco 250 MHz/V |
 | C1 | 21.6 pF (four 60 × 60 µm plates) | about 21 times C2 with the rest of what the pump node sees |
 | C2 | 0.5 pF (18 × 18 µm) | holds the pump node within about 50 mV of a 100 ps pulse |
-| R3 | 2 kΩ plus its switch, 0.2 kΩ at tt and 1.8 kΩ at ss and −40 °C at mid-window | third pole at 95 MHz or more with the vtune side, at least 15 times the bandwidth (note "lpf: the filter fit at slow and cold") |
+| R3 | 2 kΩ plus its switch, about 2.5 kΩ | third pole near 160 MHz with the vtune side, over 30 times the bandwidth |
 | Rf, Cf | 2 MΩ, 10 pF | filtered vmid for hold |
 | hold switch | 24 µm nMOS, 48 µm pMOS | about 400 Ω at vmid, slow_hot |
 
