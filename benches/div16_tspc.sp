@@ -78,9 +78,9 @@ Xdummy vdd_c vss lane_q vss out_dummy div16_tspc
 .control
 * Both ends of every terminal pair of every device in the cell, listed from its netlist.
 * Regenerate both lists whenever a device or net changes.
-set first = ( ck ck ck out out out rst_n rst_n rst_n vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss xdut.a1 xdut.a1 xdut.a1 xdut.a1 xdut.a1 xdut.a2 xdut.a2 xdut.a2 xdut.a2 xdut.a2 xdut.a3 xdut.a3 xdut.a3 xdut.a3 xdut.a3 xdut.a4 xdut.a4 xdut.a4 xdut.a4 xdut.a4 xdut.b1 xdut.b1 xdut.b1 xdut.b1 xdut.b2 xdut.b2 xdut.b2 xdut.b2 xdut.b3 xdut.b3 xdut.b3 xdut.b3 xdut.b4 xdut.b4 xdut.b4 xdut.b4 xdut.c1 xdut.c1 xdut.c1 xdut.c1 xdut.c1 xdut.c1 xdut.c1 xdut.ckn xdut.ckn xdut.ckn1 xdut.ckp xdut.g1 xdut.hold xdut.q1 xdut.q1 xdut.q1 xdut.q1 xdut.q1 xdut.q1 xdut.q1 xdut.q2 xdut.q2 xdut.q2 xdut.q2 xdut.q2 xdut.q2 xdut.q2 xdut.q3 xdut.q3 xdut.q3 xdut.q3 xdut.q3 xdut.q3 xdut.q3 xdut.q4 xdut.q4 xdut.q4 xdut.q4 xdut.rst )
-set second = ( vdd vss xdut.ckn1 vdd vss xdut.q4b vdd vss xdut.rst xdut.a1 xdut.a2 xdut.a3 xdut.a4 xdut.b1 xdut.b2 xdut.b3 xdut.b4 xdut.c1 xdut.ckn xdut.ckn1 xdut.ckp xdut.ckp1 xdut.g1 xdut.hold xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.q4b xdut.rst xdut.run xdut.x1 xdut.x2 xdut.x3 xdut.x4 xdut.y1 xdut.y2 xdut.y3 xdut.y4 xdut.a1 xdut.a2 xdut.a3 xdut.a4 xdut.b1 xdut.b2 xdut.b3 xdut.b4 xdut.c1 xdut.ckn xdut.ckn1 xdut.ckp xdut.ckp1 xdut.hold xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.q4b xdut.rst xdut.run xdut.x1 xdut.x2 xdut.x3 xdut.x4 xdut.y1 xdut.y2 xdut.y3 xdut.y4 xdut.z1 xdut.z2 xdut.z3 xdut.z4 xdut.b1 xdut.c1 xdut.q1 xdut.x1 xdut.y1 xdut.b2 xdut.q1 xdut.q2 xdut.x2 xdut.y2 xdut.b3 xdut.q2 xdut.q3 xdut.x3 xdut.y3 xdut.b4 xdut.q3 xdut.q4 xdut.x4 xdut.y4 xdut.c1 xdut.q1 xdut.y1 xdut.z1 xdut.q1 xdut.q2 xdut.y2 xdut.z2 xdut.q2 xdut.q3 xdut.y3 xdut.z3 xdut.q3 xdut.q4 xdut.y4 xdut.z4 xdut.ckp xdut.g1 xdut.hold xdut.q1 xdut.x1 xdut.y1 xdut.z1 xdut.ckp xdut.ckp1 xdut.ckp1 xdut.g1 xdut.hold xdut.run xdut.q2 xdut.rst xdut.x1 xdut.x2 xdut.y2 xdut.z1 xdut.z2 xdut.q3 xdut.rst xdut.x2 xdut.x3 xdut.y3 xdut.z2 xdut.z3 xdut.q4 xdut.rst xdut.x3 xdut.x4 xdut.y4 xdut.z3 xdut.z4 xdut.q4b xdut.rst xdut.x4 xdut.z4 xdut.run )
-set count = 147
+set first = ( ck ck ck out out out rst_n rst_n rst_n vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss xdut.a1 xdut.a1 xdut.a1 xdut.a1 xdut.a1 xdut.a2 xdut.a2 xdut.a2 xdut.a2 xdut.a2 xdut.a3 xdut.a3 xdut.a3 xdut.a3 xdut.a3 xdut.a4 xdut.a4 xdut.a4 xdut.a4 xdut.a4 xdut.b1 xdut.b1 xdut.b1 xdut.b1 xdut.b2 xdut.b2 xdut.b2 xdut.b2 xdut.b3 xdut.b3 xdut.b3 xdut.b3 xdut.b4 xdut.b4 xdut.b4 xdut.b4 xdut.c1 xdut.c1 xdut.c1 xdut.c1 xdut.c1 xdut.c1 xdut.c1 xdut.ckn xdut.ckn xdut.ckn1 xdut.ckp xdut.g1 xdut.hold xdut.q1 xdut.q1 xdut.q1 xdut.q1 xdut.q1 xdut.q1 xdut.q1 xdut.q2 xdut.q2 xdut.q2 xdut.q2 xdut.q2 xdut.q2 xdut.q2 xdut.q3 xdut.q3 xdut.q3 xdut.q3 xdut.q3 xdut.q3 xdut.q3 xdut.q4 xdut.q4 xdut.q4 xdut.q4 xdut.rst xdut.xout.q4b xdut.xout.q4c )
+set second = ( vdd vss xdut.ckn1 vdd vss xdut.xout.q4d vdd vss xdut.rst xdut.a1 xdut.a2 xdut.a3 xdut.a4 xdut.b1 xdut.b2 xdut.b3 xdut.b4 xdut.c1 xdut.ckn xdut.ckn1 xdut.ckp xdut.ckp1 xdut.g1 xdut.hold xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.rst xdut.run xdut.x1 xdut.x2 xdut.x3 xdut.x4 xdut.xout.q4b xdut.xout.q4c xdut.xout.q4d xdut.y1 xdut.y2 xdut.y3 xdut.y4 xdut.a1 xdut.a2 xdut.a3 xdut.a4 xdut.b1 xdut.b2 xdut.b3 xdut.b4 xdut.c1 xdut.ckn xdut.ckn1 xdut.ckp xdut.ckp1 xdut.hold xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.rst xdut.run xdut.x1 xdut.x2 xdut.x3 xdut.x4 xdut.xout.q4b xdut.xout.q4c xdut.xout.q4d xdut.y1 xdut.y2 xdut.y3 xdut.y4 xdut.z1 xdut.z2 xdut.z3 xdut.z4 xdut.b1 xdut.c1 xdut.q1 xdut.x1 xdut.y1 xdut.b2 xdut.q1 xdut.q2 xdut.x2 xdut.y2 xdut.b3 xdut.q2 xdut.q3 xdut.x3 xdut.y3 xdut.b4 xdut.q3 xdut.q4 xdut.x4 xdut.y4 xdut.c1 xdut.q1 xdut.y1 xdut.z1 xdut.q1 xdut.q2 xdut.y2 xdut.z2 xdut.q2 xdut.q3 xdut.y3 xdut.z3 xdut.q3 xdut.q4 xdut.y4 xdut.z4 xdut.ckp xdut.g1 xdut.hold xdut.q1 xdut.x1 xdut.y1 xdut.z1 xdut.ckp xdut.ckp1 xdut.ckp1 xdut.g1 xdut.hold xdut.run xdut.q2 xdut.rst xdut.x1 xdut.x2 xdut.y2 xdut.z1 xdut.z2 xdut.q3 xdut.rst xdut.x2 xdut.x3 xdut.y3 xdut.z2 xdut.z3 xdut.q4 xdut.rst xdut.x3 xdut.x4 xdut.y4 xdut.z3 xdut.z4 xdut.rst xdut.x4 xdut.xout.q4b xdut.z4 xdut.run xdut.xout.q4c xdut.xout.q4d )
+set count = 153
 
 * CASES
 * tck, clock high level as a fraction of vdd, duty, edge, inverted start, start delay, preset start, chain, tank frequency

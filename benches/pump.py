@@ -15,7 +15,7 @@ import measure  # noqa: E402
 import sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias", "pfd", "cp", "lpf", "vco_core", "coil", "vtune_mon"]
+CELLS = ["bias", "pfd", "cp", "lpf", "vco_core", "coil", "vtune_mon", "div16_tspc", "div2_clk"]
 
 F_REF = 200e6
 F_LOCK = 6.4e9
@@ -29,15 +29,25 @@ LAGS = tuple(k * LAG_STEP for k in (-2, -1, 0, 1, 2))
 MAX_LAG = 1e-9                  # fb's edge stays inside the quiet quarter before each window opens
 SWEEPS = 3                      # sweeps of five lags at most a lock point
 SETTLE = 3                      # cycles of each lag that are not judged, the reset at the end of the first
-MEASURED = 2                    # cycles judged at each lag
-SPREAD_LIMIT = 0.5e-15          # judged cycles of one lag may differ by two picoseconds of pump current
-SPREAD_SHARE = 0.05             # and by this share of their charge, for the settling that the reset leaves
+MEASURED = 2                    # cycles judged at each lag, a whole number of divide-by-2 periods
+SPREAD_LIMIT = 0.5e-15          # the judged mean may move in one cycle by two picoseconds of pump current
+SPREAD_SHARE = 0.05             # and by this share of the charge, for the settling that the reset leaves
 RESET_FROM, RESET_TO = 0.6, 0.35  # reset of the pump node before each new lag, in periods before its first edge
 RESET_SIEMENS = 0.01
 PRESET_TOLERANCE = 0.01
 CHARGE_MAX_STEP = "100p"
 EDGE = 40e-12
 T_FIRST = 2e-9                  # first reference edge
+
+# the feedback divider's clock, as the lane buffer gives it, for its last stage's edges
+F_CK = 16 * F_REF
+CK_EDGE = 30e-12
+CK_START = 0.1e-9
+T_RELEASE = 0.3e-9
+CALIBRATION_RUN = 8e-9
+SHAPE_HALF = 0.3e-9             # a divider edge is replayed over this either side of its mid-supply crossing
+SHAPE_STEP = 1e-12
+SHAPE_TOLERANCE = 5e-3
 
 # the detector idle with both inputs low
 PFD_PRESETS = {**{f"xpfd.{n}": "VDD" for n in "xup xdn qbup qbdn updrive dndrive upresb dnresb rstb refb fbb".split()},
@@ -172,6 +182,115 @@ def edge_pwl(edges, vdd):
     return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
 
 
+def feedback_pwl(lags, divider):
+    """PWL of the divider's last stage (q4), which crosses half the supply at each reference ramp's middle plus the
+    lag of that cycle less the output buffer's delay, with the rising and falling edges that the divider itself
+    gave."""
+    ref_edges, cycle_lags = lag_schedule(lags)
+    rise_t, rise_v = divider["rise"]
+    fall_t, fall_v = divider["fall"]
+    points = [(0.0, float(rise_v[0]))]
+    for edge in ref_edges + EDGE / 2 + cycle_lags - divider["buffer_delay"]:
+        points += list(zip(edge + rise_t, rise_v)) + list(zip(edge + divider["high_time"] + fall_t, fall_v))
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
+
+
+FEEDBACK_LOADS = [
+    "xfbdiv2 vdd 0 fb rst_n fb2 div2_clk",
+    "xrefdiv vdd 0 ref rst_n clk_ctl div2_clk",
+    "cfb2 fb2 0 20f", "cctl clk_ctl 0 20f",
+]
+
+
+def calibration_deck(header, netlist, vdd):
+    """The divider from its release on a steady 3.2 GHz clock, its output loaded as in the charge decks."""
+    ics = " ".join(f"v({node})={value.replace('VDD', str(vdd))}" for node, value in PFD_PRESETS.items())
+    tck = 1 / F_CK
+    clock = f"pulse(0 {vdd} {CK_START:.4e} {CK_EDGE:.4e} {CK_EDGE:.4e} {tck / 2 - CK_EDGE:.4e} {tck:.6e})"
+    lines = [
+        "* feedback divider's first output edges after its release",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd vdd 0 {vdd}",
+        f"vck cks 0 {clock}",
+        f"vrst rsts 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + CK_EDGE:.4e} {vdd})",
+        "vref ref 0 0",
+        "rck cks ck 100", "xwck ck 0 cparasitic c=5f",
+        "rrst rsts rst_n 1k",
+        "xfbdiv vdd 0 ck rst_n fb div16_tspc",
+        *FEEDBACK_LOADS,
+        "xwref ref 0 cparasitic c=20f", "xwfb fb 0 cparasitic c=15f",
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        ".ic " + ics,
+        ".option method=trap",
+        ".control",
+        f"tran 1p {CALIBRATION_RUN:.4e} 0 5p",
+        "wrdata calibration.txt v(fb) v(xfbdiv.q4)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edge_shape(t, v, centre):
+    """v within SHAPE_HALF of centre, in times relative to it, as few points as keep it within SHAPE_TOLERANCE.
+
+    Every point of a PWL source is a time step that ngspice must take, so the edge is thinned first."""
+    offsets = np.arange(-SHAPE_HALF, SHAPE_HALF + SHAPE_STEP / 2, SHAPE_STEP)
+    if centre - SHAPE_HALF < t[0] or centre + SHAPE_HALF > t[-1]:
+        raise BenchError("the divider's edge lies too near the end of its run")
+    values = np.interp(centre + offsets, t, v)
+    kept = [0]
+    while kept[-1] < offsets.size - 1:
+        start, end = kept[-1], kept[-1] + 2
+        while end < offsets.size:
+            line = np.interp(offsets[start:end + 1], offsets[[start, end]], values[[start, end]])
+            if np.max(np.abs(line - values[start:end + 1])) > SHAPE_TOLERANCE:
+                break
+            end += 1
+        kept.append(end - 1)
+    return offsets[kept], values[kept]
+
+
+def divider_edges(t, fb, q4, vdd):
+    """The last stage's first rise and fall, their 20 to 80% times and shapes about half the supply, the time
+    between them, and the output buffer's delay, from the divider's first output cycle, which must last 16
+    clock cycles."""
+    edges = measure.crossings(t, fb, vdd / 2, "rise")
+    if edges.size < 2:
+        raise BenchError(f"the feedback divider gave {edges.size} output edges in {CALIBRATION_RUN * 1e9:.0f} ns")
+    if abs((edges[1] - edges[0]) * F_REF - 1) > 0.02:
+        raise BenchError(f"the feedback divider's first cycle is {(edges[1] - edges[0]) * 1e9:.3f} ns, not 5 ns")
+    stage = measure.crossings(t, q4, vdd / 2, "rise")
+    stage = stage[stage < edges[0]]
+    if stage.size == 0:
+        raise BenchError("the divider's last stage does not rise before its output")
+    fall = measure.crossings(t, q4, vdd / 2, "fall")
+    fall = fall[(fall > stage[-1]) & (fall < edges[1])]
+    if fall.size != 1:
+        raise BenchError(f"the divider's last stage falls {fall.size} times in its first output cycle")
+    window = (t >= stage[-1] - 0.5 / F_REF) & (t <= edges[1])
+    rises = rise_times(t[window], q4[window], vdd)
+    falls = rise_times(t[window], vdd - q4[window], vdd)
+    return {"q4_rise": float(rises[0]), "q4_fall": float(falls[0]), "buffer_delay": float(edges[0] - stage[-1]),
+            "high_time": float(fall[0] - stage[-1]), "rise": edge_shape(t, q4, stage[-1]),
+            "fall": edge_shape(t, q4, fall[0])}
+
+
+def rise_times(t, v, vdd):
+    """20 to 80% rise of each whole rising edge of v."""
+    lows = measure.crossings(t, v, 0.2 * vdd, "rise")
+    highs = measure.crossings(t, v, 0.8 * vdd, "rise")
+    rises = []
+    for low in lows:
+        later = highs[highs > low]
+        if later.size:
+            rises.append(later[0] - low)
+    if not rises:
+        raise measure.MeasureError("no whole rising edge")
+    return np.array(rises)
+
+
 def lag_schedule(lags):
     """Reference edges and the feedback lag of each cycle, SETTLE + MEASURED cycles a lag."""
     per_lag = SETTLE + MEASURED
@@ -192,7 +311,7 @@ def reset_pwl(lags):
     return "pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
 
 
-def charge_deck(header, netlist, vdd, vlock, lags):
+def charge_deck(header, netlist, vdd, vlock, lags, divider):
     ref_edges, cycle_lags = lag_schedule(lags)
     t_stop = ref_edges[-1] + 0.75 / F_REF + EDGE
     if not np.all(np.abs(cycle_lags) < MAX_LAG):
@@ -207,8 +326,6 @@ def charge_deck(header, netlist, vdd, vlock, lags):
         "* REFERENCE AND FEEDBACK",
         f"vref refs 0 {edge_pwl(ref_edges, vdd)}",
         "rref refs ref 100",
-        f"vfb fbs 0 {edge_pwl(ref_edges + cycle_lags, vdd)}",
-        "rfb fbs fb 100",
         "* DETECTOR, PUMP AND FILTER",
         "vhold holds 0 0", "rhold holds hold 1k",
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
@@ -229,6 +346,13 @@ def charge_deck(header, netlist, vdd, vlock, lags):
         *CORE,
         "xmon vdd 0 vtune ib_mon vref_lo vref_hi vacc_lo vacc_hi vt_lo vt_hi va_lo va_hi vtune_mon",
         "cvl vt_lo 0 5f", "cvh vt_hi 0 5f", "cal va_lo 0 5f", "cah va_hi 0 5f",
+        "* FEEDBACK",
+        "* fb comes from the divider's own output buffer, driven with its last stage's edges. These devices come",
+        "* last, so that a change in the divider leaves the mismatch that the blocks above draw as it was.",
+        f"vq4 q4 0 {feedback_pwl(lags, divider)}",
+        "xfbout vdd 0 q4 fb div16_tspc_out",
+        f"vrst rst_n 0 {vdd}",
+        *FEEDBACK_LOADS,
         ".ic " + ics,
         "* A 0.3 mV step error on C2 is 0.15 fC, the charge of half a picosecond of pump current, so the run",
         "* takes a tenth of the default reltol.",
@@ -271,8 +395,12 @@ def preset_misses(run_dir, vdd):
 # ---- CHARGE BALANCE ----
 
 def cycle_charges(run_dir, vdd, lags):
-    """Per lag: the lag at the detector's pins, the net charge per cycle into the filter and its spread,
-    and the ripple's first two harmonics on vtune, each over the judged cycles."""
+    """Per lag: the lag at the detector's pins, the net charge per cycle into the filter, and the ripple's first
+    two harmonics on vtune, each over the judged cycles, and how far their mean charge moved from that of the
+    cycles one earlier.
+
+    The divide-by-2 clocks on ref and fb make odd and even cycles differ by up to half a femtocoulomb, so
+    settling is judged on means over whole divide-by-2 periods, which that alternation leaves alone."""
     t, waves = measure.read_wrdata(run_dir / "charge.txt", ["ref", "fb", "vtune", "probe", "c1"])
     period = 1 / F_REF
     ref_edges, _ = lag_schedule(lags)
@@ -288,14 +416,14 @@ def cycle_charges(run_dir, vdd, lags):
     steps = []
     for k in range(len(lags)):
         judged = range(k * per_lag + SETTLE, (k + 1) * per_lag)
-        windows = [(ref_edges[n] - 0.25 * period, ref_edges[n] + 0.75 * period) for n in judged]
-        net = [measure.charge(t, waves["probe"], *window) - leakage * period for window in windows]
-        start = windows[0][0]
-        tones = ripple_tones(t, waves["vtune"], start, MEASURED)
+        cycles = range(judged[0] - 1, judged[-1] + 1)
+        net = [measure.charge(t, waves["probe"], ref_edges[n] - 0.25 * period, ref_edges[n] + 0.75 * period)
+               - leakage * period for n in cycles]
+        tones = ripple_tones(t, waves["vtune"], ref_edges[judged[0]] - 0.25 * period, MEASURED)
         steps.append({
             "lag": float(np.mean(pin_lags[list(judged)])),
-            "charge": float(np.mean(net)),
-            "spread": float(np.max(net) - np.min(net)),
+            "charge": float(np.mean(net[-MEASURED:])),
+            "spread": abs(float(np.mean(net[-MEASURED:])) - float(np.mean(net[:MEASURED]))),
             "tone1": tones[0],
             "tone2": tones[1],
         })
@@ -323,13 +451,18 @@ def ripple_tones(t, v, t_start, cycles, f_ref=F_REF):
     return [complex(fit[1 + 2 * h], -fit[2 + 2 * h]) for h in (1, 2)]
 
 
-def next_lags(lags, charges):
-    """Lags of the next sweep, centred where the line through the two smallest charges meets zero."""
+def next_lags(lags, charges, driven=None):
+    """Lags of the next sweep, centred where the line through the two smallest charges meets zero.
+
+    lags are those measured at the detector's pins; where the deck drove others (driven), the next sweep is
+    driven with their mean difference taken off, because the divider's buffer delay is known only roughly."""
     order = np.argsort(np.abs(charges))[:2]
     (lag_a, lag_b), (q_a, q_b) = np.asarray(lags)[order], np.asarray(charges)[order]
     if q_a == q_b:
         raise measure.MeasureError("the charge does not change with the lag")
     centre = lag_a - q_a * (lag_b - lag_a) / (q_b - q_a)
+    if driven is not None:
+        centre -= float(np.mean(np.asarray(lags) - np.asarray(driven)))
     if not abs(centre) + 2 * LAG_STEP < MAX_LAG:
         raise measure.MeasureError(f"the balance lies near {centre * 1e12:.0f} ps, beyond the lags the deck can step")
     return tuple(centre + k * LAG_STEP for k in (-2, -1, 0, 1, 2))
@@ -371,8 +504,20 @@ def ngspice(deck_text, name, run_dir, output):
         raise BenchError(str(error)) from None
 
 
-def sweep(run_dir, header, netlist, vdd, vlock, lags, name):
-    text, cpu = ngspice(charge_deck(header, netlist, vdd, vlock, lags), name, run_dir, "charge.txt")
+def calibrate(run_dir, header, netlist, vdd):
+    _, cpu = ngspice(calibration_deck(header, netlist, vdd), "calibration", run_dir, "calibration.txt")
+    t, waves = measure.read_wrdata(run_dir / "calibration.txt", ["fb", "q4"])
+    return divider_edges(t, waves["fb"], waves["q4"], vdd), cpu
+
+
+def edge_rises(run_dir, vdd):
+    """Mean 20 to 80% rise of ref and fb at the detector's pins over a charge deck."""
+    t, waves = measure.read_wrdata(run_dir / "charge.txt", ["ref", "fb", "vtune", "probe", "c1"])
+    return {name: float(np.mean(rise_times(t, waves[name], vdd))) for name in ("ref", "fb")}
+
+
+def sweep(run_dir, header, netlist, vdd, vlock, lags, name, divider):
+    text, cpu = ngspice(charge_deck(header, netlist, vdd, vlock, lags, divider), name, run_dir, "charge.txt")
     if transient_fallback(text):
         raise BenchError(f"the operating point of {name} came from ngspice's transient fallback, which drops the "
                          f"PFD's preset: see {run_dir / (name + '.log')}")
@@ -381,33 +526,34 @@ def sweep(run_dir, header, netlist, vdd, vlock, lags, name):
         listed = ", ".join(f"{node} at {value:.3f} V" for node, value in misses.items())
         raise BenchError(f"the operating point of {name} left preset nodes off their presets: {listed}")
     steps, leakage = cycle_charges(run_dir, vdd, lags)
+    rises = edge_rises(run_dir, vdd)
     (run_dir / f"{name}.txt").write_bytes((run_dir / "charge.txt").read_bytes())
-    return steps, leakage, cpu
+    return steps, leakage, rises, cpu
 
 
-def lock_point(run_dir, header, netlist, vdd, share, kvco):
+def lock_point(run_dir, header, netlist, vdd, share, kvco, divider):
     vlock = share * vdd
     tag = f"{round(share * 100):02d}"
     lags = LAGS
     cpu = 0.0
     for attempt in range(1, SWEEPS + 1):
         name = f"charge_{tag}" if attempt == 1 else f"charge_{tag}_{attempt}"
-        steps, leakage, seconds = sweep(run_dir, header, netlist, vdd, vlock, lags, name)
+        steps, leakage, rises, seconds = sweep(run_dir, header, netlist, vdd, vlock, lags, name, divider)
         cpu += seconds
         table = ", ".join(f"{step['lag'] * 1e12:+.1f} ps {step['charge'] * 1e15:+.3f} fC" for step in steps)
         log(f"{name}: net charge a cycle {table}; filter loads {leakage * 1e9:+.2f} nA")
         for step in steps:
             if step["spread"] > SPREAD_LIMIT + SPREAD_SHARE * abs(step["charge"]):
-                raise BenchError(f"{name}: the judged cycles at {step['lag'] * 1e12:+.1f} ps differ by "
-                                 f"{step['spread'] * 1e15:.3f} fC")
+                raise BenchError(f"{name}: the judged mean at {step['lag'] * 1e12:+.1f} ps moved by "
+                                 f"{step['spread'] * 1e15:.3f} fC from one cycle earlier")
         try:
             zero, slope, tones = balance(steps)
             break
         except measure.MeasureError as error:
             if attempt == SWEEPS:
                 raise BenchError(f"{name}: {error} after {SWEEPS} sweeps") from None
-            lags = next_lags([step["lag"] for step in steps], [step["charge"] for step in steps])
-            log(f"{name}: {error}; next sweep about {lags[2] * 1e12:+.1f} ps")
+            lags = next_lags([step["lag"] for step in steps], [step["charge"] for step in steps], lags)
+            log(f"{name}: {error}; next sweep driven about {lags[2] * 1e12:+.1f} ps")
     return {
         "spe_ps": zero * 1e12,
         "spur_dbc": spur_dbc(kvco, tones[0]),
@@ -416,6 +562,8 @@ def lock_point(run_dir, header, netlist, vdd, share, kvco):
         "ripple2_uv": tones[1] * 1e6,
         "slope_fc_ps": slope * 1e3,
         "leakage_na": leakage * 1e9,
+        "ref_rise_ps": rises["ref"] * 1e12,
+        "fb_rise_ps": rises["fb"] * 1e12,
         "sweeps": attempt,
         "charge_cpu_s": cpu,
     }
@@ -423,18 +571,21 @@ def lock_point(run_dir, header, netlist, vdd, share, kvco):
 
 def run(run_dir, header, netlist, vdd, shares=POINTS):
     log("static phase error: the feedback lag at zero net charge a cycle, positive when fb's edge is late")
+    divider, total = calibrate(run_dir, header, netlist, vdd)
+    log(f"feedback divider at 3.2 GHz: last stage rises in {divider['q4_rise'] * 1e12:.1f} ps and falls in "
+        f"{divider['q4_fall'] * 1e12:.1f} ps, output buffer delay {divider['buffer_delay'] * 1e12:.1f} ps")
     points = {}
-    total = 0.0
     for share in shares:
         tag = f"{round(share * 100):02d}"
         kvco, f_mid, cpu = kvco_point(run_dir, header, netlist, vdd, share)
         total += cpu
         log(f"tuning runs at {share:.2f} vdd, band {BAND}: {f_mid / 1e9:.4f} GHz, "
             f"Kvco {kvco / 1e6:.1f} MHz/V at 6.4 GHz ({sim.kind(netlist)}, CPU {cpu:.0f} s)")
-        point = lock_point(run_dir, header, netlist, vdd, share, kvco)
+        point = lock_point(run_dir, header, netlist, vdd, share, kvco, divider)
         total += point["charge_cpu_s"]
-        log(f"balance at {share:.2f} vdd (schematic pump, behavioural oscillator): {point['spe_ps']:+.2f} ps, "
-            f"{point['spur_dbc']:.1f} and {point['spur2_dbc']:.1f} dBc, CPU {point['charge_cpu_s']:.0f} s")
+        log(f"balance at {share:.2f} vdd (schematic pump and divider, oscillator held): {point['spe_ps']:+.2f} ps, "
+            f"{point['spur_dbc']:.1f} and {point['spur2_dbc']:.1f} dBc, fb and ref rise {point['fb_rise_ps']:.1f} "
+            f"and {point['ref_rise_ps']:.1f} ps, CPU {point['charge_cpu_s']:.0f} s")
         point["kvco_mhz_v"] = kvco / 1e6
         points[tag] = point
     result = summary(points)

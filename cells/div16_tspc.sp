@@ -82,7 +82,7 @@ XS4_M3 a4 q4 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.0
 XS4_M4 b4 q3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ precharge
 XS4_M5 b4 a4 y4 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ evaluate stack
 XS4_M6 y4 q3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ stack with M5
-XS4_M7 q4 b4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ q4 rise into the output buffer, 4 fF
+XS4_M7 q4 b4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ q4 rise into the output buffer's first inverter
 XS4_M8 q4 q3 z4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ q4 fall stack
 XS4_M9 z4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stack with M8
 XS4_M10 q4 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clear, static
@@ -91,8 +91,18 @@ XS4_CA vdd a4 vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.4
 XS4_CY vdd y4 vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ y undershoot limit, scaled with the stage
 
 * OUTPUT BUFFER
-XOB1_P q4b q4 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ fanout 3 into the last inverter
-XOB1_N q4b q4 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half the pMOS
-XOB2_P out q4b vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 13 fF of PFD input and wire in about 30 ps
-XOB2_N out q4b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ half the pMOS
+XOUT vdd vss q4 out div16_tspc_out
 .ends div16_tspc
+
+.subckt div16_tspc_out vdd vss q4 out
+* Four inverters at a fanout of about 2.4 give fb nearly the reference's edge at the detector, because the
+* detector's input buffers delay a slower edge more and that difference is a static phase error.
+XOB1_P q4b q4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ small, so stage 4 still gives q4 a fast edge
+XOB1_N q4b q4 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ half the pMOS
+XOB2_P q4c q4b vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fanout 2.5
+XOB2_N q4c q4b vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the pMOS
+XOB3_P q4d q4c vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ fanout 2.4
+XOB3_N q4d q4c vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ half the pMOS
+XOB4_P out q4d vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=1 as=3.264p ad=3.264p ps=19.88u pd=19.88u $ about 30 fF of detector, divide-by-2, wire and own drain in 33 ps at slow_hot
+XOB4_N out q4d vss vss sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ half the pMOS
+.ends div16_tspc_out

@@ -637,6 +637,12 @@ state come from the design runs that the datasheet names.
      - States and figures from the last CI of the commit; a deck that fails a case says so and exits
        non-zero.
      - The review table; ``make crossings`` fails on a failed case.
-     - open: DR-13 and DR-27 now say open, and the core's power has its pending row; the README's pump
-       rows, the drift run's band (the recorded figures say band 6, ``make drift`` runs band 8, and which
-       ran was not recorded) and the chain and lane decks' exit status are not mended
+     - open: DR-13 and DR-27 now say open, the core's power has its pending row, and the README's pump rows
+       name their runs; the drift run's band (the recorded figures say band 6, ``make drift`` runs band 8,
+       and which ran was not recorded) and the chain and lane decks' exit status are not mended
+   * - DR-61
+     - The pump bench drove ``fb`` like ``ref``; the divider's 51 ps edge gave −34.6 ps at a slow_hot sample.
+     - serious
+     - Four-inverter divider buffer; the bench drives ``fb`` from it.
+     - ``static_phase_divider_edge``
+     - fixed: −21.78 to +19.23 ps at slow_hot (signoff sim)

@@ -162,15 +162,17 @@ def square(t, edges, vdd=VDD):
     return v
 
 
-def balance_run(path, lags, zero, slope=SLOPE, leakage=0.0):
-    """A charge.txt of a pump whose net charge a cycle is slope (lag - zero), in 100 ps pulses after ref."""
+def balance_run(path, lags, zero, slope=SLOPE, leakage=0.0, extra=lambda cycle: 0.0):
+    """A charge.txt of a pump whose net charge a cycle is slope (lag - zero) plus extra(cycle of its lag), in
+    100 ps pulses after ref."""
     ref_edges, cycle_lags = pump.lag_schedule(lags)
     t = np.arange(0, ref_edges[-1] + 4e-9, 2e-12)
     probe = np.full_like(t, leakage)
     width = 30e-12
-    for edge, lag in zip(ref_edges, cycle_lags):
+    per_lag = pump.SETTLE + pump.MEASURED
+    for n, (edge, lag) in enumerate(zip(ref_edges, cycle_lags)):
         pulse = np.exp(-0.5 * ((t - edge - 0.25e-9) / width) ** 2) / (width * math.sqrt(2 * math.pi))
-        probe += slope * (lag - zero) * pulse
+        probe += (slope * (lag - zero) + extra(n % per_lag)) * pulse
     ref = square(t, ref_edges)
     fb = square(t, ref_edges + cycle_lags)
     vtune = 0.6 + 1e-3 * np.cos(2 * np.pi * 200e6 * t)
@@ -187,6 +189,19 @@ def test_balance_finds_a_known_lag(tmp_path, zero):
     assert found == pytest.approx(zero, abs=0.1e-12)
     assert slope == pytest.approx(SLOPE, rel=0.01)
     assert tones[0] == pytest.approx(1e-3, rel=0.01) and tones[1] < 1e-5
+
+
+def test_cycles_that_alternate_leave_the_charge_and_its_settling_alone(tmp_path):
+    balance_run(tmp_path, pump.LAGS, 0.0, extra=lambda cycle: 0.4e-15 * (-1) ** cycle)
+    steps, _ = pump.cycle_charges(tmp_path, VDD, pump.LAGS)
+    assert steps[0]["charge"] == pytest.approx(SLOPE * pump.LAGS[0], abs=0.01e-15)
+    assert max(step["spread"] for step in steps) < 0.01e-15
+
+
+def test_a_charge_still_moving_shows_as_the_move_of_the_judged_mean_in_one_cycle(tmp_path):
+    balance_run(tmp_path, pump.LAGS, 0.0, extra=lambda cycle: 0.3e-15 * cycle)
+    steps, _ = pump.cycle_charges(tmp_path, VDD, pump.LAGS)
+    assert [step["spread"] for step in steps] == pytest.approx([0.3e-15] * len(steps), abs=0.01e-15)
 
 
 def test_late_feedback_is_a_positive_lag(tmp_path):
@@ -259,3 +274,101 @@ def test_summary_refuses_no_points_a_missing_spur_or_a_missing_error():
         pump.summary(points((1.0, float("nan"), -80.0)))
     with pytest.raises(MeasureError):
         pump.summary(points((float("nan"), -70.0, -80.0)))
+
+
+# FEEDBACK FROM THE DIVIDER'S OUTPUT BUFFER
+
+def ramp(t, start, width, vdd=VDD):
+    return vdd * np.clip((t - start) / width, 0, 1)
+
+
+def test_rise_time_of_a_linear_ramp_is_sixty_percent_of_it():
+    t = np.arange(0, 2e-9, 0.1e-12)
+    v = ramp(t, 0.5e-9, 50e-12) - ramp(t, 1.5e-9, 100e-12)
+    assert pump.rise_times(t, v, VDD) == pytest.approx([30e-12], abs=0.05e-12)
+    assert pump.rise_times(t, VDD - v, VDD) == pytest.approx([60e-12], abs=0.05e-12)
+
+
+def test_rise_time_needs_a_whole_rising_edge():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        pump.rise_times(t, VDD - ramp(t, 0.2e-9, 50e-12), VDD)
+
+
+def divider_waves(fb_edges, q4_rise_at=1.0e-9, rise=50e-12, fall=100e-12):
+    t = np.arange(0, pump.CALIBRATION_RUN, 0.5e-12)
+    q4 = ramp(t, q4_rise_at - rise / 2, rise) - ramp(t, q4_rise_at + 2.5e-9 - fall / 2, fall)
+    fb = sum(ramp(t, edge - 10e-12, 20e-12) - ramp(t, edge + 2.5e-9 - 10e-12, 20e-12) for edge in fb_edges)
+    return t, fb, q4
+
+
+def test_divider_edges_give_the_last_stage_and_the_buffer_delay():
+    t, fb, q4 = divider_waves([1.2e-9, 6.2e-9])
+    edges = pump.divider_edges(t, fb, q4, VDD)
+    assert edges["q4_rise"] == pytest.approx(30e-12, abs=0.1e-12)
+    assert edges["q4_fall"] == pytest.approx(60e-12, abs=0.1e-12)
+    assert edges["buffer_delay"] == pytest.approx(0.2e-9, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("fb_edges", [[1.2e-9], [1.2e-9, 4.2e-9], []])
+def test_divider_edges_fail_without_a_division_by_16(fb_edges):
+    t, fb, q4 = divider_waves(fb_edges)
+    if not fb_edges:
+        fb = np.zeros_like(t)
+    with pytest.raises(pump.BenchError):
+        pump.divider_edges(t, fb, q4, VDD)
+
+
+def test_divider_edges_fail_when_the_output_leads_the_last_stage():
+    t, fb, q4 = divider_waves([0.8e-9, 5.8e-9])
+    with pytest.raises(pump.BenchError):
+        pump.divider_edges(t, fb, q4, VDD)
+
+
+def test_divider_edges_keep_the_shape_of_each_edge_about_its_crossing():
+    t, fb, q4 = divider_waves([1.2e-9, 6.2e-9])
+    edges = pump.divider_edges(t, fb, q4, VDD)
+    rise_t, rise_v = edges["rise"]
+    fall_t, fall_v = edges["fall"]
+    assert edges["high_time"] == pytest.approx(2.5e-9, abs=0.1e-12)
+    assert np.interp(0.0, rise_t, rise_v) == pytest.approx(VDD / 2, abs=1e-3)
+    assert np.interp(-15e-12, rise_t, rise_v) == pytest.approx(0.2 * VDD, abs=1e-3)
+    assert np.interp(-15e-12, fall_t, fall_v) == pytest.approx(0.65 * VDD, abs=1e-3)
+    assert rise_v[0] == pytest.approx(0.0) and rise_v[-1] == pytest.approx(VDD)
+
+
+def test_feedback_edges_follow_the_lag_less_the_buffer_delay():
+    lags = (-15e-12, 30e-12)
+    t, fb, q4 = divider_waves([1.2e-9, 6.2e-9])
+    divider = pump.divider_edges(t, fb, q4, VDD)
+    text = pump.feedback_pwl(lags, divider)
+    values = np.array(text[len("pwl("):-1].split(), dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(values[:, 0]) > 0)
+    t = np.arange(0, values[-1, 0], 0.1e-12)
+    q4 = np.interp(t, values[:, 0], values[:, 1])
+    ref_edges, cycle_lags = pump.lag_schedule(lags)
+    rises = pump.measure.crossings(t, q4, VDD / 2, "rise")
+    falls = pump.measure.crossings(t, q4, VDD / 2, "fall")
+    assert rises == pytest.approx(ref_edges + pump.EDGE / 2 + cycle_lags - 0.2e-9, abs=0.1e-12)
+    assert falls == pytest.approx(rises + 2.5e-9, abs=0.1e-12)
+    assert pump.rise_times(t, q4, VDD) == pytest.approx(np.full(rises.size, 30e-12), abs=0.2e-12)
+    assert pump.rise_times(t, VDD - q4, VDD) == pytest.approx(np.full(rises.size, 60e-12), abs=0.2e-12)
+
+
+def test_next_sweep_takes_off_the_difference_between_driven_and_measured_lags():
+    driven = [k * 15e-12 for k in (-2, -1, 0, 1, 2)]
+    measured = [lag - 33e-12 for lag in driven]
+    charges = [0.25e-15 / 1e-12 * (lag + 5e-12) for lag in measured]
+    lags = pump.next_lags(measured, charges, driven)
+    assert lags[2] == pytest.approx(28e-12, abs=0.01e-12)
+    assert pump.next_lags(measured, charges)[2] == pytest.approx(-5e-12, abs=0.01e-12)
+
+
+def test_a_thinned_edge_stays_within_its_tolerance_and_keeps_its_ends():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    v = VDD / (1 + np.exp(-(t - 1e-9) / 12e-12))
+    offsets, values = pump.edge_shape(t, v, 1e-9)
+    assert 5 < offsets.size < 80
+    assert offsets[0] == pytest.approx(-pump.SHAPE_HALF) and offsets[-1] == pytest.approx(pump.SHAPE_HALF)
+    dense = np.arange(-pump.SHAPE_HALF, pump.SHAPE_HALF, 1e-12)
+    assert np.max(np.abs(np.interp(dense, offsets, values) - np.interp(1e-9 + dense, t, v))) <= pump.SHAPE_TOLERANCE + 1e-4

@@ -52,9 +52,9 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 | Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz | 3 to 7 MHz | model |
 | Phase margin, same points | 55.7° to 59.7° | 56.0° to 61.6° | 58.2° to 61.1° | at least 50° | model |
 | Bandwidth and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.07%) | 2.76 to 3.56 MHz, 60.3° to 62.1° | 3 to 7 MHz, at least 50° | model, not met |
-| Reference spur, worst of three lock points | −68.9 dBc | −69.1 dBc | −69.8 dBc | at most −42 dBc | extracted |
-| Static phase error by charge balance, nominal, worst of three lock points | +7.01 ps | +7.90 ps | +6.75 ps | within ±30 ps | extracted |
-| Static phase error, ten mismatch samples | −12.22 to +18.12 ps | −12.64 to +28.16 ps | −9.81 to +13.03 ps | within ±30 ps | extracted |
+| Reference spur, worst of three lock points | −68.9 dBc | −69.1 dBc | −69.9 dBc | at most −42 dBc | extracted, signoff sim of this change |
+| Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +4.02 ps | −1.58 ps | +8.13 ps | within ±30 ps | extracted, signoff sim of this change |
+| Static phase error, ten mismatch samples | −15.21 to +14.71 ps | −21.78 to +19.23 ps | −8.92 to +14.70 ps | within ±30 ps | extracted, signoff sim of this change |
 | Phase error over the last ten reference cycles | 12.5 ps | 17.3 ps | 6.7 ps | at most 30 ps | extracted |
 | Oscillator cycles per reference cycle | 32.0006 | 32.0084 | 32.0041 | 31.99 to 32.01 | extracted |
 | Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 159.4 ps | 168.1 ps | 182.7 ps | at least 1 ps | extracted |

@@ -299,37 +299,35 @@ free-running noise enters the model as its 1 MHz estimate falling 20 dB a decade
 
 ## Pump and static phase error
 
-The pump bench (`python3 benches/pump.py --corner CORNER [--seed N]`, schematic detector, pump, filter and
-bias, with the extracted core and the monitor as vtune's load and a 200 MHz feedback of the testbench)
-holds C1 at 0.25·vdd, 0.5·vdd and 0.75·vdd in turn and steps the feedback's lag, five reference cycles a lag.
-The static phase error is the lag at which the pump puts no net charge into the filter in a reference cycle,
-leakage included, positive when the feedback edge is late. The detector starts from its preset state, and an
-operating point that ngspice reached by its transient fallback, or with a preset node off its value, fails
-the run. The spur is vtune's ripple at 200 MHz (and 400 MHz) with Kvco from the bench's own tuning runs of
-band 7 at each point.
+The pump bench (`python3 benches/pump.py --corner CORNER [--seed N]`, schematic detector, pump, filter, bias
+and feedback divider, with the extracted core and the monitor as vtune's load) holds C1 at 0.25·vdd, 0.5·vdd
+and 0.75·vdd in turn and steps the feedback's lag, five reference cycles a lag. The reference comes through
+100 Ω with 40 ps edges. The feedback comes from the divide-by-16's own output buffer, whose input replays the
+last stage's rising and falling edges from a short run of the whole divider at 3.2 GHz at the same corner,
+and `div2_clk` loads both inputs as in `pll_top`. The static phase error is the lag at the detector's pins
+at which the pump puts no net charge into the filter in a reference cycle, leakage included, positive when
+the feedback edge is late. The detector starts from its preset state, and an operating point that ngspice
+reached by its transient fallback, or with a preset node off its value, fails the run. The spur is vtune's
+ripple at 200 MHz (and 400 MHz) with Kvco from the bench's own tuning runs of band 7 at each point.
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +7.25, +7.03, +3.62 ps | +7.62, +7.64, +7.81 ps | +6.90, +5.00, +2.18 ps |
-| Ten mismatch samples of sign-off, worst of the three points each | −12.15 to +18.38 ps | −12.02 to +28.22 ps | −9.74 to +13.13 ps |
-| Ten mismatch samples of the design runs (`--seed 1` to `10`) | −10.18 to +22.65 ps | −14.00 to +27.81 ps | −8.40 to +18.49 ps |
-| Reference spur and second harmonic, nominal, worst point | −68.7, −77.2 dBc | −69.0, −78.0 dBc | −69.3, −77.5 dBc |
-| The same, worst over sign-off's samples | −66.7, −75.2 dBc | −66.2, −75.3 dBc | −67.7, −75.7 dBc |
-| CPU of a run, nominal and mean of the samples | 233, 227 s | 198, 184 s | 175, 175 s |
+| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +4.02, +3.94, +0.59 ps | −1.58, −1.46, −1.36 ps | +8.13, +6.05, +3.13 ps |
+| Ten mismatch samples of sign-off, worst of the three points each | −15.21 to +14.71 ps | −21.78 to +19.23 ps | −8.92 to +14.70 ps |
+| Reference spur and second harmonic, nominal, worst point | −68.9, −77.3 dBc | −69.1, −78.0 dBc | −69.9, −77.8 dBc |
+| The same, worst over sign-off's samples | −66.9, −75.2 dBc | −66.3, −75.1 dBc | −68.0, −75.9 dBc |
+| `fb` and `ref` at the detector, 20 to 80% rise | 23.4, 24.1 ps | 33.1, 24.1 ps | 16.8, 24.1 ps |
+| CPU of a run, nominal and mean of the samples | 389, 487 s | 341, 436 s | 399, 531 s |
 
-These are the previous core's figures: the nominal ones are design runs of the previous change
-(`build/run/pump_h/CORNER`) and equal those of the clean-clone CI of commit fe33922, and sign-off's samples
-come from that CI. The bench takes only the core's varactor load and its Kvco for the spur from the core. This
-change ran the nominal point at tt again on the redesigned core (`build/run/pump/tt`): +7.01, +6.99 and
-+3.78 ps at 0.25, 0.5 and 0.75·vdd, and a spur of −68.9 and −77.2 dBc; the clean-clone CI of this change runs
-the rest. The design runs' seeds (`--seed N`
-switches the header's MOS sections to their mismatch sections with that seed) do not reproduce sign-off's
-samples, so the two sets differ; every sample of both gave a value. The bench drives ref
-and fb with equal 40 ps ramps behind 100 Ω; with the feedback's edge shaped as a tanh, as the earlier lock
-run had it, the balance at tt, 0.25·vdd, gives +3.75 ps, which a 160-cycle lock run confirms (+3.74 ps), so a
-few picoseconds of the figure depend on the shape of the divider's edge, which only the loop's whole deck
-carries (note "pump: static phase error from the charge balance"). The slow_hot samples come within 1.8 ps
-of the ±30 ps limit.
+The figures are `signoff sim signoff/pll.toml pump --corner slow_hot,tt,fast_cold` of this change
+(`build/run/i31/so_final`, sign-off's own samples, schematic blocks with the extracted core). The design
+runs' seeds (`--seed N` switches the header's MOS sections to their mismatch sections with that seed) do
+not reproduce sign-off's samples. The detector's input buffers delay a slower edge more, so the difference
+between the two edges is part of the figure, and the divider's buffer is sized so that `fb` rises about as
+fast as `ref` (note "pump: static phase error with the divider's own feedback edge"). In a run that placed
+the feedback's devices ahead of the detector in the deck, so that every block drew other samples, one
+slow_hot sample gave −34.2 ps, so the row holds with little margin at slow_hot (pending
+`static_phase_margin`).
 
 ## Start-up and control
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The divider is four TSPC divide-by-2 stages in a ripple chain. Each stage is the positive-edge Yuan-Svensson flip-flop with its last node fed back as data, so it toggles on every rising edge of its own clock. Stage 1 is clocked by `c1`, the buffered and gated copy of `ck`, and stage k+1 is clocked by `qk`. Two inverters buffer `q4` to `out`, so `out` follows `q4`.
+The divider is four TSPC divide-by-2 stages in a ripple chain. Each stage is the positive-edge Yuan-Svensson flip-flop with its last node fed back as data, so it toggles on every rising edge of its own clock. Stage 1 is clocked by `c1`, the buffered and gated copy of `ck`, and stage k+1 is clocked by `qk`. Four inverters at a fanout of about 2.4 (the subcircuit `div16_tspc_out`) buffer `q4` to `out`, so `out` follows `q4`. They give `fb` about the reference's edge at the detector, 33 ps from 20 to 80% at slow_hot, because the detector's input buffers delay a slower edge more (note "pump: static phase error with the divider's own feedback edge").
 
 The clock path is five gates: a small input inverter (about 4 fF on `ck`), three inverters that taper up at a fanout of 1 to 2, and a gated inverter that drives `c1`. The gentle taper lets every node swing to the rail on the real lane clock, which has a reduced high level and slow edges (see "div16_tspc: clock path lost the pulse on the real lane clock"). Five inversions make `c1` the complement of `ck`, so stage 1 toggles on the falling edge of `ck`. The gated inverter has a wide static pMOS header and an nMOS pull-down, both driven by `hold`, which keep `c1` low in reset whatever `ck` does.
 
@@ -36,7 +36,7 @@ The loop testbench can start the divider in state 0 (all stages cleared, `out` l
 
 For the instance `xfbdiv` of the top-level deck the first line reads `.ic v(xfbdiv.q1)=0 v(xfbdiv.q2)=0 v(xfbdiv.q3)=0 v(xfbdiv.q4)=0`. The value vdd can be written as `{vdd}` in an `.ic` line, as `benches/div16_tspc.sp` does.
 
-`a1` is preset low so that no edge is taken at t = 0 if `ck` starts low (`c1` high). From this state `out` rises after the first falling edge of `ck`. The internal nodes `c1`, `y1` to `y4`, `z1` to `z4`, `q4b` and `out` settle by themselves in the operating point. The `_ic_low` and `_ic_high` cases of `benches/div16_tspc.sp` check this with `ck` starting low and with `ck` starting high.
+`a1` is preset low so that no edge is taken at t = 0 if `ck` starts low (`c1` high). From this state `out` rises after the first falling edge of `ck`. The internal nodes `c1`, `y1` to `y4`, `z1` to `z4`, the output buffer's nodes and `out` settle by themselves in the operating point. The `_ic_low` and `_ic_high` cases of `benches/div16_tspc.sp` check this with `ck` starting low and with `ck` starting high.
 
 ## Testbench
 
