@@ -17,6 +17,8 @@ CROSSINGS = [
      "params": {"coilq": 10}},
     {"name": "fast_hot", "process": "ff", "vdd": 1.14, "temp": 105, "res": "wcs", "cap": "wcs", "hbt": "bcs",
      "params": {"coilq": 12}},
+    {"name": "fast_hot_high", "process": "ff", "vdd": 1.26, "temp": 105, "res": "wcs", "cap": "wcs", "hbt": "bcs",
+     "params": {"coilq": 10}},
 ]
 
 

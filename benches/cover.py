@@ -24,8 +24,10 @@ TARGET = 6.4e9
 DRIFT_TUNES = (0.3, 0.6, 0.9)
 DRIFT_ENDS = (("cold", -40, 12), ("hot", 105, 10))   # name, temperature, coil Q
 PUSH_STEP = 0.02
-SETTLED_STOP = 6e-9                     # longer runs for drift and pushing, counted over the last 3 ns
-SETTLED_FROM = 3e-9
+# Longer runs for drift and pushing, counted over the last 3 ns. The frequency settles with about 2.7 ns
+# after start-up (fast_hot_high), so counting starts at 7 ns, where the halves agree within 0.5 MHz.
+SETTLED_STOP = 10e-9
+SETTLED_FROM = 7e-9
 SETTLED_HZ = 1e6                        # the two halves of a counted window agree this closely
 
 

@@ -646,3 +646,9 @@ state come from the design runs that the datasheet names.
      - Four-inverter divider buffer; the bench drives ``fb`` from it.
      - ``static_phase_divider_edge``
      - fixed: −21.78 to +19.23 ps at slow_hot (signoff sim)
+   * - DR-62
+     - At ff, 1.26 V, 105 °C with passives wcs band 0 reaches 6.503 GHz, so the bands miss 6.55 GHz.
+     - moderate
+     - A falling gate rail for the drain switches; tried on a copy only.
+     - ``make core CORNER=fast_hot_high``
+     - open: pending ``core_cover_fast_hot_high``

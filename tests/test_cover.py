@@ -169,6 +169,22 @@ def test_a_run_still_moving_fails(first, second):
         cover.settled_frequency({"band": 6, "vtune": 0.6, "f": 6.4e9, "edges": edges(first, second)})
 
 
+def approaching(time_constant, offset_hz, f_hz=6.4e9):
+    """Edges of a run whose frequency starts offset_hz high and settles with time_constant."""
+    t, found = 0.0, []
+    while t < cover.SETTLED_STOP:
+        t += 1 / (f_hz + offset_hz * np.exp(-t / time_constant))
+        found.append(t)
+    found = np.array(found)
+    return found[found >= cover.SETTLED_FROM]
+
+
+def test_the_counted_window_passes_a_slow_start_up():
+    # fast_hot_high's runs start 11 MHz high at 1 ns and settle with about 2.7 ns
+    edges = approaching(2.7e-9, 11e6 * np.exp(1 / 2.7))
+    assert cover.settled_frequency({"band": 1, "vtune": 0.63, "f": 6.4e9, "edges": edges}) == 6.4e9
+
+
 def test_a_run_with_too_few_edges_fails():
     with pytest.raises(cover.BenchError):
         cover.settled_frequency({"band": 6, "vtune": 0.6, "f": 6.4e9, "edges": edges(6.4e9, 6.4e9, cycles=6)})

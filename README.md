@@ -43,8 +43,8 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 |---|---|---|---|---|---|
 | Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 275.3 MHz | 338.7 MHz | 147.2 MHz | at least 0 | extracted |
 | The same with the MIM at its other end (fast_cold with cap wcs, slow_hot with cap bcs) | | 106.9 MHz | 75.0 MHz | at least 0 | extracted |
-| Drift of the band nearest 6.4 GHz from −40 to 105 °C (coil Q 12 to 10), worst of vtune 0.3, 0.6, 0.9 V | 87.2 MHz | 82.7 MHz (81.1 with cap bcs) | 85.9 MHz (87.2 with cap wcs) | at most 20 MHz | extracted, design run of this change, not met |
-| Pushing of that band by the supply, 20 mV either way, codes and vmid moving with it | 807 MHz/V | 810 MHz/V (807 with cap bcs) | 749 MHz/V (778 with cap wcs) | at most 100 MHz/V | extracted, design run of this change, not met |
+| Drift of the band nearest 6.4 GHz from −40 to 105 °C (coil Q 12 to 10), worst of vtune 0.3, 0.6, 0.9 V | 87.3 MHz | 82.7 MHz (81.2 with cap bcs) | 85.9 MHz (87.2 with cap wcs) | at most 20 MHz | extracted, signoff sim of this change, not met |
+| Pushing of that band by the supply, 20 mV either way, codes and vmid moving with it | 811 MHz/V | 817 MHz/V (812 with cap bcs) | 751 MHz/V (781 with cap wcs) | at most 100 MHz/V | extracted, signoff sim of this change, not met |
 | Bands, lowest and highest frequency, 10 pairs | 5.931 to 6.825 GHz | 5.908 to 6.921 GHz | 5.933 to 6.707 GHz | 6.25 to 6.55 GHz covered | extracted |
 | Smallest overlap of neighbours | 137% of a step | 106% | 174% | at least 30% | extracted |
 | Oscillator phase noise at 1 MHz, worse of two lock points | −110.4 dBc/Hz | −108.6 dBc/Hz | −109.8 dBc/Hz | at most −106 | estimate, extracted |
@@ -67,7 +67,7 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 | Stock flow of the logic: router violations, worst setup and hold slack with a 5% derate | 0, +0.590 ns, +0.091 ns | | | 0, at least 0, at least 0 | flow, slow and fast cell corners |
 
 The first four rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, `make core CORNER=C`,
-design runs of this change for the drift and the pushing); the core also passes the kit's DRC and matches its schematic in LVS. The blocks rows are `make
+`signoff sim` of this change for the drift and the pushing); the core also passes the kit's DRC and matches its schematic in LVS. The blocks rows are `make
 blocks`, the pump rows `make pump` and `benches/pump.py --seed N`, the loop rows `make loop`, the logic rows
 `make logic`. The cold start is the worst path of the logic's search (codes 0 and 15 counted first, two trials
 placed from them, two retries and a return), counted from `rtl/pll_timing.svh`, plus the model's settling from
@@ -75,7 +75,9 @@ vmid to a lock point at either end of the wide window (note "Cold-start lock tim
 misses the design's own allowance of −103 dBc/Hz (−98.3 to −98.8 dBc/Hz at 10 kHz, pending `inband_noise`),
 while the jitter row holds with a wide margin. The logic bench's two failures are its drift cases: the
 core drifts 72 to 87 MHz from −40 to 105 °C at tt (`make core`, design run), and a part calibrated at one end
-loses lock at the other (pending `span_drift_rule`, `pll:spec:logic_bench`).
+loses lock at the other (pending `span_drift_rule`, `pll:spec:logic_bench`). At ff, 1.26 V and 105 °C with passives wcs and coil Q 10 band 0
+reaches only 6.503 GHz at 0.9 V, a margin of −47.4 MHz (`make core CORNER=fast_hot_high`, design run, extracted,
+pending `core_cover_fast_hot_high`).
 
 ![Phase error of the loop bench's runs](doc/lock_transient.png)
 
@@ -161,7 +163,7 @@ faults run side by side after the rows. The crossing rows, `flow` and `select` a
 | `make band-map` | The logic bench's band map `model/band_map_tt.json` from the tt blocks run's log | |
 | `make plots` | `doc/tuning_curves.png` and `doc/phase_noise.png` from the three blocks runs, `doc/lock_transient.png` from the tt loop run, `doc/layout.png` from the core's GDS | |
 | `make osc-check` | On the extracted core: device peaks at fast_cold over every code and vtune, start-up loop gain at slow_hot in every band with vtune at vmid | `build/run/osc/` |
-| `make core` | The core bench at one corner: band cover, the drift of the band nearest 6.4 GHz from −40 to 105 °C and its pushing by the supply | `build/run/core/CORNER`, log `build/run/core-CORNER.log` |
+| `make core` | The core bench at one corner: band cover, the drift of the band nearest 6.4 GHz from −40 to 105 °C and its pushing by the supply (`CORNER=fast_hot_high` for ff, 1.26 V, 105 °C with passives wcs) | `build/run/core/CORNER`, log `build/run/core-CORNER.log` |
 | `make core-drift` | The logic bench's drift and pushing `model/core_drift.json` from the tt core run's log | |
 | `make drift` | Drift of band 8 from −40 to 105 °C at 1.2 V and a fixed coil Q, on the extracted core | `build/run/drift/` |
 | `make decks` | Each block's own design deck | `build/run/DECK/CORNER` |

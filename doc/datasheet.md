@@ -127,19 +127,26 @@ bias cell's current (`build/run/osc`, design run of this change):
 
 The core bench runs the band nearest 6.4 GHz at vmid at −40 °C with the coil's Q at 12 and at 105 °C with
 Q 10, at the corner's process, supply and passives, and the same band at vmid with the supply 20 mV low and
-high, codes, mask and vmid moving with it. Design runs of this change on the extraction as committed
-(`make core CORNER=C`, logs `build/run/core-C.log`):
+high, codes, mask and vmid moving with it. Each of these runs lasts 10 ns and is counted from 7 ns, after the
+core's start-up has settled. `signoff sim signoff/vco_core.toml core` of this change on the extraction as
+committed (`build/run/i32/so_core`):
 
 | Corner | Band | Change from −40 to 105 °C at vtune 0.3, 0.6, 0.9 V | Pushing | Limits |
 |---|---|---|---|---|
-| tt | 6 | −72.1, −76.3, −87.2 MHz | 807 MHz/V | 20 MHz, 100 MHz/V |
-| slow_hot | 7 | −72.9, −81.5, −82.7 MHz | 810 MHz/V | |
-| fast_cold | 5 | −69.3, −74.1, −85.9 MHz | 749 MHz/V | |
-| fast_cold with cap wcs | 2 | −68.9, −73.4, −87.2 MHz | 778 MHz/V | |
-| slow_hot with cap bcs | 10 | −73.0, −79.3, −81.1 MHz | 807 MHz/V | |
+| tt | 6 | −72.3, −76.5, −87.4 MHz | 811 MHz/V | 20 MHz, 100 MHz/V |
+| slow_hot | 7 | −72.7, −81.0, −82.8 MHz | 817 MHz/V | |
+| fast_cold | 5 | −69.6, −74.4, −85.9 MHz | 751 MHz/V | |
+| fast_cold with cap wcs | 2 | −69.3, −73.9, −87.3 MHz | 781 MHz/V | |
+| slow_hot with cap bcs | 10 | −72.8, −78.9, −81.2 MHz | 812 MHz/V | |
 
 Neither limit is met: the drain switches work as cascodes with their gates at the mask pins (pending
 `core_drift`, `core_pushing`, note "vco_core: what holds a fixed code over temperature and supply").
+
+The bands also fall short of 6.55 GHz at ff, 1.26 V and 105 °C with rppd and MIM wcs and coil Q 10
+(`make core CORNER=fast_hot_high`, design run, extracted): band 0 reaches 6.503 GHz at 0.9 V, a cover of
+−47.4 MHz, while band 15 runs at 5.626 GHz at 0.3 V. The same process at 1.14 V covers. The mask pins' level
+carries the supply and the temperature into the bands there (pending `core_cover_fast_hot_high`, note
+"vco_core: band cover at fast, hot and high supply"). The loop still holds 6.4 GHz at that corner.
 
 ## Mask selection
 
