@@ -49,9 +49,9 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 | Smallest overlap of neighbours | 137% of a step | 106% | 174% | at least 30% | extracted |
 | Oscillator phase noise at 1 MHz, worse of two lock points | −110.4 dBc/Hz | −108.6 dBc/Hz | −109.8 dBc/Hz | at most −106 | estimate, extracted |
 | Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.272 ps | 0.289 ps | 0.270 ps | at most 1.5 ps | model |
-| Bandwidth, both Kvco ends of every band that holds 6.4 GHz | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz | 3 to 7 MHz | model |
+| Bandwidth (open-loop unity-gain frequency), both Kvco ends of every band that holds 6.4 GHz | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz | 3 to 7 MHz | model |
 | Phase margin, same points | 55.7° to 59.7° | 56.0° to 61.6° | 58.2° to 61.1° | at least 50° | model |
-| Bandwidth and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.07%) | 2.76 to 3.56 MHz, 60.3° to 62.1° | 3 to 7 MHz, at least 50° | model, not met |
+| Bandwidth (open-loop unity-gain frequency) and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.07%) | 2.76 to 3.56 MHz, 60.3° to 62.1° | 3 to 7 MHz, at least 50° | model, not met |
 | Reference spur, worst of three lock points | −68.9 dBc | −69.1 dBc | −69.9 dBc | at most −42 dBc | extracted, signoff sim of this change |
 | Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +4.02 ps | −1.58 ps | +8.13 ps | within ±30 ps | extracted, signoff sim of this change |
 | Static phase error, ten mismatch samples | −15.21 to +14.71 ps | −21.78 to +19.23 ps | −8.92 to +14.70 ps | within ±30 ps | extracted, signoff sim of this change |
@@ -60,7 +60,7 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 | Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 159.4 ps | 168.1 ps | 182.7 ps | at least 1 ps | extracted |
 | Supply power with lane loads | 15.79 mW | 12.53 mW | 19.00 mW | at most 36 mW at tt | extracted |
 | Model against the transistor step | 8.1% | 8.8% | 6.2% | at most 20% | model and extracted |
-| Cold-start lock with band search, worst path | 17.01 µs | 17.31 µs | 16.74 µs | at most 20 µs | model |
+| Cold-start lock with band search, worst path | 17.01 µs | 17.31 µs | 16.74 µs | at most 20 µs | model; at slow and cold (ss, 1.14 V, −40 °C) the search fails (`cal_fail`, no lock), because the feedback chain does not divide band 0 there |
 | Logic bench: failed cases, of cases run | 2 of 30 (design run of this change) | | | 0 failed, at least 6 run | RTL against the plant, not met |
 | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
 | Selection gain of the mask search, median of ten mismatch seeds (stretch) | −0.0004 dB, not resolved at 0.062 dB | | | at least 2 dB | estimate, extracted, the kit's mismatch only, not met |

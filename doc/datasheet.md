@@ -58,7 +58,7 @@ These are design runs of this change on the redesigned core (`make loop CORNER=C
 | Reference spur and its second harmonic, from the oscillator's phase | −71.3, −77.0 dBc | −69.4, −81.2 dBc | −78.8, −84.0 dBc | lock |
 | The same from vtune's ripple and the deck's Kvco | −68.7, −79.0 dBc | −65.5, −81.1 dBc | −75.2, −83.6 dBc | lock |
 | Pump charge per unit of phase error, up and down | 245.0, 262.6 µA | see the blocks runs | see the blocks runs | pump_pulse |
-| Model bandwidth and margin at the lock point | 3.70 MHz, 57.2° | 3.93 MHz, 54.4° | 3.39 MHz, 59.5° | model |
+| Model bandwidth (open-loop unity-gain frequency) and margin at the lock point | 3.70 MHz, 57.2° | 3.93 MHz, 54.4° | 3.39 MHz, 59.5° | model |
 | Model against the step, largest of timing, peaking and mean distance | 8.1% | 8.8% | 6.2% | model and step |
 | CPU and wall time of the corner | 1,450 s, 857 s | 1,491 s, 886 s | 1,395 s, 847 s | all, two jobs each |
 
@@ -283,7 +283,7 @@ above it with d² (note "model: the pump's noise as its sources are steered").
 | Pump current DC at `icp` 0, 1, 2, 3 | 227, 298, 369, 439 µA | 199, 262, 324, 385 µA | 260, 342, 422, 502 µA |
 | Charge per unit of phase error, up and down | 244.6, 265.5 µA | 207.6, 240.2 µA | 264.8, 290.2 µA |
 | Filter as the pump node and vtune see it, fitted to 50 MHz | R1 15.3 kΩ, C1 21.6 pF, C2 0.46 pF, R3 2.3 kΩ, C3 0.59 pF | R1 17.0 kΩ, C1 23.8 pF, C2 0.53 pF, R3 1.8 kΩ, C3 0.47 pF | R1 13.7 kΩ, C1 19.5 pF, C2 0.35 pF, R3 1.6 kΩ, C3 0.66 pF |
-| Bandwidth at the smallest and largest Kvco | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz |
+| Bandwidth (open-loop unity-gain frequency) at the smallest and largest Kvco | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz |
 | Phase margin | 55.7° to 59.7° | 56.0° to 61.6° | 58.2° to 61.1° |
 | Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.272 ps | 0.289 ps | 0.270 ps |
 | Closed-loop noise at 1 MHz: total, pump, oscillator | −110.6, −112.1, −122.4 dBc/Hz | −110.7, −112.3, −121.4 dBc/Hz | −110.0, −111.3, −121.4 dBc/Hz |
@@ -355,7 +355,7 @@ the pin falls within 0.22 µs in the logic bench, and the logic reports a loss a
 
 | Figure | tt | slow_hot | fast_cold | Run |
 |---|---|---|---|---|
-| Cold-start lock, worst path (two retries and a return), from the start | 17.01 µs | 17.31 µs | 16.74 µs | model, `build/run/blocks/CORNER` with the 15.60 µs path |
+| Cold-start lock, worst path (two retries and a return), from the start | 17.01 µs | 17.31 µs | 16.74 µs | model, `build/run/blocks/CORNER` with the 15.60 µs path; at slow and cold (ss, 1.14 V, −40 °C) the search fails (`cal_fail`, no lock), because the feedback chain does not divide band 0 there |
 | Last fall of `hold` on that path | 15.60 µs | 15.60 µs | 15.60 µs | model, from `rtl/pll_timing.svh` |
 | Settling after it, to 10 ps, lock point at a wide-window end | 1.410 µs | 1.715 µs | 1.140 µs | model |
 | Lock flag on the committed band map, no retry, from the start | 12.37 µs | | | RTL against the plant, `make logic` |
