@@ -182,11 +182,14 @@ def device_groups(leaves, core, ports, mask, held):
 
     Groups inside the core come from connectivity alone, so a flat extracted netlist groups as the
     schematic does. An array pair is what its mask pin reaches without crossing a port of the core.
-    The varactor, bank and tail groups are what their pins reach in the same way. A capacitor joins
-    the group of the first net it shares with a grouped device; a leaf placed nowhere is core other."""
+    A pMOS well is a supply, so the gate rail that the pairs' drivers share joins no two pairs; the
+    rail is what the wells of the pairs' drivers reach. The varactor, bank and tail groups are what
+    their pins reach in the same way. A capacitor joins the group of the first net it shares with a
+    grouped device; a leaf placed nowhere is core other."""
     groups = {}
     core_leaves = [leaf for leaf in leaves if leaf.path.startswith(core + ".")]
     port_nets = set(ports.values()) | {"0"}
+    wells = {leaf.nets[3] for leaf in core_leaves if is_mos(leaf) and "pmos" in leaf.model} - port_nets
 
     for leaf in leaves:
         if not leaf.path.startswith(core + "."):
@@ -197,11 +200,13 @@ def device_groups(leaves, core, ports, mask, held):
     owners = {}
     for k in range(16):
         if f"m{k}" in ports:
-            for path in _reach({ports[f"m{k}"]}, core_leaves, port_nets):
+            for path in _reach({ports[f"m{k}"]}, core_leaves, port_nets | wells):
                 owners.setdefault(path, []).append(k)
     for path, pins in owners.items():
         if len(pins) == 1:
             groups[path] = f"pair {pins[0]}" if (mask >> pins[0]) & 1 else "disabled pairs"
+    driver_wells = {net for leaf in core_leaves if leaf.path in groups and is_mos(leaf)
+                    for net in leaf.nets[3:4]} & wells
 
     remaining = [leaf for leaf in core_leaves if leaf.path not in groups]
     rails = {"0", ports.get("vdd"), ports.get("tank_p"), ports.get("tank_n"), ports.get("ct")}
@@ -222,17 +227,18 @@ def device_groups(leaves, core, ports, mask, held):
     seeds = {net for leaf in varactors for net in leaf.nets[:3] if net not in held} - rails
     place([leaf.path for leaf in varactors], "varactor and bias")
     place(_reach(seeds, [leaf for leaf in remaining if leaf.path not in groups], stop), "varactor and bias")
+    place(_reach(driver_wells, [leaf for leaf in remaining if leaf.path not in groups], stop), "gate rail")
     place(_reach({ports[p] for p in ports if re.fullmatch(r"b\d+", p)},
                  [leaf for leaf in remaining if leaf.path not in groups], stop), "bank switches")
     place(_reach({ports[p] for p in ("ib_vco", "vco_en") if p in ports},
                  [leaf for leaf in remaining if leaf.path not in groups], stop), "tail and enable")
 
-    # capacitors, by the group of a device on one of their nets
+    # capacitors, by the group of a device on one of their nets; a pair's devices name their wells last
     owner_of_net = {}
     for leaf in core_leaves:
         if leaf.path in groups and not is_capacitor(leaf):
             for net in leaf.nets:
-                if net not in stop:
+                if net not in stop and (net not in wells or leaf.path not in owners):
                     owner_of_net.setdefault(net, groups[leaf.path])
     for leaf in core_leaves:
         if leaf.path not in groups and is_capacitor(leaf):

@@ -1,8 +1,8 @@
 * UNIT PAIR
 * The switch drains (shared middle diffusion) face the tank, to keep the tank's own capacitance low.
-.subckt vco_core_pair vdd tank_p tank_n en vss
-XMsp tank_p en dp vss sg13_lv_nmos w=7.2u l=0.13u ng=4 as=1.91p ad=1.37p ps=12.92u pd=8.72u  ; at 4 um the phase step from a kick at slow_hot is 3.7 times larger, and the noise with it
-XMsn tank_n en dn vss sg13_lv_nmos w=7.2u l=0.13u ng=4 as=1.91p ad=1.37p ps=12.92u pd=8.72u
+.subckt vco_core_pair vdd tank_p tank_n en vss vsw
+XMsp tank_p g dp vss sg13_lv_nmos w=7.2u l=0.13u ng=4 as=1.91p ad=1.37p ps=12.92u pd=8.72u  ; at 4 um the phase step from a kick at slow_hot is 3.7 times larger, and the noise with it
+XMsn tank_n g dn vss sg13_lv_nmos w=7.2u l=0.13u ng=4 as=1.91p ad=1.37p ps=12.92u pd=8.72u
 XMp dp tank_n vss vss sg13_lv_nmos w=5.4u l=0.13u ng=2 as=1.38p ad=0.81p ps=11.66u pd=6.02u  ; ten of them give the start-up gain of 2.5 at slow_hot without a fixed pair
 XMn dn tank_p vss vss sg13_lv_nmos w=5.4u l=0.13u ng=2 as=1.38p ad=0.81p ps=11.66u pd=6.02u
 
@@ -12,27 +12,59 @@ XMip en_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.8
 XMin en_b en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMcp dp en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; holds a node with no DC load
 XMcn dn en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* The switches' gates take the gate rail, not the mask pin. A switch works as a cascode, so its
+* gate level sets the pair's clip and moves the frequency by about 85 MHz/V a pair.
+XMgp g en_b vsw vsw sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; its channel noise lands on g; 4 um gave 5.2 nV/rtHz at slow_hot, 16 um 2.6
+XMgn g en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; about 2 nA off at ff, 105 C, where a 1 um length leaked 12.6 nA onto the rail
 .ends vco_core_pair
 
 .subckt vco_core vdd vss tank_p tank_n ct vtune b0 b1 b2 b3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vco_en ib_vco
 
 * PAIR ARRAY
-Xpair0 vdd tank_p tank_n m0 vss vco_core_pair
-Xpair1 vdd tank_p tank_n m1 vss vco_core_pair
-Xpair2 vdd tank_p tank_n m2 vss vco_core_pair
-Xpair3 vdd tank_p tank_n m3 vss vco_core_pair
-Xpair4 vdd tank_p tank_n m4 vss vco_core_pair
-Xpair5 vdd tank_p tank_n m5 vss vco_core_pair
-Xpair6 vdd tank_p tank_n m6 vss vco_core_pair
-Xpair7 vdd tank_p tank_n m7 vss vco_core_pair
-Xpair8 vdd tank_p tank_n m8 vss vco_core_pair
-Xpair9 vdd tank_p tank_n m9 vss vco_core_pair
-Xpair10 vdd tank_p tank_n m10 vss vco_core_pair
-Xpair11 vdd tank_p tank_n m11 vss vco_core_pair
-Xpair12 vdd tank_p tank_n m12 vss vco_core_pair
-Xpair13 vdd tank_p tank_n m13 vss vco_core_pair
-Xpair14 vdd tank_p tank_n m14 vss vco_core_pair
-Xpair15 vdd tank_p tank_n m15 vss vco_core_pair
+Xpair0 vdd tank_p tank_n m0 vss vsw vco_core_pair
+Xpair1 vdd tank_p tank_n m1 vss vsw vco_core_pair
+Xpair2 vdd tank_p tank_n m2 vss vsw vco_core_pair
+Xpair3 vdd tank_p tank_n m3 vss vsw vco_core_pair
+Xpair4 vdd tank_p tank_n m4 vss vsw vco_core_pair
+Xpair5 vdd tank_p tank_n m5 vss vsw vco_core_pair
+Xpair6 vdd tank_p tank_n m6 vss vsw vco_core_pair
+Xpair7 vdd tank_p tank_n m7 vss vsw vco_core_pair
+Xpair8 vdd tank_p tank_n m8 vss vsw vco_core_pair
+Xpair9 vdd tank_p tank_n m9 vss vsw vco_core_pair
+Xpair10 vdd tank_p tank_n m10 vss vsw vco_core_pair
+Xpair11 vdd tank_p tank_n m11 vss vsw vco_core_pair
+Xpair12 vdd tank_p tank_n m12 vss vsw vco_core_pair
+Xpair13 vdd tank_p tank_n m13 vss vsw vco_core_pair
+Xpair14 vdd tank_p tank_n m14 vss vsw vco_core_pair
+Xpair15 vdd tank_p tank_n m15 vss vsw vco_core_pair
+
+* GATE RAIL
+* Two nMOS diodes set the switches' gate level, so it falls with temperature and at the fast corner
+* and leaves the supply out. At ss, 1.14 V the leg runs out of headroom and the rail follows vdd.
+* The switches' gates together tune the core by about 0.8 GHz/V, so the rail is filtered to 8.5 kHz.
+XMrm rbias ib_vco vss vss sg13_lv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  ; 50 uA from the 20 uA diode, which charges the 18.75 pF in about 0.4 us while vco_en is low
+XMrp rbias rbias vdd vdd sg13_lv_pmos w=10.8u l=0.3u ng=3 as=2.59p ad=2.59p ps=16.56u pd=16.56u
+XMrl rstack rbias vdd vdd sg13_lv_pmos w=10.8u l=0.3u ng=3 as=2.59p ad=2.59p ps=16.56u pd=16.56u
+XMr1 rstack rstack rmid vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.12p ad=0.63p ps=8.28u pd=4.06u  ; 15 uA a um, 0.98 V at ff, 1.26 V, 105 C to 1.13 V at ss, 1.14 V, -40 C
+XMr2 rmid rmid vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.12p ad=0.63p ps=8.28u pd=4.06u
+Xrr rstack vsw vss rppd w=0.5u l=1923u  ; 1 M, near 1.1 nV/rtHz at 1 MHz with the 18.75 pF; it also carries the switches' gate leakage
+XMrfast rstack vco_en vsw vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; shorts the filter while vco_en is low, as on the tail's gate
+Xcra vsw vss cap_cmim w=28.85u l=28.85u  ; 18.75 pF in fifteen units
+Xcrb vsw vss cap_cmim w=28.85u l=28.85u
+Xcrc vsw vss cap_cmim w=28.85u l=28.85u
+Xcrd vsw vss cap_cmim w=28.85u l=28.85u
+Xcre vsw vss cap_cmim w=28.85u l=28.85u
+Xcrf vsw vss cap_cmim w=28.85u l=28.85u
+Xcrg vsw vss cap_cmim w=28.85u l=28.85u
+Xcrh vsw vss cap_cmim w=28.85u l=28.85u
+Xcri vsw vss cap_cmim w=28.85u l=28.85u
+Xcrj vsw vss cap_cmim w=28.85u l=28.85u
+Xcrk vsw vss cap_cmim w=28.85u l=28.85u
+Xcrl vsw vss cap_cmim w=28.85u l=28.85u
+Xcrm vsw vss cap_cmim w=28.85u l=28.85u
+Xcrn vsw vss cap_cmim w=28.85u l=28.85u
+Xcro vsw vss cap_cmim w=28.85u l=28.85u
 
 * TAIL MIRROR
 XMbias ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 uA diode, long L for matching

@@ -503,13 +503,11 @@ state come from the design runs that the datasheet names.
        drift.
      - ``core_drift`` and ``core_pushing`` in the drawn core's configuration at five corners; the logic
        bench's drift cases with the drift that ``core`` measures.
-     - open: the core is unchanged. ``core`` now prints ``drift_mhz`` and ``pushing_mhz_per_v`` (87.2 MHz and
-       807 MHz/V at tt, 82.7 MHz and 810 MHz/V at slow_hot, design runs ``make core``), and the logic bench's
-       drift cases take that drift from ``model/core_drift.json``. A drawn trial with source switching and a
-       tail current that rises with temperature held 20 MHz at all five corners (at most 17.5 MHz) but pushed
-       292 to 397 MHz/V and gave −103.7 dBc/Hz at 1 MHz at tt against −106, because the frequency then follows
-       the tail current at −82 MHz/mA; it is not on main (note "vco_core: what holds a fixed code over
-       temperature and supply")
+     - open: the switches' gates take a rail of two nMOS diodes, filtered to 8.5 kHz. The core bench gives a
+       drift of 9.8 MHz at tt and 41.5 to 55.2 MHz at the other four corners, and pushing of 379 to 593 MHz/V
+       (signoff sim ``build/run/i32/so_core4``). The rail under-corrects at ss and over-corrects at ff, and the
+       supply still reaches the code through the tail current and the varactors' taps (note "vco_core: band
+       cover at fast, hot and high supply")
    * - DR-49
      - The noise estimate drives the mask pins noiseless, while at 0.84 GHz/V the enable level needs about
        2 nV/√Hz at 1 MHz to stay 10 dB under the oscillator; a flip-flop's output on the logic supply cannot
@@ -517,9 +515,11 @@ state come from the design runs that the datasheet names.
      - serious
      - The enable level is a filtered, quiet rail, and its noise is a named source of the estimate.
      - ``blocks`` names the enable rail among the oscillator's sources.
-     - open: no enable rail is built. In the source-switched trial the mask pins' level no longer reached the
-       frequency (0.1 MHz for +20 mV on the pins), but that trial failed the phase noise and is not on main
-       (note "vco_core: what holds a fixed code over temperature and supply")
+     - open: the rail is built, filtered to 8.5 kHz, and ``blocks`` names its devices as the group "gate
+       rail" (−146.3 dBc/Hz at slow_hot, design run), but the estimate carries no frequency gain for the rail,
+       so its main path is missing there. By calculation (gains of −822 MHz/V for the rail and −83 MHz/V for
+       one pair's gate, and ``.noise`` densities at 1 MHz) the rail and the pairs' drivers add −121.9 dBc/Hz
+       at slow_hot (``build/run/i32m``, stack diodes at 3.6 µm; note "vco_core: band cover at fast, hot and high supply")
    * - DR-50
      - The model's estimate of a mask added each unit's contribution as if it were alone, but the units share
        one tail current and one set of gate and source nodes: the array's noise moves 0.005 to 0.012 dB
@@ -649,6 +649,6 @@ state come from the design runs that the datasheet names.
    * - DR-62
      - At ff, 1.26 V, 105 °C with passives wcs band 0 reaches 6.503 GHz, so the bands miss 6.55 GHz.
      - moderate
-     - A falling gate rail for the drain switches; tried on a copy only.
+     - A gate rail for the drain switches from two nMOS diodes, drawn in the core.
      - ``make core CORNER=fast_hot_high``
-     - open: pending ``core_cover_fast_hot_high``
+     - fixed: cover +250.2 MHz there (design run), at least 70.6 MHz at the five sign-off corners (signoff sim)

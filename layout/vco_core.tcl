@@ -7,6 +7,8 @@ array set size {
     clamp      {0.6 0.13 1}
     pair_invp  {0.6 0.13 1}
     pair_invn  {0.6 0.13 1}
+    gate_drvp  {16 0.13 8}
+    gate_drvn  {0.6 0.13 1}
     bank_invp  {0.6 0.13 1}
     bank_invn  {0.6 0.13 1}
     bank0      {8 0.13 4}
@@ -26,18 +28,25 @@ array set size {
     enable     {240 0.13 60}
     dump       {240 0.13 60}
     dump_load  {36 0.13 24}
+    rail_mir   {5 1 2}
+    rail_pdio  {10.8 0.3 3}
+    rail_leg   {10.8 0.3 3}
+    rail_stack {3.3 0.13 2}
+    rail_fast  {2 0.13 1}
 }
 array set cap {
     bank       {3.72 5.06 7.04 9.91}
     coupling   {9.45 7.75 7.3}
     filter     57.7
     string     28.85
+    rail       28.85
 }
 array set res {
     bank       77
     tap        28
     filter     1923
     string     {Xrs0 900 Xrs1 540 Xrs2 520 Xrs3 40 Xrf2 962}
+    rail       1923
 }
 
 # CURRENT
@@ -261,6 +270,25 @@ proc mosb {name type key bx by args} {
     mos $name $type [expr {$bx + 0.46}] [expr {$by + 0.46}] $w $l $nf {*}$args
 }
 
+# a device's even or odd bar to a metal4 track at x, along metal3; returns the bar's y
+proc bar_to {name which x} {
+    global dev
+    set y [lindex $dev($name,$which) 2]
+    lassign $dev($name,c) cx
+    wire m3 $cx $y $x $y
+    via 3 $x $y
+    return $y
+}
+
+# a device's ring pad to a metal4 track at x, along metal3
+proc tap_to {name x} {
+    global dev
+    lassign $dev($name,tap) tx ty
+    via 2 $tx $ty
+    wire m3 $tx $ty $x $ty
+    via 3 $x $ty
+}
+
 # gate pad of a device to a metal4 track at x, along metal3; returns the pad's y
 proc gate_track {name x} {
     global dev
@@ -290,8 +318,10 @@ proc rails {x1 x2} {
 # PAIR
 # One drain-switched pair, mirrored about y = 0 between the tank rails. Column A holds the
 # switch and the cross-coupled device of each side, column B the clamps and the enable inverter.
-# Tracks on metal4: the two gate crossings at the left, en, en_b, vss and vdd to the right.
-# Each switch's middle strip is its tank drain, each cross device's middle strip its inner drain.
+# Tracks on metal4: the two gate crossings at the left, the switches' gate g, en, en_b, vss, vdd
+# and the gate rail vsw to the right. The driver of g sits beyond the tank rails, its nMOS on one
+# side and its pMOS on the other. Each switch's middle strip is its tank drain, each cross
+# device's middle strip its inner drain.
 proc draw_vco_pair {} {
     global dev extent rail current margin limit
     open_cell vco_pair
@@ -302,13 +332,15 @@ proc draw_vco_pair {} {
     set column_a [expr {max([mos_width switch], [mos_width cross])}]
     set column_b [expr {max([mos_width clamp], [mos_width pair_invn], [mos_width pair_invp])}]
     set ax [expr {2.5 + $column_a / 2.0}]
-    set en [expr {$ax + $column_a / 2.0 + 0.72}]
-    set bx [expr {$en + 0.575 + $column_b / 2.0}]
+    set gate [expr {$ax + $column_a / 2.0 + 0.72}]
+    set en [expr {$gate + 0.7}]
+    set bx [expr {$gate + 0.575 + $column_b / 2.0}]
     set vss [expr {$bx + 1.0}]
     set vdd [expr {$bx + 1.9}]
-    # 1.0 um past the vdd track keeps the next pair's crossing track further from it, about 3.5 fF
+    set vsw [expr {$bx + 2.8}]
+    # 1.0 um past the last track keeps the next pair's crossing track further from it, about 3.5 fF
     # less on each tank node than 0.5 um
-    set width [expr {$vdd + 1.0}]
+    set width [expr {$vsw + 1.0}]
 
     # rows from the devices' heights: the cross device's source bar on y = 0.5, the clamp's
     # drain bar level with the cross device's, the switch and the inverter above them
@@ -353,9 +385,9 @@ proc draw_vco_pair {} {
         wire m3 $ax [expr {$drain_y * $s}] $ax [expr {($switch_y - $switch_w / 2.0 - 0.75) * $s}]
         wire m3 $ax [expr {$drain_y * $s}] $bx [expr {$drain_y * $s}]
 
-        # gates: cross-coupled to the other rail, the switch to en, the clamp to en_b
+        # gates: cross-coupled to the other rail, the switch to g, the clamp to en_b
         cross_gate $gm $cross($s) $s
-        gate_track $sw $en
+        gate_track $sw $gate
         gate_track $cl $bx
 
         # rings and sources to vss
@@ -384,29 +416,39 @@ proc draw_vco_pair {} {
     set out_p [lindex $dev(xmip,even) 2]
     via 3 $bx $out_n
     via 3 $bx $out_p
-    set source_n [lindex $dev(xmin,even) 2]
-    wire m3 $bx $source_n $vss $source_n
-    via 3 $vss $source_n
-    lassign $dev(xmin,tap) tx ty
-    via 2 $tx $ty
-    wire m3 $tx $ty $vss $ty
-    via 3 $vss $ty
-    set source_p [lindex $dev(xmip,odd) 2]
-    wire m3 $bx $source_p $vdd $source_p
-    via 3 $vdd $source_p
-    lassign $dev(xmip,tap) tx ty
-    via 2 $tx $ty
-    wire m3 $tx $ty $vdd $ty
-    via 3 $vdd $ty
+    bar_to xmin even $vss
+    tap_to xmin $vss
+    bar_to xmip odd $vdd
+    tap_to xmip $vdd
+
+    # GATE DRIVER
+    # g is the rail while en is high; the pMOS's body is the rail too
+    set drv_y [expr {$rail + 3.7}]
+    mosc xmgn sg13_lv_nmos gate_drvn $bx $drv_y
+    mosc xmgp sg13_lv_pmos gate_drvp $bx [expr {-$drv_y}]
+    gate_track xmgn $bx
+    gate_track xmgp $bx
+    set g_n [lindex $dev(xmgn,odd) 2]
+    set g_p [lindex $dev(xmgp,odd) 2]
+    foreach y [list $g_n $g_p] {
+        wire m3 $bx $y $gate $y
+        via 3 $gate $y
+    }
+    bar_to xmgn even $vss
+    tap_to xmgn $vss
+    bar_to xmgp even $vsw
+    tap_to xmgp $vsw
 
     # TRACKS
     # The long tracks run as far above the axis as below it, so that both rails cross the same
     # lines and the pair may be placed upside down.
     set bottom [expr {-$rail - 5.85}]
+    wire m4 $gate $g_n $gate $g_p
     wire m4 $en [expr {-$bottom}] $en $bottom 0.6
-    wire m4 $bx $out_n $bx $out_p
+    wire m4 $bx $drv_y $bx [expr {-$drv_y}]
     wire m4 $vss [expr {-$bottom}] $vss $bottom 0.6
     wire m4 $vdd [expr {-$bottom}] $vdd $bottom 0.6
+    wire m4 $vsw [expr {-$bottom}] $vsw $bottom 0.6
     rails 0 $width
 
     pin tank_p metal6 [expr {$width / 2.0}] $rail
@@ -414,6 +456,7 @@ proc draw_vco_pair {} {
     pin en m4 $en [expr {$bottom + 0.05}]
     pin vss m4 $vss [expr {$bottom + 0.05}]
     pin vdd m4 $vdd [expr {$bottom + 0.05}]
+    pin vsw m4 $vsw [expr {$bottom + 0.05}]
     set extent(vco_pair) $width
     set extent(pair_tap) $ax
 }
@@ -1174,6 +1217,144 @@ proc draw_vco_tail {} {
     set pinwidth(vco_tail) [list vdd $vdd_width vss $vss_width ct $ct_width ib_vco 0.6 vco_en 0.6]
 }
 
+# GATE RAIL
+# The stack, its mirror and the filter's bypass in one column, the 1 M resistor folded beside it,
+# all under the 18.75 pF of three rows of five units. Tracks on metal4 run up the column, vco_en
+# and ib_vco to its left, vss, vdd, rbias, rstack and vsw to its right, and the pin lines leave
+# at the top edge.
+proc draw_vco_rail {} {
+    global dev cap res extent pinwidth
+    open_cell vco_rail
+    set plate [expr {$cap(rail) + 1.2}]
+    set step [expr {$plate + 0.6}]
+
+    # CAPS
+    set columns {}
+    foreach k {0 1 2 3 4} { lappend columns [expr {0.3 + $k * $step}] }
+    set rows {}
+    foreach k {0 1 2} { lappend rows [expr {0.3 + $k * $step}] }
+    set k 0
+    foreach x $columns {
+        foreach y $rows {
+            box ${x}um ${y}um ${x}um ${y}um
+            magic::gencell sg13g2::cap_cmim Xcr$k w $cap(rail) l $cap(rail)
+            incr k
+        }
+    }
+    foreach y $rows {
+        set yc [expr {$y + $plate / 2.0}]
+        foreach x [lrange $columns 1 end] {
+            rect metal6 [expr {$x - 1.6}] [expr {$yc - 1.0}] [expr {$x + 1.0}] [expr {$yc + 1.0}]
+            rect m5 [expr {$x - 0.7}] [expr {$y + 7.0}] [expr {$x + 0.1}] [expr {$y + 8.0}]
+        }
+    }
+    foreach y0 [lrange $rows 0 end-1] y1 [lrange $rows 1 end] {
+        foreach x $columns {
+            set xc [expr {$x + $plate / 2.0}]
+            rect metal6 [expr {$xc - 1.0}] [expr {$y1 - 1.6}] [expr {$xc + 1.0}] [expr {$y1 + 1.0}]
+            rect m5 [expr {$x + 7.0}] [expr {$y0 + $plate - 0.1}] [expr {$x + 8.0}] [expr {$y1 + 0.1}]
+        }
+    }
+    set plates_top [expr {[lindex $rows end] + $plate}]
+
+    # TRACKS
+    # under the third cap column, whose top plate the vsw tongue meets
+    set cx 77.0
+    array set track [list vco_en 73.5 ib_vco 74.3 vss 79.5 vdd 80.3 rbias 81.1 rstack 81.9 vsw 82.7]
+
+    # STACK COLUMN
+    # bottom up: mirror, pMOS diode, leg, bypass, lower and upper diode
+    set y 2.0
+    foreach {name type key} {
+        xmrm  nmos rail_mir
+        xmrp  pmos rail_pdio
+        xmrl  pmos rail_leg
+        xmrfast pmos rail_fast
+        xmr2  nmos rail_stack
+        xmr1  nmos rail_stack
+    } {
+        set h [mos_height $key]
+        mosc $name sg13_lv_$type $key $cx [expr {$y + $h / 2.0}]
+        set y [expr {$y + $h + 1.2}]
+    }
+
+    gate_track xmrm $track(ib_vco)
+    bar_to xmrm even $track(rbias)
+    bar_to xmrm odd $track(vss)
+    tap_to xmrm $track(vss)
+
+    diode xmrp
+    bar_to xmrp even $track(rbias)
+    bar_to xmrp odd $track(vdd)
+    tap_to xmrp $track(vdd)
+
+    lassign $dev(xmrp,gate) gx gp
+    lassign $dev(xmrl,gate) gx gl
+    wire m2 $gx $gp $gx $gl 0.2
+    bar_to xmrl even $track(rstack)
+    bar_to xmrl odd $track(vdd)
+    tap_to xmrl $track(vdd)
+
+    gate_track xmrfast $track(vco_en)
+    bar_to xmrfast even $track(vsw)
+    bar_to xmrfast odd $track(rstack)
+    tap_to xmrfast $track(vdd)
+
+    diode xmr2
+    bar_to xmr2 odd $track(vss)
+    tap_to xmr2 $track(vss)
+    diode xmr1
+    bar_to xmr1 even $track(rstack)
+    tap_to xmr1 $track(vss)
+    lassign $dev(xmr1,odd) x0 xn upper_mid
+    lassign $dev(xmr2,even) x0 xn lower_mid
+    rect m3 [expr {$x0 - 0.05}] [expr {$lower_mid - 0.15}] [expr {$xn + 0.05}] [expr {$upper_mid + 0.15}]
+
+    # FILTER RESISTOR
+    set segments 36
+    set length [expr {round($res(rail) / double($segments) * 100.0) / 100.0}]
+    lassign [folded_resistor xrr 1.0 [expr {$plates_top - 2.0}] $segments $length] first last yt
+    wire m3 $last $yt $track(rstack) $yt
+    via 3 $track(rstack) $yt
+    set hop [expr {$yt + 1.5}]
+    wire m3 $first $yt $first $hop
+    wire m3 $first $hop $track(vsw) $hop
+    via 3 $track(vsw) $hop
+    set ring_x [expr {($first + $last) / 2.0}]
+    set ring_y [expr {$yt + 0.71}]
+    via 1 $ring_x $ring_y
+    via 2 $ring_x $ring_y
+    rect m2 [expr {$ring_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$ring_x + 0.2}] [expr {$ring_y + 0.2}]
+    wire m3 $ring_x $ring_y $track(vss) $ring_y
+    via 3 $track(vss) $ring_y
+
+    # TOP PLATES TO METAL4
+    set island [expr {$plates_top + 1.6}]
+    set xt [expr {$track(vsw) - 1.8}]
+    rect metal6 [expr {$xt - 1.2}] [expr {$plates_top - 1.3}] [expr {$xt + 1.2}] [expr {$island + 1.2}]
+    rect m5 [expr {$xt - 1.2}] [expr {$island - 1.2}] [expr {$xt + 2.3}] [expr {$island + 1.2}]
+    rect via5 [expr {$xt - 0.75}] [expr {$island - 0.75}] [expr {$xt + 0.75}] [expr {$island + 0.75}]
+    via 4 $track(vsw) $island
+    via 4 $track(vss) [expr {$plates_top - 0.3}]
+
+    # PIN LINES
+    set edge [expr {$island + 1.7}]
+    set lines [list \
+        vco_en [lindex $dev(xmrfast,gate) 1] $edge \
+        ib_vco [lindex $dev(xmrm,gate) 1] $edge \
+        vss [lindex $dev(xmrm,odd) 2] $edge \
+        vdd [lindex $dev(xmrp,odd) 2] $edge \
+        rbias [lindex $dev(xmrm,even) 2] [lindex $dev(xmrp,even) 2] \
+        rstack [lindex $dev(xmrl,even) 2] $yt \
+        vsw [lindex $dev(xmrfast,even) 2] $edge]
+    foreach {net from to} $lines {
+        rect m4 [expr {$track($net) - 0.2}] [expr {$from - 0.15}] [expr {$track($net) + 0.2}] $to
+        if {$to == $edge} { pin $net m4 $track($net) [expr {$edge - 0.2}] }
+    }
+    set pinwidth(vco_rail) {vco_en 0.4 ib_vco 0.4 vss 0.4 vdd 0.4 vsw 0.4}
+    set extent(vco_rail) [list [expr {[lindex $columns end] + $plate + 0.3}] $edge]
+}
+
 # TOP
 # The strip between the tank rails has the coil's port at its middle: eight pairs, the bank and
 # the varactors, eight pairs. Every other pair is placed upside down, so that each rail meets
@@ -1260,7 +1441,7 @@ proc draw_vco_core {} {
     # From the top down; the three that carry the tail's current are sized for it.
     set wide [width_for $current(tail) 3.0]
     set y [expr {-$rail - 7.5}]
-    foreach net {vss vdd ct vco_en ib_vco vtune vg0 vg1 vg2f b0 b1 b2 b3} {
+    foreach net {vss vdd vsw ct vco_en ib_vco vtune vg0 vg1 vg2f b0 b1 b2 b3} {
         set bus_width($net) [expr {$net in {vss vdd ct} ? $wide : 0.6}]
         set bus($net) [expr {$y - $bus_width($net) / 2.0}]
         set span($net) {1e9 -1e9}
@@ -1283,7 +1464,7 @@ proc draw_vco_core {} {
             place vco_var $x 0 {vtune 0 vg0 0 vg1 0 vg2f 0 vss 0}
             set x [expr {$x + $extent(vco_var)}]
         }
-        place vco_pair $x 0 [list vss $current(pair) vdd 0] [expr {$k % 2 ? "v" : ""}]
+        place vco_pair $x 0 [list vss $current(pair) vdd 0 vsw 0] [expr {$k % 2 ? "v" : ""}]
         wire m4 [expr {$x + $en_x}] [lindex $pinat(vco_pair,en) 1] [expr {$x + $en_x}] [expr {$lowest - 0.7}] 0.6
         pin m$k m4 [expr {$x + $en_x}] [expr {$lowest - 0.5}]
         lappend taken [list [expr {$x + $en_x - 0.3}] [expr {$x + $en_x + 0.3}]]
@@ -1302,6 +1483,13 @@ proc draw_vco_core {} {
     set nets {vss 0 vg0 0 vg1 0 vdd 0 vg2f 0}
     set vbias_x [expr {$vbias_x + [clear_shift vco_vbias $vbias_x $nets right]}]
     place vco_vbias $vbias_x [expr {$top - $vbias_height}] $nets
+
+    # the gate rail under the tail's cap, its lines up through the tail's free metal4
+    lassign $extent(vco_rail) rail_cell_width rail_cell_height
+    set rail_x $tail_x
+    set nets {vco_en 0 ib_vco 0 vss 0 vdd 0 vsw 0}
+    set rail_x [expr {$rail_x + [clear_shift vco_rail $rail_x $nets right]}]
+    place vco_rail $rail_x [expr {$top - $tail_height - 1.5 - $rail_cell_height}] $nets
 
     # BUSES AND PORTS
     # vdd and ct are labelled where the tail's pins meet their buses, vss under the coil's port.
@@ -1338,5 +1526,6 @@ draw_vco_pair
 draw_vco_bank
 draw_vco_var
 draw_vco_tail
+draw_vco_rail
 draw_vco_core
 quit -noprompt

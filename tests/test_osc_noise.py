@@ -214,6 +214,20 @@ def test_mask_picks_which_pairs_are_listed():
     assert groups["xvco.xpair1.xmn"] == "pair 1"
 
 
+def test_gate_rail_joins_no_two_pairs():
+    bench = osc_noise.build_bench(CASES / "osc_noise_header.spice", CASES / "osc_noise_rail_cells.sp", 1.2, 3, 0.6, 0b01)
+    groups = osc_noise.device_groups(bench.leaves, "xvco", bench.core_ports, bench.mask,
+                                     bench.driven | {"tank_p", "tank_n", "ct"})
+    assert groups["xvco.xpair0.xmsp"] == "pair 0"
+    assert groups["xvco.xpair0.xmgp"] == "pair 0"
+    assert groups["xvco.xpair1.xmgp"] == "disabled pairs"
+    assert groups["xvco.xpair1.xmp"] == "disabled pairs"
+    assert groups["xvco.xmrl"] == "gate rail"
+    assert groups["xvco.xrr"] == "gate rail"
+    assert groups["xvco.xcr"] == "gate rail"
+    assert groups["xvco.xmtail"] == "tail and enable"
+
+
 def flat_bench(mask=0b011, text=None, tmp_path=None):
     netlist = CASES / "osc_noise_flat.sp"
     if text is not None:

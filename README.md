@@ -41,51 +41,52 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 
 | Row | tt | slow_hot | fast_cold | Limit | Kind |
 |---|---|---|---|---|---|
-| Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 275.3 MHz | 338.7 MHz | 147.2 MHz | at least 0 | extracted |
-| The same with the MIM at its other end (fast_cold with cap wcs, slow_hot with cap bcs) | | 106.9 MHz | 75.0 MHz | at least 0 | extracted |
-| Drift of the band nearest 6.4 GHz from −40 to 105 °C (coil Q 12 to 10), worst of vtune 0.3, 0.6, 0.9 V | 87.3 MHz | 82.7 MHz (81.2 with cap bcs) | 85.9 MHz (87.2 with cap wcs) | at most 20 MHz | extracted, signoff sim of this change, not met |
-| Pushing of that band by the supply, 20 mV either way, codes and vmid moving with it | 811 MHz/V | 817 MHz/V (812 with cap bcs) | 751 MHz/V (781 with cap wcs) | at most 100 MHz/V | extracted, signoff sim of this change, not met |
-| Bands, lowest and highest frequency, 10 pairs | 5.931 to 6.825 GHz | 5.908 to 6.921 GHz | 5.933 to 6.707 GHz | 6.25 to 6.55 GHz covered | extracted |
-| Smallest overlap of neighbours | 137% of a step | 106% | 174% | at least 30% | extracted |
-| Oscillator phase noise at 1 MHz, worse of two lock points | −110.4 dBc/Hz | −108.6 dBc/Hz | −109.8 dBc/Hz | at most −106 | estimate, extracted |
-| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.272 ps | 0.289 ps | 0.270 ps | at most 1.5 ps | model |
-| Bandwidth (open-loop unity-gain frequency), both Kvco ends of every band that holds 6.4 GHz | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz | 3 to 7 MHz | model |
-| Phase margin, same points | 55.7° to 59.7° | 56.0° to 61.6° | 58.2° to 61.1° | at least 50° | model |
+| Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 271.4 MHz | 306.4 MHz | 244.8 MHz | at least 0 | extracted, signoff sim of this change |
+| The same with the MIM at its other end (fast_cold with cap wcs, slow_hot with cap bcs) | | 70.6 MHz | 173.2 MHz | at least 0 | extracted, signoff sim of this change |
+| Drift of the band nearest 6.4 GHz from −40 to 105 °C (coil Q 12 to 10), worst of vtune 0.3, 0.6, 0.9 V | 9.8 MHz | 43.6 MHz (41.5 with cap bcs) | 54.8 MHz (55.2 with cap wcs) | at most 20 MHz | extracted, signoff sim of this change, not met |
+| Pushing of that band by the supply, 20 mV either way, codes and vmid moving with it | 519 MHz/V | 593 MHz/V (573 with cap bcs) | 379 MHz/V (395 with cap wcs) | at most 100 MHz/V | extracted, signoff sim of this change, not met |
+| Bands, lowest and highest frequency, 10 pairs | 5.979 to 6.895 GHz | 5.941 to 6.972 GHz | 6.007 to 6.807 GHz | 6.25 to 6.55 GHz covered | extracted, design run of this change |
+| Smallest overlap of neighbours | 137% of a step | 107% | 172% | at least 30% | extracted, design run of this change |
+| Oscillator phase noise at 1 MHz, worse of two lock points | −110.9 dBc/Hz | −108.9 dBc/Hz | −112.5 dBc/Hz | at most −106 | estimate, extracted, design run of this change; the gate rail's frequency gain is not in the estimate and adds −122.7, −121.9 and −123.1 dBc/Hz by calculation |
+| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.272 ps | 0.285 ps | 0.262 ps | at most 1.5 ps | model, design run of this change |
+| Bandwidth (open-loop unity-gain frequency), both Kvco ends of every band that holds 6.4 GHz | 3.28 to 4.26 MHz | 3.07 to 4.29 MHz | 3.11 to 3.98 MHz | 3 to 7 MHz | model, design run of this change |
+| Phase margin, same points | 55.6° to 59.7° | 55.8° to 61.5° | 58.5° to 60.9° | at least 50° | model, design run of this change |
 | Bandwidth (open-loop unity-gain frequency) and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.07%) | 2.76 to 3.56 MHz, 60.3° to 62.1° | 3 to 7 MHz, at least 50° | model, not met |
-| Reference spur, worst of three lock points | −68.9 dBc | −69.1 dBc | −69.9 dBc | at most −42 dBc | extracted, signoff sim of this change |
-| Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +4.02 ps | −1.58 ps | +8.13 ps | within ±30 ps | extracted, signoff sim of this change |
-| Static phase error, ten mismatch samples | −15.21 to +14.71 ps | −21.78 to +19.23 ps | −8.92 to +14.70 ps | within ±30 ps | extracted, signoff sim of this change |
-| Phase error over the last ten reference cycles | 12.5 ps | 17.3 ps | 6.7 ps | at most 30 ps | extracted |
-| Oscillator cycles per reference cycle | 32.0006 | 32.0084 | 32.0041 | 31.99 to 32.01 | extracted |
-| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 159.4 ps | 168.1 ps | 182.7 ps | at least 1 ps | extracted |
-| Supply power with lane loads | 15.79 mW | 12.53 mW | 19.00 mW | at most 36 mW at tt | extracted |
-| Model against the transistor step | 8.1% | 8.8% | 6.2% | at most 20% | model and extracted |
+| Reference spur, worst of three lock points | −68.9 dBc | −69.1 dBc | −69.9 dBc | at most −42 dBc | extracted, signoff sim of 67c4513, the core before the gate rail |
+| Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +4.02 ps | −1.58 ps | +8.13 ps | within ±30 ps | extracted, signoff sim of 67c4513, the core before the gate rail |
+| Static phase error, ten mismatch samples | −15.21 to +14.71 ps | −21.78 to +19.23 ps | −8.92 to +14.70 ps | within ±30 ps | extracted, signoff sim of 67c4513, the core before the gate rail |
+| Phase error over the last ten reference cycles | 10.9 ps | 17.4 ps | 5.8 ps | at most 30 ps | extracted, design run of this change |
+| Oscillator cycles per reference cycle | 31.9958 | 31.9945 | 32.0010 | 31.99 to 32.01 | extracted, design run of this change |
+| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 166.8 ps | 149.9 ps | 180.1 ps | at least 1 ps | extracted, design run of this change |
+| Supply power with lane loads | 15.90 mW | 12.60 mW | 19.15 mW | at most 36 mW at tt | extracted, design run of this change |
+| Model against the transistor step | 7.2% | 8.7% | 6.2% | at most 20% | model and extracted, design run of this change |
 | Cold-start lock with band search, worst path | 17.01 µs | 17.31 µs | 16.74 µs | at most 20 µs | model; at slow and cold (ss, 1.14 V, −40 °C) the search fails (`cal_fail`, no lock), because the feedback chain does not divide band 0 there |
-| Logic bench: failed cases, of cases run | 2 of 30 (design run of this change) | | | 0 failed, at least 6 run | RTL against the plant, not met |
+| Logic bench: failed cases, of cases run | 1 of 30 (design run of this change) | | | 0 failed, at least 6 run | RTL against the plant, not met |
 | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
 | Selection gain of the mask search, median of ten mismatch seeds (stretch) | −0.0004 dB, not resolved at 0.062 dB | | | at least 2 dB | estimate, extracted, the kit's mismatch only, not met |
 | Stock flow of the logic: router violations, worst setup and hold slack with a 5% derate | 0, +0.590 ns, +0.091 ns | | | 0, at least 0, at least 0 | flow, slow and fast cell corners |
 
-The first four rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, `make core CORNER=C`,
-`signoff sim` of this change for the drift and the pushing); the core also passes the kit's DRC and matches its schematic in LVS. The blocks rows are `make
+The first four rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, `signoff sim` of this
+change, `build/run/i32/so_core4`); the core also passes the kit's DRC and matches its schematic in LVS. The blocks rows are `make
 blocks`, the pump rows `make pump` and `benches/pump.py --seed N`, the loop rows `make loop`, the logic rows
 `make logic`. The cold start is the worst path of the logic's search (codes 0 and 15 counted first, two trials
 placed from them, two retries and a return), counted from `rtl/pll_timing.svh`, plus the model's settling from
 vmid to a lock point at either end of the wide window (note "Cold-start lock time"). The model's in-band noise
 misses the design's own allowance of −103 dBc/Hz (−98.3 to −98.8 dBc/Hz at 10 kHz, pending `inband_noise`),
-while the jitter row holds with a wide margin. The logic bench's two failures are its drift cases: the
-core drifts 72 to 87 MHz from −40 to 105 °C at tt (`make core`, design run), and a part calibrated at one end
-loses lock at the other (pending `span_drift_rule`, `pll:spec:logic_bench`). At ff, 1.26 V and 105 °C with passives wcs and coil Q 10 band 0
-reaches only 6.503 GHz at 0.9 V, a margin of −47.4 MHz (`make core CORNER=fast_hot_high`, design run, extracted,
-pending `core_cover_fast_hot_high`).
+while the jitter row holds with a wide margin. The logic bench's one failure is its manual-band case, which
+writes band 6, and band 6 now holds 6.4 GHz only 2 mV inside the wide window at tt (pending
+`pll:spec:logic_bench`). Its drift cases pass with the tt drift of 9.8 MHz, while the core drifts 42 to 55 MHz
+at the other corners (pending `core_drift`, `span_drift_rule`). At ff, 1.26 V and 105 °C with
+passives wcs and coil Q 10 the bands cover with 250.2 MHz to spare, band 0 at 6.800 GHz at 0.9 V (`make core
+CORNER=fast_hot_high`, design run of this change, extracted).
 
 ![Phase error of the loop bench's runs](doc/lock_transient.png)
 
 The oscillator core runs exactly `K_SEL` = 10 pairs, and nothing else in it is cross-coupled. With the bias
-cell's own current its start-up loop gain at slow_hot, vtune at vmid, is 2.55 in band 15 and up to 3.29 in
-band 0, and its largest device peak at fast_cold over every code and vtune is 1.421 V (`make osc-check` on
-the extracted core). The selected pairs are the largest source of its noise at every corner and carry 43.1%
-of it at tt. The datasheet (`doc/datasheet.md`) has each block's own figures and the runs behind them.
+cell's own current its start-up loop gain at slow_hot, vtune at vmid, is 2.53 in band 15 and up to 3.27 in
+band 0, and its largest device peak at fast_cold over every code and vtune is 1.409 V (`make osc-check` of
+this change on the extracted core). The selected pairs are the largest source of its noise at every corner
+and carry 46.0% of it at tt. The datasheet (`doc/datasheet.md`) has each block's own figures and the runs behind them.
 
 The list of what is not met or not built yet is `signoff/pending`; CI prints it after every run.
 

@@ -43,30 +43,30 @@ that settled state (the lock run). `correction_ps` comes from the step run, `loc
 `power_mw` and the spur from the lock run, and the model is compared with the step run. The chains run side
 by side, two ngspice processes a corner.
 
-These are design runs of this change on the redesigned core (`make loop CORNER=C`, `build/run/loop/CORNER`).
+These are design runs of this change (`python3 benches/loop.py --path two-run --corner C`, as `make loop`
+runs it, `build/run/loop/CORNER`).
 
 | Figure | tt | slow_hot | fast_cold | Run |
 |---|---|---|---|---|
-| Band and the deck's lock point | 6, 0.523 V | 7, 0.628 V | 5, 0.585 V | held-vtune runs |
-| Kvco of the tuning runs and of the whole deck | 223, 215 MHz/V | 239, 236 MHz/V | 216, 194 MHz/V | tuning, held-vtune runs |
-| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −334.3 ps, +63.2 mV | +334.2 ps, −61.9 mV | +363.0 ps, −59.2 mV | step |
-| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 159.4 ps | 168.1 ps | 182.7 ps | step |
-| Settled error of the stand-in run, mean of the last ten cycles | +3.4 ps | +12.4 ps | +1.4 ps | settle |
-| Worst error over the last ten reference cycles | 12.5 ps | 17.3 ps | 6.7 ps | lock |
-| Oscillator cycles per reference cycle | 32.0006 | 32.0084 | 32.0041 | lock |
-| Supply power with lane loads | 15.79 mW | 12.53 mW | 19.00 mW | lock |
-| Reference spur and its second harmonic, from the oscillator's phase | −71.3, −77.0 dBc | −69.4, −81.2 dBc | −78.8, −84.0 dBc | lock |
-| The same from vtune's ripple and the deck's Kvco | −68.7, −79.0 dBc | −65.5, −81.1 dBc | −75.2, −83.6 dBc | lock |
-| Pump charge per unit of phase error, up and down | 245.0, 262.6 µA | see the blocks runs | see the blocks runs | pump_pulse |
-| Model bandwidth (open-loop unity-gain frequency) and margin at the lock point | 3.70 MHz, 57.2° | 3.93 MHz, 54.4° | 3.39 MHz, 59.5° | model |
-| Model against the step, largest of timing, peaking and mean distance | 8.1% | 8.8% | 6.2% | model and step |
-| CPU and wall time of the corner | 1,450 s, 857 s | 1,491 s, 886 s | 1,395 s, 847 s | all, two jobs each |
+| Band and the deck's lock point | 7, 0.513 V | 7, 0.445 V | 7, 0.614 V | held-vtune runs |
+| Kvco of the tuning runs and of the whole deck | 220, 208 MHz/V | 224, 217 MHz/V | 213, 194 MHz/V | tuning, held-vtune runs |
+| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −334.1 ps, +61.3 mV | −327.5 ps, +58.1 mV | +363.1 ps, −61.1 mV | step |
+| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 166.8 ps | 149.9 ps | 180.1 ps | step |
+| Settled error of the stand-in run, mean of the last ten cycles | +3.0 ps | −2.6 ps | +0.6 ps | settle |
+| Worst error over the last ten reference cycles | 10.9 ps | 17.4 ps | 5.8 ps | lock |
+| Oscillator cycles per reference cycle | 31.9958 | 31.9945 | 32.0010 | lock |
+| Supply power with lane loads | 15.90 mW | 12.60 mW | 19.15 mW | lock |
+| Reference spur and its second harmonic, from the oscillator's phase | −69.0, −77.0 dBc | −70.0, −77.1 dBc | −76.6, −80.9 dBc | lock |
+| The same from vtune's ripple and the deck's Kvco | −66.7, −80.8 dBc | −68.6, −79.9 dBc | −74.2, −83.3 dBc | lock |
+| Pump charge per unit of phase error, up and down | 245.9, 261.2 µA | 224.4, 221.2 µA | 264.0, 294.7 µA | pump_pulse |
+| Model bandwidth (open-loop unity-gain frequency) and margin at the lock point | 3.59 MHz, 57.6° | 3.60 MHz, 55.6° | 3.39 MHz, 59.6° | model |
+| Model against the step, largest of timing, peaking and mean distance | 7.2% | 8.7% | 6.2% | model and step |
+| CPU of the corner | 2,270 s | 2,344 s | 2,236 s | all, two jobs each, on a loaded machine |
 
 The model starts from the deck's measured frequency error in hertz, over the cycle before the stepped
 comparison, and each response is taken about its own final offset (the whole deck's mean over its last three
 locked cycles). No response crossed zero within the 30 cycles, so the mean distance between the responses set
-the figure (note "Comparing the model with the transistor step"). The power is 1.5 to 2.1 mW above the
-previous core's at each corner, the oscillator's larger tail.
+the figure (note "Comparing the model with the transistor step").
 
 ![Phase error of the loop bench's runs at tt, design run of this change](lock_transient.png)
 
@@ -75,7 +75,8 @@ previous core's at each corner, the oscillator's larger tail.
 The core is an nMOS cross-coupled array under a pMOS tail at the coil's centre tap. Each of its 16 unit pairs
 is a 5.4/0.13 µm device a side (0.70 µm² of gate, the area on which the mismatch that selection exploits
 depends), switched at its drain by a 7.2 µm device. A mask enables ten; nothing else in the core is
-cross-coupled. The tail gives about 4.4 mA at tt from the bias cell's 20 µA. The band bank is four binary MIM
+cross-coupled. The switches work as cascodes, so their gates take a rail from two stacked nMOS diodes,
+filtered to 8.5 kHz, through a driver in each pair, and the mask pins only enable. The tail gives about 4.4 mA at tt from the bias cell's 20 µA. The band bank is four binary MIM
 bits (20.8 fF unit) with nMOS switches, and the varactor three DC-blocked pMOS slices on staggered taps. The
 coil is 1.53 nH.
 
@@ -87,29 +88,30 @@ bands that hold 6.4 GHz, and the worse is the figure.
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Lowest and highest frequency over every code | 5.931 to 6.825 GHz | 5.908 to 6.921 GHz | 5.933 to 6.707 GHz |
-| Smallest overlap of neighbours, share of the step | 137% | 106% | 174% |
-| Largest step near 6.4 GHz | 60.2 MHz | 67.4 MHz | 52.7 MHz |
-| Accept window in MHz, band nearest vmid | 81.6 MHz | 79.8 MHz | 80.6 MHz |
-| Bands that hold 6.4 GHz, lock point | 5 (0.342 V) to 7 (0.806 V) | 6 (0.378 V) to 7 (0.647 V) | 4 (0.443 V) to 6 (0.866 V) |
-| Kvco over the window in those bands | 186 to 249 MHz/V | 175 to 257 MHz/V | 174 to 237 MHz/V |
-| Differential amplitude at the lock point nearest vmid | 1.16 V | 0.96 V | 1.34 V |
-| Phase noise at 1 MHz, worse lock point (estimate) | −110.4 dBc/Hz (band 7) | −108.6 dBc/Hz (band 7) | −109.8 dBc/Hz (band 6) |
-| The other lock point | −111.3 dBc/Hz (band 6) | −109.0 dBc/Hz (band 6) | −111.1 dBc/Hz (band 4) |
-| Share of the ten selected pairs in the noise power at 1 MHz, worse lock point | 43.1% | 39.1% | 40.7% |
-| The same at the other lock point | 50.8% | 42.3% | 46.3% |
-| Largest sources at 1 MHz, worse lock point (estimate) | selected pairs −114.1, varactor bias −115.6, coil −118.9, tail −119.9 dBc/Hz | selected pairs −112.6, varactor bias −114.1, tail −115.8, coil −117.7 dBc/Hz | selected pairs −113.7, coil −114.9, varactor bias −117.3, tail −119.9 dBc/Hz |
-| Each selected pair | −124.1 dBc/Hz | −122.6 dBc/Hz | −123.7 dBc/Hz |
-| Varactor groups' gains against vtune's | +0.4% | +0.2% | −0.4% |
-| Spread over four masks under mismatch (seed 7): Kvco, amplitude | 0.02%, 0.22% | 0.04%, 0.21% | 0.04%, 0.19% |
+| Lowest and highest frequency over every code | 5.979 to 6.895 GHz | 5.941 to 6.972 GHz | 6.007 to 6.807 GHz |
+| Smallest overlap of neighbours, share of the step | 137% | 107% | 172% |
+| Largest step near 6.4 GHz | 59.5 MHz | 68.7 MHz | 51.8 MHz |
+| Accept window in MHz, band nearest vmid | 81.2 MHz | 81.3 MHz | 79.4 MHz |
+| Bands that hold 6.4 GHz, lock point | 6 (0.302 V) to 8 (0.750 V) | 7 (0.469 V) to 8 (0.692 V) | 6 (0.454 V) to 8 (0.862 V) |
+| Kvco over the window in those bands | 185 to 249 MHz/V | 174 to 255 MHz/V | 177 to 233 MHz/V |
+| Differential amplitude at the lock point nearest vmid | 1.14 V | 0.94 V | 1.32 V |
+| Phase noise at 1 MHz, worse lock point (estimate) | −110.9 dBc/Hz (band 8) | −108.9 dBc/Hz (band 8) | −112.5 dBc/Hz (band 6) |
+| The other lock point | −111.7 dBc/Hz (band 7) | −109.7 dBc/Hz (band 7) | −112.5 dBc/Hz (band 7) |
+| Gate rail and the pairs' drivers through their frequency gain, added (calculation) | −122.7 dBc/Hz | −121.9 dBc/Hz | −123.1 dBc/Hz |
+| Share of the ten selected pairs in the noise power at 1 MHz, worse lock point | 46.0% | 39.8% | 55.9% |
+| The same at the other lock point | 55.1% | 46.4% | 57.0% |
+| Largest sources at 1 MHz, worse lock point (estimate) | selected pairs −114.2, varactor bias −115.5, coil −119.7, tail −123.3 dBc/Hz | selected pairs −112.9, varactor bias −113.6, coil −117.5, tail −118.7 dBc/Hz | selected pairs −115.0, varactor bias −118.7, coil −119.7, tail −136.7 dBc/Hz |
+| Each selected pair | −124.2 dBc/Hz | −122.9 dBc/Hz | −125.0 dBc/Hz |
+| Varactor groups' gains against vtune's | −0.1% | +0.3% | +0.2% |
+| Spread over four masks under mismatch (seed 7): Kvco, amplitude | 0.02%, 0.03% | 0.03%, 0.03% | 0.02%, 0.05% |
 
 The selected pairs together are the largest source at every corner. Their share at slow_hot is under the
 40% that the design holds at tt, because the tail's common-mode conversion there is twice that at tt
-(28.4 against 15.5 MHz/mA at the centre tap). The varactor's bias network was not changed in this
-redesign. Its 15 kΩ tap resistors reach the frequency through the slices' gains (−116.0 dBc/Hz at tt, against
-−127.2 at the carrier through the coupling caps); smaller resistors would trade that for tank loss, and the
-start-up gain has 2% to spare at slow_hot. The worst corner gives −108.6 dBc/Hz against the design's own target
-of −110 dBc/Hz (limit −106; pending `osc_noise_target`).
+(20.5 against 10.5 MHz/mA at the centre tap). The varactor's bias network was not changed in this redesign;
+smaller tap resistors would trade its share for tank loss. The estimate does not carry the gate rail's
+frequency gain, so the rail's row is a calculation from `.noise` densities and gains on the extracted core
+(`build/run/i32m`, with the stack's diodes at 3.6 µm rather than 3.3, note "vco_core: band cover at fast, hot and high supply"). With it the worst corner gives
+−108.6 dBc/Hz against the design's own target of −110 dBc/Hz (limit −106; pending `osc_noise_target`).
 
 ![Tuning curves](tuning_curves.png)
 
@@ -118,35 +120,36 @@ bias cell's current (`build/run/osc`, design run of this change):
 
 | Figure | Value |
 |---|---|
-| Start-up loop gain at slow_hot, vtune at vmid (0.57 V), band 0 to band 15 | 3.29 to 2.55, falling with the code |
-| Largest peak across any device's terminals at fast_cold, every code at 0.3, 0.6 and 0.9 V | 1.414 V (a disabled pair) |
-| The same by group: enabled pair, disabled pair, bank, varactor, tail, tank | 1.409, 1.414, 1.319, 1.155, 1.318, 1.396 V |
-| Differential amplitude at fast_cold, band 0, vtune 0.3 to 0.9 V | 1.390 to 1.396 V |
-| Start-up from `vco_en` to 90% of the final swing, band 0 at vtune 0.6 V | 2.42 ns at fast_cold, 4.66 ns at slow_hot |
-| Supply current of the core at tt, band 6 at vtune 0.6 V | 4.41 mA (5.30 mW, budget 3.6 mW) |
+| Start-up loop gain at slow_hot, vtune at vmid (0.57 V), band 0 to band 15 | 3.27 to 2.53, falling with the code |
+| Largest peak across any device's terminals at fast_cold, every code at 0.3, 0.6 and 0.9 V | 1.409 V (a disabled pair) |
+| The same by group: enabled pair, disabled pair, bank, varactor, tail, tank | 1.400, 1.409, 1.320, 1.154, 1.320, 1.385 V |
+| Differential amplitude at fast_cold, band 0, vtune 0.3 to 0.9 V | 1.380 to 1.385 V |
+| Start-up from `vco_en` to 90% of the final swing, band 0 at vtune 0.6 V | 2.39 ns at fast_cold, 4.64 ns at slow_hot |
+| Supply current of the core at tt, band 6 at vtune 0.6 V | 4.50 mA (5.40 mW, budget 3.6 mW) |
 
 The core bench runs the band nearest 6.4 GHz at vmid at −40 °C with the coil's Q at 12 and at 105 °C with
 Q 10, at the corner's process, supply and passives, and the same band at vmid with the supply 20 mV low and
 high, codes, mask and vmid moving with it. Each of these runs lasts 10 ns and is counted from 7 ns, after the
 core's start-up has settled. `signoff sim signoff/vco_core.toml core` of this change on the extraction as
-committed (`build/run/i32/so_core`):
+committed (`build/run/i32/so_core4`):
 
 | Corner | Band | Change from −40 to 105 °C at vtune 0.3, 0.6, 0.9 V | Pushing | Limits |
 |---|---|---|---|---|
-| tt | 6 | −72.3, −76.5, −87.4 MHz | 811 MHz/V | 20 MHz, 100 MHz/V |
-| slow_hot | 7 | −72.7, −81.0, −82.8 MHz | 817 MHz/V | |
-| fast_cold | 5 | −69.6, −74.4, −85.9 MHz | 751 MHz/V | |
-| fast_cold with cap wcs | 2 | −69.3, −73.9, −87.3 MHz | 781 MHz/V | |
-| slow_hot with cap bcs | 10 | −72.8, −78.9, −81.2 MHz | 812 MHz/V | |
+| tt | 7 | +1.2, −1.0, −9.8 MHz | 519 MHz/V | 20 MHz, 100 MHz/V |
+| slow_hot | 7 | −35.8, −43.0, −43.6 MHz | 593 MHz/V | |
+| fast_cold | 7 | +54.8, +52.7, +44.0 MHz | 379 MHz/V | |
+| fast_cold with cap wcs | 4 | +55.2, +53.7, +43.6 MHz | 395 MHz/V | |
+| slow_hot with cap bcs | 11 | −35.5, −40.2, −41.5 MHz | 573 MHz/V | |
 
-Neither limit is met: the drain switches work as cascodes with their gates at the mask pins (pending
-`core_drift`, `core_pushing`, note "vco_core: what holds a fixed code over temperature and supply").
+The drift meets its limit at tt only. The rail falls about 45 mV from −40 to 105 °C at ss and about 150 mV at
+ff, so it under-corrects the slow corner and over-corrects the fast one. The supply still reaches the code
+through the tail current and the varactors' taps (pending `core_drift`, `core_pushing`, notes "vco_core: what
+holds a fixed code over temperature and supply" and "vco_core: band cover at fast, hot and high supply").
 
-The bands also fall short of 6.55 GHz at ff, 1.26 V and 105 °C with rppd and MIM wcs and coil Q 10
-(`make core CORNER=fast_hot_high`, design run, extracted): band 0 reaches 6.503 GHz at 0.9 V, a cover of
-−47.4 MHz, while band 15 runs at 5.626 GHz at 0.3 V. The same process at 1.14 V covers. The mask pins' level
-carries the supply and the temperature into the bands there (pending `core_cover_fast_hot_high`, note
-"vco_core: band cover at fast, hot and high supply"). The loop still holds 6.4 GHz at that corner.
+At ff, 1.26 V and 105 °C with rppd and MIM wcs and coil Q 10 (`make core CORNER=fast_hot_high`, design run
+`build/run/i32/core_fast_hot_high`, extracted) band 0 reaches 6.800 GHz at 0.9 V and band 15 runs at
+5.829 GHz at 0.3 V, a cover of 250.2 MHz. The rail sits at 0.965 V there, 30 mV under the stack, from the
+drivers' and switches' leakage through the filter resistor.
 
 ## Mask selection
 
@@ -194,37 +197,39 @@ The core is drawn by `layout/vco_core.tcl` from the kit's Magic generators (`mak
 `cells/vco_core.sp`, and the `core` row on the extracted core at five corners. The coil stays outside as its
 pi model. The coil's port is at the middle of a strip between two TopMetal1 rails: the bank and the varactor
 slices beside the port, eight pairs on each side, every other pair turned over so that both rails meet each
-side of the pair cell equally often. Buses on metal3 run under the strip, and the tail and the varactors'
-bias string sit below them. Every size is set once in the tables at the top of the script; the placement
+side of the pair cell equally often, with each pair's switch driver beyond the rails. Buses on metal3 run
+under the strip, and the tail and the varactors' bias string sit below them, with the switches' gate rail
+under the tail. Every size is set once in the tables at the top of the script; the placement
 follows from the sizes and the generators' boxes.
 
 | Figure | Value | Run |
 |---|---|---|
-| Cell, width by height | 308 by 193 µm (59,511 µm²) | `signoff run signoff/vco_core.toml --only drc,lvs` |
-| Extracted capacitance, all nets | 2,902 fF | Magic, capacitance only |
-| Wiring on tank_p, tank_n | 140.2, 140.6 fF (0.25% apart) | Magic |
-| Tank rails | 3 µm wide, 147 µm from the port to each end, farthest pair's tap at 143 µm | `make gds` log |
-| Rails' inductance, estimated | 0.57 pH/µm; 163 pH across both rails to the farthest pair, about 54 pH as the pairs see them spread along the rails | note "vco_core layout: compact strip" |
+| Cell, width by height | 314 by 223 µm (69,952 µm²) | `signoff run signoff/vco_core.toml --only drc,lvs` |
+| Extracted capacitance, all nets | 3,914 fF | Magic, capacitance only |
+| Wiring on tank_p, tank_n | 143.8, 144.0 fF (0.18% apart) | Magic |
+| Tank rails | 3 µm wide, 155 µm from the port to each end, farthest pair's tap at 150 µm | `make gds` log |
+| Rails' inductance, estimated | 0.57 pH/µm; 171 pH across both rails to the farthest pair, about 57 pH as the pairs see them spread along the rails | note "vco_core layout: compact strip" |
 
 The rails are estimated as a strip over a ground plane, L = (µ0/2π)·l·ln(8h/w + w/4h), 6.4 µm above the
 substrate, which overstates them because the other rail's current is opposite.
 
-The core bench (`core`, band 0 at 0.9 V and band 15 at 0.3 V, ten pairs, coil and divider load), design
-runs of this change on the extraction as committed (`python3 benches/cover.py --corner C`, `build/run/cover/C`):
+The core bench (`core`, band 0 at 0.9 V and band 15 at 0.3 V, ten pairs, coil and divider load),
+`signoff sim signoff/vco_core.toml core` of this change on the extraction as committed (`build/run/i32/so_core4`):
 
 | Corner | Band 0 at 0.9 V | Band 15 at 0.3 V | Cover of 6.25 to 6.55 GHz |
 |---|---|---|---|
-| tt | 6.825 GHz | 5.931 GHz | 275.3 MHz |
-| slow_hot | 6.929 GHz | 5.911 GHz | 338.7 MHz |
-| fast_cold | 6.697 GHz | 5.931 GHz | 147.2 MHz |
-| fast_cold with cap wcs | 6.625 GHz | 5.718 GHz | 75.0 MHz |
-| slow_hot with cap bcs | 7.002 GHz | 6.143 GHz | 106.9 MHz |
+| tt | 6.895 GHz | 5.979 GHz | 271.4 MHz |
+| slow_hot | 6.980 GHz | 5.944 GHz | 306.4 MHz |
+| fast_cold | 6.797 GHz | 6.005 GHz | 244.8 MHz |
+| fast_cold with cap wcs | 6.723 GHz | 5.786 GHz | 173.2 MHz |
+| slow_hot with cap bcs | 7.055 GHz | 6.179 GHz | 70.6 MHz |
 
 Every bench simulates Magic's netlist after `layout/merge_fingers.py` (`make extracted`): each device's
 fingers joined, each rppd body's capacitance moved to its segment's ends less what the kit's rppd model
 already holds to its bulk, resistor chains joined except the bank's, and couplings under 0.2 fF sent to vss
 unless both their nets swing with the tank (note "layout: merge bodies"). `make merge-shift` compares band 0
-at 0.9 V and band 15 at 0.3 V on that netlist with Magic's own, fingers joined (`build/run/merge2`):
+at 0.9 V and band 15 at 0.3 V on that netlist with Magic's own, fingers joined. It was not rerun on the core
+with the gate rail; the figures are of the core before it (`build/run/merge2`):
 
 | Corner | Band 0 | Band 15 |
 |---|---|---|
@@ -326,8 +331,9 @@ ripple at 200 MHz (and 400 MHz) with Kvco from the bench's own tuning runs of ba
 | `fb` and `ref` at the detector, 20 to 80% rise | 23.4, 24.1 ps | 33.1, 24.1 ps | 16.8, 24.1 ps |
 | CPU of a run, nominal and mean of the samples | 389, 487 s | 341, 436 s | 399, 531 s |
 
-The figures are `signoff sim signoff/pll.toml pump --corner slow_hot,tt,fast_cold` of this change
-(`build/run/i31/so_final`, sign-off's own samples, schematic blocks with the extracted core). The design
+The figures are `signoff sim signoff/pll.toml pump --corner slow_hot,tt,fast_cold` of 67c4513, on the core
+before the gate rail (`build/run/i31/so_final`, sign-off's own samples, schematic blocks with the extracted
+core); the pump bench was not rerun on this change's core outside CI. The design
 runs' seeds (`--seed N` switches the header's MOS sections to their mismatch sections with that seed) do
 not reproduce sign-off's samples. The detector's input buffers delay a slower edge more, so the difference
 between the two edges is part of the figure, and the divider's buffer is sized so that `fb` rises about as
@@ -359,18 +365,18 @@ the pin falls within 0.22 µs in the logic bench, and the logic reports a loss a
 | Last fall of `hold` on that path | 15.60 µs | 15.60 µs | 15.60 µs | model, from `rtl/pll_timing.svh` |
 | Settling after it, to 10 ps, lock point at a wide-window end | 1.410 µs | 1.715 µs | 1.140 µs | model |
 | Lock flag on the committed band map, no retry, from the start | 12.37 µs | | | RTL against the plant, `make logic` |
-| Logic bench: failed cases of those run, unknown output bits after reset | 2 of 30, 0 | | | `make logic`, design run |
+| Logic bench: failed cases of those run, unknown output bits after reset | 1 of 30, 0 | | | `make logic`, design run of this change |
 
 The logic bench's plant takes its band map from the tt blocks run on the extracted core
 (`model/band_map_tt.json`, labelled "blocks run at tt, vco_core extracted", made by `make band-map` from the
 design run of this change) and the drift and pushing of the tt core run (`model/core_drift.json`, made by
-`make core-drift` from `make core CORNER=tt`). Every case that can start from either divider state runs both.
-The two drift cases fail in one start state (`build/run/logic`): a part calibrated at one end of −40 to 105 °C
-loses lock on the way to the other, because the core drifts 72 to 87 MHz, 0.3 to 0.4 V of vtune, while the
-bands' span is short of the accept window plus twice the drift (pending `span_drift_rule` and
-`pll:spec:logic_bench`). The two supply-step cases step the supply by 5% either way after lock, with the
-core's −799 MHz/V and the monitor's thresholds following vdd, and both hold lock. The maps of the slow_hot and fast_cold runs were not tried
-with this core.
+`make core-drift` from the core bench at tt of this change). Every case that can start from either divider
+state runs both. The drift cases pass with the tt drift of +1.2 to −9.8 MHz (`build/run/logic`), but the core
+drifts 42 to 55 MHz at the other corners (pending `core_drift`, `span_drift_rule`). The manual-band case fails
+in one start state: it writes band 6, which on this band map holds 6.4 GHz only at 0.302 V, 2 mV inside the
+wide window, and the loop ends in `cal_fail` (pending `pll:spec:logic_bench`). The two supply-step cases step
+the supply by 5% either way after lock, with the core's −504 MHz/V and the monitor's thresholds following vdd,
+and both hold lock. The maps of the slow_hot and fast_cold runs were not tried with this core.
 
 ### Logic implementation
 
@@ -497,11 +503,11 @@ in these places (schematic, note "Crossings: each block's deck at slow_cold and 
 
 From each block's own deck at tt (schematic; the core extracted), against the design budget. The core is
 over its budget: the start-up gain at slow_hot from the array alone needs about 4.4 mA at tt (note "vco_core:
-the array carries the oscillator"); the whole loop draws 15.8 mW at tt against the 36 mW limit.
+the array carries the oscillator"); the whole loop draws 15.9 mW at tt against the 36 mW limit (loop bench, design run of this change).
 
 | Block | Power | Budget | Deck |
 |---|---|---|---|
-| vco_core | 5.30 mW | 3.6 mW | `vco_core.sp`, the 27 °C point of `make drift` |
+| vco_core | 5.40 mW | 3.6 mW | `vco_core.sp`, band 6 at vtune 0.6 V in `make osc-check` of this change |
 | div2_cml | 2.25 mW | 3.6 mW | `div2_cml.sp` |
 | cml2cmos, each with its lane load | 3.12 mW | 3.0 mW | `cml2cmos.sp` |
 | pfd | 0.07 mW | 0.4 mW | `pfd.sp` |

@@ -140,8 +140,9 @@ extracted core groups as the schematic does (note "Oscillator noise: source grou
 
 | Group | Devices |
 |---|---|
-| `pair K` | what mask pin `mK` reaches without crossing a port of the core, for an enabled bit K |
+| `pair K` | what mask pin `mK` reaches without crossing a port of the core or a pMOS well, for an enabled bit K |
 | `disabled pairs` | the same for the pins off in the mask |
+| `gate rail` | what the wells of the pairs' devices reach, the rail that every pair's switch driver shares |
 | `fixed cross pair` | MOS with the gate on one tank node and drain or source on the other, and what their sources reach |
 | `varactor and bias` | MOS with drain tied to source, and every device their control nets reach |
 | `bank switches` | what the band pins reach |

@@ -1,10 +1,10 @@
 # vco_core: band cover at fast, hot and high supply
 
-At ff, 1.26 V and 105 °C with rppd and MIM wcs and coil Q 10, the bands of the drawn core do not reach
-6.55 GHz. The same corner at 1.14 V covers, as does ff, 1.26 V, 105 °C with typical or bcs passives. We
-made the case a design run of the core bench, traced it to the level on the mask pins, and tried one rail
-for that level on a copy of the extracted netlist. All figures are design runs of the extracted core with
-mask 0x03FF, the bias cell's own current, the coil model and the divider's input load.
+At ff, 1.26 V and 105 °C with rppd and MIM wcs and coil Q 10, the bands of the core as first drawn did not
+reach 6.55 GHz. The same corner at 1.14 V covered, as did ff, 1.26 V, 105 °C with typical or bcs passives. We
+made the case a design run of the core bench, traced it to the level on the mask pins, tried a rail for that
+level on a copy of the extracted netlist, and then drew the rail into the core. All figures are runs of the
+extracted core with mask 0x03FF, the bias cell's own current, the coil model and the divider's input load.
 
 ## The case
 
@@ -55,42 +55,87 @@ above about 1.12 V there. A fixed 1.19 V level mends the failing case and, held
 below the supply, leaves the slow corner at vdd, but it does nothing for the drift at tt. A level that
 falls with temperature and with a faster process serves all three.
 
-## The attempt: a diode stack rail
+## First trial on a copy of the extraction
 
-On a copy of the extracted netlist (`build/run/core32/vco_core_rail.spice`, written by
-`build/run/core32/rail_netlist.py`) we moved the gates of the 32 drain switches from the mask pins to a
-node of their own per pair, driven by an inverter (0.6/0.13 µm devices) from a rail with each pair's
-existing `en_b` as input. The rail is a stack of two diode-connected sg13_lv_nmos (1/0.13 µm), fed by a
-3/0.3 µm pMOS leg off the tail mirror's pMOS diode (about 14 µA) and held by a 2 pF cap_cmim. The added
-devices are in schematic form. The clamp inverters stay on the mask pins.
+On a copy of the extracted netlist (`build/run/core32/vco_core_rail.spice`) the gates of the 32 drain
+switches moved from the mask pins to a node per pair, driven by an inverter (0.6/0.13 µm) from a rail of two
+diode-connected sg13_lv_nmos (1/0.13 µm) fed about 14 µA from the tail mirror and held by 2 pF. Band 0 at the
+failing case rose to 6.7781 GHz at 0.9 V (cover +228.1 MHz), band 0 at ss, 1.14 V, −40 °C rose only 12.2 MHz,
+and the tt drift fell to 15.4 MHz. That trial said nothing about the rail's noise.
 
-The stack alone (`build/run/core32/stack`, ideal 20 µA into the mirror) gives the rail:
+## The rail as drawn
 
-| Corner | −40 °C | 32.5 °C | 105 °C |
+`cells/vco_core.sp` now gives each pair a driver (16/0.13 µm pMOS from the rail `vsw`, 0.6/0.13 µm nMOS to
+vss, input `en_b`) whose output `g` takes the two switches' gates. The rail is a mirror of `ib_vco` (50 µA)
+into the two-diode stack, filtered by 1 MΩ of rppd and 18.75 pF of MIM (8.5 kHz), with a pMOS that shorts the
+resistor while `vco_en` is low, as on the tail's gate. `layout/vco_core.tcl` draws the driver beyond the tank
+rails in each pair cell (the pair is 0.9 µm wider), and the rail as its own cell under the tail: 15 MIM units in
+three rows, the resistor and the stack's column under them. The core grew from 308 by 193 µm to 314 by 223 µm.
+
+The rail's DC level in the tuning deck (op, band 0, vtune 0.6 V, `build/run/i32/dbg`): 1.121 V at tt, 1.127 V
+at ss, 1.14 V, −40 °C and 0.965 V at ff, 1.26 V, 105 °C, where 30 mV drops across the resistor from the
+drivers' and switches' leakage.
+
+Core bench of this change, `signoff sim signoff/vco_core.toml core` (`build/run/i32/so_core4`), extracted:
+
+| Corner | Cover | Drift, band nearest 6.4 GHz | Pushing |
 |---|---|---|---|
-| tt, 1.20 V | 1.157 V | 1.124 V | 1.080 V |
-| ss, 1.14 V | 1.130 V | 1.116 V | 1.092 V |
-| ff, 1.26 V | 1.138 V | 1.078 V | 1.010 V |
+| tt | 271.4 MHz | 9.8 MHz (band 7) | 519 MHz/V |
+| slow_hot | 306.4 MHz | 43.6 MHz (band 7) | 593 MHz/V |
+| fast_cold | 244.8 MHz | 54.8 MHz (band 7) | 379 MHz/V |
+| fast_cold with cap wcs | 173.2 MHz | 55.2 MHz (band 4) | 395 MHz/V |
+| slow_hot with cap bcs | 70.6 MHz | 41.5 MHz (band 11) | 573 MHz/V |
 
-With the rail in the core:
+The failing case (`python3 benches/cover.py --corner fast_hot_high`, `build/run/i32/core_fast_hot_high`):
+band 0 at 0.9 V runs at 6.8002 GHz and band 15 at 0.3 V at 5.8285 GHz, a cover of +250.2 MHz. Band 0 at
+0.855 V at ss, 1.14 V, −40 °C (`build/run/i32/lv`) is 7.0133 GHz with wcs passives and 7.0863 GHz with bcs,
+4.1 and 2.8 MHz above the old core, because the leg runs out of headroom there and the rail sits at vdd.
 
-- Failing case (`build/run/core32/fast_hot_high`): band 0 at 6.7781 GHz at 0.9 V and 6.7893 GHz at
-  0.945 V, band 15 at 5.8152 GHz at 0.3 V, so the cover would be 228.1 MHz.
-- ss, 1.14 V, −40 °C, band 0 at 0.855 V: 7.0214 GHz with wcs passives (+12.2 MHz,
-  `build/run/core32/slow_hot`) and 7.0937 GHz with bcs passives (+10.2 MHz, `build/run/core32/slow_cold`).
-  Both stay under about 26 MHz.
-- tt, core bench (`build/run/core32/rail_tt`): cover 267.5 MHz, band 7 nearest 6.4 GHz, drift −4.3, −6.6 and
-  −15.4 MHz at 0.3, 0.6 and 0.9 V, pushing 535 MHz/V.
-
-The rail holds the drift to 15.4 MHz at tt, against 87.2 MHz at band 6 on the present core (drift study, 3 to 6 ns window), and takes the mask
-pins out of the pushing, but 535 MHz/V is still five times the 100 MHz/V limit. The rest comes from the
+The drift now meets 20 MHz at tt only. From −40 to 105 °C the stack falls about 45 mV at ss but about 150 mV
+at ff, so ss is under-corrected and ff over-corrected. The pushing is a third lower, and the rest comes from the
 varactors' taps and `ib_vco`, as the drift study found.
 
-## Conclusion
+## Sizing the rail against its noise
 
-The failing case is mended at its cause by a gate rail for the drain switches that falls with
-temperature and sits lower at the fast corner. One two-diode stack does this on a copy of the extracted
-netlist without raising the slow cold band 0 by more than 12.2 MHz, and it also brings the tt drift within
-20 MHz. We did not check the rail at the other corners' drift, the start-up loop gain at slow_hot, the
-peaks at fast_cold, the phase noise, or its current and area, and the pushing still misses. The core cell
-and its layout are unchanged, so the case stays open.
+The switches' gates tune the core. A helper measured, on the copy with the first sizes (`build/run/i32h`),
+−817 MHz/V for the whole rail and −85 MHz/V for one pair's `g` at slow_hot. L(1 MHz) = (K·vn/fm)²/2 then
+needs about 1 nV/√Hz at `vsw` and 3 nV/√Hz at each `g` to stay near −122 dBc/Hz together, against the
+oscillator's −108.6. With 2 MΩ and 10 pF and 4 µm drivers the copy gave 1.44 nV/√Hz at `vsw` and 5.2 nV/√Hz at
+`g` from the driver's own channel, −117.8 dBc/Hz together at slow_hot (calculation from .noise runs of the rail
+network), which would have added 0.5 dB.
+
+- **2 MΩ filter**: with the drawn 2 MΩ resistor every transient of the core bench stopped at "timestep too
+  small" within 35 ps. `layout/merge_fingers.py` joins the folded resistor into one rppd and couples its ends
+  by −60.8 fF, the exact lumping of the line; with the kit's rppd model that coupling stalled ngspice, while
+  an ideal resistor with the same end capacitance ran. Half the coupling ran. A 0.2 pF MOS capacitor on the
+  stack's node did not help. The filter is now 1 MΩ (−24.2 fF across) with 18.75 pF, near 1.1 nV/√Hz at 1 MHz.
+- **Driver width**: the pMOS is 16 µm, which quarters the noise power at `g` against 4 µm.
+- **Stack current**: at 14 µA the stack would need about 1.5 µs to charge the 18.75 pF, while `vco_en`
+  rises 1 µs after `bias_en` (`T_BIAS`), and once the bypass opens the rest must come through 1 MΩ, with
+  19 µs of time constant (calculation). The stack now runs at 50 µA and the charge takes about 0.4 µs (not
+  run from bias start). With every device 3.6 times wider the rail sat 8 mV lower, the slow_hot lock point
+  moved from 0.475 to 0.451 V, where the pump's pulse gain is 2% lower, and the blocks bench's bandwidth at
+  the smallest Kvco fell to 2.995 MHz against 3 (design run). The diodes are 3.3 µm, which puts the rail back
+  at 1.121 V at tt.
+- **Pull-down length**: a 1 µm pull-down leaked 12.6 nA a pair at ff, 1.26 V, 105 °C (op with every pair
+  enabled, then with the pull-downs removed), and the drop across the resistor reached 143 mV, which raised
+  band 0 there to 6.9191 GHz. At 0.13 µm the pull-downs leak about 2 nA each.
+
+On the drawn core the calculation was repeated (`build/run/i32m`, `.noise` of the extracted netlist at DC,
+gains from settled runs with `vsw` or one `g` forced ±10 mV), with the stack's diodes at 3.6 µm; the 3.3 µm
+diodes were not rerun, and the 1 MΩ resistor gives most of the noise at `vsw`:
+
+| | slow_hot | tt | fast_cold |
+|---|---|---|---|
+| Gain of `vsw`, of one pair's `g` | −822, −83 MHz/V | −814, −82 MHz/V | −760, −76 MHz/V |
+| Noise at `vsw`, at one `g`, 1 MHz | 1.09, 2.87 nV/√Hz | 1.10, 2.32 nV/√Hz | 1.21, 1.95 nV/√Hz |
+| L(1 MHz) of the rail, of the ten drivers | −124.0, −126.1 dBc/Hz | −124.0, −128.5 dBc/Hz | −123.7, −131.6 dBc/Hz |
+| Both together | −121.9 dBc/Hz | −122.7 dBc/Hz | −123.1 dBc/Hz |
+
+The blocks bench's estimate of this change gives −108.86 dBc/Hz at slow_hot (band 8, design run
+`build/run/blocks/slow_hot`), and with the rail's −121.9 added it is −108.65. The estimate does not carry the
+rail's frequency gain: it applies the static gain of the varactors' controls and the centre tap only, so the
+rail reaches it only as device noise at the tank (−146.3 dBc/Hz for the group "gate rail" it now names).
+Below 1 MHz the rail's share rises, to about −81 dBc/Hz at 100 kHz open-loop. A type-II loop of 3 to 4 MHz
+bandwidth takes frequency noise down by about (f/fc)⁴ there, some 60 dB (calculation; the loop model does
+not carry the rail).
