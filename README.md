@@ -51,10 +51,10 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 | Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.272 ps | 0.285 ps | 0.262 ps | at most 1.5 ps | model, design run of this change |
 | Bandwidth (open-loop unity-gain frequency), both Kvco ends of every band that holds 6.4 GHz | 3.28 to 4.26 MHz | 3.07 to 4.29 MHz | 3.11 to 3.98 MHz | 3 to 7 MHz | model, design run of this change |
 | Phase margin, same points | 55.6° to 59.7° | 55.8° to 61.5° | 58.5° to 60.9° | at least 50° | model, design run of this change |
-| Bandwidth (open-loop unity-gain frequency) and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.07%) | 2.76 to 3.56 MHz, 60.3° to 62.1° | 3 to 7 MHz, at least 50° | model, not met |
-| Reference spur, worst of three lock points | −68.9 dBc | −69.1 dBc | −69.9 dBc | at most −42 dBc | extracted, signoff sim of 67c4513, the core before the gate rail |
-| Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +4.02 ps | −1.58 ps | +8.13 ps | within ±30 ps | extracted, signoff sim of 67c4513, the core before the gate rail |
-| Static phase error, ten mismatch samples | −15.21 to +14.71 ps | −21.78 to +19.23 ps | −8.92 to +14.70 ps | within ±30 ps | extracted, signoff sim of 67c4513, the core before the gate rail |
+| Bandwidth (open-loop unity-gain frequency) and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.05%) | 2.80 to 3.58 MHz, 60.1° to 62.0° | 3 to 7 MHz, at least 50° | model, clean-clone CI of e6815d6, not met |
+| Reference spur, worst of three lock points | −69.0 dBc | −69.1 dBc | −70.1 dBc | at most −42 dBc | extracted, clean-clone CI of e6815d6 |
+| Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +4.03 ps | −1.47 ps | +8.16 ps | within ±30 ps | extracted, clean-clone CI of e6815d6 |
+| Static phase error, ten mismatch samples | −15.72 to +15.46 ps | −22.24 to +19.65 ps | −9.27 to +14.17 ps | within ±30 ps | extracted, clean-clone CI of e6815d6 |
 | Phase error over the last ten reference cycles | 10.9 ps | 17.4 ps | 5.8 ps | at most 30 ps | extracted, design run of this change |
 | Oscillator cycles per reference cycle | 31.9958 | 31.9945 | 32.0010 | 31.99 to 32.01 | extracted, design run of this change |
 | Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 166.8 ps | 149.9 ps | 180.1 ps | at least 1 ps | extracted, design run of this change |
@@ -63,7 +63,7 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 | Cold-start lock with band search, worst path | 17.01 µs | 17.31 µs | 16.74 µs | at most 20 µs | model; at slow and cold (ss, 1.14 V, −40 °C) the search fails (`cal_fail`, no lock), because the feedback chain does not divide band 0 there |
 | Logic bench: failed cases, of cases run | 1 of 30 (design run of this change) | | | 0 failed, at least 6 run | RTL against the plant, not met |
 | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
-| Selection gain of the mask search, median of ten mismatch seeds (stretch) | −0.0004 dB, not resolved at 0.062 dB | | | at least 2 dB | estimate, extracted, the kit's mismatch only, not met |
+| Selection gain of the mask search, median of ten mismatch seeds (stretch) | no figure: seed 9 runs 15.7 MHz from seed 1, beyond the bench's 11.2 MHz band margin | | | at least 2 dB | estimate, extracted, clean-clone CI of e6815d6, not met |
 | Stock flow of the logic: router violations, worst setup and hold slack with a 5% derate | 0, +0.590 ns, +0.091 ns | | | 0, at least 0, at least 0 | flow, slow and fast cell corners |
 
 The first four rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, `signoff sim` of this

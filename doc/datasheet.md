@@ -177,8 +177,11 @@ threshold and mobility shift with the tail current fixed, and the search reads t
 | Parts that store a mask other than the default | 0 of 10 | model with a seeded reading error |
 | Gain with an assumed trap-count spread, best mask over the mean, median of 20 draws | 0.02 dB on every seed | model, log only |
 
-These are the design run `build/run/select10` of this change (log `tests/cases/select/select_tt.log`), and
-the clean-clone CI of f1bee12 gave the same median gain. The
+These are the design run `build/run/select10` on the core before the gate rail (log
+`tests/cases/select/select_tt.log`), and the clean-clone CI of f1bee12 gave the same median gain. On the core
+with the rail the bench gives no figure (clean-clone CI of e6815d6): under mismatch seed 9 the core runs
+15.7 MHz above seed 1, beyond the 11.2 MHz that keeps band 7 the nearest, because the rail's two diodes carry
+their mismatch into every pair's gate (pending `stretch_selection_gain`). The
 stretch goal of a 2 dB median gain is not met. The simulated mismatch does not model trap-count flicker
 variance: the kit's mismatch sections vary threshold, mobility, width and length, not the oxide trap count
 behind the flicker spread of near-minimum devices, so the kit-only gain of about 0 dB is a lower bound. The
@@ -324,16 +327,16 @@ ripple at 200 MHz (and 400 MHz) with Kvco from the bench's own tuning runs of ba
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +4.02, +3.94, +0.59 ps | −1.58, −1.46, −1.36 ps | +8.13, +6.05, +3.13 ps |
-| Ten mismatch samples of sign-off, worst of the three points each | −15.21 to +14.71 ps | −21.78 to +19.23 ps | −8.92 to +14.70 ps |
-| Reference spur and second harmonic, nominal, worst point | −68.9, −77.3 dBc | −69.1, −78.0 dBc | −69.9, −77.8 dBc |
-| The same, worst over sign-off's samples | −66.9, −75.2 dBc | −66.3, −75.1 dBc | −68.0, −75.9 dBc |
+| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +4.03, +3.86, +0.61 ps | −0.74, −1.47, −1.46 ps | +8.16, +6.12, +3.02 ps |
+| Ten mismatch samples of sign-off, worst of the three points each | −15.72 to +15.46 ps | −22.24 to +19.65 ps | −9.27 to +14.17 ps |
+| Reference spur and second harmonic, nominal, worst point | −69.0, −77.4 dBc | −69.1, −78.0 dBc | −70.1, −77.9 dBc |
+| The same, worst over sign-off's samples | −67.0, −75.3 dBc | −66.3, −75.2 dBc | −68.2, −76.1 dBc |
 | `fb` and `ref` at the detector, 20 to 80% rise | 23.4, 24.1 ps | 33.1, 24.1 ps | 16.8, 24.1 ps |
-| CPU of a run, nominal and mean of the samples | 389, 487 s | 341, 436 s | 399, 531 s |
+| CPU of the nominal run | 574 s | 545 s | 629 s |
 
-The figures are `signoff sim signoff/pll.toml pump --corner slow_hot,tt,fast_cold` of 67c4513, on the core
-before the gate rail (`build/run/i31/so_final`, sign-off's own samples, schematic blocks with the extracted
-core); the pump bench was not rerun on this change's core outside CI. The design
+The figures are the pump bench of the clean-clone CI of e6815d6, the core with the gate rail
+(`build/signoff/pll/spec/pump` of that CI, sign-off's own samples, schematic blocks with the extracted core),
+on a host that ran the same decks about 30% slower than the CI before it. The design
 runs' seeds (`--seed N` switches the header's MOS sections to their mismatch sections with that seed) do
 not reproduce sign-off's samples. The detector's input buffers delay a slower edge more, so the difference
 between the two edges is part of the figure, and the divider's buffer is sized so that `fb` rises about as

@@ -117,6 +117,11 @@ network), which would have added 0.5 dB.
   moved from 0.475 to 0.451 V, where the pump's pulse gain is 2% lower, and the blocks bench's bandwidth at
   the smallest Kvco fell to 2.995 MHz against 3 (design run). The diodes are 3.3 µm, which puts the rail back
   at 1.121 V at tt.
+- **Rail mismatch**: in the clean-clone CI of e6815d6 the select bench stopped. Under the kit's mismatch
+  seed 9 the core runs at 6.4311 GHz against 6.4154 GHz for seed 1, beyond the 11.2 MHz that keeps band 7
+  the nearest. The stack's two 3.3/0.13 µm diodes set every pair's gate at about −0.8 GHz/V, so their
+  threshold mismatch moves the whole core. Longer diodes would cut it; not done (pending
+  `stretch_selection_gain`).
 - **Pull-down length**: a 1 µm pull-down leaked 12.6 nA a pair at ff, 1.26 V, 105 °C (op with every pair
   enabled, then with the pull-downs removed), and the drop across the resistor reached 143 mV, which raised
   band 0 there to 6.9191 GHz. At 0.13 µm the pull-downs leak about 2 nA each.
