@@ -627,13 +627,16 @@ def main():
     parser.add_argument("--corner", help="design run outside sign-off at this corner")
     parser.add_argument("--seed", type=int, help="with --corner, the kit's mismatch with this seed")
     parser.add_argument("--run", help="run folder of a design run")
-    parser.add_argument("--points", help="with --corner, lock points as shares of vdd, comma-separated")
+    parser.add_argument("--points", help="lock points as shares of vdd, comma-separated")
     args = parser.parse_args()
     shares = POINTS
     if args.points:
-        if not args.corner:
-            parser.error("--points is for design runs only")
-        shares = tuple(float(share) for share in args.points.split(","))
+        try:
+            shares = tuple(float(share) for share in args.points.split(","))
+        except ValueError:
+            parser.error(f"--points takes shares of vdd separated by commas, not {args.points!r}")
+        if not all(POINTS[0] <= share <= POINTS[-1] for share in shares):
+            parser.error(f"lock points must lie from {POINTS[0]} to {POINTS[-1]} of vdd")
 
     if args.corner:
         name = args.corner if args.seed is None else f"{args.corner}_seed{args.seed}"

@@ -11,9 +11,9 @@ XMpbn pbias ib_cp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMpbp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 5 uA diode, long for matching
 
 * MAIN SOURCES
-* The replica has two fingers of each source and switch, so it carries 40 uA.
+* The replica has four fingers of each source and switch, so it carries 80 uA.
 XMdn sn nbf vss vss sg13_lv_nmos w=60u l=2u ng=15 as=12p ad=12p ps=14u pd=14u  $ 15 unit fingers, 300 uA
-XMup sp pgf vdd vdd sg13_lv_pmos w=240u l=0.5u ng=15 as=48p ad=48p ps=38u pd=38u  $ 15 fingers of 16u, saturated with 0.18 V left at slow_hot and out 0.9 V
+XMup sp pgf vdd vdd sg13_lv_pmos w=240u l=1u ng=15 as=48p ad=48p ps=38u pd=38u  $ 15 fingers of 16/1 um, long for matching to the replica, half current only at out 1.1 V at slow_hot
 Xwsn sn vss cparasitic c=10f
 Xwsp sp vss cparasitic c=10f
 
@@ -58,10 +58,10 @@ Xwg3 g_dno vss cparasitic c=5f
 Xwg4 g_dnd vss cparasitic c=5f
 
 * REPLICA BRANCH
-XMrup rsp pgr vdd vdd sg13_lv_pmos w=32u l=0.5u ng=2 as=8.48p ad=5.44p ps=50.9u pd=32.7u  $ two fingers of XMup, one finger gave 2.7% mismatch in 2 of 10 seeds
-XMrus vr vss rsp vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.612p ad=0.408p ps=4.62u pd=3.08u  $ two fingers of XMupo, held on
-XMrds vr vdd rsn vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.408p ad=0.272p ps=3.42u pd=2.28u  $ two fingers of XMdno, held on
-XMrdn rsn nbf vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.04p ad=1.36p ps=13.0u pd=8.68u  $ two fingers of XMdn
+XMrup rsp pgr vdd vdd sg13_lv_pmos w=64u l=1u ng=4 as=13.6p ad=10.9p ps=84u pd=66u  $ four fingers of XMup; with two at L = 0.5 um UP against DN spread 1.2% (one sigma)
+XMrus vr vss rsp vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=1.02p ad=0.816p ps=8.1u pd=6.5u  $ four fingers of XMupo, held on
+XMrds vr vdd rsn vss sg13_lv_nmos w=3.2u l=0.13u ng=4 as=0.68p ad=0.544p ps=6.1u pd=4.9u  $ four fingers of XMdno, held on
+XMrdn rsn nbf vss vss sg13_lv_nmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=22u pd=17.4u  $ four fingers of XMdn
 
 * UP GATE FILTER
 Xrpg pgr pgf vss rppd w=0.5u l=288u  $ 150 kohm, no DC current
@@ -71,7 +71,7 @@ Xwpg pgf vss cparasitic c=20f
 * The Miller capacitor around the replica source makes the op-amp output the dominant pole.
 * The series resistor moves the right-half-plane zero out of the way.
 Xcmil pgr cmil cap_cmim w=44.7u l=44.7u  $ 3 pF, replica loop near 6 MHz
-Xrmil cmil vr vss rppd w=1u l=9.6u  $ 2.5 kohm, near 1/gm of the two-finger XMrup
+Xrmil cmil vr vss rppd w=1u l=9.6u  $ 2.5 kohm, about 1/gm of XMrup
 
 * REPLICA OP-AMP (in+ vr, in- out, output pgr)
 XMa_nt a_tn ib_cp vss vss sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 4 uA tail

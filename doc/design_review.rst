@@ -645,10 +645,19 @@ state come from the design runs that the datasheet names.
      - serious
      - Four-inverter divider buffer; the bench drives ``fb`` from it.
      - ``static_phase_divider_edge``
-     - fixed: −21.78 to +19.23 ps at slow_hot (signoff sim)
+     - fixed: ``fb`` rises in 37 ps at slow_hot against 24 ps for ``ref`` (design run); the spread under
+       mismatch is DR-63
    * - DR-62
      - At ff, 1.26 V, 105 °C with passives wcs band 0 reaches 6.503 GHz, so the bands miss 6.55 GHz.
      - moderate
      - A gate rail for the drain switches from two nMOS diodes, drawn in the core.
      - ``make core CORNER=fast_hot_high``
      - fixed: cover +250.2 MHz there (design run), at least 70.6 MHz at the five sign-off corners (signoff sim)
+   * - DR-63
+     - A longer draw at slow_hot missed: design-run seed 43 gave −32.6 ps, from the detector's small devices
+       and the two-finger replica.
+     - serious
+     - Detector four to eight times wider, four-finger replica, longer UP sources, the ``up`` edge set for
+       balance.
+     - ``static_phase_long_draw``
+     - fixed: design-run seeds 1 to 45 at slow_hot give −17.1 to +12.7 ps; the row runs in CI

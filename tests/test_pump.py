@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -372,3 +373,14 @@ def test_a_thinned_edge_stays_within_its_tolerance_and_keeps_its_ends():
     assert offsets[0] == pytest.approx(-pump.SHAPE_HALF) and offsets[-1] == pytest.approx(pump.SHAPE_HALF)
     dense = np.arange(-pump.SHAPE_HALF, pump.SHAPE_HALF, 1e-12)
     assert np.max(np.abs(np.interp(dense, offsets, values) - np.interp(1e-9 + dense, t, v))) <= pump.SHAPE_TOLERANCE + 1e-4
+
+
+# LOCK POINTS FROM THE COMMAND LINE
+
+@pytest.mark.parametrize("points", ["abc", "0.5,", "0.9", "0.2,0.5"])
+def test_points_outside_the_window_or_garbled_stop_the_bench(points):
+    bench = Path(pump.__file__)
+    done = subprocess.run([sys.executable, str(bench), "--points", points], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode == 2
+    assert "--points" in done.stderr or "lock points" in done.stderr

@@ -41,27 +41,27 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 
 | Row | tt | slow_hot | fast_cold | Limit | Kind |
 |---|---|---|---|---|---|
-| Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 271.4 MHz | 306.4 MHz | 244.8 MHz | at least 0 | extracted, signoff sim of this change |
-| The same with the MIM at its other end (fast_cold with cap wcs, slow_hot with cap bcs) | | 70.6 MHz | 173.2 MHz | at least 0 | extracted, signoff sim of this change |
-| Drift of the band nearest 6.4 GHz from −40 to 105 °C (coil Q 12 to 10), worst of vtune 0.3, 0.6, 0.9 V | 9.8 MHz | 43.6 MHz (41.5 with cap bcs) | 54.8 MHz (55.2 with cap wcs) | at most 20 MHz | extracted, signoff sim of this change, not met |
-| Pushing of that band by the supply, 20 mV either way, codes and vmid moving with it | 519 MHz/V | 593 MHz/V (573 with cap bcs) | 379 MHz/V (395 with cap wcs) | at most 100 MHz/V | extracted, signoff sim of this change, not met |
-| Bands, lowest and highest frequency, 10 pairs | 5.979 to 6.895 GHz | 5.941 to 6.972 GHz | 6.007 to 6.807 GHz | 6.25 to 6.55 GHz covered | extracted, design run of this change |
-| Smallest overlap of neighbours | 137% of a step | 107% | 172% | at least 30% | extracted, design run of this change |
-| Oscillator phase noise at 1 MHz, worse of two lock points | −110.9 dBc/Hz | −108.9 dBc/Hz | −112.5 dBc/Hz | at most −106 | estimate, extracted, design run of this change; the gate rail's frequency gain is not in the estimate and adds −122.7, −121.9 and −123.1 dBc/Hz by calculation |
-| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.272 ps | 0.285 ps | 0.262 ps | at most 1.5 ps | model, design run of this change |
-| Bandwidth (open-loop unity-gain frequency), both Kvco ends of every band that holds 6.4 GHz | 3.28 to 4.26 MHz | 3.07 to 4.29 MHz | 3.11 to 3.98 MHz | 3 to 7 MHz | model, design run of this change |
-| Phase margin, same points | 55.6° to 59.7° | 55.8° to 61.5° | 58.5° to 60.9° | at least 50° | model, design run of this change |
+| Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 271.4 MHz | 306.4 MHz | 244.8 MHz | at least 0 | extracted, signoff sim of e6815d6 |
+| The same with the MIM at its other end (fast_cold with cap wcs, slow_hot with cap bcs) | | 70.6 MHz | 173.2 MHz | at least 0 | extracted, signoff sim of e6815d6 |
+| Drift of the band nearest 6.4 GHz from −40 to 105 °C (coil Q 12 to 10), worst of vtune 0.3, 0.6, 0.9 V | 9.8 MHz | 43.6 MHz (41.5 with cap bcs) | 54.8 MHz (55.2 with cap wcs) | at most 20 MHz | extracted, signoff sim of e6815d6, not met |
+| Pushing of that band by the supply, 20 mV either way, codes and vmid moving with it | 519 MHz/V | 593 MHz/V (573 with cap bcs) | 379 MHz/V (395 with cap wcs) | at most 100 MHz/V | extracted, signoff sim of e6815d6, not met |
+| Bands, lowest and highest frequency, 10 pairs | 5.979 to 6.895 GHz | 5.941 to 6.972 GHz | 6.007 to 6.807 GHz | 6.25 to 6.55 GHz covered | extracted, design run of e6815d6 |
+| Smallest overlap of neighbours | 137% of a step | 107% | 172% | at least 30% | extracted, design run of e6815d6 |
+| Oscillator phase noise at 1 MHz, worse of two lock points | −110.9 dBc/Hz | −108.9 dBc/Hz | −112.5 dBc/Hz | at most −106 | estimate, extracted, design run of e6815d6; the gate rail's frequency gain is not in the estimate and adds −122.7, −121.9 and −123.1 dBc/Hz by calculation |
+| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.272 ps | 0.285 ps | 0.262 ps | at most 1.5 ps | model, design run of e6815d6 |
+| Bandwidth (open-loop unity-gain frequency), both Kvco ends of every band that holds 6.4 GHz | 3.28 to 4.26 MHz | 3.07 to 4.29 MHz | 3.11 to 3.98 MHz | 3 to 7 MHz | model, design run of e6815d6 |
+| Phase margin, same points | 55.6° to 59.7° | 55.8° to 61.5° | 58.5° to 60.9° | at least 50° | model, design run of e6815d6 |
 | Bandwidth (open-loop unity-gain frequency) and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.05%) | 2.80 to 3.58 MHz, 60.1° to 62.0° | 3 to 7 MHz, at least 50° | model, clean-clone CI of e6815d6, not met |
-| Reference spur, worst of three lock points | −69.0 dBc | −69.1 dBc | −70.1 dBc | at most −42 dBc | extracted, clean-clone CI of e6815d6 |
-| Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +4.03 ps | −1.47 ps | +8.16 ps | within ±30 ps | extracted, clean-clone CI of e6815d6 |
-| Static phase error, ten mismatch samples | −15.72 to +15.46 ps | −22.24 to +19.65 ps | −9.27 to +14.17 ps | within ±30 ps | extracted, clean-clone CI of e6815d6 |
-| Phase error over the last ten reference cycles | 10.9 ps | 17.4 ps | 5.8 ps | at most 30 ps | extracted, design run of this change |
-| Oscillator cycles per reference cycle | 31.9958 | 31.9945 | 32.0010 | 31.99 to 32.01 | extracted, design run of this change |
-| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 166.8 ps | 149.9 ps | 180.1 ps | at least 1 ps | extracted, design run of this change |
-| Supply power with lane loads | 15.90 mW | 12.60 mW | 19.15 mW | at most 36 mW at tt | extracted, design run of this change |
-| Model against the transistor step | 7.2% | 8.7% | 6.2% | at most 20% | model and extracted, design run of this change |
+| Reference spur, worst of three lock points | −69.0 dBc | −68.6 dBc | −70.0 dBc | at most −42 dBc | extracted, design run of this change |
+| Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +6.11 ps | +3.54 ps | +8.97 ps | within ±30 ps | extracted, design run of this change |
+| Static phase error under mismatch | sign-off's ten samples, in CI | −17.10 to +12.70 ps over 45 design-run seeds at 0.5·vdd | sign-off's ten samples, in CI | within ±30 ps | extracted, design runs of this change; sign-off also judges 45 of its own samples at slow_hot in CI |
+| Phase error over the last ten reference cycles | 10.9 ps | 17.4 ps | 5.8 ps | at most 30 ps | extracted, design run of e6815d6 |
+| Oscillator cycles per reference cycle | 31.9958 | 31.9945 | 32.0010 | 31.99 to 32.01 | extracted, design run of e6815d6 |
+| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 166.8 ps | 149.9 ps | 180.1 ps | at least 1 ps | extracted, design run of e6815d6 |
+| Supply power with lane loads | 15.90 mW | 12.60 mW | 19.15 mW | at most 36 mW at tt | extracted, design run of e6815d6 |
+| Model against the transistor step | 7.2% | 8.7% | 6.2% | at most 20% | model and extracted, design run of e6815d6 |
 | Cold-start lock with band search, worst path | 17.01 µs | 17.31 µs | 16.74 µs | at most 20 µs | model; at slow and cold (ss, 1.14 V, −40 °C) the search fails (`cal_fail`, no lock), because the feedback chain does not divide band 0 there |
-| Logic bench: failed cases, of cases run | 1 of 30 (design run of this change) | | | 0 failed, at least 6 run | RTL against the plant, not met |
+| Logic bench: failed cases, of cases run | 1 of 30 (design run of e6815d6) | | | 0 failed, at least 6 run | RTL against the plant, not met |
 | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
 | Selection gain of the mask search, median of ten mismatch seeds (stretch) | no figure: seed 9 runs 15.7 MHz from seed 1, beyond the bench's 11.2 MHz band margin | | | at least 2 dB | estimate, extracted, clean-clone CI of e6815d6, not met |
 | Stock flow of the logic: router violations, worst setup and hold slack with a 5% derate | 0, +0.590 ns, +0.091 ns | | | 0, at least 0, at least 0 | flow, slow and fast cell corners |
@@ -78,14 +78,14 @@ writes band 6, and band 6 now holds 6.4 GHz only 2 mV inside the wide window at 
 `pll:spec:logic_bench`). Its drift cases pass with the tt drift of 9.8 MHz, while the core drifts 42 to 55 MHz
 at the other corners (pending `core_drift`, `span_drift_rule`). At ff, 1.26 V and 105 °C with
 passives wcs and coil Q 10 the bands cover with 250.2 MHz to spare, band 0 at 6.800 GHz at 0.9 V (`make core
-CORNER=fast_hot_high`, design run of this change, extracted).
+CORNER=fast_hot_high`, design run of e6815d6, extracted).
 
 ![Phase error of the loop bench's runs](doc/lock_transient.png)
 
 The oscillator core runs exactly `K_SEL` = 10 pairs, and nothing else in it is cross-coupled. With the bias
 cell's own current its start-up loop gain at slow_hot, vtune at vmid, is 2.53 in band 15 and up to 3.27 in
 band 0, and its largest device peak at fast_cold over every code and vtune is 1.409 V (`make osc-check` of
-this change on the extracted core). The selected pairs are the largest source of its noise at every corner
+e6815d6 on the extracted core). The selected pairs are the largest source of its noise at every corner
 and carry 46.0% of it at tt. The datasheet (`doc/datasheet.md`) has each block's own figures and the runs behind them.
 
 The list of what is not met or not built yet is `signoff/pending`; CI prints it after every run.
@@ -96,7 +96,7 @@ The list of what is not met or not built yet is `signoff/pending`; CI prints it 
 |---|---|---|
 | bias | `cells/bias.sp` | Vgs/R and PTAT current reference with start-up; 20 µA to each block, `icp[1:0]` trim of the pump's current, vmid and both vtune windows as ratios of vdd |
 | pfd | `cells/pfd.sp` | Dead-zone-free phase-frequency detector |
-| cp | `cells/cp.sp` | 300 µA charge pump with a two-finger replica op-amp and a class-AB dump buffer, hold to vmid |
+| cp | `cells/cp.sp` | 300 µA charge pump with a four-finger replica op-amp and a class-AB dump buffer, hold to vmid |
 | lpf | `cells/lpf.sp` | Third-order passive filter (15.3 kΩ, 21.6 pF, 0.5 pF C2 at the pump node) with the hold switch that ties vtune to a filtered vmid |
 | vco_core | `cells/vco_core.sp` | 16 drain-switched unit pairs of 5.4/0.13 µm, which alone carry the oscillator, 4-bit MIM bank, three staggered pMOS varactor slices, pMOS tail at the centre tap |
 | coil | `cells/coil.sp` | Pi model of the 1.53 nH centre-tapped coil, Q set by the corner's `coilq` |
@@ -145,7 +145,8 @@ order of the locked rows, so the blocks runs at the corners and at the crossing 
 three runs (1,460 to 1,556 s of CPU each, two ngspice processes, 26 minutes of wall time) 19 minutes in, and
 `select` last, 34 minutes in (18 minutes of wall time with six processes), which set the rows' end; the
 faults run side by side after the rows. The crossing rows, `flow` and `select` added 21 minutes to the
-3,067 s of commit 50e6d0b.
+3,067 s of commit 50e6d0b. The 45-sample draw at slow_hot (`static_phase_long_draw`, bench `pump_mid`, one lock point) adds
+45 runs of 120 to 175 s of CPU each.
 
 `make test` is the test command that CI runs. Other targets, each at `CORNER=tt` unless given:
 

@@ -43,7 +43,7 @@ that settled state (the lock run). `correction_ps` comes from the step run, `loc
 `power_mw` and the spur from the lock run, and the model is compared with the step run. The chains run side
 by side, two ngspice processes a corner.
 
-These are design runs of this change (`python3 benches/loop.py --path two-run --corner C`, as `make loop`
+These are design runs of e6815d6 (`python3 benches/loop.py --path two-run --corner C`, as `make loop`
 runs it, `build/run/loop/CORNER`).
 
 | Figure | tt | slow_hot | fast_cold | Run |
@@ -68,7 +68,7 @@ comparison, and each response is taken about its own final offset (the whole dec
 locked cycles). No response crossed zero within the 30 cycles, so the mean distance between the responses set
 the figure (note "Comparing the model with the transistor step").
 
-![Phase error of the loop bench's runs at tt, design run of this change](lock_transient.png)
+![Phase error of the loop bench's runs at tt, design run of e6815d6](lock_transient.png)
 
 ## Oscillator
 
@@ -116,7 +116,7 @@ frequency gain, so the rail's row is a calculation from `.noise` densities and g
 ![Tuning curves](tuning_curves.png)
 
 `make osc-check` runs the core's own deck (`benches/vco_core.sp`) on the extracted core with ten pairs and the
-bias cell's current (`build/run/osc`, design run of this change):
+bias cell's current (`build/run/osc`, design run of e6815d6):
 
 | Figure | Value |
 |---|---|
@@ -130,7 +130,7 @@ bias cell's current (`build/run/osc`, design run of this change):
 The core bench runs the band nearest 6.4 GHz at vmid at −40 °C with the coil's Q at 12 and at 105 °C with
 Q 10, at the corner's process, supply and passives, and the same band at vmid with the supply 20 mV low and
 high, codes, mask and vmid moving with it. Each of these runs lasts 10 ns and is counted from 7 ns, after the
-core's start-up has settled. `signoff sim signoff/vco_core.toml core` of this change on the extraction as
+core's start-up has settled. `signoff sim signoff/vco_core.toml core` of e6815d6 on the extraction as
 committed (`build/run/i32/so_core4`):
 
 | Corner | Band | Change from −40 to 105 °C at vtune 0.3, 0.6, 0.9 V | Pushing | Limits |
@@ -217,7 +217,7 @@ The rails are estimated as a strip over a ground plane, L = (µ0/2π)·l·ln(8h/
 substrate, which overstates them because the other rail's current is opposite.
 
 The core bench (`core`, band 0 at 0.9 V and band 15 at 0.3 V, ten pairs, coil and divider load),
-`signoff sim signoff/vco_core.toml core` of this change on the extraction as committed (`build/run/i32/so_core4`):
+`signoff sim signoff/vco_core.toml core` of e6815d6 on the extraction as committed (`build/run/i32/so_core4`):
 
 | Corner | Band 0 at 0.9 V | Band 15 at 0.3 V | Cover of 6.25 to 6.55 GHz |
 |---|---|---|---|
@@ -278,7 +278,7 @@ pair's rows take its whole share, the peak of the swing:
 ## Loop model and noise
 
 Runs: the blocks bench (`python3 benches/blocks.py --corner CORNER`, run folders `build/run/blocks/CORNER`,
-design runs of this change). The model takes the pump's charge per unit of phase error from a run of the
+design runs of e6815d6). The model takes the pump's charge per unit of phase error from a run of the
 detector and pump into the filter (`pump_pulse`), the filter fitted to an `.ac` run of the filter cell with
 the pump, the core's varactors and the monitor on it, and Kvco at both ends of each band's window. The pump's
 noise comes from a `.noise` sweep of its output current from 10 kHz to 100 MHz with both sources on at the
@@ -303,8 +303,8 @@ above it with d² (note "model: the pump's noise as its sources are steered").
 The transistor rows are the extracted core with schematic pump, filter and bias; the rest is model. The
 in-band noise misses the design's allowance of −103 dBc/Hz at every corner (pending `inband_noise`): below
 the 265 kHz corner of the pump's gate filters, their 150 kΩ resistors and the flicker of the replica's UP
-source set it. The model holds the reset pulse at 300 ps at every corner, while the detector gives 211 to
-392 ps; at 392 ps the pump's in-band part would be about 2.3 dB higher.
+source set it. The model holds the reset pulse at 300 ps at every corner, while the detector gives 226 to
+379 ps; at 379 ps the pump's in-band part would be about 2 dB higher.
 
 ![Phase noise by source](phase_noise.png)
 
@@ -327,23 +327,26 @@ ripple at 200 MHz (and 400 MHz) with Kvco from the bench's own tuning runs of ba
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +4.03, +3.86, +0.61 ps | −0.74, −1.47, −1.46 ps | +8.16, +6.12, +3.02 ps |
-| Ten mismatch samples of sign-off, worst of the three points each | −15.72 to +15.46 ps | −22.24 to +19.65 ps | −9.27 to +14.17 ps |
-| Reference spur and second harmonic, nominal, worst point | −69.0, −77.4 dBc | −69.1, −78.0 dBc | −70.1, −77.9 dBc |
-| The same, worst over sign-off's samples | −67.0, −75.3 dBc | −66.3, −75.2 dBc | −68.2, −76.1 dBc |
-| `fb` and `ref` at the detector, 20 to 80% rise | 23.4, 24.1 ps | 33.1, 24.1 ps | 16.8, 24.1 ps |
-| CPU of the nominal run | 574 s | 545 s | 629 s |
+| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +6.11, +5.61, +3.99 ps | +0.87, +1.77, +3.54 ps | +8.97, +6.80, +6.01 ps |
+| Static phase error at 0.5·vdd, design-run seeds 1 to 45 | | −17.10 to +12.70 ps, 6.7 ps (one sigma) | |
+| Reference spur and second harmonic, nominal, worst point | −69.0, −77.3 dBc | −68.6, −77.4 dBc | −70.0, −78.0 dBc |
+| `fb` and `ref` at the detector, 20 to 80% rise | 26.5, 24.2 ps | 37.1, 24.2 ps | 19.0, 24.3 ps |
+| CPU of the nominal run | 476 s | 454 s | 512 s |
 
-The figures are the pump bench of the clean-clone CI of e6815d6, the core with the gate rail
-(`build/signoff/pll/spec/pump` of that CI, sign-off's own samples, schematic blocks with the extracted core),
-on a host that ran the same decks about 30% slower than the CI before it. The design
-runs' seeds (`--seed N` switches the header's MOS sections to their mismatch sections with that seed) do
-not reproduce sign-off's samples. The detector's input buffers delay a slower edge more, so the difference
-between the two edges is part of the figure, and the divider's buffer is sized so that `fb` rises about as
-fast as `ref` (note "pump: static phase error with the divider's own feedback edge"). In a run that placed
-the feedback's devices ahead of the detector in the deck, so that every block drew other samples, one
-slow_hot sample gave −34.2 ps, so the row holds with little margin at slow_hot (pending
-`static_phase_margin`).
+The nominal figures are design runs of this change (`make pump`, in `build/run/i37/fin_nom_CORNER`, schematic
+blocks with the extracted core), and the seeds are `benches/pump.py --corner slow_hot --seed N --points 0.5`
+(`build/run/i37/fin_N`). A design run's seed switches the header's MOS sections to their mismatch sections,
+so it does not draw sign-off's samples. Sign-off judges its own ten samples at every corner, worst of the
+three points, and 45 samples at slow_hot at 0.5·vdd (`static_phase_long_draw`), in CI.
+
+Under mismatch the error spreads most at slow_hot. The detector's devices are four to eight times their
+speed-sized widths, and the pump's replica has four fingers of each source with the UP source at L = 1 µm,
+because at the smaller sizes a design-run seed at slow_hot gave −32.6 ps (note "pump: static phase error
+spread under mismatch at slow_hot"). The detector's input buffers delay a slower edge more, so `fb`, which
+rises in 37 ps at slow_hot against 24 ps for `ref`, moves the balance by about −11 ps there. The `up`
+output inverter is a little weaker than the `dn` one, so that the UP pulse, which charges a little more per
+picosecond than the DN pulse, is shorter by as much and the balance lies near zero at slow_hot. The
+detector's aligned-input skew of 2.0 to 4.5 ps is that setting.
 
 ## Start-up and control
 
@@ -351,7 +354,7 @@ The logic runs on `clk_ctl`, 100 MHz from the reference, and the host reaches it
 need `clk_ctl` and the reference. A start (CTRL enable and start) raises `bias_en`, then `vco_en`, releases
 the dividers and searches the band by counting `fb2` for 128 cycles of `clk_ctl` at each of four trial codes
 with vtune held at vmid. The first two trials are codes 0 and 15: a healthy core counts them 12.9 to 17.6
-apart (blocks runs of this change), and less than 4 apart (or code 15 counting more) ends in `cal_fail` with cause 1, the dead-tank test.
+apart (blocks runs of e6815d6), and less than 4 apart (or code 15 counting more) ends in `cal_fail` with cause 1, the dead-tank test.
 A straight line through the two counts places the last two trials. `hold` then falls, and after 2 µs the
 accept window is read. Outside it the band steps once towards the window, at most twice, and the lock
 detector takes over; it is held in reset while `hold` is high. With auto relock set, a loss of lock starts the
@@ -368,12 +371,12 @@ the pin falls within 0.22 µs in the logic bench, and the logic reports a loss a
 | Last fall of `hold` on that path | 15.60 µs | 15.60 µs | 15.60 µs | model, from `rtl/pll_timing.svh` |
 | Settling after it, to 10 ps, lock point at a wide-window end | 1.410 µs | 1.715 µs | 1.140 µs | model |
 | Lock flag on the committed band map, no retry, from the start | 12.37 µs | | | RTL against the plant, `make logic` |
-| Logic bench: failed cases of those run, unknown output bits after reset | 1 of 30, 0 | | | `make logic`, design run of this change |
+| Logic bench: failed cases of those run, unknown output bits after reset | 1 of 30, 0 | | | `make logic`, design run of e6815d6 |
 
 The logic bench's plant takes its band map from the tt blocks run on the extracted core
 (`model/band_map_tt.json`, labelled "blocks run at tt, vco_core extracted", made by `make band-map` from the
-design run of this change) and the drift and pushing of the tt core run (`model/core_drift.json`, made by
-`make core-drift` from the core bench at tt of this change). Every case that can start from either divider
+design run of e6815d6) and the drift and pushing of the tt core run (`model/core_drift.json`, made by
+`make core-drift` from the core bench at tt of e6815d6). Every case that can start from either divider
 state runs both. The drift cases pass with the tt drift of +1.2 to −9.8 MHz (`build/run/logic`), but the core
 drifts 42 to 55 MHz at the other corners (pending `core_drift`, `span_drift_rule`). The manual-band case fails
 in one start state: it writes band 6, which on this band map holds 6.4 GHz only at 0.302 V, 2 mV inside the
@@ -401,7 +404,7 @@ not run; the router's own checks and the platform's KLayout DRC stand for the la
 | Power at the flow's default activity, slow and fast corner | 1.44 mW, 2.19 mW |
 | Platform DRC | 14 items, every one a block-wide density rule, with metal fill off |
 
-These are the flow run of this change in `build/flow` (6 min 14 s on 2 cores), and the clean-clone CI of
+These are the flow run of e6815d6 in `build/flow` (6 min 14 s on 2 cores), and the clean-clone CI of
 f1bee12 gave the same figures. The density rules judge a
 whole die, and the block's fill belongs to the chip (pending `flow_density_drc`).
 
@@ -461,7 +464,9 @@ decoder). A word of all zeros passes the CRC and is refused for its mask count.
 
 ## Blocks
 
-Figures from each block's own design deck in `benches/` (schematic), at the three sign-off corners.
+Figures from each block's own design deck in `benches/` (schematic), at the three sign-off corners. The pfd
+and cp rows, and their power below, are design runs of this change (`build/run/i37/fin_pfd_CORNER`,
+`build/run/i37/fin_cp_tt` and `build/run/i37/cpd_ab2_CORNER`).
 
 | Block | Figure | tt | slow_hot | fast_cold | Deck |
 |---|---|---|---|---|---|
@@ -470,9 +475,10 @@ Figures from each block's own design deck in `benches/` (schematic), at the thre
 | bias | vref_lo, vacc_lo, vmid, vacc_hi, vref_hi as shares of vdd | .2499, .3499, .4992, .6498, .7498 | .2500, .3498, .4988, .6496, .7494 | .2499, .3500, .4996, .6502, .7503 | `bias.sp` |
 | bias | settling after `en` | 298 ns | 429 ns | 214 ns | `bias.sp` |
 | bias | vmid noise at 1 MHz | 16.1 nV/√Hz | 21.4 nV/√Hz | 12.4 nV/√Hz | `bias.sp` |
-| pfd | reset pulse | 285 ps | 392 ps | 211 ps | `pfd.sp` |
-| cp | Icp up / down at 0.5·vdd | 299.6 / 299.8 µA | 292.4 / 292.6 µA | 308.2 / 308.4 µA | `cp.sp` |
-| cp | worst mismatch over the window | 0.24% | 0.81% | 0.17% | `cp.sp` |
+| pfd | reset pulse | 290 ps | 379 ps | 226 ps | `pfd.sp` |
+| pfd | up against dn path skew, aligned inputs, set for the pump's balance | 3.1 ps | 4.5 ps | 2.0 ps | `pfd.sp` |
+| cp | Icp up / down at 0.5·vdd | 299.5 / 299.8 µA | 292.4 / 292.6 µA | 308.1 / 308.4 µA | `cp.sp` |
+| cp | worst mismatch over the window | 0.27% | 0.84% | 0.20% | `cp.sp` |
 | cp | leakage into out | 0.02 nA | 0.40 nA | 0.04 nA | `cp.sp` |
 | lpf | capacitance the pump node sees, C2 included | 1030 fF | 1069 fF | 997 fF | `lpf.sp` |
 | lpf | hold path noise at vtune, 1 MHz | 2.50 nV/√Hz | 3.47 nV/√Hz | 2.01 nV/√Hz | `lpf.sp` |
@@ -506,15 +512,15 @@ in these places (schematic, note "Crossings: each block's deck at slow_cold and 
 
 From each block's own deck at tt (schematic; the core extracted), against the design budget. The core is
 over its budget: the start-up gain at slow_hot from the array alone needs about 4.4 mA at tt (note "vco_core:
-the array carries the oscillator"); the whole loop draws 15.9 mW at tt against the 36 mW limit (loop bench, design run of this change).
+the array carries the oscillator"); the whole loop draws 15.9 mW at tt against the 36 mW limit (loop bench, design run of e6815d6).
 
 | Block | Power | Budget | Deck |
 |---|---|---|---|
-| vco_core | 5.40 mW | 3.6 mW | `vco_core.sp`, band 6 at vtune 0.6 V in `make osc-check` of this change |
+| vco_core | 5.40 mW | 3.6 mW | `vco_core.sp`, band 6 at vtune 0.6 V in `make osc-check` of e6815d6 |
 | div2_cml | 2.25 mW | 3.6 mW | `div2_cml.sp` |
 | cml2cmos, each with its lane load | 3.12 mW | 3.0 mW | `cml2cmos.sp` |
-| pfd | 0.07 mW | 0.4 mW | `pfd.sp` |
-| cp, with its 20 µA bias | 0.56 mW | 0.9 mW | `cp.sp` |
+| pfd | 0.24 mW | 0.4 mW | `pfd.sp` |
+| cp, with its 20 µA bias | 0.61 mW | 0.9 mW | `cp.sp` |
 | bias, with its outputs | 0.29 mW | 0.3 mW | `bias.sp` |
 | div2_clk, each | 0.01 mW | 0.15 mW | `div2_clk.sp` |
 | vtune_mon, with its bias | 0.07 to 0.11 mW | 0.2 mW | `vtune_mon.sp` |

@@ -2,7 +2,7 @@
 
 The pump steers two 300 µA sources that never turn off. The DN source `XMdn` is 15 fingers of the 4/2 µm diode that sinks the 20 µA from `ib_cp`, and its gate `nbf` is filtered by 150 kΩ of rppd and 4 pF of MIM (corner near 265 kHz). The UP source `XMup` is a pMOS whose gate `pgf` comes through the same RC from `pgr`, the output of the replica op-amp. Each source feeds a pair of switches, one to `out` and one to the dump node `dump`. A NAND or NOR on each switch gate combines the PFD signal with `hold`, so the four switch gates have one gate delay each.
 
-The replica branch holds two fingers of every device in the UP and DN paths, with its switches held on, and carries 40 µA. One finger of each gave 2.7% mismatch in 2 of 10 mismatch seeds at slow_hot. Its op-amp compares the replica mid node `vr` with `out` and drives the replica UP gate, so the UP current equals the DN current at the drain voltages that `out` sets. A 3 pF Miller capacitor with a 2.5 kΩ series resistor from `pgr` to `vr` compensates that loop. Because the main UP gate sits behind the 265 kHz filter, the replica loop can be faster than the filter without passing its noise to the main source.
+The replica branch holds four fingers of every device in the UP and DN paths, with its switches held on, and carries 80 µA. The UP source and its replica run at L = 1 µm, so the main UP current against the main DN current spreads 0.71% (one sigma) under mismatch at slow_hot, against 1.21% with two fingers at L = 0.5 µm (note "pump: static phase error spread under mismatch at slow_hot"). Its op-amp compares the replica mid node `vr` with `out` and drives the replica UP gate, so the UP current equals the DN current at the drain voltages that `out` sets. A 3 pF Miller capacitor with a 2.5 kΩ series resistor from `pgr` to `vr` compensates that loop. Because the main UP gate sits behind the 265 kHz filter, the replica loop can be faster than the filter without passing its noise to the main source.
 
 The dump buffer is a unity-gain amplifier from `out` to `dump` that sources and sinks the whole Icp. Its input stage has an nMOS and a pMOS pair whose currents are summed into the two output gates `b_x1` and `b_y1`. A floating pair between those gates, biased two diodes from each rail, sets the rest current of the output devices and lets either one take several times the Icp (class AB). Two 0.25 pF Miller capacitors with 2 kΩ compensate it, and `dump` carries 1 pF for the kick of a short one-sided pulse. With `dump` at `out`, the source drains sit at the same voltage whichever way they are steered, so little charge is shared when a switch turns on, and the off switches to `out` see only the buffer offset.
 

@@ -8,4 +8,4 @@ The bench now finds the static phase error from the charge balance, with the fil
 
 Design runs use `python3 benches/pump.py --corner C [--seed N] [--run DIR]`. With a seed, the header's MOS sections become their `_mismatch` sections and `.option seed` takes the seed.
 
-The planted replica fault (`tests/faults/cp_replica_one_finger.patch`, the replica UP source at one finger while the rest of the replica has two) gives −266.6 ps and −48.4 dBc at tt (`build/run/pump_h/fault_tt`), so the static-phase row catches it and the spur row does not.
+The planted replica fault (`tests/faults/cp_replica_one_finger.patch`) now keeps two of the four replica UP fingers. With the earlier two-finger replica it kept one, which gave −266.6 ps and −48.4 dBc at tt (`build/run/pump_h/fault_tt`), so the static-phase row catches it and the spur row does not.
