@@ -148,13 +148,25 @@ def sideband_dbc(phase_amplitude):
     return 20 * math.log10(phase_amplitude / 2)
 
 
-def _zero_crossing(values):
-    """First index, interpolated, where values leave the sign of their first entry; None if they never do."""
-    sign = math.copysign(1.0, values[0])
-    for k in range(1, values.size):
-        if sign * values[k] <= 0:
-            return k - 1 + values[k - 1] / (values[k - 1] - values[k])
-    return None
+# A response counts as crossing zero only where it goes on past zero by more than this share of its starting
+# error. Each final offset is a mean of a few cycles, known to a few tenths of a picosecond, so a response
+# that settles onto it from one side grazes it by as much without any overshoot.
+ZERO_RESOLUTION = 0.01
+
+
+def _zero_crossing(values, resolution=0.0):
+    """First index, interpolated, where values leave the sign of their first entry and then go on past zero by
+    more than resolution; None if they never do. The crossing is the last one before that point, so that an
+    earlier graze within the resolution does not stand for it."""
+    values = np.asarray(values, dtype=float)
+    past = math.copysign(1.0, values[0]) * values
+    beyond = np.nonzero(past[1:] < -resolution if resolution > 0 else past[1:] <= 0)[0] + 1
+    if beyond.size == 0:
+        return None
+    k = int(beyond[0])
+    while k > 1 and past[k - 1] <= 0:
+        k -= 1
+    return k - 1 + values[k - 1] / (values[k - 1] - values[k])
 
 
 def response_gap(reference, reference_offset, other, other_offset, stretch):
@@ -162,8 +174,8 @@ def response_gap(reference, reference_offset, other, other_offset, stretch):
 
     reference holds at least stretch + 1 samples from the step on, other at least 2.5 times as many, so
     that it can be stretched in time. Each has its own final offset removed. The timing gaps are the time
-    scale that best maps other onto reference over the stretch and, when reference crosses zero there, the
-    first zero crossing as a fraction of the reference's own. The peaking gaps are the largest excursions
+    scale that best maps other onto reference over the stretch and, when reference crosses zero there by more
+    than ZERO_RESOLUTION of its start, the first zero crossing as a fraction of the reference's own. The peaking gaps are the largest excursions
     past the start and past zero, and the mean distance between the two responses as they are, each as a
     fraction of the reference's starting error. The last one acts on a response that never crosses zero.
     """
@@ -189,8 +201,8 @@ def response_gap(reference, reference_offset, other, other_offset, stretch):
         raise MeasureError("no time scale within 0.4 to 2.5 maps one response onto the other")
     scale = float(scales[best])
 
-    zero_ref = _zero_crossing(ref)
-    zero_other = _zero_crossing(long)
+    zero_ref = _zero_crossing(ref, ZERO_RESOLUTION * start)
+    zero_other = _zero_crossing(long, ZERO_RESOLUTION * start)
     if zero_ref is None:
         zero_gap = 0.0
     elif zero_other is None:

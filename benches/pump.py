@@ -24,10 +24,15 @@ BAND = 7                        # Kvco is taken in this band and scaled to 6.4 G
 TUNE_STEP = 0.04                # tuning runs at each point, plus and minus this share of vdd
 TUNE_RUN = 3e-9
 TUNE_MAX_STEP = "2.5p"          # 62 steps a 6.4 GHz cycle
-LAG_STEP = 15e-12
-LAGS = tuple(k * LAG_STEP for k in (-2, -1, 0, 1, 2))
+# Three lags a sweep, 25 ps apart. Over the 144 five-lag sweeps of the clean-clone CI of 25d8b75 (lags 15 ps
+# apart), the zero taken from every other lag (30 ps apart) lay within 0.71 ps of the one from adjacent lags,
+# and three lags 25 ps apart would have held the zero in 141 first sweeps; the other three take a second sweep,
+# centred on the line through the first one's charges.
+LAG_STEP = 25e-12
+LAG_OFFSETS = (-1, 0, 1)
+LAGS = tuple(k * LAG_STEP for k in LAG_OFFSETS)
 MAX_LAG = 1e-9                  # fb's edge stays inside the quiet quarter before each window opens
-SWEEPS = 3                      # sweeps of five lags at most a lock point
+SWEEPS = 3                      # sweeps of three lags at most a lock point
 SETTLE = 3                      # cycles of each lag that are not judged, the reset at the end of the first
 MEASURED = 2                    # cycles judged at each lag, a whole number of divide-by-2 periods
 SPREAD_LIMIT = 0.5e-15          # the judged mean may move in one cycle by two picoseconds of pump current
@@ -103,11 +108,13 @@ def spur_dbc(kvco, ripple, f_ref=F_REF):
     return 20 * math.log10(kvco * ripple / (2 * f_ref))
 
 
-def summary(points):
+def summary(points, spur=True):
     """The bench's figures from the lock points' own: the error of largest magnitude with its sign, and the
-    highest of each spur."""
+    highest of each spur unless the run took no spur."""
     if not points:
         raise measure.MeasureError("no lock points")
+    if not spur:
+        return {"spe_ps": measure.worst_abs([point["spe_ps"] for point in points.values()])}
     spurs = {name: np.array([point[name] for point in points.values()], dtype=float)
              for name in ("spur_dbc", "spur2_dbc")}
     if any(np.any(np.isnan(values)) for values in spurs.values()):
@@ -463,9 +470,9 @@ def next_lags(lags, charges, driven=None):
     centre = lag_a - q_a * (lag_b - lag_a) / (q_b - q_a)
     if driven is not None:
         centre -= float(np.mean(np.asarray(lags) - np.asarray(driven)))
-    if not abs(centre) + 2 * LAG_STEP < MAX_LAG:
+    if not abs(centre) + max(LAG_OFFSETS) * LAG_STEP < MAX_LAG:
         raise measure.MeasureError(f"the balance lies near {centre * 1e12:.0f} ps, beyond the lags the deck can step")
-    return tuple(centre + k * LAG_STEP for k in (-2, -1, 0, 1, 2))
+    return tuple(centre + k * LAG_STEP for k in LAG_OFFSETS)
 
 
 def balance(steps):
@@ -553,11 +560,12 @@ def lock_point(run_dir, header, netlist, vdd, share, kvco, divider):
             if attempt == SWEEPS:
                 raise BenchError(f"{name}: {error} after {SWEEPS} sweeps") from None
             lags = next_lags([step["lag"] for step in steps], [step["charge"] for step in steps], lags)
-            log(f"{name}: {error}; next sweep driven about {lags[2] * 1e12:+.1f} ps")
+            log(f"{name}: {error}; next sweep driven about {lags[len(lags) // 2] * 1e12:+.1f} ps")
+    spurs = {} if kvco is None else {"spur_dbc": spur_dbc(kvco, tones[0]),
+                                     "spur2_dbc": spur_dbc(kvco, tones[1], 2 * F_REF)}
     return {
         "spe_ps": zero * 1e12,
-        "spur_dbc": spur_dbc(kvco, tones[0]),
-        "spur2_dbc": spur_dbc(kvco, tones[1], 2 * F_REF),
+        **spurs,
         "ripple_uv": tones[0] * 1e6,
         "ripple2_uv": tones[1] * 1e6,
         "slope_fc_ps": slope * 1e3,
@@ -569,7 +577,8 @@ def lock_point(run_dir, header, netlist, vdd, share, kvco, divider):
     }
 
 
-def run(run_dir, header, netlist, vdd, shares=POINTS):
+def run(run_dir, header, netlist, vdd, shares=POINTS, spur=True):
+    """Every lock point's balance; with spur, also its tuning runs, Kvco and reference spur."""
     log("static phase error: the feedback lag at zero net charge a cycle, positive when fb's edge is late")
     divider, total = calibrate(run_dir, header, netlist, vdd)
     log(f"feedback divider at 3.2 GHz: last stage rises in {divider['q4_rise'] * 1e12:.1f} ps and falls in "
@@ -577,18 +586,22 @@ def run(run_dir, header, netlist, vdd, shares=POINTS):
     points = {}
     for share in shares:
         tag = f"{round(share * 100):02d}"
-        kvco, f_mid, cpu = kvco_point(run_dir, header, netlist, vdd, share)
-        total += cpu
-        log(f"tuning runs at {share:.2f} vdd, band {BAND}: {f_mid / 1e9:.4f} GHz, "
-            f"Kvco {kvco / 1e6:.1f} MHz/V at 6.4 GHz ({sim.kind(netlist)}, CPU {cpu:.0f} s)")
+        kvco = None
+        if spur:
+            kvco, f_mid, cpu = kvco_point(run_dir, header, netlist, vdd, share)
+            total += cpu
+            log(f"tuning runs at {share:.2f} vdd, band {BAND}: {f_mid / 1e9:.4f} GHz, "
+                f"Kvco {kvco / 1e6:.1f} MHz/V at 6.4 GHz ({sim.kind(netlist)}, CPU {cpu:.0f} s)")
         point = lock_point(run_dir, header, netlist, vdd, share, kvco, divider)
         total += point["charge_cpu_s"]
+        spurs = f"{point['spur_dbc']:.1f} and {point['spur2_dbc']:.1f} dBc, " if spur else ""
         log(f"balance at {share:.2f} vdd (schematic pump and divider, oscillator held): {point['spe_ps']:+.2f} ps, "
-            f"{point['spur_dbc']:.1f} and {point['spur2_dbc']:.1f} dBc, fb and ref rise {point['fb_rise_ps']:.1f} "
-            f"and {point['ref_rise_ps']:.1f} ps, CPU {point['charge_cpu_s']:.0f} s")
-        point["kvco_mhz_v"] = kvco / 1e6
+            f"{spurs}fb and ref rise {point['fb_rise_ps']:.1f} and {point['ref_rise_ps']:.1f} ps, "
+            f"CPU {point['charge_cpu_s']:.0f} s")
+        if spur:
+            point["kvco_mhz_v"] = kvco / 1e6
         points[tag] = point
-    result = summary(points)
+    result = summary(points, spur)
     for tag, point in points.items():
         result.update({f"{name}_{tag}": value for name, value in point.items()})
     result["cpu_s"] = total
@@ -628,6 +641,8 @@ def main():
     parser.add_argument("--seed", type=int, help="with --corner, the kit's mismatch with this seed")
     parser.add_argument("--run", help="run folder of a design run")
     parser.add_argument("--points", help="lock points as shares of vdd, comma-separated")
+    parser.add_argument("--balance-only", action="store_true",
+                        help="the static phase error alone, without the tuning runs that the spur needs")
     args = parser.parse_args()
     shares = POINTS
     if args.points:
@@ -655,7 +670,7 @@ def main():
         log(f"sign-off run at {os.environ.get('SIGNOFF_CORNER', '?')}")
 
     try:
-        figures = run(run_dir, header, netlist, vdd, shares)
+        figures = run(run_dir, header, netlist, vdd, shares, spur=not args.balance_only)
     except (BenchError, measure.MeasureError) as error:
         print(f"pump: {error}", file=sys.stderr)
         return 1

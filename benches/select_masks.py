@@ -495,6 +495,22 @@ def run_seeds(inp, seeds, vtune, headers, pool):
         + f"); the nearest band holds while a seed moves the frequency by less than {margin / 1e6:.1f} MHz, "
         f"CPU {cost['band pick']:.0f} s")
 
+    # Every other seed's pre-run at the band first, a few seconds each, so that a seed that leaves the band
+    # stops the bench before the noise runs; the noise runs' own frequencies are checked again below.
+    pre_runs = {seed: pool.submit(osc_noise._pre_run, seed_dir(inp.run_dir, seed),
+                                  osc_noise.build_bench(headers[seed], inp.netlist, inp.vdd, band, vtune,
+                                                        search.DEFAULT_MASK, tag="band_"))
+                for seed in seeds[1:]}
+    for seed, future in pre_runs.items():
+        pre = future.result()
+        cost[f"seed {seed} band check"] = pre["cpu"]
+        frequency = 1.0 / pre["period"]
+        log(f"seed {seed} pre-run: band {band}, {frequency / 1e9:.4f} GHz, {(frequency - found[band]) / 1e6:+.1f} MHz "
+            f"from seed {first}, CPU {pre['cpu']:.0f} s")
+        if abs(frequency - found[band]) >= margin:
+            raise SelectError(f"seed {seed} pre-run at band {band} runs {(frequency - found[band]) / 1e6:+.1f} MHz from "
+                              f"seed {first}, beyond the band's margin of {margin / 1e6:.1f} MHz")
+
     # The first basis run of each part measures the frequency gains, and its other runs borrow them.
     firsts = {pool.submit(noise_run, inp, headers[seed], seed, band, vtune, BASIS[0], "basis0_"): seed
               for seed in seeds}

@@ -412,3 +412,35 @@ def test_balance_zero_on_a_sample_is_that_lag():
 def test_balance_zero_fails_without_a_single_crossing_or_on_garbled_input(lags, charges):
     with pytest.raises(MeasureError):
         measure.balance_zero(lags, charges)
+
+
+def test_a_crossing_needs_an_excursion_past_the_resolution():
+    # a graze of 0.1 past zero is within a resolution of 0.5, in either direction of approach
+    assert measure._zero_crossing(np.array([3.0, 1.0, -0.1, 0.05, -0.1]), 0.5) is None
+    assert measure._zero_crossing(np.array([-3.0, -1.0, 0.1, -0.05]), 0.5) is None
+    # the crossing that leads into an excursion of 1.0 is taken, not an earlier graze
+    assert measure._zero_crossing(np.array([3.0, 1.0, -0.1, 0.2, 1.0, -1.0]), 0.5) == pytest.approx(4.5)
+    assert measure._zero_crossing(np.array([-3.0, -1.0, 1.0, 2.0]), 0.5) == pytest.approx(1.5)
+    # with no resolution the first crossing stands, as before
+    assert measure._zero_crossing(np.array([3.0, 1.0, -0.1, 0.2, 1.0, -1.0])) == pytest.approx(1 + 1 / 1.1)
+
+
+def graze(depth, cycles=3 * STRETCH + 1):
+    """decay() with a dip of depth of its start about cycle 25, where decay() is down to 4.4% of its start."""
+    k = np.arange(cycles, dtype=float)
+    return 300e-12 * (np.exp(-k / 8) - depth * np.exp(-((k - 25) / 4) ** 2))
+
+
+@pytest.mark.parametrize("reference, other", [(graze(0.05), decay(0.0)), (decay(0.0), graze(0.05))])
+def test_a_graze_within_the_resolution_in_either_response_is_no_zero_gap(reference, other):
+    assert -0.01 * 300e-12 < np.min(graze(0.05)) < 0
+    gap = measure.response_gap(reference, 0.0, other, 0.0, STRETCH)
+    assert gap["gaps"]["zero"] == 0.0
+    assert math.isnan(gap["zero_ref"])
+
+
+def test_a_crossing_past_the_resolution_that_the_other_lacks_is_still_an_infinite_zero_gap():
+    assert np.min(graze(0.1)) < -0.05 * 300e-12
+    gap = measure.response_gap(graze(0.1), 0.0, decay(0.0), 0.0, STRETCH)
+    assert gap["zero_ref"] == pytest.approx(25, abs=5)
+    assert gap["gaps"]["zero"] == math.inf

@@ -234,8 +234,8 @@ def test_balance_without_a_crossing_fails_and_the_next_sweep_is_centred_on_the_l
     with pytest.raises(MeasureError):
         pump.balance(steps)
     lags = pump.next_lags([step["lag"] for step in steps], [step["charge"] for step in steps])
-    assert lags[2] == pytest.approx(-270e-12, abs=0.5e-12)
-    assert np.diff(lags) == pytest.approx([pump.LAG_STEP] * 4)
+    assert lags[len(lags) // 2] == pytest.approx(-270e-12, abs=0.5e-12)
+    assert np.diff(lags) == pytest.approx([pump.LAG_STEP] * (len(pump.LAGS) - 1))
 
 
 def test_next_sweep_beyond_the_quiet_time_fails():
@@ -266,6 +266,16 @@ def test_worst_spurs_are_the_highest_of_each_harmonic():
     for rows in [((1.0, -70.0, -48.0), (1.0, -45.0, -80.0)), ((1.0, -45.0, -80.0), (1.0, -70.0, -48.0))]:
         result = pump.summary(points(*rows))
         assert result["spur_dbc"] == -45.0 and result["spur2_dbc"] == -48.0
+
+
+def test_summary_without_spur_gives_the_worst_error_alone_and_still_refuses_a_missing_one():
+    rows = {"p0": {"spe_ps": -3.0}, "p1": {"spe_ps": 9.5}}
+    assert pump.summary(rows, spur=False) == {"spe_ps": 9.5}
+    assert pump.summary(dict(reversed(list(rows.items()))), spur=False) == {"spe_ps": 9.5}
+    with pytest.raises(MeasureError):
+        pump.summary({"p0": {"spe_ps": float("nan")}}, spur=False)
+    with pytest.raises(MeasureError):
+        pump.summary({}, spur=False)
 
 
 def test_summary_refuses_no_points_a_missing_spur_or_a_missing_error():
@@ -361,8 +371,9 @@ def test_next_sweep_takes_off_the_difference_between_driven_and_measured_lags():
     measured = [lag - 33e-12 for lag in driven]
     charges = [0.25e-15 / 1e-12 * (lag + 5e-12) for lag in measured]
     lags = pump.next_lags(measured, charges, driven)
-    assert lags[2] == pytest.approx(28e-12, abs=0.01e-12)
-    assert pump.next_lags(measured, charges)[2] == pytest.approx(-5e-12, abs=0.01e-12)
+    centre = len(lags) // 2
+    assert lags[centre] == pytest.approx(28e-12, abs=0.01e-12)
+    assert pump.next_lags(measured, charges)[centre] == pytest.approx(-5e-12, abs=0.01e-12)
 
 
 def test_a_thinned_edge_stays_within_its_tolerance_and_keeps_its_ends():
