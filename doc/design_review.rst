@@ -654,10 +654,23 @@ state come from the design runs that the datasheet names.
      - ``make core CORNER=fast_hot_high``
      - fixed: cover +250.2 MHz there (design run), at least 70.6 MHz at the five sign-off corners (signoff sim)
    * - DR-63
-     - A longer draw at slow_hot missed: design-run seed 43 gave −32.6 ps, from the detector's small devices
-       and the two-finger replica.
+     - Design-run seed 43 at slow_hot gave −32.6 ps, from the detector's small devices and the two-finger
+       replica.
      - serious
-     - Detector four to eight times wider, four-finger replica, longer UP sources, the ``up`` edge set for
-       balance.
+     - Wider detector, four-finger replica, longer UP sources.
      - ``static_phase_long_draw``
-     - fixed: design-run seeds 1 to 45 at slow_hot give −17.1 to +12.7 ps; the row runs in CI
+     - fixed: sign-off's 45 samples at slow_hot give −12.24 to +13.32 ps (clean-clone CI of 36846f8)
+   * - DR-64
+     - The clean-clone CI of 25d8b75 ran past 7,200 s; the pump benches took half the rows' CPU.
+     - serious
+     - Three lags a balance sweep; ``pump_mid`` without tuning runs; ``select`` checks each seed's band first.
+     - The clean-clone CI's own time.
+     - open: the clean-clone CI of 36846f8 took 103 minutes, 32 of them faults, where the replica fault's
+       pump runs took the three lock points in turn; the points now run side by side
+   * - DR-65
+     - At tt the transistor step grazed its final offset by 0.1 ps; the model comparison read that as a
+       crossing and printed infinity.
+     - moderate
+     - A crossing counts only past 1% of the starting error.
+     - ``model_agreement``; tests of ``measure.response_gap``.
+     - fixed: 7.9% at tt (clean-clone CI of 36846f8)

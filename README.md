@@ -52,9 +52,10 @@ the core extracted and the other blocks schematic), estimate (phase noise from t
 | Bandwidth (open-loop unity-gain frequency), both Kvco ends of every band that holds 6.4 GHz | 3.28 to 4.26 MHz | 3.07 to 4.29 MHz | 3.11 to 3.98 MHz | 3 to 7 MHz | model, design run of e6815d6 |
 | Phase margin, same points | 55.6° to 59.7° | 55.8° to 61.5° | 58.5° to 60.9° | at least 50° | model, design run of e6815d6 |
 | Bandwidth (open-loop unity-gain frequency) and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.05%) | 2.80 to 3.58 MHz, 60.1° to 62.0° | 3 to 7 MHz, at least 50° | model, clean-clone CI of e6815d6, not met |
-| Reference spur, worst of three lock points | −69.0 dBc | −68.6 dBc | −70.0 dBc | at most −42 dBc | extracted, design run of this change |
-| Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +6.11 ps | +3.54 ps | +8.97 ps | within ±30 ps | extracted, design run of this change |
-| Static phase error under mismatch | sign-off's ten samples, in CI | −17.10 to +12.70 ps over 45 design-run seeds at 0.5·vdd | sign-off's ten samples, in CI | within ±30 ps | extracted, design runs of this change; sign-off also judges 45 of its own samples at slow_hot in CI |
+| Reference spur, worst of three lock points | −68.9 dBc | −68.7 dBc | −69.9 dBc | at most −42 dBc | extracted, clean-clone CI of 36846f8 |
+| Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +5.87 ps | +3.75 ps | +8.98 ps | within ±30 ps | extracted, clean-clone CI of 36846f8 |
+| Static phase error under mismatch, worst of three lock points, sign-off's ten samples | −7.48 to +12.77 ps | −11.17 to +13.10 ps | +3.14 to +16.15 ps | within ±30 ps | extracted, clean-clone CI of 36846f8 |
+| Static phase error under mismatch at 0.5·vdd, sign-off's 45 samples (`static_phase_long_draw`) | | −12.24 to +13.32 ps, mean +1.73, 6.84 ps one sigma | | within ±30 ps | extracted, clean-clone CI of 36846f8 |
 | Phase error over the last ten reference cycles | 10.9 ps | 17.4 ps | 5.8 ps | at most 30 ps | extracted, design run of e6815d6 |
 | Oscillator cycles per reference cycle | 31.9958 | 31.9945 | 32.0010 | 31.99 to 32.01 | extracted, design run of e6815d6 |
 | Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 166.8 ps | 149.9 ps | 180.1 ps | at least 1 ps | extracted, design run of e6815d6 |

@@ -316,28 +316,34 @@ free-running noise enters the model as its 1 MHz estimate falling 20 dB a decade
 
 The pump bench (`python3 benches/pump.py --corner CORNER [--seed N]`, schematic detector, pump, filter, bias
 and feedback divider, with the extracted core and the monitor as vtune's load) holds C1 at 0.25·vdd, 0.5·vdd
-and 0.75·vdd in turn and steps the feedback's lag, five reference cycles a lag. The reference comes through
+and 0.75·vdd in turn and steps the feedback's lag over three lags 25 ps apart, five reference cycles a lag. The
+zero of the net charge is interpolated between the two lags either side of it; a sweep without one is
+followed by a sweep centred on the line through its charges. The reference comes through
 100 Ω with 40 ps edges. The feedback comes from the divide-by-16's own output buffer, whose input replays the
 last stage's rising and falling edges from a short run of the whole divider at 3.2 GHz at the same corner,
 and `div2_clk` loads both inputs as in `pll_top`. The static phase error is the lag at the detector's pins
 at which the pump puts no net charge into the filter in a reference cycle, leakage included, positive when
 the feedback edge is late. The detector starts from its preset state, and an operating point that ngspice
 reached by its transient fallback, or with a preset node off its value, fails the run. The spur is vtune's
-ripple at 200 MHz (and 400 MHz) with Kvco from the bench's own tuning runs of band 7 at each point.
+ripple at 200 MHz (and 400 MHz) with Kvco from the bench's own tuning runs of band 7 at each point. The
+45-sample draw's bench (`pump_mid`, `--points 0.5 --balance-only`) takes the balance at 0.5·vdd alone,
+without the tuning runs, since no row takes its spur.
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +6.11, +5.61, +3.99 ps | +0.87, +1.77, +3.54 ps | +8.97, +6.80, +6.01 ps |
-| Static phase error at 0.5·vdd, design-run seeds 1 to 45 | | −17.10 to +12.70 ps, 6.7 ps (one sigma) | |
-| Reference spur and second harmonic, nominal, worst point | −69.0, −77.3 dBc | −68.6, −77.4 dBc | −70.0, −78.0 dBc |
-| `fb` and `ref` at the detector, 20 to 80% rise | 26.5, 24.2 ps | 37.1, 24.2 ps | 19.0, 24.3 ps |
-| CPU of the nominal run | 476 s | 454 s | 512 s |
+| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +5.87, +5.55, +3.70 ps | +0.79, +1.66, +3.75 ps | +8.98, +6.81, +5.99 ps |
+| Static phase error, worst of three points, sign-off's ten samples | −7.48 to +12.77 ps | −11.17 to +13.10 ps | +3.14 to +16.15 ps |
+| Static phase error at 0.5·vdd, sign-off's 45 samples | | −12.24 to +13.32 ps, mean +1.73, 6.84 ps (one sigma) | |
+| Reference spur and second harmonic, nominal, worst point | −68.9, −77.3 dBc | −68.7, −77.4 dBc | −69.9, −78.0 dBc |
+| `fb` at the detector at 0.5·vdd, 20 to 80% rise (`ref` 24.2 to 24.3 ps) | 26.4 ps | 37.1 ps | 19.0 ps |
+| CPU of the nominal run | 403 s | 369 s | 418 s |
 
-The nominal figures are design runs of this change (`make pump`, in `build/run/i37/fin_nom_CORNER`, schematic
-blocks with the extracted core), and the seeds are `benches/pump.py --corner slow_hot --seed N --points 0.5`
-(`build/run/i37/fin_N`). A design run's seed switches the header's MOS sections to their mismatch sections,
-so it does not draw sign-off's samples. Sign-off judges its own ten samples at every corner, worst of the
-three points, and 45 samples at slow_hot at 0.5·vdd (`static_phase_long_draw`), in CI.
+Every figure of the table comes from the clean-clone CI of 36846f8 (schematic blocks with the extracted
+core): the nominal runs and sign-off's own mismatch samples, ten at every corner for the static phase rows
+and 45 at slow_hot at 0.5·vdd for `static_phase_long_draw`. Three of the 144 sweeps took a second sweep. The
+CPU of a run was 264 to 440 s with the blocks and loop runs sharing the cores. `benches/pump.py --corner C
+--seed N` is a design run under mismatch; it switches only the header's MOS sections to their mismatch
+sections, so it does not draw sign-off's samples.
 
 Under mismatch the error spreads most at slow_hot. The detector's devices are four to eight times their
 speed-sized widths, and the pump's replica has four fingers of each source with the UP source at L = 1 µm,
@@ -465,7 +471,7 @@ decoder). A word of all zeros passes the CRC and is refused for its mask count.
 ## Blocks
 
 Figures from each block's own design deck in `benches/` (schematic), at the three sign-off corners. The pfd
-and cp rows, and their power below, are design runs of this change (`build/run/i37/fin_pfd_CORNER`,
+and cp rows, and their power below, are design runs of 25d8b75 (`build/run/i37/fin_pfd_CORNER`,
 `build/run/i37/fin_cp_tt` and `build/run/i37/cpd_ab2_CORNER`).
 
 | Block | Figure | tt | slow_hot | fast_cold | Deck |

@@ -9,11 +9,11 @@ The old bench read the static phase error from the last stretches of a 40-cycle 
 The bench now finds the lag at which the pump puts no net charge into the filter, with the filter held at the lock point. For each lock point (0.25, 0.5 and 0.75 of vdd) it runs one deck.
 
 - A source holds C1 (`xlpf.n1`) at the lock voltage. The pump node reaches it through R1, and vtune through R3, with all of vtune's loads (core with `vco_en` low, coil, monitor) attached. The PFD starts idle from its presets (note "pump: operating points with the PFD preset").
-- ref and fb are 200 MHz square waves with 40 ps edges behind 100 Ω. fb lags by −30, −15, 0, +15 and +30 ps in turn, five cycles each.
+- ref and fb are 200 MHz square waves with 40 ps edges behind 100 Ω. fb lagged by −30, −15, 0, +15 and +30 ps in turn, five cycles each. Since commit 36846f8 it lags by −25, 0 and +25 ps, which cuts the bench's CPU by 35 to 45% (note "CI: the clean-clone run went past its two hours").
 - After the first cycle of each lag, the testbench pulls the pump node and vtune back to the lock voltage through 100 Ω for 1.25 ns of the quiet time. The fourth and fifth cycles are judged.
 - The net charge of a cycle is the pump's output current through a 0 V probe, integrated from a quarter period before the reference edge to three quarters after it, less the leakage drawn by the filter's loads. The leakage is taken at the operating point, as the probe's current less the current into C1's source. It was between −1.5 and +0.13 nA in the runs below.
 - The lag is fb's edge minus ref's at the detector's pins at vdd/2. It is positive when fb's edge is late, as in the old bench. The zero of the net charge is interpolated linearly between the two lags on either side of it.
-- The zero must lie in a single crossing of a charge that rises with the lag. Without a crossing, the next sweep of five lags is centred where the line through the two smallest charges meets zero, up to three sweeps. Two crossings, a falling charge, or judged cycles of one lag that differ by more than 0.5 fC plus 5% of their charge fail the run with the reason.
+- The zero must lie in a single crossing of a charge that rises with the lag. Without a crossing, the next sweep (of three lags now) is centred where the line through the two smallest charges meets zero, up to three sweeps. Two crossings, a falling charge, or judged cycles of one lag that differ by more than 0.5 fC plus 5% of their charge fail the run with the reason.
 
 `spe_ps` is the worst of the three points with its sign. The ripple on vtune is fitted over the two judged cycles with a quadratic trend and the first six harmonics of 200 MHz together. The first two harmonics are interpolated to the zero as complex amplitudes. `spur_dbc` and `spur2_dbc` are 20·log10(Kvco·A/(2f)) with f at 200 and 400 MHz, where Kvco comes from the two tuning runs at the point as before. Each is the highest of the three points.
 
