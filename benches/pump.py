@@ -5,7 +5,6 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -159,7 +158,7 @@ CORE = [
 ]
 
 
-def tuning_deck(header, netlist, vdd, vtune, output="tuning.txt"):
+def tuning_deck(header, netlist, vdd, vtune):
     lines = [
         "* oscillator tuning at one vtune",
         f".include {header}",
@@ -175,7 +174,7 @@ def tuning_deck(header, netlist, vdd, vtune, output="tuning.txt"):
         ".option method=trap",
         ".control",
         f"tran 1p {TUNE_RUN:.3e} 0 {TUNE_MAX_STEP}",
-        f"wrdata {output} v(tank_p)-v(tank_n)",
+        "wrdata tuning.txt v(tank_p)-v(tank_n)",
         ".endc",
         ".end",
     ]
@@ -319,7 +318,7 @@ def reset_pwl(lags):
     return "pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
 
 
-def charge_deck(header, netlist, vdd, vlock, lags, divider, output="charge.txt", preset="preset.txt"):
+def charge_deck(header, netlist, vdd, vlock, lags, divider):
     ref_edges, cycle_lags = lag_schedule(lags)
     t_stop = ref_edges[-1] + 0.75 / F_REF + EDGE
     if not np.all(np.abs(cycle_lags) < MAX_LAG):
@@ -368,8 +367,8 @@ def charge_deck(header, netlist, vdd, vlock, lags, divider, output="charge.txt",
         ".control",
         "save v(ref) v(fb) v(vtune) i(vprobe) i(vc1) " + " ".join(f"v({node})" for node in PFD_PRESETS),
         f"tran 1p {t_stop:.6e} 0 {CHARGE_MAX_STEP}",
-        f"wrdata {output} v(ref) v(fb) v(vtune) i(vprobe) i(vc1)",
-        f"wrdata {preset} " + " ".join(f"v({node})" for node in PFD_PRESETS),
+        "wrdata charge.txt v(ref) v(fb) v(vtune) i(vprobe) i(vc1)",
+        "wrdata preset.txt " + " ".join(f"v({node})" for node in PFD_PRESETS),
         "rusage totiter tottime",
         ".endc",
         ".end",
@@ -387,10 +386,10 @@ def transient_fallback(log_text):
     return FALLBACK.search(log_text) is not None
 
 
-def preset_misses(run_dir, vdd, wave="preset.txt"):
+def preset_misses(run_dir, vdd):
     """The preset nodes whose value at the first time point is off their preset, with that value."""
     names = list(PFD_PRESETS)
-    _, waves = measure.read_wrdata(run_dir / wave, names)
+    _, waves = measure.read_wrdata(run_dir / "preset.txt", names)
     misses = {}
     for name, value in PFD_PRESETS.items():
         target = vdd if value == "VDD" else float(value)
@@ -402,14 +401,14 @@ def preset_misses(run_dir, vdd, wave="preset.txt"):
 
 # ---- CHARGE BALANCE ----
 
-def cycle_charges(run_dir, vdd, lags, wave="charge.txt"):
+def cycle_charges(run_dir, vdd, lags):
     """Per lag: the lag at the detector's pins, the net charge per cycle into the filter, and the ripple's first
     two harmonics on vtune, each over the judged cycles, and how far their mean charge moved from that of the
     cycles one earlier.
 
     The divide-by-2 clocks on ref and fb make odd and even cycles differ by up to half a femtocoulomb, so
     settling is judged on means over whole divide-by-2 periods, which that alternation leaves alone."""
-    t, waves = measure.read_wrdata(run_dir / wave, ["ref", "fb", "vtune", "probe", "c1"])
+    t, waves = measure.read_wrdata(run_dir / "charge.txt", ["ref", "fb", "vtune", "probe", "c1"])
     period = 1 / F_REF
     ref_edges, _ = lag_schedule(lags)
     ref_pins = measure.crossings(t, waves["ref"], vdd / 2, "rise")
@@ -497,10 +496,9 @@ def kvco_point(run_dir, header, netlist, vdd, share):
     volts = [share * vdd for share in tuning_shares(share)]
     cpu = 0.0
     for volt in volts:
-        name = f"tune_{volt:.3f}"
-        _, seconds = ngspice(tuning_deck(header, netlist, vdd, volt, f"{name}.txt"), name, run_dir, f"{name}.txt")
+        _, seconds = ngspice(tuning_deck(header, netlist, vdd, volt), f"tune_{volt:.3f}", run_dir, "tuning.txt")
         cpu += seconds
-        t, waves = measure.read_wrdata(run_dir / f"{name}.txt", ["vd"])
+        t, waves = measure.read_wrdata(run_dir / "tuning.txt", ["vd"])
         freqs.append(frequency(t, waves["vd"], TUNE_RUN / 2))
     kvco = kvco_at_lock(freqs[0], freqs[1], volts[0], volts[1])
     return kvco, 0.5 * (freqs[0] + freqs[1]), cpu
@@ -519,24 +517,24 @@ def calibrate(run_dir, header, netlist, vdd):
     return divider_edges(t, waves["fb"], waves["q4"], vdd), cpu
 
 
-def edge_rises(run_dir, vdd, wave="charge.txt"):
+def edge_rises(run_dir, vdd):
     """Mean 20 to 80% rise of ref and fb at the detector's pins over a charge deck."""
-    t, waves = measure.read_wrdata(run_dir / wave, ["ref", "fb", "vtune", "probe", "c1"])
+    t, waves = measure.read_wrdata(run_dir / "charge.txt", ["ref", "fb", "vtune", "probe", "c1"])
     return {name: float(np.mean(rise_times(t, waves[name], vdd))) for name in ("ref", "fb")}
 
 
 def sweep(run_dir, header, netlist, vdd, vlock, lags, name, divider):
-    wave, preset = f"{name}.txt", f"{name}_preset.txt"
-    text, cpu = ngspice(charge_deck(header, netlist, vdd, vlock, lags, divider, wave, preset), name, run_dir, wave)
+    text, cpu = ngspice(charge_deck(header, netlist, vdd, vlock, lags, divider), name, run_dir, "charge.txt")
     if transient_fallback(text):
         raise BenchError(f"the operating point of {name} came from ngspice's transient fallback, which drops the "
                          f"PFD's preset: see {run_dir / (name + '.log')}")
-    misses = preset_misses(run_dir, vdd, preset)
+    misses = preset_misses(run_dir, vdd)
     if misses:
         listed = ", ".join(f"{node} at {value:.3f} V" for node, value in misses.items())
         raise BenchError(f"the operating point of {name} left preset nodes off their presets: {listed}")
-    steps, leakage = cycle_charges(run_dir, vdd, lags, wave)
-    rises = edge_rises(run_dir, vdd, wave)
+    steps, leakage = cycle_charges(run_dir, vdd, lags)
+    rises = edge_rises(run_dir, vdd)
+    (run_dir / f"{name}.txt").write_bytes((run_dir / "charge.txt").read_bytes())
     return steps, leakage, rises, cpu
 
 
@@ -579,37 +577,30 @@ def lock_point(run_dir, header, netlist, vdd, share, kvco, divider):
     }
 
 
-def point_run(run_dir, header, netlist, vdd, share, divider, spur):
-    """One lock point: with spur its tuning runs and Kvco, then its balance; the point and its CPU."""
-    kvco, cpu = None, 0.0
-    if spur:
-        kvco, f_mid, cpu = kvco_point(run_dir, header, netlist, vdd, share)
-        log(f"tuning runs at {share:.2f} vdd, band {BAND}: {f_mid / 1e9:.4f} GHz, "
-            f"Kvco {kvco / 1e6:.1f} MHz/V at 6.4 GHz ({sim.kind(netlist)}, CPU {cpu:.0f} s)")
-    point = lock_point(run_dir, header, netlist, vdd, share, kvco, divider)
-    spurs = f"{point['spur_dbc']:.1f} and {point['spur2_dbc']:.1f} dBc, " if spur else ""
-    log(f"balance at {share:.2f} vdd (schematic pump and divider, oscillator held): {point['spe_ps']:+.2f} ps, "
-        f"{spurs}fb and ref rise {point['fb_rise_ps']:.1f} and {point['ref_rise_ps']:.1f} ps, "
-        f"CPU {point['charge_cpu_s']:.0f} s")
-    if spur:
-        point["kvco_mhz_v"] = kvco / 1e6
-    return point, cpu + point["charge_cpu_s"]
-
-
 def run(run_dir, header, netlist, vdd, shares=POINTS, spur=True):
     """Every lock point's balance; with spur, also its tuning runs, Kvco and reference spur."""
     log("static phase error: the feedback lag at zero net charge a cycle, positive when fb's edge is late")
     divider, total = calibrate(run_dir, header, netlist, vdd)
     log(f"feedback divider at 3.2 GHz: last stage rises in {divider['q4_rise'] * 1e12:.1f} ps and falls in "
         f"{divider['q4_fall'] * 1e12:.1f} ps, output buffer delay {divider['buffer_delay'] * 1e12:.1f} ps")
-    # The lock points share nothing but the divider's edges, so they run side by side, one ngspice each.
-    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
-        runs = [pool.submit(point_run, run_dir, header, netlist, vdd, share, divider, spur) for share in shares]
-        points = {}
-        for share, future in zip(shares, runs):
-            point, cpu = future.result()
+    points = {}
+    for share in shares:
+        tag = f"{round(share * 100):02d}"
+        kvco = None
+        if spur:
+            kvco, f_mid, cpu = kvco_point(run_dir, header, netlist, vdd, share)
             total += cpu
-            points[f"{round(share * 100):02d}"] = point
+            log(f"tuning runs at {share:.2f} vdd, band {BAND}: {f_mid / 1e9:.4f} GHz, "
+                f"Kvco {kvco / 1e6:.1f} MHz/V at 6.4 GHz ({sim.kind(netlist)}, CPU {cpu:.0f} s)")
+        point = lock_point(run_dir, header, netlist, vdd, share, kvco, divider)
+        total += point["charge_cpu_s"]
+        spurs = f"{point['spur_dbc']:.1f} and {point['spur2_dbc']:.1f} dBc, " if spur else ""
+        log(f"balance at {share:.2f} vdd (schematic pump and divider, oscillator held): {point['spe_ps']:+.2f} ps, "
+            f"{spurs}fb and ref rise {point['fb_rise_ps']:.1f} and {point['ref_rise_ps']:.1f} ps, "
+            f"CPU {point['charge_cpu_s']:.0f} s")
+        if spur:
+            point["kvco_mhz_v"] = kvco / 1e6
+        points[tag] = point
     result = summary(points, spur)
     for tag, point in points.items():
         result.update({f"{name}_{tag}": value for name, value in point.items()})
@@ -661,8 +652,6 @@ def main():
             parser.error(f"--points takes shares of vdd separated by commas, not {args.points!r}")
         if not all(POINTS[0] <= share <= POINTS[-1] for share in shares):
             parser.error(f"lock points must lie from {POINTS[0]} to {POINTS[-1]} of vdd")
-        if len({round(share * 100) for share in shares}) != len(shares):
-            parser.error(f"lock points must differ by at least 0.01 of vdd, not {args.points!r}")
 
     if args.corner:
         name = args.corner if args.seed is None else f"{args.corner}_seed{args.seed}"

@@ -388,7 +388,7 @@ def test_a_thinned_edge_stays_within_its_tolerance_and_keeps_its_ends():
 
 # LOCK POINTS FROM THE COMMAND LINE
 
-@pytest.mark.parametrize("points", ["abc", "0.5,", "0.9", "0.2,0.5", "0.5,0.5", "0.5,0.501"])
+@pytest.mark.parametrize("points", ["abc", "0.5,", "0.9", "0.2,0.5"])
 def test_points_outside_the_window_or_garbled_stop_the_bench(points):
     bench = Path(pump.__file__)
     done = subprocess.run([sys.executable, str(bench), "--points", points], capture_output=True, text=True,

@@ -139,15 +139,25 @@ ngspice processes at once, about 20 minutes of wall time). `bash .ci/run` makes 
 the pinned packages of `requirements.txt` in `build/venv`, draws and extracts the core, runs the tests, and
 then every bench at every corner and sample on all cores, with the drawn core's own sign-off beside it.
 
-The clean-clone CI of commit f1bee12 took 4,423 s (73.7 minutes) on 8 cores: set-up, layout, extraction and
-tests about 1 minute, the specification's rows 3,063 s, the faults 1,289 s. Sign-off starts the runs in the
-order of the locked rows, so the blocks runs at the corners and at the crossing rows' other temperature ends
-(seven runs of 6 to 12 minutes, three ngspice processes each) and the 33 pump runs start first, the loop's
-three runs (1,460 to 1,556 s of CPU each, two ngspice processes, 26 minutes of wall time) 19 minutes in, and
-`select` last, 34 minutes in (18 minutes of wall time with six processes), which set the rows' end; the
-faults run side by side after the rows. The crossing rows, `flow` and `select` added 21 minutes to the
-3,067 s of commit 50e6d0b. The 45-sample draw at slow_hot (`static_phase_long_draw`, bench `pump_mid`, one lock point) adds
-45 runs of 120 to 175 s of CPU each.
+The clean-clone CI of commit 36846f8 took 103 minutes 17 seconds on 8 cores and ended `SIGNOFF OPEN` with
+exit 0: set-up, layout, extraction and tests 1.5 minutes, the specification's rows 4,202 s and the faults
+1,910 s, with the drawn core's sign-off beside them. Every bench is bound by CPU. Besides `flow` and `logic`,
+the rows' runs took about 29,300 s of CPU:
+
+| Bench | Runs | CPU |
+|---|---|---|
+| `pump` | 33 | 10,523 s |
+| `blocks` | 7 | 9,645 s |
+| `loop` | 3 | 5,658 s, two processes a run, 29 to 31 minutes of wall time each |
+| `pump_mid` (the 45-sample draw at slow_hot, `static_phase_long_draw`, one lock point) | 45 | 3,217 s |
+| `flow` and `logic` | 2 | about 16 minutes of wall time |
+| `select` | 1 | 148 s; it stops at seed 9's pre-run |
+
+Sign-off starts the runs in the order of the locked rows. The blocks runs at the corners and the 33 pump
+runs start first. The crossing rows' blocks runs and the loop's three runs start 35 to 40 minutes in, and
+the loop's runs set the rows' end. The faults follow the rows, each fault's corners two at a time. The
+replica fault's pump runs, 15 to 17 minutes each, set their end (note "CI: the clean-clone run went past
+its two hours").
 
 `make test` is the test command that CI runs. Other targets, each at `CORNER=tt` unless given:
 

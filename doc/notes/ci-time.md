@@ -54,11 +54,22 @@ Estimate before the run: about 30,000 s of CPU for the rows, about 63 minutes on
 The clean-clone CI of 36846f8 took 103 minutes 17 seconds and ended `SIGNOFF OPEN`. The rows took 4,202 s
 against 5,779 s. The pump runs took 10,523 s of CPU (264 to 440 s a run) and `pump_mid` 3,217 s, and
 `select` stopped at seed 9's pre-run (+14.0 MHz). The faults took 1,910 s, since sign-off runs each fault's
-corners two at a time. The replica fault's pump runs at tt and slow_hot took 16 minutes each, with their
+corners two at a time. The replica fault's pump runs at tt and slow_hot took 16 to 17 minutes each, with their
 three lock points in turn and 245 to 301 s of CPU a faulted point. The run at fast_cold started only
 after them.
 
-The lock points of a pump run share nothing but the divider's edges. In the commit after 36846f8 they run side
-by side, one ngspice each, and each point writes its own waveform files. A tt design run of that change gives the same
-figures to the last printed digit as the CI's tt run (`build/run/i38/par_tt`), in about 2.5 minutes of
-wall time.
+## A second step, taken back
+
+The lock points of a pump run share nothing but the divider's edges, so commit 4cd2058 ran them side by
+side, one ngspice each. A tt design run gave the same figures to the last printed digit as the CI's tt run
+(`build/run/i38/par_tt`), in about 2.5 minutes of wall time.
+
+In the clean-clone CI of 4cd2058 the pump runs then had three ngspice processes each, and with the
+blocks runs the load average reached 37 on the 8 cores. The blocks runs at tt, slow_hot and fast_cold,
+which start first, reached their 30-minute time-out (`minutes = 30`) in their mask runs and were stopped
+without figures, 30 minutes 4 seconds after they started. That CI would have failed. It was stopped 50
+minutes in, and the change was taken back in the next commit. The benches are those of 36846f8 again,
+whose clean-clone CI above is the one that holds.
+
+A bench that starts more processes than one takes cores from the runs beside it, under sign-off's own
+time-outs. Any later change of this kind must be judged on the whole CI, not on the bench's own wall time.
