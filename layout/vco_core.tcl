@@ -1177,20 +1177,23 @@ proc draw_vco_tail {} {
 
     # VDD SHEET
     # Strips under 30 um wide, so metal5 needs no slits, cut over tail strips and joined at both
-    # ends; the pgate island is cut out.
+    # ends; the pgate island is cut out. Each cut runs beside strips wider than 10 um for more than
+    # 10 um, so it is the 0.6 um that rule M5.f asks there (SG13G2 layout rules, section 5.17).
     set sheet_x1 $caps_right
     set pieces [expr {int(ceil(($width - $sheet_x1) / 29.0))}]
+    set cut_width 0.6
     rect m5 $sheet_x1 0 $width $height
     set cuts {}
     for {set k 1} {$k < $pieces} {incr k} {
         set target [expr {$sheet_x1 + $k * ($width - $sheet_x1) / $pieces}]
         set best [lindex $strip_x 0]
         foreach x $strip_x { if {abs($x - $target) < abs($best - $target)} { set best $x } }
-        box [expr {$best - 0.25}]um 0.9um [expr {$best + 0.25}]um [expr {$height - 0.9}]um
+        box [expr {$best - $cut_width / 2.0}]um 0.9um [expr {$best + $cut_width / 2.0}]um [expr {$height - 0.9}]um
         erase m5
         lappend cuts $best
     }
-    metal_note "vdd sheet, each of $pieces strips" Metal5 $current(tail) [expr {($width - $sheet_x1) / $pieces - 0.5}]
+    metal_note "vdd sheet, each of $pieces strips" Metal5 $current(tail) \
+        [expr {($width - $sheet_x1) / $pieces - $cut_width}]
     box [expr {$caps_right}]um [expr {$island_y - 1.25}]um [expr {$caps_right + 2.55}]um [expr {$island_y + 1.25}]um
     erase m5
     rect m5 [expr {$caps_right + 0.3}] [expr {$island_y - 1.0}] [expr {$caps_right + 2.3}] [expr {$island_y + 1.0}]

@@ -261,7 +261,7 @@ pair's rows take its whole share, the peak of the swing:
 | ct pin in the tail | Metal4 | 3.30 um | 5.400 mA | 6.60 mA | 1.22 |
 | dump load to the vss pin | Via3 | 24 cuts | 5.400 mA | 9.60 mA | 1.78 |
 | vss pin in the tail | Metal4 | 3.30 um | 5.400 mA | 6.60 mA | 1.22 |
-| vdd sheet, each of 3 strips | Metal5 | 19.41 um | 5.400 mA | 38.83 mA | 7.19 |
+| vdd sheet, each of 3 strips | Metal5 | 19.31 um | 5.400 mA | 38.63 mA | 7.15 |
 | vdd pin to the sheet | Via4 | 24 cuts | 5.400 mA | 9.60 mA | 1.78 |
 | vdd pin in the tail | Metal4 | 3.30 um | 5.400 mA | 6.60 mA | 1.22 |
 | vss bus | Metal3 | 3.30 um | 5.400 mA | 6.60 mA | 1.22 |
