@@ -1202,8 +1202,11 @@ proc draw_vco_tail {} {
 
     set vdd_width [width_for $current(tail) 2.0]
     set x_vdd [expr {$x_ct - 9.0}]
+    # the pin's metal4 and its vias keep at least 0.2 um off a cut, else move to 0.3 um beside it
     foreach x $cuts {
-        if {abs($x - $x_vdd) < $vdd_width / 2.0 + 0.5} { set x_vdd [expr {$x - $vdd_width / 2.0 - 0.6}] }
+        if {abs($x - $x_vdd) < ($vdd_width + $cut_width) / 2.0 + 0.2} {
+            set x_vdd [expr {$x - ($vdd_width + $cut_width) / 2.0 - 0.3}]
+        }
     }
     rect m4 [expr {$x_vdd - $vdd_width / 2.0}] [expr {$height - 2.9}] [expr {$x_vdd + $vdd_width / 2.0}] $height
     via_field 4 $current(tail) $x_vdd [expr {$height - 1.3}] $vdd_width "vdd pin to the sheet"
