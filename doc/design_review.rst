@@ -665,8 +665,9 @@ state come from the design runs that the datasheet names.
      - serious
      - Three lags a balance sweep; ``pump_mid`` without tuning runs; ``select`` checks each seed's band first.
      - The clean-clone CI's own time.
-     - open: the clean-clone CI of 36846f8 took 103 minutes, within 120 but over the 90-minute aim; lock
-       points side by side (4cd2058) pushed the blocks runs past their time-out and were taken back
+     - open: the clean-clone CI of 36846f8 took 103 minutes, within 120 but over the 90-minute aim, and
+       that of 3dabf7e, with the same benches, 87 minutes; lock points side by side (4cd2058) pushed the
+       blocks runs past their time-out and were taken back
    * - DR-65
      - At tt the transistor step grazed its final offset by 0.1 ps; the model comparison read that as a
        crossing and printed infinity.

@@ -35,58 +35,58 @@ phase-domain plant of the loop. The analog benches hold the codes that the logic
 
 The blocks were judged at tt, slow_hot and fast_cold on the oscillator core as extracted from its layout (the
 array alone carries the oscillator, ten pairs enabled, a compact mirrored layout). The figures below are the
-clean-clone CI of commit f1bee12 unless a row names a design run. Each is marked extracted (transistors, with
+clean-clone CI of commit 3dabf7e unless a row names another run. Each is marked extracted (transistors, with
 the core extracted and the other blocks schematic), estimate (phase noise from the ISF and `.noise`) or model
 (the phase-domain model fed with what the same bench measured on the transistors at that corner).
 
 | Row | tt | slow_hot | fast_cold | Limit | Kind |
 |---|---|---|---|---|---|
-| Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 271.4 MHz | 306.4 MHz | 244.8 MHz | at least 0 | extracted, signoff sim of e6815d6 |
-| The same with the MIM at its other end (fast_cold with cap wcs, slow_hot with cap bcs) | | 70.6 MHz | 173.2 MHz | at least 0 | extracted, signoff sim of e6815d6 |
-| Drift of the band nearest 6.4 GHz from −40 to 105 °C (coil Q 12 to 10), worst of vtune 0.3, 0.6, 0.9 V | 9.8 MHz | 43.6 MHz (41.5 with cap bcs) | 54.8 MHz (55.2 with cap wcs) | at most 20 MHz | extracted, signoff sim of e6815d6, not met |
-| Pushing of that band by the supply, 20 mV either way, codes and vmid moving with it | 519 MHz/V | 593 MHz/V (573 with cap bcs) | 379 MHz/V (395 with cap wcs) | at most 100 MHz/V | extracted, signoff sim of e6815d6, not met |
-| Bands, lowest and highest frequency, 10 pairs | 5.979 to 6.895 GHz | 5.941 to 6.972 GHz | 6.007 to 6.807 GHz | 6.25 to 6.55 GHz covered | extracted, design run of e6815d6 |
-| Smallest overlap of neighbours | 137% of a step | 107% | 172% | at least 30% | extracted, design run of e6815d6 |
-| Oscillator phase noise at 1 MHz, worse of two lock points | −110.9 dBc/Hz | −108.9 dBc/Hz | −112.5 dBc/Hz | at most −106 | estimate, extracted, design run of e6815d6; the gate rail's frequency gain is not in the estimate and adds −122.7, −121.9 and −123.1 dBc/Hz by calculation |
-| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.272 ps | 0.285 ps | 0.262 ps | at most 1.5 ps | model, design run of e6815d6 |
-| Bandwidth (open-loop unity-gain frequency), both Kvco ends of every band that holds 6.4 GHz | 3.28 to 4.26 MHz | 3.07 to 4.29 MHz | 3.11 to 3.98 MHz | 3 to 7 MHz | model, design run of e6815d6 |
-| Phase margin, same points | 55.6° to 59.7° | 55.8° to 61.5° | 58.5° to 60.9° | at least 50° | model, design run of e6815d6 |
-| Bandwidth (open-loop unity-gain frequency) and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.05%) | 2.80 to 3.58 MHz, 60.1° to 62.0° | 3 to 7 MHz, at least 50° | model, clean-clone CI of e6815d6, not met |
-| Reference spur, worst of three lock points | −68.9 dBc | −68.7 dBc | −69.9 dBc | at most −42 dBc | extracted, clean-clone CI of 36846f8 |
-| Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +5.87 ps | +3.75 ps | +8.98 ps | within ±30 ps | extracted, clean-clone CI of 36846f8 |
-| Static phase error under mismatch, worst of three lock points, sign-off's ten samples | −7.48 to +12.77 ps | −11.17 to +13.10 ps | +3.14 to +16.15 ps | within ±30 ps | extracted, clean-clone CI of 36846f8 |
-| Static phase error under mismatch at 0.5·vdd, sign-off's 45 samples (`static_phase_long_draw`) | | −12.24 to +13.32 ps, mean +1.73, 6.84 ps one sigma | | within ±30 ps | extracted, clean-clone CI of 36846f8 |
-| Phase error over the last ten reference cycles | 10.9 ps | 17.4 ps | 5.8 ps | at most 30 ps | extracted, design run of e6815d6 |
-| Oscillator cycles per reference cycle | 31.9958 | 31.9945 | 32.0010 | 31.99 to 32.01 | extracted, design run of e6815d6 |
-| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 166.8 ps | 149.9 ps | 180.1 ps | at least 1 ps | extracted, design run of e6815d6 |
-| Supply power with lane loads | 15.90 mW | 12.60 mW | 19.15 mW | at most 36 mW at tt | extracted, design run of e6815d6 |
-| Model against the transistor step | 7.2% | 8.7% | 6.2% | at most 20% | model and extracted, design run of e6815d6 |
+| Bands of the drawn core, band 0 at 0.9 V less 6.55 GHz and 6.25 GHz less band 15 at 0.3 V, smaller | 271.4 MHz | 306.3 MHz | 244.8 MHz | at least 0 | extracted, clean-clone CI of 3dabf7e |
+| The same with the MIM at its other end (fast_cold with cap wcs, slow_hot with cap bcs) | | 70.5 MHz | 173.2 MHz | at least 0 | extracted, clean-clone CI of 3dabf7e |
+| Drift of the band nearest 6.4 GHz from −40 to 105 °C (coil Q 12 to 10), worst of vtune 0.3, 0.6, 0.9 V | 9.8 MHz | 43.6 MHz (41.6 with cap bcs) | 54.8 MHz (55.2 with cap wcs) | at most 20 MHz | extracted, clean-clone CI of 3dabf7e, not met |
+| Pushing of that band by the supply, 20 mV either way, codes and vmid moving with it | 519 MHz/V | 593 MHz/V (573 with cap bcs) | 379 MHz/V (395 with cap wcs) | at most 100 MHz/V | extracted, clean-clone CI of 3dabf7e, not met |
+| Bands, lowest and highest frequency, 10 pairs | 5.979 to 6.895 GHz | 5.941 to 6.972 GHz | 6.007 to 6.807 GHz | 6.25 to 6.55 GHz covered | extracted, clean-clone CI of 3dabf7e |
+| Smallest overlap of neighbours | 137% of a step | 107% | 172% | at least 30% | extracted, clean-clone CI of 3dabf7e |
+| Oscillator phase noise at 1 MHz, worse of two lock points | −110.9 dBc/Hz | −108.9 dBc/Hz | −112.5 dBc/Hz | at most −106 | estimate, extracted, clean-clone CI of 3dabf7e; the gate rail's frequency gain is not in the estimate and adds −122.7, −121.9 and −123.1 dBc/Hz by calculation (design run `build/run/i32m`) |
+| Jitter at 3.2 GHz, 10 kHz to 100 MHz | 0.244 ps | 0.260 ps | 0.230 ps | at most 1.5 ps | model, clean-clone CI of 3dabf7e |
+| Bandwidth (open-loop unity-gain frequency), both Kvco ends of every band that holds 6.4 GHz | 3.30 to 4.29 MHz | 3.09 to 4.31 MHz | 3.15 to 4.04 MHz | 3 to 7 MHz | model, clean-clone CI of 3dabf7e |
+| Phase margin, same points | 55.5° to 59.7° | 55.7° to 61.4° | 58.3° to 60.9° | at least 50° | model, clean-clone CI of 3dabf7e |
+| Bandwidth (open-loop unity-gain frequency) and margin at the other temperature end (slow_hot at −40 °C, fast_cold at 105 °C) | | no figure: the filter fit misses its 2% check (2.06%) | 2.82 to 3.61 MHz, 60.1° to 61.9° | 3 to 7 MHz, at least 50° | model, clean-clone CI of 3dabf7e, not met |
+| Reference spur, worst of three lock points | −68.9 dBc | −68.7 dBc | −69.9 dBc | at most −42 dBc | extracted, clean-clone CI of 3dabf7e |
+| Static phase error by charge balance, `fb` from the divider's own buffer, nominal, worst of three lock points | +5.88 ps | +3.75 ps | +8.98 ps | within ±30 ps | extracted, clean-clone CI of 3dabf7e |
+| Static phase error under mismatch, worst of three lock points, sign-off's ten samples | −7.48 to +12.77 ps | −11.17 to +13.10 ps | +3.14 to +16.15 ps | within ±30 ps | extracted, clean-clone CI of 3dabf7e |
+| Static phase error under mismatch at 0.5·vdd, sign-off's 45 samples (`static_phase_long_draw`) | | −12.24 to +13.32 ps, mean +1.73, 6.84 ps one sigma | | within ±30 ps | extracted, clean-clone CI of 3dabf7e |
+| Phase error over the last ten reference cycles | 17.4 ps | 15.6 ps | 9.6 ps | at most 30 ps | extracted, clean-clone CI of 3dabf7e |
+| Oscillator cycles per reference cycle | 31.9915 | 31.9939 | 32.0022 | 31.99 to 32.01 | extracted, clean-clone CI of 3dabf7e |
+| Starting error removed in ten cycles, \|e₀\| − \|e₁₀\| | 168.7 ps | 152.6 ps | 184.3 ps | at least 1 ps | extracted, clean-clone CI of 3dabf7e |
+| Supply power with lane loads | 16.12 mW | 12.79 mW | 19.40 mW | at most 36 mW at tt | extracted, clean-clone CI of 3dabf7e |
+| Model against the transistor step | 8.0% | 7.9% | 5.1% | at most 20% | model and extracted, clean-clone CI of 3dabf7e |
 | Cold-start lock with band search, worst path | 17.01 µs | 17.31 µs | 16.74 µs | at most 20 µs | model; at slow and cold (ss, 1.14 V, −40 °C) the search fails (`cal_fail`, no lock), because the feedback chain does not divide band 0 there |
-| Logic bench: failed cases, of cases run | 1 of 30 (design run of e6815d6) | | | 0 failed, at least 6 run | RTL against the plant, not met |
+| Logic bench: failed cases, of cases run | 1 of 30 (clean-clone CI of 3dabf7e) | | | 0 failed, at least 6 run | RTL against the plant, not met |
 | Output bits unknown after reset | 0 | | | 0 | RTL in Icarus |
-| Selection gain of the mask search, median of ten mismatch seeds (stretch) | no figure: seed 9 runs 15.7 MHz from seed 1, beyond the bench's 11.2 MHz band margin | | | at least 2 dB | estimate, extracted, clean-clone CI of e6815d6, not met |
+| Selection gain of the mask search, median of ten mismatch seeds (stretch) | no figure: seed 9's pre-run runs 14.0 MHz from seed 1, beyond the bench's 11.2 MHz band margin | | | at least 2 dB | estimate, extracted, clean-clone CI of 3dabf7e, not met |
 | Stock flow of the logic: router violations, worst setup and hold slack with a 5% derate | 0, +0.590 ns, +0.091 ns | | | 0, at least 0, at least 0 | flow, slow and fast cell corners |
 
-The first four rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, `signoff sim` of this
-change, `build/run/i32/so_core4`); the core also passes the kit's DRC and matches its schematic in LVS. The blocks rows are `make
+The first four rows are the drawn core's own (`signoff/vco_core.toml`, bench `core`, in the same CI); the core also passes the kit's DRC and matches its schematic in LVS. The blocks rows are `make
 blocks`, the pump rows `make pump` and `benches/pump.py --seed N`, the loop rows `make loop`, the logic rows
 `make logic`. The cold start is the worst path of the logic's search (codes 0 and 15 counted first, two trials
 placed from them, two retries and a return), counted from `rtl/pll_timing.svh`, plus the model's settling from
 vmid to a lock point at either end of the wide window (note "Cold-start lock time"). The model's in-band noise
-misses the design's own allowance of −103 dBc/Hz (−98.3 to −98.8 dBc/Hz at 10 kHz, pending `inband_noise`),
+misses the design's own allowance of −103 dBc/Hz (its highest below the bandwidth is −102.1 to −102.7 dBc/Hz,
+pending `inband_noise`),
 while the jitter row holds with a wide margin. The logic bench's one failure is its manual-band case, which
 writes band 6, and band 6 now holds 6.4 GHz only 2 mV inside the wide window at tt (pending
 `pll:spec:logic_bench`). Its drift cases pass with the tt drift of 9.8 MHz, while the core drifts 42 to 55 MHz
 at the other corners (pending `core_drift`, `span_drift_rule`). At ff, 1.26 V and 105 °C with
 passives wcs and coil Q 10 the bands cover with 250.2 MHz to spare, band 0 at 6.800 GHz at 0.9 V (`make core
-CORNER=fast_hot_high`, design run of e6815d6, extracted).
+CORNER=fast_hot_high`, design run of 22cafec, extracted).
 
 ![Phase error of the loop bench's runs](doc/lock_transient.png)
 
 The oscillator core runs exactly `K_SEL` = 10 pairs, and nothing else in it is cross-coupled. With the bias
 cell's own current its start-up loop gain at slow_hot, vtune at vmid, is 2.53 in band 15 and up to 3.27 in
 band 0, and its largest device peak at fast_cold over every code and vtune is 1.409 V (`make osc-check` of
-e6815d6 on the extracted core). The selected pairs are the largest source of its noise at every corner
+3dabf7e on the extracted core). The selected pairs are the largest source of its noise at every corner
 and carry 46.0% of it at tt. The datasheet (`doc/datasheet.md`) has each block's own figures and the runs behind them.
 
 The list of what is not met or not built yet is `signoff/pending`; CI prints it after every run.
@@ -139,7 +139,10 @@ ngspice processes at once, about 20 minutes of wall time). `bash .ci/run` makes 
 the pinned packages of `requirements.txt` in `build/venv`, draws and extracts the core, runs the tests, and
 then every bench at every corner and sample on all cores, with the drawn core's own sign-off beside it.
 
-The clean-clone CI of commit 36846f8 took 103 minutes 17 seconds on 8 cores and ended `SIGNOFF OPEN` with
+The clean-clone CI of commit 3dabf7e, with the benches of 36846f8, took 86 minutes 37 seconds on 8 cores and
+ended `SIGNOFF OPEN` with exit 0: the specification's rows 3,605 s and the faults 1,518 s; its pump runs took
+8,784 s of CPU, `pump_mid` 2,933 s, the loop 5,197 s and `select` 106 s. The figures below are those of the
+clean-clone CI of commit 36846f8, which took 103 minutes 17 seconds and ended `SIGNOFF OPEN` with
 exit 0: set-up, layout, extraction and tests 1.5 minutes, the specification's rows 4,202 s and the faults
 1,910 s, with the drawn core's sign-off beside them. Every bench is bound by CPU. Besides `flow` and `logic`,
 the rows' runs took about 29,300 s of CPU:

@@ -43,32 +43,33 @@ that settled state (the lock run). `correction_ps` comes from the step run, `loc
 `power_mw` and the spur from the lock run, and the model is compared with the step run. The chains run side
 by side, two ngspice processes a corner.
 
-These are design runs of e6815d6 (`python3 benches/loop.py --path two-run --corner C`, as `make loop`
-runs it, `build/run/loop/CORNER`).
+These are the loop runs of the clean-clone CI of 3dabf7e (`python3 benches/loop.py --path two-run --jobs 2`
+at each corner, the command `make loop` runs at tt; `build/signoff/pll/spec/loop/CORNER`), on schematic
+blocks with the extracted core.
 
 | Figure | tt | slow_hot | fast_cold | Run |
 |---|---|---|---|---|
 | Band and the deck's lock point | 7, 0.513 V | 7, 0.445 V | 7, 0.614 V | held-vtune runs |
 | Kvco of the tuning runs and of the whole deck | 220, 208 MHz/V | 224, 217 MHz/V | 213, 194 MHz/V | tuning, held-vtune runs |
-| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −334.1 ps, +61.3 mV | −327.5 ps, +58.1 mV | +363.1 ps, −61.1 mV | step |
-| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 166.8 ps | 149.9 ps | 180.1 ps | step |
-| Settled error of the stand-in run, mean of the last ten cycles | +3.0 ps | −2.6 ps | +0.6 ps | settle |
-| Worst error over the last ten reference cycles | 10.9 ps | 17.4 ps | 5.8 ps | lock |
-| Oscillator cycles per reference cycle | 31.9958 | 31.9945 | 32.0010 | lock |
-| Supply power with lane loads | 15.90 mW | 12.60 mW | 19.15 mW | lock |
-| Reference spur and its second harmonic, from the oscillator's phase | −69.0, −77.0 dBc | −70.0, −77.1 dBc | −76.6, −80.9 dBc | lock |
-| The same from vtune's ripple and the deck's Kvco | −66.7, −80.8 dBc | −68.6, −79.9 dBc | −74.2, −83.3 dBc | lock |
-| Pump charge per unit of phase error, up and down | 245.9, 261.2 µA | 224.4, 221.2 µA | 264.0, 294.7 µA | pump_pulse |
-| Model bandwidth (open-loop unity-gain frequency) and margin at the lock point | 3.59 MHz, 57.6° | 3.60 MHz, 55.6° | 3.39 MHz, 59.6° | model |
-| Model against the step, largest of timing, peaking and mean distance | 7.2% | 8.7% | 6.2% | model and step |
-| CPU of the corner | 2,270 s | 2,344 s | 2,236 s | all, two jobs each, on a loaded machine |
+| Start: feedback error at the stepped comparison, vtune off the deck's lock point | −334.7 ps, +61.4 mV | −328.1 ps, +58.1 mV | +362.4 ps, −60.9 mV | step |
+| Correction in ten cycles, \|e₀\| − \|e₁₀\| | 168.7 ps | 152.6 ps | 184.3 ps | step |
+| Settled error of the stand-in run, mean of the last ten cycles | −3.6 ps | −0.3 ps | +5.1 ps | settle |
+| Worst error over the last ten reference cycles | 17.4 ps | 15.6 ps | 9.6 ps | lock |
+| Oscillator cycles per reference cycle | 31.9915 | 31.9939 | 32.0022 | lock |
+| Supply power with lane loads | 16.12 mW | 12.79 mW | 19.40 mW | lock |
+| Reference spur and its second harmonic, from the oscillator's phase | −66.2, −75.5 dBc | −69.5, −76.9 dBc | −78.4, −86.4 dBc | lock |
+| The same from vtune's ripple and the deck's Kvco | −63.8, −77.5 dBc | −68.0, −78.9 dBc | −75.6, −82.9 dBc | lock |
+| Pump charge per unit of phase error, up and down | 248.9, 261.8 µA | 225.4, 221.2 µA | 272.5, 294.9 µA | pump_pulse |
+| Model bandwidth (open-loop unity-gain frequency) and margin at the lock point | 3.62 MHz, 57.5° | 3.61 MHz, 55.6° | 3.44 MHz, 59.5° | model |
+| Model against the step, largest of timing, peaking and mean distance | 8.0% | 7.9% | 5.1% | model and step |
+| CPU of the corner | 1,710 s | 1,773 s | 1,714 s | all, two jobs each, beside the other benches of CI |
 
 The model starts from the deck's measured frequency error in hertz, over the cycle before the stepped
 comparison, and each response is taken about its own final offset (the whole deck's mean over its last three
-locked cycles). No response crossed zero within the 30 cycles, so the mean distance between the responses set
-the figure (note "Comparing the model with the transistor step").
+locked cycles). No response crossed zero within the 30 cycles, and the gap in timing set the figure at every corner
+(note "Comparing the model with the transistor step").
 
-![Phase error of the loop bench's runs at tt, design run of e6815d6](lock_transient.png)
+![Phase error of the loop bench's runs at tt, clean-clone CI of 3dabf7e](lock_transient.png)
 
 ## Oscillator
 
@@ -80,8 +81,8 @@ filtered to 8.5 kHz, through a driver in each pair, and the mask pins only enabl
 bits (20.8 fF unit) with nMOS switches, and the varactor three DC-blocked pMOS slices on staggered taps. The
 coil is 1.53 nH.
 
-Runs: `python3 benches/blocks.py --corner CORNER` (run folders `build/run/blocks/CORNER`, design runs of this
-change), band edges over the window 0.25·vdd to 0.75·vdd with 10 pairs, the extracted core driving its
+Runs: `python3 benches/blocks.py --corner CORNER` in the clean-clone CI of 3dabf7e (run folders
+`build/signoff/pll/spec/blocks/CORNER`), band edges over the window 0.25·vdd to 0.75·vdd with 10 pairs, the extracted core driving its
 divider, fed by the bias cell. Kvco is the secant between neighbouring points of thirteen over the window,
 about 50 mV apart. The noise estimate runs at the lock points of the largest and the smallest Kvco among the
 bands that hold 6.4 GHz, and the worse is the figure.
@@ -93,16 +94,16 @@ bands that hold 6.4 GHz, and the worse is the figure.
 | Largest step near 6.4 GHz | 59.5 MHz | 68.7 MHz | 51.8 MHz |
 | Accept window in MHz, band nearest vmid | 81.2 MHz | 81.3 MHz | 79.4 MHz |
 | Bands that hold 6.4 GHz, lock point | 6 (0.302 V) to 8 (0.750 V) | 7 (0.469 V) to 8 (0.692 V) | 6 (0.454 V) to 8 (0.862 V) |
-| Kvco over the window in those bands | 185 to 249 MHz/V | 174 to 255 MHz/V | 177 to 233 MHz/V |
+| Kvco over the window in those bands | 185 to 249 MHz/V | 175 to 256 MHz/V | 177 to 233 MHz/V |
 | Differential amplitude at the lock point nearest vmid | 1.14 V | 0.94 V | 1.32 V |
-| Phase noise at 1 MHz, worse lock point (estimate) | −110.9 dBc/Hz (band 8) | −108.9 dBc/Hz (band 8) | −112.5 dBc/Hz (band 6) |
-| The other lock point | −111.7 dBc/Hz (band 7) | −109.7 dBc/Hz (band 7) | −112.5 dBc/Hz (band 7) |
+| Phase noise at 1 MHz, worse lock point (estimate) | −110.9 dBc/Hz (band 8) | −108.9 dBc/Hz (band 8) | −112.5 dBc/Hz (band 7) |
+| The other lock point | −111.7 dBc/Hz (band 7) | −109.7 dBc/Hz (band 7) | −112.5 dBc/Hz (band 6) |
 | Gate rail and the pairs' drivers through their frequency gain, added (calculation) | −122.7 dBc/Hz | −121.9 dBc/Hz | −123.1 dBc/Hz |
 | Share of the ten selected pairs in the noise power at 1 MHz, worse lock point | 46.0% | 39.8% | 55.9% |
-| The same at the other lock point | 55.1% | 46.4% | 57.0% |
+| The same at the other lock point | 55.1% | 46.4% | 56.9% |
 | Largest sources at 1 MHz, worse lock point (estimate) | selected pairs −114.2, varactor bias −115.5, coil −119.7, tail −123.3 dBc/Hz | selected pairs −112.9, varactor bias −113.6, coil −117.5, tail −118.7 dBc/Hz | selected pairs −115.0, varactor bias −118.7, coil −119.7, tail −136.7 dBc/Hz |
 | Each selected pair | −124.2 dBc/Hz | −122.9 dBc/Hz | −125.0 dBc/Hz |
-| Varactor groups' gains against vtune's | −0.1% | +0.3% | +0.2% |
+| Varactor groups' gains against vtune's | −0.1% | −0.1% | +0.2% |
 | Spread over four masks under mismatch (seed 7): Kvco, amplitude | 0.02%, 0.03% | 0.03%, 0.03% | 0.02%, 0.05% |
 
 The selected pairs together are the largest source at every corner. Their share at slow_hot is under the
@@ -116,7 +117,7 @@ frequency gain, so the rail's row is a calculation from `.noise` densities and g
 ![Tuning curves](tuning_curves.png)
 
 `make osc-check` runs the core's own deck (`benches/vco_core.sp`) on the extracted core with ten pairs and the
-bias cell's current (`build/run/osc`, design run of e6815d6):
+bias cell's current (`build/run/osc`, design run of 3dabf7e):
 
 | Figure | Value |
 |---|---|
@@ -124,14 +125,14 @@ bias cell's current (`build/run/osc`, design run of e6815d6):
 | Largest peak across any device's terminals at fast_cold, every code at 0.3, 0.6 and 0.9 V | 1.409 V (a disabled pair) |
 | The same by group: enabled pair, disabled pair, bank, varactor, tail, tank | 1.400, 1.409, 1.320, 1.154, 1.320, 1.385 V |
 | Differential amplitude at fast_cold, band 0, vtune 0.3 to 0.9 V | 1.380 to 1.385 V |
-| Start-up from `vco_en` to 90% of the final swing, band 0 at vtune 0.6 V | 2.39 ns at fast_cold, 4.64 ns at slow_hot |
+| Start-up from `vco_en` to 90% of the final swing, band 0 at vtune 0.6 V | 2.39 ns at fast_cold, 4.65 ns at slow_hot |
 | Supply current of the core at tt, band 6 at vtune 0.6 V | 4.50 mA (5.40 mW, budget 3.6 mW) |
 
 The core bench runs the band nearest 6.4 GHz at vmid at −40 °C with the coil's Q at 12 and at 105 °C with
 Q 10, at the corner's process, supply and passives, and the same band at vmid with the supply 20 mV low and
 high, codes, mask and vmid moving with it. Each of these runs lasts 10 ns and is counted from 7 ns, after the
-core's start-up has settled. `signoff sim signoff/vco_core.toml core` of e6815d6 on the extraction as
-committed (`build/run/i32/so_core4`):
+core's start-up has settled. The core bench in the clean-clone CI of 3dabf7e, on the extracted core
+(`build/signoff/vco_core/spec/core/CORNER`):
 
 | Corner | Band | Change from −40 to 105 °C at vtune 0.3, 0.6, 0.9 V | Pushing | Limits |
 |---|---|---|---|---|
@@ -139,7 +140,7 @@ committed (`build/run/i32/so_core4`):
 | slow_hot | 7 | −35.8, −43.0, −43.6 MHz | 593 MHz/V | |
 | fast_cold | 7 | +54.8, +52.7, +44.0 MHz | 379 MHz/V | |
 | fast_cold with cap wcs | 4 | +55.2, +53.7, +43.6 MHz | 395 MHz/V | |
-| slow_hot with cap bcs | 11 | −35.5, −40.2, −41.5 MHz | 573 MHz/V | |
+| slow_hot with cap bcs | 11 | −35.5, −40.3, −41.6 MHz | 573 MHz/V | |
 
 The drift meets its limit at tt only. The rail falls about 45 mV from −40 to 105 °C at ss and about 150 mV at
 ff, so it under-corrects the slow corner and over-corrects the fast one. The supply still reaches the code
@@ -147,9 +148,10 @@ through the tail current and the varactors' taps (pending `core_drift`, `core_pu
 holds a fixed code over temperature and supply" and "vco_core: band cover at fast, hot and high supply").
 
 At ff, 1.26 V and 105 °C with rppd and MIM wcs and coil Q 10 (`make core CORNER=fast_hot_high`, design run
-`build/run/i32/core_fast_hot_high`, extracted) band 0 reaches 6.800 GHz at 0.9 V and band 15 runs at
-5.829 GHz at 0.3 V, a cover of 250.2 MHz. The rail sits at 0.965 V there, 30 mV under the stack, from the
-drivers' and switches' leakage through the filter resistor.
+of 22cafec, `build/run/core/fast_hot_high`, extracted) band 0 reaches 6.800 GHz at 0.9 V and band 15 runs at
+5.829 GHz at 0.3 V, a cover of 250.2 MHz. The rail sits at 0.965 V there (design run
+`build/run/i32/core_fast_hot_high` of e6815d6), 30 mV under the stack, from the drivers' and switches'
+leakage through the filter resistor.
 
 ## Mask selection
 
@@ -179,8 +181,8 @@ threshold and mobility shift with the tail current fixed, and the search reads t
 
 These are the design run `build/run/select10` on the core before the gate rail (log
 `tests/cases/select/select_tt.log`), and the clean-clone CI of f1bee12 gave the same median gain. On the core
-with the rail the bench gives no figure (clean-clone CI of e6815d6): under mismatch seed 9 the core runs
-15.7 MHz above seed 1, beyond the 11.2 MHz that keeps band 7 the nearest, because the rail's two diodes carry
+with the rail the bench gives no figure (clean-clone CI of 3dabf7e): under mismatch seed 9's pre-run the
+core runs 14.0 MHz above seed 1, beyond the 11.2 MHz that keeps band 7 the nearest, because the rail's two diodes carry
 their mismatch into every pair's gate (pending `stretch_selection_gain`). The
 stretch goal of a 2 dB median gain is not met. The simulated mismatch does not model trap-count flicker
 variance: the kit's mismatch sections vary threshold, mobility, width and length, not the oxide trap count
@@ -217,15 +219,15 @@ The rails are estimated as a strip over a ground plane, L = (µ0/2π)·l·ln(8h/
 substrate, which overstates them because the other rail's current is opposite.
 
 The core bench (`core`, band 0 at 0.9 V and band 15 at 0.3 V, ten pairs, coil and divider load),
-`signoff sim signoff/vco_core.toml core` of e6815d6 on the extraction as committed (`build/run/i32/so_core4`):
+the core bench in the clean-clone CI of 3dabf7e, on the extracted core (`build/signoff/vco_core/spec/core/CORNER`):
 
 | Corner | Band 0 at 0.9 V | Band 15 at 0.3 V | Cover of 6.25 to 6.55 GHz |
 |---|---|---|---|
 | tt | 6.895 GHz | 5.979 GHz | 271.4 MHz |
-| slow_hot | 6.980 GHz | 5.944 GHz | 306.4 MHz |
+| slow_hot | 6.980 GHz | 5.944 GHz | 306.3 MHz |
 | fast_cold | 6.797 GHz | 6.005 GHz | 244.8 MHz |
 | fast_cold with cap wcs | 6.723 GHz | 5.786 GHz | 173.2 MHz |
-| slow_hot with cap bcs | 7.055 GHz | 6.179 GHz | 70.6 MHz |
+| slow_hot with cap bcs | 7.055 GHz | 6.179 GHz | 70.5 MHz |
 
 Every bench simulates Magic's netlist after `layout/merge_fingers.py` (`make extracted`): each device's
 fingers joined, each rppd body's capacitance moved to its segment's ends less what the kit's rppd model
@@ -277,8 +279,8 @@ pair's rows take its whole share, the peak of the swing:
 
 ## Loop model and noise
 
-Runs: the blocks bench (`python3 benches/blocks.py --corner CORNER`, run folders `build/run/blocks/CORNER`,
-design runs of e6815d6). The model takes the pump's charge per unit of phase error from a run of the
+Runs: the blocks bench (`python3 benches/blocks.py --corner CORNER`) in the clean-clone CI of 3dabf7e (run
+folders `build/signoff/pll/spec/blocks/CORNER`). The model takes the pump's charge per unit of phase error from a run of the
 detector and pump into the filter (`pump_pulse`), the filter fitted to an `.ac` run of the filter cell with
 the pump, the core's varactors and the monitor on it, and Kvco at both ends of each band's window. The pump's
 noise comes from a `.noise` sweep of its output current from 10 kHz to 100 MHz with both sources on at the
@@ -289,16 +291,16 @@ above it with d² (note "model: the pump's noise as its sources are steered").
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | Pump current DC at `icp` 0, 1, 2, 3 | 227, 298, 369, 439 µA | 199, 262, 324, 385 µA | 260, 342, 422, 502 µA |
-| Charge per unit of phase error, up and down | 244.6, 265.5 µA | 207.6, 240.2 µA | 264.8, 290.2 µA |
-| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 15.3 kΩ, C1 21.6 pF, C2 0.46 pF, R3 2.3 kΩ, C3 0.59 pF | R1 17.0 kΩ, C1 23.8 pF, C2 0.53 pF, R3 1.8 kΩ, C3 0.47 pF | R1 13.7 kΩ, C1 19.5 pF, C2 0.35 pF, R3 1.6 kΩ, C3 0.66 pF |
-| Bandwidth (open-loop unity-gain frequency) at the smallest and largest Kvco | 3.30 to 4.26 MHz | 3.06 to 4.28 MHz | 3.07 to 4.06 MHz |
-| Phase margin | 55.7° to 59.7° | 56.0° to 61.6° | 58.2° to 61.1° |
-| Jitter of the 3.2 GHz output, 10 kHz to 100 MHz | 0.272 ps | 0.289 ps | 0.270 ps |
-| Closed-loop noise at 1 MHz: total, pump, oscillator | −110.6, −112.1, −122.4 dBc/Hz | −110.7, −112.3, −121.4 dBc/Hz | −110.0, −111.3, −121.4 dBc/Hz |
-| In-band noise, worst point (10 kHz): total, pump | −98.7, −99.0 dBc/Hz | −98.3, −98.6 dBc/Hz | −98.8, −99.2 dBc/Hz |
-| In-band noise at 100 kHz, total | −102.8 dBc/Hz | −102.4 dBc/Hz | −102.9 dBc/Hz |
-| Pump's output current noise, both sources on: 10 kHz, 1 MHz, white floor | 332, 53, 10.1 pA/√Hz | 306, 42, 10.1 pA/√Hz | 356, 67, 10.0 pA/√Hz |
-| Hold path at vtune at 1 MHz, and with Kvco | 2.5 nV/√Hz, −128.4 dBc/Hz | 3.4 nV/√Hz, −124.5 dBc/Hz | 2.0 nV/√Hz, −130.8 dBc/Hz |
+| Charge per unit of phase error, up and down | 249.5, 264.6 µA | 226.0, 228.2 µA | 272.9, 289.7 µA |
+| Filter as the pump node and vtune see it, fitted to 50 MHz | R1 15.29 kΩ, C1 21.64 pF, C2 0.465 pF, R3 2.30 kΩ, C3 0.584 pF | R1 17.05 kΩ, C1 23.80 pF, C2 0.534 pF, R3 1.81 kΩ, C3 0.470 pF | R1 13.65 kΩ, C1 19.48 pF, C2 0.351 pF, R3 1.56 kΩ, C3 0.652 pF |
+| Bandwidth (open-loop unity-gain frequency) at the smallest and largest Kvco | 3.30 to 4.29 MHz | 3.09 to 4.31 MHz | 3.15 to 4.04 MHz |
+| Phase margin | 55.5° to 59.7° | 55.7° to 61.4° | 58.3° to 60.9° |
+| Jitter of the 3.2 GHz output, 10 kHz to 100 MHz, worst band and Kvco end | 0.244 ps | 0.260 ps | 0.230 ps |
+| Closed-loop noise at 1 MHz at the lock point nearest vmid (Kvco 213, 233, 215 MHz/V): total, pump, oscillator | −111.7, −113.6, −122.7 dBc/Hz | −111.6, −113.8, −121.4 dBc/Hz | −111.5, −113.1, −124.6 dBc/Hz |
+| In-band noise, highest below the bandwidth, worst band and Kvco end: total, pump | −102.5, −103.3 dBc/Hz | −102.1, −102.9 dBc/Hz | −102.7, −103.6 dBc/Hz |
+| In-band noise at 100 kHz, total, same lock point as at 1 MHz | −104.7 dBc/Hz | −104.3 dBc/Hz | −105.0 dBc/Hz |
+| Pump's output current noise, both sources on: 10 kHz, 1 MHz, white floor | 202, 43, 9.3 pA/√Hz | 186, 34, 9.3 pA/√Hz | 215, 54, 9.3 pA/√Hz |
+| Hold path at vtune at 1 MHz, and with Kvco | 2.5 nV/√Hz, −128.5 dBc/Hz | 3.4 nV/√Hz, −124.9 dBc/Hz | 2.0 nV/√Hz, −130.5 dBc/Hz |
 
 The transistor rows are the extracted core with schematic pump, filter and bias; the rest is model. The
 in-band noise misses the design's allowance of −103 dBc/Hz at every corner (pending `inband_noise`): below
@@ -331,17 +333,17 @@ without the tuning runs, since no row takes its spur.
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +5.87, +5.55, +3.70 ps | +0.79, +1.66, +3.75 ps | +8.98, +6.81, +5.99 ps |
+| Static phase error at 0.25, 0.5, 0.75·vdd, nominal | +5.88, +5.55, +3.70 ps | +0.79, +1.66, +3.75 ps | +8.98, +6.81, +5.99 ps |
 | Static phase error, worst of three points, sign-off's ten samples | −7.48 to +12.77 ps | −11.17 to +13.10 ps | +3.14 to +16.15 ps |
 | Static phase error at 0.5·vdd, sign-off's 45 samples | | −12.24 to +13.32 ps, mean +1.73, 6.84 ps (one sigma) | |
 | Reference spur and second harmonic, nominal, worst point | −68.9, −77.3 dBc | −68.7, −77.4 dBc | −69.9, −78.0 dBc |
 | `fb` at the detector at 0.5·vdd, 20 to 80% rise (`ref` 24.2 to 24.3 ps) | 26.4 ps | 37.1 ps | 19.0 ps |
-| CPU of the nominal run | 403 s | 369 s | 418 s |
+| CPU of the nominal run | 299 s | 286 s | 322 s |
 
-Every figure of the table comes from the clean-clone CI of 36846f8 (schematic blocks with the extracted
+Every figure of the table comes from the clean-clone CI of 3dabf7e (schematic blocks with the extracted
 core): the nominal runs and sign-off's own mismatch samples, ten at every corner for the static phase rows
 and 45 at slow_hot at 0.5·vdd for `static_phase_long_draw`. Three of the 144 sweeps took a second sweep. The
-CPU of a run was 264 to 440 s with the blocks and loop runs sharing the cores. `benches/pump.py --corner C
+CPU of a run was 218 to 331 s with the blocks and loop runs sharing the cores. `benches/pump.py --corner C
 --seed N` is a design run under mismatch; it switches only the header's MOS sections to their mismatch
 sections, so it does not draw sign-off's samples.
 
@@ -373,17 +375,17 @@ the pin falls within 0.22 µs in the logic bench, and the logic reports a loss a
 
 | Figure | tt | slow_hot | fast_cold | Run |
 |---|---|---|---|---|
-| Cold-start lock, worst path (two retries and a return), from the start | 17.01 µs | 17.31 µs | 16.74 µs | model, `build/run/blocks/CORNER` with the 15.60 µs path; at slow and cold (ss, 1.14 V, −40 °C) the search fails (`cal_fail`, no lock), because the feedback chain does not divide band 0 there |
+| Cold-start lock, worst path (two retries and a return), from the start | 17.01 µs | 17.31 µs | 16.74 µs | model, blocks in the clean-clone CI of 3dabf7e, with the 15.60 µs path; at slow and cold (ss, 1.14 V, −40 °C) the search fails (`cal_fail`, no lock), because the feedback chain does not divide band 0 there |
 | Last fall of `hold` on that path | 15.60 µs | 15.60 µs | 15.60 µs | model, from `rtl/pll_timing.svh` |
 | Settling after it, to 10 ps, lock point at a wide-window end | 1.410 µs | 1.715 µs | 1.140 µs | model |
-| Lock flag on the committed band map, no retry, from the start | 12.37 µs | | | RTL against the plant, `make logic` |
-| Logic bench: failed cases of those run, unknown output bits after reset | 1 of 30, 0 | | | `make logic`, design run of e6815d6 |
+| Lock flag on the committed band map, no retry, from the start | 12.37 µs | | | RTL against the plant, logic bench, clean-clone CI of 3dabf7e |
+| Logic bench: failed cases of those run, unknown output bits after reset | 1 of 30, 0 | | | logic bench, clean-clone CI of 3dabf7e |
 
 The logic bench's plant takes its band map from the tt blocks run on the extracted core
 (`model/band_map_tt.json`, labelled "blocks run at tt, vco_core extracted", made by `make band-map` from the
 design run of e6815d6) and the drift and pushing of the tt core run (`model/core_drift.json`, made by
 `make core-drift` from the core bench at tt of e6815d6). Every case that can start from either divider
-state runs both. The drift cases pass with the tt drift of +1.2 to −9.8 MHz (`build/run/logic`), but the core
+state runs both. The drift cases pass with the tt drift of +1.2 to −9.8 MHz (same CI), but the core
 drifts 42 to 55 MHz at the other corners (pending `core_drift`, `span_drift_rule`). The manual-band case fails
 in one start state: it writes band 6, which on this band map holds 6.4 GHz only at 0.302 V, 2 mV inside the
 wide window, and the loop ends in `cal_fail` (pending `pll:spec:logic_bench`). The two supply-step cases step
@@ -410,8 +412,9 @@ not run; the router's own checks and the platform's KLayout DRC stand for the la
 | Power at the flow's default activity, slow and fast corner | 1.44 mW, 2.19 mW |
 | Platform DRC | 14 items, every one a block-wide density rule, with metal fill off |
 
-These are the flow run of e6815d6 in `build/flow` (6 min 14 s on 2 cores), and the clean-clone CI of
-f1bee12 gave the same figures. The density rules judge a
+These are the flow run of e6815d6 in `build/flow` (6 min 14 s on 2 cores). The RTL and the flow have not
+changed since, and the clean-clone CI of 3dabf7e gave the same figures, but for the slacks in brackets, which
+it does not print. The density rules judge a
 whole die, and the block's fill belongs to the chip (pending `flow_density_drc`).
 
 ![Routed control logic](flow_layout.png)
@@ -518,11 +521,11 @@ in these places (schematic, note "Crossings: each block's deck at slow_cold and 
 
 From each block's own deck at tt (schematic; the core extracted), against the design budget. The core is
 over its budget: the start-up gain at slow_hot from the array alone needs about 4.4 mA at tt (note "vco_core:
-the array carries the oscillator"); the whole loop draws 15.9 mW at tt against the 36 mW limit (loop bench, design run of e6815d6).
+the array carries the oscillator"); the whole loop draws 16.1 mW at tt against the 36 mW limit (loop bench, clean-clone CI of 3dabf7e).
 
 | Block | Power | Budget | Deck |
 |---|---|---|---|
-| vco_core | 5.40 mW | 3.6 mW | `vco_core.sp`, band 6 at vtune 0.6 V in `make osc-check` of e6815d6 |
+| vco_core | 5.40 mW | 3.6 mW | `vco_core.sp`, band 6 at vtune 0.6 V in `make osc-check` of 3dabf7e |
 | div2_cml | 2.25 mW | 3.6 mW | `div2_cml.sp` |
 | cml2cmos, each with its lane load | 3.12 mW | 3.0 mW | `cml2cmos.sp` |
 | pfd | 0.24 mW | 0.4 mW | `pfd.sp` |
